@@ -1,17 +1,17 @@
-.subckt mdll_core ref clk band0 band1 band2 band3 band4 band5 dac0 dac1 dac2 dac3 dac4 dac5 t0_0 t0_1 t0_2 t0_3 t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 t3_0 t3_1 t3_2 t3_3 t4_0 t4_1 t4_2 t4_3 t5_0 t5_1 t5_2 t5_3 t6_0 t6_1 t6_2 t6_3 t7_0 t7_1 t7_2 t7_3 o0 o1 o2 o3 inj_en cal_tie q0 q1 q2 q3 q4 q5 q6 q7 q_cal div_clk clk_ref vdd vss
+.subckt mdll_core ref clk band0 band1 band2 band3 band4 band5 dac0 dac1 dac2 dac3 dac4 dac5 t0_0 t0_1 t0_2 t0_3 t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 t3_0 t3_1 t3_2 t3_3 t4_0 t4_1 t4_2 t4_3 t5_0 t5_1 t5_2 t5_3 t6_0 t6_1 t6_2 t6_3 t7_0 t7_1 t7_2 t7_3 o0 o1 o2 o3 o4 inj_en cal_tie q0 q1 q2 q3 q4 q5 q6 q7 q_cal div_clk clk_ref vdd vss
 
 * BIAS AND DAC
 xbias vdd vbp vdd vss bias
 xdac dac0 dac1 dac2 dac3 dac4 dac5 vbp iring vdd vss dac6
 
 * OSCILLATOR
-xring refb sel iring band0 band1 band2 band3 band4 band5 ring_out ring_in vdd vss ring_osc
+xring ref_inj sel cal_tie iring band0 band1 band2 band3 band4 band5 ring_out ring_in ring_tap start_raw stop_raw vdd vss ring_osc
 
 * DIVIDER, SELECT AND TDC GATING
-xdiv ref ring_out ring_in inj_en cal_tie sel refb start stop div_clk clk_rt clk_ref vdd vss div_sel
+xdiv ref ring_out ring_in ring_tap start_raw stop_raw inj_en cal_tie sel ref_inj start stop div_clk clk_rt clk_ref vdd vss div_sel
 
 * TDC
-xtdc start stop clk_rt t0_0 t0_1 t0_2 t0_3 t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 t3_0 t3_1 t3_2 t3_3 t4_0 t4_1 t4_2 t4_3 t5_0 t5_1 t5_2 t5_3 t6_0 t6_1 t6_2 t6_3 t7_0 t7_1 t7_2 t7_3 o0 o1 o2 o3 q0 q1 q2 q3 q4 q5 q6 q7 q_cal vdd vss vernier_tdc
+xtdc start stop clk_rt t0_0 t0_1 t0_2 t0_3 t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 t3_0 t3_1 t3_2 t3_3 t4_0 t4_1 t4_2 t4_3 t5_0 t5_1 t5_2 t5_3 t6_0 t6_1 t6_2 t6_3 t7_0 t7_1 t7_2 t7_3 o0 o1 o2 o3 o4 q0 q1 q2 q3 q4 q5 q6 q7 q_cal vdd vss vernier_tdc
 
 * OUTPUT
 xout ring_out clk vdd vss outbuf
@@ -24,7 +24,10 @@ Cw_iring iring vss 4f
 Cw_ring_out ring_out vss 6f
 Cw_ring_in ring_in vss 4f
 Cw_sel sel vss 4f
-Cw_refb refb vss 4f
+Cw_ref_inj ref_inj vss 4f
+Cw_ring_tap ring_tap vss 4f
+Cw_start_raw start_raw vss 4f
+Cw_stop_raw stop_raw vss 4f
 Cw_start start vss 6f
 Cw_stop stop vss 6f
 Cw_clk_rt clk_rt vss 6f

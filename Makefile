@@ -18,7 +18,7 @@ build/rtl/mdll_ctrl.vvp: $(RTL)
 
 build/rtl/loop_logic.vvp: $(RTL) benches/loop_logic.sv
 	@mkdir -p $(@D)
-	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import cosim; cosim.write_preset('$(@D)', 32, 16, [8] * 8, 8, 4); cosim.compile_logic('$(@D)')"
+	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import cosim; cosim.write_preset('$(@D)', 32, 16, [8] * 8, 16, 4); cosim.compile_logic('$(@D)')"
 
 # BENCHES AT THE TYPICAL CORNER
 loop ring tdc divsel logic:

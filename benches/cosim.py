@@ -13,7 +13,7 @@ INPUTS = ["clk_ref", "div_clk", "q_cal"] + [f"q{bit}" for bit in range(7, -1, -1
 OUTPUTS = (
     [f"band{bit}" for bit in range(5, -1, -1)]
     + [f"dac{bit}" for bit in range(5, -1, -1)]
-    + [f"o{bit}" for bit in range(3, -1, -1)]
+    + [f"o{bit}" for bit in range(4, -1, -1)]
     + ["inj_en", "cal_tie", "locked", "cal_fail", "ref_lost"]
     + [f"t{cell}_{bit}" for cell in range(7, -1, -1) for bit in range(3, -1, -1)]
 )
@@ -34,7 +34,7 @@ def write_preset(folder, band, dac, trim, ofs, ki):
     """Write the include that sets the preset registers of loop_logic."""
     _check("band", band, 0, 63)
     _check("dac", dac, 0, 63)
-    _check("ofs", ofs, 0, 15)
+    _check("ofs", ofs, 0, 31)
     _check("ki", ki, 1, 8)
     if len(trim) != 8:
         raise ValueError(f"trim needs 8 cell codes, got {len(trim)}")
@@ -42,32 +42,15 @@ def write_preset(folder, band, dac, trim, ofs, ki):
         _check(f"trim[{cell}]", code, 0, 15)
     word = sum(code << (4 * cell) for cell, code in enumerate(trim))
 
-    # Registers already at their reset value are not written, which brings the
-    # preset entry forward and shortens every loop run.
-    writes = [(0x3, ki, 4), (0x1, band, 32), (0x2, dac, 32)]
-    writes += [(0x4 + pair, (trim[2 * pair + 1] << 4) | trim[2 * pair], 0x88) for pair in range(4)]
-    writes += [(0x8, ofs, 8)]
-    words = [(address << 8) | data for address, data, reset in writes if data != reset] + [0x001]
-    cases = "".join(f"        {index}: return 12'h{word:03x};\n" for index, word in enumerate(words))
-
     folder = Path(folder).resolve()
     trace = folder / "logic_trace.txt"
     (folder / "loop_preset.svh").write_text(
         f"localparam logic [5:0]  PRESET_BAND = 6'd{band};\n"
         f"localparam logic [5:0]  PRESET_DAC  = 6'd{dac};\n"
         f"localparam logic [31:0] PRESET_TRIM = 32'h{word:08x};\n"
-        f"localparam logic [3:0]  PRESET_OFS  = 4'd{ofs};\n"
+        f"localparam logic [4:0]  PRESET_OFS  = 5'd{ofs};\n"
         f"localparam logic [3:0]  PRESET_KI   = 4'd{ki};\n"
         f'localparam string       TRACE_FILE  = "{trace}";\n'
-        f"localparam int          WRITES      = {len(words)};\n"
-        "\n"
-        "// Register writes, address and data, the preset bit last\n"
-        "function automatic logic [11:0] preset_write(input int index);\n"
-        "    case (index)\n"
-        f"{cases}"
-        "        default: return 12'h001;\n"
-        "    endcase\n"
-        "endfunction\n"
     )
 
 

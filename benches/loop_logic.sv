@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 module loop_logic (
     input  logic [10:0] din,              // {clk_ref, div_clk, tdc_cal, tdc_q[7:0]}
-    output logic [20:0] dout,             // {band, dac, ofs, inj_en, cal_tie, locked, cal_fail, ref_lost}
+    output logic [21:0] dout,             // {band, dac, ofs, inj_en, cal_tie, locked, cal_fail, ref_lost}
     output logic [31:0] trim_out          // trim[31:0]
 );
     `include "loop_preset.svh"
@@ -18,14 +18,13 @@ module loop_logic (
     logic [5:0]  band;
     logic [5:0]  dac;
     logic [31:0] trim;
-    logic [3:0]  ofs;
+    logic [4:0]  ofs;
     logic        inj_en;
     logic        cal_tie;
     logic        locked;
     logic        cal_fail;
     logic        ref_lost;
     int          edges     = 0;
-    int          written   = 0;
     int          trace;
 
     // The receivers' bridges pass an unknown level while an input crosses
@@ -34,7 +33,15 @@ module loop_logic (
     assign clk_ref = (din[10] === 1'b1);
     assign div_clk = (din[9] === 1'b1);
 
-    mdll_ctrl dut (
+    // The preset registers come out of reset holding the preset, so the only
+    // write left is the entry itself, one frame after reset.
+    mdll_ctrl #(
+        .BAND_RESET (PRESET_BAND),
+        .DAC_RESET  (PRESET_DAC),
+        .KI_RESET   (PRESET_KI),
+        .TRIM_RESET (PRESET_TRIM),
+        .OFS_RESET  (PRESET_OFS)
+    ) dut (
         .clk_ref   (clk_ref),
         .rst_n     (rst_n),
         .tdc_q     (din[7:0]),
@@ -58,7 +65,7 @@ module loop_logic (
     assign dout     = {band, dac, ofs, inj_en, cal_tie, locked, cal_fail, ref_lost};
     assign trim_out = trim;
 
-    // RESET AND PRESET WRITES
+    // RESET AND PRESET ENTRY
     // Reset falls 1 ps in, so that the asynchronous reset sees an edge.
     initial #1 rst_n = 1'b0;
 
@@ -67,12 +74,9 @@ module loop_logic (
         if (edges == 1)
             rst_n <= 1'b1;
 
-        reg_we <= 1'b0;
-        if (edges >= 1 && written < WRITES) begin
-            reg_we  <= 1'b1;
-            written <= written + 1;
-            {reg_addr, reg_wdata} <= preset_write(written);
-        end
+        reg_we <= (edges == 1);
+        if (edges == 1)
+            {reg_addr, reg_wdata} <= 12'h001;
     end
 
     // FRAME TRACE

@@ -1,5 +1,11 @@
 // Register port of the MDLL controller, written on clk_ref.
-module ctrl_regs (
+module ctrl_regs #(
+    parameter logic [5:0]  BAND_RESET = 6'd32,
+    parameter logic [5:0]  DAC_RESET  = 6'd32,
+    parameter logic [3:0]  KI_RESET   = 4'd4,
+    parameter logic [31:0] TRIM_RESET = 32'h88888888,
+    parameter logic [4:0]  OFS_RESET  = 5'd16
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [3:0]  reg_addr,
@@ -11,7 +17,7 @@ module ctrl_regs (
     output logic [5:0]  dac_preset,
     output logic [3:0]  ki,
     output logic [31:0] trim_preset,
-    output logic [3:0]  ofs_preset,
+    output logic [4:0]  ofs_preset,
     output logic        preset_entry,     // one clk_ref cycle, same edge as the write
 
     input  logic        locked,
@@ -47,12 +53,12 @@ module ctrl_regs (
     // WRITES
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            band_preset <= 6'd32;
-            dac_preset  <= 6'd32;
-            ki          <= 4'd4;
+            band_preset <= BAND_RESET;
+            dac_preset  <= DAC_RESET;
+            ki          <= KI_RESET;
             for (int n = 0; n < 4; n++)
-                trim_pair[n] <= 8'h88;
-            ofs_preset  <= 4'd8;
+                trim_pair[n] <= TRIM_RESET[8 * n +: 8];
+            ofs_preset  <= OFS_RESET;
         end else if (reg_we) begin
             case (reg_addr)
                 ADDR_BAND:   band_preset        <= reg_wdata[5:0];
@@ -62,7 +68,7 @@ module ctrl_regs (
                 ADDR_TRIM23,
                 ADDR_TRIM45,
                 ADDR_TRIM67: trim_pair[pair] <= reg_wdata;
-                ADDR_OFS:    ofs_preset         <= reg_wdata[3:0];
+                ADDR_OFS:    ofs_preset         <= reg_wdata[4:0];
                 default: ;
             endcase
         end
@@ -81,7 +87,7 @@ module ctrl_regs (
             ADDR_TRIM23,
             ADDR_TRIM45,
             ADDR_TRIM67: reg_rdata = trim_pair[pair];
-            ADDR_OFS:    reg_rdata = {4'h0, ofs_preset};
+            ADDR_OFS:    reg_rdata = {3'h0, ofs_preset};
             ADDR_STATUS: reg_rdata = {state, 3'b000, ref_lost, cal_fail, locked};
             ADDR_DACNOW: reg_rdata = {2'b00, dac};
             ADDR_FRAC:   reg_rdata = {4'h0, dac_frac};

@@ -1,5 +1,11 @@
 // Controller of the Gemline MDLL, clocked by the delayed reference clk_ref.
-module mdll_ctrl (
+module mdll_ctrl #(
+    parameter logic [5:0]  BAND_RESET = 6'd32,   // preset registers' reset values
+    parameter logic [5:0]  DAC_RESET  = 6'd32,
+    parameter logic [3:0]  KI_RESET   = 4'd4,
+    parameter logic [31:0] TRIM_RESET = 32'h88888888,
+    parameter logic [4:0]  OFS_RESET  = 5'd16
+) (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic [7:0]  tdc_q,
@@ -12,7 +18,7 @@ module mdll_ctrl (
     output logic [5:0]  band,
     output logic [5:0]  dac,
     output logic [31:0] trim,             // cell K at [4K+3:4K]
-    output logic [3:0]  ofs,
+    output logic [4:0]  ofs,
     output logic        inj_en,
     output logic        cal_tie,
     output logic        locked,
@@ -31,13 +37,19 @@ module mdll_ctrl (
     logic [5:0]         dac_preset;
     logic [3:0]         ki;
     logic [31:0]        trim_preset;
-    logic [3:0]         ofs_preset;
+    logic [4:0]         ofs_preset;
     logic               preset_entry;
     logic [3:0]         dac_frac;
     logic               loop_on;
 
     // REGISTERS
-    ctrl_regs regs (
+    ctrl_regs #(
+        .BAND_RESET (BAND_RESET),
+        .DAC_RESET  (DAC_RESET),
+        .KI_RESET   (KI_RESET),
+        .TRIM_RESET (TRIM_RESET),
+        .OFS_RESET  (OFS_RESET)
+    ) regs (
         .clk          (clk_ref),
         .rst_n        (rst_n),
         .reg_addr     (reg_addr),
@@ -65,7 +77,7 @@ module mdll_ctrl (
             inj_en <= 1'b0;
             band   <= 6'd32;
             trim   <= {8{4'd8}};
-            ofs    <= 4'd8;
+            ofs    <= 5'd16;
         end else if (preset_entry) begin
             state  <= S_LOCK;
             inj_en <= 1'b1;

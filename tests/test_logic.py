@@ -32,7 +32,7 @@ module frame_bench;
     logic [5:0]  band;
     logic [5:0]  dac;
     logic [31:0] trim;
-    logic [3:0]  ofs;
+    logic [4:0]  ofs;
     logic        inj_en;
     logic        cal_tie;
     logic        locked;
@@ -251,7 +251,7 @@ def test_preset_loads_outputs_and_starts_the_loop(tmp_path):
     ops = preset(ki=4, dac=17, band=45, trim=0xFEDCBA98, ofs=5)
     edges, _ = run_script(tmp_path, ops + [(READ, STATUS, 0), (READ, DAC_NOW, 0)])
     before, after = edges[-2], edges[-1]
-    assert (before["band"], before["trim"], before["ofs"], before["inj_en"]) == (32, 0x88888888, 8, 0)
+    assert (before["band"], before["trim"], before["ofs"], before["inj_en"]) == (32, 0x88888888, 16, 0)
     assert (after["band"], after["trim"], after["ofs"], after["inj_en"], after["dac"]) == (45, 0xFEDCBA98, 5, 1, 17)
 
 
@@ -299,7 +299,7 @@ def test_block_text_and_port_widths(tmp_path):
     assert str((tmp_path / "loop_logic.vvp").resolve()) in text
     lines = text.splitlines()
     assert sum("sky130_fd_sc_hd__buf_1" in line for line in lines) == len(cosim.INPUTS) == 11
-    assert sum("sky130_fd_sc_hd__inv_1" in line for line in lines) == len(cosim.OUTPUTS) == 53
+    assert sum("sky130_fd_sc_hd__inv_1" in line for line in lines) == len(cosim.OUTPUTS) == 54
     assert "delay=1e-12" in text and "rise_delay=1e-12" in text
 
     # d_cosim numbers the wrapper's ports in order, at most 32 bits each
@@ -314,7 +314,7 @@ def test_block_text_and_port_widths(tmp_path):
     assert max(widths) <= 32
 
 
-@pytest.mark.parametrize("change", [{"band": 64}, {"ki": 0}, {"ki": 9}, {"ofs": 16}, {"trim": [8] * 7}])
+@pytest.mark.parametrize("change", [{"band": 64}, {"ki": 0}, {"ki": 9}, {"ofs": 32}, {"trim": [8] * 7}])
 def test_block_rejects_bad_presets(tmp_path, change):
     preset_values = dict(band=32, dac=32, trim=[8] * 8, ofs=8, ki=4) | change
     with pytest.raises(ValueError):

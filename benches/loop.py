@@ -2,8 +2,6 @@
 import argparse
 import concurrent.futures
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,66 +13,46 @@ sys.path.insert(0, str(HERE))
 
 import cosim  # noqa: E402
 import measure  # noqa: E402
+import spice_run  # noqa: E402
+from spice_run import BenchError  # noqa: E402
 
 REF_HZ = 78.125e6
 DIVIDE = 8
-LSB = 15e-12
 KI = 4                      # Ki = 4/16
-FRAMES = 64
-UNTRIMMED_FRAMES = 44
-DAC_OFFSET = 16             # preset DAC against the expected lock code; fast, so the first frames err early
-PHASE_STEP = 60e-12         # REF phase error, applied once the ring runs injected
-PHASE_FRAME = 6
-JUDGED_FRAMES = 32
+TRIM_MID = 8
+OFS_MID = 16
+OFS_CODES = range(32)
+DAC_START_OFFSET = 3        # preset codes above the free-running lock code, so the first frames err early
+PHASE_STEP = 30e-12         # REF phase step, applied once the loop has closed
+STEP_FRAME = 10             # REF frame that carries the step
+CLOSED_FRAMES = 3           # frames within one code before the step that show the loop closed
+LOCK_COUNT = 32             # the lock detector's count of good frames
+SETTLE_FRAMES = 4
+JUDGED_FRAMES = 10
+FRAMES = STEP_FRAME + SETTLE_FRAMES + LOCK_COUNT + JUDGED_FRAMES + 2
+UNTRIMMED_FRAMES = 8 + JUDGED_FRAMES
+TIE_FRAMES = 5
 # 223 steps a cycle (7.17 ps): at exactly 8 ps the run stopped on a REF edge with 'timestep too small'.
 STEPS_PER_CYCLE = 223
-TRIM_MID = 8
 TRANSISTOR_CORNERS = ("tt",)  # corners at which the whole transistor loop runs
-OFS_MID = 8
+FIRST_EDGE = 2e-9
 CORE = ROOT / "spice" / "mdll_core.spice"
 STANDINS = ROOT / "benches" / "standins"
-KIT_CAP = "sky130_fd_pr__cap_mim_m3_1"
 LOAD_SIDE_UM = 4.6          # about 50 fF of MIM capacitor, the serializer's clock load
-
-# ngspice goes on after these, so they are read from the log
-FAILURES = re.compile(r"(?mi)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*mismatched xspice.*"
-                      r"|.*no such vector.*|.*interrupted due to error.*|.*unable to open.*)$")
+WAVES = ["ref", "start", "stop", "clk", "supply"]
 
 TRIM_NETS = [f"t{cell}_{bit}" for cell in range(8) for bit in range(4)]
 PORTS = (["ref", "clk"] + [f"band{bit}" for bit in range(6)] + [f"dac{bit}" for bit in range(6)] + TRIM_NETS
-         + [f"o{bit}" for bit in range(4)] + ["inj_en", "cal_tie"] + [f"q{bit}" for bit in range(8)]
+         + [f"o{bit}" for bit in range(5)] + ["inj_en", "cal_tie"] + [f"q{bit}" for bit in range(8)]
          + ["q_cal", "div_clk", "clk_ref", "vdd", "vss"])
 
 
-class BenchError(Exception):
-    pass
+# DECK PIECES
 
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run the bench through signoff")
-    return value
-
-
-def ngspice(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    # Batch runs print a progress line a time point; keep the rest
-    log = "\n".join(line for line in log.split("\n") if not line.startswith(" Reference value"))
-    (folder / f"{name}.log").write_text(log)
-    found = FAILURES.findall(log)
-    if done.returncode != 0 or found:
-        raise BenchError(f"ngspice failed on {name}.sp ({done.returncode}): {found[:2]}; see {folder / name}.log")
-    return log
-
-
-def models(standins):
+def models(env, standins):
     """The cells, with the named blocks replaced by their behavioural stand-ins (ngspice keeps the first definition)."""
     lines = [f".include {STANDINS / (block + '.spice')}" for block in standins]
-    return "\n".join(lines + [f".include {setting('SIGNOFF_NETLIST')}", f".include {CORE}"])
+    return "\n".join(lines + [f".include {env['netlist']}", f".include {CORE}"])
 
 
 def static_drivers(levels):
@@ -92,25 +70,45 @@ def core_instance():
 
 def supplies(vdd):
     return "\n".join([f"Vdd vdd 0 {vdd}", f"Vdd_dig vdd_dig 0 {vdd}", "Vss vss 0 0",
-                      f"XCload clk vss {KIT_CAP} w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}"])
+                      f"XCload clk vss {spice_run.KIT_CAP} w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}"])
 
 
 def bits(name, value, width):
     return {f"{name}{bit}": (value >> bit) & 1 for bit in range(width)}
 
 
+def trim_bits(trim):
+    return {f"t{cell}_{bit}": (code >> bit) & 1 for cell, code in enumerate(trim) for bit in range(4)}
+
+
+def ref_source(vdd, frames, step_at=None, step=0.0):
+    """REF from a 50 ohm source with 100 ps edges, its phase stepped from frame step_at on."""
+    period, edge = 1 / REF_HZ, 100e-12
+    points = [(0.0, 0.0)]
+    for frame in range(frames):
+        start = FIRST_EDGE + frame * period + (step if step_at is not None and frame >= step_at else 0.0)
+        points += [(start, 0.0), (start + edge, vdd), (start + period / 2, vdd), (start + period / 2 + edge, 0.0)]
+    text = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
+    return f"Vref ref_source vss pwl({text})\nRref ref_source ref 50"
+
+
+def time_step():
+    return 1 / (REF_HZ * DIVIDE * STEPS_PER_CYCLE)
+
+
 # BAND CHOICE
 
-def ring_frequencies(folder, standins, vdd, points, name):
+def ring_frequencies(env, folder, standins, points, name):
     """Free-running frequency at each (band, DAC code), with the divider and output buffer in place.
 
     The TDC hangs on the gated start and stop nodes, which are idle while the ring runs free, so its
     stand-in serves here and saves most of the run's devices.
     """
+    vdd = env["vdd"]
     period = 1 / (REF_HZ * DIVIDE)
     stop = 24 * period
     levels = {**bits("band", 0, 6), **bits("dac", 0, 6), "inj_en": 0, "cal_tie": 0,
-              **{net: (TRIM_MID >> int(net[-1])) & 1 for net in TRIM_NETS}, **bits("o", OFS_MID, 4)}
+              **trim_bits([TRIM_MID] * 8), **bits("o", OFS_MID, 5)}
     runs = []
     for band, dac in points:
         runs += [f"alter Vset_band{bit} dc = {0 if (band >> bit) & 1 else vdd}" for bit in range(6)]
@@ -118,9 +116,9 @@ def ring_frequencies(folder, standins, vdd, points, name):
         runs += [f"tran {period / 50:.4g} {stop:.4g}", f"wrdata {name}_{band}_{dac}.txt v(x1.ring_out)", "destroy all"]
     deck = "\n".join([
         "Gemline ring frequency at the loop's bands",
-        f".include {setting('SIGNOFF_HEADER')}",
-        models(sorted({*standins, "vernier_tdc"})),
-        f".include {cosim.CELLS}",
+        f".include {env['header']}",
+        models(env, sorted({*standins, "vernier_tdc"})),
+        f".include {env['cells']}",
         supplies(vdd),
         "Vref ref vss 0",
         core_instance(),
@@ -128,7 +126,7 @@ def ring_frequencies(folder, standins, vdd, points, name):
         ".ic v(x1.ring_out)=0",
         ".option klu",
         ".control", "set num_threads=1", "save v(x1.ring_out)", *runs, ".endc", ".end", ""])
-    ngspice(folder, name, deck)
+    spice_run.run(folder, name, deck)
     found = {}
     for band, dac in points:
         time, value = measure.read_wrdata(folder / f"{name}_{band}_{dac}.txt", ["out"])["out"]
@@ -137,196 +135,297 @@ def ring_frequencies(folder, standins, vdd, points, name):
     return found
 
 
-def choose_band(folder, standins, vdd):
-    """The band nearest the target at DAC 32, and the DAC code that should lock it.
+def bracket(frequencies, target):
+    """The bands either side of the target in a coarse sweep, and a first guess between them.
 
-    A coarse sweep, then the neighbours of the band interpolated in log frequency (the band step is
-    close to geometric), then both DAC ends of the chosen band for its gain.
+    The band step is close to geometric, so the guess interpolates in log frequency.
     """
-    target = REF_HZ * DIVIDE
-    coarse = {band: f for (band, _), f in ring_frequencies(folder, standins, vdd, [(band, 32) for band in (0, 16, 32, 48, 63)], "coarse").items()}
-    below = [band for band, frequency in coarse.items() if frequency <= target]
-    above = [band for band, frequency in coarse.items() if frequency > target]
+    below = [band for band, frequency in frequencies.items() if frequency <= target]
+    above = [band for band, frequency in frequencies.items() if frequency > target]
     if not below or not above:
-        raise BenchError(f"no band reaches {target / 1e6:.1f} MHz at DAC 32: {coarse}")
+        raise BenchError(f"no band reaches {target / 1e6:.1f} MHz at DAC 32: "
+                         + ", ".join(f"{band}:{value / 1e6:.1f}" for band, value in sorted(frequencies.items())))
     low, high = max(below), min(above)
-    share = np.log(target / coarse[low]) / np.log(coarse[high] / coarse[low])
-    guess = int(round(low + share * (high - low)))
-    near = [(band, dac) for band in range(guess - 2, guess + 3) if low < band < high for dac in (32,)]
-    every = {**coarse, **{band: f for (band, _), f in ring_frequencies(folder, standins, vdd, near, "fine").items()}}
-    band = min(every, key=lambda key: abs(every[key] - target))
+    if low > high:
+        raise BenchError(f"band {low} runs faster than band {high}: the band code is not monotonic")
+    share = np.log(target / frequencies[low]) / np.log(frequencies[high] / frequencies[low])
+    return low, high, int(round(low + share * (high - low)))
 
-    ends = ring_frequencies(folder, standins, vdd, [(band, 0), (band, 63)], "ends")
-    low_end, high_end = ends[band, 0], ends[band, 63]
+
+def nearest_band(frequencies, target):
+    """The band whose frequency lies nearest the target; a tie goes to the lower band."""
+    if not frequencies:
+        raise BenchError("no band was measured")
+    return min(sorted(frequencies), key=lambda band: abs(frequencies[band] - target))
+
+
+def lock_code(low_end, high_end, target):
+    """The DAC code at which a band spanning low_end (code 0) to high_end (code 63) reaches the target."""
+    if not low_end < high_end:
+        raise BenchError(f"the band runs at {low_end / 1e6:.1f} MHz at code 0 and {high_end / 1e6:.1f} MHz at "
+                         "code 63: the DAC does not raise the frequency")
     if not low_end < target < high_end:
-        raise BenchError(f"band {band} spans {low_end / 1e6:.1f} to {high_end / 1e6:.1f} MHz, which misses the target")
-    lock = int(round(63 * (target - low_end) / (high_end - low_end)))
-    return band, lock, every, (low_end, high_end)
+        raise BenchError(f"the band spans {low_end / 1e6:.1f} to {high_end / 1e6:.1f} MHz, which misses "
+                         f"{target / 1e6:.1f} MHz")
+    return int(round(63 * (target - low_end) / (high_end - low_end)))
 
 
-# TRIM
+def choose_band(env, folder, standins):
+    """The band nearest the target at DAC 32, its DAC ends, and the free-running lock code."""
+    target = REF_HZ * DIVIDE
+    coarse = {band: f for (band, _), f in
+              ring_frequencies(env, folder, standins, [(band, 32) for band in (0, 16, 32, 48, 63)], "coarse").items()}
+    low, high, guess = bracket(coarse, target)
+    near = [(band, 32) for band in range(guess - 2, guess + 3) if low < band < high]
+    every = dict(coarse)
+    if near:
+        every.update({band: f for (band, _), f in ring_frequencies(env, folder, standins, near, "fine").items()})
+    band = nearest_band(every, target)
+    ends = ring_frequencies(env, folder, standins, [(band, 0), (band, 63)], "ends")
+    low_end, high_end = ends[band, 0], ends[band, 63]
+    return band, lock_code(low_end, high_end, target), every, (low_end, high_end)
 
-def trim_search(folder, vdd):
-    """Trim codes that set every Vernier cell's step nearest the target at this corner, by the TDC bench's own search."""
+
+# TDC TRIM, THRESHOLDS AND OFFSET
+
+def tdc_calibration(env, folder):
+    """Trim codes from the TDC bench's own search at this corner, and the thresholds at every offset code."""
     import tdc
 
-    work = folder / "trim"
+    work = folder / "tdc"
     work.mkdir(exist_ok=True)
-    header, netlist = Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST"))
-    deck = work / "tdc.cir"
-    tdc.write_deck(deck, header, netlist, cosim.CELLS, vdd)
-    spice = tdc.Ngspice(deck, work / "ngspice.log")
-    log = []
-    try:
-        bench = tdc.Tdc(spice, vdd)
-        bench.set_offset(OFS_MID)
-        codes, _ = tdc.trim_from_top(bench, log)
-    finally:
-        spice.close()
-    (work / "trim.txt").write_text("\n".join(log) + "\n")
-    return codes
+    return tdc.calibrate(work, env["header"], env["netlist"], env["cells"], env["vdd"], list(OFS_CODES))
+
+
+def tied_skew(env, folder, band, dac, trim):
+    """Stop minus start at the TDC's pins with cal_tie high: both mux-branch replicas carry REF's edge.
+
+    That is the skew that the TDC must read as zero, since the two replicas stand for the two paths
+    into the injection point. Every block is transistors, driven at static codes.
+    """
+    vdd = env["vdd"]
+    name = "tie"
+    stop = FIRST_EDGE + TIE_FRAMES / REF_HZ
+    levels = {**bits("band", band, 6), **bits("dac", dac, 6), "inj_en": 0, "cal_tie": 1,
+              **trim_bits(trim), **bits("o", OFS_MID, 5)}
+    saved = "v(ref) v(x1.start) v(x1.stop)"
+    deck = "\n".join([
+        "Gemline tied start and stop at the TDC's pins",
+        f".include {env['header']}",
+        models(env, []),
+        f".include {env['cells']}",
+        supplies(vdd),
+        ref_source(vdd, TIE_FRAMES + 1),
+        core_instance(),
+        static_drivers(levels),
+        ".ic v(x1.ring_out)=0",
+        ".option klu",
+        ".control", "set num_threads=1", f"save {saved}",
+        f"tran {time_step():.4g} {stop:.4g}", f"wrdata {name}.txt {saved}", ".endc", ".end", ""])
+    spice_run.run(folder, name, deck)
+    waves = measure.read_wrdata(folder / f"{name}.txt", ["ref", "start", "stop"])
+    start = measure.crossings(*waves["start"], vdd / 2, "rise")
+    stop_edges = measure.crossings(*waves["stop"], vdd / 2, "rise")
+    start = start[start > FIRST_EDGE + 1.5 / REF_HZ]
+    start = start[start < FIRST_EDGE + (TIE_FRAMES - 0.5) / REF_HZ]
+    errors = measure.frame_errors(start, stop_edges)
+    return float(np.mean(errors)), errors
+
+
+def offset_code(thresholds, skew):
+    """The offset code whose zero bin is centred nearest the tied skew (s)."""
+    if not thresholds:
+        raise BenchError("no offset code has thresholds")
+    centres = {}
+    for code, values in thresholds.items():
+        values = np.asarray(values, dtype=float) * 1e-12
+        if len(values) != 8 or np.any(np.diff(values) <= 0):
+            raise BenchError(f"offset code {code}: thresholds are not eight ascending values: {values}")
+        centres[code] = 0.5 * (values[3] + values[4])
+    return min(sorted(centres), key=lambda code: abs(centres[code] - skew)), centres
+
+
+def code_window(thresholds):
+    """Input delays (s) over which the TDC reads -1, 0 or +1."""
+    values = np.asarray(thresholds, dtype=float) * 1e-12
+    return float(values[2]), float(values[5])
 
 
 # LOOP
 
-def ref_source(vdd, frames, first, step_at, step):
-    """REF from a 50 ohm source with 100 ps edges, its phase stepped from frame step_at on."""
-    period, edge = 1 / REF_HZ, 100e-12
-    points = [(0.0, 0.0)]
-    for frame in range(frames):
-        start = first + frame * period + (step if frame >= step_at else 0.0)
-        points += [(start, 0.0), (start + edge, vdd), (start + period / 2, vdd), (start + period / 2 + edge, 0.0)]
-    text = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
-    return f"Vref ref_source vss pwl({text})\nRref ref_source ref 50"
-
-
-def loop_run(folder, standins, vdd, band, dac, trim, name, frames, judged=True):
+def loop_run(env, folder, standins, band, dac, trim, ofs, name, frames, step_at=None, step=0.0):
     folder = folder / name
     folder.mkdir(exist_ok=True)
-    logic = cosim.logic_block(folder, band=band, dac=dac, trim=trim, ofs=OFS_MID, ki=KI, vdd=vdd)
-    first = 2e-9
-    stop = first + frames / REF_HZ
-    step = 1 / (REF_HZ * DIVIDE * STEPS_PER_CYCLE)
-    saved = "v(ref) v(x1.start) v(x1.stop) v(clk) v(locked) i(vdd)"
+    vdd = env["vdd"]
+    logic = cosim.logic_block(folder, band=band, dac=dac, trim=trim, ofs=ofs, ki=KI, vdd=vdd)
+    stop = FIRST_EDGE + frames / REF_HZ
+    saved = "v(ref) v(x1.start) v(x1.stop) v(clk) i(vdd)"
     deck = "\n".join([
         "Gemline transistor loop",
-        f".include {setting('SIGNOFF_HEADER')}",
-        models(standins),
+        f".include {env['header']}",
+        models(env, standins),
         logic,
         supplies(vdd),
-        ref_source(vdd, frames + 1, first, PHASE_FRAME, PHASE_STEP),
+        ref_source(vdd, frames + 1, step_at, step),
         core_instance(),
         ".ic v(x1.ring_out)=0",
         ".option klu",
         ".control", "set num_threads=1", f"save {saved}",
-        f"tran {step:.4g} {stop:.4g}", f"wrdata loop.txt {saved}", ".endc", ".end", ""])
-    ngspice(folder, "loop", deck)
-    if not judged:
-        return None
-    waves = measure.read_wrdata(folder / "loop.txt", ["ref", "start", "stop", "clk", "locked", "supply"])
-    return judge(waves, vdd, first, frames)
+        f"tran {time_step():.4g} {stop:.4g}", f"wrdata loop.txt {saved}", ".endc", ".end", ""])
+    began = os.times()
+    spice_run.run(folder, "loop", deck)
+    done = os.times()
+    return (*read_run(folder), done.children_user - began.children_user)
 
 
-def judge(waves, vdd, first, frames):
-    """Figures of the last judged frames. A figure that can't be measured is left out, with its reason."""
+def read_run(folder):
+    """The saved waves of a loop run and the logic's frame trace."""
+    waves = measure.read_wrdata(Path(folder) / "loop.txt", WAVES)
+    return waves, measure.read_trace(Path(folder) / "logic_trace.txt")
+
+
+def judge(waves, trace, vdd, frames, window, step_time=None):
+    """Figures of the last judged frames of a loop run.
+
+    window is the TDC's span of input delays for codes -1 to +1 at this corner (s). step_time is
+    the time of REF's phase step, whose frames before it must show the loop already closed.
+    """
     period = 1 / REF_HZ
-    end = first + frames * period
-    window = (end - (JUDGED_FRAMES + 1) * period, end - 0.5 * period)
-    found, reasons = {}, {}
-
+    found, reasons = {}, []
+    missing = [name for name in WAVES if name not in waves]
+    if missing:
+        raise measure.MeasureError("no wave of " + ", ".join(missing))
+    trace = np.asarray(trace, dtype=float)
+    if trace.ndim != 2 or trace.shape[1] != 5:
+        raise measure.MeasureError(f"trace: expected rows of 5 fields, got shape {trace.shape}")
     ref = measure.crossings(*waves["ref"], vdd / 2, "rise")
-    ref = ref[(ref > window[0]) & (ref < window[1])]
+    end = FIRST_EDGE + frames * period
+    edges = ref[ref < end - 0.5 * period][-(JUDGED_FRAMES + 1):]
+    if len(edges) < JUDGED_FRAMES + 1:
+        raise measure.MeasureError(f"{len(edges)} REF edges in the judged part, {JUDGED_FRAMES + 1} needed")
+    opened, closed = edges[0], edges[-1]
+
+    # Logic's trace: one row a clk_ref edge, each edge 1.2 to 4 ns after its REF edge
+    rows = trace[(trace[:, 0] > opened) & (trace[:, 0] < closed)]
+    if len(rows) != JUDGED_FRAMES:
+        raise measure.MeasureError(f"{len(rows)} clk_ref edges in the trace over the judged frames, "
+                                   f"{JUDGED_FRAMES} expected")
     start = measure.crossings(*waves["start"], vdd / 2, "rise")
     stop = measure.crossings(*waves["stop"], vdd / 2, "rise")
-    start = start[(start > window[0]) & (start < window[1])]
-    stop = stop[(stop > window[0] - period / 2) & (stop < window[1] + period / 2)]
+    start = start[(start > opened - 0.5 * period) & (start < closed - 0.5 * period)]
+    stop = stop[(stop > opened - period) & (stop < closed)]
     try:
         errors = measure.frame_errors(start, stop)
         found["frame_error_ps"] = errors * 1e12
-        flag = waves["locked"][1][-1]
-        found["locked"] = measure.lock_decision(flag, errors, LSB, vdd, frames=JUDGED_FRAMES) if len(errors) >= JUDGED_FRAMES else 0
+        found["locked"], why = measure.lock_decision(rows[:, 4], rows[:, 2], errors, window)
+        reasons += why
     except measure.MeasureError as error:
         # A loop that drops its stop edges has not locked.
-        found["locked"], reasons["frame_error_ps"] = 0, str(error)
+        found["locked"] = 0
+        reasons.append(f"frame errors not measured: {error}")
+    found["lock_code"] = int(np.round(np.median(rows[:, 2])))
+
+    if step_time is not None:
+        before = trace[trace[:, 0] < step_time]
+        if len(before) < CLOSED_FRAMES or np.any(np.abs(before[-CLOSED_FRAMES:, 1]) > 1):
+            found["locked"] = 0
+            reasons.append(f"the phase step at {step_time * 1e9:.1f} ns came before the loop had closed "
+                           f"(codes before it: {[int(code) for code in before[-CLOSED_FRAMES:, 1]]})")
 
     time, clk = waves["clk"]
-    try:
-        found["dj_pp_ps"] = measure.deterministic_jitter(measure.crossings(time, clk, vdd / 2, "rise"), ref, DIVIDE).peak_to_peak * 1e12
-    except measure.MeasureError as error:
-        reasons["dj_pp_ps"] = str(error)
-    keep = (time > ref[0]) & (time < ref[-1])
+    jitter = measure.deterministic_jitter(measure.crossings(time, clk, vdd / 2, "rise"), edges, DIVIDE)
+    found["dj_pp_ps"] = jitter.peak_to_peak * 1e12
+    found["injected_ps"] = jitter.injected_worst * 1e12
+    found["cycle_ps"] = measure.cycle_deviations(measure.crossings(time, clk, vdd / 2, "rise"), edges,
+                                                 DIVIDE).mean(axis=0) * 1e12
+    keep = (time > opened) & (time < closed)
     duty = measure.duty_cycles(time[keep], clk[keep], vdd / 2)
     found["duty_min_pct"], found["duty_max_pct"] = float(duty.min()), float(duty.max())
     time, current = waves["supply"]
-    found["power_mw"] = measure.supply_power(time, current, vdd, ref[0], ref[-1]) * 1e3
+    found["power_mw"] = measure.supply_power(time, current, vdd, opened, closed) * 1e3
     found["reasons"] = reasons
+    found["frames"] = (int(round((opened - FIRST_EDGE) * REF_HZ)), int(round((closed - FIRST_EDGE) * REF_HZ)))
     return found
 
 
 def main():
     parser = argparse.ArgumentParser(description="Closed MDLL loop at one corner.")
     parser.add_argument("--standins", default="", help="blocks to replace by behavioural stand-ins, with commas")
-    parser.add_argument("--timing", type=int, metavar="FRAMES",
-                        help="time one trimmed run of this many frames at the preset DAC code, and print no figures")
     args = parser.parse_args()
     standins = [block for block in args.standins.split(",") if block]
-    # Under signoff sim the frame count of a timing run comes from the environment.
-    timing = args.timing or int(os.environ.get("GEMLINE_LOOP_TIMING", "0"))
 
-    folder = Path(setting("SIGNOFF_DIR")).resolve()
-    vdd = float(setting("SIGNOFF_VDD"))
-    corner = setting("SIGNOFF_CORNER")
-    if corner not in TRANSISTOR_CORNERS and not timing:
-        # The whole transistor loop takes over 30 CPU-minutes a corner, and the fallback
-        # pair of runs (behavioural settling run and ten transistor frames) is not built
-        # yet, so at this corner only the band that the loop would use is measured.
-        band, lock, table, ends = choose_band(folder, standins, vdd)
+    env = spice_run.environment()
+    folder, corner = env["folder"], env["corner"]
+    print(f"# loop bench at {corner}: band choice, TDC trim and thresholds, tied skew", flush=True)
+    if corner not in TRANSISTOR_CORNERS:
+        # The whole transistor loop takes over 30 CPU-minutes a corner, and the pair of runs that
+        # stands in for it there is not built yet, so at this corner only the band is measured.
+        band, lock, table, ends = choose_band(env, folder, standins)
         print(f"# band {band} at DAC 32: " + ", ".join(f"{key}:{value / 1e6:.1f}" for key, value in sorted(table.items())))
-        print(f"# band {band} spans {ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz; expected lock near DAC {lock}")
+        print(f"# band {band} spans {ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz; free-running lock code {lock}")
         print(f"# the transistor loop is not run at {corner}: no loop figure is printed here")
         return
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        chosen = pool.submit(choose_band, folder, standins, vdd)
-        trimmed = pool.submit(trim_search, folder, vdd)
+        chosen = pool.submit(choose_band, env, folder, standins)
+        calibrated = pool.submit(tdc_calibration, env, folder)
         band, lock, table, ends = chosen.result()
-        trim = trimmed.result()
+        calibration = calibrated.result()
+    trim = calibration["trim"]
     print(f"# band {band} at DAC 32: " + ", ".join(f"{key}:{value / 1e6:.1f}" for key, value in sorted(table.items())))
-    print(f"# band {band} spans {ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz; expected lock near DAC {lock}")
-    print(f"# trim codes at this corner, cells 0 to 7: {' '.join(map(str, trim))}")
+    print(f"# band {band} spans {ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz; free-running lock code {lock}")
+    print(f"# trim codes at this corner, cells 0 to 7: {' '.join(map(str, trim))}", flush=True)
 
-    if timing:
-        began = os.times()
-        loop_run(folder, standins, vdd, band, min(max(lock + DAC_OFFSET, 0), 63), trim, "timing", timing, judged=False)
-        done = os.times()
-        print(f"# {timing} frames took {done.children_user - began.children_user:.0f} s of ngspice CPU")
-        return
+    skew, tied = tied_skew(env, folder, band, lock, trim)
+    ofs, centres = offset_code(calibration["thresholds_ps"], skew)
+    window = code_window(calibration["thresholds_ps"][ofs])
+    print(f"# tied skew at the TDC's pins {skew * 1e12:.2f} ps (frames: "
+          + " ".join(f"{value * 1e12:.2f}" for value in tied) + f"); offset code {ofs}, zero bin centred at "
+          f"{centres[ofs] * 1e12:.2f} ps; codes -1..+1 span {window[0] * 1e12:.1f} to {window[1] * 1e12:.1f} ps",
+          flush=True)
 
-    # The judged run enters 16 codes off. The untrimmed run only needs its locked frames, so it
-    # enters at the expected lock code.
-    runs = {"trimmed": (min(max(lock + DAC_OFFSET, 0), 63), trim, FRAMES), "untrimmed": (lock, [TRIM_MID] * 8, UNTRIMMED_FRAMES)}
+    # The judged run enters a few codes off and takes a phase step once closed; the untrimmed run
+    # only needs its settled frames, so it enters at the free-running lock code.
+    step_time = FIRST_EDGE + STEP_FRAME / REF_HZ
+    start_code = min(max(lock + DAC_START_OFFSET, 0), 63)
+    runs = {"trimmed": dict(dac=start_code, trim=trim, frames=FRAMES, step_at=STEP_FRAME, step=PHASE_STEP),
+            "untrimmed": dict(dac=lock, trim=[TRIM_MID] * 8, frames=UNTRIMMED_FRAMES)}
+    print(f"# trimmed run: {FRAMES} frames from DAC {start_code}, {PHASE_STEP * 1e12:.0f} ps REF step at frame "
+          f"{STEP_FRAME}; untrimmed run: {UNTRIMMED_FRAMES} frames from DAC {lock}; "
+          f"{STEPS_PER_CYCLE} steps a ring cycle", flush=True)
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
-        futures = {name: pool.submit(loop_run, folder, standins, vdd, band, dac, codes, name, frames)
-                   for name, (dac, codes, frames) in runs.items()}
+        futures = {name: pool.submit(loop_run, env, folder, standins, band, run["dac"], run["trim"], ofs, name,
+                                     run["frames"], run.get("step_at"), run.get("step", 0.0))
+                   for name, run in runs.items()}
         results = {name: future.result() for name, future in futures.items()}
 
-    judged, untrimmed = results["trimmed"], results["untrimmed"]
-    for name, result in results.items():
-        for figure, reason in result["reasons"].items():
-            print(f"# {name} run: {figure} not measured: {reason}")
+    judged = judge(*results["trimmed"][:2], env["vdd"], FRAMES, window, step_time)
+    untrimmed = judge(*results["untrimmed"][:2], env["vdd"], UNTRIMMED_FRAMES, window)
+    for name, result in (("trimmed", judged), ("untrimmed", untrimmed)):
+        print(f"# {name} run: judged frames {result['frames'][0]} to {result['frames'][1]}, "
+              f"{results[name][2]:.0f} s of ngspice CPU")
+        for reason in result["reasons"]:
+            print(f"# {name} run: not locked: {reason}")
     if "frame_error_ps" in judged:
-        print("# frame errors over the judged frames (ps): " + " ".join(f"{value:.1f}" for value in judged["frame_error_ps"]))
-    figures = [("locked", judged, "locked", "{}"), ("dj_pp_ps", judged, "dj_pp_ps", "{:.2f}"),
-               ("dj_untrimmed_pp_ps", untrimmed, "dj_pp_ps", "{:.2f}"), ("duty_min_pct", judged, "duty_min_pct", "{:.2f}"),
-               ("duty_max_pct", judged, "duty_max_pct", "{:.2f}"), ("power_mw", judged, "power_mw", "{:.3f}")]
-    for name, result, key, form in figures:
-        if key in result:
-            print(f"{name} = " + form.format(result[key]))
+        print("# frame errors at the TDC's pins over the judged frames (ps): "
+              + " ".join(f"{value:.1f}" for value in judged["frame_error_ps"]))
+    print("# each cycle's period less REF's over 8, cycle 0 starting at the injected edge (ps): "
+          + " ".join(f"{value:.1f}" for value in judged["cycle_ps"]))
+    print(f"# lock code {judged['lock_code']} against the free-running lock code {lock}")
+    print("# figures from the schematic transistor loop at tt: the trimmed run, and dj_untrimmed from the untrimmed run")
+    figures = [("locked", judged["locked"], "{}"), ("dj_pp_ps", judged["dj_pp_ps"], "{:.2f}"),
+               ("dj_untrimmed_pp_ps", untrimmed["dj_pp_ps"], "{:.2f}"),
+               ("duty_min_pct", judged["duty_min_pct"], "{:.2f}"), ("duty_max_pct", judged["duty_max_pct"], "{:.2f}"),
+               ("power_mw", judged["power_mw"], "{:.3f}"), ("injected_ps", judged["injected_ps"], "{:.2f}"),
+               ("lock_code", judged["lock_code"], "{}"), ("free_lock_code", lock, "{}"),
+               ("tied_skew_ps", skew * 1e12, "{:.2f}"), ("ofs_code", ofs, "{}")]
+    for name, value, form in figures:
+        print(f"{name} = " + form.format(value))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, RuntimeError, ValueError) as error:
+    except (BenchError, measure.MeasureError, RuntimeError, ValueError, KeyError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

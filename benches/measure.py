@@ -250,13 +250,12 @@ class Jitter:
         return float(self.injected[np.argmax(np.abs(self.injected))])
 
 
-def deterministic_jitter(out_edges, ref_edges, n=8):
-    """Time interval error of the output's rising edges over the frames bounded by the REF edges.
+def frame_edges(out_edges, ref_edges, n=8):
+    """The output's rising edges grouped by frame, one row a frame of n edges.
 
-    Frame k runs from REF edge k to edge k + 1 and must hold exactly n output edges. Its ideal
-    grid has period (ref[k + 1] - ref[k]) / n from REF edge k, and one common offset (the mean
-    error) is removed. The first edge of a frame is taken to be the one that REF's edge
-    replaced, so the delay from REF to that edge must be less than one output period.
+    Frame k runs from REF edge k to edge k + 1 and must hold exactly n output edges. The first
+    edge of a frame is taken to be the one that REF's edge replaced, so the delay from REF to that
+    edge must be less than one output period.
     """
     n = _count("n", n, 2)
     out = _edges("output edges", out_edges)
@@ -275,19 +274,37 @@ def deterministic_jitter(out_edges, ref_edges, n=8):
         raise MeasureError(f"output edges are not locked to a grid of {n} a REF period")
     offset = (np.angle(phasor) / (2 * np.pi)) % 1.0
 
-    # Output edges of each frame
     bounds = ref + (offset - 0.5) * np.append(step, step[-1])
     first = np.searchsorted(out, bounds[:-1], side="left")
     after = np.searchsorted(out, bounds[1:], side="left")
     for k, count in enumerate(after - first):
         if count != n:
             raise MeasureError(f"frame {k} (REF edge at {ref[k]:.6e} s) holds {count} output edges, expected {n}")
-    edges = out[first[:, None] + np.arange(n)]
+    return out[first[:, None] + np.arange(n)], ref, step
 
+
+def deterministic_jitter(out_edges, ref_edges, n=8):
+    """Time interval error of the output's rising edges over the frames bounded by the REF edges.
+
+    Each frame's ideal grid has period (ref[k + 1] - ref[k]) / n from REF edge k, and one common
+    offset (the mean error) is removed.
+    """
+    edges, ref, step = frame_edges(out_edges, ref_edges, n)
     error = edges - (ref[:-1, None] + np.arange(n) * step[:, None])
     tie = error - error.mean()
     injected = (edges[1:, 0] - edges[:-1, -1]) - (edges[:-1, -1] - edges[:-1, 0]) / (n - 1)
     return Jitter(float(tie.max() - tie.min()), tie, injected)
+
+
+def cycle_deviations(out_edges, ref_edges, n=8):
+    """Each output cycle's period less REF's period over n (s), one row a frame but the last.
+
+    Column 0 is the cycle that starts at the injected edge, and column n - 1 the cycle that ends
+    at the next frame's injected edge.
+    """
+    edges, ref, step = frame_edges(out_edges, ref_edges, n)
+    periods = np.diff(np.concatenate((edges[:-1], edges[1:, :1]), axis=1), axis=1)
+    return periods - step[:-1, None]
 
 
 # DUTY CYCLE
@@ -315,23 +332,69 @@ def duty_max(time, value, level):
 
 # LOCK
 
-def lock_decision(flag_level, frame_errors, lsb, supply, frames=32):
-    """1 when the locked flag is high and each of the last `frames` frame errors lies within +-1 LSB, else 0.
+def lock_decision(flags, dac_codes, frame_errors, window):
+    """1 when the loop holds lock over the judged frames, else 0, with the reasons for a 0.
 
-    flag_level (V) is high above half the supply (V). frame_errors and lsb are in seconds.
+    flags are the logic's locked flag (0 or 1) and dac_codes its DAC code at each clk_ref edge of
+    the judged frames. Lock needs the flag high at every edge, every DAC code within one code of
+    the window's median, and every frame error (s) inside window = (low, high), the span of input
+    delays over which the TDC reads -1, 0 or +1 at this corner.
     """
-    supply = _positive("supply", supply)
-    flag = _scalar("flag level", flag_level)
-    if not -0.1 * supply <= flag <= 1.1 * supply:
-        raise MeasureError(f"flag level {flag} V lies outside the rails of a {supply} V supply")
-    lsb = _positive("lsb", lsb)
-    frames = _count("frames", frames, 1)
+    flags = _vector("lock flags", flags)
+    codes = _vector("DAC codes", dac_codes)
     errors = _vector("frame errors", frame_errors)
-    if len(errors) < frames:
-        raise MeasureError(f"{len(errors)} frames measured, at least {frames} are needed")
+    for name, values in (("lock flags", flags), ("DAC codes", codes), ("frame errors", errors)):
+        if len(values) == 0:
+            raise MeasureError(f"{name}: no frame to judge")
+    if np.any((flags != 0) & (flags != 1)):
+        raise MeasureError(f"lock flags: not all 0 or 1: {flags}")
+    if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes > 63)):
+        raise MeasureError(f"DAC codes: not all whole codes from 0 to 63: {codes}")
+    if len(window) != 2:
+        raise MeasureError(f"window: expected (low, high), got {window!r}")
+    low, high = _scalar("window low", window[0]), _scalar("window high", window[1])
+    if not high > low:
+        raise MeasureError(f"window: {low:.3e} s to {high:.3e} s is empty")
 
-    settled = bool(np.all(np.abs(errors[-frames:]) <= lsb))
-    return int(flag > 0.5 * supply and settled)
+    reasons = []
+    if not np.all(flags == 1):
+        reasons.append(f"the locked flag is low at {int(np.sum(flags != 1))} of {len(flags)} clk_ref edges")
+    centre = np.round(np.median(codes))
+    if np.any(np.abs(codes - centre) > 1):
+        reasons.append(f"the DAC code moves over {int(codes.min())} to {int(codes.max())}")
+    outside = (errors <= low) | (errors >= high)
+    if np.any(outside):
+        reasons.append(f"{int(np.sum(outside))} of {len(errors)} frame errors lie outside "
+                       f"{low * 1e12:.1f} to {high * 1e12:.1f} ps")
+    return int(not reasons), reasons
+
+
+def read_trace(path):
+    """Rows of the logic's frame trace: time (s), code, DAC code, accumulator fraction and lock flag."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [int(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of integers: {line[:60]!r}") from None
+        if len(values) != 5:
+            raise MeasureError(f"{path}:{number}: {len(values)} fields, expected 5")
+        time, code, dac, frac, flag = values
+        if not (-4 <= code <= 4 and 0 <= dac <= 63 and 0 <= frac <= 15 and flag in (0, 1)):
+            raise MeasureError(f"{path}:{number}: field out of range: {line[:60]!r}")
+        rows.append((time * 1e-12, code, dac, frac, flag))
+    if not rows:
+        raise MeasureError(f"{path}: no frame in the trace")
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{path}: trace times do not increase")
+    return np.array(rows)
 
 
 # POWER

@@ -14,6 +14,8 @@ from measure import (
     frequency,
     levels_at,
     lock_decision,
+    read_trace,
+    cycle_deviations,
     read_wrdata,
     supply_power,
     tdc_codes,
@@ -377,6 +379,34 @@ def test_deterministic_jitter_rejects(change, message):
         deterministic_jitter(out, ref)
 
 
+# CYCLE DEVIATIONS
+
+@pytest.mark.parametrize("drift", [2 * PS, -3 * PS])
+def test_cycle_deviations_known(drift):
+    out, ref = locked_edges(ring_errors(5, drift))
+    deviations = cycle_deviations(out, ref)
+    assert deviations.shape == (4, 8)
+    np.testing.assert_allclose(deviations[:, :7], drift, rtol=0, atol=1e-16)
+    np.testing.assert_allclose(deviations[:, 7], -7 * drift, rtol=0, atol=1e-16)
+
+
+@pytest.mark.parametrize("cycle", [0, 5])
+def test_cycle_deviations_long_cycle_in_either_place(cycle):
+    errors = np.zeros((4, 8))
+    errors[1, cycle + 1:] += 10 * PS
+    out, ref = locked_edges(errors)
+    deviations = cycle_deviations(out, ref)
+    assert deviations[1, cycle] == pytest.approx(10 * PS, abs=1e-16)
+    assert deviations[1, 7] == pytest.approx(-10 * PS, abs=1e-16)
+    assert np.sum(np.abs(deviations) > 1e-15) == 2
+
+
+def test_cycle_deviations_needs_two_frames():
+    out, ref = locked_edges(np.zeros((1, 8)))
+    with pytest.raises(MeasureError, match="at least three"):
+        cycle_deviations(out, ref[:2])
+
+
 # DUTY CYCLE
 
 def test_duty_cycles_known():
@@ -408,64 +438,115 @@ def test_duty_cycles_rejects_a_flat_signal():
 
 # LOCK
 
-def settled_errors(frames=40):
-    errors = np.full(frames, 0.6 * LSB)
-    errors[::3] *= -1
-    errors[:4] = [9 * LSB, -7 * LSB, 4 * LSB, -2 * LSB]
-    return errors
+WINDOW = (-30 * PS, 17 * PS)     # an unequal TDC window, so a swapped sign shows
+
+
+def judged(frames=10):
+    flags = np.ones(frames)
+    codes = np.full(frames, 33.0)
+    codes[::2] = 34
+    errors = np.linspace(-20 * PS, 10 * PS, frames)
+    return flags, codes, errors
 
 
 def test_lock_decision_locked():
-    assert lock_decision(VDD, settled_errors(), LSB, VDD) == 1
+    assert lock_decision(*judged(), WINDOW) == (1, [])
 
 
-def test_lock_decision_bound_is_inclusive():
-    assert lock_decision(VDD, np.full(32, LSB), LSB, VDD) == 1
-    assert lock_decision(VDD, np.full(32, -LSB), LSB, VDD) == 1
+@pytest.mark.parametrize("index", [0, -1])
+def test_lock_decision_flag_low_at_one_edge(index):
+    flags, codes, errors = judged()
+    flags[index] = 0
+    locked, reasons = lock_decision(flags, codes, errors, WINDOW)
+    assert locked == 0 and "flag" in reasons[0]
 
 
-@pytest.mark.parametrize("flag, decision", [(0.2, 0), (0.85, 0), (0.95, 1), (1.75, 1)])
-def test_lock_decision_flag_threshold(flag, decision):
-    assert lock_decision(flag, settled_errors(), LSB, VDD) == decision
-
-
-@pytest.mark.parametrize("index", [-32, -1])
-@pytest.mark.parametrize("error", [1.2 * LSB, -1.2 * LSB])
-def test_lock_decision_one_bad_frame_in_either_place(index, error):
-    errors = settled_errors()
+@pytest.mark.parametrize("index", [0, -1])
+@pytest.mark.parametrize("error", [-31 * PS, 18 * PS])
+def test_lock_decision_one_frame_outside_either_side(index, error):
+    flags, codes, errors = judged()
     errors[index] = error
-    assert lock_decision(VDD, errors, LSB, VDD) == 0
+    assert lock_decision(flags, codes, errors, WINDOW)[0] == 0
 
 
-def test_lock_decision_looks_at_the_last_frames_only():
-    errors = settled_errors()
-    errors[-33] = 3 * LSB
-    assert lock_decision(VDD, errors, LSB, VDD) == 1
-    assert lock_decision(VDD, errors, LSB, VDD, frames=33) == 0
+def test_lock_decision_window_is_not_symmetric():
+    flags, codes, _ = judged()
+    assert lock_decision(flags, codes, np.full(10, -25 * PS), WINDOW)[0] == 1
+    assert lock_decision(flags, codes, np.full(10, 25 * PS), WINDOW)[0] == 0
+    assert lock_decision(flags, codes, np.full(10, -25 * PS), (-17 * PS, 30 * PS))[0] == 0
+
+
+def test_lock_decision_window_edges_are_outside():
+    flags, codes, _ = judged()
+    assert lock_decision(flags, codes, np.full(10, WINDOW[1]), WINDOW)[0] == 0
+    assert lock_decision(flags, codes, np.full(10, WINDOW[0]), WINDOW)[0] == 0
+
+
+@pytest.mark.parametrize("first, second", [(31, 34), (34, 31)])
+def test_lock_decision_dac_moving_two_codes_in_either_order(first, second):
+    flags, codes, errors = judged()
+    codes[:] = 32
+    codes[2], codes[7] = first, second
+    locked, reasons = lock_decision(flags, codes, errors, WINDOW)
+    assert locked == 0 and "DAC" in reasons[0]
 
 
 def test_lock_decision_in_seconds():
-    errors = np.full(32, 22.5 * PS)
-    assert lock_decision(VDD, errors, 15 * PS, VDD) == 0
-    assert lock_decision(VDD, errors, 30 * PS, VDD) == 1
+    flags, codes, _ = judged()
+    assert lock_decision(flags, codes, np.full(10, -20e-12), WINDOW)[0] == 1
+    assert lock_decision(flags, codes, np.full(10, -20.0), WINDOW)[0] == 0
 
 
 @pytest.mark.parametrize(
-    "flag, errors, lsb, supply, message",
+    "flags, codes, errors, window, message",
     [
-        (VDD, np.zeros(31), LSB, VDD, "31 frames measured"),
-        (VDD, np.append(np.zeros(31), np.nan), LSB, VDD, "not finite"),
-        (np.nan, np.zeros(32), LSB, VDD, "not finite"),
-        (3.3, np.zeros(32), LSB, VDD, "outside the rails"),
-        (-0.5, np.zeros(32), LSB, VDD, "outside the rails"),
-        (VDD, np.zeros(32), 0.0, VDD, "lsb"),
-        (VDD, np.zeros(32), LSB, -VDD, "supply"),
-        (VDD, np.zeros((4, 8)), LSB, VDD, "one dimension"),
+        (np.ones(3), np.full(3, 32), np.zeros(0), WINDOW, "no frame"),
+        (np.ones(3), np.full(3, 32), np.array([0, np.nan, 0]), WINDOW, "not finite"),
+        (np.array([1, 2, 1]), np.full(3, 32), np.zeros(3), WINDOW, "0 or 1"),
+        (np.ones(3), np.array([32, 32.5, 32]), np.zeros(3), WINDOW, "whole codes"),
+        (np.ones(3), np.array([32, 64, 32]), np.zeros(3), WINDOW, "whole codes"),
+        (np.ones(3), np.full(3, 32), np.zeros(3), (17 * PS, -30 * PS), "empty"),
+        (np.ones(3), np.full(3, 32), np.zeros(3), (0.0,), "low, high"),
+        (np.ones((2, 3)), np.full(3, 32), np.zeros(3), WINDOW, "one dimension"),
     ],
 )
-def test_lock_decision_rejects(flag, errors, lsb, supply, message):
+def test_lock_decision_rejects(flags, codes, errors, window, message):
     with pytest.raises(MeasureError, match=message):
-        lock_decision(flag, errors, lsb, supply)
+        lock_decision(flags, codes, errors, window)
+
+
+# LOGIC TRACE
+
+def test_read_trace(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("12800 2 35 8 0\n25600 -1 35 0 1\n")
+    rows = read_trace(path)
+    assert rows.shape == (2, 5)
+    assert rows[1, 0] == pytest.approx(25.6e-9)
+    assert list(rows[:, 1]) == [2, -1] and list(rows[:, 4]) == [0, 1]
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "no frame"),
+        ("12800 2 35 8\n", "4 fields"),
+        ("12800 2 35 8 0\n12800 1 35 8 0\n", "do not increase"),
+        ("12800 5 35 8 0\n", "out of range"),
+        ("12800 2 64 8 0\n", "out of range"),
+        ("12800 2 35 8 x\n", "not a row of integers"),
+    ],
+)
+def test_read_trace_rejects(tmp_path, text, message):
+    path = tmp_path / "trace.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_trace(path)
+
+
+def test_read_trace_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_trace(tmp_path / "absent.txt")
 
 
 # POWER

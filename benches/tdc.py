@@ -1,44 +1,37 @@
 #!/usr/bin/env python3
 import os
-import pathlib
 import subprocess
 import sys
 import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_run  # noqa: E402
+from spice_run import BenchError  # noqa: E402
 
 CELLS = 8
-ARBITERS = CELLS + 1            # q0..q7, then q_cal
+TAPS = CELLS + 1                # q0..q7, then q_cal
+TRIM_CODES = 16
+OFFSET_CODES = 32
+OFFSET_MID = 16
+TRIM_RESET = 8
 TARGET_PS = 15.0
-ROUNDING_PS = 1.5               # about half a trim unit, so the search rounds instead of truncating
-FRAME_NS = 12.8
-START_NS = 0.7                  # start edge of a single-frame run, after the first re-arm
-RETIME_NS = 1.5                 # clk_rt after start
-SETTLE_NS = 0.6                 # clk_rt to the sampling of q
-FAR_PS = 120.0                  # beyond every threshold at every corner
-TOLERANCE_PS = 0.5              # bracket width that ends a bisection
-NEAR_PS = 5.0                   # a trimmed step falls short of the target by less
-STEP = "10p"                    # within 0.3 ps of a 2 ps step on the thresholds
-FRAMES_STEP = "20p"             # largest step of the frame-rate run, whose frames sit 6 ps or more from thresholds
+FAR_PS = 150.0                  # beyond every threshold at every corner and offset code
+FIRST_NS = 0.15                 # first start edge; the arm latches start set by .nodeset
+FRAME_NS = 2.8
+RETIME_NS = 1.5                 # clk_rt after start, as div_sel places it
+REARM_NS = 0.5                  # clk_rt high time, so the re-arm lets go 0.8 ns before the next frame
+PULSE_NS = 0.8                  # start and stop pins high time
+SETTLE_NS = 0.4                 # clk_rt to the sampling of q
+MAX_STEP = "10p"                # thresholds within 0.5 ps of a 5 ps step
+CHECK_PS = (-1.0, 0.0, 1.0)     # cross-check frames around each threshold
 
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    cells = pdk / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    for path in (header, netlist, cells):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-    work = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    return header, netlist, cells, work, float(os.environ["SIGNOFF_VDD"])
+# arbiter of tap k: restored start and stop nodes; tap 8 is q_cal ahead of cell 7
+ARBITERS = [f"a{k}" for k in range(CELLS)] + ["ac"]
+OUTPUTS = [f"q{k}" for k in range(CELLS)] + ["q_cal"]
+READERS = [f"xtdc.w{k}" for k in range(CELLS)] + ["xtdc.w_cal"]
 
 
 # DECK
@@ -48,17 +41,12 @@ def trim_pins():
 
 
 def offset_pins():
-    return [f"o{bit}" for bit in range(4)]
+    return [f"o{bit}" for bit in range(5)]
 
 
-def output_pins():
-    return [f"q{k}" for k in range(CELLS)] + ["q_cal"]
-
-
-def write_deck(path, header, netlist, cells, vdd):
-    period = f"{FRAME_NS}n"
+def write_deck(path, header, netlist, cells):
     lines = [
-        "* vernier_tdc steps, trim and levels",
+        "* vernier_tdc thresholds, trim and offset",
         f".include {header}",
         f".include {netlist}",
         f".include {cells}",
@@ -68,10 +56,9 @@ def write_deck(path, header, netlist, cells, vdd):
         "Vtdc vdd vdd_tdc 0",
         "",
         "* EDGES",
-        f"Vstart start_src 0 pulse(0 {{vdd}} {START_NS}n 40p 40p 3n {period})",
-        f"Vstop stop_src stop_frames pulse(0 {{vdd}} {START_NS}n 40p 40p 3n {period})",
-        "Vframes stop_frames 0 pwl(0 0 1 0)",
-        f"Vclock clock_src 0 pulse({{vdd}} 0 0.05n 40p 40p {START_NS + RETIME_NS - 0.09}n {period})",
+        "Vstart start_src 0 pwl(0 0 1 0)",
+        "Vstop stop_src 0 pwl(0 0 1 0)",
+        "Vclock clock_src 0 pwl(0 0 1 0)",
         "Xstart start_src 0 0 vdd vdd start sky130_fd_sc_hd__buf_2",
         "Xstop stop_src 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2",
         "Xclock clock_src 0 0 vdd vdd clk_rt sky130_fd_sc_hd__buf_2",
@@ -83,24 +70,27 @@ def write_deck(path, header, netlist, cells, vdd):
         lines.append(f"X{pin} {pin}_src 0 0 vdd vdd {pin} sky130_fd_sc_hd__inv_1")
     lines += ["", "* DEVICE UNDER TEST",
               "Xtdc start stop clk_rt " + " ".join(trim_pins() + offset_pins()),
-              "+ " + " ".join(output_pins()) + " vdd_tdc 0 vernier_tdc", "", "* OUTPUT LOADS"]
-    for name in output_pins():
+              "+ " + " ".join(OUTPUTS) + " vdd_tdc 0 vernier_tdc",
+              "* the arm latches are bistable with clk_rt low, so the operating point is steered to armed",
+              ".nodeset v(xtdc.s_arm)={vdd} v(xtdc.p_arm)={vdd}", "", "* OUTPUT LOADS"]
+    for name in OUTPUTS:
         lines.append(f"Xload_{name} {name} 0 0 vdd vdd {name}_load sky130_fd_sc_hd__inv_1")
     lines.append(".end")
-    path.write_text("\n".join(lines) + "\n")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # SIMULATOR
 
-class Ngspice:
+class Session:
+    """One interactive ngspice process, so the mismatch sample holds across every run."""
     FAILURES = ("error", "timestep too small", "singular matrix", "aborted", "no such vector", "failed")
 
     def __init__(self, deck, log):
         self.log = open(log, "w")
         self.process = subprocess.Popen(
-            ["ngspice", "-p", str(deck.resolve())], cwd=deck.parent, stdin=subprocess.PIPE,
+            ["ngspice", "-p", str(Path(deck).resolve())], cwd=Path(deck).parent, stdin=subprocess.PIPE,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.command("set num_threads=1")
+        self.command("set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption method=trap")
 
     def command(self, text):
         if self.process.poll() is not None:
@@ -122,241 +112,400 @@ class Ngspice:
                 raise BenchError("ngspice: " + line.strip())
         return output
 
-    def measures(self, text, names):
-        values = {}
-        for line in self.command(text):
-            parts = line.split("=")
-            if len(parts) >= 2 and parts[0].strip() in names:
-                values[parts[0].strip()] = float(parts[1].split()[0])
-        missing = [name for name in names if name not in values]
-        if missing:
-            raise BenchError("measure not found: " + ", ".join(missing))
-        return values
+    def cpu(self):
+        """CPU seconds of the ngspice process so far."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def close(self):
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
-            self.process.wait(timeout=60)
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
         self.log.close()
+
+
+def read_table(path, names):
+    """A wrdata file with one time column and a header of vector names."""
+    lines = Path(path).read_text().split("\n")
+    header = lines[0].split()
+    if len(header) != len(names) + 1:
+        raise BenchError(f"{path}: {len(header)} columns, expected {len(names) + 1}")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise BenchError(f"{path}: unparsed line ({error})")
+    if data.ndim != 2 or data.shape[1] != len(names) + 1 or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: table is short or not finite")
+    return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
+
+
+def rising(time_axis, wave, level, start, stop):
+    """First rising crossing of level inside [start, stop), linearly interpolated, or None."""
+    inside = (time_axis[1:] >= start) & (time_axis[:-1] < stop)
+    above = wave >= level
+    found = np.nonzero(inside & ~above[:-1] & above[1:])[0]
+    if len(found) == 0:
+        return None
+    k = found[0]
+    share = (level - wave[k]) / (wave[k + 1] - wave[k])
+    return time_axis[k] + share * (time_axis[k + 1] - time_axis[k])
 
 
 # TDC OPERATIONS
 
 class Tdc:
-    def __init__(self, spice, vdd):
-        self.spice = spice
+    """Frames of start and stop edges through kit buffers, read at the pins, the restored taps and q."""
+
+    def __init__(self, session, folder, vdd):
+        self.session = session
+        self.folder = Path(folder)
         self.vdd = vdd
         self.runs = 0
-        self.skews = []
+        self.frames_run = 0
+        self.single_ns = None
+        self.flips = []
+        nodes = ["start", "stop"]
+        for arbiter in ARBITERS:
+            nodes += [f"xtdc.{arbiter}_s", f"xtdc.{arbiter}_p"]
+        self.nodes = nodes + OUTPUTS + READERS
+        self.session.command("save " + " ".join(f"v({node})" for node in self.nodes))
 
-    def set_bits(self, prefix, code):
+    def set_bits(self, prefix, code, width):
         commands = []
-        for bit in range(4):
+        for bit in range(width):
             # the kit inverter between source and pin inverts the bit
             level = 0.0 if (code >> bit) & 1 else self.vdd
             commands.append(f"alter V{prefix}{bit} dc = {level}")
-        self.spice.command("\n".join(commands))
+        self.session.command("\n".join(commands))
 
     def set_trim(self, codes):
         for cell, code in enumerate(codes):
-            self.set_bits(f"t{cell}_", code)
+            if not 0 <= code < TRIM_CODES:
+                raise BenchError(f"trim code {code} out of range")
+            self.set_bits(f"t{cell}_", code, 4)
 
     def set_offset(self, code):
-        self.set_bits("o", code)
+        if not 0 <= code < OFFSET_CODES:
+            raise BenchError(f"offset code {code} out of range")
+        self.set_bits("o", code, 5)
 
-    def frame(self, delay_ps):
-        """One frame with stop's source delayed by delay_ps; returns the nine bits."""
-        half = self.vdd / 2
-        start = START_NS * 1e-9
-        sample = (START_NS + RETIME_NS + SETTLE_NS) * 1e-9
-        names = ["t_start", "t_stop"] + [f"bit{k}" for k in range(ARBITERS)]
-        text = [f"alter @Vstop[pulse] = [ 0 {self.vdd} {start + delay_ps * 1e-12:.6e} 40p 40p 3n {FRAME_NS}n ]",
-                f"tran {STEP} {sample + 0.02e-9:.4e}",
-                f"meas tran t_start when v(start)={half} rise=1",
-                f"meas tran t_stop when v(stop)={half} rise=1"]
-        for k, name in enumerate(output_pins()):
-            text.append(f"meas tran bit{k} find v({name}) at={sample:.4e}")
-        values = self.spice.measures("\n".join(text), names)
+    def pwl(self, edges, width_ns):
+        points = [(0.0, 0.0)]
+        for edge in edges:
+            points += [(edge, 0.0), (edge + 40e-12, self.vdd), (edge + width_ns * 1e-9, self.vdd),
+                       (edge + width_ns * 1e-9 + 40e-12, 0.0)]
+        return " ".join(f"{t:.7e} {v:g}" for t, v in points)
+
+    def run(self, delays, retime, arbiters=ARBITERS):
+        """Consecutive frames, one per stop delay (ps, at the sources). Returns a record per frame:
+        the pin delay, the nine tap differences (stop minus start after the restoring stages) and,
+        when retimed, the nine q bits."""
+        frame = FRAME_NS * 1e-9
+        starts = [FIRST_NS * 1e-9 + k * frame for k in range(len(delays))]
+        stops = [start + delay * 1e-12 for start, delay in zip(starts, delays)]
+        clock = [(0.0, 0.0)]
+        if retime:
+            for start in starts:
+                rise = start + RETIME_NS * 1e-9
+                clock += [(rise, 0.0), (rise + 40e-12, self.vdd), (rise + REARM_NS * 1e-9, self.vdd),
+                          (rise + REARM_NS * 1e-9 + 40e-12, 0.0)]
+            end = starts[-1] + (RETIME_NS + SETTLE_NS + 0.05) * 1e-9
+        else:
+            if len(delays) != 1:
+                raise BenchError("frames without retiming run one at a time")
+            length = self.single_ns if arbiters == ARBITERS else self.offset_ns
+            end = starts[0] + max(delays[0], 0.0) * 1e-12 + length * 1e-9
+        clock_text = " ".join(f"{t:.7e} {v:g}" for t, v in clock)
+        self.session.command(f"alter @Vstart[pwl] = [ {self.pwl(starts, PULSE_NS)} ]\n"
+                             f"alter @Vstop[pwl] = [ {self.pwl(stops, PULSE_NS)} ]\n"
+                             f"alter @Vclock[pwl] = [ {clock_text} ]")
+        table = self.folder / "frames.txt"
+        if table.exists():
+            table.unlink()
+        self.session.command(f"tran 1p {end:.6e} 0 {MAX_STEP}\n"
+                             f"wrdata {table.name} " + " ".join(f"v({node})" for node in self.nodes))
         self.runs += 1
-        bits = []
-        for k in range(ARBITERS):
-            level = values[f"bit{k}"] / self.vdd
-            if 0.2 < level < 0.8:
-                raise BenchError(f"{output_pins()[k]} unresolved when sampled ({values[f'bit{k}']:.2f} V)")
-            bits.append(level > 0.5)
-        # the pin skew is read through interpolated crossings, so it is averaged over every run
-        skew = (values["t_stop"] - values["t_start"]) * 1e12 - delay_ps
-        if self.skews and abs(skew - self.skew_ps) > 2.0:
-            raise BenchError(f"driver skew moved from {self.skew_ps:.2f} to {skew:.2f} ps")
-        self.skews.append(skew)
-        return bits
+        self.frames_run += len(delays)
+        time_axis, waves = read_table(table, self.nodes)
+        half = self.vdd / 2
+        records = []
+        for index, start in enumerate(starts):
+            low, high = start - 0.3e-9, start + frame - 0.3e-9
+            pins = [rising(time_axis, waves[pin], half, low, high) for pin in ("start", "stop")]
+            if None in pins:
+                raise BenchError(f"frame {index}: no edge at the start or stop pin")
+            taps = []
+            for arbiter in arbiters:
+                edges = [rising(time_axis, waves[f"xtdc.{arbiter}_{line}"], half, low, high) for line in "sp"]
+                if None in edges:
+                    raise BenchError(f"frame {index}: no restored edge at arbiter {arbiter}")
+                taps.append((edges[1] - edges[0]) * 1e12)
+            last = max(rising(time_axis, waves[f"xtdc.{a}_{l}"], half, low, high) for a in arbiters for l in "sp")
+            record = dict(delay=(pins[1] - pins[0]) * 1e12, taps=taps, last=(last - pins[0]) * 1e9)
+            if retime:
+                sample = start + (RETIME_NS + SETTLE_NS) * 1e-9
+                k = int(np.searchsorted(time_axis, sample))
+                bits = []
+                for name in OUTPUTS:
+                    level = waves[name][min(k, len(time_axis) - 1)] / self.vdd
+                    if 0.2 < level < 0.8:
+                        raise BenchError(f"frame {index}: {name} unresolved when sampled")
+                    bits.append(level > 0.5)
+                record["bits"] = bits
+            elif arbiters == ARBITERS:
+                decisions = []
+                for name in READERS:
+                    level = waves[name][-1] / self.vdd
+                    if 0.2 < level < 0.8:
+                        raise BenchError(f"frame {index}: {name} unresolved at the end of the frame")
+                    decisions.append(level > 0.5)
+                record["bits"] = decisions
+            records.append(record)
+        return records
 
-    @property
-    def skew_ps(self):
-        return sum(self.skews) / len(self.skews)
+    def calibrate_length(self):
+        """Lengths of the single-frame runs, from one long frame: the last restored edge of all taps,
+        and of q_cal's tap alone, each with a margin."""
+        self.single_ns = RETIME_NS + SETTLE_NS
+        record = self.run([0.0], retime=False)[0]
+        if record["last"] > RETIME_NS - 0.2:
+            raise BenchError(f"last restored edge {record['last']:.2f} ns after start, too close to clk_rt")
+        self.single_ns = 1.2 * record["last"] + 0.1
+        self.offset_ns = RETIME_NS + SETTLE_NS
+        first = self.run([0.0], retime=False, arbiters=["ac"])[0]
+        self.offset_ns = 1.2 * first["last"] + 0.1
+        return record["last"]
 
-    def bisect(self, arbiter, low, high, checked_low=False, wider=None):
-        """One arbiter's threshold in stop's source delay, within a bracket that is checked first."""
-        if not checked_low and self.frame(low)[arbiter]:
-            raise BenchError(f"{output_pins()[arbiter]}: threshold not above {low:.1f} ps")
-        if not self.frame(high)[arbiter]:
-            if wider is None or not self.frame(wider)[arbiter]:
-                raise BenchError(f"{output_pins()[arbiter]}: threshold not below {wider or high:.1f} ps")
-            low, high = high, wider
-        while high - low > TOLERANCE_PS:
-            delay = (low + high) / 2
-            if self.frame(delay)[arbiter]:
-                high = delay
-            else:
-                low = delay
-        return (low + high) / 2
+    def thresholds(self, delay=0.0):
+        """All nine thresholds from one frame. Each tap's difference after the restoring stages is
+        linear in the pin delay (within 0.5 ps over +-60 ps), so the threshold is the pin delay
+        at which it would be zero."""
+        record = self.run([delay], retime=False)[0]
+        return [record["delay"] - tap for tap in record["taps"]]
 
-    def thresholds(self):
-        """All nine thresholds, by shared bisection from beyond both ends."""
-        low = [-FAR_PS] * ARBITERS
-        high = [FAR_PS] * ARBITERS
-        for delay, expect in ((-FAR_PS, False), (FAR_PS, True)):
-            if any(bit != expect for bit in self.frame(delay)):
-                raise BenchError(f"thresholds not all within {FAR_PS} ps of zero")
-        while True:
-            widest = max(range(ARBITERS), key=lambda k: high[k] - low[k])
-            if high[widest] - low[widest] <= TOLERANCE_PS:
-                break
-            delay = (low[widest] + high[widest]) / 2
-            for k, bit in enumerate(self.frame(delay)):
-                if bit:
-                    high[k] = min(high[k], delay)
-                else:
-                    low[k] = max(low[k], delay)
-        return [(low[k] + high[k]) / 2 for k in range(ARBITERS)]
+    def cal_threshold(self, delay=0.0):
+        """q_cal's threshold alone, from a frame that ends after its tap."""
+        record = self.run([delay], retime=False, arbiters=["ac"])[0]
+        return record["delay"] - record["taps"][0]
 
-    def code(self, delay_ps):
-        bits = self.frame(delay_ps)[:CELLS]
-        ones = sum(bits)
-        return ones - 4, bits == [True] * ones + [False] * (CELLS - ones)
-
-    def frames(self, delays):
-        """Consecutive 12.8 ns frames in one transient with clk_rt at 50 % duty; returns codes and power."""
-        count = len(delays)
-        points = [0.0, 0.0]
-        for index, delay in enumerate(delays, 1):
-            edge = (START_NS + index * FRAME_NS) * 1e-9 + delay * 1e-12
-            points += [edge, 0.0, edge + 40e-12, self.vdd, edge + 3e-9, self.vdd, edge + 3.04e-9, 0.0]
-        pwl = " ".join(f"{value:.6g}" for value in points)
-        # the pulse source goes quiet and the frame edges take over
-        self.spice.command(f"alter @Vstop[pulse] = [ 0 0 {START_NS}n 40p 40p 3n {FRAME_NS}n ]\n"
-                           f"alter @Vframes[pwl] = [ {pwl} ]\n"
-                           f"alter @Vclock[pulse] = [ {self.vdd} 0 {START_NS + RETIME_NS + FRAME_NS / 2}n "
-                           f"40p 40p {FRAME_NS / 2 - 0.04}n {FRAME_NS}n ]")
-        stop = START_NS + (count + 1) * FRAME_NS
-        text = [f"tran {STEP} {stop:.4f}n 0 {FRAMES_STEP}",
-                f"meas tran current avg i(Vtdc) from={START_NS + FRAME_NS}n to={stop}n"]
-        names = ["current"]
-        for index in range(1, count + 1):
-            sample = START_NS + index * FRAME_NS + RETIME_NS + SETTLE_NS
-            for k in range(CELLS):
-                text.append(f"meas tran f{index}b{k} find v(q{k}) at={sample:.4f}n")
-                names.append(f"f{index}b{k}")
-        values = self.spice.measures("\n".join(text), names)
-        codes = [sum(values[f"f{index}b{k}"] > self.vdd / 2 for k in range(CELLS)) - 4
-                 for index in range(1, count + 1)]
-        return codes, values["current"] * self.vdd
+    def levels(self, thresholds, retime=False):
+        """Frames swept from far below to far above the thresholds, read at the arbiters' readers
+        or, retimed, at q."""
+        delays = frame_delays(thresholds)
+        if retime:
+            return self.run(delays, retime=True)
+        return [self.run([delay], retime=False)[0] for delay in delays]
 
 
-def level_delays(thresholds):
-    """Beyond both ends, just outside the outer thresholds, and the middle of every bin."""
-    inner = [(thresholds[k] + thresholds[k + 1]) / 2 for k in range(CELLS)]
-    return [-FAR_PS, thresholds[0] - 10.0] + inner + [thresholds[CELLS] + 10.0, FAR_PS]
+def frame_delays(thresholds):
+    """Far beyond both ends and the middle of every bin between q0's and q7's thresholds."""
+    inner = [(thresholds[k] + thresholds[k + 1]) / 2 for k in range(CELLS - 1)]
+    return [-FAR_PS] + inner + [FAR_PS]
+
+
+def cell_steps(thresholds):
+    """Cell K sets the bin from qK's threshold up to the next one (q_cal above q7)."""
+    return [thresholds[cell + 1] - thresholds[cell] for cell in range(CELLS)]
+
+
+def code_of(bits):
+    ones = sum(bits[:CELLS])
+    return ones - 4, list(bits[:CELLS]) == [True] * ones + [False] * (CELLS - ones)
 
 
 # TRIM
 
-def trim_from_top(tdc, log):
-    """Successive approximation of each cell from q_cal down, against the threshold just above it.
+def walk_trim(tdc):
+    """Every trim code on all eight cells at once; steps[code][cell]. A cell's step depends on its
+    own trim alone, so one frame a code serves the eight searches."""
+    steps = []
+    for code in range(TRIM_CODES):
+        tdc.set_trim([code] * CELLS)
+        steps.append(cell_steps(tdc.thresholds()))
+    return steps
 
-    Trimming a cell moves only the thresholds below it, so each cell is trimmed against a threshold
-    that is already final. A frame one target step below that threshold reads 1 at the cell's own
-    arbiter exactly when the cell's step is wider than the target plus the rounding.
-    """
-    codes = [8] * CELLS
+
+def choose_trim(walk):
+    """For each cell the code whose step lies nearest the target."""
+    return [min(range(TRIM_CODES), key=lambda code: abs(walk[code][cell] - TARGET_PS)) for cell in range(CELLS)]
+
+
+def trim_search(tdc, log):
+    walk = walk_trim(tdc)
+    codes = choose_trim(walk)
     tdc.set_trim(codes)
-    above = tdc.bisect(CELLS, 0.0, FAR_PS)
-    thresholds = [None] * CELLS + [above]
-    for cell in reversed(range(CELLS)):
-        code = None
-        target = above - TARGET_PS - ROUNDING_PS
-        for bit in (3, 2, 1, 0):
-            codes[cell] = (code or 0) | (1 << bit)
-            tdc.set_trim(codes)
-            if not tdc.frame(target)[cell]:
-                code = codes[cell]
-        codes[cell] = code or 0
-        tdc.set_trim(codes)
-
-        # the last code kept read 0 at the target, so only the upper side of the bracket is open
-        low = target if code is not None else above - 3 * TARGET_PS
-        thresholds[cell] = tdc.bisect(cell, low, target + NEAR_PS, checked_low=code is not None, wider=above)
-        log.append(f"cell {cell}: code {codes[cell]}, step {above - thresholds[cell]:.2f} ps")
-        above = thresholds[cell]
-    return codes, thresholds
+    log.append("search (cell: code, step in the walk): " + "  ".join(
+        f"{cell}: {codes[cell]} {walk[codes[cell]][cell]:.1f}" for cell in range(CELLS)))
+    return codes, walk
 
 
-def cell_steps(thresholds):
-    """Cell K's step is the bin from qK's threshold up to the next one (q_cal above q7)."""
-    return [thresholds[cell + 1] - thresholds[cell] for cell in range(CELLS)]
+def walk_offset(tdc):
+    """q_cal's threshold at every offset code. The bank sits ahead of every tap, so it moves all
+    nine thresholds alike."""
+    found = []
+    for code in range(OFFSET_CODES):
+        tdc.set_offset(code)
+        found.append(tdc.cal_threshold())
+    tdc.set_offset(OFFSET_MID)
+    return found
 
+
+def cross_check(tdc, thresholds):
+    """Frames around every threshold read through the arbiters and retiming flops. Returns the
+    largest distance between a threshold and the flip point that its own q shows."""
+    # Each frame runs alone from the operating point, as the thresholds were read. A frame that
+    # follows another 2.8 ns later reads 1 to 2 ps later, which would swamp the comparison.
+    delays = [threshold + offset for threshold in thresholds for offset in CHECK_PS]
+    records = [tdc.run([delay], retime=True)[0] for delay in delays]
+    worst = 0.0
+    for k in range(TAPS):
+        seen = sorted((record["delay"], record["bits"][k]) for record in records
+                      if abs(record["delay"] - thresholds[k]) < max(CHECK_PS) + 1.0)
+        ones = [delay for delay, bit in seen if bit]
+        zeros = [delay for delay, bit in seen if not bit]
+        if not ones or not zeros:
+            raise BenchError(f"{OUTPUTS[k]} did not flip within {max(CHECK_PS)} ps of its threshold")
+        if max(zeros) > min(ones):
+            raise BenchError(f"{OUTPUTS[k]} is not monotonic around its threshold")
+        flip = (max(zeros) + min(ones)) / 2
+        tdc.flips.append(flip - thresholds[k])
+        worst = max(worst, abs(flip - thresholds[k]))
+    return worst
+
+
+# LOOP BENCH INTERFACE
+
+def open_tdc(folder, header, netlist, cells, vdd):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "tdc.cir"
+    write_deck(deck, header, netlist, cells)
+    session = Session(deck, folder / "ngspice.log")
+    tdc = Tdc(session, folder, vdd)
+    return session, tdc
+
+
+def calibrate(folder, header, netlist, cells, vdd, ofs_codes):
+    """Trim codes and thresholds of the TDC at this corner and mismatch sample.
+
+    d is the stop-minus-start delay of the rising edges at the TDC's start and stop pins, so a
+    positive d means stop later than start. The code (number of ones in q0..q7, minus 4) rises
+    with d: it is the number of thresholds below d, minus 4.
+
+    Returns "trim", the eight codes that the tdc bench's own search chooses (cell 0 first), and
+    "thresholds_ps", for each code in ofs_codes the eight thresholds of q0..q7 in ps, ascending,
+    read with those trims.
+    """
+    session, tdc = open_tdc(folder, header, netlist, cells, vdd)
+    log = []
+    try:
+        tdc.calibrate_length()
+        tdc.set_offset(OFFSET_MID)
+        trim, _ = trim_search(tdc, log)
+        thresholds = {}
+        centre = 0.0
+        for code in ofs_codes:
+            tdc.set_offset(code)
+            found = tdc.thresholds(delay=centre)
+            centre = (found[3] + found[4]) / 2
+            thresholds[code] = [float(value) for value in found[:CELLS]]
+            if thresholds[code] != sorted(thresholds[code]):
+                raise BenchError(f"offset code {code}: thresholds out of order {fmt(found)}")
+    finally:
+        session.close()
+    (Path(folder) / "calibrate.txt").write_text("\n".join(log) + "\n")
+    return {"trim": trim, "thresholds_ps": thresholds}
+
+
+# MAIN
 
 def fmt(values):
     return " ".join(f"{value:.2f}" for value in values)
 
 
+def monotonic(values):
+    return all(b > a for a, b in zip(values, values[1:]))
+
+
 def main():
     began = time.process_time()
-    header, netlist, cells, work, vdd = environment()
-    deck = work / "tdc.cir"
-    write_deck(deck, header, netlist, cells, vdd)
-    spice = Ngspice(deck, work / "ngspice.log")
-    log = []
+    settings = spice_run.environment()
+    folder = settings["folder"]
+    sample = settings["seed"]
+    session, tdc = open_tdc(folder, settings["header"], settings["netlist"], settings["cells"], settings["vdd"])
+    log = [f"corner {settings['corner']}, sample {sample or 'nominal'}"]
     try:
-        tdc = Tdc(spice, vdd)
-        tdc.set_offset(8)
-        if os.environ.get("TDC_UNTRIMMED"):
-            tdc.set_trim([8] * CELLS)
-            untrimmed = tdc.thresholds()
-            log.append("untrimmed thresholds (ps, q0..q7, q_cal): " + fmt([t + tdc.skew_ps for t in untrimmed]))
-            log.append("untrimmed steps (ps, cells 0..7): " + fmt(cell_steps(untrimmed)))
-        codes, thresholds = trim_from_top(tdc, log)
-        steps = cell_steps(thresholds)
+        latency = tdc.calibrate_length()
+        log.append(f"start pin to the last restored tap: {latency:.3f} ns")
 
-        delays = level_delays(thresholds)
-        levels = [tdc.code(delay) for delay in delays]
+        # trim search and the walk of the trim banks
+        tdc.set_offset(OFFSET_MID)
+        codes, walk = trim_search(tdc, log)
+        thresholds = tdc.thresholds()
+        steps = cell_steps(thresholds)
+        if thresholds != sorted(thresholds):
+            raise BenchError("thresholds out of order: " + fmt(thresholds))
+
+        # levels through the arbiters and retiming flops
+        records = tdc.levels(thresholds)
+        levels = [code_of(record["bits"]) for record in records]
         if not all(thermometer for _, thermometer in levels):
             raise BenchError("an output word is not a thermometer code")
 
-        # far below, far above and between, at the frame rate
-        rate_delays = [-FAR_PS, FAR_PS, (thresholds[3] + thresholds[4]) / 2]
-        rate_codes, power = tdc.frames(rate_delays)
-        if rate_codes != [-4, 4, 0]:
-            raise BenchError(f"consecutive frames read {rate_codes}, not -4 4 0")
+        # offset bank and arbiters, on the first sample only
+        cal = disagreement = None
+        if sample in ("", "1"):
+            cal = walk_offset(tdc)
+            retimed = tdc.levels(thresholds, retime=True)
+            if [code_of(record["bits"]) for record in retimed] != levels:
+                raise BenchError("the retimed codes differ from the arbiters' decisions")
+            disagreement = cross_check(tdc, thresholds)
+        cpu = session.cpu()
     finally:
-        spice.close()
-    children = os.times()
-    cpu = time.process_time() - began + children.children_user + children.children_system
+        session.close()
+    cpu += time.process_time() - began
+
+    trim_steps = [[walk[code][cell] for code in range(TRIM_CODES)] for cell in range(CELLS)]
+    trim_ok = all(monotonic(cell) for cell in trim_steps)
+    reach_down = min(cell[TRIM_RESET] - cell[0] for cell in trim_steps)
+    reach_up = min(cell[TRIM_CODES - 1] - cell[TRIM_RESET] for cell in trim_steps)
+    for cell in range(CELLS):
+        log.append(f"trim walk, cell {cell} steps (ps, codes 0..15): " + fmt(trim_steps[cell]))
+    if cal is not None:
+        offsets = [value - cal[OFFSET_MID] for value in cal]
+        offset_steps = [b - a for a, b in zip(offsets, offsets[1:])]
+        log.append("offset walk, q_cal threshold from code 16 (ps, codes 0..31): " + fmt(offsets))
     log += ["trim codes (cells 0..7): " + " ".join(str(code) for code in codes),
-            "thresholds in D at the pins (ps, q0..q7, q_cal): " + fmt([t + tdc.skew_ps for t in thresholds]),
+            "thresholds at the pins (ps, q0..q7, q_cal): " + fmt(thresholds),
             "trimmed steps (ps, cells 0..7): " + fmt(steps),
-            "level frames (ps): " + fmt([d + tdc.skew_ps for d in delays]),
+            "level frames (ps): " + fmt([record["delay"] for record in records]),
             "level codes: " + " ".join(str(code) for code, _ in levels),
-            f"zero-bin centre in D: {(thresholds[3] + thresholds[4]) / 2 + tdc.skew_ps:.2f} ps",
-            f"power at {1e3 / FRAME_NS:.3f} MHz frames: {power * 1e3:.4f} mW",
-            f"single-frame runs: {tdc.runs}, cpu: {cpu:.0f} s"]
-    (work / "tdc_summary.txt").write_text("\n".join(log) + "\n")
+            f"zero-bin centre at offset code {OFFSET_MID}: {(thresholds[3] + thresholds[4]) / 2:.2f} ps",
+            f"runs: {tdc.runs}, frames: {tdc.frames_run}, cpu: {cpu:.1f} s"]
+    if tdc.flips:
+        log.append("q flip points from the thresholds (ps, q0..q7, q_cal): " + fmt(tdc.flips))
+    (folder / "tdc_summary.txt").write_text("\n".join(log) + "\n")
     for line in log:
         print("# " + line)
     print(f"step_min_ps = {min(steps):.2f}")
     print(f"step_max_ps = {max(steps):.2f}")
     print(f"levels = {len(set(code for code, _ in levels))}")
+    print(f"trim_monotonic = {int(trim_ok)}")
+    print(f"trim_reach_down_ps = {reach_down:.2f}")
+    print(f"trim_reach_up_ps = {reach_up:.2f}")
+    if cal is not None:
+        print(f"ofs_range_neg_ps = {offsets[0]:.2f}")
+        print(f"ofs_range_pos_ps = {offsets[-1]:.2f}")
+        print(f"ofs_step_min_ps = {min(offset_steps):.2f}")
+        print(f"ofs_step_max_ps = {max(offset_steps):.2f}")
+        print(f"ofs_monotonic = {int(monotonic(offsets))}")
+        print(f"arbiter_disagreement_ps = {disagreement:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

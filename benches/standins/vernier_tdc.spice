@@ -1,7 +1,7 @@
 * Behavioural stand-in for vernier_tdc: ideal thresholds at (k - 3.5) LSB in XSPICE
 * delay elements and flip-flops, retimed on clk_rt. Trim and offset inputs are ignored.
 .param tdc_lsb=15p
-.subckt vernier_tdc start stop clk_rt t0_0 t0_1 t0_2 t0_3 t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 t3_0 t3_1 t3_2 t3_3 t4_0 t4_1 t4_2 t4_3 t5_0 t5_1 t5_2 t5_3 t6_0 t6_1 t6_2 t6_3 t7_0 t7_1 t7_2 t7_3 o0 o1 o2 o3 q0 q1 q2 q3 q4 q5 q6 q7 q_cal vdd vss
+.subckt vernier_tdc start stop clk_rt t0_0 t0_1 t0_2 t0_3 t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 t3_0 t3_1 t3_2 t3_3 t4_0 t4_1 t4_2 t4_3 t5_0 t5_1 t5_2 t5_3 t6_0 t6_1 t6_2 t6_3 t7_0 t7_1 t7_2 t7_3 o0 o1 o2 o3 o4 q0 q1 q2 q3 q4 q5 q6 q7 q_cal vdd vss
 .model tadc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
 .model tdac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
 .model tdff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)

@@ -1,172 +1,323 @@
 #!/usr/bin/env python3
-import os
+import functools
 import pathlib
 import resource
-import subprocess
 import sys
+
+import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from spice_run import BenchError, environment, run  # noqa: E402
 
 BANDS = range(64)
 CODES = (0, 63)
-CYCLES = 22
+GROUP = 16                       # bands stepped in one transient
+SETTLE_CYCLES = 3                # after a band switch
+MEASURE_CYCLES = 8
+SEGMENT_MARGIN = 1.3             # on the predicted period
 STEPS_PER_CYCLE = 50
-
-# The first run (band 0, code 0, the slowest) gets twice the window of a 500 MHz
-# ring, enough for 20 cycles down to 250 MHz. Every later run is sized from the
-# period that ngspice measured in the run before it, since band b + 1 at code 0 is
-# at most one band step slower than band b at code 63.
-FIRST_PERIOD = 2e-9
-SLOWER_MARGIN = 1.15
-
-FATAL_MARKERS = (
-    "simulation interrupted",
-    "incomplete or empty netlist",
-    "timestep too small",
-    "singular matrix",
-    "could not find a valid modelname",
-    "unknown subckt",
-    "fatal",
-)
+DETAIL_STEPS_PER_CYCLE = 100
+TARGET = 625e6
+SUPPLIES = (1.71, 1.8, 1.89)
+STEP_CODES = (32, 40)            # DAC step for the settling figure
+END_CODES = (0, 4, 59, 63)       # ps a code at both DAC ends
+SKEW_BANDS = (0, 63)
+SKEW_CODE = 32
 
 
-def fail(message):
-    print(f"ring bench: {message}", file=sys.stderr)
-    sys.exit(1)
+def bits(value):
+    return [(value >> k) & 1 for k in range(6)]
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("not set: " + ", ".join(missing))
-    env = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not pathlib.Path(env[name]).is_file():
-            fail(f"{name} names no file: {env[name]}")
-    return env
+# DECK
 
-
-def cell_library():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = pathlib.Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        fail(f"standard-cell netlist missing: {path}")
-    return path
-
-
-def deck(env, workdir):
-    vdd = float(env["SIGNOFF_VDD"])
+def deck(env, title, band_pins, extra, control):
+    """A deck of bias, dac6 and ring_osc with their loads; band_pins gives the band drivers' sources."""
     lines = [
-        "* ring_osc with dac6 and bias, every band at DAC codes 0 and 63",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {cell_library()}",
+        f"* {title}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {env['cells']}",
         "",
         "* SUPPLY",
-        "Vdd vdd 0 {vdd}",
+        f".param supply={env['vdd']:g}",
+        "Vdd vdd 0 {supply}",
         "",
-        "* CONTROL BITS",
-        "* Each control pin is driven by a kit inverter from an ideal level, so the level",
-        "* written here is the complement of the pin's.",
-        ".param en_pin=1 sel_pin=0 refb_pin=1",
-        ".param " + " ".join(f"b{k}=0" for k in range(6)),
-        ".param " + " ".join(f"d{k}=0" for k in range(6)),
+        "* CONTROL PINS",
+        "* Each pin is driven by a kit inverter, so a source sits at the complement of its pin.",
+        ".param sel_pin=0 cal_pin=0 ref_on=0 ref_period=2n ref_delay=1n",
+        ".param " + " ".join(f"d{k}=0 e{k}=0" for k in range(6)) + " step_at=1",
     ]
-    pins = [("en", "en_pin")] + [("sel", "sel_pin"), ("refb", "refb_pin")]
-    pins += [(f"b{k}", f"b{k}") for k in range(6)] + [(f"d{k}", f"d{k}") for k in range(6)]
-    for pin, param in pins:
-        lines.append(f"V{pin}_src {pin}_src 0 {{vdd*(1-{param})}}")
-        lines.append(f"X{pin}_drv {pin}_src 0 0 vdd vdd {pin} sky130_fd_sc_hd__inv_1")
+    lines += band_pins
+    for pin, param in (("en", "1"), ("sel", "sel_pin"), ("cal_tie", "cal_pin")):
+        lines.append(f"V{pin}_src {pin}_src 0 {{supply*(1-{param})}}")
+    for k in range(6):
+        lines.append(f"Vd{k}_src d{k}_src 0 PWL(0 {{supply*(1-d{k})}} {{step_at}} {{supply*(1-d{k})}} "
+                     f"{{step_at+40p}} {{supply*(1-e{k})}})")
+    lines.append("Vref_src ref_src 0 PULSE({supply} {supply*(1-ref_on)} {ref_delay} 40p 40p {ref_period/2-40p} {ref_period})")
+    drivers = ["en", "sel", "cal_tie", "ref_inj"] + [f"b{k}" for k in range(6)] + [f"d{k}" for k in range(6)]
+    for pin in drivers:
+        source = "ref_src" if pin == "ref_inj" else f"{pin}_src"
+        lines.append(f"X{pin}_drv {source} 0 0 vdd vdd {pin} sky130_fd_sc_hd__inv_1")
     lines += [
         "",
         "* DEVICE UNDER TEST",
         "Xbias en vbp vdd 0 bias",
         "Xdac d0 d1 d2 d3 d4 d5 vbp iring vdd 0 dac6",
-        "Xring refb sel iring b0 b1 b2 b3 b4 b5 out ring_in vdd 0 ring_osc",
+        "Xring ref_inj sel cal_tie iring b0 b1 b2 b3 b4 b5 out ring_in ring_tap start_raw stop_raw vdd 0 ring_osc",
         "",
         "* LOADS",
-        "* out drives the output buffer and the divider clock, ring_in the divider stop path",
+        "* out drives the output buffer and the divider clock, the other outputs one divider input each",
         "Xload_out2 out 0 0 vdd vdd load_out2 sky130_fd_sc_hd__inv_2",
         "Xload_out1 out 0 0 vdd vdd load_out1 sky130_fd_sc_hd__inv_1",
         "Xload_in ring_in 0 0 vdd vdd load_in sky130_fd_sc_hd__inv_1",
+        "Xload_tap ring_tap 0 0 vdd vdd load_tap sky130_fd_sc_hd__inv_1",
+        "Xload_start start_raw 0 0 vdd vdd load_start sky130_fd_sc_hd__inv_1",
+        "Xload_stop stop_raw 0 0 vdd vdd load_stop sky130_fd_sc_hd__inv_1",
+        "Cw_ring_in ring_in 0 4f",
+        "Cw_ring_out out 0 6f",
+        "Cw_start_raw start_raw 0 4f",
+        "Cw_stop_raw stop_raw 0 4f",
         "",
+    ]
+    lines += extra
+    lines += [
         "* Start from a defined ring state so that no run sits at the metastable point",
-        f".ic v(out)=0 v(ring_in)={vdd:g}",
+        ".ic v(out)=0 v(ring_in)={supply}",
         "",
         ".control",
         "set num_threads=1",
-        f"set dir = {workdir}",
-        f"let period = {FIRST_PERIOD:g}",
-        "let stretch = 2",
-        "let band = 0",
-        "while band < 64",
-        "  let rest = band",
-        "  let bit = 0",
-        "  while bit < 6",
-        "    let half = floor(rest/2)",
-        "    let value = rest - 2*half",
-        "    alterparam b{$&bit} = $&value",
-        "    let rest = half",
-        "    let bit = bit + 1",
-        "  end",
-        f"  foreach code {' '.join(str(code) for code in CODES)}",
-        "    let level = $code/63",
-        "    let bit = 0",
-        "    while bit < 6",
-        "      alterparam d{$&bit} = $&level",
-        "      let bit = bit + 1",
-        "    end",
-        "    reset",
-        f"    let tstop = {CYCLES} * stretch * period",
-        f"    let tmax = period / {STEPS_PER_CYCLE}",
-        "    tran $&tmax $&tstop 0 $&tmax",
-        "    wrdata $dir/ring_{$&band}_{$code}.txt v(out)",
-        f"    meas tran span trig v(out) val={vdd / 2:g} rise=3 targ v(out) val={vdd / 2:g} rise=13",
-        "    let period = span / 10",
-        f"    let stretch = {SLOWER_MARGIN}",
-        "  end",
-        "  let band = band + 1",
-        "end",
-        "quit",
-        ".endc",
-        ".end",
+        "option method=trap",
     ]
+    lines += control
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(env):
-    workdir = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    for old in workdir.glob("ring_*_*.txt"):
-        old.unlink()
-    path = workdir / "ring.sp"
-    path.write_text(deck(env, workdir))
-    log = workdir / "ring.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see {log}")
-    text = log.read_text(errors="replace").lower()
-    for marker in FATAL_MARKERS:
-        if marker in text:
-            fail(f"ngspice reported '{marker}', see {log}")
-    return workdir
+def static_band_pins():
+    lines = [".param " + " ".join(f"b{k}=0" for k in range(6))]
+    lines += [f"Vb{k}_src b{k}_src 0 {{supply*(1-b{k})}}" for k in range(6)]
+    return lines
 
 
-def frequencies(workdir, vdd):
-    table = {}
-    for band in BANDS:
+def stepped_band_pins():
+    """Bits 0 to 3 step through 16 bands at the times t1..t15; bits 4 and 5 hold a group."""
+    lines = [".param b4=0 b5=0 " + " ".join(f"t{s}=1" for s in range(1, GROUP))]
+    for k in range(4):
+        points = [f"0 {{supply*(1-{bits(0)[k]})}}"]
+        for segment in range(1, GROUP):
+            before, after = bits(segment - 1)[k], bits(segment)[k]
+            points.append(f"{{t{segment}}} {{supply*(1-{before})}}")
+            points.append(f"{{t{segment}+40p}} {{supply*(1-{after})}}")
+        lines.append(f"Vb{k}_src b{k}_src 0 PWL(" + " ".join(points) + ")")
+    lines += [f"Vb{k}_src b{k}_src 0 {{supply*(1-b{k})}}" for k in (4, 5)]
+    return lines
+
+
+class Session:
+    """The control lines of one ngspice session: alterparam only what changes, then reset and run."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.state = {}
+        self.lines = []
+
+    def run(self, name, params, tstop, tmax, vectors):
+        for key, value in params.items():
+            if self.state.get(key) != value:
+                self.lines.append(f"alterparam {key} = {value:.6g}")
+                self.state[key] = value
+        self.lines += [
+            "reset",
+            f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
+            f"wrdata {self.folder}/{name}.txt " + " ".join(vectors),
+        ]
+
+
+def code_params(code, after=None):
+    after = code if after is None else after
+    params = {f"d{k}": bit for k, bit in enumerate(bits(code))}
+    params.update({f"e{k}": bit for k, bit in enumerate(bits(after))})
+    return params
+
+
+def band_params(band):
+    return {f"b{k}": bit for k, bit in enumerate(bits(band))}
+
+
+# MEASUREMENTS
+
+@functools.lru_cache(maxsize=None)
+def wave(folder, name, names=("out",)):
+    try:
+        return measure.read_wrdata(folder / f"{name}.txt", list(names))
+    except measure.MeasureError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def rises(folder, name, level, start=0.0, stop=np.inf, least=4):
+    time, value = wave(folder, name)["out"]
+    edges = measure.crossings(time, value, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < least:
+        raise BenchError(f"{name}: {len(edges)} rising edges of out between {start * 1e9:.2f} and "
+                         f"{min(stop, time[-1]) * 1e9:.2f} ns, at least {least} are needed")
+    return edges
+
+
+def mean_period(folder, name, level, skip=3):
+    edges = rises(folder, name, level)[skip:]
+    if len(edges) < 4:
+        raise BenchError(f"{name}: only {len(edges)} rising edges after the first {skip}")
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def predicted_period(corners, band, code):
+    """Period from the four corner runs, linear in the band's capacitance and in the code."""
+    low = corners[0, code_end(code)]
+    high = corners[63, code_end(code)]
+    return high + (low - high) * (63 - band) / 63
+
+
+def code_end(code):
+    return 0 if code < 32 else 63
+
+
+def interpolated_period(corners, band, code):
+    at0 = predicted_period(corners, band, 0)
+    at63 = predicted_period(corners, band, 63)
+    return at0 + (at63 - at0) * code / 63
+
+
+# SESSIONS
+
+def corner_session(env, folder):
+    """Bands 0 and 63 at both DAC ends, to size every later window."""
+    session = Session(folder)
+    period = 4e-9
+    for band in (0, 63):
         for code in CODES:
-            path = workdir / f"ring_{band}_{code}.txt"
-            try:
-                wave = measure.read_wrdata(path, ["out"])
-                time, value = wave["out"]
-                table[band, code] = measure.frequency(time, value, vdd / 2)
-            except measure.MeasureError as error:
-                fail(f"band {band} code {code}: {error}")
+            session.run(f"corner_{band}_{code}", {**band_params(band), **code_params(code)},
+                        14 * period, period / STEPS_PER_CYCLE, ["v(out)"])
+    run(folder, "ring_corners", deck(env, "ring_osc corner bands", static_band_pins(), [], session.lines))
+    level = env["vdd"] / 2
+    return {(band, code): mean_period(folder, f"corner_{band}_{code}", level) for band in (0, 63) for code in CODES}
+
+
+def sweep_plan(corners):
+    """Segment start times of every band in each group transient, from the predicted periods."""
+    plan = {}
+    for code in CODES:
+        for group in range(64 // GROUP):
+            starts, time = [], 0.0
+            for index in range(GROUP):
+                band = group * GROUP + index
+                period = predicted_period(corners, band, code) * SEGMENT_MARGIN
+                if index == 0:
+                    time += 4 * period            # start-up of the bias and the ring
+                starts.append(time)
+                time += (SETTLE_CYCLES + MEASURE_CYCLES) * period
+            plan[code, group] = (starts, time)
+    return plan
+
+
+def sweep_session(env, folder, corners, plan):
+    session = Session(folder)
+    for (code, group), (starts, stop) in plan.items():
+        fastest = min(predicted_period(corners, group * GROUP + index, code) for index in range(GROUP))
+        params = {"b4": bits(group * GROUP)[4], "b5": bits(group * GROUP)[5], **code_params(code)}
+        params.update({f"t{s}": starts[s] for s in range(1, GROUP)})
+        session.run(f"sweep_{group}_{code}", params, stop, fastest / STEPS_PER_CYCLE, ["v(out)"])
+    run(folder, "ring_sweep", deck(env, "ring_osc, 16 bands a transient at DAC codes 0 and 63",
+                                   stepped_band_pins(), [], session.lines))
+
+
+def sweep_table(env, folder, corners, plan):
+    level = env["vdd"] / 2
+    table = {}
+    for (code, group), (starts, stop) in plan.items():
+        bounds = list(starts[1:]) + [stop]
+        for index in range(GROUP):
+            band = group * GROUP + index
+            period = predicted_period(corners, band, code) * SEGMENT_MARGIN
+            edges = rises(folder, f"sweep_{group}_{code}", level, starts[index] + SETTLE_CYCLES * period,
+                          bounds[index], least=5)
+            table[band, code] = (len(edges) - 1) / (edges[-1] - edges[0])
     return table
+
+
+def detail_session(env, folder, corners, band):
+    """Runs at the band nearest 625 MHz and at bands 0 and 63, all with static bands."""
+    session = Session(folder)
+    base = {**band_params(band), "supply": env["vdd"], "sel_pin": 0, "ref_on": 0, "step_at": 1}
+    fine = DETAIL_STEPS_PER_CYCLE
+
+    for code in END_CODES + STEP_CODES:
+        period = interpolated_period(corners, band, code)
+        session.run(f"code_{code}", {**base, **code_params(code)}, 16 * period, period / fine, ["v(out)"])
+
+    period = interpolated_period(corners, band, 32)
+    for supply in SUPPLIES:
+        session.run(f"supply_{supply:.2f}", {**base, **code_params(32), "supply": supply}, 16 * period * 1.1,
+                    period / fine, ["v(out)", "i(Vdd)"])
+
+    step_at = 12 * period
+    session.run("dac_step", {**base, **code_params(STEP_CODES[0], STEP_CODES[1]), "step_at": step_at},
+                step_at + 30 * period, period / fine, ["v(out)"])
+
+    for skew_band in SKEW_BANDS:
+        period = interpolated_period(corners, skew_band, SKEW_CODE)
+        params = {**base, **band_params(skew_band), **code_params(SKEW_CODE), "step_at": 1}
+        session.run(f"free_{skew_band}", params, 14 * period, period / fine, ["v(out)", "v(ring_in)"])
+        params.update({"sel_pin": 1, "ref_on": 1, "ref_period": round(period, 13), "ref_delay": round(2 * period, 13)})
+        session.run(f"inject_{skew_band}", params, 14 * period, period / fine, ["v(out)", "v(xring.refs)"])
+    run(folder, "ring_detail", deck(env, "ring_osc at the band nearest 625 MHz, and the mux skew",
+                                    static_band_pins(), [], session.lines))
+
+
+def settling(folder, level, before, after, step_at):
+    """Time constant (s) of the ring period after the DAC step, from both edges' periods."""
+    time, value = wave(folder, "dac_step")["out"]
+    points = []
+    for direction in ("rise", "fall"):
+        edges = measure.crossings(time, value, level, direction)
+        points += [((a + b) / 2, b - a) for a, b in zip(edges[:-1], edges[1:])]
+    points.sort()
+    late = [(t, p) for t, p in points if t > step_at]
+    if len(late) < 10:
+        raise BenchError(f"dac_step: only {len(late)} periods after the step")
+    start = before - after
+    if abs(start) < 1e-13:
+        raise BenchError(f"dac_step: the step moved the period by {start * 1e12:.3f} ps only")
+    for (t0, p0), (t1, p1) in zip(late[:-1], late[1:]):
+        e0, e1 = (p0 - after) / start, (p1 - after) / start
+        if e1 <= np.exp(-1) < e0:
+            crossing = t0 + (t1 - t0) * (e0 - np.exp(-1)) / (e0 - e1)
+            # a period sampled at its middle lags the current by half a period
+            return crossing - step_at - 0.5 * (p0 + p1) / 2
+        if e0 <= np.exp(-1):
+            return late[0][0] - step_at
+    raise BenchError("dac_step: the period never came within 1/e of its final value")
+
+
+def mux_skew(folder, level, band):
+    """Delay from refs to out less the delay from ring_in to out, both on out's rising edge."""
+    def delay(name, node):
+        data = wave(folder, name, ("out", node))
+        time, out = data["out"]
+        _, source = data[node]
+        falls = measure.crossings(time, source, level, "fall")[3:]
+        rises_out = measure.crossings(time, out, level, "rise")
+        delays = []
+        for fall in falls:
+            later = rises_out[rises_out > fall]
+            if len(later):
+                delays.append(later[0] - fall)
+        if len(delays) < 3:
+            raise BenchError(f"{name}: only {len(delays)} {node} falls followed by a rise of out")
+        return float(np.mean(delays[:-1] if len(delays) > 3 else delays))
+    return delay(f"inject_{band}", "xring.refs") - delay(f"free_{band}", "ring_in")
 
 
 def overlap(table):
@@ -177,7 +328,7 @@ def overlap(table):
         shared = min(low[1], high[1]) - max(low[0], high[0])
         smaller = min(low[1] - low[0], high[1] - high[0])
         if smaller <= 0:
-            fail(f"band {band} or {band + 1} has no fine range")
+            raise BenchError(f"band {band} or {band + 1} has no fine range")
         share = 100 * shared / smaller
         least = share if least is None else min(least, share)
     return least
@@ -185,22 +336,74 @@ def overlap(table):
 
 def main():
     env = environment()
-    workdir = run(env)
-    table = frequencies(workdir, float(env["SIGNOFF_VDD"]))
+    folder = env["folder"]
+    for old in list(folder.glob("*.txt")):
+        old.unlink()
+    level = env["vdd"] / 2
 
-    with open(workdir / "ring_table.csv", "w") as handle:
+    corners = corner_session(env, folder)
+    centre = {band: 1 / interpolated_period(corners, band, 32) for band in BANDS}
+    band = min(BANDS, key=lambda b: abs(centre[b] - TARGET))
+    plan = sweep_plan(corners)
+
+    sweep_session(env, folder, corners, plan)
+    detail_session(env, folder, corners, band)
+
+    table = sweep_table(env, folder, corners, plan)
+    with open(folder / "ring_table.csv", "w") as handle:
         handle.write("band,f_code0_mhz,f_code63_mhz\n")
-        for band in BANDS:
-            handle.write(f"{band},{table[band, 0] / 1e6:.3f},{table[band, 63] / 1e6:.3f}\n")
+        for b in BANDS:
+            handle.write(f"{b},{table[b, 0] / 1e6:.3f},{table[b, 63] / 1e6:.3f}\n")
+
+    periods = {code: mean_period(folder, f"code_{code}", level) for code in END_CODES + STEP_CODES}
+    supply = {}
+    for volts in SUPPLIES:
+        data = wave(folder, f"supply_{volts:.2f}", ("out", "i(Vdd)"))
+        time, out = data["out"]
+        edges = measure.crossings(time, out, volts / 2, "rise")[3:]
+        if len(edges) < 6:
+            raise BenchError(f"supply_{volts:.2f}: only {len(edges)} rising edges after the first three")
+        supply[volts] = dict(freq=(len(edges) - 1) / (edges[-1] - edges[0]), edges=edges, time=time, out=out,
+                             current=data["i(Vdd)"][1])
+    nominal = supply[1.8]
+    shift = max(abs(supply[v]["freq"] / nominal["freq"] - 1) for v in SUPPLIES) * 100
+    edges = nominal["edges"]
+    power = measure.supply_power(nominal["time"], nominal["current"], 1.8, edges[0], edges[-1])
+    time, out = wave(folder, f"code_{STEP_CODES[0]}")["out"]
+    duty = measure.duty_cycles(time, out, level)[3:]
+    settle = settling(folder, level, periods[STEP_CODES[0]], periods[STEP_CODES[1]],
+                      12 * interpolated_period(corners, band, 32))
+    skews = {b: mux_skew(folder, level, b) for b in SKEW_BANDS}
+    steps = [table[b + 1, code] / table[b, code] - 1 for b in BANDS[:-1] for code in CODES]
+    span = table[band, 63] / table[band, 0] - 1
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ring bench: {env['SIGNOFF_CORNER']} at {env['SIGNOFF_TEMP']} C, ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s",
+    print(f"ring bench: {env['corner']} at {env['temp']:g} C, ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s; "
+          f"detail band {band} ({table[band, 0] / 1e6:.1f} to {table[band, 63] / 1e6:.1f} MHz); "
+          f"mux skew band 0 {skews[0] * 1e12:.2f} ps, band 63 {skews[63] * 1e12:.2f} ps",
           file=sys.stderr)
 
     print(f"fmin_mhz = {min(table.values()) / 1e6:.2f}")
     print(f"fmax_mhz = {max(table.values()) / 1e6:.2f}")
     print(f"overlap_pct = {overlap(table):.2f}")
+    print(f"range_ratio = {max(table.values()) / min(table.values()):.3f}")
+    print(f"band_step_max_pct = {100 * max(steps):.2f}")
+    print(f"band_step_min_pct = {100 * min(steps):.2f}")
+    print(f"detail_band = {band}")
+    print(f"dac_span_pct = {100 * span:.2f}")
+    print(f"ps_per_code_low = {(periods[0] - periods[4]) / 4 * 1e12:.3f}")
+    print(f"ps_per_code_high = {(periods[59] - periods[63]) / 4 * 1e12:.3f}")
+    print(f"supply_shift_pct = {shift:.2f}")
+    print(f"dac_settle_ns = {settle * 1e9:.3f}")
+    print(f"mux_skew_ps = {max(abs(s) for s in skews.values()) * 1e12:.2f}")
+    print(f"duty_pct = {float(np.mean(duty)):.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"f_detail_mhz = {nominal['freq'] / 1e6:.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"ring bench: {error}", file=sys.stderr)
+        sys.exit(1)

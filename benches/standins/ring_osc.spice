@@ -3,7 +3,7 @@
 * scales the stage capacitance, so that f = fc * step^(band - 32) * iring / iring_mid.
 * Parameters are fitted to the transistor ring bench by benches/loop.py.
 .param ro_fc=625e6 ro_step=1.03 ro_imid=100u
-.subckt ring_osc refb sel iring b0 b1 b2 b3 b4 b5 out ring_in vdd vss
+.subckt ring_osc ref_inj sel cal_tie iring b0 b1 b2 b3 b4 b5 out ring_in ring_tap start_raw stop_raw vdd vss
 .param cstage=20f
 Rsense iring vss 1k
 Bcode code vss V = (v(b0)>0.9) + 2*(v(b1)>0.9) + 4*(v(b2)>0.9) + 8*(v(b3)>0.9) + 16*(v(b4)>0.9) + 32*(v(b5)>0.9)
@@ -25,11 +25,29 @@ Rleak3 s3 vss 100meg
 B4 vss ring_in I = v(istage)*(max(tanh(30*(0.9-v(s3))),0)*tanh(max(v(vdd)-v(ring_in),0)/0.05) + min(tanh(30*(0.9-v(s3))),0)*tanh(max(v(ring_in)-v(vss),0)/0.05))
 C4 ring_in vss {cstage}
 Rleak4 ring_in vss 100meg
+* Stage 4 replica: refs falls when ref_inj rises.
+Brefs vss refs I = v(istage)*(max(tanh(30*(0.9-v(ref_inj))),0)*tanh(max(v(vdd)-v(refs),0)/0.05) + min(tanh(30*(0.9-v(ref_inj))),0)*tanh(max(v(refs)-v(vss),0)/0.05))
+Crefs refs vss {cstage}
+Rleakrefs refs vss 100meg
 * Injection mux: the selected input drives the fifth stage.
-Bmux muxin vss V = v(sel) > 0.9 ? v(refb) : v(ring_in)
+Bmux muxin vss V = v(sel) > 0.9 ? v(refs) : v(ring_in)
 Rmux muxin vss 1meg
 B5 vss out I = v(istage)*(max(tanh(30*(0.9-v(muxin))),0)*tanh(max(v(vdd)-v(out),0)/0.05) + min(tanh(30*(0.9-v(muxin))),0)*tanh(max(v(out)-v(vss),0)/0.05))
 C5 out vss {cstage}
 Rleak5 out vss 100meg
+* Mux branch replicas; cal_tie takes both from refs.
+Bsstart sstart vss V = v(refs)
+Rsstart sstart vss 1meg
+Bsstop sstop vss V = v(cal_tie) > 0.9 ? v(refs) : v(ring_in)
+Rsstop sstop vss 1meg
+Bstart_raw vss start_raw I = v(istage)*(max(tanh(30*(0.9-v(sstart))),0)*tanh(max(v(vdd)-v(start_raw),0)/0.05) + min(tanh(30*(0.9-v(sstart))),0)*tanh(max(v(start_raw)-v(vss),0)/0.05))
+Cstart_raw start_raw vss {cstage}
+Rleakstart_raw start_raw vss 100meg
+Bstop_raw vss stop_raw I = v(istage)*(max(tanh(30*(0.9-v(sstop))),0)*tanh(max(v(vdd)-v(stop_raw),0)/0.05) + min(tanh(30*(0.9-v(sstop))),0)*tanh(max(v(stop_raw)-v(vss),0)/0.05))
+Cstop_raw stop_raw vss {cstage}
+Rleakstop_raw stop_raw vss 100meg
+* Ring tap: stage 2's output through two fast inverters.
+Btap ring_tap vss V = v(vdd) * (0.5 + 0.5*tanh(30*(v(s2)-0.9)))
+Rtap ring_tap vss 1meg
 .ends
 

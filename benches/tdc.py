@@ -19,12 +19,12 @@ OFFSET_MID = 16
 TRIM_RESET = 8
 TARGET_PS = 15.0
 FAR_PS = 150.0                  # beyond every threshold at every corner and offset code
-FIRST_NS = 0.15                 # first start edge; the arm latches start set by .nodeset
+FIRST_NS = 0.7                  # first start edge, 0.45 ns after the re-arm at time zero lets go
 FRAME_NS = 2.8
 RETIME_NS = 1.5                 # clk_rt after start, as div_sel places it
 REARM_NS = 0.5                  # clk_rt high time, so the re-arm lets go 0.8 ns before the next frame
 PULSE_NS = 0.8                  # start and stop pins high time
-SETTLE_NS = 0.4                 # clk_rt to the sampling of q
+SETTLE_NS = 0.8                 # clk_rt to the sampling of q, 0.4 ns more than ss_hot needs
 MAX_STEP = "10p"                # thresholds within 0.5 ps of a 5 ps step
 CHECK_PS = (-1.0, 0.0, 1.0)     # cross-check frames around each threshold
 
@@ -71,8 +71,7 @@ def write_deck(path, header, netlist, cells):
     lines += ["", "* DEVICE UNDER TEST",
               "Xtdc start stop clk_rt " + " ".join(trim_pins() + offset_pins()),
               "+ " + " ".join(OUTPUTS) + " vdd_tdc 0 vernier_tdc",
-              "* the arm latches are bistable with clk_rt low, so the operating point is steered to armed",
-              ".nodeset v(xtdc.s_arm)={vdd} v(xtdc.p_arm)={vdd}", "", "* OUTPUT LOADS"]
+              "", "* OUTPUT LOADS"]
     for name in OUTPUTS:
         lines.append(f"Xload_{name} {name} 0 0 vdd vdd {name}_load sky130_fd_sc_hd__inv_1")
     lines.append(".end")
@@ -208,7 +207,8 @@ class Tdc:
         frame = FRAME_NS * 1e-9
         starts = [FIRST_NS * 1e-9 + k * frame for k in range(len(delays))]
         stops = [start + delay * 1e-12 for start, delay in zip(starts, delays)]
-        clock = [(0.0, 0.0)]
+        # clk_rt is high at time zero, so the lines start re-armed whatever the operating point found
+        clock = [(0.0, self.vdd), (0.2e-9, self.vdd), (0.24e-9, 0.0)]
         if retime:
             for start in starts:
                 rise = start + RETIME_NS * 1e-9

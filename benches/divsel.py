@@ -1,24 +1,27 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import spice_run  # noqa: E402
+from spice_run import BenchError  # noqa: E402
 
-CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FRAME = {625: 12.8e-9, 500: 16e-9}
 N = 8
+STAGES = 5
 EDGE = 100e-12                        # REF source rise and fall
 SKEW = 1.37e-12                       # keeps source corners off the time-step grid
 ARM_PHASES = 8
 EARLY_LIMIT = 50e-12                  # first injected edge against the locked REF-to-out delay
 RUNT_RING = 0.25                      # of a ring period, narrowest whole pulse on ring_out
 RUNT_DIVIDED = 0.5e-9                 # narrowest whole pulse on div_clk, well above a kit flop's minimum
+SEL_LONGEST = 10e-9                   # a sel pulse with REF stopped must end within this
 T_SWITCH = 95e-9                      # lock run changes from 625 to 500 MHz
 T_BAND = 70e-9                        # band and DAC change early, so that the ring's bias settles
 RUN_LOCK = 193e-9
@@ -29,34 +32,14 @@ PROBE_FROM = 15e-9                    # the ring's period settles within 1 % by 
 PROBE_CYCLES = 3
 PROBE_SLOWEST = 7.5e-9                # longest period that a probe leaves room for (band 0 at ss_hot runs near 200 MHz)
 STEP = 20e-12
-
-
-class BenchError(Exception):
-    pass
+END_FRAMES = 3                        # REF frames in each band-end run, the first one arms
+END_SETTLE = 12e-9                    # free-running time before inj_en rises in a band-end run
+END_STEPS = 100                       # time steps a ring period in a band-end run
 
 
 def fail(message):
     print(f"divsel bench: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("not set: " + ", ".join(missing))
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            fail(f"{path}: no such file")
-    cells = Path(os.path.expandvars(CELLS))
-    if not cells.is_file():
-        fail(f"{cells}: no such file (is PDK_ROOT set?)")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    return dict(header=header, netlist=netlist, cells=cells, folder=folder,
-                vdd=float(os.environ["SIGNOFF_VDD"]), corner=os.environ["SIGNOFF_CORNER"])
 
 
 # NETLIST PIECES
@@ -83,18 +66,26 @@ def ref_wave(vdd, rises, falls, stop):
     return pwl(points)
 
 
-def deck_head(env, title, codes=(0, 0), switch=None):
-    """Models, cells and supply, and band and DAC bits through kit inverters; switch = (time, codes) changes them."""
-    vdd = env["vdd"]
-    lines = [
-        f"* {title}",
-        f".include {env['header']}",
-        f".include {env['cells']}",
-        f".include {env['netlist']}",
-        f"Vdd vdd 0 {vdd}",
-        "",
-        "* BAND AND DAC BITS THROUGH KIT INVERTERS",
-    ]
+def logic_wave(vdd, spans):
+    """A logic input high over the given spans, inverted at the source because a kit inverter follows."""
+    points = [(0, vdd)]
+    for begin, end in spans:
+        points += [(begin, vdd), (begin + 50e-12, 0), (end, 0), (end + 50e-12, vdd)]
+    return pwl(points)
+
+
+def constant(vdd, high):
+    return pwl([(0, vdd * (1 - high)), (1, vdd * (1 - high))])
+
+
+def deck_head(env, title):
+    return [f"* {title}", f".include {env['header']}", f".include {env['cells']}", f".include {env['netlist']}",
+            f"Vdd vdd 0 {env['vdd']}"]
+
+
+def code_bits(vdd, prefix, codes, switch=None):
+    """Band and DAC bits through kit inverters; switch = (time, codes) changes them once."""
+    lines = ["", "* BAND AND DAC BITS THROUGH KIT INVERTERS"]
     for index, kind in enumerate(("band", "dac")):
         for k in range(6):
             level = vdd * (1 - ((codes[index] >> k) & 1))
@@ -103,16 +94,18 @@ def deck_head(env, title, codes=(0, 0), switch=None):
             else:
                 later = vdd * (1 - ((switch[1][index] >> k) & 1))
                 source = pwl([(0, level), (switch[0], level), (switch[0] + 50e-12, later)])
-            lines += [f"V{kind}{k} {kind}s{k} 0 {source}",
-                      f"X{kind}{k} {kind}s{k} 0 0 vdd vdd {kind}{k} sky130_fd_sc_hd__inv_1"]
+            lines += [f"V{kind}{k}{prefix} {kind}s{k}{prefix} 0 {source}",
+                      f"X{kind}{k}{prefix} {kind}s{k}{prefix} 0 0 vdd vdd {kind}{k}{prefix} sky130_fd_sc_hd__inv_1"]
     return lines
 
 
-def copy(name, ref, inj_en, cal_tie, split_supply=False, bias="vdd"):
+def copy(name, ref, inj_en, cal_tie, split_supply=False, bits=""):
     """One ring with its DAC and bias, div_sel and outbuf, REF from a pad buffer, TDC inputs as kit inverters."""
     s = name
     vd = f"vdd_d{s}" if split_supply else "vdd"
     vo = f"vdd_o{s}" if split_supply else "vdd"
+    band = " ".join(f"band{k}{bits}" for k in range(6))
+    dac = " ".join(f"dac{k}{bits}" for k in range(6))
     lines = [
         "",
         f"* COPY {s}",
@@ -123,22 +116,27 @@ def copy(name, ref, inj_en, cal_tie, split_supply=False, bias="vdd"):
         f"Xinj{s} injs{s} 0 0 vdd vdd inj_en{s} sky130_fd_sc_hd__inv_1",
         f"Vcal{s} cals{s} 0 {cal_tie}",
         f"Xcal{s} cals{s} 0 0 vdd vdd cal_tie{s} sky130_fd_sc_hd__inv_1",
-        f"Xbias{s} {bias} vbp{s} vdd 0 bias",
-        f"Xdac{s} dac0 dac1 dac2 dac3 dac4 dac5 vbp{s} iring{s} vdd 0 dac6",
-        f"Xring{s} refb{s} sel{s} iring{s} band0 band1 band2 band3 band4 band5 ring_out{s} ring_in{s} vdd 0 ring_osc",
+        f"Xbias{s} vdd vbp{s} vdd 0 bias",
+        f"Xdac{s} {dac} vbp{s} iring{s} vdd 0 dac6",
+        f"Xring{s} ref_inj{s} sel{s} cal_tie{s} iring{s} {band} ring_out{s} ring_in{s} ring_tap{s} start_raw{s} "
+        f"stop_raw{s} vdd 0 ring_osc",
         f"Vsro{s} ring_out{s} ro{s} 0",
         f"Vsri{s} ring_in{s} ri{s} 0",
         f"Vsob{s} ring_out{s} obi{s} 0",
-        f"Xdiv{s} ref{s} ro{s} ri{s} inj_en{s} cal_tie{s} sel{s} refb{s} start{s} stop{s} div_clk{s} clk_rt{s} clk_ref{s} {vd} 0 div_sel",
+        f"Xdiv{s} ref{s} ro{s} ri{s} ring_tap{s} start_raw{s} stop_raw{s} inj_en{s} cal_tie{s} sel{s} ref_inj{s} "
+        f"start{s} stop{s} div_clk{s} clk_rt{s} clk_ref{s} {vd} 0 div_sel",
         f"Xob{s} obi{s} clk{s} {vo} 0 outbuf",
-        f"Xload{s} clk{s} 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+        f"Xload{s} clk{s} 0 {spice_run.KIT_CAP} w=5 l=5",
         f"Xtdca{s} start{s} 0 0 vdd vdd tdca{s} sky130_fd_sc_hd__inv_2",
         f"Xtdcb{s} stop{s} 0 0 vdd vdd tdcb{s} sky130_fd_sc_hd__inv_2",
         f"Xlogic{s} div_clk{s} 0 0 vdd vdd lgc{s} sky130_fd_sc_hd__inv_1",
         f"Cw_ring_out{s} ring_out{s} 0 6f",
         f"Cw_ring_in{s} ring_in{s} 0 4f",
         f"Cw_sel{s} sel{s} 0 4f",
-        f"Cw_refb{s} refb{s} 0 4f",
+        f"Cw_ref_inj{s} ref_inj{s} 0 4f",
+        f"Cw_ring_tap{s} ring_tap{s} 0 4f",
+        f"Cw_start_raw{s} start_raw{s} 0 4f",
+        f"Cw_stop_raw{s} stop_raw{s} 0 4f",
         f"Cw_start{s} start{s} 0 6f",
         f"Cw_stop{s} stop{s} 0 6f",
         f"Cw_clk_rt{s} clk_rt{s} 0 6f",
@@ -148,6 +146,13 @@ def copy(name, ref, inj_en, cal_tie, split_supply=False, bias="vdd"):
         lines += [f"Vdd_d{s} vdd_d{s} 0 {{vdd}}", f"Vdd_o{s} vdd_o{s} 0 {{vdd}}"]
     return lines
 
+
+def control(step, stop, name, vectors):
+    return ["", ".control", "set num_threads=1", f"tran {step:.3g} {stop_time(stop, step):.9g}",
+            f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]
+
+
+# BAND AND DAC SEARCH
 
 def code_lines(prefix, variable, vdd):
     """Control lines that drive the six bits of a control variable onto the kit inverters' sources."""
@@ -163,41 +168,12 @@ def keep(name, expression):
     return [f"let tmp = {expression}", f'set {name} = "$&tmp"']
 
 
-def run_ngspice(env, name, lines):
-    deck = env["folder"] / f"{name}.sp"
-    log = env["folder"] / f"{name}.log"
-    deck.write_text("\n".join(lines) + "\n")
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=env["folder"], stdout=handle,
-                                   stderr=subprocess.STDOUT)
-    return process, log
-
-
-def finish(process, log, what):
-    code = process.wait()
-    text = log.read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"ngspice failed on {what} ({code}), see {log}")
-    for pattern in (r"^Error", r"singular matrix", r"Timestep too small", r"simulation\(s\) aborted"):
-        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
-        if match:
-            line = text[match.start():].splitlines()[0]
-            raise BenchError(f"ngspice on {what}: {line!r}, see {log}")
-    return text
-
-
-def cpu_seconds():
-    usage = os.times()
-    return usage.children_user + usage.children_system
-
-
-# BAND AND DAC SEARCH
-
 def search_deck(env):
     """Band by regula falsi at DAC 32 for each rate, a linear DAC step from the nearest band, then the top code."""
     vdd = env["vdd"]
     lines = deck_head(env, "div_sel bench: band and DAC search with injection off")
-    lines += copy("S", ref_wave(vdd, [1e-9], [7.4e-9], 30e-9), pwl([(0, vdd), (1, vdd)]), pwl([(0, vdd), (1, vdd)]))
+    lines += code_bits(vdd, "", (0, 0))
+    lines += copy("S", ref_wave(vdd, [1e-9], [7.4e-9], 30e-9), constant(vdd, 0), constant(vdd, 0))
     lines += ["", ".control", "set num_threads=1",
               "* Each tran opens a plot of its own and hides the vectors of the last one, so the search",
               "* keeps its state in shell variables.",
@@ -220,7 +196,8 @@ def search_deck(env):
             "echo PROBE band $band dac $dac period $per",
         ]
 
-    lines += ["* ENDS OF THE BAND RANGE", *probe(0, 32), "set p0 = $per", *probe(63, 32, 1.5e-9), "set p63 = $per"]
+    lines += ["* ENDS OF THE BAND RANGE", *probe(0, 32), "set p0 = $per", "echo END 0 period $per",
+              *probe(63, 32, 1.5e-9), "set p63 = $per", "echo END 63 period $per"]
     for rate in (625, 500):
         lines += [f"* SEARCH {rate}", f"set target = {FRAME[rate] / N:.6g}",
                   "set lo = 0", "set plo = $p0", "set hi = 63", "set phi = $p63",
@@ -243,36 +220,7 @@ def search_deck(env):
     lines += ["* FASTEST CODE", *probe(63, 63, 1.5e-9), "echo FASTEST period $per",
               "* The deck has no analysis of its own, which batch mode reports as a failure on the way out.",
               "quit 0", ".endc", ".end"]
-    return lines
-
-
-def divider_deck(env, hertz):
-    vdd = env["vdd"]
-    half = 0.5 / hertz
-    lines = [
-        f"* div_sel bench: divider at {hertz / 1e9:.3f} GHz with ring_out from a kit inverter chain",
-        f".include {env['header']}",
-        f".include {env['cells']}",
-        f".include {env['netlist']}",
-        f"Vdd vdd 0 {vdd}",
-        f"Vclk clks 0 pulse(0 {vdd} 0 30p 30p {half - 30e-12:.6g} {2 * half:.6g})",
-        "XK1 clks 0 0 vdd vdd k1 sky130_fd_sc_hd__inv_2",
-        "XK2 k1 0 0 vdd vdd ring_inK sky130_fd_sc_hd__inv_1",
-        "XK3 ring_inK 0 0 vdd vdd ring_outK sky130_fd_sc_hd__inv_1",
-        "Xob_K ring_outK clkK vdd 0 outbuf",
-        "XloadK clkK 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
-        f"VinjK injsK 0 {vdd}",
-        "XinjK injsK 0 0 vdd vdd inj_enK sky130_fd_sc_hd__inv_1",
-        f"VcalK calsK 0 {vdd}",
-        "XcalK calsK 0 0 vdd vdd cal_tieK sky130_fd_sc_hd__inv_1",
-        "XdivK 0 ring_outK ring_inK inj_enK cal_tieK selK refbK startK stopK div_clkK clk_rtK clk_refK vdd 0 div_sel",
-        "XlogicK div_clkK 0 0 vdd vdd lgcK sky130_fd_sc_hd__inv_1",
-        ".control", "set num_threads=1",
-        f"tran {STEP:.3g} {stop_time((DIVIDED_PERIODS + 3) * N * 2 * half, STEP):.9g}",
-        "wrdata divider.dat v(ring_outk) v(div_clkk)",
-        ".endc", ".end",
-    ]
-    return lines
+    return "\n".join(lines) + "\n"
 
 
 def parse_search(text):
@@ -281,52 +229,106 @@ def parse_search(text):
                                              text, re.MULTILINE):
         result[int(rate)] = (int(float(band)), int(float(dac)))
         slopes[int(rate)] = float(slope)
+    ends = {int(band): float(period) for band, period in re.findall(r"^END (\d+) period (\S+)", text, re.MULTILINE)}
     fastest = re.findall(r"^FASTEST period (\S+)", text, re.MULTILINE)
-    if set(result) != {625, 500} or len(fastest) != 1:
+    if set(result) != {625, 500} or set(ends) != {0, 63} or len(fastest) != 1:
         raise BenchError("band search printed no result, see search.log")
-    return result, slopes, float(fastest[0])
+    return result, slopes, ends, float(fastest[0])
 
 
-# LOCK, REF LOSS AND DIVIDER AT SPEED
+# DIVIDER AT SPEED
+
+def divider_deck(env, hertz):
+    vdd = env["vdd"]
+    half = 0.5 / hertz
+    lines = deck_head(env, f"div_sel bench: divider at {hertz / 1e9:.3f} GHz with ring_out from a kit inverter chain")
+    lines += [
+        f"Vclk clks 0 pulse(0 {vdd} 0 30p 30p {half - 30e-12:.6g} {2 * half:.6g})",
+        "XK1 clks 0 0 vdd vdd k1 sky130_fd_sc_hd__inv_2",
+        "XK2 k1 0 0 vdd vdd ring_inK sky130_fd_sc_hd__inv_1",
+        "XK3 ring_inK 0 0 vdd vdd ring_outK sky130_fd_sc_hd__inv_1",
+        "XK4 ring_outK 0 0 vdd vdd tapnK sky130_fd_sc_hd__inv_1",
+        "XK5 tapnK 0 0 vdd vdd ring_tapK sky130_fd_sc_hd__inv_1",
+        "Xob_K ring_outK clkK vdd 0 outbuf",
+        f"XloadK clkK 0 {spice_run.KIT_CAP} w=5 l=5",
+        f"VinjK injsK 0 {vdd}",
+        "XinjK injsK 0 0 vdd vdd inj_enK sky130_fd_sc_hd__inv_1",
+        f"VcalK calsK 0 {vdd}",
+        "XcalK calsK 0 0 vdd vdd cal_tieK sky130_fd_sc_hd__inv_1",
+        "XdivK 0 ring_outK ring_inK ring_tapK 0 0 inj_enK cal_tieK selK ref_injK startK stopK div_clkK clk_rtK "
+        "clk_refK vdd 0 div_sel",
+        "Cw_selK selK 0 40f",
+        "XlogicK div_clkK 0 0 vdd vdd lgcK sky130_fd_sc_hd__inv_1",
+    ]
+    lines += control(STEP, (DIVIDED_PERIODS + 3) * N * 2 * half, "divider", ["v(ring_outk)", "v(div_clkk)"])
+    return "\n".join(lines) + "\n"
+
+
+def divider_results(env, wave):
+    half = env["vdd"] / 2
+    clock = edges(wave, "ring_outK", "rise", half, 40)
+    divided = edges(wave, "div_clkK", "rise", half, 3)
+    counts = [int(np.sum((clock > a) & (clock <= b))) for a, b in zip(divided[1:-1], divided[2:])]
+    return int(len(counts) >= DIVIDED_PERIODS and all(c == N for c in counts)), counts
+
+
+# LOCK, CALIBRATION TIE, REF LOSS
 
 def lock_plan():
-    """One ring: 625 MHz lock, a cal_tie frame, REF stuck high, then 500 MHz lock and REF stopped low."""
+    """One ring: 625 MHz lock, a cal_tie frame with injection off, REF stuck high, then 500 MHz lock and REF
+    stopped low."""
     t6, t5 = FRAME[625], FRAME[500]
     first = T_SWITCH + 7e-9
+    calibrated = 5e-9 + 4 * t6
     return dict(
         rises=[5e-9 + k * t6 for k in range(6)] + [first + k * t5 for k in range(3)],
         falls=[5e-9 + (k + 0.5) * t6 for k in range(5)] + [T_SWITCH] + [first + (k + 0.5) * t5 for k in range(3)],
-        inj=[(2.5e-9, T_SWITCH - 1e-9), (T_SWITCH + 2e-9, RUN_LOCK)],
-        cal=(52e-9, 62e-9),
+        inj=[(2.5e-9, calibrated - 4.7e-9), (calibrated + 6.3e-9, T_SWITCH - 1e-9), (T_SWITCH + 2e-9, RUN_LOCK)],
+        cal=(calibrated - 4.2e-9, calibrated + 5.3e-9),
         locked={625: [5e-9 + k * t6 for k in (1, 2, 3)], 500: [first + k * t5 for k in (1, 2)]},
-        calibrated=5e-9 + 4 * t6,
+        calibrated=calibrated,
         stuck_high=(5e-9 + 5 * t6, T_SWITCH - 1.5e-9),
         stopped=(first + 2.5 * t5, RUN_LOCK),
     )
 
 
-def logic_wave(vdd, spans):
-    """A logic input high over the given spans, inverted at the source because a kit inverter follows."""
-    points = [(0, vdd)]
-    for begin, end in spans:
-        points += [(begin, vdd), (begin + 50e-12, 0), (end, 0), (end + 50e-12, vdd)]
-    return pwl(points)
+LOCK_SIGNALS = ["refA", "ring_outA", "ring_inA", "ring_tapA", "ref_injA", "selA", "div_clkA", "startA", "stopA",
+                "start_rawA", "stop_rawA", "clk_rtA", "clk_refA", "clkA", "xringA.selb", "xringA.refs"]
 
 
 def lock_deck(env, codes):
     vdd = env["vdd"]
     plan = lock_plan()
-    lines = deck_head(env, "div_sel bench: lock at both rates, cal_tie, REF stuck high and stopped low",
-                      codes[625], (T_BAND, codes[500]))
+    lines = deck_head(env, "div_sel bench: lock at both rates, cal_tie, REF stuck high and stopped low")
+    lines += code_bits(vdd, "", codes[625], (T_BAND, codes[500]))
     lines += copy("A", ref_wave(vdd, plan["rises"], plan["falls"], RUN_LOCK + 1e-9), logic_wave(vdd, plan["inj"]),
                   logic_wave(vdd, [plan["cal"]]), split_supply=True)
-    signals = ["refA", "ring_outA", "ring_inA", "refbA", "selA", "div_clkA", "startA", "stopA", "clk_rtA",
-               "clk_refA", "clkA"]
-    vectors = [f"v({n})" for n in signals] + ["i(vdd_da)", "i(vdd_oa)", "i(vsroa)", "i(vsria)", "i(vsoba)"]
-    names = signals + ["idiv", "iob", "iro", "iri", "iobin"]
-    lines += ["", ".control", "set num_threads=1", f"tran {STEP_LOCK:.3g} {stop_time(RUN_LOCK, STEP_LOCK):.9g}",
-              "wrdata lock.dat " + " ".join(vectors), ".endc", ".end"]
-    return lines, vectors, names
+    vectors = [f"v({n})" for n in LOCK_SIGNALS] + ["i(vdd_da)", "i(vdd_oa)", "i(vsroa)", "i(vsria)", "i(vsoba)"]
+    names = LOCK_SIGNALS + ["idiv", "iob", "iro", "iri", "iobin"]
+    return "\n".join(lines + control(STEP_LOCK, RUN_LOCK, "lock", vectors)) + "\n", names
+
+
+# BAND ENDS
+
+END_SIGNALS = ["ref{s}", "ring_out{s}", "ring_in{s}", "ring_tap{s}", "ref_inj{s}", "sel{s}", "xring{s}.selb",
+               "xring{s}.refs"]
+
+
+def end_deck(env, band, period):
+    """Band 0 or 63 at DAC 32 with REF at an eighth of the ring's own rate, injection armed in the first frame."""
+    vdd = env["vdd"]
+    frame = N * period
+    s = f"E{band}"
+    first = END_SETTLE + 3 * period
+    rises = [first + k * frame for k in range(END_FRAMES)]
+    falls = [t + frame / 2 for t in rises]
+    stop = rises[-1] + 0.9 * frame
+    lines = deck_head(env, f"div_sel bench: injection at band {band}, DAC 32")
+    lines += code_bits(vdd, s, (band, 32))
+    lines += copy(s, ref_wave(vdd, rises, falls, stop + 1e-9), logic_wave(vdd, [(END_SETTLE, stop + 1e-9)]),
+                  constant(vdd, 0), bits=s)
+    names = [n.format(s=s) for n in END_SIGNALS]
+    return "\n".join(lines + control(period / END_STEPS, stop, f"end{band}", [f"v({n})" for n in names])) + "\n", names, rises
 
 
 # INJECTION ARMING AT EIGHT RING PHASES
@@ -343,17 +345,18 @@ def arm_plan():
     return rises, spans, starts
 
 
+ARM_SIGNALS = ["refP", "ring_outP", "selP", "div_clkP", "ref_injP", "xringP.refs"]
+
+
 def arm_deck(env, codes):
     vdd = env["vdd"]
     rises, spans, starts = arm_plan()
     falls = [t + 0.5 * FRAME[625] for t in rises]
     stop = spans[-1][1] - 0.5e-9
-    lines = deck_head(env, "div_sel bench: injection armed at eight ring phases", codes[625])
-    lines += copy("P", ref_wave(vdd, rises, falls, stop + 1e-9), logic_wave(vdd, spans), pwl([(0, vdd), (1, vdd)]))
-    signals = ["refP", "ring_outP", "selP", "div_clkP"]
-    lines += ["", ".control", "set num_threads=1", f"tran {STEP:.3g} {stop_time(stop, STEP):.9g}",
-              "wrdata arm.dat " + " ".join(f"v({n})" for n in signals), ".endc", ".end"]
-    return lines, signals, starts
+    lines = deck_head(env, "div_sel bench: injection armed at eight ring phases")
+    lines += code_bits(vdd, "", codes[625])
+    lines += copy("P", ref_wave(vdd, rises, falls, stop + 1e-9), logic_wave(vdd, spans), constant(vdd, 0))
+    return "\n".join(lines + control(STEP, stop, "arm", [f"v({n})" for n in ARM_SIGNALS])) + "\n", starts
 
 
 # MEASUREMENTS
@@ -400,91 +403,110 @@ def runts(t, v, vdd, shortest, window):
     return int(count) + int(np.sum(np.diff(marks) < shortest))
 
 
+def injected_frame(e, t_ref, name):
+    """Timing of sel and the ring around the injected edge that follows the REF rise at t_ref.
+
+    e holds the edge arrays of one copy. The injected edge is the first ring_out rise after ref_inj rises.
+    """
+    ri = after(e["ref_inj_r"], t_ref, name + " ref_inj")
+    inj = after(e["out_r"], ri, name + " ring_out")
+    refs = after(e["refs_f"], t_ref, name + " refs")
+    sel_rise = before(e["sel_r"], inj, name + " sel")
+    sel_fall = after(e["sel_f"], inj, name + " sel")
+    selb_rise = after(e["selb_r"], inj, name + " selb")
+    ring_in_next = min(after(e["in_r"], inj, name + " ring_in"), after(e["in_f"], inj, name + " ring_in"))
+    tap = after(e["tap_r"], inj, name + " ring_tap")
+    return dict(injected=inj, ref_inj=ri, refs=refs, sel_rise=sel_rise, sel_fall=sel_fall, selb_rise=selb_rise,
+                ring_in_next=ring_in_next, tap=tap,
+                lead_ref_inj=ri - sel_rise, lead_refs=refs - sel_rise,
+                margin_sel=ring_in_next - sel_fall, margin_selb=ring_in_next - selb_rise,
+                tap_to_sel=sel_fall - tap, delay=inj - t_ref)
+
+
+def edge_sets(wave, s, half):
+    return dict(
+        out_r=edges(wave, f"ring_out{s}", "rise", half, 4),
+        in_r=edges(wave, f"ring_in{s}", "rise", half, 4),
+        in_f=edges(wave, f"ring_in{s}", "fall", half, 4),
+        tap_r=edges(wave, f"ring_tap{s}", "rise", half, 2),
+        ref_inj_r=edges(wave, f"ref_inj{s}", "rise", half, 1),
+        refs_f=edges(wave, f"xring{s}.refs", "fall", half, 1),
+        sel_r=edges(wave, f"sel{s}", "rise", half, 1),
+        sel_f=edges(wave, f"sel{s}", "fall", half, 1),
+        selb_r=edges(wave, f"xring{s}.selb", "rise", half, 1),
+    )
+
+
 def lock_results(env, wave):
     vdd = env["vdd"]
     half = vdd / 2
     plan = lock_plan()
     out = {}
-
-    # REF buffer delays
+    e = edge_sets(wave, "A", half)
     refs = edges(wave, "refA", "rise", half, 5)
-    t_ref = refs[2]
+    starts = edges(wave, "startA", "rise", half, 2)
+    stops = edges(wave, "stopA", "rise", half, 2)
+
+    # Logic clocks
+    t_ref = refs[np.argmin(abs(refs - plan["locked"][625][0]))]
     t_rt = after(edges(wave, "clk_rtA", "rise", half), t_ref, "clk_rtA")
     t_cr = after(edges(wave, "clk_refA", "rise", half), t_rt, "clk_refA")
     out["clk_rt_delay_ns"] = (t_rt - t_ref) * 1e9
     out["clk_ref_after_rt_ns"] = (t_cr - t_rt) * 1e9
+    out["clk_rt_after_start_ns"] = (t_rt - after(starts, t_ref, "startA")) * 1e9
 
-    # Select window in lock at both rates
-    outs = edges(wave, "ring_outA", "rise", half, 10)
-    ins_r = edges(wave, "ring_inA", "rise", half, 10)
-    ins_f = edges(wave, "ring_inA", "fall", half, 10)
-    refb_f = edges(wave, "refbA", "fall", half, 2)
-    sel_r = edges(wave, "selA", "rise", half, 2)
-    sel_f = edges(wave, "selA", "fall", half, 2)
-    starts = edges(wave, "startA", "rise", half, 2)
-    stops = edges(wave, "stopA", "rise", half, 2)
-    windows = {}
+    # Select window and offsets in lock
+    frames = {}
     for rate, locked in plan["locked"].items():
         rows = []
         for nominal in locked:
             t_ref = refs[np.argmin(abs(refs - nominal))]
-            rb = after(refb_f, t_ref, "refbA")
-            sr = before(sel_r, rb, "selA")
-            sf = after(sel_f, sr, "selA")
-            rows.append(dict(
-                width=sf - sr,
-                trigger=sr - before(ins_r, sr, "ring_inA"),
-                lead=rb - sr,
-                lag=sf - rb,
-                margin=after(ins_r, sf, "ring_inA") - sf,
-                natural=before(ins_f, rb + 0.5 * FRAME[rate] / N, "ring_inA") - rb,
-                delay=after(outs, t_ref, "ring_outA") - t_ref,
-                d=after(stops, t_ref - 1e-9, "stopA") - after(starts, t_ref - 1e-9, "startA"),
-                injected=after(outs, rb, "ring_outA") - rb,
-                free=float(np.mean([after(outs, x, "ring_outA") - x
-                                    for x in ins_f[(ins_f > rb + 1e-9) & (ins_f < rb + 0.8 * FRAME[rate])]])),
-            ))
-        windows[rate] = {key: float(np.mean([row[key] for row in rows])) for key in rows[0]}
-        if rate == 625:
-            rows625 = rows
-        windows[rate]["frame_error"] = [row["natural"] for row in rows]
-        # The ring's natural edge and the injected one coincide at ring_out when ring_in falls
-        # earlier than refb by the difference of the mux's two input delays.
-        windows[rate]["pin_offset"] = [row["d"] - row["natural"] for row in rows]
-        windows[rate]["offset"] = [row["d"] - row["natural"] - (row["free"] - row["injected"]) for row in rows]
-    out["windows"] = windows
-    out["sel_width_ps"] = windows[625]["width"] * 1e12
+            row = injected_frame(e, t_ref, f"lock at {rate} MHz")
+            inj = row["injected"]
+            # The ring's own would-be edge: the fall of ring_in that the injected edge replaces, plus the delay
+            # from a ring_in fall to the ring_out rise through branch a, taken from the frame's free cycles.
+            free = [after(e["out_r"], x, "ring_outA") - x
+                    for x in e["in_f"][(e["in_f"] > inj + 1e-9) & (e["in_f"] < inj + 0.8 * FRAME[rate])]]
+            if len(free) < 4:
+                raise BenchError(f"lock at {rate} MHz: {len(free)} free cycles after {inj * 1e9:.3f} ns")
+            branch_a = float(np.mean(free))
+            would_be = e["in_f"][np.argmin(np.abs(e["in_f"] + branch_a - inj))] + branch_a
+            row["error"] = would_be - inj
+            row["d"] = after(stops, t_ref, "stopA") - after(starts, t_ref, "startA")
+            row["branch_a"] = branch_a
+            row["branch_b"] = inj - row["refs"]
+            row["stage"] = float(np.mean(np.diff(e["out_r"][(e["out_r"] > inj) & (e["out_r"] < inj + 0.8 * FRAME[rate])]))) / (2 * STAGES)
+            rows.append(row)
+        frames[rate] = rows
+    out["frames"] = frames
+    out["sel_width_ps"] = float(np.mean([r["sel_fall"] - r["sel_rise"] for r in frames[625]])) * 1e12
+    out["nominal_delay"] = float(np.mean([r["delay"] for r in frames[625]]))
 
-    # REF-to-ring_out delay of the REF path, from the 625 MHz frames in which sel was already high
-    # when refb fell
-    clean = [row["delay"] for row in rows625 if row["lead"] > 50e-12]
-    if not clean:
-        raise BenchError("no 625 MHz frame in which sel rose before refb fell: the REF path delay is unknown")
-    out["nominal_delay"] = float(np.mean(clean))
-    # The frame whose ring edge fell nearest REF's stands for the coincidence.
-    nearest = int(np.argmin(np.abs(windows[625]["frame_error"])))
-    out["start_stop_offset_ps"] = windows[625]["offset"][nearest] * 1e12
-
-    # cal_tie high
+    # Tied calibration reading, injection off
     t_ref = refs[np.argmin(abs(refs - plan["calibrated"]))]
     out["cal_offset_ps"] = (after(stops, t_ref, "stopA") - after(starts, t_ref, "startA")) * 1e12
+    # D less the coincidence error is the reading that the TDC would give with the two edges coincident at
+    # ring_out; the frame nearest coincidence stands for it.
+    nearest = min(frames[625], key=lambda r: abs(r["error"]))
+    out["start_stop_offset_ps"] = (nearest["d"] - nearest["error"]) * 1e12
+    out["offset_at_out_ps"] = out["start_stop_offset_ps"] - out["cal_offset_ps"]
 
-    # REF stuck high, then stopped low: sel must not stay high and the ring must keep running
-    t, sel = wave["selA"]
-    stuck = 0
+    # REF stuck high, then stopped low: every sel pulse must end within SEL_LONGEST and the ring must keep running
+    stuck, longest = 0, 0.0
     for since, check in (plan["stuck_high"], plan["stopped"]):
-        check = min(check, t[-1]) - 0.5e-9
+        check = min(check, wave["selA"][0][-1]) - 0.5e-9
         if plan["stopped"][0] == since and check - since < 50e-9:
             raise BenchError(f"the run leaves {(check - since) * 1e9:.1f} ns after REF stops, 50 ns are needed")
-        if measure.levels_at(t, sel, check)[0] > half:
+        if np.sum((e["out_r"] > check - 10e-9) & (e["out_r"] <= check)) < 3:
             stuck = 1
-        if np.sum((outs > check - 10e-9) & (outs <= check)) < 3:
-            stuck = 1
-        for rise in sel_r[(sel_r > since) & (sel_r < check)]:
-            later = sel_f[sel_f > rise]
-            if not len(later) or later[0] - rise > 5e-9:
+        for rise in e["sel_r"][(e["sel_r"] > since) & (e["sel_r"] < check)]:
+            later = e["sel_f"][e["sel_f"] > rise]
+            width = later[0] - rise if len(later) else check - rise
+            longest = max(longest, width)
+            if width > SEL_LONGEST or (not len(later) and check - rise > SEL_LONGEST):
                 stuck = 1
     out["sel_stuck"] = stuck
+    out["sel_longest_ns"] = longest * 1e9
 
     # Output duty, power and pin capacitance over the locked frames at 625 MHz
     t0, t1 = plan["locked"][625][0], plan["locked"][625][-1]
@@ -492,9 +514,10 @@ def lock_results(env, wave):
     inside = (t >= t0) & (t <= t1)
     cycles = measure.duty_cycles(t[inside], clk[inside], half)
     ring_cycles = measure.duty_cycles(t[inside], wave["ring_outA"][1][inside], half)
+    out["outbuf_duty_pct"] = float(np.mean(cycles))
     out["outbuf_duty_err_pct"] = abs(float(np.mean(cycles)) - 50.0)
-    out["duty_detail"] = (float(np.mean(cycles)), float(cycles.min()), float(cycles.max()),
-                          float(np.mean(ring_cycles)))
+    out["outbuf_shift_pct"] = float(np.mean(cycles)) - float(np.mean(ring_cycles))
+    out["duty_detail"] = (float(cycles.min()), float(cycles.max()), float(np.mean(ring_cycles)))
     for key, name in (("power_div_mw", "idiv"), ("power_outbuf_mw", "iob")):
         tt, current = wave[name]
         out[key] = measure.supply_power(tt, current, vdd, t0, t1) * 1e3
@@ -508,12 +531,12 @@ def lock_results(env, wave):
     return out
 
 
-def divider_results(env, wave):
+def end_results(env, wave, band, rises, period):
     half = env["vdd"] / 2
-    clock = edges(wave, "ring_outK", "rise", half, 40)
-    divided = edges(wave, "div_clkK", "rise", half, 3)
-    counts = [int(np.sum((clock > a) & (clock <= b))) for a, b in zip(divided[1:-1], divided[2:])]
-    return int(len(counts) >= DIVIDED_PERIODS and all(c == N for c in counts)), counts
+    e = edge_sets(wave, f"E{band}", half)
+    rows = [injected_frame(e, t, f"band {band}") for t in rises[1:]]
+    worst = min(rows, key=lambda r: min(r["margin_sel"], r["margin_selb"]))
+    return dict(worst, stage=period / (2 * STAGES), rows=rows)
 
 
 def arm_results(env, wave, starts, nominal):
@@ -522,6 +545,8 @@ def arm_results(env, wave, starts, nominal):
     period = FRAME[625] / N
     refs = edges(wave, "refP", "rise", half, 2)
     outs = edges(wave, "ring_outP", "rise", half)
+    ref_inj = edges(wave, "ref_injP", "rise", half, 2)
+    refs_f = edges(wave, "xringP.refs", "fall", half, 2)
     t, ring = wave["ring_outP"]
     divided, sel = wave["div_clkP"][1], wave["selP"][1]
     held = measure.crossings(t, sel, half, "rise")
@@ -530,77 +555,104 @@ def arm_results(env, wave, starts, nominal):
         end = starts[k + 1] if k + 1 < len(starts) else t[-1]
         count = runts(t, ring, vdd, RUNT_RING * period, (start, end)) + runts(t, divided, vdd, RUNT_DIVIDED, (start, end))
         runt_count += count
-        delay = None
+        delay = lead = lead_refs = None
         first = held[(held > start) & (held < end)]
         if len(first):
             edge = outs[outs > first[0]]
             source = refs[refs < edge[0]] if len(edge) else []
             if len(source):
                 delay = edge[0] - source[-1]
+                lead = after(ref_inj, source[-1], "ref_injP") - first[0]
+                lead_refs = after(refs_f, source[-1], "xringP.refs") - first[0]
         if delay is None or abs(delay - nominal) > EARLY_LIMIT:
             early += 1
-        details.append((k, count, delay))
+        details.append((k, count, delay, lead, lead_refs))
     return runt_count, early, details
 
 
-def main():
-    env = environment()
-    begun = cpu_seconds()
-    try:
-        # Never more than two ngspice runs at a time: the divider follows the shorter arming run.
-        codes, slopes, fastest_period = parse_search(finish(*run_ngspice(env, "search", search_deck(env)),
-                                                           "the band search"))
-        divider_hz = max(DIVIDER_HZ, 1.3 / fastest_period)
-        lines, vectors, names = lock_deck(env, codes)
-        lock = run_ngspice(env, "lock", lines)
-        arm_lines, arm_signals, starts = arm_deck(env, codes)
-        finish(*run_ngspice(env, "arm", arm_lines), "the arming run")
-        finish(*run_ngspice(env, "divider", divider_deck(env, divider_hz)), "the divider run")
-        finish(*lock, "the lock run")
-        div_ok, div_counts = divider_results(env, measure.read_wrdata(env["folder"] / "divider.dat",
-                                                                      ["ring_outK", "div_clkK"]))
+def ps(x):
+    return f"{x * 1e12:.0f}"
 
-        figures = lock_results(env, measure.read_wrdata(env["folder"] / "lock.dat", names))
-        runt_count, early, details = arm_results(env, measure.read_wrdata(env["folder"] / "arm.dat", arm_signals),
-                                                 starts, figures["nominal_delay"])
+
+def main():
+    try:
+        env = spice_run.environment()
+        begun = os.times()
+        folder = env["folder"]
+
+        codes, slopes, ends, fastest_period = parse_search(spice_run.run(folder, "search", search_deck(env)))
+        divider_hz = max(DIVIDER_HZ, 1.3 / fastest_period)
+        lock_text, lock_names = lock_deck(env, codes)
+        arm_text, starts = arm_deck(env, codes)
+        end_decks = {band: end_deck(env, band, ends[band]) for band in (0, 63)}
+
+        # Two ngspice runs at a time, the longest first
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(spice_run.run, folder, "lock", lock_text),
+                    pool.submit(spice_run.run, folder, "arm", arm_text),
+                    pool.submit(spice_run.run, folder, "end0", end_decks[0][0]),
+                    pool.submit(spice_run.run, folder, "end63", end_decks[63][0]),
+                    pool.submit(spice_run.run, folder, "divider", divider_deck(env, divider_hz))]
+            for job in jobs:
+                job.result()
+
+        div_ok, div_counts = divider_results(env, measure.read_wrdata(folder / "divider.dat", ["ring_outK", "div_clkK"]))
+        figures = lock_results(env, measure.read_wrdata(folder / "lock.dat", lock_names))
+        band_ends = {band: end_results(env, measure.read_wrdata(folder / f"end{band}.dat", end_decks[band][1]),
+                                       band, end_decks[band][2], ends[band]) for band in (0, 63)}
+        runt_count, early, details = arm_results(env, measure.read_wrdata(folder / "arm.dat", ARM_SIGNALS), starts,
+                                                 figures["nominal_delay"])
     except (BenchError, measure.MeasureError) as error:
         fail(str(error))
-    used = cpu_seconds() - begun
+    done = os.times()
+    used = done.children_user + done.children_system - begun.children_user - begun.children_system
 
-    print(f"corner {env['corner']}, {env['vdd']} V; band and DAC codes from the free-running search at 625 MHz "
-          f"{codes[625]}, at 500 MHz {codes[500]}; period per DAC code {slopes[625] * 1e12:.2f} and "
-          f"{slopes[500] * 1e12:.2f} ps; fastest band period {fastest_period * 1e12:.0f} ps")
+    print(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C (schematic); band and DAC codes from the "
+          f"free-running search at 625 MHz {codes[625]}, at 500 MHz {codes[500]}; period per DAC code "
+          f"{slopes[625] * 1e12:.2f} and {slopes[500] * 1e12:.2f} ps; fastest period {fastest_period * 1e12:.0f} ps")
     print(f"divider case at {divider_hz / 1e9:.3f} GHz, ring_out periods in each div_clk period: {div_counts}")
     for rate in (625, 500):
-        w = figures["windows"][rate]
-        print(f"sel in lock at {rate} MHz (ps): ring_in rise to sel rise {w['trigger'] * 1e12:.0f}, "
-              f"sel rise to refb fall {w['lead'] * 1e12:.0f}, refb fall to sel fall {w['lag'] * 1e12:.0f}, "
-              f"sel fall to next ring_in rise {w['margin'] * 1e12:.0f}, width {w['width'] * 1e12:.0f}; "
-              f"ring_in fall after refb fall {', '.join(f'{x * 1e12:.0f}' for x in w['frame_error'])}; "
-              f"REF to ring_out {w['delay'] * 1e12:.0f}")
-    w = figures["windows"][625]
-    print(f"start/stop at 625 MHz, by frame (ps): D less the ring_out timing difference "
-          f"{', '.join(f'{x * 1e12:.1f}' for x in w['offset'])}; D less the ring_in-to-refb difference at the pins "
-          f"{', '.join(f'{x * 1e12:.1f}' for x in w['pin_offset'])}; mux delay from ring_in {w['free'] * 1e12:.1f}, "
-          f"from refb {w['injected'] * 1e12:.1f}; D with cal_tie high {figures['cal_offset_ps']:.1f}")
-    mean, low, high, ring = figures["duty_detail"]
-    print(f"duty at 625 MHz over two locked frames (%): clk mean {mean:.2f}, cycles {low:.2f} to {high:.2f}; "
-          f"ring_out mean {ring:.2f}")
+        for r in figures["frames"][rate]:
+            print(f"lock {rate} MHz frame (ps): stage {ps(r['stage'])}, sel rise to ref_inj rise {ps(r['lead_ref_inj'])}, "
+                  f"to refs fall {ps(r['lead_refs'])}, ring_tap rise to sel fall {ps(r['tap_to_sel'])}, "
+                  f"sel fall and selb rise to ring_in's next edge {ps(r['margin_sel'])} and {ps(r['margin_selb'])}, "
+                  f"REF to ring_out {ps(r['delay'])}, would-be less injected edge {r['error'] * 1e12:.1f}, "
+                  f"D {r['d'] * 1e12:.1f}, refs and ring_in to ring_out {r['branch_b'] * 1e12:.1f} and "
+                  f"{r['branch_a'] * 1e12:.1f}")
+    for band in (0, 63):
+        b = band_ends[band]
+        for r in b["rows"]:
+            print(f"band {band}, DAC 32 frame (ps): stage {ps(b['stage'])}, sel rise to ref_inj rise "
+                  f"{ps(r['lead_ref_inj'])}, ring_tap rise to sel fall {ps(r['tap_to_sel'])}, sel fall and selb rise "
+                  f"to ring_in's next edge {ps(r['margin_sel'])} and {ps(r['margin_selb'])}")
+    print(f"calibration tie: D {figures['cal_offset_ps']:.1f} ps; clk_rt after start {figures['clk_rt_after_start_ns']:.3f} ns")
+    low, high, ring = figures["duty_detail"]
+    print(f"duty at 625 MHz over the locked frames (%): clk cycles {low:.2f} to {high:.2f}; ring_out mean {ring:.2f}")
     print(f"power at 625 MHz in lock (mW): div_sel {figures['power_div_mw']:.3f}, outbuf {figures['power_outbuf_mw']:.3f}")
     print(f"pin capacitance from the switching charge (fF): div_sel ring_out {figures['cin_ring_out_ff']:.2f}, "
           f"div_sel ring_in {figures['cin_ring_in_ff']:.2f}, outbuf in {figures['cin_outbuf_ff']:.2f}")
-    print(f"REF path delay to ring_out in clean 625 MHz frames {figures['nominal_delay'] * 1e12:.0f} ps")
-    for k, count, delay in details:
-        shown = "none" if delay is None else f"{delay * 1e12:.0f} ps after REF"
+    print(f"REF path delay to ring_out in lock at 625 MHz {ps(figures['nominal_delay'])} ps; longest sel with REF "
+          f"stuck or stopped {figures['sel_longest_ns']:.2f} ns")
+    for k, count, delay, lead, lead_refs in details:
+        shown = "none" if delay is None else (f"{ps(delay)} ps after REF, sel {ps(lead)} ps before ref_inj rises and "
+                                             f"{ps(lead_refs)} ps before refs falls")
         print(f"arming phase {k}: runts {count}, first injected ring_out rise {shown}")
     print(f"ngspice CPU time {used:.0f} s")
+
+    margins = {band: min(b["margin_sel"], b["margin_selb"]) for band, b in band_ends.items()}
+    print(f"stage delay at band 0 and 63, DAC 32: {ps(band_ends[0]['stage'])} and {ps(band_ends[63]['stage'])} ps")
     for key in ("clk_rt_delay_ns", "clk_ref_after_rt_ns", "sel_width_ps", "sel_stuck"):
         print(f"{key} = {figures[key]:.4g}")
+    print(f"sel_margin_ps = {min(margins.values()) * 1e12:.4g}")
+    print(f"sel_margin_stages = {min(margins[b] / band_ends[b]['stage'] for b in margins):.4g}")
     print(f"arm_runts = {runt_count}")
     print(f"arm_early = {early}")
     print(f"div_ok = {div_ok}")
     print(f"start_stop_offset_ps = {figures['start_stop_offset_ps']:.4g}")
+    print(f"offset_at_out_ps = {figures['offset_at_out_ps']:.4g}")
+    print(f"outbuf_duty_pct = {figures['outbuf_duty_pct']:.4g}")
     print(f"outbuf_duty_err_pct = {figures['outbuf_duty_err_pct']:.4g}")
+    print(f"outbuf_shift_pct = {figures['outbuf_shift_pct']:.4g}")
 
 
 if __name__ == "__main__":

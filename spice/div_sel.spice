@@ -1,60 +1,70 @@
-.subckt div_sel ref ring_out ring_in inj_en cal_tie sel refb start stop div_clk clk_rt clk_ref vdd vss
+.subckt div_sel ref ring_out ring_in ring_tap start_raw stop_raw inj_en cal_tie sel ref_inj start stop div_clk clk_rt clk_ref vdd vss
 
 * REF BUFFER
 XRB1P refn ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ first load on the pad buffer, about 4 fF
 XRB1N refn ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first load on the pad buffer, about 4 fF
-XRB2P refp refn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives refb's inverter, the clock chain and the clear gate
-XRB2N refp refn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives refb's inverter, the clock chain and the clear gate
-* refb is held back behind refn so that the arming flop sees a REF edge
-* before the mux does. A REF edge that lands on the arming sample then still reaches the
-* mux after sel has risen, and injects on time.
-XRD1P rd1 refp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor for about 200 ps
-XRD1N rd1 refp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor for about 200 ps
-XCRD rd1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ hold-back load
-XRD2P refd rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long channel for about 100 ps
-XRD2N refd rd1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for about 100 ps
-XRB3P refb refd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ refb carries the mux input, both start and stop tie inputs and the route, about 15 fF
-XRB3N refb refd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ refb carries the mux input, both start and stop tie inputs and the route, about 15 fF
+XRB2P refp refn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the hold-back, the arming gates and the clear gate
+XRB2N refp refn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the hold-back, the arming gates and the clear gate
+
+* HOLD-BACK
+* ref_inj is held back behind refp, which the arming logic sees, by more than the time from
+* an arming sample to sel at the mux. A REF edge just after the sample then still finds sel
+* high one stage delay before it reaches the mux.
+XRD1P rd1 refp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the hold-back
+XRD1N rd1 refp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the hold-back
+XCRD rd1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ hold-back load
+XRD2P refd rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long channel, and drives the clock chain
+XRD2N refd rd1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, and drives the clock chain
+XRD3P rdn refd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XRD3N rdn refd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XRB3P ref_inj rdn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives one starved inverter's gate and the route, about 20 fF
+XRB3N ref_inj rdn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one starved inverter's gate and the route, about 20 fF
 
 * RETIMING AND LOGIC CLOCKS
-* clk_rt starts after the hold-back, so that it keeps its lead over start and stop.
-XRT1P rt1 refd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the delay
-XRT1N rt1 refd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the delay
-XCRT1 rt1 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ stage load
+* clk_rt is timed from start, so that the TDC's arbiters get the same time to decide
+* whatever the REF path's delay. stop carries an equal dummy of the first stage.
+XRT1P rt1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the delay
+XRT1N rt1 start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the delay
+XCRT1 rt1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ stage load
 XRT2P rt2 rt1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the delay
 XRT2N rt2 rt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the delay
-XCRT2 rt2 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ stage load
+XCRT2 rt2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ stage load
 XRT3P rt3 rt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the delay
 XRT3N rt3 rt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the delay
-XCRT3 rt3 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ stage load
+XCRT3 rt3 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ stage load
 XRTOP clk_rt rt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ restores the edge for the retiming flops
 XRTON clk_rt rt3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the edge for the retiming flops
+XRTDP rtd stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy of the first clk_rt stage, so that start and stop carry the same load
+XRTDN rtd stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy of the first clk_rt stage, so that start and stop carry the same load
+XCRTD rtd vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ dummy stage load
 * clk_ref continues from clk_rt so that the order of the two never reverses at a corner.
 XCR1P cr1 clk_rt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same stage as the clk_rt chain
 XCR1N cr1 clk_rt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same stage as the clk_rt chain
-XCCR1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ stage load
+XCCR1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ stage load
 XCR2P cr2 cr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same stage as the clk_rt chain
 XCR2N cr2 cr1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same stage as the clk_rt chain
-XCCR2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ stage load
+XCCR2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ stage load
 XCR3P cr3 cr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same stage as the clk_rt chain
 XCR3N cr3 cr2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same stage as the clk_rt chain
-XCCR3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ stage load
+XCCR3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ stage load
 XCROP clk_ref cr3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ restores the edge for the logic's clock buffer
 XCRON clk_ref cr3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the edge for the logic's clock buffer
 
 * RING CLOCK BUFFERS
-XOB1P ckn ring_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, to keep the load on the ring's output small
-XOB1N ckn ring_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, to keep the load on the ring's output small
-XOB2P ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the clocks of two TSPC flops, about 8 fF
-XOB2N ck ckn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clocks of two TSPC flops, about 8 fF
+XOB1P ckn ring_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ small load on the ring's output, NMOS sized up for the rise of ring_out that ends sel
+XOB1N ckn ring_out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the ring's output, NMOS sized up for the rise of ring_out that ends sel
+XOB2P ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives the clocks of two TSPC flops and the end of sel, about 15 fF
+XOB2N ck ckn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the clocks of two TSPC flops and the end of sel, about 15 fF
 XIB1P rckn ring_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives IB2 and one TSPC clock, kept small for stage 4
 XIB1N rckn ring_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives IB2 and one TSPC clock, kept small for stage 4
-XIB2P rck rckn vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the clocks of two TSPC flops, about 12 fF
-XIB2N rck rckn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the clocks of two TSPC flops, about 12 fF
+XIB2P rck rckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives the clocks of two TSPC flops and IB3
+XIB2N rck rckn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the clocks of two TSPC flops and IB3
+XIB3P rlow rck vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ high while ring_in is low, drives the handover devices, about 30 fF
+XIB3N rlow rck vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ high while ring_in is low, drives the handover devices, about 30 fF
 
 * DIVIDE BY 8
 * Three ripple toggles count down, so the all-low state is the eighth cycle and also the
-* cleared state. The outputs are cleared while ring_out is held low.
+* cleared state. The outputs are cleared while the ring is held for REF.
 XD1P1 d1_s1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ toggles at the ring rate, up to 1.3 times the top band
 XD1P2 d1_x ck d1_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair, sized up to match the one NMOS
 XD1N1 d1_x q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -91,18 +101,17 @@ XDC2P div_clk dcn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4
 XDC2N div_clk dcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the logic's input cell and its route
 
 * EIGHTH-CYCLE DECODE
-XS7P1 s7a q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, sized up
-XS7P2 s7b q2 s7a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, sized up
-XS7P3 s7 q3 s7b vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, sized up
+XS7P1 s7a q3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ three in series, sized up
+XS7P2 s7b q2 s7a vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ three in series, sized up
+XS7P3 s7 q1 s7b vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ q1 switches last on the way into the eighth cycle, so it sits next to the output
 XS7N1 s7 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XS7N2 s7 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XS7N3 s7 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* SELECT PULSE
-* pn falls at the rise of ring_in that opens the low half of the eighth cycle. The pulse
-* ends a fixed delay after the next fall of ring_in, which is already on its way round
-* the ring when sel rises, so the end tracks the ring rather than REF. A longer timeout
-* from pn ends it anyway if that edge is lost.
+* SELECT WINDOW
+* pn falls at the rise of ring_in that opens the low half of the eighth cycle and rises at
+* the next rise of ring_in. It starts the timeout, which runs out only when the ring is
+* held for a REF edge that does not come, and w gates the handover latch.
 XPP1 p_s1 s7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ samples the decode on the rise of ring_in
 XPP2 p_x rck p_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair, sized up to match the one NMOS
 XPN1 p_x s7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -112,46 +121,84 @@ XPN3 p_s2 rck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XPP4 pn p_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ output pull-up
 XPN4 pn rck p_s3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output stack
 XPN5 p_s3 p_y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output stack
-XEP1 e_s1 pn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ samples pn on the fall of ring_in
-XEP2 e_x rckn e_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair, sized up to match the one NMOS
-XEN1 e_x pn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XEP3 e_y rckn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharges within half a cycle at 1.3 times the top band
-XEN2 e_y e_x e_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ evaluate stack
-XEN3 e_s2 rckn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ evaluate stack
-XEP4 e e_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ output pull-up
-XEN4 e rckn e_s3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output stack
-XEN5 e_s3 e_y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output stack
 XW1P wa pn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the timeout resistor
 XW1N wa pn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the timeout resistor
-XRW wa wb vss sky130_fd_pr__res_xhigh_po_0p35 l=10 $ with the capacitor below sets the timeout
+XRW wa wb vss sky130_fd_pr__res_xhigh_po_0p35 l=25 $ with the capacitor below sets the timeout
 XCW wb vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ timeout capacitor
-XW2P wc wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow input, toggles once a frame
-XW2N wc wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, toggles once a frame
+XWR wb pn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ empties the capacitor as soon as the window closes
+XW2P wc wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow input, switches once a frame
+XW2N wc wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, switches once a frame
 XW3P pdel wc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XW3N pdel wc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XPUP1 pua pdel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series, sized for the rise that starts sel
-XPUP2 pub e pua vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
-XPUP3 pulse pn pub vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series, the switching input next to the output
-XPUN1 pulse pn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends sel
-XPUN2 pulse e vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends sel
-XPUN3 pulse pdel vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ends sel
+XWNP1 wna pdel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NOR2, two in series
+XWNP2 w pn wna vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NOR2, pn switches last and sits next to the output
+XWNN1 w pn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWNN2 w pdel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* HANDOVER
+* Once ring_out is high after the injected edge and ring_in is low, both mux branches agree,
+* so sel can end at once. The handover term pulls sel low directly, and doneb then cuts the
+* window's branch of seln until pn rises, because the term itself ends when ring_in rises
+* again.
+XDNP1 dna done vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ AOI31, done in series with the three
+XDNP2 doneb ck dna vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ AOI31
+XDNP3 doneb rlow dna vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ AOI31
+XDNP4 doneb w dna vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ AOI31
+XDNN1 doneb done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the latch
+XDNN2 doneb ck dnb vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ AOI31 stack
+XDNN3 dnb rlow dnc vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ AOI31 stack
+XDNN4 dnc w vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ AOI31 stack, the latch is set only inside the window
+XDLP1 dla doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
+XDLP2 done pn dla vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
+XDLN1 done doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XDLN2 done pn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* STOP WINDOW
+* ste is set once ring_tap has fallen inside the window, half a ring period before the
+* stop_raw edge that it lets through and well after stop_raw has fallen, and it clears
+* when the window closes.
+XTSP1 tsa pn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2, two in series
+XTSP2 tset ring_tap tsa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2
+XTSN1 tset pn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XTSN2 tset ring_tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XSEP1 se_a steb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
+XSEP2 ste pn se_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
+XSEN1 ste steb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XSEN2 ste pn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XSEP3 se_b ste vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
+XSEP4 steb tset se_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
+XSEN3 steb ste vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XSEN4 steb tset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the latch against its own pull-up
 
 * INJECTION ARMING
-* arm is taken on the rise of ring_in, at the end of a half cycle in which ring_in and REF
-* were both low, and then holds itself until inj_en falls. hn stays high until the first
+* lowok records at the fall of ring_in that REF was low, and arm is taken at the next rise
+* of ring_in only if REF is still low, so REF and ring_in have both been low for a ring
+* half period. arm then holds itself until inj_en falls. hn stays high until the first
 * ring_out rise after arming, which can only be the injected REF edge.
-* refok is high only while both the raw REF and the held-back refd are low, so that refb
-* has settled high at the mux before the hold can begin.
+* refok is high only while both refp and the held-back refd are low.
 XROP1 roa refp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 XROP2 refok refd roa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 XRON1 refok refp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XRON2 refok refd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XAMP1 ama arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair of the OAI
-XAMP2 armd refok ama vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair of the OAI
-XAMP3 armd inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XAMN1 armd inj_en amb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XAMN2 amb arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XAMN3 amb refok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XLP1 l_s1 refok vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ samples refok on the fall of ring_in
+XLP2 l_x rlow l_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair, sized up to match the one NMOS
+XLN1 l_x refok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XLP3 l_y rlow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharges within half a cycle at 1.3 times the top band
+XLN2 l_y l_x l_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ evaluate stack
+XLN3 l_s2 rlow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ evaluate stack
+XLP4 lowokn l_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ output pull-up
+XLN4 lowokn rlow l_s3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output stack
+XLN5 l_s3 l_y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output stack
+XLOP lowok lowokn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XLON lowok lowokn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XAMP1 ama arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ OAI pull-up, arm in series with the REF pair
+XAMP2 armd refok ama vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ OAI pull-up
+XAMP3 armd lowok ama vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ OAI pull-up
+XAMP4 armd inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XAMN1 armd inj_en amb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ OAI pull-down
+XAMN2 amb arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ OAI pull-down
+XAMN3 amb refok amc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ OAI pull-down, REF pair in series
+XAMN4 amc lowok vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ OAI pull-down, REF pair in series
 XAP1 a_s1 armd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ samples inj_en and REF on the rise of ring_in
 XAP2 a_x rck a_s1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair, sized up to match the one NMOS
 XAN1 a_x armd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -174,77 +221,71 @@ XHDP1 holdn arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XHDP2 holdn hn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XHDN1 holdn arm hda vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XHDN2 hda hn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-* The clear ends at the REF edge, four gates before the injected ring_out rise reaches the
-* divider.
+* The clear ends at the REF edge, well before the injected ring_out rise reaches the divider.
 XCLP1 cla holdn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, drives three clear devices
 XCLP2 clr refp cla vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
 XCLN1 clr holdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XCLN2 clr refp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * SELECT
-* sel = inj_en and arm and (hn or pulse). inj_en acts directly so that clearing it releases
-* a ring that is held for a REF edge that never comes.
-XSLN1 seln inj_en sla vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack into the select driver
-XSLN2 sla arm slb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack
-XSLN3 slb hn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack
-XSLN4 slb pulse vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack, starts sel
+* seln is low while inj_en and arm are high and either the hold is on or the decode is in
+* the eighth cycle and neither the handover nor the timeout has closed the window. seln
+* settles before ring_in rises, and the output stage then raises sel from rckn.
+XWKP1 wka pdel vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR2, two in series
+XWKP2 wok done wka vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR2
+XWKN1 wok pdel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWKN2 wok done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XSLN3 seln hn sla vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ starts sel at arming
+XSLN4 seln s7 slx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eighth cycle, switches last and sits next to seln
+XSLN5 slx wok sla vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the window after the handover or the timeout
+XSLN2 sla arm slb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ static during a frame
+XSLN1 slb inj_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ static during a frame
 XSLP1 seln inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static input
 XSLP2 seln arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static input
-XSLP3 slc hn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair
-XSLP4 seln pulse slc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, ends sel
-XSLOP sel seln vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the mux's two enable gates, its own inverter and the route, about 35 fF
-XSLON sel seln vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the mux's two enable gates, its own inverter and the route, about 35 fF
+XSLP3 slc hn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with the window pair
+XSLP4 seln s7 slc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ window pair
+XSLP5 seln wok slc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ raises seln after the handover or the timeout
+XSOP1 soa seln vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two in series for the rise of sel into about 50 fF
+XSOP2 sel rckn soa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ raises sel one gate after ring_in rises
+XSOP3 sel ck soa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds sel high once ring_in has fallen and while the ring waits for REF
+XSON1 sel seln vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ends sel at the timeout or when inj_en falls
+XSON2 sel ck sob vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ handover, ck rises last in lock and sits next to the output
+XSON3 sob rlow vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ handover
 
 * CALIBRATION TIE
 XCT1P caln cal_tie vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XCT1N caln cal_tie vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XCT2P cal caln vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-XCT2N cal caln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * START AND STOP
-* Both paths are the same three cells: AOI22 tie, NAND2 gate and output inverter. Start
-* uses the same AOI22 with refb on both data inputs and its gate held open.
-XSPAP1 sp1 ring_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI22 pull-up, two in series
-XSPAP2 sp1 caln vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI22 pull-up
-XSPAP3 spx refb sp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI22 pull-up, two in series
-XSPAP4 spx cal sp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI22 pull-up
-XSPAN1 spx ring_in sp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ active data input in normal mode
-XSPAN2 sp2 caln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ AOI22 pull-down
-XSPAN3 spx refb sp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ active data input with cal_tie high
-XSPAN4 sp3 cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ AOI22 pull-down
-XSPGP1 spg spx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 gate
+* Both paths are the same NAND2 and output inverter, with the edge on the upper device.
+* STOP opens on ste, or on cal_tie, and START is held open, so each passes one edge a frame.
+XSENP1 spen steb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable, ste or cal_tie
+XSENP2 spen caln vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable
+XSENN1 spen steb sena vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable
+XSENN2 sena caln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable
+XSPGP1 spg stop_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 gate
 XSPGP2 spg spen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 gate
-XSPGN1 spg spx sp4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ edge input on the upper device
+XSPGN1 spg stop_raw sp4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ edge input on the upper device
 XSPGN2 sp4 spen vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable on the lower device
 XSPOP stop spg vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the TDC input and its route, about 10 fF
 XSPON stop spg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the TDC input and its route, about 10 fF
-XSTAP1 st1 refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI22 pull-up, two in series
-XSTAP2 st1 caln vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI22 pull-up
-XSTAP3 stx refb st1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI22 pull-up, two in series
-XSTAP4 stx cal st1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI22 pull-up
-XSTAN1 stx refb st2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ active data input in normal mode
-XSTAN2 st2 caln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ AOI22 pull-down
-XSTAN3 stx refb st3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ active data input with cal_tie high
-XSTAN4 st3 cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ AOI22 pull-down
-XSTGP1 stg stx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 gate
+XSTGP1 stg start_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 gate
 XSTGP2 stg vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 gate
-XSTGN1 stg stx st4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ edge input on the upper device
+XSTGN1 stg start_raw st4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ edge input on the upper device
 XSTGN2 st4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable on the lower device
 XSTOP start stg vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the TDC input and its route, about 10 fF
 XSTON start stg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the TDC input and its route, about 10 fF
-XSENP1 spen seln vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable, sel or cal
-XSENP2 spen caln vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable
-XSENN1 spen seln sena vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable
-XSENN2 sena caln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable
 
 * WIRE LOADS
 Cw_refn refn vss 1f
 Cw_refp refp vss 1f
 Cw_rd1 rd1 vss 1f
 Cw_refd refd vss 1f
+Cw_rdn rdn vss 1f
 Cw_rt1 rt1 vss 1f
 Cw_rt2 rt2 vss 1f
 Cw_rt3 rt3 vss 1f
+Cw_rtd rtd vss 1f
 Cw_cr1 cr1 vss 1f
 Cw_cr2 cr2 vss 1f
 Cw_cr3 cr3 vss 1f
@@ -252,44 +293,51 @@ Cw_ckn ckn vss 1f
 Cw_ck ck vss 1f
 Cw_rckn rckn vss 1f
 Cw_rck rck vss 1f
+Cw_rlow rlow vss 1f
 Cw_d1_x d1_x vss 1f
 Cw_d1_y d1_y vss 1f
+Cw_q1 q1 vss 1f
 Cw_d2_x d2_x vss 1f
 Cw_d2_y d2_y vss 1f
+Cw_q2 q2 vss 1f
 Cw_d3_x d3_x vss 1f
 Cw_d3_y d3_y vss 1f
-Cw_q1 q1 vss 1f
-Cw_q2 q2 vss 1f
 Cw_q3 q3 vss 1f
 Cw_dcn dcn vss 1f
 Cw_s7 s7 vss 1f
 Cw_p_x p_x vss 1f
 Cw_p_y p_y vss 1f
-Cw_e_x e_x vss 1f
-Cw_e_y e_y vss 1f
-Cw_pn pn vss 1f
-Cw_e e vss 1f
 Cw_wa wa vss 1f
 Cw_wb wb vss 1f
 Cw_wc wc vss 1f
 Cw_pdel pdel vss 1f
-Cw_pulse pulse vss 1f
+Cw_pn pn vss 1f
+Cw_w w vss 1f
+Cw_doneb doneb vss 1f
+Cw_done done vss 1f
+Cw_dnb dnb vss 1f
+Cw_dnc dnc vss 1f
+Cw_tset tset vss 1f
+Cw_ste ste vss 1f
+Cw_steb steb vss 1f
+Cw_l_x l_x vss 1f
+Cw_l_y l_y vss 1f
 Cw_a_x a_x vss 1f
 Cw_a_y a_y vss 1f
 Cw_h_x h_x vss 1f
 Cw_h_y h_y vss 1f
 Cw_refok refok vss 1f
+Cw_lowokn lowokn vss 1f
+Cw_lowok lowok vss 1f
 Cw_armd armd vss 1f
 Cw_arm arm vss 1f
 Cw_hn hn vss 1f
 Cw_holdn holdn vss 1f
 Cw_clr clr vss 1f
 Cw_seln seln vss 1f
+Cw_wok wok vss 1f
 Cw_caln caln vss 1f
-Cw_cal cal vss 1f
-Cw_spx spx vss 1f
 Cw_spg spg vss 1f
-Cw_stx stx vss 1f
 Cw_stg stg vss 1f
 Cw_spen spen vss 1f
 .ends

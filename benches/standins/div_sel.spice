@@ -1,9 +1,10 @@
 * Behavioural stand-in for div_sel in XSPICE digital primitives, with the same ports
 * and timing rules as the transistor block: SEL set by the falling ring edge of the
 * eighth cycle and cleared a fixed time later, injection armed on a falling ring edge
-* while REF is low and held until the next REF edge, divider preset during the hold.
-.param ds_rt=1.5n ds_ref=3.0n ds_sel=0.9n ds_tail=0.5n
-.subckt div_sel ref ring_out ring_in inj_en cal_tie sel refb start stop div_clk clk_rt clk_ref vdd vss
+* while REF is low and held until the next REF edge, divider preset during the hold,
+* START and STOP passed from the mux-branch replicas, clk_rt timed from START.
+.param ds_hold=0.35n ds_rt=1.0n ds_ref=2.0n ds_sel=0.9n ds_tail=0.5n
+.subckt div_sel ref ring_out ring_in ring_tap start_raw stop_raw inj_en cal_tie sel ref_inj start stop div_clk clk_rt clk_ref vdd vss
 .model sadc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
 .model sdac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
 .model sinv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
@@ -14,15 +15,17 @@
 .model sup d_pullup
 .model srt d_buffer(rise_delay={ds_rt} fall_delay={ds_rt})
 .model sref d_buffer(rise_delay={ds_ref} fall_delay={ds_ref})
+.model shold d_buffer(rise_delay={ds_hold} fall_delay={ds_hold})
 .model ssel d_buffer(rise_delay={ds_sel} fall_delay={ds_sel})
 .model stail d_buffer(rise_delay={ds_tail} fall_delay={ds_tail})
-Ain [ref ring_out ring_in inj_en] [dref dout din den] sadc
+.model spass d_buffer(rise_delay=1e-12 fall_delay=1e-12)
+Ain [ref ring_out ring_in inj_en cal_tie start_raw stop_raw] [dref dout din den dcal dsr dpr] sadc
 Aup one sup
 
 * REF PATH
-Arefb dref drefb sinv
-Art dref drt srt
-Aref dref dcr sref
+Ainj dref dinj shold
+Art dstart drt srt
+Aref drt dcr sref
 
 * ARMING
 Aoutn dout doutn sinv
@@ -47,9 +50,9 @@ Apend pulse pend ssel
 Asel [hold pulse] dsel sor
 
 * START AND STOP
-Ainn din dinn sinv
-Astop [dinn pulse] dstop sand
-Astrt [dref started] dstart sand
+Aopen [pulse dcal] dopen sor
+Astop [dpr dopen] dstop sand
+Astrt dsr dstart spass
 
-Aout [dsel drefb dstart dstop c2 drt dcr] [sel refb start stop div_clk clk_rt clk_ref] sdac
+Aout [dsel dinj dstart dstop c2 drt dcr] [sel ref_inj start stop div_clk clk_rt clk_ref] sdac
 .ends

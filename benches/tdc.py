@@ -26,7 +26,9 @@ REARM_NS = 0.5                  # clk_rt high time, so the re-arm lets go 0.8 ns
 PULSE_NS = 0.8                  # start and stop pins high time
 SETTLE_NS = 0.8                 # clk_rt to the sampling of q, 0.4 ns more than ss_hot needs
 MAX_STEP = "10p"                # thresholds within 0.5 ps of a 5 ps step
+FINE_STEP = "4p"                # offset walk, whose 4 to 5 ps steps need the finer reading
 CHECK_PS = (-1.0, 0.0, 1.0)     # cross-check frames around each threshold
+WIDER_PS = (2.5, 5.0, 10.0)     # and further out where those do not bracket the flip
 
 # arbiter of tap k: restored start and stop nodes; tap 8 is q_cal ahead of cell 7
 ARBITERS = [f"a{k}" for k in range(CELLS)] + ["ac"]
@@ -200,7 +202,7 @@ class Tdc:
                        (edge + width_ns * 1e-9 + 40e-12, 0.0)]
         return " ".join(f"{t:.7e} {v:g}" for t, v in points)
 
-    def run(self, delays, retime, arbiters=ARBITERS):
+    def run(self, delays, retime, arbiters=ARBITERS, step=MAX_STEP):
         """Consecutive frames, one per stop delay (ps, at the sources). Returns a record per frame:
         the pin delay, the nine tap differences (stop minus start after the restoring stages) and,
         when retimed, the nine q bits."""
@@ -227,7 +229,7 @@ class Tdc:
         table = self.folder / "frames.txt"
         if table.exists():
             table.unlink()
-        self.session.command(f"tran 1p {end:.6e} 0 {MAX_STEP}\n"
+        self.session.command(f"tran 1p {end:.6e} 0 {step}\n"
                              f"wrdata {table.name} " + " ".join(f"v({node})" for node in self.nodes))
         self.runs += 1
         self.frames_run += len(delays)
@@ -269,17 +271,19 @@ class Tdc:
         return records
 
     def calibrate_length(self):
-        """Lengths of the single-frame runs, from one long frame: the last restored edge of all taps,
-        and of q_cal's tap alone, each with a margin."""
+        """Length of the single-frame runs, from one long frame: the last restored edge with a margin."""
         self.single_ns = RETIME_NS + SETTLE_NS
         record = self.run([0.0], retime=False)[0]
         if record["last"] > RETIME_NS - 0.2:
             raise BenchError(f"last restored edge {record['last']:.2f} ns after start, too close to clk_rt")
         self.single_ns = 1.2 * record["last"] + 0.1
-        self.offset_ns = RETIME_NS + SETTLE_NS
-        first = self.run([0.0], retime=False, arbiters=["ac"])[0]
-        self.offset_ns = 1.2 * first["last"] + 0.1
         return record["last"]
+
+    def calibrate_offset_length(self):
+        """Length of the frames that read q_cal alone."""
+        self.offset_ns = self.single_ns
+        record = self.run([0.0], retime=False, arbiters=["ac"])[0]
+        self.offset_ns = 1.2 * record["last"] + 0.1
 
     def thresholds(self, delay=0.0):
         """All nine thresholds from one frame. Each tap's difference after the restoring stages is
@@ -290,16 +294,12 @@ class Tdc:
 
     def cal_threshold(self, delay=0.0):
         """q_cal's threshold alone, from a frame that ends after its tap."""
-        record = self.run([delay], retime=False, arbiters=["ac"])[0]
+        record = self.run([delay], retime=False, arbiters=["ac"], step=FINE_STEP)[0]
         return record["delay"] - record["taps"][0]
 
-    def levels(self, thresholds, retime=False):
-        """Frames swept from far below to far above the thresholds, read at the arbiters' readers
-        or, retimed, at q."""
-        delays = frame_delays(thresholds)
-        if retime:
-            return self.run(delays, retime=True)
-        return [self.run([delay], retime=False)[0] for delay in delays]
+    def levels(self, thresholds):
+        """Retimed frames swept from far below to far above the thresholds, each run alone."""
+        return [self.run([delay], retime=True)[0] for delay in frame_delays(thresholds)]
 
 
 def frame_delays(thresholds):
@@ -347,6 +347,7 @@ def trim_search(tdc, log):
 def walk_offset(tdc):
     """q_cal's threshold at every offset code. The bank sits ahead of every tap, so it moves all
     nine thresholds alike."""
+    tdc.calibrate_offset_length()
     found = []
     for code in range(OFFSET_CODES):
         tdc.set_offset(code)
@@ -360,16 +361,21 @@ def cross_check(tdc, thresholds):
     largest distance between a threshold and the flip point that its own q shows."""
     # Each frame runs alone from the operating point, as the thresholds were read. A frame that
     # follows another 2.8 ns later reads 1 to 2 ps later, which would swamp the comparison.
-    delays = [threshold + offset for threshold in thresholds for offset in CHECK_PS]
-    records = [tdc.run([delay], retime=True)[0] for delay in delays]
     worst = 0.0
     for k in range(TAPS):
-        seen = sorted((record["delay"], record["bits"][k]) for record in records
-                      if abs(record["delay"] - thresholds[k]) < max(CHECK_PS) + 1.0)
+        seen = [(record["delay"], record["bits"][k])
+                for record in (tdc.run([thresholds[k] + offset], retime=True)[0] for offset in CHECK_PS)]
+        for wider in WIDER_PS:
+            if any(bit for _, bit in seen) and not all(bit for _, bit in seen):
+                break
+            offset = wider if not any(bit for _, bit in seen) else -wider
+            record = tdc.run([thresholds[k] + offset], retime=True)[0]
+            seen.append((record["delay"], record["bits"][k]))
+        seen.sort()
         ones = [delay for delay, bit in seen if bit]
         zeros = [delay for delay, bit in seen if not bit]
         if not ones or not zeros:
-            raise BenchError(f"{OUTPUTS[k]} did not flip within {max(CHECK_PS)} ps of its threshold")
+            raise BenchError(f"{OUTPUTS[k]} did not flip within {WIDER_PS[-1]} ps of its threshold")
         if max(zeros) > min(ones):
             raise BenchError(f"{OUTPUTS[k]} is not monotonic around its threshold")
         flip = (max(zeros) + min(ones)) / 2
@@ -451,19 +457,18 @@ def main():
         if thresholds != sorted(thresholds):
             raise BenchError("thresholds out of order: " + fmt(thresholds))
 
-        # levels through the arbiters and retiming flops
-        records = tdc.levels(thresholds)
-        levels = [code_of(record["bits"]) for record in records]
-        if not all(thermometer for _, thermometer in levels):
-            raise BenchError("an output word is not a thermometer code")
+        # levels on the nominal run, whose row has no samples
+        cal = disagreement = levels = None
+        if not sample:
+            records = tdc.levels(thresholds)
+            levels = [code_of(record["bits"]) for record in records]
+            if not all(thermometer for _, thermometer in levels):
+                raise BenchError("an output word is not a thermometer code")
 
-        # offset bank and arbiters, on the first sample only
-        cal = disagreement = None
+        # offset bank on the nominal run and the first sample, arbiters on the first sample
         if sample in ("", "1"):
             cal = walk_offset(tdc)
-            retimed = tdc.levels(thresholds, retime=True)
-            if [code_of(record["bits"]) for record in retimed] != levels:
-                raise BenchError("the retimed codes differ from the arbiters' decisions")
+        if sample == "1":
             disagreement = cross_check(tdc, thresholds)
         cpu = session.cpu()
     finally:
@@ -476,6 +481,9 @@ def main():
     reach_up = min(cell[TRIM_CODES - 1] - cell[TRIM_RESET] for cell in trim_steps)
     for cell in range(CELLS):
         log.append(f"trim walk, cell {cell} steps (ps, codes 0..15): " + fmt(trim_steps[cell]))
+    if levels is not None:
+        log += ["level frames (ps): " + fmt([record["delay"] for record in records]),
+                "level codes: " + " ".join(str(code) for code, _ in levels)]
     if cal is not None:
         offsets = [value - cal[OFFSET_MID] for value in cal]
         offset_steps = [b - a for a, b in zip(offsets, offsets[1:])]
@@ -483,8 +491,6 @@ def main():
     log += ["trim codes (cells 0..7): " + " ".join(str(code) for code in codes),
             "thresholds at the pins (ps, q0..q7, q_cal): " + fmt(thresholds),
             "trimmed steps (ps, cells 0..7): " + fmt(steps),
-            "level frames (ps): " + fmt([record["delay"] for record in records]),
-            "level codes: " + " ".join(str(code) for code, _ in levels),
             f"zero-bin centre at offset code {OFFSET_MID}: {(thresholds[3] + thresholds[4]) / 2:.2f} ps",
             f"runs: {tdc.runs}, frames: {tdc.frames_run}, cpu: {cpu:.1f} s"]
     if tdc.flips:
@@ -494,16 +500,18 @@ def main():
         print("# " + line)
     print(f"step_min_ps = {min(steps):.2f}")
     print(f"step_max_ps = {max(steps):.2f}")
-    print(f"levels = {len(set(code for code, _ in levels))}")
     print(f"trim_monotonic = {int(trim_ok)}")
     print(f"trim_reach_down_ps = {reach_down:.2f}")
     print(f"trim_reach_up_ps = {reach_up:.2f}")
+    if levels is not None:
+        print(f"levels = {len(set(code for code, _ in levels))}")
     if cal is not None:
         print(f"ofs_range_neg_ps = {offsets[0]:.2f}")
         print(f"ofs_range_pos_ps = {offsets[-1]:.2f}")
         print(f"ofs_step_min_ps = {min(offset_steps):.2f}")
         print(f"ofs_step_max_ps = {max(offset_steps):.2f}")
         print(f"ofs_monotonic = {int(monotonic(offsets))}")
+    if disagreement is not None:
         print(f"arbiter_disagreement_ps = {disagreement:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -1,0 +1,149 @@
+import numpy as np
+import pytest
+
+import tdc
+from spice_run import BenchError
+
+
+# CROSSINGS
+
+def ramp(start, stop, low=0.0, high=1.8, points=200):
+    time_axis = np.linspace(0.0, 2e-9, points)
+    wave = np.clip(low + (high - low) * (time_axis - start) / (stop - start), low, high)
+    return time_axis, wave
+
+
+def test_rising_interpolates_the_crossing():
+    time_axis, wave = ramp(0.5e-9, 0.7e-9)
+    assert tdc.rising(time_axis, wave, 0.9, 0.0, 2e-9) == pytest.approx(0.6e-9, abs=1e-15)
+
+
+def test_rising_keeps_to_its_window():
+    time_axis, wave = ramp(0.5e-9, 0.7e-9)
+    assert tdc.rising(time_axis, wave, 0.9, 0.8e-9, 2e-9) is None
+    assert tdc.rising(time_axis, wave, 0.9, 0.0, 0.4e-9) is None
+
+
+def test_rising_ignores_a_falling_edge():
+    time_axis, wave = ramp(0.5e-9, 0.7e-9)
+    assert tdc.rising(time_axis, wave[::-1].copy(), 0.9, 0.0, 2e-9) is None
+
+
+# TABLES
+
+def write(path, header, rows):
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
+
+
+def test_read_table_gives_time_and_named_columns(tmp_path):
+    path = tmp_path / "frames.txt"
+    rows = [(k * 1e-12, k * 0.1, 1.8 - k * 0.1) for k in range(12)]
+    write(path, " time v(a) v(b)", rows)
+    time_axis, waves = tdc.read_table(path, ["a", "b"])
+    assert time_axis[3] == pytest.approx(3e-12)
+    assert waves["b"][2] == pytest.approx(1.6)
+
+
+def test_read_table_rejects_a_missing_column(tmp_path):
+    path = tmp_path / "frames.txt"
+    write(path, " time v(a)", [(k * 1e-12, 0.1) for k in range(12)])
+    with pytest.raises(BenchError):
+        tdc.read_table(path, ["a", "b"])
+
+
+def test_read_table_rejects_garbage_and_short_files(tmp_path):
+    path = tmp_path / "frames.txt"
+    path.write_text(" time v(a)\n" + "\n".join(f"{k}e-12 nan" for k in range(12)) + "\n")
+    with pytest.raises(BenchError):
+        tdc.read_table(path, ["a"])
+    path.write_text(" time v(a)\n1e-12 x\n")
+    with pytest.raises(BenchError):
+        tdc.read_table(path, ["a"])
+    path.write_text(" time v(a)\n" + "\n".join(f"{k}e-12 0.1" for k in range(3)) + "\n")
+    with pytest.raises(BenchError):
+        tdc.read_table(path, ["a"])
+
+
+def test_read_table_missing_file_is_an_error(tmp_path):
+    with pytest.raises(OSError):
+        tdc.read_table(tmp_path / "none.txt", ["a"])
+
+
+# STEPS, TRIM AND CODES
+
+def test_cell_steps_run_from_each_threshold_to_the_next():
+    thresholds = [-60.0, -45.0, -31.0, -15.0, 0.0, 14.0, 30.0, 45.0, 61.0]
+    assert tdc.cell_steps(thresholds) == [15.0, 14.0, 16.0, 15.0, 14.0, 16.0, 15.0, 16.0]
+
+
+def test_choose_trim_takes_the_code_nearest_the_target():
+    walk = [[code * slope for slope in (1.0, 1.5, 2.0, 3.0, 1.0, 1.25, 1.9, 0.9)] for code in range(16)]
+    assert tdc.choose_trim(walk) == [15, 10, 7, 5, 15, 12, 8, 15]
+
+
+def test_code_counts_ones_and_checks_the_thermometer():
+    assert tdc.code_of([True] * 3 + [False] * 5 + [True]) == (-1, True)
+    assert tdc.code_of([False] * 8 + [False]) == (-4, True)
+    assert tdc.code_of([True] * 8 + [False]) == (4, True)
+    assert tdc.code_of([True, False, True] + [False] * 6)[1] is False
+
+
+def test_frame_delays_cover_every_level_and_beyond():
+    thresholds = [-60.0 + 15.0 * k for k in range(9)]
+    delays = tdc.frame_delays(thresholds)
+    assert delays[0] < -4 * 15 and delays[-1] > 4 * 15
+    codes = [sum(delay > t for t in thresholds[:8]) - 4 for delay in delays]
+    assert codes == list(range(-4, 5))
+
+
+def test_monotonic_is_strict():
+    assert tdc.monotonic([0.0, 1.0, 2.5])
+    assert not tdc.monotonic([0.0, 1.0, 1.0])
+    assert not tdc.monotonic([0.0, 2.0, 1.0])
+
+
+# CROSS-CHECK
+
+class Frames:
+    """Stands in for Tdc.run: an arbiter decides 1 once the delay passes its flip point."""
+
+    def __init__(self, flips):
+        self.flips = flips
+        self.runs = []
+
+    def run(self, delays, retime):
+        self.runs.append(delays)
+        return [dict(delay=delay, bits=[delay > flip for flip in self.flips]) for delay in delays]
+
+
+def test_cross_check_reports_the_largest_distance_to_a_flip():
+    thresholds = [-60.0 + 15.0 * k for k in range(9)]
+    flips = [t + 0.4 for t in thresholds]
+    flips[5] = thresholds[5] - 0.6
+    frames = Frames(flips)
+    bench = type("Bench", (), {})()
+    bench.run = frames.run
+    bench.flips = []
+    assert tdc.cross_check(bench, thresholds) == pytest.approx(0.5)
+    assert bench.flips[5] == pytest.approx(-0.5)
+
+
+def test_cross_check_fails_when_an_arbiter_never_flips():
+    thresholds = [-60.0 + 15.0 * k for k in range(9)]
+    flips = list(thresholds)
+    flips[2] = thresholds[2] + 12.0
+    bench = type("Bench", (), {})()
+    bench.run = Frames(flips).run
+    bench.flips = []
+    with pytest.raises(BenchError):
+        tdc.cross_check(bench, thresholds)
+
+
+def test_cross_check_widens_until_the_flip_is_bracketed():
+    thresholds = [-60.0 + 15.0 * k for k in range(9)]
+    flips = list(thresholds)
+    flips[4] = thresholds[4] + 3.0
+    bench = type("Bench", (), {})()
+    bench.run = Frames(flips).run
+    bench.flips = []
+    assert tdc.cross_check(bench, thresholds) == pytest.approx(3.75)

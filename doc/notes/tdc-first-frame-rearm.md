@@ -1,0 +1,13 @@
+# First frame inside the re-arm
+
+The bench's first single-frame runs put the first start edge 0.3 ns into the transient, with
+clk_rt falling at 0.09 ns to leave the lines re-armed from the operating point. A stop edge
+60 ps ahead of start then reached the capture stack while the re-arm device was still letting
+go, and every threshold of that frame moved by -16 ps against a frame at D = 0 (tdc bench, tt,
+nominal, schematic). At ff_cold, with clk_rt low from time zero and the arm nodes steered by
+.nodeset, the operating point settled with both lines already fired, so no edge reached the
+restored taps.
+
+clk_rt is now high at time zero and falls at 0.2 ns, and the first start edge comes at 0.7 ns.
+Frames at D = -60 and +60 ps then give thresholds within 0.4 ps of a frame at D = 0 (tdc
+bench, tt, nominal, trim code 8, offset code 16, schematic).

@@ -1,0 +1,18 @@
+# Offset bank followed the gate delay across corners
+
+The offset bank first loaded the pre-delay node directly, with the node driven by a cell-sized
+inverter. On an isolated copy of that stage (scratch deck, nominal models, schematic) a 1 um by
+1 um NMOS varactor held in inversion moved the edge by 8.9 ps at ff_cold, 11.2 ps at tt and
+14.3 ps at ss_hot, a ratio of 1.60 between the slow and the fast corner. A binary bank sized to
+reach +-60 ps at ff_cold in 31 codes then needs 3.9 ps a code there and 6.2 ps a code at
+ss_hot, so no sizing meets both the range and the 5 ps step.
+
+The pre-delay node is now fed through a 3 um res_high_po_0p35 from an inverter of 3.36/6.72 um,
+so the resistor sets most of the node's time constant. The same copy then gave 23.8 ps at
+ff_cold, 26.8 ps at tt and 28.9 ps at ss_hot for the 1 um square varactor, a ratio of 1.22.
+The stop line carries the same driver and resistor, with depleted copies of the bank.
+
+The walk of the bank through the arbiters showed the higher bits 1 to 4 % weaker than their
+binary share of bit 0 (tdc bench, tt and ss_hot, nominal, schematic), which made the steps
+from code 7 to 8 and from 15 to 16 the smallest. Bits 1 to 4 are widened by 0.8, 2.7, 3.6 and
+3.3 % to make up for it.

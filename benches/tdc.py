@@ -33,7 +33,6 @@ WIDER_PS = (2.5, 5.0, 10.0)     # and further out where those do not bracket the
 # arbiter of tap k: restored start and stop nodes; tap 8 is q_cal ahead of cell 7
 ARBITERS = [f"a{k}" for k in range(CELLS)] + ["ac"]
 OUTPUTS = [f"q{k}" for k in range(CELLS)] + ["q_cal"]
-READERS = [f"xtdc.w{k}" for k in range(CELLS)] + ["xtdc.w_cal"]
 
 
 # DECK
@@ -170,10 +169,11 @@ class Tdc:
         self.frames_run = 0
         self.single_ns = None
         self.flips = []
+        self.skew = 0.0                 # pin delay less source delay, from the last frame
         nodes = ["start", "stop"]
         for arbiter in ARBITERS:
             nodes += [f"xtdc.{arbiter}_s", f"xtdc.{arbiter}_p"]
-        self.nodes = nodes + OUTPUTS + READERS
+        self.nodes = nodes + OUTPUTS
         self.session.command("save " + " ".join(f"v({node})" for node in self.nodes))
 
     def set_bits(self, prefix, code, width):
@@ -259,15 +259,8 @@ class Tdc:
                         raise BenchError(f"frame {index}: {name} unresolved when sampled")
                     bits.append(level > 0.5)
                 record["bits"] = bits
-            elif arbiters == ARBITERS:
-                decisions = []
-                for name in READERS:
-                    level = waves[name][-1] / self.vdd
-                    if 0.2 < level < 0.8:
-                        raise BenchError(f"frame {index}: {name} unresolved at the end of the frame")
-                    decisions.append(level > 0.5)
-                record["bits"] = decisions
             records.append(record)
+            self.skew = record["delay"] - delays[index]
         return records
 
     def calibrate_length(self):
@@ -364,12 +357,12 @@ def cross_check(tdc, thresholds):
     worst = 0.0
     for k in range(TAPS):
         seen = [(record["delay"], record["bits"][k])
-                for record in (tdc.run([thresholds[k] + offset], retime=True)[0] for offset in CHECK_PS)]
+                for record in (tdc.run([thresholds[k] + offset - tdc.skew], retime=True)[0] for offset in CHECK_PS)]
         for wider in WIDER_PS:
             if any(bit for _, bit in seen) and not all(bit for _, bit in seen):
                 break
             offset = wider if not any(bit for _, bit in seen) else -wider
-            record = tdc.run([thresholds[k] + offset], retime=True)[0]
+            record = tdc.run([thresholds[k] + offset - tdc.skew], retime=True)[0]
             seen.append((record["delay"], record["bits"][k]))
         seen.sort()
         ones = [delay for delay, bit in seen if bit]

@@ -124,6 +124,7 @@ def test_cross_check_reports_the_largest_distance_to_a_flip():
     bench = type("Bench", (), {})()
     bench.run = frames.run
     bench.flips = []
+    bench.skew = 0.0
     assert tdc.cross_check(bench, thresholds) == pytest.approx(0.5)
     assert bench.flips[5] == pytest.approx(-0.5)
 
@@ -135,6 +136,7 @@ def test_cross_check_fails_when_an_arbiter_never_flips():
     bench = type("Bench", (), {})()
     bench.run = Frames(flips).run
     bench.flips = []
+    bench.skew = 0.0
     with pytest.raises(BenchError):
         tdc.cross_check(bench, thresholds)
 
@@ -146,4 +148,5 @@ def test_cross_check_widens_until_the_flip_is_bracketed():
     bench = type("Bench", (), {})()
     bench.run = Frames(flips).run
     bench.flips = []
+    bench.skew = 0.0
     assert tdc.cross_check(bench, thresholds) == pytest.approx(3.75)

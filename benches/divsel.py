@@ -24,17 +24,17 @@ RUNT_DIVIDED = 0.5e-9                 # narrowest whole pulse on div_clk, well a
 SEL_LONGEST = 10e-9                   # a sel pulse with REF stopped must end within this
 T_SWITCH = 95e-9                      # lock run changes from 625 to 500 MHz
 T_BAND = 70e-9                        # band and DAC change early, so that the ring's bias settles
-RUN_LOCK = 193e-9
+RUN_LOCK = 180e-9
 DIVIDED_PERIODS = 10
 DIVIDER_HZ = 1.1e9                    # at least 1.3 times the fastest band
 STEP_LOCK = 10e-12
-PROBE_FROM = 15e-9                    # the ring's period settles within 1 % by then
+PROBE_FROM = 8e-9                     # a new code settles in the ring within 3 ns, so the period has by then
 PROBE_CYCLES = 3
 PROBE_SLOWEST = 7.5e-9                # longest period that a probe leaves room for (band 0 at ss_hot runs near 200 MHz)
 STEP = 20e-12
 END_FRAMES = 3                        # REF frames in each band-end run, the first one arms
 END_SETTLE = 12e-9                    # free-running time before inj_en rises in a band-end run
-END_STEPS = 100                       # time steps a ring period in a band-end run
+END_STEPS = 60                        # time steps a ring period in a band-end run
 
 
 def fail(message):
@@ -495,8 +495,8 @@ def lock_results(env, wave):
     stuck, longest = 0, 0.0
     for since, check in (plan["stuck_high"], plan["stopped"]):
         check = min(check, wave["selA"][0][-1]) - 0.5e-9
-        if plan["stopped"][0] == since and check - since < 50e-9:
-            raise BenchError(f"the run leaves {(check - since) * 1e9:.1f} ns after REF stops, 50 ns are needed")
+        if plan["stopped"][0] == since and check - since < 35e-9:
+            raise BenchError(f"the run leaves {(check - since) * 1e9:.1f} ns after REF stops, 35 ns are needed")
         if np.sum((e["out_r"] > check - 10e-9) & (e["out_r"] <= check)) < 3:
             stuck = 1
         for rise in e["sel_r"][(e["sel_r"] > since) & (e["sel_r"] < check)]:

@@ -12,7 +12,7 @@ XRB2N refp refn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * high one stage delay before it reaches the mux.
 XRD1P rd1 refp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the hold-back
 XRD1N rd1 refp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the hold-back
-XCRD rd1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ hold-back load
+XCRD rd1 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ hold-back load
 XRD2P refd rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long channel, and drives the clock chain
 XRD2N refd rd1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, and drives the clock chain
 XRD3P rdn refd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
@@ -51,10 +51,12 @@ XCROP clk_ref cr3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4
 XCRON clk_ref cr3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the edge for the logic's clock buffer
 
 * RING CLOCK BUFFERS
-XOB1P ckn ring_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ small load on the ring's output, NMOS sized up for the rise of ring_out that ends sel
-XOB1N ckn ring_out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the ring's output, NMOS sized up for the rise of ring_out that ends sel
-XOB2P ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives the clocks of two TSPC flops and the end of sel, about 15 fF
-XOB2N ck ckn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the clocks of two TSPC flops and the end of sel, about 15 fF
+XOB1P ckn ring_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the ring's output, low threshold so that the rise of ring_out is seen early
+XOB1N ckn ring_out vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ small load on the ring's output, low threshold so that the rise of ring_out is seen early
+XOB2P ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives the clocks of two TSPC flops and the handover latch
+XOB2N ck ckn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the clocks of two TSPC flops and the handover latch
+XOB3P ckh ckn vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the handover devices on sel
+XOB3N ckh ckn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the handover devices on sel
 XIB1P rckn ring_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives IB2 and one TSPC clock, kept small for stage 4
 XIB1N rckn ring_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives IB2 and one TSPC clock, kept small for stage 4
 XIB2P rck rckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives the clocks of two TSPC flops and IB3
@@ -246,11 +248,11 @@ XSLP3 slc hn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XSLP4 seln s7 slc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ window pair
 XSLP5 seln wok slc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ raises seln after the handover or the timeout
 XSOP1 soa seln vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two in series for the rise of sel into about 50 fF
-XSOP2 sel rckn soa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ raises sel one gate after ring_in rises
-XSOP3 sel ck soa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds sel high once ring_in has fallen and while the ring waits for REF
+XSOP2 sel rckn soa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ raises sel one gate after ring_in rises
+XSOP3 sel ckh soa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds sel high once ring_in has fallen and while the ring waits for REF
 XSON1 sel seln vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ends sel at the timeout or when inj_en falls
-XSON2 sel ck sob vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ handover, ck rises last in lock and sits next to the output
-XSON3 sob rlow vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ handover
+XSON2 sel ckh sob vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ handover, ckh rises last in lock and sits next to the output
+XSON3 sob rckn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ handover
 
 * CALIBRATION TIE
 XCT1P caln cal_tie vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
@@ -291,6 +293,7 @@ Cw_cr2 cr2 vss 1f
 Cw_cr3 cr3 vss 1f
 Cw_ckn ckn vss 1f
 Cw_ck ck vss 1f
+Cw_ckh ckh vss 1f
 Cw_rckn rckn vss 1f
 Cw_rck rck vss 1f
 Cw_rlow rlow vss 1f

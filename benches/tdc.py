@@ -280,10 +280,16 @@ class Tdc:
 
     def thresholds(self, delay=0.0):
         """All nine thresholds from one frame. Each tap's difference after the restoring stages is
-        linear in the pin delay (within 0.5 ps over +-60 ps), so the threshold is the pin delay
-        at which it would be zero."""
+        nearly linear in the pin delay, so the threshold is the pin delay at which it would be zero."""
         record = self.run([delay], retime=False)[0]
         return [record["delay"] - tap for tap in record["taps"]]
+
+    def thresholds_near(self, estimate):
+        """The thresholds again, each from whichever of three frames lies nearest it: the reading
+        drifts by up to 1.1 ps over 60 ps of pin delay at tt."""
+        delays = [0.0, (estimate[1] + estimate[2]) / 2, (estimate[6] + estimate[7]) / 2]
+        frames = [estimate] + [self.thresholds(delay) for delay in delays[1:]]
+        return [frames[min(range(3), key=lambda f: abs(delays[f] - estimate[k]))][k] for k in range(TAPS)]
 
     def cal_threshold(self, delay=0.0):
         """q_cal's threshold alone, from a frame that ends after its tap."""
@@ -445,7 +451,7 @@ def main():
         # trim search and the walk of the trim banks
         tdc.set_offset(OFFSET_MID)
         codes, walk = trim_search(tdc, log)
-        thresholds = tdc.thresholds()
+        thresholds = tdc.thresholds_near(tdc.thresholds())
         steps = cell_steps(thresholds)
         if thresholds != sorted(thresholds):
             raise BenchError("thresholds out of order: " + fmt(thresholds))

@@ -1,4 +1,4 @@
-# Control lines bounce under the varactors (open)
+# Control lines bounce under the varactors
 
 The offset bank is not monotonic at its most significant bit. At tt (nominal models, trim
 codes 8) q_cal's threshold is 30.4 ps at offset code 0, 72.6 ps at code 7, 60.8 ps at code 8,
@@ -12,7 +12,12 @@ a large bit loads the line by less than its size says, and three small bits with
 drivers can load it by more than one large bit.
 
 The trim banks share the mechanism, although the trimmed steps came out between 13.2 and
-16.3 ps in the samples run. The fix is to hold every control net stiff during the edge, with a
-local decoupling capacitor on it several times the varactor it serves or a driver whose time
-constant with that varactor is well below the edge time, and then to check every bank for
-monotonic steps. Neither has been done yet.
+16.3 ps in the samples run.
+
+Every trim and offset control net now has a MIM capacitor to its rail of ten times the varactor
+it serves. The ratio is the same for every bit, so whatever part of an edge still reaches a net
+scales with the bit, and the banks stay binary. The inverted nets are driven by 0.84/1.68 um
+inverters, which restore them within a frame. The offset bank (now five bits) then stepped
+between 4.42 and 4.91 ps at every code, and every cell's step rose at every one of the sixteen
+trim codes (tdc bench, tt, nominal, schematic). The trim walks were monotonic in all ten
+mismatch samples at tt as well.

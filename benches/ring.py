@@ -13,17 +13,28 @@ from spice_run import BenchError, environment, run  # noqa: E402
 BANDS = range(64)
 CODES = (0, 63)
 GROUP = 16                       # bands stepped in one transient
-SETTLE_CYCLES = 3                # after a band switch
-MEASURE_CYCLES = 8
-SEGMENT_MARGIN = 1.3             # on the predicted period
+SETTLE_CYCLES = 2                # after a band switch
+MEASURE_CYCLES = 6
+SEGMENT_MARGIN = 1.2             # on the predicted period
 STEPS_PER_CYCLE = 50
 DETAIL_STEPS_PER_CYCLE = 100
 TARGET = 625e6
 SUPPLIES = (1.71, 1.8, 1.89)
 STEP_CODES = (32, 40)            # DAC step for the settling figure
+STEP_AFTER = 25                  # cycles, so that the bias has settled from the operating point
 END_CODES = (0, 4, 59, 63)       # ps a code at both DAC ends
 SKEW_BANDS = (0, 63)
 SKEW_CODE = 32
+
+# first-stage devices of outbuf and div_sel on each ring output: name, net, PMOS and NMOS width (um)
+LOADS = (
+    ("outbuf", "out", 1.2, 0.5),
+    ("ring_out", "out", 0.84, 0.42),
+    ("ring_in", "ring_in", 1.0, 1.5),
+    ("ring_tap", "ring_tap", 0.84, 0.42),
+    ("start_raw", "start_raw", 0.84, 0.84),
+    ("stop_raw", "stop_raw", 0.84, 0.84),
+)
 
 
 def bits(value):
@@ -68,13 +79,14 @@ def deck(env, title, band_pins, extra, control):
         "Xring ref_inj sel cal_tie iring b0 b1 b2 b3 b4 b5 out ring_in ring_tap start_raw stop_raw vdd 0 ring_osc",
         "",
         "* LOADS",
-        "* out drives the output buffer and the divider clock, the other outputs one divider input each",
-        "Xload_out2 out 0 0 vdd vdd load_out2 sky130_fd_sc_hd__inv_2",
-        "Xload_out1 out 0 0 vdd vdd load_out1 sky130_fd_sc_hd__inv_1",
-        "Xload_in ring_in 0 0 vdd vdd load_in sky130_fd_sc_hd__inv_1",
-        "Xload_tap ring_tap 0 0 vdd vdd load_tap sky130_fd_sc_hd__inv_1",
-        "Xload_start start_raw 0 0 vdd vdd load_start sky130_fd_sc_hd__inv_1",
-        "Xload_stop stop_raw 0 0 vdd vdd load_stop sky130_fd_sc_hd__inv_1",
+        "* Each output carries the first devices that the output buffer and the divider hang on it",
+    ]
+    for name, net, pwidth, nwidth in LOADS:
+        for kind, width, rail in (("pfet", pwidth, "vdd"), ("nfet", nwidth, "0")):
+            area, perimeter = 0.29 * width, 2 * width + 0.58
+            lines.append(f"X{kind[0]}load_{name} load_{name} {net} {rail} {rail} sky130_fd_pr__{kind}_01v8 w={width} l=0.15 "
+                         f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    lines += [
         "Cw_ring_in ring_in 0 4f",
         "Cw_ring_out out 0 6f",
         "Cw_start_raw start_raw 0 4f",
@@ -262,7 +274,7 @@ def detail_session(env, folder, corners, band):
         session.run(f"supply_{supply:.2f}", {**base, **code_params(32), "supply": supply}, 16 * period * 1.1,
                     period / fine, ["v(out)", "i(Vdd)"])
 
-    step_at = 12 * period
+    step_at = STEP_AFTER * period
     session.run("dac_step", {**base, **code_params(STEP_CODES[0], STEP_CODES[1]), "step_at": step_at},
                 step_at + 30 * period, period / fine, ["v(out)"])
 
@@ -276,28 +288,40 @@ def detail_session(env, folder, corners, band):
                                     static_band_pins(), [], session.lines))
 
 
-def settling(folder, level, before, after, step_at):
-    """Time constant (s) of the ring period after the DAC step, from both edges' periods."""
+def settling(folder, level, step_at):
+    """Time constant (s) of the ring period after the DAC step, from both edges' periods.
+
+    The ring's period drifts slowly on its own after start-up, while the floating plates of
+    the switched-off band capacitors charge, so the drift is fitted on the periods before
+    the step and taken out of those after it.
+    """
     time, value = wave(folder, "dac_step")["out"]
     points = []
     for direction in ("rise", "fall"):
         edges = measure.crossings(time, value, level, direction)
         points += [((a + b) / 2, b - a) for a, b in zip(edges[:-1], edges[1:])]
-    points.sort()
-    late = [(t, p) for t, p in points if t > step_at]
-    if len(late) < 10:
-        raise BenchError(f"dac_step: only {len(late)} periods after the step")
+    points = np.array(sorted(points))
+    early = points[points[:, 0] < step_at][-20:]
+    late = points[points[:, 0] > step_at]
+    if len(early) < 20 or len(late) < 20:
+        raise BenchError(f"dac_step: {len(early)} periods before the step and {len(late)} after it")
+    slope, offset = np.polyfit(early[:, 0] - step_at, early[:, 1], 1)
+    before = offset
+    trend = slope * (late[:, 0] - step_at)
+    periods = late[:, 1] - trend
+    after = float(np.mean(periods[-10:]))
     start = before - after
-    if abs(start) < 1e-13:
+    if abs(start) < 1e-12:
         raise BenchError(f"dac_step: the step moved the period by {start * 1e12:.3f} ps only")
-    for (t0, p0), (t1, p1) in zip(late[:-1], late[1:]):
-        e0, e1 = (p0 - after) / start, (p1 - after) / start
-        if e1 <= np.exp(-1) < e0:
-            crossing = t0 + (t1 - t0) * (e0 - np.exp(-1)) / (e0 - e1)
+    error = (periods - after) / start
+    for k in range(len(error) - 1):
+        if error[k] <= np.exp(-1):
+            return late[k, 0] - step_at
+        if error[k + 1] <= np.exp(-1):
             # a period sampled at its middle lags the current by half a period
-            return crossing - step_at - 0.5 * (p0 + p1) / 2
-        if e0 <= np.exp(-1):
-            return late[0][0] - step_at
+            t0, t1 = late[k, 0], late[k + 1, 0]
+            crossing = t0 + (t1 - t0) * (error[k] - np.exp(-1)) / (error[k] - error[k + 1])
+            return crossing - step_at - 0.25 * (periods[k] + periods[k + 1])
     raise BenchError("dac_step: the period never came within 1/e of its final value")
 
 
@@ -371,8 +395,7 @@ def main():
     power = measure.supply_power(nominal["time"], nominal["current"], 1.8, edges[0], edges[-1])
     time, out = wave(folder, f"code_{STEP_CODES[0]}")["out"]
     duty = measure.duty_cycles(time, out, level)[3:]
-    settle = settling(folder, level, periods[STEP_CODES[0]], periods[STEP_CODES[1]],
-                      12 * interpolated_period(corners, band, 32))
+    settle = settling(folder, level, STEP_AFTER * interpolated_period(corners, band, 32))
     skews = {b: mux_skew(folder, level, b) for b in SKEW_BANDS}
     steps = [table[b + 1, code] / table[b, code] - 1 for b in BANDS[:-1] for code in CODES]
     span = table[band, 63] / table[band, 0] - 1

@@ -1,9 +1,9 @@
 .subckt ring_osc ref_inj sel cal_tie iring b0 b1 b2 b3 b4 b5 out ring_in ring_tap start_raw stop_raw vdd vss
 
 * STARVING BIAS
-XND iring iring vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for iring, L as the starving devices
-XNM vpb iring vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies iring into the PMOS diode
-XPD vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ PMOS diode, sized with the NMOS one so that rise and fall currents match
+XND iring iring vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for iring, 1:4 to every NMOS starving device so that a DAC step settles within a few ns
+XNM vpb iring vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies iring 1:1 into the PMOS diode
+XPD vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ PMOS diode, 1:4 to every PMOS starving device, so that rise and fall currents match
 
 * STAGES 1 TO 4
 XPS1 ps1 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ PMOS starving device, wide so that starving stays light
@@ -73,7 +73,7 @@ XTND2 vss vss ring_in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XTPD2 vss vdd ring_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy gate, off
 
 * MUX BRANCH REPLICAS
-* Always enabled, each loaded like out: a disabled branch's enables and the output buffer's input.
+* Always enabled, and loaded like out with a disabled branch's enables and the output buffer's input
 XPS5s ps5s vpb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ starving device as stages 1 to 4
 XPI5s pi5s sstart ps5s vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wider than stages 1 to 4, so that the three-device stack rises as fast as it falls
 XPE5s start_raw vss pi5s vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ enable, as wide as the input
@@ -122,108 +122,108 @@ XPB5 bn5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XNB5 bn5 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives at most six switch gates
 
 * BAND CAPACITORS
-* One unit is a MIM capacitor of 1.45 um by 1.45 um. Bit j puts 2^j units on stages 1 to 4
+* One unit is a MIM capacitor of 1.55 um by 1.55 um. Bit j puts 2^j units on stages 1 to 4
 * and on refs, bits 0 and 1 on one and two stages only.
-XC1_0_0 n1 c1_0 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC1_0_0 n1 c1_0 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW1_0 c1_0 bn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC1_1_0 n1 c1_1 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC1_1_0 n1 c1_1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW1_1 c1_1 bn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC2_1_0 n2 c2_1 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC2_1_0 n2 c2_1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW2_1 c2_1 bn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC1_2_0 n1 c1_2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC1_2_0 n1 c1_2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW1_2 c1_2 bn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC2_2_0 n2 c2_2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC2_2_0 n2 c2_2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW2_2 c2_2 bn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC3_2_0 n3 c3_2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC3_2_0 n3 c3_2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW3_2 c3_2 bn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC4_2_0 ring_in c4_2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC4_2_0 ring_in c4_2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW4_2 c4_2 bn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC5_2_0 refs c5_2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC5_2_0 refs c5_2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW5_2 c5_2 bn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC1_3_0 n1 c1_3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC1_3_1 n1 c1_3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC1_3_0 n1 c1_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC1_3_1 n1 c1_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW1_3 c1_3 bn3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC2_3_0 n2 c2_3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC2_3_1 n2 c2_3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC2_3_0 n2 c2_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC2_3_1 n2 c2_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW2_3 c2_3 bn3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC3_3_0 n3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC3_3_1 n3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC3_3_0 n3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC3_3_1 n3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW3_3 c3_3 bn3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC4_3_0 ring_in c4_3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC4_3_1 ring_in c4_3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC4_3_0 ring_in c4_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC4_3_1 ring_in c4_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW4_3 c4_3 bn3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC5_3_0 refs c5_3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC5_3_1 refs c5_3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC5_3_0 refs c5_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC5_3_1 refs c5_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW5_3 c5_3 bn3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC1_4_0 n1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC1_4_1 n1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC1_4_2 n1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC1_4_3 n1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC1_4_0 n1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC1_4_1 n1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC1_4_2 n1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC1_4_3 n1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW1_4 c1_4 bn4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC2_4_0 n2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC2_4_1 n2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC2_4_2 n2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC2_4_3 n2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC2_4_0 n2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC2_4_1 n2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC2_4_2 n2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC2_4_3 n2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW2_4 c2_4 bn4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC3_4_0 n3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC3_4_1 n3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC3_4_2 n3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC3_4_3 n3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC3_4_0 n3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC3_4_1 n3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC3_4_2 n3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC3_4_3 n3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW3_4 c3_4 bn4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC4_4_0 ring_in c4_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC4_4_1 ring_in c4_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC4_4_2 ring_in c4_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC4_4_3 ring_in c4_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC4_4_0 ring_in c4_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC4_4_1 ring_in c4_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC4_4_2 ring_in c4_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC4_4_3 ring_in c4_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW4_4 c4_4 bn4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC5_4_0 refs c5_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC5_4_1 refs c5_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC5_4_2 refs c5_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC5_4_3 refs c5_4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC5_4_0 refs c5_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC5_4_1 refs c5_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC5_4_2 refs c5_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC5_4_3 refs c5_4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW5_4 c5_4 bn4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC1_5_0 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC1_5_1 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC1_5_2 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC1_5_3 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC1_5_4 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC1_5_5 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC1_5_6 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC1_5_7 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC1_5_0 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC1_5_1 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC1_5_2 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC1_5_3 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC1_5_4 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC1_5_5 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC1_5_6 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC1_5_7 n1 c1_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW1_5 c1_5 bn5 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC2_5_0 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC2_5_1 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC2_5_2 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC2_5_3 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC2_5_4 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC2_5_5 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC2_5_6 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC2_5_7 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC2_5_0 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC2_5_1 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC2_5_2 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC2_5_3 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC2_5_4 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC2_5_5 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC2_5_6 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC2_5_7 n2 c2_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW2_5 c2_5 bn5 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC3_5_0 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC3_5_1 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC3_5_2 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC3_5_3 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC3_5_4 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC3_5_5 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC3_5_6 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC3_5_7 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC3_5_0 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC3_5_1 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC3_5_2 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC3_5_3 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC3_5_4 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC3_5_5 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC3_5_6 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC3_5_7 n3 c3_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW3_5 c3_5 bn5 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC4_5_0 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC4_5_1 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC4_5_2 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC4_5_3 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC4_5_4 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC4_5_5 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC4_5_6 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC4_5_7 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC4_5_0 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC4_5_1 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC4_5_2 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC4_5_3 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC4_5_4 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC4_5_5 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC4_5_6 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC4_5_7 ring_in c4_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW4_5 c4_5 bn5 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
-XC5_5_0 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC5_5_1 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC5_5_2 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC5_5_3 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC5_5_4 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC5_5_5 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC5_5_6 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
-XC5_5_7 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ band unit
+XC5_5_0 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC5_5_1 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC5_5_2 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC5_5_3 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC5_5_4 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC5_5_5 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC5_5_6 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
+XC5_5_7 refs c5_5 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ band unit
 XSW5_5 c5_5 bn5 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 um a unit keeps the switch RC near 5 ps and its off load small
 
 * WIRE LOADS

@@ -30,10 +30,13 @@ LOCK_COUNT = 32             # the lock detector's count of good frames
 SETTLE_FRAMES = 4
 JUDGED_FRAMES = 10
 FRAMES = STEP_FRAME + SETTLE_FRAMES + LOCK_COUNT + JUDGED_FRAMES + 2
-UNTRIMMED_FRAMES = 8 + JUDGED_FRAMES
+SETTLED_FRAMES = 14 + JUDGED_FRAMES   # the runs started near lock, judged over their last frames
 TIE_FRAMES = 5
-# 223 steps a cycle (7.17 ps): at exactly 8 ps the run stopped on a REF edge with 'timestep too small'.
-STEPS_PER_CYCLE = 223
+# The closure run takes 64 steps a ring cycle (25 ps), the runs that measure jitter and duty 223
+# (7.17 ps): at exactly 8 ps a run stopped on a REF edge with 'timestep too small'. While
+# designing, GEMLINE_LOOP_STOP=offset ends the bench once the band, trims and offset are chosen.
+CLOSURE_STEPS = 64
+FINE_STEPS = 223
 TRANSISTOR_CORNERS = ("tt",)  # corners at which the whole transistor loop runs
 FIRST_EDGE = 2e-9
 CORE = ROOT / "spice" / "mdll_core.spice"
@@ -92,8 +95,8 @@ def ref_source(vdd, frames, step_at=None, step=0.0):
     return f"Vref ref_source vss pwl({text})\nRref ref_source ref 50"
 
 
-def time_step():
-    return 1 / (REF_HZ * DIVIDE * STEPS_PER_CYCLE)
+def time_step(steps=FINE_STEPS):
+    return 1 / (REF_HZ * DIVIDE * steps)
 
 
 # BAND CHOICE
@@ -253,7 +256,7 @@ def code_window(thresholds):
 
 # LOOP
 
-def loop_run(env, folder, standins, band, dac, trim, ofs, name, frames, step_at=None, step=0.0):
+def loop_run(env, folder, standins, band, dac, trim, ofs, name, frames, steps, step_at=None, step=0.0):
     folder = folder / name
     folder.mkdir(exist_ok=True)
     vdd = env["vdd"]
@@ -271,7 +274,7 @@ def loop_run(env, folder, standins, band, dac, trim, ofs, name, frames, step_at=
         ".ic v(x1.ring_out)=0",
         ".option klu",
         ".control", "set num_threads=1", f"save {saved}",
-        f"tran {time_step():.4g} {stop:.4g}", f"wrdata loop.txt {saved}", ".endc", ".end", ""])
+        f"tran {time_step(steps):.4g} {stop:.4g}", f"wrdata loop.txt {saved}", ".endc", ".end", ""])
     began = os.times()
     spice_run.run(folder, "loop", deck)
     done = os.times()
@@ -384,40 +387,52 @@ def main():
           f"{centres[ofs] * 1e12:.2f} ps; codes -1..+1 span {window[0] * 1e12:.1f} to {window[1] * 1e12:.1f} ps",
           flush=True)
 
-    # The judged run enters a few codes off and takes a phase step once closed; the untrimmed run
-    # only needs its settled frames, so it enters at the free-running lock code.
+    if os.environ.get("GEMLINE_LOOP_STOP") == "offset":
+        print("# GEMLINE_LOOP_STOP=offset: no loop run, no figure")
+        return
+
+    # The closure run enters a few codes off and takes a phase step once closed. The runs that
+    # measure jitter and duty start at the free-running lock code and settle for 14 frames before
+    # their judged frames, at the fine step.
     step_time = FIRST_EDGE + STEP_FRAME / REF_HZ
     start_code = min(max(lock + DAC_START_OFFSET, 0), 63)
-    runs = {"trimmed": dict(dac=start_code, trim=trim, frames=FRAMES, step_at=STEP_FRAME, step=PHASE_STEP),
-            "untrimmed": dict(dac=lock, trim=[TRIM_MID] * 8, frames=UNTRIMMED_FRAMES)}
-    print(f"# trimmed run: {FRAMES} frames from DAC {start_code}, {PHASE_STEP * 1e12:.0f} ps REF step at frame "
-          f"{STEP_FRAME}; untrimmed run: {UNTRIMMED_FRAMES} frames from DAC {lock}; "
-          f"{STEPS_PER_CYCLE} steps a ring cycle", flush=True)
+    runs = {"closure": dict(dac=start_code, trim=trim, frames=FRAMES, steps=CLOSURE_STEPS, step_at=STEP_FRAME,
+                            step=PHASE_STEP),
+            "trimmed": dict(dac=lock, trim=trim, frames=SETTLED_FRAMES, steps=FINE_STEPS),
+            "untrimmed": dict(dac=lock, trim=[TRIM_MID] * 8, frames=SETTLED_FRAMES, steps=FINE_STEPS)}
+    print(f"# closure run: {FRAMES} frames from DAC {start_code} at {CLOSURE_STEPS} steps a ring cycle, "
+          f"{PHASE_STEP * 1e12:.0f} ps REF step at frame {STEP_FRAME}; trimmed and untrimmed runs: "
+          f"{SETTLED_FRAMES} frames from DAC {lock} at {FINE_STEPS} steps a cycle", flush=True)
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
         futures = {name: pool.submit(loop_run, env, folder, standins, band, run["dac"], run["trim"], ofs, name,
-                                     run["frames"], run.get("step_at"), run.get("step", 0.0))
+                                     run["frames"], run["steps"], run.get("step_at"), run.get("step", 0.0))
                    for name, run in runs.items()}
         results = {name: future.result() for name, future in futures.items()}
 
-    judged = judge(*results["trimmed"][:2], env["vdd"], FRAMES, window, step_time)
-    untrimmed = judge(*results["untrimmed"][:2], env["vdd"], UNTRIMMED_FRAMES, window)
-    for name, result in (("trimmed", judged), ("untrimmed", untrimmed)):
+    judged = {"closure": judge(*results["closure"][:2], env["vdd"], FRAMES, window, step_time)}
+    for name in ("trimmed", "untrimmed"):
+        judged[name] = judge(*results[name][:2], env["vdd"], SETTLED_FRAMES, window)
+    for name, result in judged.items():
         print(f"# {name} run: judged frames {result['frames'][0]} to {result['frames'][1]}, "
-              f"{results[name][2]:.0f} s of ngspice CPU")
-        for reason in result["reasons"]:
-            print(f"# {name} run: not locked: {reason}")
-    if "frame_error_ps" in judged:
-        print("# frame errors at the TDC's pins over the judged frames (ps): "
-              + " ".join(f"{value:.1f}" for value in judged["frame_error_ps"]))
-    print("# each cycle's period less REF's over 8, cycle 0 starting at the injected edge (ps): "
-          + " ".join(f"{value:.1f}" for value in judged["cycle_ps"]))
-    print(f"# lock code {judged['lock_code']} against the free-running lock code {lock}")
-    print("# figures from the schematic transistor loop at tt: the trimmed run, and dj_untrimmed from the untrimmed run")
-    figures = [("locked", judged["locked"], "{}"), ("dj_pp_ps", judged["dj_pp_ps"], "{:.2f}"),
-               ("dj_untrimmed_pp_ps", untrimmed["dj_pp_ps"], "{:.2f}"),
-               ("duty_min_pct", judged["duty_min_pct"], "{:.2f}"), ("duty_max_pct", judged["duty_max_pct"], "{:.2f}"),
-               ("power_mw", judged["power_mw"], "{:.3f}"), ("injected_ps", judged["injected_ps"], "{:.2f}"),
-               ("lock_code", judged["lock_code"], "{}"), ("free_lock_code", lock, "{}"),
+              f"{results[name][2]:.0f} s of ngspice CPU; DJ {result['dj_pp_ps']:.2f} ps, injected cycle "
+              f"{result['injected_ps']:.2f} ps, duty {result['duty_min_pct']:.2f} to {result['duty_max_pct']:.2f} %, "
+              f"lock code {result['lock_code']}")
+        if "frame_error_ps" in result:
+            print(f"# {name} run: frame errors at the TDC's pins (ps): "
+                  + " ".join(f"{value:.1f}" for value in result["frame_error_ps"]))
+        print(f"# {name} run: each cycle's period less REF's over 8, cycle 0 starting at the injected edge (ps): "
+              + " ".join(f"{value:.1f}" for value in result["cycle_ps"]))
+    for reason in judged["closure"]["reasons"]:
+        print(f"# closure run: not locked: {reason}")
+
+    print("# figures from schematic transistor runs at tt: locked and lock_code from the closure run, "
+          "dj_untrimmed from the untrimmed run, the rest from the trimmed run")
+    closure, trimmed = judged["closure"], judged["trimmed"]
+    figures = [("locked", closure["locked"], "{}"), ("dj_pp_ps", trimmed["dj_pp_ps"], "{:.2f}"),
+               ("dj_untrimmed_pp_ps", judged["untrimmed"]["dj_pp_ps"], "{:.2f}"),
+               ("duty_min_pct", trimmed["duty_min_pct"], "{:.2f}"), ("duty_max_pct", trimmed["duty_max_pct"], "{:.2f}"),
+               ("power_mw", trimmed["power_mw"], "{:.3f}"), ("injected_ps", trimmed["injected_ps"], "{:.2f}"),
+               ("lock_code", closure["lock_code"], "{}"), ("free_lock_code", lock, "{}"),
                ("tied_skew_ps", skew * 1e12, "{:.2f}"), ("ofs_code", ofs, "{}")]
     for name, value, form in figures:
         print(f"{name} = " + form.format(value))

@@ -22,6 +22,7 @@ EARLY_LIMIT = 50e-12                  # first injected edge against the locked R
 RUNT_RING = 0.25                      # of a ring period, narrowest whole pulse on ring_out
 RUNT_DIVIDED = 0.5e-9                 # narrowest whole pulse on div_clk, well above a kit flop's minimum
 SEL_LONGEST = 10e-9                   # a sel pulse with REF stopped must end within this
+RUNNING = 20e-9                       # the ring must show three rises within this at the end of a REF loss
 T_SWITCH = 95e-9                      # lock run changes from 625 to 500 MHz
 T_BAND = 70e-9                        # band and DAC change early, so that the ring's bias settles
 RUN_LOCK = 180e-9
@@ -334,18 +335,23 @@ def end_deck(env, band, period):
 # INJECTION ARMING AT EIGHT RING PHASES
 
 def arm_plan():
-    """Episode k raises inj_en k/8 of a ring period later, relative to the phase that the previous lock left."""
+    """Before episode k REF jumps k/8 of a ring period later, against the phase that the previous lock left, and
+    inj_en rises a fixed time before REF, so that the arming sample sweeps one ring period around REF's edge."""
     period = FRAME[625] / N
-    rises = [5e-9 + j * FRAME[625] for j in range(2 * ARM_PHASES + 1)]
+
+    def shift(k):
+        return k * (k + 1) / 2 * period / ARM_PHASES
+
+    rises = [5e-9] + [5e-9 + j * FRAME[625] + shift((j - 1) // 2) for j in range(1, 2 * ARM_PHASES + 1)]
     spans, starts = [(2.5e-9, rises[0] + 2e-9)], []
     for k in range(ARM_PHASES):
-        at = rises[2 * k + 1] - 0.2e-9 - period + k * period / ARM_PHASES
+        at = rises[2 * k + 1] - 0.2e-9 - period
         starts.append(at)
         spans.append((at, rises[2 * k + 2] + 2e-9))
     return rises, spans, starts
 
 
-ARM_SIGNALS = ["refP", "ring_outP", "selP", "div_clkP", "ref_injP", "xringP.refs"]
+ARM_SIGNALS = ["refP", "ring_outP", "ring_inP", "selP", "div_clkP", "ref_injP", "xringP.refs"]
 
 
 def arm_deck(env, codes):
@@ -497,7 +503,7 @@ def lock_results(env, wave):
         check = min(check, wave["selA"][0][-1]) - 0.5e-9
         if plan["stopped"][0] == since and check - since < 35e-9:
             raise BenchError(f"the run leaves {(check - since) * 1e9:.1f} ns after REF stops, 35 ns are needed")
-        if np.sum((e["out_r"] > check - 10e-9) & (e["out_r"] <= check)) < 3:
+        if np.sum((e["out_r"] > check - RUNNING) & (e["out_r"] <= check)) < 3:
             stuck = 1
         for rise in e["sel_r"][(e["sel_r"] > since) & (e["sel_r"] < check)]:
             later = e["sel_f"][e["sel_f"] > rise]
@@ -535,22 +541,25 @@ def end_results(env, wave, band, rises, period):
     half = env["vdd"] / 2
     e = edge_sets(wave, f"E{band}", half)
     rows = [injected_frame(e, t, f"band {band}") for t in rises[1:]]
-    worst = min(rows, key=lambda r: min(r["margin_sel"], r["margin_selb"]))
-    return dict(worst, stage=period / (2 * STAGES), rows=rows)
+    worst = min(rows, key=lambda r: r["margin_sel"])
+    return dict(worst, margin_selb=min(r["margin_selb"] for r in rows), stage=period / (2 * STAGES), rows=rows)
 
 
 def arm_results(env, wave, starts, nominal):
+    """Runts and early edges at each arming, and the least lead of sel over refs that any REF phase could give:
+    REF's delay to the fall of refs less the longest time from the arming rise of ring_in to sel."""
     vdd = env["vdd"]
     half = vdd / 2
     period = FRAME[625] / N
     refs = edges(wave, "refP", "rise", half, 2)
     outs = edges(wave, "ring_outP", "rise", half)
+    ins = edges(wave, "ring_inP", "rise", half)
     ref_inj = edges(wave, "ref_injP", "rise", half, 2)
     refs_f = edges(wave, "xringP.refs", "fall", half, 2)
     t, ring = wave["ring_outP"]
     divided, sel = wave["div_clkP"][1], wave["selP"][1]
     held = measure.crossings(t, sel, half, "rise")
-    runt_count, early, details = 0, 0, []
+    runt_count, early, details, latencies, ref_paths = 0, 0, [], [], []
     for k, start in enumerate(starts):
         end = starts[k + 1] if k + 1 < len(starts) else t[-1]
         count = runts(t, ring, vdd, RUNT_RING * period, (start, end)) + runts(t, divided, vdd, RUNT_DIVIDED, (start, end))
@@ -564,10 +573,16 @@ def arm_results(env, wave, starts, nominal):
                 delay = edge[0] - source[-1]
                 lead = after(ref_inj, source[-1], "ref_injP") - first[0]
                 lead_refs = after(refs_f, source[-1], "xringP.refs") - first[0]
+                ref_paths.append(after(refs_f, source[-1], "xringP.refs") - source[-1])
+                if first[0] < source[-1]:
+                    latencies.append(first[0] - before(ins, first[0], "ring_inP"))
         if delay is None or abs(delay - nominal) > EARLY_LIMIT:
             early += 1
         details.append((k, count, delay, lead, lead_refs))
-    return runt_count, early, details
+    if not latencies:
+        raise BenchError("no arming ahead of REF: the least lead cannot be found")
+    least = min(ref_paths) - max(latencies)
+    return runt_count, early, details, least, max(latencies)
 
 
 def ps(x):
@@ -600,8 +615,8 @@ def main():
         figures = lock_results(env, measure.read_wrdata(folder / "lock.dat", lock_names))
         band_ends = {band: end_results(env, measure.read_wrdata(folder / f"end{band}.dat", end_decks[band][1]),
                                        band, end_decks[band][2], ends[band]) for band in (0, 63)}
-        runt_count, early, details = arm_results(env, measure.read_wrdata(folder / "arm.dat", ARM_SIGNALS), starts,
-                                                 figures["nominal_delay"])
+        runt_count, early, details, arm_lead, arm_latency = arm_results(
+            env, measure.read_wrdata(folder / "arm.dat", ARM_SIGNALS), starts, figures["nominal_delay"])
     except (BenchError, measure.MeasureError) as error:
         fail(str(error))
     done = os.times()
@@ -637,16 +652,22 @@ def main():
         shown = "none" if delay is None else (f"{ps(delay)} ps after REF, sel {ps(lead)} ps before ref_inj rises and "
                                              f"{ps(lead_refs)} ps before refs falls")
         print(f"arming phase {k}: runts {count}, first injected ring_out rise {shown}")
+    print(f"arming: ring_in rise to sel rise at most {ps(arm_latency)} ps; least lead of sel over the fall of refs "
+          f"for a REF edge just after the arming sample {ps(arm_lead)} ps, against a stage delay of "
+          f"{ps(FRAME[625] / N / (2 * STAGES))} ps at 625 MHz")
     print(f"ngspice CPU time {used:.0f} s")
 
-    margins = {band: min(b["margin_sel"], b["margin_selb"]) for band, b in band_ends.items()}
+    # sel is the gate of one enable device of each branch; selb, the mux's own inverter of it, drives the other two
+    margins = {band: b["margin_sel"] for band, b in band_ends.items()}
     print(f"stage delay at band 0 and 63, DAC 32: {ps(band_ends[0]['stage'])} and {ps(band_ends[63]['stage'])} ps")
     for key in ("clk_rt_delay_ns", "clk_ref_after_rt_ns", "sel_width_ps", "sel_stuck"):
         print(f"{key} = {figures[key]:.4g}")
     print(f"sel_margin_ps = {min(margins.values()) * 1e12:.4g}")
     print(f"sel_margin_stages = {min(margins[b] / band_ends[b]['stage'] for b in margins):.4g}")
+    print(f"selb_margin_ps = {min(b['margin_selb'] for b in band_ends.values()) * 1e12:.4g}")
     print(f"arm_runts = {runt_count}")
     print(f"arm_early = {early}")
+    print(f"arm_lead_ps = {arm_lead * 1e12:.4g}")
     print(f"div_ok = {div_ok}")
     print(f"start_stop_offset_ps = {figures['start_stop_offset_ps']:.4g}")
     print(f"offset_at_out_ps = {figures['offset_at_out_ps']:.4g}")

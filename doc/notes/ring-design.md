@@ -1,48 +1,72 @@
 # Ring oscillator, band DAC and bias
 
-The ring has five current-starved inverting stages. Stages 1 to 4 are plain starved inverters, and stage 5 is the injection mux, two starved tri-state inverters on out (ring_in while sel is low, refb while sel is high). iring from dac6 is sunk by a diode NMOS that sets the NMOS starving gate, and a 1:1 copy into a diode PMOS sets the PMOS starving gate, so every stage is tuned on both edges. The band bank hangs MIM units through NMOS switches on the outputs of stages 1 to 4 and none on out. A low band bit connects its capacitors, so band 63 is the fastest.
+The ring has five current-starved inverting stages. Stages 1 to 4 are plain starved inverters, and stage 5 is the injection mux, two starved tri-state inverters on out: branch a passes ring_in while sel is low, branch b passes refs while sel is high. iring from dac6 is sunk by an NMOS diode that sets every NMOS starving gate, and a 1:1 copy into a PMOS diode sets every PMOS starving gate. Both diodes are a quarter of the starving device they drive, so that a DAC step reaches the ring within a few ns.
 
-dac6 adds binary-weighted PMOS sources, built of identical 0.65 um by 20 um units mirrored from vbp, to a base of ten 2 um by 1 um units. Each bit is steered into iring or dumped to vss. bias sets vbp with a res_high_po resistor (135 um) under a diode PMOS of four 2 um by 1 um units, and pulls vbp to vdd while en is low.
+refs comes from a starved replica of stage 4 driven by ref_inj, on the same bias and with the same band capacitors as ring_in, so both mux inputs slew alike in every band. Two more replicas of the mux branches, always enabled and loaded like out, give the TDC its edges at the injection point itself: start_raw is branch b's replica fed by refs, and stop_raw is branch a's replica fed by ring_in. Each takes its input through the same transmission-gate selector, and cal_tie switches both selectors to refs. ring_tap is stage 2's output through two small inverters.
+
+The band bank hangs MIM units through NMOS switches on the outputs of stages 1 to 4 and on refs, none on out. A low band bit connects its capacitors, so band 63 is the fastest. Bit j puts 2^j units in all, bits 0 and 1 on one and two stages only.
+
+dac6 adds six binary-weighted sources to a base of four LVT units. Every bit is built of identical long LVT units, and its current is steered into iring or dumped to vss, so the unit never leaves saturation. All of them mirror vbp, the diode of the bias loop.
+
+bias is threshold-referenced. XMN2 holds the gate-source voltage of the LVT device XMN1 across a res_xhigh_po resistor, and an LVT PMOS mirror closes the loop. XPSC returns a current that grows with the supply to the mirror diode, so the output falls by about 2 % from 1.71 V to 1.89 V, against the ring's own rise with the supply. A 2 pF gate capacitor on the feedback node is the loop's dominant pole, and a start-up device draws current from the diode while the loop is off.
+
+## Ports
+
+| Block | Port | Direction | Meaning |
+|---|---|---|---|
+| ring_osc | ref_inj | in | REF after div_sel's buffer and hold-back, with REF's polarity |
+| ring_osc | sel | in | high: out follows refs, so out rises on REF's rising edge |
+| ring_osc | cal_tie | in | high: both replica selectors take refs |
+| ring_osc | iring | in | DAC current, sunk by the NMOS mirror diode |
+| ring_osc | b0 to b5 | in | band code, band 63 is the fastest |
+| ring_osc | out | out | stage 5 (mux) output |
+| ring_osc | ring_in | out | stage 4 output |
+| ring_osc | ring_tap | out | buffered stage 2 output, polarity of out, about two stage delays after it |
+| ring_osc | start_raw | out | branch b replica, rises when out would rise through branch b |
+| ring_osc | stop_raw | out | branch a replica, rises when out would rise through branch a |
+| dac6 | d0 to d5, vbp, iring | in, in, out | code, bias gate, output current |
+| bias | en, vbp | in, out | enable (high), LVT PMOS diode gate |
+
+The ports of dac6 and bias did not change. The dummies inside ring_osc assume that div_sel loads ring_in with about 2.5 um of gate, and start_raw and stop_raw each with about as much as it puts on ring_out.
 
 ## Sizes
 
 | Device | W / L (um) | Reason |
 |---|---|---|
-| inverter NMOS, stages 1 to 5 | 4 / 0.15 | top band speed |
-| inverter PMOS, stages 1 to 4 | 8 / 0.15 | equal edges |
-| mux PMOS input, enable | 16 / 0.15, 16 / 0.15 | three-device stack; the enable's junction loads out |
-| mux NMOS enable | 8 / 0.15 | |
-| starving NMOS, PMOS | 32 / 0.5, 64 / 0.5 | light starving, 1:16 mirrors |
-| band unit | MIM 1.45 by 1.45 (5.1 fF), switch 1 um a unit | |
-| DAC LSB unit | 0.65 / 20 | weight and matching |
+| inverter NMOS, PMOS, stages 1 to 4 and refs replica | 4 / 0.15, 8 / 0.15 | top band speed, equal edges |
+| mux and replica branches, PMOS input and enable, NMOS enable | 16 / 0.15, 16 / 0.15, 8 / 0.15 | three-device stack |
+| starving NMOS, PMOS | 32 / 0.5, 64 / 0.5 | |
+| mirror diodes NMOS, copy, PMOS | 8 / 0.5, 8 / 0.5, 16 / 0.5 | 1:4 to every starving device |
+| selector gates NMOS, PMOS | 2 / 0.15, 4 / 0.15 | |
+| band unit | MIM 1.55 by 1.55 (about 5.6 fF), switch 1 um a unit | step at most 3 % |
+| DAC base unit, LVT | 8 / 2, four of them | about 105 uA at tt |
+| DAC LSB unit, LVT | 0.42 / 13 | span and matching |
+| bias XMN1, XMN2 (LVT) | 16 / 1, 8 / 0.5 | |
+| bias resistor | res_xhigh_po 0.35 by 2.6 | |
+| bias supply branch | PMOS 1 / 4, res_xhigh_po 0.35 by 8 | slope about -2 % over the supply range |
 
 ## Results (schematic)
 
-The figures in this section were measured before the mux's enables were moved next to out (ring-mux-enable-order.md), which slowed the ring by about 18 % at band 56. The datasheet gives the figures of the current ring and names their runs.
+Ring bench (benches/ring.py, seed 1), every band at DAC codes 0 and 63 in transients of 16 bands each, then single runs at the band nearest 625 MHz at code 32:
 
-Ring bench (benches/ring.py), every band at DAC codes 0 and 63:
+| Corner | Temp (C) | fmin (MHz) | fmax (MHz) | Least overlap (%) | Range | Largest band step (%) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 337.4 | 895.6 | 62.8 | 2.65 | 2.61 |
+| tt | 125 | 335.9 | 897.6 | 49.5 | 2.67 | 2.96 |
+| ss_hot | -40 | 240.5 | 698.4 | 48.9 | 2.91 | 3.04 |
+| ss_hot | 125 | 251.1 | 723.8 | 32.2 | 2.88 | 3.19 |
+| ff_cold | -40 | 484.4 | 1184.2 | 67.7 | 2.44 | 2.48 |
+| ff_cold | 125 | 448.3 | 1093.8 | 62.6 | 2.44 | 2.65 |
 
-| Corner | Temp (C) | fmin (MHz) | fmax (MHz) | Least overlap (%) |
-|---|---|---|---|---|
-| tt | -40 | 245.9 | 964.3 | 53.3 |
-| tt | 25 | 279.1 | 1077.4 | 49.3 |
-| tt | 125 | 310.6 | 1216.0 | 39.6 |
-| ff_cold | -40 | 399.5 | 1400.0 | 55.2 |
-| ff_cold | 125 | 444.1 | 1555.7 | 48.4 |
-| ss_hot | -40 | 151.1 | 679.9 | 50.8 |
-| ss_hot | 125 | 213.7 | 921.0 | 35.0 |
+| Corner | Temp (C) | Supply shift (%) | DAC settling (ns) | Mux skew (ps) | Duty (%) | Power (mW) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 3.39 | 1.29 | 4.95 | 49.82 | 1.45 |
+| tt | 125 | 1.48 | 2.87 | 2.74 | 52.62 | 1.52 |
+| ss_hot | -40 | 4.85 | 1.41 | 6.82 | 48.88 | 1.30 |
+| ss_hot | 125 | 2.85 | 2.26 | 2.44 | 51.98 | 1.36 |
+| ff_cold | -40 | 2.67 | 1.38 | 2.68 | 50.40 | 1.68 |
+| ff_cold | 125 | 1.33 | 2.64 | 5.11 | 53.08 | 1.78 |
 
-Every run took 520 s to 640 s of ngspice CPU on a shared machine. Frequency rises with band code at every corner run. The least overlap is always between bands 62 and 63, where the band step is largest (3.9 % at tt, 25 C, 4.7 % at ss_hot, -40 C).
+The supply shift is the larger deviation of the frequency at 1.71 V and 1.89 V from that at 1.8 V, at every corner. The DAC settling is the time constant of the period after a step from code 32 to 40, with the ring's own slow drift fitted out (ring-dac-settling.md). The mux skew is the worse of bands 0 and 63 (ring-mux-skew.md), and the DAC span and ps a code are in dac-span-spread.md. Power is that of ring, DAC and bias at 1.8 V.
 
-At tt, 25 C, 625 MHz is reached at band 45, DAC code 41. Scratch runs at that point (1.6 ps steps, bits driven through kit inverters, out loaded by an inv_2 and an inv_1, ring_in by an inv_1) give:
-
-| Figure | Value |
-|---|---|
-| DAC gain at 625 MHz | 2.4 ps of period a code |
-| DAC span, band 45 | 10.3 % |
-| duty cycle at out | 50.07 % |
-| power of ring, DAC and bias | 0.655 mW |
-| capacitance of the ring at out | 45 to 61 fF, every band |
-| capacitance of the ring at ring_in | 46 to 52 fF at band 63, 111 to 117 fF at band 0 |
-
-The capacitances are small-signal values with the node held at either rail. Nothing here has been extracted, and no mismatch run has been made of the DAC units. An extracted ring is expected at 0.45 to 0.8 of these frequencies, so the 9 % margin at the fast end does not cover extraction yet.
+Each corner's run took 13 to 16 CPU-minutes for both temperatures on a shared machine. Nothing here has been extracted, and an extracted ring is expected at 0.45 to 0.8 of these frequencies, so the 12 % margin of fmax at ss_hot, -40 C does not cover extraction. fmin at ff_cold, -40 C has 3 % margin.

@@ -22,9 +22,9 @@ KI = 4                      # Ki = 4/16
 TRIM_MID = 8
 OFS_MID = 16
 OFS_CODES = range(32)
-DAC_START_OFFSET = 3        # preset codes above the free-running lock code, so the first frames err early
+DAC_START_OFFSET = 2        # preset codes above the free-running lock code, so the first frames err early
 PHASE_STEP = 30e-12         # REF phase step, applied once the loop has closed
-STEP_FRAME = 10             # REF frame that carries the step
+STEP_FRAME = 14             # REF frame that carries the step
 CLOSED_FRAMES = 3           # frames within one code before the step that show the loop closed
 LOCK_COUNT = 32             # the lock detector's count of good frames
 SETTLE_FRAMES = 4
@@ -32,10 +32,10 @@ JUDGED_FRAMES = 10
 FRAMES = STEP_FRAME + SETTLE_FRAMES + LOCK_COUNT + JUDGED_FRAMES + 2
 SETTLED_FRAMES = 14 + JUDGED_FRAMES   # the runs started near lock, judged over their last frames
 TIE_FRAMES = 5
-# The closure run takes 64 steps a ring cycle (25 ps), the runs that measure jitter and duty 223
+# The closure run takes 50 steps a ring cycle (32 ps), the runs that measure jitter and duty 223
 # (7.17 ps): at exactly 8 ps a run stopped on a REF edge with 'timestep too small'. While
 # designing, GEMLINE_LOOP_STOP=offset ends the bench once the band, trims and offset are chosen.
-CLOSURE_STEPS = 64
+CLOSURE_STEPS = 50
 FINE_STEPS = 223
 TRANSISTOR_CORNERS = ("tt",)  # corners at which the whole transistor loop runs
 FIRST_EDGE = 2e-9

@@ -20,12 +20,12 @@ TRIM_RESET = 8
 TARGET_PS = 15.0
 FAR_PS = 150.0                  # beyond every threshold at every corner and offset code
 FIRST_NS = 0.7                  # first start edge, 0.45 ns after the re-arm at time zero lets go
-FRAME_NS = 2.8
+FRAME_NS = 2.8                  # spacing of frames within one run, whose windows it also sets
 RETIME_NS = 1.5                 # clk_rt after start, as div_sel places it
-REARM_NS = 0.5                  # clk_rt high time, so the re-arm lets go 0.8 ns before the next frame
+REARM_NS = 0.5                  # clk_rt high time
 PULSE_NS = 0.8                  # start and stop pins high time
 SETTLE_NS = 0.8                 # clk_rt to the sampling of q, 0.4 ns more than ss_hot needs
-MAX_STEP = "10p"                # thresholds within 0.5 ps of a 5 ps step
+MAX_STEP = "10p"                # thresholds within 0.5 ps of a 5 ps limit
 FINE_STEP = "4p"                # offset walk, whose 4 to 5 ps steps need the finer reading
 CHECK_PS = (-1.0, 0.0, 1.0)     # cross-check frames around each threshold
 WIDER_PS = (2.5, 5.0, 10.0)     # and further out where those do not bracket the flip
@@ -205,7 +205,8 @@ class Tdc:
     def run(self, delays, retime, arbiters=ARBITERS, step=MAX_STEP):
         """Consecutive frames, one per stop delay (ps, at the sources). Returns a record per frame:
         the pin delay, the nine tap differences (stop minus start after the restoring stages) and,
-        when retimed, the nine q bits."""
+        when retimed, the nine q bits. Frames 2.8 ns apart read up to 6 ps early at ss_hot, since
+        the lines have not recovered from the re-arm, so the bench runs its frames one at a time."""
         frame = FRAME_NS * 1e-9
         starts = [FIRST_NS * 1e-9 + k * frame for k in range(len(delays))]
         stops = [start + delay * 1e-12 for start, delay in zip(starts, delays)]

@@ -9,5 +9,6 @@ nominal, schematic). At ff_cold, with clk_rt low from time zero and the arm node
 restored taps.
 
 clk_rt is now high at time zero and falls at 0.2 ns, and the first start edge comes at 0.7 ns.
-Frames at D = -60 and +60 ps then give thresholds within 0.4 ps of a frame at D = 0 (tdc
-bench, tt, nominal, trim code 8, offset code 16, schematic).
+Frames at D = -60 and +60 ps then give thresholds within 1.1 ps of a frame at D = 0, against
+16 ps before (frame reader of the tdc bench, tt, nominal, trim code 8, offset code 16,
+schematic).

@@ -6,10 +6,12 @@ arbiters lay between -1.3 and -1.0 ps (tdc bench, ss_hot, sample 1, schematic). 
 runs had stayed within 0.8 ps at every corner. A step of 15 ps read from the crossings would
 then be about 5 ps narrower at q7 through the arbiter.
 
-The NAND mutex was built of 0.84/0.15 um devices, whose threshold mismatch is a few ps at the
-slew of the restored edges at ss_hot. We enlarged the mutex devices to 1.68/0.3 um (four times
-the area), the second inverter of a rising tap's restoring stage to 1.26/2.52 um and the
-falling tap's inverter to 0.84/3.36 um to drive them. The same sample then gave 2.68 ps at q7
-and -1.3 to -1.0 ps elsewhere (tdc bench, ss_hot, sample 1, schematic). The cross-check was
-then still centred on the source delay and not on the pin delay, which mismatch in the two kit
-buffers moves by about a picosecond, so these figures carry that much uncertainty.
+The NAND mutex was built of 0.84/0.15 um devices, whose threshold mismatch is worth a few ps
+at the slew of the restored edges at ss_hot. We enlarged the mutex devices to 1.68/0.3 um (four
+times the area), the second inverter of a rising tap's restoring stage to 1.26/2.52 um and the
+falling tap's inverter to 0.84/3.36 um to drive them. The cross-check also centred its frames on
+the source delay, which mismatch in the two kit buffers moves away from the pin delay by about a
+picosecond; it now centres them on the pin delay. With both changes the largest distance in the
+first sample is 1.34 ps at tt (q3), 1.78 ps at ss_hot (q5) and 1.55 ps at ff_cold (q1) (tdc
+bench, sample 1 at each corner, schematic), with frames that resolve a flip to 0.5 ps within
+1 ps of the threshold and to 1.75 ps between 1 and 2.5 ps.

@@ -3,9 +3,10 @@
 The TDC turns the time from the start edge to the stop edge of a frame into a thermometer word
 of eight bits, with a step of about 15 ps after trim. It is a Vernier delay line of eight
 single-inverter cells on each of two lines. The start line is the fast one and enters with a
-pre-delay of 4.5 steps, so the stop edge is ahead at the first tap and falls behind by one step
-in every cell. The arbiter at each tap reads which edge arrived first, and a flop on clk_rt
-holds the word for the logic.
+pre-delay of about 4.5 steps, so the stop edge is ahead at the first tap and falls behind by one
+step in every cell. Each tap passes a restoring stage on both lines, an arbiter reads which
+restored edge came first, and a flop on clk_rt holds the word for the logic. The logic's code is
+the number of ones in q0..q7 less 4, so -4 to +4 in nine levels.
 
 ## Signal path
 
@@ -13,145 +14,199 @@ holds the word for the logic.
   delay inverters after a rising edge. The stack pulls an arm node past a long keeper, and the
   inverted arm node is the line's input. The line therefore holds its level after a short pulse,
   and a pin that is still high when the lines are re-armed cannot set them again.
-- **Pre-delay and offset.** The first inverter of the start line is loaded by an NMOS varactor
-  held in inversion and by the offset bank (four binary NMOS varactors on the inverted o bits).
-  The stop line carries depleted copies of the same devices. A restoring inverter follows on
-  each line, and the calibration arbiter (q_cal) sits on the restored taps.
+- **Pre-delay and offset.** The line input drives a 3.36/6.72 um inverter and then a 3 um
+  res_high_po_0p35 into the pre-delay node, so the resistor sets most of the node's time
+  constant. On the start line that node carries the offset bank, five binary NMOS varactors on
+  the inverted o bits (unit 0.42/0.48 um). The stop line has the same driver and resistor, the
+  depleted copies of the bank and 2.1 units held in inversion, which centre the zero bin near
+  D = 0 at code 16. A restoring inverter follows on each line.
 - **Cells.** Each cell is one inverter (1.68/3.36 um) on each line, so edges alternate. The
-  stop line carries the trim bank on the cell's output: PMOS varactors on the trim bits where
-  the output rises, and NMOS varactors on the inverted bits where it falls. A set bit puts its
-  varactor in inversion across the crossing, a clear bit leaves it depleted. The start line
-  carries the depleted copies. The units are 0.42 um wide, 0.33 um long on rising outputs and
-  0.84 um long on falling outputs.
-- **Arbiters.** A NAND mutex on each pair of taps, read on the start side and balanced by a
-  copy of the reader on the stop side. Falling taps reach their mutex through an inverter on
-  each line.
+  stop line carries the trim bank on the cell's output: PMOS varactors on the trim bits where the
+  output rises (unit 0.42/0.40 um), NMOS varactors on the inverted bits where it falls (unit
+  0.42/0.50 um). A set bit puts its varactor in inversion across the crossing, a clear bit leaves
+  it depleted. The start line carries the depleted copies, so a cell's step is close to zero at
+  code 0 and grows by about 1.8 ps a code at tt.
+- **Restoring stages.** Every tap is read by the same stage on both lines, so each arbiter sees
+  two rising edges of one shape. A rising tap passes two inverters, the first at a low threshold
+  inside the PMOS varactors' range. A falling tap passes one inverter whose wide PMOS lifts its
+  threshold into the part of the edge that the NMOS varactors load.
+- **Arbiters.** A NAND mutex (1.68/0.3 um devices) on each pair of restored taps, read on the
+  start side and balanced by a copy of the reader on the stop side. It resets when the lines are
+  re-armed and both inputs fall.
+- **Control nets.** A varactor's source and drain are its control net, so an edge on the line
+  pulls that net through the inverted channel. Every trim and offset control net has a MIM
+  capacitor to its rail of ten times its varactor, the same ratio for every bit, and the
+  inverted nets are driven by 0.84/1.68 um inverters.
 - **Re-arm and retiming.** clk_rt drives nine master-slave flops through two inverters. Three
   more inverters delay the re-arm, which holds both arm nodes high while clk_rt is high, so the
-  flops have closed before the lines fall. The next frame may start once clk_rt is low again.
-
-The units are about 1.2 fF (rising outputs) and 3 fF (falling outputs) of gate capacitance in
-inversion. A MIM unit that small would be near the kit's minimum and would still need a series
-switch whose own junction and gate capacitance is about as large, so the varactor serves as
-both the switch and the capacitor.
+  flops have closed before the lines fall.
 
 ## Ports and bit order
 
 | Pin | Meaning |
 |---|---|
 | start, stop | rising edges once a frame, with D = t(stop) - t(start) at the pins |
-| clk_rt | retiming clock, rising about 1.5 ns after start, and the lines are re-armed while it is high |
-| tK_0..tK_3 | trim of cell K, binary with bit 0 least significant, and a higher code gives a wider step |
-| o0..o3 | offset, binary, code 8 at the design centre, and a higher code delays start and moves the thresholds up |
+| clk_rt | retiming clock, rising about 1.5 ns after start; the lines are re-armed while it is high |
+| tK_0..tK_3 | trim of cell K, binary with bit 0 least significant; a higher code gives a wider step |
+| o0..o4 | offset, binary with o4 most significant, code 16 at the design centre; a higher code delays start and moves every threshold up |
 | q0..q7 | qK = 1 when D is above threshold K, retimed on clk_rt |
-| q_cal | calibration arbiter at the input of the first cell, threshold above q7 |
+| q_cal | calibration arbiter ahead of cell 7, threshold above q7's |
+| vdd, vss | supply |
 
 The line runs from cell 7 to cell 0, and the arbiter at the output of cell K drives qK. Cell K
 therefore sets the bin from qK's threshold up to the next one, which is q_cal's for cell 7.
-The code-density calibration trims tK from the bin in which qK is the highest bit set (q7 with
-q_cal clear for cell 7).
-
-## Results
-
-All figures are from the schematic netlist (spice/vernier_tdc.spice with its estimated wire
-loads) and benches/tdc.py, and nothing has been extracted. Thresholds and steps are found by
-bisection of D at the pins to a bracket of 0.5 ps with a 10 ps time step, which stays within
-0.3 ps of a 2 ps step.
-
-Nominal models were run at each corner, and one mismatch sample (seed 1) at each corner.
-Steps are in ps, cells 0 to 7 from left to right.
-
-### Untrimmed steps (every trim and the offset at code 8)
-
-| Corner | Models | Steps (ps) |
-|---|---|---|
-| tt, 1.8 V, 25 C | nominal | 12.2 17.8 11.7 17.3 12.2 17.3 12.2 12.7 |
-| ss, 1.71 V, 125 C | nominal, with a 4.9 um pre-delay varactor (cells unchanged) | 16.4 21.1 15.9 21.1 15.9 21.1 15.9 15.5 |
-| ff, 1.89 V, -40 C | nominal | 8.9 14.1 9.4 14.5 8.9 14.1 8.9 10.3 |
-
-Cells with a falling output (1, 3, 5, 7) step wider than those with a rising one at code 8,
-and cell 7 sits between the two because of the restored pre-delay edge.
-
-### Trimmed steps
-
-| Corner | Models | Trim codes | Steps (ps) | Smallest, largest |
-|---|---|---|---|---|
-| tt | seed 1 | 14 4 12 9 8 5 13 8 | 16.0 16.3 16.0 15.4 15.4 15.7 16.3 13.2 | 13.2, 16.3 |
-| ss | seed 1 | 12 2 9 9 4 4 10 8 | 14.8 14.8 16.3 16.0 16.3 14.5 14.8 15.4 | 14.5, 16.3 |
-| ff | seed 1 | 15 4 15 10 10 8 15 10 | 13.5 13.5 16.3 16.0 15.1 15.7 14.5 16.0 | 13.5, 16.3 |
-
-Each of these runs gave nine levels from -4 to +4, every word was a thermometer code, and
-three consecutive frames at 12.8 ns read -4, +4 and 0. An earlier version of the bench, whose
-search truncated instead of rounding, gave 11.7 to 14.8 ps at tt (seed 1), 10.8 to 14.8 ps at
-ss (seed 1), 12.7 to 14.5 ps at ff (nominal) and 13.0 to 14.5 ps at ss (nominal, with the
-4.9 um pre-delay varactor), also with nine levels.
-
-At ff the cells with a rising output need the top of their range. Cells 0, 2 and 6 ended at
-code 15 in the ff sample, cells 0 and 1 at 13.5 ps. That meets 10 to 25 ps but leaves no
-margin in code, and the requirement to reach 15 ps from 0.7 times the typical step is not met
-on those cells at ff. Their varactor length should grow from 0.33 to about 0.4 um, which has
-not been run.
-
-### Thresholds, offset and timing
-
-| Figure | tt | ss | ff | Run |
-|---|---|---|---|---|
-| thresholds q0..q7, q_cal in D at the pins (ps) | -62.3 -46.3 -30.0 -13.9 1.5 16.9 32.6 49.0 62.2 | -43.6 -28.8 -14.0 2.3 18.4 34.7 49.2 64.0 79.4 | -71.5 -58.0 -44.5 -28.1 -12.1 3.0 18.7 33.2 49.2 | trimmed, seed 1 |
-| zero-bin centre at offset code 8 (ps) | -6.2 | 10.4 | -20.1 | trimmed, seed 1 |
-| power at 78.125 MHz frames (mW) | 0.227 | 0.208 | 0.251 | trimmed, seed 1 |
-| start pin to the q_cal tap (ps) | 251 | 327 | 197 | nominal, codes 8, D = 0 |
-| start pin to the last start tap (ps) | 632 | 817 | 498 | nominal, codes 8, D = 0 |
-| stop pin to the last stop tap (ps) | 678 | 874 | 534 | nominal, codes 8, D = 0 |
-| start pin to the last arbiter's decision (ps) | 725 | 941 | 569 | nominal, codes 8, D = 0 |
-| charge into start or stop over its edge, as capacitance (fF) | 3.9 | 3.8 | 4.0 | nominal, codes 8 |
-
-The zero-bin centre is the mean of the q3 and q4 thresholds, which is what the offset
-calibration takes out. At tt (nominal, trim codes 8) q_cal's threshold is 30.4 ps at offset
-code 0, 72.6 ps at code 7, 60.8 ps at code 8, 68.7 ps at code 9 and 107.7 ps at code 15. The
-span covers the zero-bin centres above, but the bank is not monotonic from code 7 to 8, which
-the offset calibration relies on (see tdc-control-line-bounce.md).
-
-clk_rt rises 1.5 ns after start in every run, so the last decision leads it by 560 ps at ss,
-less the resolution time of an arbiter near its threshold.
-
-The power includes the clock of the nine flops and the q outputs driving kit inverters.
-The block holds 462 MOSFETs (237 NMOS, 225 PMOS) and 128 wire-load capacitors.
-
-### Bench CPU time
-
-A sample took 397 s at ss, 546 s at ff and 436 s at tt (seed 1, trim and level frames,
-about 94 single-frame transients), on a machine shared with other runs. Adding the untrimmed
-measurement brings a sample to 700 to 820 s.
+The code rises with D: a positive D (stop later than start) above threshold K sets qK.
 
 ## Bench
 
-benches/tdc.py keeps one ngspice session a sample and changes the sources with alter between
-single-frame transients, so the mismatch sample stays the same throughout. It first finds q_cal's
-threshold with every trim at 8. It then trims the cells from cell 7 down. For each cell, a
-frame one target step (15 ps) below the threshold above it reads 1 at the cell's own arbiter
-exactly when the step is wider than the target. The four trim bits are decided that way, and
-the cell's threshold is then bisected in the 5 ps above the target. Trimming a cell moves only
-the thresholds below it, so each cell is trimmed against a final threshold. The frame is placed
-16.5 ps below, 15 ps plus about half a trim unit, so the search rounds to the nearest code
-instead of truncating.
+benches/tdc.py keeps one ngspice session a run, so the mismatch sample holds throughout, and
+changes the sources with alter between transients. start and stop come from PWL sources through
+kit buf_2 cells, the trim and offset bits through kit inv_1 cells, and every q drives a kit
+inv_1.
 
-Twelve more frames count the levels: one far below, one 10 ps below q0's threshold, the middle
-of every bin, one 10 ps above q_cal's threshold and one far above. Every word must be a
-thermometer code. Three consecutive frames at 12.8 ns with clk_rt at 50 % duty (far below, far
-above, the middle of the zero bin) must read -4, +4 and 0, and they give the power.
+Each threshold is read from one frame. The bench takes the crossings at half supply of the two
+restored edges at every arbiter, and the threshold is the pin delay less their difference,
+which is where the two restored edges would coincide. The difference is nearly linear in the
+pin delay: at trim code 8 and offset code 16, frames at D = -60 and +60 ps gave thresholds
+within 1.1 ps of a frame at D = 0 (frame reader of the bench, tt, nominal, schematic). One
+single-frame transient gives all nine thresholds for about 1.5 CPU-s at tt, with a 10 ps step
+limit that keeps them within 0.5 ps of a 5 ps limit.
 
-Setting TDC_UNTRIMMED=1 adds a measurement of all nine thresholds at trim code 8 before the trim.
-The bench writes its log to tdc_summary.txt in its work folder.
+- **Trim search and walk.** A cell's step depends on its own trim only, so one frame a code with
+  all cells at that code serves all eight searches. The walk of the sixteen codes shows each trim
+  bank's monotonicity, and each cell takes the code whose step lay nearest 15 ps. Three frames
+  at the chosen codes, at D = 0 and in the second and seventh bins, give the trimmed thresholds,
+  each from the frame nearest it.
+- **Levels.** On the nominal run, nine retimed frames, each alone from the operating point, from
+  150 ps below to 150 ps above the thresholds and in the middle of every bin, read q. Every word
+  must be a thermometer code.
+- **Offset walk.** On the nominal run and the first sample, q_cal's threshold at all 32 offset
+  codes, with frames that end after its tap and a 4 ps step limit. The bank sits ahead of every
+  tap, so it moves all thresholds alike.
+- **Cross-check.** On the first sample, retimed frames alone at -1, 0 and +1 ps from every
+  threshold, widened to 2.5, 5 and 10 ps where they do not bracket the flip, give the delay at
+  which each q flips. The bench prints the largest distance from a threshold.
+
+The bench prints step_min_ps, step_max_ps, levels, trim_monotonic, trim_reach_down_ps (the
+least drop in step from code 8 to 0 over the cells), trim_reach_up_ps (the least rise from code
+8 to 15), ofs_range_neg_ps and ofs_range_pos_ps (q_cal's threshold at codes 0 and 31 from code
+16), ofs_step_min_ps, ofs_step_max_ps, ofs_monotonic, arbiter_disagreement_ps and cpu_s. It
+writes its log to tdc_summary.txt in its work folder.
+
+The trim must reach 15 ps from an untrimmed step of 0.7 to 1.7 times typical, which for a cell
+trimmed to 15 ps at code 8 means a reach of at least 10.5 ps down and 4.5 ps up.
+
+calibrate(folder, header, netlist, cells, vdd, ofs_codes) serves the loop bench. It runs the
+same trim search and then, for each offset code, one frame at the previous code's zero-bin
+centre, and returns the trim codes (cell 0 first) and the eight thresholds of q0..q7 in ps at
+the pins for each offset code. Called with seven offset codes it took 61 CPU-s at tt (nominal,
+beside another run), and it returned the bench's own trim codes and zero-bin centre at code 16.
+
+## Results
+
+All figures come from the schematic netlist (spice/vernier_tdc.spice with its estimated wire
+loads) and benches/tdc.py run through `signoff sim` with the tdc bench entry, at each corner's
+nominal models and in the ten fixed-seed mismatch samples of the sign-off rows. Nothing has been
+extracted.
+
+### Trimmed steps
+
+| Corner | Nominal: trim codes, cells 0..7 | Nominal: steps (ps) | Samples 1 to 10: smallest, largest step (ps) |
+|---|---|---|---|
+| tt | 8 8 9 8 9 8 9 8 | 14.36 to 16.29 | 13.96, 16.12 |
+| ss_hot | 6 6 6 6 6 6 6 6 | 14.11 to 15.46 | 13.65, 16.12 |
+| ff_cold | 11 10 10 10 11 9 11 10 | 13.96 to 15.97 | 13.84, 16.24 |
+
+Every run gave nine levels from -4 to +4 where it swept them (the nominal runs), and every word
+was a thermometer code.
+
+### Trim banks
+
+Every cell's step rose at every code of its walk in every run. The walk's step lies within 1 ps
+of zero at code 0 at every corner (nominal), so the bank scales the step rather than adding to
+it.
+
+| Corner | Step at code 8, nominal (ps) | Least reach down, code 8 to 0 (ps) | Least reach up, code 8 to 15 (ps) |
+|---|---|---|---|
+| tt | 13.8 to 15.8 | 13.67 | 11.94 |
+| ss_hot | 18.4 to 20.5 | 17.75 | 15.84 |
+| ff_cold | 11.4 to 12.4 | 10.65 | 9.18 |
+
+The reach figures are the least over the nominal run and the ten samples. Both meet the 10.5 ps
+down and 4.5 ps up that a cell of 1.7 and 0.7 times the typical step needs.
+
+### Offset bank
+
+q_cal's threshold against code 16, which moves every threshold alike.
+
+| Corner | Run | Code 0 (ps) | Code 31 (ps) | Steps (ps) | Monotonic |
+|---|---|---|---|---|---|
+| tt | nominal | -77.32 | +69.74 | 4.42 to 4.91 | yes |
+| tt | sample 1 | -79.19 | +71.37 | 4.38 to 5.10 | yes |
+| ss_hot | nominal | -84.34 | +75.64 | 4.85 to 5.39 | yes |
+| ss_hot | sample 1 | -86.13 | +77.24 | 5.01 to 5.48 | yes |
+| ff_cold | nominal | -66.77 | +60.62 | 3.22 to 4.32 | yes |
+| ff_cold | sample 1 | -68.51 | +62.11 | 3.18 to 4.48 | yes |
+
+The zero-bin centre (the mean of the q3 and q4 thresholds) at code 16 after trim is -7.7 ps at
+tt, +1.7 ps at ss_hot and -14.1 ps at ff_cold in the nominal runs, and lies between -14.6 and
++11.9 ps over the samples of all three corners. The offset calibration takes it out.
+
+### Arbiters
+
+The cross-check of the first sample put every q's flip within these distances of its threshold.
+Frames at -1, 0 and +1 ps from the threshold resolve a flip to 0.5 ps near the threshold and to
+1.75 ps between 1 and 2.5 ps.
+
+| Corner | Largest distance (ps) | At |
+|---|---|---|
+| tt | 1.34 | q3 |
+| ss_hot | 1.78 | q5 |
+| ff_cold | 1.55 | q1 |
+
+### Timing
+
+The last restored tap follows the start pin by 0.94 ns at tt, 1.19 ns at ss_hot and 0.75 ns
+at ff_cold (nominal, every trim and offset bit set, D = 0), so at ss_hot the arbiters have
+about 0.3 ns before clk_rt at 1.5 ns.
+
+The block holds 505 MOSFETs (259 NMOS, 246 PMOS), two res_high_po_0p35, 37 MIM capacitors of
+1223 um2 (2.45 pF) in all, and 151 wire-load capacitors.
+
+### Bench CPU time
+
+User CPU of each run as the bench prints it, with two runs of ours and other designers' runs
+on the 8 cores at the same time:
+
+| Corner | Nominal run | Sample 1 | Samples 2 to 10 | Whole `signoff sim` (11 runs) |
+|---|---|---|---|---|
+| tt | 177 s | 215 s | 35 to 61 s | 771 s |
+| ss_hot | 147 s | 215 s | 36 to 50 s | 746 s |
+| ff_cold | 219 s | 274 s | 38 to 60 s | 941 s |
+
+A sample reads 18 single frames (the long first frame, sixteen walk frames and the trimmed
+frame) and two near frames. The single frame alone costs 1.5 CPU-s at tt on an idle core
+(frame reader of the bench, tt, nominal), so a sample is about 30 CPU-s without contention.
+The nominal run adds the level sweep and the offset walk, and the first sample the offset walk
+and the cross-check.
 
 ## Limits of what was run
 
-- The varactors' control nets bounce by about 0.6 V during an edge, which makes the offset
-  bank non-monotonic and may do the same to the trim banks. This is open.
-- At ff the cells with a rising output reach 15 ps only at the top of their trim range.
-- One mismatch sample a corner has been run, not the ten of the sign-off row.
-- Schematic only. Extraction will slow both lines, and the trim range and the latency margin
-  at ss_hot must be checked again on the drawn block.
-- The offset is not calibrated by the bench. The table gives the zero-bin centre at offset
-  code 8, which the logic's offset calibration takes out.
-- Random noise is not simulated. The arbiters' metastability window and the lines' jitter are
-  not in these figures.
+- At ss_hot the offset bank steps by up to 5.39 ps (nominal) and 5.48 ps (sample 1),
+  above the 5 ps that it meets at tt and ff_cold. The resistor brought the spread between the
+  slow and the fast corner down to about 1.26, and a bank of 31 codes that spans +-60 ps at
+  ff_cold then needs about 5.1 ps a code at ss_hot.
+- The arbiters flip up to 1.78 ps from the restored edges' crossing with mismatch. The
+  thresholds and steps are read from the crossings, so a cell's step through its arbiters can
+  differ by that much.
+- The cell and offset readings drift by up to 1.1 ps over +-60 ps of pin delay. The trimmed
+  thresholds come from the nearest of three frames, but the walks and calibrate() read each
+  configuration from one frame.
+- Frames closer than about 4 ns read early at ss_hot (tdc-frame-memory.md). The bench runs its
+  frames alone, and the loop's 12.8 ns frames are not affected.
+- A sample takes 35 to 61 CPU-s on the shared machine, against about 30 CPU-s planned.
+- Power was not measured by this bench.
+- Schematic only. Extraction will slow both lines, and the trim range and the latency margin at
+  ss_hot must be checked again on the drawn block.
+- Random noise is not simulated, so the arbiters' metastability window and the lines' jitter
+  are not in these figures.

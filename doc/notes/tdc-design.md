@@ -18,8 +18,8 @@ the number of ones in q0..q7 less 4, so -4 to +4 in nine levels.
   res_high_po_0p35 into the pre-delay node, so the resistor sets most of the node's time
   constant. On the start line that node carries the offset bank, five binary NMOS varactors on
   the inverted o bits (unit 0.42/0.48 um). The stop line has the same driver and resistor, the
-  depleted copies of the bank and 2.1 units held in inversion, which centre the zero bin near
-  D = 0 at code 16. A restoring inverter follows on each line.
+  depleted copies of the bank and 2.1 units held in inversion, which put the zero bin within
+  15 ps of D = 0 at code 16 at every corner. A restoring inverter follows on each line.
 - **Cells.** Each cell is one inverter (1.68/3.36 um) on each line, so edges alternate. The
   stop line carries the trim bank on the cell's output: PMOS varactors on the trim bits where the
   output rises (unit 0.42/0.40 um), NMOS varactors on the inverted bits where it falls (unit
@@ -46,9 +46,9 @@ the number of ones in q0..q7 less 4, so -4 to +4 in nine levels.
 | Pin | Meaning |
 |---|---|
 | start, stop | rising edges once a frame, with D = t(stop) - t(start) at the pins |
-| clk_rt | retiming clock, rising about 1.5 ns after start; the lines are re-armed while it is high |
-| tK_0..tK_3 | trim of cell K, binary with bit 0 least significant; a higher code gives a wider step |
-| o0..o4 | offset, binary with o4 most significant, code 16 at the design centre; a higher code delays start and moves every threshold up |
+| clk_rt | retiming clock, rising about 1.5 ns after start, with the lines re-armed while it is high |
+| tK_0..tK_3 | trim of cell K, binary with bit 0 least significant, a higher code giving a wider step |
+| o0..o4 | offset, binary with o4 most significant, code 16 at the design centre, a higher code delaying start and moving every threshold up |
 | q0..q7 | qK = 1 when D is above threshold K, retimed on clk_rt |
 | q_cal | calibration arbiter ahead of cell 7, threshold above q7's |
 | vdd, vss | supply |

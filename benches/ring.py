@@ -43,7 +43,7 @@ def bits(value):
 
 # DECK
 
-def deck(env, title, band_pins, extra, control):
+def deck(env, title, band_pins, control):
     """A deck of bias, dac6 and ring_osc with their loads; band_pins gives the band drivers' sources."""
     lines = [
         f"* {title}",
@@ -93,7 +93,6 @@ def deck(env, title, band_pins, extra, control):
         "Cw_stop_raw stop_raw 0 4f",
         "",
     ]
-    lines += extra
     lines += [
         "* Start from a defined ring state so that no run sits at the metastable point",
         ".ic v(out)=0 v(ring_in)={supply}",
@@ -212,7 +211,7 @@ def corner_session(env, folder):
         for code in CODES:
             session.run(f"corner_{band}_{code}", {**band_params(band), **code_params(code)},
                         14 * period, period / STEPS_PER_CYCLE, ["v(out)"])
-    run(folder, "ring_corners", deck(env, "ring_osc corner bands", static_band_pins(), [], session.lines))
+    run(folder, "ring_corners", deck(env, "ring_osc corner bands", static_band_pins(), session.lines))
     level = env["vdd"] / 2
     return {(band, code): mean_period(folder, f"corner_{band}_{code}", level) for band in (0, 63) for code in CODES}
 
@@ -242,7 +241,7 @@ def sweep_session(env, folder, corners, plan):
         params.update({f"t{s}": starts[s] for s in range(1, GROUP)})
         session.run(f"sweep_{group}_{code}", params, stop, fastest / STEPS_PER_CYCLE, ["v(out)"])
     run(folder, "ring_sweep", deck(env, "ring_osc, 16 bands a transient at DAC codes 0 and 63",
-                                   stepped_band_pins(), [], session.lines))
+                                   stepped_band_pins(), session.lines))
 
 
 def sweep_table(env, folder, corners, plan):
@@ -285,7 +284,7 @@ def detail_session(env, folder, corners, band):
         params.update({"sel_pin": 1, "ref_on": 1, "ref_period": round(period, 13), "ref_delay": round(2 * period, 13)})
         session.run(f"inject_{skew_band}", params, 14 * period, period / fine, ["v(out)", "v(xring.refs)"])
     run(folder, "ring_detail", deck(env, "ring_osc at the band nearest 625 MHz, and the mux skew",
-                                    static_band_pins(), [], session.lines))
+                                    static_band_pins(), session.lines))
 
 
 def settling(folder, level, step_at):

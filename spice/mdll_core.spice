@@ -26,8 +26,10 @@ Cw_ring_in ring_in vss 4f
 Cw_sel sel vss 4f
 Cw_ref_inj ref_inj vss 4f
 Cw_ring_tap ring_tap vss 4f
-Cw_start_raw start_raw vss 4f
-Cw_stop_raw stop_raw vss 4f
+* The replica outputs carry the same route as ring_out, since the replicas stand for the mux
+* branches driving it.
+Cw_start_raw start_raw vss 6f
+Cw_stop_raw stop_raw vss 6f
 Cw_start start vss 6f
 Cw_stop stop vss 6f
 Cw_clk_rt clk_rt vss 6f

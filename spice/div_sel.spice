@@ -12,7 +12,7 @@ XRB2N refp refn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * high one stage delay before it reaches the mux.
 XRD1P rd1 refp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the hold-back
 XRD1N rd1 refp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the hold-back
-XCRD rd1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ hold-back load
+XCRD rd1 vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ hold-back load
 XRD2P refd rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long channel, and drives the clock chain
 XRD2N refd rd1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, and drives the clock chain
 XRD3P rdn refd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum

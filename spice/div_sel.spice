@@ -10,11 +10,11 @@ XRB2N refp refn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * ref_inj is held back behind refp, which the arming logic sees, by more than the time from
 * an arming sample to sel at the mux. A REF edge just after the sample then still finds sel
 * high one stage delay before it reaches the mux.
-XRD1P rd1 refp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the hold-back
-XRD1N rd1 refp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the hold-back
-XCRD rd1 vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ hold-back load
-XRD2P refd rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long channel, and drives the clock chain
-XRD2N refd rd1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, and drives the clock chain
+XRD1P rd1 refp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, so that the capacitor sets the hold-back
+XRD1N rd1 refp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so that the capacitor sets the hold-back
+XCRD rd1 vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ sets the hold-back, longer than the arming path at every corner
+XRD2P refd rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ restores the edge for refok and the ref_inj driver
+XRD2N refd rd1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the edge for refok and the ref_inj driver
 XRD3P rdn refd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XRD3N rdn refd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XRB3P ref_inj rdn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives one starved inverter's gate and the route, about 20 fF
@@ -57,8 +57,8 @@ XOB2P ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 p
 XOB2N ck ckn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the clocks of two TSPC flops and the handover latch
 XOB3P ckh ckn vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the handover devices on sel
 XOB3N ckh ckn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the handover devices on sel
-XIB1P rckn ring_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives IB2 and one TSPC clock, kept small for stage 4
-XIB1N rckn ring_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives IB2 and one TSPC clock, kept small for stage 4
+XIB1P rckn ring_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives IB2, the rise of sel and the handover, kept small for stage 4
+XIB1N rckn ring_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives IB2, the rise of sel and the handover, kept small for stage 4
 XIB2P rck rckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives the clocks of two TSPC flops and IB3
 XIB2N rck rckn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the clocks of two TSPC flops and IB3
 XIB3P rlow rck vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ high while ring_in is low, drives the handover devices, about 30 fF

@@ -7,7 +7,7 @@ in lock (schematic, ring_osc of commit d7bf3f9) the output duty into 50 fF was:
 | Corner | Ring's own duty (%) | Output duty (%) | Buffer's shift (points) |
 |---|---|---|---|
 | tt | 51.12 | 50.29 | -0.83 |
-| ss_hot | 52.32 | 49.50 | -2.82 |
+| ss_hot | 52.41 | 49.69 | -2.71 |
 | ff_cold | 50.53 | 51.22 | +0.70 |
 
 The output stays within 47 to 53 % with at least 1.7 points to spare, but the 1 % target against

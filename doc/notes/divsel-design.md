@@ -1,0 +1,56 @@
+# div_sel on the mux-branch replicas
+
+div_sel buffers REF, holds it back and hands it to ring_osc as ref_inj, divides ring_out by eight,
+raises sel for the injected edge and gates the replicas' start_raw and stop_raw onto the TDC. The
+TDC now compares the two edges at the injection point itself, so the calibration tie sits ahead of
+both replicas in ring_osc and div_sel only passes their edges through two identical NAND2 gates.
+
+In lock, the decode of the divider's all-low state settles seln before ring_in rises in the eighth
+cycle, and the sel stage then raises sel one inverter after ring_in (rckn). sel falls at the
+handover, as soon as ring_out is high after the injected edge while ring_in is low, because from
+then on both mux branches drive out the same way. A latch (done) keeps the window shut until the
+next rise of ring_in. The STOP gate opens once ring_tap has fallen inside the window, half a ring
+period before the stop_raw edge that the injected edge replaces, and cal_tie forces it open. START
+is always open, since start_raw rises once a frame.
+
+Arming waits for REF to be low at a fall of ring_in and still low at the next rise. From then sel
+holds the ring until REF comes and the divider is cleared. ref_inj is held back behind the REF copy
+that the arming flop sees, by more than the arming path plus the mux's selb lag. If REF never comes,
+a timeout from the window's start ends sel (3.6 ns at tt).
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ref | in | REF from the pad buffer |
+| ring_out, ring_in | in | stage 5 (mux) and stage 4 outputs of the ring |
+| ring_tap | in | buffered stage 2 output, same polarity as ring_out |
+| start_raw, stop_raw | in | outputs of the mux-branch replicas (branch b from refs, branch a from ring_in) |
+| inj_en, cal_tie | in | logic controls, high to inject and high to calibrate |
+| sel | out | high selects branch b (REF) in the mux |
+| ref_inj | out | REF after the buffer and the hold-back, REF's polarity |
+| start, stop | out | TDC inputs, rising edges |
+| div_clk | out | ring_out divided by eight |
+| clk_rt, clk_ref | out | retiming clock, timed from start, and the logic's clock after it |
+
+## Results
+
+divsel bench, schematic, ring_osc of commit d7bf3f9, 625 MHz in lock unless stated. The stage delay
+is a tenth of the ring period (160 ps at 625 MHz).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| sel_margin_ps (sel's fall to ring_in's next edge, worst of band 0 and 63) | 195 | 225 | 151 |
+| stage delay at band 63, DAC 32 (ps) | 114 | 141 | 87 |
+| selb_margin_ps (the mux's own inverted enable) | 57 | 67 | 26 |
+| arm_lead_ps (least lead of sel over refs) | 285 | 495 | 198 |
+| arm_early, arm_runts | 0, 0 | 0, 0 | 0, 0 |
+| clk_rt_delay_ns, clk_rt after start (ns) | 2.23, 1.01 | 3.19, 1.54 | 1.62, 0.68 |
+| clk_ref_after_rt_ns | 2.05 | 3.19 | 1.31 |
+| offset_at_out_ps | -3.7 | 0.3 | -2.3 |
+| outbuf_duty_pct (ring's own) | 50.28 (51.12) | 49.69 (52.41) | 51.22 (50.53) |
+| div_sel power (mW) | 0.43 | 0.40 | 0.46 |
+
+selb lags sel by 140 ps at tt and more at ss_hot in ring_osc's own small inverter, so the margin
+at selb stays below one stage delay at band 63 whatever div_sel does. That inverter belongs to
+ring_osc.

@@ -48,12 +48,9 @@ row, and medium where it costs margin or CPU time.
      - high
      - div_sel accepts inj_en only while the mux inputs agree, holds the ring
        until the next REF edge and clears the divider.
-     - The divsel bench enables injection at eight ring phases and counts runts
-       and early edges (rows ``arm_runts`` and ``arm_early``). No runt was
-       seen at any corner. Two armings at tt (61 and 69 ps) and one at ss_hot
-       put the first injected edge more than 50 ps late, so ``arm_early`` is
-       pending. The loop
-       bench enters lock through the same arming.
+     - The divsel bench enables injection at phases across a ring period and
+       counts runts and early edges (rows ``arm_runts``, ``arm_early`` and
+       ``arm_lead``). The loop bench enters lock through the same arming.
    * - DR-04
      - A 30 ps phase step moves the accumulator by half a code, so whether the
        DAC steps depends on sub-LSB state and the model can differ from the
@@ -96,8 +93,9 @@ row, and medium where it costs margin or CPU time.
      - high
      - Preset entry through the register port loads band, DAC, trim and ofs
        and goes straight to lock.
-     - The loop bench enters by preset (``lock_tt``). tests/test_logic.py has
-       a preset case. The CPU times are in doc/cpu_times.md.
+     - The loop bench enters by preset, with the preset registers loaded at
+       reset (``lock_tt``). tests/test_logic.py has a preset case. The CPU
+       times are in doc/cpu_times.md.
    * - DR-09
      - Code density sees only seven bounded bins, so cell 1 keeps its untrimmed
        step and cal_fail can't see it.
@@ -145,12 +143,13 @@ row, and medium where it costs margin or CPU time.
        offset is never calibrated. Before them, the STOP gate blocks REF in
        most frames and the search rails ofs.
      - high
-     - The tie is placed in div_sel ahead of both gates, and cal_tie forces the
-       STOP gate open. vernier_tdc has no tie of its own.
-     - The divsel bench drives one frame with cal_tie high and logs the tied
-       reading at the TDC pins. The tied search on div_sel and vernier_tdc
-       together needs the calibration logic and is pending
-       (``offset_calibration``).
+     - The tie now sits in ring_osc ahead of both mux-branch replicas (DR-13),
+       and cal_tie forces div_sel's STOP gate open. vernier_tdc has no tie of
+       its own.
+     - The loop bench measures the tied skew at the TDC's pins and picks the
+       offset code whose zero bin is centred on it. The divsel row
+       ``offset_at_out`` holds what the tie leaves at the injection point. The
+       logic's tied search is pending (``offset_calibration``).
    * - R2-3
      - A resistor-defined bias moves the ring about 8 % from 1.71 to 1.89 V,
        more than the DAC's whole span, so ordinary drift can rail the DAC and
@@ -159,11 +158,10 @@ row, and medium where it costs margin or CPU time.
      - In track, before the DAC rails, step one band and shift the accumulator
        by that band's measured step, with injection kept on. Add a model case
        that ramps supply and temperature after lock.
-     - The case holds. Free-running scratch runs of ring_osc, dac6, bias,
-       div_sel and outbuf at tt, band 56, DAC code 32 gave 588, 663 and
-       735 MHz at 1.71, 1.80 and 1.89 V (schematic), about 11 % either way,
-       against a DAC span of about 10 %. Track and the model case are not built
-       yet (``drift_tracking`` pending).
+     - The case held for the first bias (about 11 % either way in scratch
+       runs). The threshold-referenced bias (DR-15) brings it to 3.4 % at tt
+       (ring row ``ring_supply_shift``). Track and the model case are not
+       built yet (``logic_sequencer`` and ``model`` pending).
    * - R2-4
      - After a 30 ps phase step, injection alone restores the edges, so model
        and transistors agree even with the loop gain wrong by a factor of 2.
@@ -172,3 +170,153 @@ row, and medium where it costs margin or CPU time.
        frame-by-frame error while settling after a frequency step, both held
        to the same 20 % limit.
      - Not built yet: the model (``model_agreement`` pending).
+
+Review of the first transistor loop
+-----------------------------------
+
+After the first loop was built, its netlists, benches and figures were read
+block by block and short single-block decks were run at tt. The findings below
+were fixed in the blocks and benches, and each fix has a row or a printed
+figure. Figures are from schematic runs named in the row's bench at the three
+corners (tt, ss_hot, ff_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - The TDC compared REF's buffered edge with ring_in at its pins, so its
+       zero sat about 25 ps from the injection point, and the tie saw neither
+       mux branch.
+     - high
+     - START and STOP come from replicas of the mux's two branches on the same
+       bias, loaded like out, through identical selectors that tie both to the
+       REF path for calibration.
+     - divsel row ``offset_at_out`` (-3.7, 0.3 and -2.3 ps); loop figures
+       ``tied_skew_ps``, ``injected_ps`` and ``lock_code`` against
+       ``free_lock_code``; loop row ``dj``.
+   * - DR-14
+     - The mux's inputs differed in slew, so REF's path to out was 18 ps
+       slower than ring_in's.
+     - high
+     - REF reaches the mux through a starved replica of stage 4 that carries
+       the same band capacitors.
+     - ring row ``mux_skew``, at most 5 ps. Missed at ss_hot -40 C (6.8 ps)
+       and ff_cold 125 C (5.1 ps), pending with three attempts.
+   * - DR-15
+     - The resistor-referenced bias moved the ring +-11.7 % over supply and
+       left 0.70 of typical current at ss -40 C.
+     - high
+     - Threshold-referenced LVT bias with supply compensation and a start-up
+       leg.
+     - ring rows ``range_high`` (698 MHz at ss_hot -40 C) and
+       ``ring_supply_shift`` (3.4 % at tt, missed at ss_hot -40 C with 4.85 %,
+       pending).
+   * - DR-16
+     - 1:16 mirrors settled a DAC step with a 9.5 ns time constant.
+     - medium-high
+     - 1:4 mirrors, diodes sized for every starving gate.
+     - ring row ``dac_settle`` (1.3 to 2.9 ns).
+   * - DR-17
+     - One DAC code moved a frame by more than the TDC's LSB.
+     - high
+     - DAC span 5 to 6 %, at most 1.5 ps a code.
+     - ring rows ``dac_span``, ``dac_ps_code_low`` and ``dac_ps_code_high``.
+       Missed (2.07 ps a code at tt -40 C), pending: the loop at tt hunts
+       between two codes while the lock counter runs and then holds one code.
+   * - DR-18
+     - The output buffer's first stage switched above mid-supply on the ring's
+       slow rising edge, giving 45.5 % duty in the loop.
+     - high
+     - First stage set for mid-supply on the ring's own edges.
+     - loop rows ``duty_low`` and ``duty_high`` (50.2 to 50.7 % at tt);
+       divsel row ``outbuf_duty`` at every corner.
+   * - DR-19
+     - Arbiters decided on edges that the varactors distorted.
+     - high
+     - A restoring stage of the same polarity ahead of every arbiter on both
+       lines.
+     - tdc rows ``tdc_step_min`` and ``tdc_step_max`` in 10 samples at every
+       corner; the arbiter cross-check on sample 1.
+   * - DR-20
+     - The offset bank's control nets bounced with every passing edge, and the
+       bank was not monotonic.
+     - high
+     - Every trim and offset control net is decoupled by a MIM capacitor of
+       ten times its varactor.
+     - tdc rows ``tdc_ofs_monotonic`` and ``tdc_trim_monotonic``.
+   * - DR-21
+     - Arming near REF's edge delayed the first injected edge by 61 to 69 ps.
+     - medium
+     - Arm after REF and ring_in have been low for a ring half period, with
+       SEL ahead of the REF path by at least a stage delay.
+     - divsel rows ``arm_early`` and ``arm_lead`` at every corner.
+   * - DR-22
+     - The loop bench judged lock with a fixed 15 ps LSB, applied its phase
+       step before injection started, and its judgement had no tests.
+     - high
+     - locked needs the logic's flag at every clk_ref edge of the judged
+       frames, the DAC within one code, and every frame error inside the
+       TDC's own -1..+1 window measured at the corner. The phase step comes
+       after closure, checked from the logic's trace.
+     - tests/test_loop.py; loop row ``lock_tt``.
+   * - DR-23
+     - The behavioural stand-ins held fixed numbers.
+     - medium
+     - Fit them in the bench to the corner's own measurements, and name every
+       figure's run.
+     - Not built yet: the pair of runs at ss_hot and ff_cold
+       (``loop_corner_runs`` pending).
+   * - DR-24
+     - The whole transistor loop at 7.17 ps a step made CI take 52 minutes.
+     - high
+     - The closure run at 50 steps a cycle, presets loaded at reset, a start
+       two codes off, and the jitter and duty runs started near lock at
+       7.17 ps in parallel.
+     - doc/cpu_times.md.
+   * - DR-25
+     - Band capacitors off ring_in left too little range.
+     - high
+     - Capacitors stay on four stages, and the REF replica carries the same
+       bits.
+     - ring rows ``ring_range`` (2.44 to 2.91), ``band_overlap``,
+       ``range_low`` and ``range_high``.
+   * - DR-26
+     - A track band step of 3.5 % landed near the other rail.
+     - high
+     - Band step at most half the DAC span.
+     - ring row ``band_step`` (missed at ss_hot, 3.04 and 3.19 %, pending).
+       Track is not built yet.
+   * - DR-27
+     - A 4-bit offset bank could not cover +-60 ps in 5 ps steps.
+     - medium-high
+     - ofs[4:0].
+     - tdc rows ``tdc_ofs_range_neg``, ``tdc_ofs_range_pos`` and
+       ``tdc_ofs_step`` (5.39 ps at ss_hot, pending).
+   * - DR-28
+     - clk_rt and clk_ref were both 1.5 ns after REF.
+     - medium
+     - clk_ref at least 1.2 ns after clk_rt, timed from start so that the TDC
+       has decided.
+     - divsel rows ``clk_rt_delay`` and ``clk_ref_after_rt`` at every corner.
+   * - DR-29
+     - The whole tt loop as one serial job needed 37 to 41 minutes.
+     - medium-high
+     - Closure, lock count and judged frames in one run; the jitter, duty and
+       untrimmed figures from short runs in parallel.
+     - doc/cpu_times.md.
+   * - DR-30
+     - SEL outlasted the ring's next transition, so out fell about 60 ps late
+       after every injected edge.
+     - high
+     - SEL falls as soon as both mux branches agree after the injected edge.
+     - divsel row ``sel_margin`` (1.6 to 1.7 stage delays) and the printed
+       ``selb_margin``, which is below one stage delay because the mux's
+       inverted enable lags (``mux_enable_timing`` pending); the loop prints
+       each cycle's period deviation.
+

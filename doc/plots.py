@@ -12,6 +12,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import loop  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -30,10 +31,9 @@ def tuning_curves(folders, out):
     figure.savefig(out)
 
 
-def lock_transient(folder, out):
-    """DAC code, TDC code and measured frame error of a loop run."""
-    trace = np.loadtxt(folder / "logic_trace.txt", ndmin=2)
-    waves = measure.read_wrdata(folder / "loop.txt", ["ref", "start", "stop", "clk", "locked", "supply"])
+def lock_transient(folder, out, window):
+    """DAC code, lock flag and measured frame error of a loop run, against the TDC's -1..+1 window (ps)."""
+    waves, trace = loop.read_run(folder)
     vdd = waves["ref"][1].max()
     start = measure.crossings(*waves["start"], vdd / 2, "rise")
     stop = measure.crossings(*waves["stop"], vdd / 2, "rise")
@@ -41,12 +41,12 @@ def lock_transient(folder, out):
     pairs = [(s, stop[np.argmin(abs(stop - s))]) for s in start if len(stop)]
     pairs = [(s, p) for s, p in pairs if abs(p - s) < 1e-9]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
-    top.step(trace[:, 0] * 1e-6, trace[:, 2] + trace[:, 3] / 16, where="post", label="accumulator")
-    top.step(trace[:, 0] * 1e-6, trace[:, 4] * 10, where="post", label="locked x 10")
-    top.set(ylabel="DAC code", title=f"Lock transient, schematic (loop bench, {folder.parent.name})")
+    top.step(trace[:, 0] * 1e6, trace[:, 2] + trace[:, 3] / 16, where="post", label="accumulator")
+    top.step(trace[:, 0] * 1e6, trace[:, 4] * 10 + trace[:, 2].min() - 12, where="post", label="locked (10 codes)")
+    top.set(ylabel="DAC code", title=f"Lock transient, schematic (loop bench, {folder.name} run at tt)")
     top.legend(loc="center right")
     bottom.plot([s * 1e6 for s, _ in pairs], [(p - s) * 1e12 for s, p in pairs], ".-", markersize=3)
-    bottom.axhspan(-15, 15, color="grey", alpha=0.2, label="+-1 LSB")
+    bottom.axhspan(window[0], window[1], color="grey", alpha=0.2, label="TDC codes -1 to +1")
     bottom.legend(loc="upper right")
     bottom.set(xlabel="time (us)", ylabel="frame error (ps)")
     figure.tight_layout()
@@ -56,12 +56,16 @@ def lock_transient(folder, out):
 def main():
     parser = argparse.ArgumentParser(description="Plots for the datasheet.")
     parser.add_argument("--ring", type=Path, nargs="*", help="run folders of the ring bench")
-    parser.add_argument("--loop", type=Path, help="run folder of one loop run (holds loop.txt)")
+    parser.add_argument("--loop", type=Path, help="run folder of one loop run (holds loop.txt and logic_trace.txt)")
+    parser.add_argument("--window", type=float, nargs=2, default=None, metavar=("LOW", "HIGH"),
+                        help="the TDC's -1..+1 window at the run's corner (ps), as the loop bench printed it")
     args = parser.parse_args()
     if args.ring:
         tuning_curves(args.ring, ROOT / "doc" / "tuning_curves.png")
     if args.loop:
-        lock_transient(args.loop, ROOT / "doc" / "lock_transient.png")
+        if args.window is None:
+            parser.error("--loop needs --window")
+        lock_transient(args.loop, ROOT / "doc" / "lock_transient.png", args.window)
 
 
 if __name__ == "__main__":

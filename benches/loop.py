@@ -359,8 +359,8 @@ def main():
 
     env = spice_run.environment()
     folder, corner = env["folder"], env["corner"]
-    print(f"# loop bench at {corner}: band choice, TDC trim and thresholds, tied skew", flush=True)
     if corner not in TRANSISTOR_CORNERS:
+        print(f"# loop bench at {corner}: band choice", flush=True)
         # The whole transistor loop takes over 30 CPU-minutes a corner, and the pair of runs that
         # stands in for it there is not built yet, so at this corner only the band is measured.
         band, lock, table, ends = choose_band(env, folder, standins)
@@ -369,6 +369,7 @@ def main():
         print(f"# the transistor loop is not run at {corner}: no loop figure is printed here")
         return
 
+    print(f"# loop bench at {corner}: band choice, TDC trim and thresholds, tied skew", flush=True)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         chosen = pool.submit(choose_band, env, folder, standins)
         calibrated = pool.submit(tdc_calibration, env, folder)

@@ -11,6 +11,7 @@ BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/gemline"
+    where = sys.argv[2] if len(sys.argv) > 2 else "in this working tree"
     table = run / "spec" / "table.md"
     report = run / "report.json"
     if not table.is_file() or not report.is_file():
@@ -24,8 +25,8 @@ def main():
         sys.exit(f"results table: {README} has no {BEGIN} ... {END} markers")
     block = "\n".join([
         BEGIN,
-        f"Made by doc/results_table.py from `signoff run signoff/gemline.toml` (verdict {verdict}).",
-        "Loop and block figures are from schematic transistor runs; model rows stay empty until the model exists.",
+        f"Made by doc/results_table.py from `signoff run signoff/gemline.toml` {where} (verdict {verdict}).",
+        "Every figure is from a schematic transistor run; the model rows stay empty until the model exists.",
         "",
         table.read_text().strip(),
         END])

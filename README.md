@@ -16,34 +16,45 @@ current through a 6-bit DAC until the two coincide. Switched-capacitor bands set
 the coarse frequency.
 
 ```
- REF ──► div_sel: REF buffer ──────────────────────────► START ┐
-            │  (clk_rt, clk_ref delayed)                          │ vernier_tdc: 8 split-path cells,
-            ▼                                                     │ trim caps, 8 + 1 arbiters,
-  ┌── mux stage ◄── SEL ── div_sel: TSPC ÷8, select,             │ retiming flops ──► q[7:0], q_cal
-  │   (stage 5)            arming, START/STOP gating ─────► STOP ┘
-  │        ▲ ring_in (stage 4)
-  ▼        │
- ring_osc: 4 starved inverters + starved mux stage, band caps ──► outbuf ──► CLK (50 fF)
-        ▲ iring                    ▲ band[5:0]
-   dac6 + bias ◄── dac[5:0]        │
-        └──────── mdll_ctrl (SystemVerilog, on clk_ref) ◄── q, div_clk, register port
+ REF ──► div_sel: REF buffer, hold-back ──► ref_inj ──┐
+            │ (clk_rt, clk_ref delayed)                 ▼
+            │        ring_osc: stage-4 replica ──► refs ──► mux branch b ─┐
+            │                  stages 1 to 4 ──► ring_in ──► mux branch a ─┴─► out (stage 5)
+            │                  branch replicas (tie to refs on cal_tie) ──► start_raw, stop_raw
+            ▼                                                                │
+ div_sel: TSPC ÷8, select (SEL), arming, START/STOP gating ◄─────────────────┘
+            │ START, STOP
+            ▼
+ vernier_tdc: 8 split-path cells, trim caps, restoring stages, 8 + 1 arbiters,
+              5-bit offset bank, retiming flops ──► q[7:0], q_cal
+ out ──► outbuf ──► CLK (50 fF)
+ dac6 + bias ──► iring ──► ring_osc (1:4 mirrors)
+ mdll_ctrl (SystemVerilog, on clk_ref) ◄── q, div_clk, register port ──► band, dac, trim, ofs, inj_en
 ```
 
 ## Status
 
-Every analog block of the loop exists as hand-written transistors on sky130A,
-and the logic (integral filter, lock detector, register port and preset entry)
-runs in the loop bench through d_cosim on Icarus, behind kit standard cells.
-At tt the whole transistor loop enters by preset, slews 16 DAC codes and holds
-the logic's lock condition from frame 52 on, but it settles 15 to 21 ps off the
-REF edge at the TDC's pins, because the TDC's offset is not calibrated yet, so
-the bench's stricter lock figure is still 0. The datasheet (doc/datasheet.md)
-gives the loop's figures, and doc/design_review.rst the review findings and what
-covers each.
+Every analog block of the loop is hand-written transistors on sky130A, and the
+logic (integral filter, lock detector, register port and preset entry) runs in
+the loop bench through d_cosim on Icarus, behind kit standard cells. The TDC's
+START and STOP now come from replicas of the injection mux's two branches, so
+the TDC compares the injected edge with the ring's own edge at the injection
+point, and a tie ahead of both replicas gives the offset code.
 
-Not built yet: the phase-domain model, band search and calibration logic, the
-logic's flow, the TDC's layout and the planted faults. The whole transistor loop
-runs at tt only, because it takes over 30 CPU-minutes a corner.
+At tt the whole transistor loop enters by preset two codes off, closes, takes a
+30 ps REF phase step, counts 32 good frames and holds lock over its judged
+frames (`lock_tt` met). In CI's run at tt (schematic) the deterministic jitter
+after trim is 19.4 ps (29.8 ps untrimmed), the output duty cycle 50.2 to 50.7 %
+and the analog blocks draw 2.35 mW. The loop, jitter and duty rows have no
+figure at ss_hot and ff_cold yet, because the pair of runs that stands in for
+the whole loop there is not built.
+
+Not built yet: the phase-domain model, band search, calibration and the rest of
+the sequencer, the logic's self-checking bench and flow, the TDC's layout, the
+pair of loop runs at ss_hot and ff_cold, and the planted faults. The datasheet
+(doc/datasheet.md) gives the figures with their runs, doc/design_review.rst the
+review findings and what covers each, and doc/cpu_times.md the CPU and wall
+times.
 
 ## Results
 
@@ -52,24 +63,24 @@ not met yet, and every part of the specification not built yet, stands in
 [signoff/pending](signoff/pending) with its reason.
 
 <!-- results: begin -->
-Made by doc/results_table.py from `signoff run signoff/gemline.toml` in the clean-clone run of `.ci/run` on 2026-12-20 (verdict OPEN).
-Loop and block figures are from schematic transistor runs; model rows stay empty until the model exists.
+Made by doc/results_table.py from `signoff run signoff/gemline.toml` in the clean-clone run of `.ci/run` on 2026-12-21 (verdict OPEN).
+Every figure is from a schematic transistor run; the model rows stay empty until the model exists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest output frequency over all bands and DAC codes (transistor bench) | at most 500 | 395.25 | MHz | ff_cold temp=125 | 140.33 | 395.25 | met on the schematic |
-| Highest output frequency over all bands and DAC codes (transistor bench) | at least 625 | 534.41 | MHz | ss_hot temp=-40 | 534.41 | 1146.7 | missed on the schematic |
-| Least overlap of adjacent bands, as a share of the smaller band's fine range (transistor bench) | at least 25 | 50.33 | % | ss_hot temp=125 | 50.33 | 65.46 | met on the schematic |
-| Smallest step of the eight Vernier cells after trim, fixed-seed mismatch run (transistor bench) | at least 10 |  | ps |  |  |  | not measured |
-| Largest step of the eight Vernier cells after trim, fixed-seed mismatch run (transistor bench) | at most 25 |  | ps |  |  |  | not measured |
-| Output levels of the TDC, saturating beyond +-4 LSB (transistor bench) | at least 9, at most 9 |  |  |  |  |  | not measured |
-| Transistor loop reaches and holds lock from preset codes and a phase error, typical corner (transistor loop) | at least 1 | 0 |  | tt | 0 | 0 | missed on the schematic |
+| Lowest output frequency over all bands and DAC codes (transistor bench) | at most 500 | 484.44 | MHz | ff_cold temp=-40 | 240.45 | 484.44 | met on the schematic |
+| Highest output frequency over all bands and DAC codes (transistor bench) | at least 625 | 698.38 | MHz | ss_hot temp=-40 | 698.38 | 1184.2 | met on the schematic |
+| Least overlap of adjacent bands, as a share of the smaller band's fine range (transistor bench) | at least 25 | 32.18 | % | ss_hot temp=125 | 32.18 | 67.67 | met on the schematic |
+| Smallest step of the eight Vernier cells after trim, fixed-seed mismatch run (transistor bench) | at least 10 | 13.65 | ps | ss_hot sample 3 | 13.65 | 14.71 | met on the schematic |
+| Largest step of the eight Vernier cells after trim, fixed-seed mismatch run (transistor bench) | at most 25 | 16.24 | ps | ff_cold sample 9 | 15.41 | 16.24 | met on the schematic |
+| Output levels of the TDC, saturating beyond +-4 LSB (transistor bench) | at least 9, at most 9 | 9 |  | tt | 9 | 9 | met on the schematic |
+| Transistor loop reaches and holds lock from preset codes and a phase error, typical corner (transistor loop) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor loop reaches and holds lock from preset codes and a phase error (transistor loop) | at least 1 |  |  |  |  |  | not measured |
 | Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 |  | ps |  |  |  | not measured |
 | The same deterministic jitter with the TDC untrimmed, printed for comparison (transistor loop) | no limit |  | ps |  |  |  | not measured (stretch) |
 | Least output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at least 47 |  | % |  |  |  | not measured |
 | Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 |  | % |  |  |  | not measured |
-| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 1.248 | mW | tt | 1.248 | 1.248 | met on the schematic |
+| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 2.349 | mW | tt | 2.349 | 2.349 | met on the schematic |
 | Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 |  | % |  |  |  | not measured |
 | Loop bandwidth at 625 MHz after trim (model) | at least 1, at most 6 |  | MHz |  |  |  | not measured |
 | Loop bandwidth at 500 MHz after trim (model) | at least 1, at most 6 |  | MHz |  |  |  | not measured |
@@ -89,15 +100,36 @@ Loop and block figures are from schematic transistor runs; model rows stay empty
 | Worst setup slack at the fast corner, 5 % derate (logic flow) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the fast corner, 5 % derate (logic flow) | at least 0 |  | ns |  |  |  | not measured |
 | Power of the logic at the reference rate, typical Liberty corner (logic flow) | no limit |  | mW |  |  |  | not measured (stretch) |
-| REF to clk_rt: the TDC's arbiters must have decided before the retiming flops close (schematic) | at least 1 | 1.375 | ns | ff_cold | 1.375 | 3.109 | met on the schematic |
-| clk_rt to clk_ref, so that the accumulator takes this frame's code in the same frame (schematic) | at least 1.2 | 1.881 | ns | ss_hot | 1.881 | 1.881 | met on the schematic |
+| REF to clk_rt: the TDC's arbiters must have decided before the retiming flops close (schematic) | at least 1 | 1.617 | ns | ff_cold | 1.617 | 3.192 | met on the schematic |
+| clk_rt to clk_ref, so that the accumulator takes this frame's code in the same frame (schematic) | at least 1.2 | 1.308 | ns | ff_cold | 1.308 | 3.191 | met on the schematic |
 | SEL still high, or the ring stopped, after REF stops low or sticks high (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Runt pulses on ring_out or the divider clock when injection is armed at eight ring phases (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Armings at eight ring phases whose first injected edge is more than 50 ps from REF's nominal path delay (schematic) | at most 0 | 2 |  | tt | 0 | 2 | missed on the schematic |
+| Armings at eight ring phases whose first injected edge is more than 50 ps from REF's nominal path delay (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The TSPC divider divides by eight at 1.3 times the highest band frequency (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Width of the SEL window in lock at 625 MHz, printed (schematic) | no limit | 780.4 | ps | tt | 743.8 | 805.8 | measured on the schematic (stretch) |
-| Start-to-stop offset at the TDC pins when the ring edge and REF coincide, printed (schematic) | no limit | 7.587 | ps | tt | 7.587 | 38.47 | measured on the schematic (stretch) |
-| Duty error of the output into 50 fF with the ring's own, printed; the loop rows duty_low and duty_high bind (schematic) | no limit | 2.966 | % | tt | 0.3966 | 4.393 | measured on the schematic (stretch) |
+| Width of the SEL window in lock at 625 MHz, printed (schematic) | no limit | 833.5 | ps | tt | 825.5 | 837.7 | measured on the schematic (stretch) |
+| Stop minus start at the TDC pins when the ring's own edge and the injected edge coincide at out, printed (schematic) | no limit | -4.137 | ps | tt | -4.137 | -0.1923 | measured on the schematic (stretch) |
+| Distance of the output's duty cycle from 50 % in the divider bench, printed (schematic) | no limit | 0.2848 | % | tt | 0.2848 | 1.224 | measured on the schematic (stretch) |
+| Offset at the injection point that a calibration through the tie leaves: stop minus start at the TDC's pins with the two edges coincident at out, less the same with cal_tie high (schematic) | at least -5, at most 5 | -3.742 | ps | tt | -3.742 | 0.2864 | met on the schematic |
+| SEL's fall before ring_in's next transition after the injected edge, in stage delays of band 63, worst of bands 0 and 63 (schematic) | at least 1 | 1.595 |  | ss_hot | 1.595 | 1.73 | met on the schematic |
+| The same margin at the mux's inverted enable, printed (schematic) | no limit | 56.87 | ps | tt | 25.59 | 67.27 | measured on the schematic (stretch) |
+| Least lead of SEL over the REF path's edge at the mux, over arming phases across a ring period (schematic) | at least 160 | 198.3 | ps | ff_cold | 198.3 | 495 | met on the schematic |
+| Output duty cycle into 50 fF at 625 MHz in lock, divider bench; the loop rows duty_low and duty_high bind in the loop (schematic) | at least 47, at most 53 | 51.22 | % | ff_cold | 49.69 | 51.22 | met on the schematic |
+| Duty change through the output buffer against the ring's own, printed (schematic) | no limit | -0.8307 | % | tt | -2.712 | 0.697 | measured on the schematic (stretch) |
+| Highest over lowest frequency of all bands and codes, with the mux stage and the switches' off capacitance (schematic) | at least 2.3 | 2.44 |  | ff_cold temp=125 | 2.44 | 2.905 | met on the schematic |
+| Largest step between adjacent bands, at most half the DAC span, so that a track band step lands far from the other rail (schematic) | at most 3 | 3.19 | % | ss_hot temp=125 | 2.48 | 3.19 | missed on the schematic |
+| DAC span over 63 codes as a share of the ring frequency, in the band nearest 625 MHz (schematic) | at least 5, at most 6 | 9.03 | % | ff_cold temp=-40 | 4.87 | 9.03 | missed on the schematic |
+| Period change a DAC code at the low end of the band nearest 625 MHz, so that a code moves a frame by less than the TDC's LSB (schematic) | at most 1.5 | 2.471 | ps | ff_cold temp=-40 | 1.304 | 2.471 | missed on the schematic |
+| Period change a DAC code at the high end of the band nearest 625 MHz (schematic) | at most 1.5 | 1.949 | ps | ff_cold temp=-40 | 1.06 | 1.949 | missed on the schematic |
+| Time for a DAC step to settle in the ring's period, through the 1:4 mirrors (schematic) | at most 3 | 2.873 | ns | tt temp=125 | 1.291 | 2.873 | met on the schematic |
+| Largest change of the ring frequency at a fixed band and code over 1.71 to 1.89 V (schematic) | at most 4 | 4.85 | % | ss_hot temp=-40 | 1.33 | 4.85 | missed on the schematic |
+| Skew between the mux's two inputs' paths to out on the edge that injection replaces, worst of bands 0 and 63 (schematic) | at most 5 | 6.82 | ps | ss_hot temp=-40 | 2.44 | 6.82 | missed on the schematic |
+| Every cell's trim bank moves its step monotonically over its 16 codes, fixed-seed mismatch run (schematic) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| Least change of a cell's step between trim code 8 and code 0, so that an untrimmed step of 1.7 times 15 ps can be trimmed to 15 ps (schematic) | at least 10.5 | 10.65 | ps | ff_cold sample 1 | 10.65 | 18.48 | met on the schematic |
+| Least change of a cell's step between trim code 8 and code 15, so that an untrimmed step of 0.7 times 15 ps can be trimmed to 15 ps (schematic) | at least 4.5 | 9.18 | ps | ff_cold sample 5 | 9.18 | 16.45 | met on the schematic |
+| The 5-bit offset bank moves the TDC's zero monotonically over its 32 codes (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Offset bank's reach below its centre code (schematic) | at most -60 | -66.77 | ps | ff_cold | -66.77 | -66.77 | met on the schematic |
+| Offset bank's reach above its centre code (schematic) | at least 60 | 60.62 | ps | ff_cold | 60.62 | 60.62 | met on the schematic |
+| Largest step of the offset bank between adjacent codes (schematic) | at most 5 | 5.39 | ps | ss_hot | 4.32 | 5.39 | missed on the schematic |
 <!-- results: end -->
 
 ## Set-up

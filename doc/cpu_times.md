@@ -1,34 +1,67 @@
 # CPU times
 
-Every time below is ngspice CPU on this 8-core machine, taken while other runs
-shared it, so wall times are longer. Each line names the run that made it.
-
-## Loop bench
-
-| Run | What ran | CPU |
-|---|---|---|
-| scratch, tt, 90 ns of the trimmed loop deck at 7.17 ps steps | every block in transistors, the logic in d_cosim | 216 s (2.4 s a simulated ns) |
-| `GEMLINE_LOOP_TIMING=10 signoff sim signoff/gemline.toml loop --corner ss_hot` | band choice, trim search, then 10 frames | 395 s for the 10 frames; 17 min 20 s of user CPU for the whole command (19 min 23 s wall) |
-| `signoff run signoff/gemline.toml` in the working tree, loop at tt | band choice, trim search, 64-frame trimmed run and 44-frame untrimmed run in parallel | 54 min of wall time on a machine running 9 to 13 jobs on 8 cores; ngspice CPU was not recorded, and at 2.4 s a simulated ns the 64-frame run comes to about 33 CPU-minutes |
-
-The loop bench spends about 2.4 s of CPU a simulated ns, so the 64-frame judged
-run (0.82 us) takes about half an hour at tt. That is close to the
-specification's 30 minutes a corner, which is why the preset writes only the
-registers that differ from reset, why the untrimmed run enters at the expected
-lock code, and why the band choice runs with the TDC's stand-in (its inputs are
-idle while the ring runs free).
-
-## Block benches
-
-| Bench | Run | CPU |
-|---|---|---|
-| ring, one corner and temperature | `signoff sim signoff/gemline.toml ring` at each corner, before the mux change | 520 to 640 s |
-| divsel, one corner | `signoff sim signoff/gemline.toml divsel logic --corner tt`, and `divsel --corner ss_hot` | 6 min 55 s of user CPU for divsel and the logic's reset test at tt; 6 min 15 s at ss_hot |
-| tdc, one mismatch sample | benches/tdc.py by hand at tt, ss and ff, seed 1 | 400 to 550 s, or 700 to 820 s with the untrimmed measurement |
-
-The tdc bench is not in the sign-off configuration yet: ten samples at three
-corners would cost about four CPU-hours, far over CI's aim.
+The times below come from one clean-clone run of `.ci/run` on this 8-core
+machine (`env HOME= CI=true bash .ci/run` in a fresh clone with shared/ beside
+it, 2026-12-21), unless a line names another run. signoff runs up to eight
+bench runs at once and the loop bench runs three ngspice processes of its own,
+so every run shared the machine and its CPU time is higher than on an idle
+core.
 
 ## CI
 
-A clean clone's `bash .ci/run` with an empty HOME took 52 min 20 s of wall time on this 8-core machine (178 min of user CPU), almost all of it the whole transistor loop at tt. That is over the 45 minutes aimed at, within CI's limit of 120. On a 2-core machine the ring and divider benches would queue behind the loop (an estimate, not run).
+| Figure | Value |
+|---|---|
+| wall time of `.ci/run` | 35 min 7 s |
+| user CPU of `.ci/run` | 10,613 s (177 min) |
+| verdict | SIGNOFF OPEN, exit 0 |
+
+The wall time is within the 45 minutes that we aim at for now, but not yet
+within 30 minutes. The CPU total is over the 150 CPU-minutes that keep a 2-core
+machine inside CI's limit of 120 minutes: at 177 CPU-minutes a 2-core machine
+would need about 90 minutes for the benches alone (an estimate, not run). The
+tdc bench is the largest part after the loop.
+
+signoff starts the runs in the order of the locked rows, so the six ring runs
+and the thirty TDC mismatch samples start before the loop bench. In this run
+the loop bench at tt started 10.5 minutes after the sign-off began and took
+24 minutes of wall time, which sets CI's wall time.
+
+## Benches
+
+| Bench | Runs | Wall time of each run in CI | CPU |
+|---|---|---|---|
+| ring | 3 corners x 2 temperatures, eight transients a run, each stepping 16 bands at one DAC end, plus supply, DAC-settling and mux-skew runs | 7.1 to 7.9 min | 649 to 961 s for both temperatures of one corner in `signoff sim ... ring` runs while designing (user CPU of the command) |
+| tdc | 3 corners x (nominal run + 10 samples) | 35 to 368 s | 3,270 s in all as printed by the bench (`cpu_s`): 228 to 244 s for a nominal run, 259 to 345 s for sample 1 (cross-check and bank walks), 35 to 61 s for the other samples |
+| divsel | 3 corners | 4.1 to 4.8 min | 301 to 376 s a corner in `signoff sim ... divsel` runs while designing |
+| loop, tt | band choice, TDC trim and thresholds, tied skew, then three runs in parallel | 24 min | ngspice CPU as printed by the bench: closure run 2,292 s, trimmed run 645 s, untrimmed run 1,301 s |
+| loop, ss_hot and ff_cold | band choice only | 4 and 6.5 min | |
+| logic | Icarus reset test | under 1 s | |
+
+## Loop bench
+
+The closure run is 62 reference frames (794 ns) at 50 steps a ring cycle (32 ps
+maximum step). It enters by preset, takes a 30 ps REF step at frame 14, counts
+32 good frames in the logic's lock detector and is judged over its last 10
+frames. The trimmed and untrimmed runs are 24 frames each at 223 steps a cycle
+(7.17 ps), started at the free-running lock code, and give the jitter and duty
+figures over their last 10 frames. Before the runs, the band choice takes about
+4.5 min of wall time and the tied-skew run about 3 min.
+
+We compared step sizes on the untrimmed run while designing, with the blocks of
+that hour (scratch runs at tt, schematic, 18 frames from the same preset):
+
+| Steps a ring cycle | ngspice CPU | DJ | injected cycle | duty |
+|---|---|---|---|---|
+| 223 (7.17 ps) | not recorded alone | 27.70 ps | -31.08 ps | 50.18 to 50.87 % |
+| 64 (25 ps) | 384 s (1.67 s a simulated ns) | 28.56 ps | -28.89 ps | 50.18 to 50.79 % |
+
+The two runs moved the DAC differently (lock code 35 against 34), so their
+edges are not those of one loop state, and DJ differed by 0.9 ps. That is why
+the jitter and duty figures come from runs at 7.17 ps, and the coarse step
+serves only the closure run, whose lock decision has a window of about +-20 ps.
+The closure run also prints its own DJ (22.2 ps in the CI run) for comparison
+with the trimmed run's 19.4 ps.
+
+The first whole loop on the repaired blocks ran 58 frames at 7.17 ps: 2,572 s of
+ngspice CPU for that run alone (working-tree run at tt while other benches
+shared the machine), which is why the closure run now takes the coarse step.

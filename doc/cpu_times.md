@@ -1,6 +1,6 @@
 # CPU times
 
-The times below come from one clean-clone run of `.ci/run` on this 8-core
+The times below come from the first of two clean-clone runs of `.ci/run` on this 8-core
 machine (`env HOME= CI=true bash .ci/run` in a fresh clone with shared/ beside
 it, 2026-12-21), unless a line names another run. signoff runs up to eight
 bench runs at once and the loop bench runs three ngspice processes of its own,
@@ -9,16 +9,19 @@ core.
 
 ## CI
 
-| Figure | Value |
-|---|---|
-| wall time of `.ci/run` | 35 min 7 s |
-| user CPU of `.ci/run` | 10,613 s (177 min) |
-| verdict | SIGNOFF OPEN, exit 0 |
+| Figure | First run | Second run |
+|---|---|---|
+| wall time of `.ci/run` | 35 min 7 s | 35 min 26 s |
+| user CPU of `.ci/run` | 10,613 s (177 min) | 9,744 s (162 min) |
+| verdict | SIGNOFF OPEN, exit 0 | SIGNOFF OPEN, exit 0 |
+
+The second run was a fresh clone of a later commit that changed only documents
+and one progress line of the loop bench. Its bench figures equal the first run's.
 
 The wall time is within the 45 minutes that we aim at for now, but not yet
 within 30 minutes. The CPU total is over the 150 CPU-minutes that keep a 2-core
-machine inside CI's limit of 120 minutes: at 177 CPU-minutes a 2-core machine
-would need about 90 minutes for the benches alone (an estimate, not run). The
+machine inside CI's limit of 120 minutes: at 162 to 177 CPU-minutes a 2-core
+machine would need 80 to 90 minutes for the benches alone (an estimate, not run). The
 tdc bench is the largest part after the loop.
 
 signoff starts the runs in the order of the locked rows, so the six ring runs

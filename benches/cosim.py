@@ -1,11 +1,11 @@
-import os
 import subprocess
 from pathlib import Path
+
+from spice_run import CELLS
 
 REPO = Path(__file__).resolve().parent.parent
 RTL = REPO / "rtl"
 WRAPPER = REPO / "benches" / "loop_logic.sv"
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Deck nets in the order of the wrapper's vectors, most significant bit first,
 # which is the order in which d_cosim numbers an Icarus port's bits.

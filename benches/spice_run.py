@@ -1,10 +1,8 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CAP = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -17,11 +15,6 @@ FAILURES = re.compile(
 
 class BenchError(Exception):
     pass
-
-
-def fail(bench, message):
-    print(f"{bench} bench: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
 def environment():

@@ -40,7 +40,6 @@ def synthetic_run(errors=None, duty=None, codes=None, dacs=None, flags=None, dri
     start = ref + 1 * NS
     stop = start + errors
     out = (ref[:-1, None] + 0.4 * NS + (T_OUT + drift) * np.arange(8)).ravel()
-    out = out + 0.0 * drift
     duty = np.full(len(out), 0.5) if duty is None else np.asarray(duty)
     periods = np.diff(np.append(out, out[-1] + T_OUT))
     waves = {

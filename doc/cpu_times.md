@@ -9,19 +9,21 @@ core.
 
 ## CI
 
-| Figure | First run | Second run |
-|---|---|---|
-| wall time of `.ci/run` | 35 min 7 s | 35 min 26 s |
-| user CPU of `.ci/run` | 10,613 s (177 min) | 9,744 s (162 min) |
-| verdict | SIGNOFF OPEN, exit 0 | SIGNOFF OPEN, exit 0 |
+| Figure | First run | Second run | Third run |
+|---|---|---|---|
+| wall time of `.ci/run` | 35 min 7 s | 35 min 26 s | 30 min 40 s |
+| user CPU of `.ci/run` | 10,613 s (177 min) | 9,744 s (162 min) | 8,799 s (147 min) |
+| verdict | SIGNOFF OPEN, exit 0 | SIGNOFF OPEN, exit 0 | SIGNOFF OPEN, exit 0 |
 
-The second run was a fresh clone of a later commit that changed only documents
-and one progress line of the loop bench. Its bench figures equal the first run's.
+The second and third runs were fresh clones of later commits that changed
+documents, one progress line of the loop bench and, for the third, where the
+benches take the standard-cell path from. Their bench figures equal the first
+run's. The spread of wall and CPU time comes from the load of the machine.
 
 The wall time is within the 45 minutes that we aim at for now, but not yet
-within 30 minutes. The CPU total is over the 150 CPU-minutes that keep a 2-core
-machine inside CI's limit of 120 minutes: at 162 to 177 CPU-minutes a 2-core
-machine would need 80 to 90 minutes for the benches alone (an estimate, not run). The
+reliably within 30 minutes. The CPU total is at or over the 150 CPU-minutes that keep a 2-core
+machine inside CI's limit of 120 minutes: at 147 to 177 CPU-minutes a 2-core
+machine would need 75 to 90 minutes for the benches alone (an estimate, not run). The
 tdc bench is the largest part after the loop.
 
 signoff starts the runs in the order of the locked rows, so the six ring runs

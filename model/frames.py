@@ -1,0 +1,420 @@
+"""Frame-level model of the Gemline loop: parameters, plant and integral filter.
+
+Every time is in seconds and every frequency in hertz. The API below is stable:
+
+    Params                      one corner and one rate; Params.to_json(path), Params.from_json(path)
+    default_params(rate_mhz)    the tt set typed in from the last CI run (625 or 500)
+    Params.frequency(band, dac) ring frequency; Params.period(band, dac) its period
+    Params.thresholds(trim, ofs)
+                                the nine TDC thresholds (q0..q7, q_cal), ascending
+    Params.code(d, trim, ofs)   TDC code -4..+4 for an input delay d
+    Params.share()              part of a frame that a new DAC code acts on
+    Plant(params, seed, jitter_s)
+                                Plant.frame(band, dac, trim, ofs, inj_en, cal_tie, ref_error_s=0.0)
+                                -> (q, q_cal, period_s), once a reference frame
+    simulate(params, frames, band, dac, ...)
+                                closed loop of the integral filter from a given state
+    follow(params, state, frames, ...)
+                                the same, started from a transistor run's state
+    ideal_trim(params), ideal_ofs(params, trim)
+                                the codes that a correct calibration reaches
+"""
+import dataclasses
+import json
+import math
+import random
+from pathlib import Path
+
+DIVIDE = 8
+TRIM_CODES = 16
+OFS_CODES = 32
+OFS_CENTRE = 16
+ACC_MAX = 1023              # 6 integer and 4 fractional bits
+LEVELS = 4                  # the TDC saturates at +-4
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Params:
+    """The loop's blocks at one corner and one rate.
+
+    The ring's frequency at band b and DAC code c is
+
+        f(b, c) = f_b * (1 + dac_gain * (c - dac_centre) + dac_curve * (c - dac_centre) ** 2)
+
+    where f_b is band_points[b] if that band was measured, else interpolated in log frequency
+    between the nearest measured bands (the band step is close to geometric).
+
+    The TDC's input is d = t_stop - t_start at its pins. Threshold k of q0..q7 and q_cal is
+
+        t_0 = tdc_base_s + ofs_table_s[ofs],    t_(k+1) = t_k + tdc_steps_s[k][trim[k]]
+
+    and the code is the number of q0..q7 thresholds below d, minus 4. ofs_table_s holds 32
+    shifts, zero at code 16. With injection on, the TDC reads
+
+        d = 8 * T_frame - T_ref + inj_offset_s
+
+    and with cal_tie high it reads tied_skew_s. A new DAC code reaches the DAC dac_delay_s after
+    the REF edge, settles through the mirrors with time constant dac_tau_s, and the frame starts
+    at the injected edge, inject_delay_s after REF.
+    """
+    corner: str
+    source: str
+    ref_hz: float
+    band_points: dict
+    dac_gain: float
+    dac_curve: float
+    dac_delay_s: float
+    inject_delay_s: float
+    dac_tau_s: float
+    tdc_steps_s: list
+    tdc_base_s: float
+    ofs_table_s: list
+    inj_offset_s: float
+    tied_skew_s: float
+    tdc_noise_s: float = 0.0
+    dac_centre: int = 32
+    divide: int = DIVIDE
+
+    def __post_init__(self):
+        self.band_points = {int(band): float(hz) for band, hz in self.band_points.items()}
+        self.check()
+        self._bands = sorted(self.band_points)
+        self._periods = {}
+        self._thresholds = {}
+
+    # CHECKS
+
+    def check(self):
+        if self.ref_hz <= 0 or not math.isfinite(self.ref_hz):
+            raise ModelError(f"reference frequency {self.ref_hz} is not positive")
+        if len(self.band_points) < 2:
+            raise ModelError("at least two measured bands are needed")
+        if any(not 0 <= band < 64 or not hz > 0 for band, hz in self.band_points.items()):
+            raise ModelError(f"band points out of range: {self.band_points}")
+        ordered = [self.band_points[band] for band in sorted(self.band_points)]
+        if any(b <= a for a, b in zip(ordered, ordered[1:])):
+            raise ModelError("band frequencies do not rise with the band code")
+        if not self.dac_gain > 0:
+            raise ModelError(f"DAC gain {self.dac_gain} per code: the DAC must raise the frequency")
+        if len(self.tdc_steps_s) != 8 or any(len(row) != TRIM_CODES for row in self.tdc_steps_s):
+            raise ModelError("tdc_steps_s must hold 16 trim codes for each of 8 cells")
+        if len(self.ofs_table_s) != OFS_CODES:
+            raise ModelError("ofs_table_s must hold 32 offset codes")
+        for name in ("dac_delay_s", "inject_delay_s", "dac_tau_s", "tdc_base_s", "inj_offset_s", "tied_skew_s",
+                     "tdc_noise_s"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"{name} = {value!r} is not a number")
+        if self.dac_tau_s < 0 or self.tdc_noise_s < 0:
+            raise ModelError("dac_tau_s and tdc_noise_s cannot be negative")
+
+    # JSON
+
+    def to_dict(self):
+        data = {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
+        data["band_points"] = {str(band): hz for band, hz in sorted(self.band_points.items())}
+        return data
+
+    def to_json(self, path):
+        Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
+
+    @classmethod
+    def from_dict(cls, data):
+        names = {field.name for field in dataclasses.fields(cls)}
+        unknown = set(data) - names
+        if unknown:
+            raise ModelError("unknown parameters: " + ", ".join(sorted(unknown)))
+        try:
+            return cls(**data)
+        except TypeError as error:
+            raise ModelError(str(error))
+
+    @classmethod
+    def from_json(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except (OSError, ValueError) as error:
+            raise ModelError(f"{path}: {error}")
+        return cls.from_dict(data)
+
+    def replace(self, **changes):
+        data = self.to_dict()
+        data.update(changes)
+        return Params.from_dict(data)
+
+    # RING
+
+    def band_frequency(self, band):
+        """Ring frequency of a band at the DAC's centre code."""
+        if band in self.band_points:
+            return self.band_points[band]
+        bands = self._bands
+        if band < bands[0]:
+            low, high = bands[0], bands[1]
+        elif band > bands[-1]:
+            low, high = bands[-2], bands[-1]
+        else:
+            high = next(b for b in bands if b > band)
+            low = max(b for b in bands if b < band)
+        slope = math.log(self.band_points[high] / self.band_points[low]) / (high - low)
+        return self.band_points[low] * math.exp(slope * (band - low))
+
+    def frequency(self, band, dac):
+        offset = dac - self.dac_centre
+        return self.band_frequency(band) * (1 + self.dac_gain * offset + self.dac_curve * offset * offset)
+
+    def period(self, band, dac):
+        key = (band, dac)
+        found = self._periods.get(key)
+        if found is None:
+            found = self._periods[key] = 1.0 / self.frequency(band, dac)
+        return found
+
+    def code_period(self, band, dac):
+        """Period change (s, negative) of one DAC code at this band and code."""
+        return self.period(band, dac + 0.5) - self.period(band, dac - 0.5)
+
+    def frame_period(self):
+        return 1.0 / self.ref_hz
+
+    def share(self):
+        """Part of the frame's period error that a new code carries in its first frame.
+
+        The code changes dac_delay_s after REF, that is dac_delay_s - inject_delay_s into the
+        frame, and settles exponentially. The frame error is the integral of the period error
+        over the frame, so the first frame gets this share and the next ones all of it; what is
+        still unsettled at the end of the first frame is under 1 % at every corner measured.
+        """
+        frame = self.frame_period()
+        start = min(max(self.dac_delay_s - self.inject_delay_s, 0.0), frame)
+        left = frame - start
+        tau = self.dac_tau_s
+        settled = left - tau * (1 - math.exp(-left / tau)) if tau > 0 else left
+        return settled / frame
+
+    # TDC
+
+    def thresholds(self, trim, ofs):
+        key = (tuple(trim), ofs)
+        found = self._thresholds.get(key)
+        if found is None:
+            if len(key[0]) != 8 or not all(0 <= code < TRIM_CODES for code in key[0]):
+                raise ModelError(f"trim codes {trim} are not eight codes 0..15")
+            if not 0 <= ofs < OFS_CODES:
+                raise ModelError(f"offset code {ofs} is not 0..31")
+            level = self.tdc_base_s + self.ofs_table_s[ofs]
+            found = [level]
+            for cell, code in enumerate(key[0]):
+                level += self.tdc_steps_s[cell][code]
+                found.append(level)
+            self._thresholds[key] = found
+        return found
+
+    def code(self, d, trim, ofs):
+        levels = self.thresholds(trim, ofs)
+        return sum(1 for level in levels[:8] if d > level) - LEVELS
+
+    def lsb(self, trim=None, ofs=OFS_CENTRE):
+        """Mean step of the eight cells (s)."""
+        levels = self.thresholds(trim if trim is not None else ideal_trim(self), ofs)
+        return (levels[8] - levels[0]) / 8
+
+
+# PLANT
+
+class Plant:
+    """The analog side of the loop, stepped once a reference frame.
+
+    Call frame() once a frame, right after the logic's clk_ref edge, with the codes that the
+    logic drives from that edge on. It returns the TDC's word for the frame that ends at the
+    next REF edge, which the logic reads at its next clk_ref edge: q (bit k is q_k) and q_cal,
+    and the ring's mean period over that frame, from which a bench makes div_clk.
+
+    The new band and DAC codes act on the frame with Params.share() of their effect, and fully
+    from the next frame on. With inj_en low the REF edge's place against the ring's gated edge
+    walks by 8 * T - T_ref a frame, modulo T, starting from a seeded random place. ref_error_s
+    is this frame's reference period less nominal (a REF phase step of x is x in one frame).
+    jitter_s adds seeded Gaussian noise to every TDC input.
+    """
+
+    def __init__(self, params, seed=1, jitter_s=None):
+        self.params = params
+        self.random = random.Random(seed)
+        self.jitter = params.tdc_noise_s if jitter_s is None else jitter_s
+        self.share = params.share()
+        self.frame_s = params.frame_period()
+        self.divide = params.divide
+        self.previous = None
+        self.phase = None
+        self.last_d = 0.0
+        self.period_shift = 0.0          # added to the ring period, for drift and frequency steps
+
+    def prime(self, band, dac):
+        """Codes held before the first frame."""
+        self.previous = (band, dac)
+
+    def frame(self, band, dac, trim, ofs, inj_en, cal_tie, ref_error_s=0.0):
+        params = self.params
+        new = params.period(band, dac)
+        old = params.period(*self.previous) if self.previous is not None else new
+        self.previous = (band, dac)
+        period = old + self.share * (new - old) + self.period_shift
+        walk = self.divide * period - (self.frame_s + ref_error_s)
+
+        if inj_en:
+            d = walk + params.inj_offset_s
+            self.phase = d
+        else:
+            if self.phase is None:
+                self.phase = (self.random.random() - 0.5) * period
+            phase = self.phase + walk
+            self.phase = phase - period * math.floor(phase / period + 0.5)
+            d = self.phase
+        if cal_tie:
+            d = params.tied_skew_s
+        if self.jitter:
+            d += self.random.gauss(0.0, self.jitter)
+        self.last_d = d
+
+        levels = params.thresholds(trim, ofs)
+        q = 0
+        for bit in range(8):
+            if d > levels[bit]:
+                q |= 1 << bit
+        return q, int(d > levels[8]), period
+
+
+def ones(q):
+    return bin(q & 0xFF).count("1")
+
+
+# INTEGRAL FILTER IN CLOSED LOOP
+
+def simulate(params, frames, band, dac, acc_frac=8, ki=4, trim=None, ofs=None, previous_dac=None,
+             ref_steps=None, dac_steps=None, error_offset_s=0.0, seed=1, jitter_s=0.0):
+    """The locked loop (injection on) from a given state, frame by frame.
+
+    acc holds dac * 16 + acc_frac; every frame acc += ki * code (ki in sixteenths) held within
+    0..1023 and dac = acc // 16, acting on the next frame. ref_steps maps a frame to a REF phase
+    step (s) arriving at its end; dac_steps maps a frame to a shift (codes, may be fractional)
+    of the ring's tuning from that frame on, a frequency step. error_offset_s is added to every
+    frame error. trim and ofs default to ideal_trim and ideal_ofs.
+
+    Returns a dict of lists, one entry a frame: errors_s (TDC input), codes, dac (the code in
+    force during the frame) and acc (after the frame's update).
+    """
+    if frames < 1:
+        raise ModelError("at least one frame")
+    if not 0 <= dac <= 63 or not 0 <= acc_frac <= 15:
+        raise ModelError(f"state out of range: dac {dac}, acc fraction {acc_frac}")
+    trim = list(trim) if trim is not None else ideal_trim(params)
+    ofs = ofs if ofs is not None else ideal_ofs(params, trim)
+    ref_steps = dict(ref_steps or {})
+    dac_steps = dict(dac_steps or {})
+    plant = Plant(params, seed=seed, jitter_s=jitter_s)
+    plant.prime(band, dac if previous_dac is None else previous_dac)
+    acc = dac * 16 + acc_frac
+    found = {"errors_s": [], "codes": [], "dac": [], "acc": []}
+    for frame in range(frames):
+        if frame in dac_steps:
+            plant.period_shift += dac_steps[frame] * params.code_period(band, acc >> 4)
+        plant.frame(band, acc >> 4, trim, ofs, 1, 0, ref_steps.get(frame, 0.0))
+        d = plant.last_d + error_offset_s
+        code = params.code(d, trim, ofs)
+        found["errors_s"].append(d)
+        found["codes"].append(code)
+        found["dac"].append(acc >> 4)
+        acc = min(max(acc + ki * code, 0), ACC_MAX)
+        found["acc"].append(acc)
+    return found
+
+
+def follow(params, state, frames, ki=4, ref_steps=None, dac_steps=None):
+    """The model's frame errors (s) from a transistor run's state.
+
+    state holds band, dac, acc_frac, trim, ofs, and optionally previous_dac (the code of the
+    frame before) and error_s (the transistor run's frame error in the first frame). With
+    error_s, a constant is added to every model frame so that the first frames agree, which
+    takes out the static offset that the comparison does not judge.
+    """
+    needed = ("band", "dac", "acc_frac", "trim", "ofs")
+    missing = [key for key in needed if key not in state or state[key] is None]
+    if missing:
+        raise ModelError("state lacks " + ", ".join(missing))
+    arguments = dict(band=state["band"], dac=state["dac"], acc_frac=state["acc_frac"], ki=ki,
+                     trim=state["trim"], ofs=state["ofs"], previous_dac=state.get("previous_dac"),
+                     ref_steps=ref_steps, dac_steps=dac_steps)
+    offset = 0.0
+    if state.get("error_s") is not None:
+        first = simulate(params, 1, **arguments)["errors_s"][0]
+        offset = state["error_s"] - first
+    return simulate(params, frames, error_offset_s=offset, **arguments)["errors_s"]
+
+
+# CALIBRATION REFERENCES
+
+def ideal_trim(params, target_s=15e-12):
+    """For each cell the trim code whose step lies nearest the target."""
+    return [min(range(TRIM_CODES), key=lambda code: abs(params.tdc_steps_s[cell][code] - target_s))
+            for cell in range(8)]
+
+
+def ideal_ofs(params, trim):
+    """The midpoint of the two offset codes at which the tied reading leaves 0.
+
+    Raising ofs raises every threshold, so the tied reading falls as ofs rises. The midpoint
+    is rounded down.
+    """
+    readings = [params.code(params.tied_skew_s, trim, ofs) for ofs in range(OFS_CODES)]
+    above = [ofs for ofs, code in enumerate(readings) if code > 0]
+    below = [ofs for ofs, code in enumerate(readings) if code < 0]
+    if not above or not below:
+        raise ModelError(f"the tied reading does not leave 0 on both sides: {readings}")
+    return (max(above) + min(below)) // 2
+
+
+# DEFAULTS
+
+# tt, 1.8 V, 25 C, from the third clean-clone CI run (schematic): bands at DAC 32 from the loop
+# bench's band choice; DAC gain fitted to band 46's ends (603.0 and 645.2 MHz) and the divsel
+# bench's 2.40 ps a code at 500 MHz; settling between the ring bench's 1.29 ns at -40 C and 2.87 ns
+# at 125 C; clk_ref 4.28 ns and the injected edge 1.05 ns after REF, injection offset and tie from
+# the divsel bench; TDC steps and offset bank from the tdc bench's nominal walk.
+_TT_BANDS = {0: 355.1e6, 16: 417.5e6, 32: 507.1e6, 44: 604.4e6, 45: 614.5e6, 46: 625.0e6, 47: 635.9e6,
+             48: 646.4e6, 63: 880.4e6}
+_TT_STEPS_PS = [
+    [0.10, 1.64, 3.75, 5.57, 6.96, 9.37, 11.06, 13.15, 14.45, 16.08, 18.04, 19.33, 21.04, 23.00, 24.81, 26.59],
+    [-0.14, 2.07, 4.13, 6.05, 7.91, 9.98, 11.90, 13.75, 15.75, 18.02, 19.88, 21.86, 23.24, 25.06, 27.15, 28.73],
+    [0.02, 1.90, 3.74, 5.64, 7.29, 9.10, 10.83, 12.80, 14.02, 15.76, 17.40, 19.51, 21.25, 22.70, 24.07, 26.33],
+    [-0.02, 2.04, 3.98, 6.01, 7.80, 9.84, 11.76, 13.69, 15.50, 17.56, 19.58, 21.55, 23.42, 25.46, 27.40, 29.29],
+    [-0.26, 1.77, 3.57, 5.44, 7.16, 8.92, 10.85, 12.60, 13.98, 15.73, 17.55, 19.50, 21.13, 23.11, 24.79, 26.83],
+    [0.10, 2.08, 4.11, 6.22, 7.97, 10.09, 11.90, 14.02, 15.64, 17.71, 19.54, 21.50, 23.22, 25.08, 27.15, 28.97],
+    [-0.08, 1.81, 3.55, 5.35, 7.01, 8.97, 10.77, 12.56, 13.79, 15.69, 17.55, 19.40, 21.00, 22.77, 24.57, 26.52],
+    [-0.50, 1.60, 3.72, 5.83, 7.64, 9.61, 11.57, 13.66, 15.49, 17.43, 19.28, 21.23, 23.05, 25.10, 26.94, 28.80]]
+_TT_OFS_PS = [-77.32, -72.40, -67.50, -62.64, -57.76, -52.91, -48.01, -43.16, -38.35, -33.52, -28.63, -23.81,
+              -18.92, -14.10, -9.22, -4.42, 0.00, 4.76, 9.57, 14.29, 19.06, 23.69, 28.39, 33.00, 37.60, 42.19,
+              46.83, 51.36, 56.03, 60.57, 65.20, 69.74]
+
+
+def default_params(rate_mhz=625):
+    if rate_mhz not in (625, 500):
+        raise ModelError(f"rate {rate_mhz} MHz: 625 or 500")
+    return Params(
+        corner="tt",
+        source="typed in from the third clean-clone CI run at tt (loop, ring, divsel and tdc benches, schematic)",
+        ref_hz=rate_mhz * 1e6 / DIVIDE,
+        band_points=dict(_TT_BANDS),
+        dac_gain=1.071e-3 if rate_mhz == 625 else 1.20e-3,
+        dac_curve=-9.1e-7,
+        dac_delay_s=4.28e-9,
+        inject_delay_s=1.05e-9,
+        dac_tau_s=2.1e-9,
+        tdc_steps_s=[[value * 1e-12 for value in row] for row in _TT_STEPS_PS],
+        tdc_base_s=-61.69e-12,
+        ofs_table_s=[value * 1e-12 for value in _TT_OFS_PS],
+        inj_offset_s=-4.14e-12,
+        tied_skew_s=-0.40e-12)

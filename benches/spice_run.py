@@ -37,17 +37,31 @@ def environment():
 
 def run(folder, name, deck):
     """Run one deck in batch mode in folder and return its log; any failure raises BenchError."""
+    return run_timed(folder, name, deck)[0]
+
+
+def run_timed(folder, name, deck):
+    """As run(), and also the user and system CPU seconds of that ngspice process alone.
+
+    The time is the child's own, so runs in parallel threads do not count each other's.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    with open(folder / f"{name}.out", "w+") as output:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                 stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        log = output.read()
+    (folder / f"{name}.out").unlink()
 
     # Batch runs print a progress line a time point; keep the rest
     log = "\n".join(line for line in log.split("\n") if not line.startswith(" Reference value"))
     (folder / f"{name}.log").write_text(log)
     found = FAILURES.findall(log)
-    if done.returncode != 0 or found:
-        raise BenchError(f"ngspice failed on {name}.sp ({done.returncode}): {found[:2]}; see {folder / name}.log")
-    return log
+    if child.returncode != 0 or found:
+        raise BenchError(f"ngspice failed on {name}.sp ({child.returncode}): {found[:2]}; see {folder / name}.log")
+    return log, usage.ru_utime + usage.ru_stime

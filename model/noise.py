@@ -1,0 +1,196 @@
+"""Random jitter of the locked loop from its noise sources, shaped by the linearised loop.
+
+The output time error x is taken at every output edge. With injection, frame n starts at the
+injected edge (error r[n]) and edge m of the frame carries the cycles before it:
+
+    x[8n + m] = r[n] + sum over i < m of (p[8n + i] + u[n, i]) + y[8n + m]
+
+p is the ring's period noise (its own devices and the DAC and bias current), u the DAC's
+correction, which the TDC's reading of e[n] = r[n] + sum of p and u - r[n + 1] + v[n] drives
+through the integral filter, and y the white noise that the output buffer adds to each edge.
+Sources are drawn from seeded generators, run through these equations one at a time, and the
+spectrum of x is integrated from 10 kHz to half the output frequency. The sources are
+independent, so their variances add.
+"""
+import dataclasses
+import math
+
+import numpy as np
+from scipy import signal
+
+LOW_HZ = 10e3
+FRAMES = 1 << 16
+SEGMENT_FRAMES = 1 << 13         # 65,536 edges a segment, under 10 kHz a bin at both rates
+SEED = 7
+
+
+class NoiseError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Sources:
+    ring_white_s2: float             # variance of one cycle's period from the ring's white noise
+    ring_flicker_s2: float           # K of the period's flicker spectrum K / f (s^2)
+    control_hz: list                 # frequencies of the control path's period spectrum
+    control_psd: list                # one-sided spectrum of a cycle's period from DAC and bias (s^2/Hz)
+    tdc_noise_s: float               # rms noise of one TDC reading
+    lsb_s: float                     # TDC step, whose quantisation counts as white noise
+    edge_s: float                    # rms white noise that the output buffer adds to every edge
+    inject_s: float                  # rms noise of the injected edge (REF path and mux branch)
+
+    def check(self):
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if field.name.startswith("control"):
+                array = np.asarray(value, dtype=float)
+                if array.ndim != 1 or not np.all(np.isfinite(array)) or np.any(array < 0):
+                    raise NoiseError(f"{field.name} must be finite and not negative")
+            elif value is None or not math.isfinite(value) or value < 0:
+                raise NoiseError(f"{field.name} = {value!r}: a number not below zero is needed")
+        if len(self.control_hz) != len(self.control_psd):
+            raise NoiseError("control_hz and control_psd differ in length")
+        if len(self.control_hz) and np.any(np.diff(self.control_hz) <= 0):
+            raise NoiseError("control_hz must rise")
+
+
+# SPECTRA
+
+def integrate(frequency, psd, low=LOW_HZ, high=None):
+    """rms of a one-sided spectrum (units^2/Hz) over low..high, by the trapezoid rule."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequency.shape != psd.shape or frequency.ndim != 1 or len(frequency) < 2:
+        raise NoiseError("frequency and spectrum must be vectors of one length, two points at least")
+    if not np.all(np.isfinite(psd)) or np.any(psd < 0):
+        raise NoiseError("the spectrum must be finite and not negative")
+    high = frequency[-1] if high is None else high
+    keep = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(keep) < 2:
+        raise NoiseError(f"fewer than two points between {low:g} and {high:g} Hz")
+    return float(math.sqrt(np.trapezoid(psd[keep], frequency[keep])))
+
+
+def phase_noise_dbc(psd_s2, carrier_hz):
+    """Single-sideband phase noise (dBc/Hz) of a time-error spectrum (s^2/Hz)."""
+    return 10 * np.log10((2 * np.pi * carrier_hz) ** 2 * np.asarray(psd_s2) / 2)
+
+
+def shaped(count, rate, psd, generator):
+    """A sequence at rate (Hz) whose one-sided spectrum is psd(f), f > 0."""
+    white = generator.standard_normal(count)
+    spectrum = np.fft.rfft(white)
+    frequency = np.fft.rfftfreq(count, 1 / rate)
+    gain = np.zeros_like(frequency)
+    gain[1:] = np.sqrt(np.maximum(psd(frequency[1:]), 0) * rate / 2)
+    return np.fft.irfft(spectrum * gain, count)
+
+
+def log_interpolator(frequency, psd):
+    """psd(f) interpolated in log-log, held flat beyond the ends."""
+    frequency = np.asarray(frequency, dtype=float)
+    level = np.log(np.maximum(np.asarray(psd, dtype=float), 1e-60))
+
+    def value(f):
+        return np.exp(np.interp(np.log(f), np.log(frequency), level))
+    return value
+
+
+# LOOP IN THE TIME DOMAIN
+
+def cycle_shares(params, cycles=8):
+    """Settled share of a new DAC code in each cycle of its first frame."""
+    period = 1 / (params.ref_hz * cycles)
+    start = params.dac_delay_s - params.inject_delay_s
+    tau = params.dac_tau_s
+    grid = np.linspace(0, cycles * period, cycles * 400 + 1)
+    settled = np.where(grid > start, 1 - np.exp(-(grid - start) / tau) if tau > 0 else 1.0, 0.0)
+    return np.array([settled[k * 400:(k + 1) * 400 + 1].mean() for k in range(cycles)])
+
+
+def output_error(loop, shares, period_noise, inject_noise, reading_noise, edge_noise):
+    """Time error at every output edge (s) for given noise sequences.
+
+    period_noise and edge_noise are (frames, 8), inject_noise (frames + 1) and reading_noise
+    (frames) arrays. loop is a model.loop.Loop, whose extra_frames delay the DAC further.
+    """
+    frames, cycles = period_noise.shape
+    gain = loop.ki / loop.lsb_s
+    code = loop.code_period_s
+    total = float(np.sum(shares))
+    extra = loop.extra_frames
+    # e[n] = s[n] - code * (total * d[n-1-extra] + (cycles - total) * d[n-2-extra]), d += gain * e
+    driven = period_noise.sum(axis=1) + inject_noise[:-1] - inject_noise[1:] + reading_noise
+    denominator = np.zeros(3 + extra)
+    denominator[0] = 1
+    denominator[1] = -1
+    denominator[1 + extra] += gain * code * total
+    denominator[2 + extra] += gain * code * (cycles - total)
+    dac = signal.lfilter([gain], denominator, driven)
+    late = np.concatenate((np.zeros(2 + extra), dac))
+    newer = late[1:frames + 1]
+    older = late[:frames]
+    correction = -code * (older[:, None] + shares[None, :] * (newer - older)[:, None])
+    ramp = np.cumsum(period_noise + correction, axis=1)
+    ramp = np.concatenate((np.zeros((frames, 1)), ramp[:, :-1]), axis=1)
+    return (inject_noise[:-1, None] + ramp + edge_noise).ravel()
+
+
+def spectrum(error, rate):
+    """One-sided spectrum of the edge time error (s^2/Hz), with bins under 10 kHz."""
+    segment = SEGMENT_FRAMES * 8
+    if len(error) < 2 * segment:
+        raise NoiseError(f"{len(error)} edges: at least {2 * segment} are needed")
+    return signal.welch(error, fs=rate, window="hann", nperseg=segment, noverlap=segment // 2,
+                        detrend="constant")
+
+
+def contributions(loop, params, sources, frames=FRAMES, seed=SEED):
+    """rms jitter (s) of each source and the total, integrated from 10 kHz to half the output rate.
+
+    Returns a dict: ring, control, tdc, edges (buffer and injected edge) and total, each in
+    seconds, and "spectrum": (frequency, total one-sided spectrum).
+    """
+    sources.check()
+    cycles = params.divide
+    rate = params.ref_hz * cycles
+    shares = cycle_shares(params, cycles)
+    generator = np.random.default_rng(seed)
+    count = frames * cycles
+    zero_cycles = np.zeros((frames, cycles))
+    zero_frames = np.zeros(frames)
+    zero_edges = np.zeros(frames + 1)
+
+    ring = math.sqrt(sources.ring_white_s2) * generator.standard_normal(count)
+    if sources.ring_flicker_s2 > 0:
+        ring = ring + shaped(count, rate, lambda f: sources.ring_flicker_s2 / f, generator)
+    if len(sources.control_hz):
+        control = shaped(count, rate, log_interpolator(sources.control_hz, sources.control_psd), generator)
+    else:
+        control = np.zeros(count)
+    reading = math.sqrt(sources.tdc_noise_s ** 2 + sources.lsb_s ** 2 / 12) * generator.standard_normal(frames)
+    edges = sources.edge_s * generator.standard_normal((frames, cycles))
+    inject = sources.inject_s * generator.standard_normal(frames + 1)
+
+    cases = {
+        "ring": (ring.reshape(frames, cycles), zero_edges, zero_frames, zero_cycles),
+        "control": (control.reshape(frames, cycles), zero_edges, zero_frames, zero_cycles),
+        "tdc": (zero_cycles, zero_edges, reading, zero_cycles),
+        "edges": (zero_cycles, inject, zero_frames, edges),
+    }
+    found, total_psd = {}, None
+    for name, sequences in cases.items():
+        error = output_error(loop, shares, *sequences)
+        frequency, psd = spectrum(error, rate)
+        found[name] = integrate(frequency, psd, LOW_HZ, rate / 2)
+        total_psd = psd if total_psd is None else total_psd + psd
+    found["total"] = math.sqrt(sum(found[name] ** 2 for name in cases))
+    found["spectrum"] = (frequency, total_psd)
+    return found
+
+
+def figure_of_merit(jitter_s, power_w):
+    """10 log10((rj / 1 s)^2 * P / 1 mW)."""
+    if not jitter_s > 0 or not power_w > 0:
+        raise NoiseError(f"jitter {jitter_s!r} s and power {power_w!r} W must be positive")
+    return 10 * math.log10(jitter_s ** 2 * power_w / 1e-3)

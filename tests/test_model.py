@@ -1,0 +1,258 @@
+import json
+import math
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT))
+from model import frames, loop, noise  # noqa: E402
+
+TRIM = [8, 8, 9, 8, 9, 8, 9, 8]
+
+
+@pytest.fixture
+def params():
+    return frames.default_params(625)
+
+
+# PARAMETERS
+
+def test_json_round_trip(params, tmp_path):
+    path = tmp_path / "params.json"
+    params.to_json(path)
+    again = frames.Params.from_json(path)
+    assert again.to_dict() == params.to_dict()
+    assert again.period(46, 32) == params.period(46, 32)
+
+
+def test_missing_or_garbled_parameters_fail(params, tmp_path):
+    data = params.to_dict()
+    del data["dac_tau_s"]
+    with pytest.raises(frames.ModelError):
+        frames.Params.from_dict(data)
+    path = tmp_path / "bad.json"
+    path.write_text("{ not json")
+    with pytest.raises(frames.ModelError):
+        frames.Params.from_json(path)
+    with pytest.raises(frames.ModelError):
+        params.replace(dac_gain=-1e-3)
+    with pytest.raises(frames.ModelError):
+        params.replace(ref_hz=float("nan"))
+    with pytest.raises(frames.ModelError):
+        params.replace(band_points={"3": 500e6, "9": 450e6})
+
+
+def test_band_interpolation_is_geometric(params):
+    between = params.band_frequency(8)
+    assert between == pytest.approx(math.sqrt(355.1e6 * 417.5e6), rel=1e-9)
+    assert params.frequency(46, 32) == pytest.approx(625e6)
+    assert params.frequency(46, 63) > params.frequency(46, 0)
+
+
+def test_thresholds_follow_trim_and_offset(params):
+    levels = params.thresholds(TRIM, 16)
+    assert levels[0] == pytest.approx(-61.69e-12)
+    assert levels[1] - levels[0] == pytest.approx(14.45e-12)
+    assert levels == sorted(levels)
+    shifted = params.thresholds(TRIM, 18)
+    assert shifted[4] - levels[4] == pytest.approx(9.57e-12)
+    assert params.code(1e-9, TRIM, 16) == 4
+    assert params.code(-1e-9, TRIM, 16) == -4
+    with pytest.raises(frames.ModelError):
+        params.thresholds(TRIM[:7], 16)
+    with pytest.raises(frames.ModelError):
+        params.thresholds(TRIM, 32)
+
+
+# PLANT
+
+def test_injected_frame_error(params):
+    plant = frames.Plant(params)
+    plant.prime(46, 40)
+    plant.frame(46, 40, TRIM, 16, 1, 0)
+    expected = 8 * params.period(46, 40) - 1 / params.ref_hz + params.inj_offset_s
+    assert plant.last_d == pytest.approx(expected, abs=1e-16)
+    # a faster ring reads negative, so the filter lowers the DAC code
+    assert expected < 0
+
+
+def test_new_code_acts_by_its_share(params):
+    plant = frames.Plant(params)
+    plant.prime(46, 30)
+    _, _, period = plant.frame(46, 34, TRIM, 16, 1, 0)
+    old, new = params.period(46, 30), params.period(46, 34)
+    assert period == pytest.approx(old + params.share() * (new - old))
+    assert 0.4 < params.share() < 0.8
+    _, _, period = plant.frame(46, 34, TRIM, 16, 1, 0)
+    assert period == pytest.approx(new)
+
+
+def test_free_running_reading_walks_modulo_period(params):
+    plant = frames.Plant(params, seed=3)
+    plant.prime(46, 16)
+    seen = []
+    for _ in range(2000):
+        plant.frame(46, 16, TRIM, 16, 0, 0)
+        seen.append(plant.last_d)
+    period = params.period(46, 16)
+    assert max(seen) <= period / 2 and min(seen) >= -period / 2
+    counts = np.histogram(seen, bins=8, range=(-period / 2, period / 2))[0]
+    assert counts.min() > 150
+
+
+def test_tie_reads_the_tied_skew(params):
+    plant = frames.Plant(params)
+    q, q_cal, _ = plant.frame(46, 32, TRIM, 16, 0, 1)
+    assert plant.last_d == params.tied_skew_s
+    assert frames.ones(q) - 4 == params.code(params.tied_skew_s, TRIM, 16)
+    assert q_cal == 0
+
+
+def test_ideal_calibration(params):
+    assert frames.ideal_trim(params) == TRIM
+    ofs = frames.ideal_ofs(params, TRIM)
+    levels = params.thresholds(TRIM, ofs)
+    centre = (levels[3] + levels[4]) / 2
+    assert abs(centre - params.tied_skew_s) < 5e-12
+
+
+# CLOSED LOOP
+
+def test_loop_settles_from_either_side(params):
+    for start in (26, 38):
+        found = frames.simulate(params, 80, 46, start)
+        assert all(abs(code) <= 1 for code in found["codes"][-20:])
+        assert abs(found["dac"][-1] - 32) <= 2
+
+
+def test_loop_with_the_sign_swapped_runs_away(params):
+    found = frames.simulate(params, 80, 46, 30, ki=-4)
+    assert found["dac"][-1] in (0, 63)
+
+
+def test_phase_step_reads_in_one_frame(params):
+    calm = frames.simulate(params, 20, 46, 32)
+    stepped = frames.simulate(params, 20, 46, 32, ref_steps={10: 30e-12})
+    assert stepped["errors_s"][10] - calm["errors_s"][10] == pytest.approx(-30e-12)
+    assert stepped["errors_s"][:10] == calm["errors_s"][:10]
+
+
+def test_follow_matches_the_first_frame(params):
+    state = dict(band=46, dac=33, acc_frac=8, trim=TRIM, ofs=17, error_s=-3.5e-12)
+    errors = frames.follow(params, state, 10, ref_steps={4: 30e-12})
+    assert errors[0] == pytest.approx(-3.5e-12)
+    with pytest.raises(frames.ModelError):
+        frames.follow(params, {k: v for k, v in state.items() if k != "ofs"}, 10)
+
+
+# LINEAR LOOP
+
+def test_bandwidth_matches_closed_forms():
+    for gain in (0.1, 0.2, 0.3):
+        code = gain * 15e-12 / (0.25 * 8)
+        plain = loop.Loop(78.125e6, code, 15e-12, 0.25, 1.0)
+        assert plain.bandwidth() == pytest.approx(loop.first_order_bandwidth(gain, 78.125e6), rel=1e-3)
+        late = loop.Loop(78.125e6, code, 15e-12, 0.25, 1.0, extra_frames=1)
+        assert late.bandwidth() == pytest.approx(loop.one_frame_late_bandwidth(gain, 78.125e6), rel=1e-3)
+
+
+def test_a_frame_of_latency_moves_the_bandwidth_as_computed():
+    plain = loop.Loop(78.125e6, 1.5e-12, 15e-12, 0.25, 1.0)
+    late = loop.Loop(78.125e6, 1.5e-12, 15e-12, 0.25, 1.0, extra_frames=1)
+    assert plain.bandwidth() == pytest.approx(2.786e6, rel=2e-3)
+    assert late.bandwidth() == pytest.approx(3.857e6, rel=2e-3)
+
+
+def test_doubled_gain_is_seen():
+    single = loop.Loop(78.125e6, 1.5e-12, 15e-12, 0.25, 0.6)
+    double = loop.Loop(78.125e6, 3.0e-12, 15e-12, 0.25, 0.6)
+    assert double.gain == pytest.approx(2 * single.gain)
+    assert double.bandwidth() > 1.7 * single.bandwidth()
+
+
+def test_swapped_sign_or_missing_input_fails():
+    with pytest.raises(loop.LoopError):
+        loop.Loop(78.125e6, -1.5e-12, 15e-12, 0.25, 0.6)
+    with pytest.raises(loop.LoopError):
+        loop.Loop(78.125e6, None, 15e-12, 0.25, 0.6)
+    with pytest.raises(loop.LoopError):
+        loop.Loop(78.125e6, 1.5e-12, 15e-12, 0.25, 1.4)
+    with pytest.raises(loop.LoopError):
+        loop.Loop(78.125e6, 40e-12, 15e-12, 0.5, 0.6).bandwidth()
+
+
+def test_default_loop_near_the_plan(params):
+    found = loop.from_params(params, 46, 32)
+    assert 0.15 < found.gain < 0.3
+    assert 2.5e6 < found.bandwidth() < 4.5e6
+
+
+# NOISE
+
+def test_integration_of_a_flat_spectrum():
+    frequency = np.linspace(0, 1e9, 1001)
+    psd = np.full_like(frequency, 4e-30)
+    assert noise.integrate(frequency, psd, 0, 1e9) == pytest.approx(math.sqrt(4e-30 * 1e9))
+    assert noise.integrate(frequency, psd, 250e6, 500e6) == pytest.approx(math.sqrt(4e-30 * 250e6))
+
+
+def test_integration_of_one_over_f():
+    frequency = np.logspace(4, 8, 20001)
+    psd = 1e-28 / frequency
+    assert noise.integrate(frequency, psd) == pytest.approx(math.sqrt(1e-28 * math.log(1e4)), rel=1e-4)
+
+
+def test_integration_rejects_bad_spectra():
+    with pytest.raises(noise.NoiseError):
+        noise.integrate([1.0, 2.0], [1.0])
+    with pytest.raises(noise.NoiseError):
+        noise.integrate([1.0, 2.0, 3.0], [1.0, float("nan"), 1.0], 0)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate([1.0, 2.0, 3.0], [1.0, -1.0, 1.0], 0)
+
+
+def test_shaped_noise_has_its_spectrum():
+    generator = np.random.default_rng(1)
+    sequence = noise.shaped(1 << 18, 1e9, lambda f: np.full_like(f, 2e-30), generator)
+    assert np.std(sequence) == pytest.approx(math.sqrt(2e-30 * 0.5e9), rel=0.02)
+
+
+def quiet(lsb):
+    return noise.Sources(ring_white_s2=0.0, ring_flicker_s2=0.0, control_hz=[], control_psd=[], tdc_noise_s=0.0,
+                         lsb_s=lsb, edge_s=0.0, inject_s=0.0)
+
+
+def test_white_edge_noise_comes_through_whole(params):
+    linear = loop.from_params(params, 46, 32)
+    sources = quiet(1e-15)
+    sources.edge_s = 2e-12
+    found = noise.contributions(linear, params, sources)
+    # Welch's Hann window and the bins under 10 kHz take a few per mille
+    assert found["edges"] == pytest.approx(2e-12, rel=0.02)
+
+
+def test_ring_white_noise_accumulates_over_the_frame(params):
+    linear = loop.from_params(params, 46, 32)
+    sources = quiet(1e-15)
+    sources.ring_white_s2 = 1e-24
+    found = noise.contributions(linear, params, sources)
+    # edges 0..7 of a frame carry 0..7 cycles: mean variance 3.5 cycles
+    assert found["ring"] == pytest.approx(math.sqrt(3.5) * 1e-12, rel=0.1)
+
+
+def test_missing_source_fails(params):
+    linear = loop.from_params(params, 46, 32)
+    sources = quiet(15e-12)
+    sources.tdc_noise_s = None
+    with pytest.raises(noise.NoiseError):
+        noise.contributions(linear, params, sources)
+
+
+def test_figure_of_merit():
+    assert noise.figure_of_merit(1e-12, 1e-3) == pytest.approx(-240.0)
+    assert noise.figure_of_merit(10e-12, 2e-3) == pytest.approx(-220 + 10 * math.log10(2))
+    with pytest.raises(noise.NoiseError):
+        noise.figure_of_merit(0.0, 1e-3)

@@ -3,7 +3,7 @@ CONFIG := signoff/gemline.toml
 PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl loop ring tdc divsel logic test pytest signoff pending plots readme clean
+.PHONY: all build rtl loop ring tdc divsel model logic test pytest signoff pending plots readme clean
 
 all: build
 
@@ -21,8 +21,15 @@ build/rtl/loop_logic.vvp: $(RTL) benches/loop_logic.sv
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import cosim; cosim.write_preset('$(@D)', 32, 16, [8] * 8, 16, 4); cosim.compile_logic('$(@D)')"
 
 # BENCHES AT THE TYPICAL CORNER
-loop ring tdc divsel logic:
-	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+# The bench's own log is followed while signoff runs it, so that its progress shows.
+ring tdc divsel model loop logic:
+	@echo "$@ bench at tt: $(SIGNOFF) sim $(CONFIG) $@ --corner tt --out build/sim/$@"
+	@rm -rf build/sim/$@; \
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --out build/sim/$@ & pid=$$!; \
+	log=build/sim/$@/spec/$@/tt/command.log; \
+	while [ ! -f $$log ] && kill -0 $$pid 2>/dev/null; do sleep 2; done; \
+	[ -f $$log ] && tail -n +1 --pid=$$pid -f $$log & \
+	wait $$pid
 
 # TESTS AND SIGN-OFF
 test: build pytest signoff

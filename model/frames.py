@@ -57,9 +57,11 @@ class Params:
 
         d = 8 * T_frame - T_ref + inj_offset_s
 
-    and with cal_tie high it reads tied_skew_s. A new DAC code reaches the DAC dac_delay_s after
-    the REF edge, settles through the mirrors with time constant dac_tau_s, and the frame starts
-    at the injected edge, inject_delay_s after REF.
+    and with cal_tie high it reads tied_skew_s. The model bench fits inj_offset_s to the core's
+    injected frames, so it holds stop minus start with the edges coincident at out and also what
+    the core's loads and the injection change in the frame against the free ring. A new DAC code
+    reaches the DAC dac_delay_s after the REF edge, settles through the mirrors with time
+    constant dac_tau_s, and the frame starts at the injected edge, inject_delay_s after REF.
     """
     corner: str
     source: str
@@ -81,6 +83,17 @@ class Params:
 
     def __post_init__(self):
         self.band_points = {int(band): float(hz) for band, hz in self.band_points.items()}
+        try:
+            self.tdc_steps_s = [[float(value) for value in row] for row in self.tdc_steps_s]
+            self.ofs_table_s = [float(value) for value in self.ofs_table_s]
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"TDC tables: {error}")
+        for name in ("ref_hz", "dac_gain", "dac_curve", "dac_delay_s", "inject_delay_s", "dac_tau_s", "tdc_base_s",
+                     "inj_offset_s", "tied_skew_s", "tdc_noise_s"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)):
+                raise ModelError(f"{name} = {value!r} is not a number")
+            setattr(self, name, float(value))
         self.check()
         self._bands = sorted(self.band_points)
         self._periods = {}
@@ -105,10 +118,9 @@ class Params:
         if len(self.ofs_table_s) != OFS_CODES:
             raise ModelError("ofs_table_s must hold 32 offset codes")
         for name in ("dac_delay_s", "inject_delay_s", "dac_tau_s", "tdc_base_s", "inj_offset_s", "tied_skew_s",
-                     "tdc_noise_s"):
-            value = getattr(self, name)
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ModelError(f"{name} = {value!r} is not a number")
+                     "tdc_noise_s", "dac_curve"):
+            if not math.isfinite(getattr(self, name)):
+                raise ModelError(f"{name} is not finite")
         if self.dac_tau_s < 0 or self.tdc_noise_s < 0:
             raise ModelError("dac_tau_s and tdc_noise_s cannot be negative")
 

@@ -44,6 +44,7 @@ module loop_logic (
     ) dut (
         .clk_ref   (clk_ref),
         .rst_n     (rst_n),
+        .rate_sel  (1'b0),
         .tdc_q     (din[7:0]),
         .tdc_cal   (din[8]),
         .div_clk   (div_clk),

@@ -5,6 +5,7 @@ module reset_test;
 
     logic        clk_ref   = 1'b0;
     logic        rst_n;
+    logic        rate_sel  = 1'b0;
     logic [7:0]  tdc_q     = 8'h0F;
     logic        tdc_cal   = 1'b0;
     logic        div_clk   = 1'b0;
@@ -15,7 +16,7 @@ module reset_test;
     logic [5:0]  band;
     logic [5:0]  dac;
     logic [31:0] trim;
-    logic [3:0]  ofs;
+    logic [4:0]  ofs;
     logic        inj_en;
     logic        cal_tie;
     logic        locked;

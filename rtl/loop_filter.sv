@@ -5,6 +5,8 @@ module loop_filter (
     input  logic              enable,
     input  logic              load,
     input  logic [5:0]        load_code,
+    input  logic              shift,      // band step: acc moved by whole codes
+    input  logic signed [6:0] shift_codes,
     input  logic [3:0]        ki,         // gain in sixteenths, 1 .. 8
     input  logic signed [3:0] code,
     output logic [5:0]        dac,
@@ -18,7 +20,7 @@ module loop_filter (
     logic signed [11:0] step;
     logic signed [11:0] sum;
 
-    assign step = code * $signed({1'b0, ki});
+    assign step = shift ? $signed({shift_codes[6], shift_codes, 4'd0}) : code * $signed({1'b0, ki});
     assign sum  = $signed({2'b00, acc}) + step;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -26,7 +28,7 @@ module loop_filter (
             acc <= {6'd32, HALF};
         else if (load)
             acc <= {load_code, HALF};
-        else if (enable) begin
+        else if (enable || shift) begin
             if (sum < 0)
                 acc <= 10'd0;
             else if (sum > 12'sd1023)

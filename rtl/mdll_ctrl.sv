@@ -4,10 +4,12 @@ module mdll_ctrl #(
     parameter logic [5:0]  DAC_RESET  = 6'd32,
     parameter logic [3:0]  KI_RESET   = 4'd4,
     parameter logic [31:0] TRIM_RESET = 32'h88888888,
-    parameter logic [4:0]  OFS_RESET  = 5'd16
+    parameter logic [4:0]  OFS_RESET  = 5'd16,
+    parameter int          CAL_FRAMES_LOG2 = 17  // code-density frames in each pass
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
+    input  logic        rate_sel,         // 0: 78.125 MHz reference, 1: 62.5 MHz
     input  logic [7:0]  tdc_q,
     input  logic        tdc_cal,
     input  logic        div_clk,
@@ -25,22 +27,71 @@ module mdll_ctrl #(
     output logic        cal_fail,
     output logic        ref_lost
 );
-    typedef enum logic [1:0] {
-        S_RESET = 2'd0,
-        S_LOCK  = 2'd1,
-        S_TRACK = 2'd2
+    typedef enum logic [2:0] {
+        S_IDLE   = 3'd0,
+        S_BAND   = 3'd1,
+        S_STEP   = 3'd2,
+        S_OFFSET = 3'd3,
+        S_LOCK   = 3'd4,
+        S_TRACK  = 3'd5
     } state_t;
 
     state_t             state;
+    logic               entering;         // holds the engines at their start for one cycle
+    logic               full_cal;         // the next band search goes on to calibration
+    logic               inj_armed;
     logic signed [3:0]  code;
+    logic [3:0]         dac_frac;
+    logic [5:0]         filter_dac;
+    logic               loop_on;
+    logic               lock_flag;
+    logic               lock_entry;
+    logic               filter_load;
+    logic [5:0]         engine_dac;
+
     logic [5:0]         band_preset;
     logic [5:0]         dac_preset;
     logic [3:0]         ki;
     logic [31:0]        trim_preset;
     logic [4:0]         ofs_preset;
     logic               preset_entry;
-    logic [3:0]         dac_frac;
-    logic               loop_on;
+    logic               cold_start;
+    logic               relock;
+    logic               stop;
+    logic               auto_relock;
+    logic               recalibrate;
+
+    logic               count_start;
+    logic               count_done;
+    logic [11:0]        count;
+    logic               search_count_start;
+    logic               search_count_long;
+    logic               search_band_write;
+    logic [5:0]         search_band;
+    logic [5:0]         search_dac;
+    logic               search_done;
+    logic [11:0]        band_count;
+    logic [5:0]         search_step;
+    logic               cal_count_start;
+    logic               trim_write;
+    logic [31:0]        trim_value;
+    logic               ofs_write;
+    logic [4:0]         ofs_value;
+    logic [5:0]         cal_dac;
+    logic               dither;
+    logic               cal_tie_engine;
+    logic               step_done;
+    logic               offset_done;
+    logic               step_fail;
+    logic               band_up;
+    logic               band_down;
+    logic               shift;
+    logic signed [6:0]  shift_codes;
+    logic               track_lost;
+    logic [5:0]         step_codes;
+    logic               ref_lost_sync;
+    logic               ref_returned;
+    logic               takeover;
 
     // REGISTERS
     ctrl_regs #(
@@ -62,69 +113,231 @@ module mdll_ctrl #(
         .trim_preset  (trim_preset),
         .ofs_preset   (ofs_preset),
         .preset_entry (preset_entry),
+        .cold_start   (cold_start),
+        .relock       (relock),
+        .stop         (stop),
+        .auto_relock  (auto_relock),
+        .recalibrate  (recalibrate),
+        .band_result  (search_done && state == S_BAND),
+        .cal_result   (offset_done && state == S_OFFSET),
         .locked       (locked),
         .cal_fail     (cal_fail),
-        .ref_lost     (ref_lost),
+        .ref_lost     (ref_lost_sync),
+        .lock_lost    (track_lost),
+        .ref_returned (ref_returned),
         .state        (state),
+        .band         (band),
+        .trim         (trim),
+        .ofs          (ofs),
         .dac          (dac),
-        .dac_frac     (dac_frac)
+        .dac_frac     (dac_frac),
+        .step_codes   (step_codes)
     );
 
     // SEQUENCER
+    // Commands and losses take over from whatever the sequence was doing.
+    assign takeover   = preset_entry | cold_start | relock | stop | ref_returned | track_lost;
+    assign lock_entry = !takeover && ((state == S_BAND && search_done && !full_cal)
+                                      || (state == S_OFFSET && offset_done));
+
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            state  <= S_RESET;
-            inj_en <= 1'b0;
-            band   <= 6'd32;
-            trim   <= {8{4'd8}};
-            ofs    <= 5'd16;
-        end else if (preset_entry) begin
-            state  <= S_LOCK;
-            inj_en <= 1'b1;
-            band   <= band_preset;
-            trim   <= trim_preset;
-            ofs    <= ofs_preset;
+            state     <= S_BAND;
+            entering  <= 1'b0;
+            full_cal  <= 1'b1;
+            inj_armed <= 1'b0;
+            cal_fail  <= 1'b0;
+            band      <= 6'd32;
+            trim      <= {8{4'd8}};
+            ofs       <= 5'd16;
         end else begin
-            case (state)
-                S_LOCK:  if (locked)  state <= S_TRACK;
-                S_TRACK: if (!locked) state <= S_LOCK;
-                default: ;
-            endcase
+            entering <= takeover;
+
+            if (state == S_BAND && search_band_write)
+                band <= search_band;
+            if (state == S_TRACK && band_up)
+                band <= band + 6'd1;
+            if (state == S_TRACK && band_down)
+                band <= band - 6'd1;
+            if (state == S_STEP && trim_write)
+                trim <= trim_value;
+            if (state == S_OFFSET && ofs_write)
+                ofs <= ofs_value;
+
+            if (preset_entry) begin
+                state     <= S_LOCK;
+                inj_armed <= 1'b1;
+                full_cal  <= 1'b0;
+                band      <= band_preset;
+                trim      <= trim_preset;
+                ofs       <= ofs_preset;
+            end else if (cold_start) begin
+                state     <= S_BAND;
+                inj_armed <= 1'b0;
+                full_cal  <= 1'b1;
+                cal_fail  <= 1'b0;
+            end else if (stop) begin
+                state     <= S_IDLE;
+                inj_armed <= 1'b0;
+            end else if (relock || ref_returned || track_lost) begin
+                if (relock || auto_relock)
+                    state <= S_BAND;
+                else
+                    state <= S_IDLE;
+                inj_armed <= 1'b0;
+                full_cal  <= full_cal | recalibrate;
+            end else if (lock_entry) begin
+                state     <= S_LOCK;
+                inj_armed <= 1'b1;
+                full_cal  <= 1'b0;
+            end else begin
+                case (state)
+                    S_BAND:  if (search_done) state <= S_STEP;
+                    S_STEP:  if (step_done) begin
+                        if (step_fail) begin
+                            // injection stays off; a preset entry can still lock
+                            cal_fail <= 1'b1;
+                            state    <= S_IDLE;
+                        end else begin
+                            state    <= S_OFFSET;
+                            entering <= 1'b1;
+                        end
+                    end
+                    S_LOCK:  if (lock_flag) state <= S_TRACK;
+                    default: ;
+                endcase
+            end
         end
     end
 
-    assign loop_on = (state != S_RESET);
+    assign loop_on     = (state == S_LOCK || state == S_TRACK);
+    assign filter_load = preset_entry | lock_entry;
 
-    // FILTER AND LOCK
+    // FREQUENCY COUNTER
+    assign count_start = search_count_start | cal_count_start;
+
+    freq_counter counter (
+        .clk_ref     (clk_ref),
+        .div_clk     (div_clk),
+        .rst_n       (rst_n),
+        .start       (count_start),
+        .long_window (search_count_long && state == S_BAND),
+        .done        (count_done),
+        .count       (count)
+    );
+
+    // BAND SEARCH
+    band_search search (
+        .clk         (clk_ref),
+        .rst_n       (rst_n),
+        .run         (state == S_BAND && !entering),
+        .count_start (search_count_start),
+        .count_long  (search_count_long),
+        .count_done  (count_done),
+        .count       (count),
+        .band_write  (search_band_write),
+        .band_value  (search_band),
+        .dac_value   (search_dac),
+        .done        (search_done),
+        .band_count  (band_count),
+        .step_codes  (search_step)
+    );
+
+    // TDC CALIBRATION
+    tdc_cal #(
+        .FRAMES_LOG2 (CAL_FRAMES_LOG2)
+    ) calibration (
+        .clk         (clk_ref),
+        .rst_n       (rst_n),
+        .rate_sel    (rate_sel),
+        .run_step    (state == S_STEP && !entering),
+        .run_offset  (state == S_OFFSET && !entering),
+        .band_count  (band_count),
+        .code        (code),
+        .tdc_cal     (tdc_cal),
+        .count_start (cal_count_start),
+        .count_done  (count_done),
+        .count       (count),
+        .trim        (trim),
+        .trim_write  (trim_write),
+        .trim_value  (trim_value),
+        .ofs_write   (ofs_write),
+        .ofs_value   (ofs_value),
+        .dac_value   (cal_dac),
+        .dither      (dither),
+        .cal_tie     (cal_tie_engine),
+        .step_done   (step_done),
+        .offset_done (offset_done),
+        .fail        (step_fail)
+    );
+
+    // FILTER, LOCK AND TRACK
     tdc_code decode (
         .tdc_q (tdc_q),
         .code  (code)
     );
 
     loop_filter filter (
-        .clk       (clk_ref),
-        .rst_n     (rst_n),
-        .enable    (loop_on),
-        .load      (preset_entry),
-        .load_code (dac_preset),
-        .ki        (ki),
-        .code      (code),
-        .dac       (dac),
-        .frac      (dac_frac)
+        .clk         (clk_ref),
+        .rst_n       (rst_n),
+        .enable      (loop_on),
+        .load        (filter_load),
+        .load_code   (preset_entry ? dac_preset : 6'd32),
+        .shift       (shift && state == S_TRACK),
+        .shift_codes (shift_codes),
+        .ki          (ki),
+        .code        (code),
+        .dac         (filter_dac),
+        .frac        (dac_frac)
     );
 
-    // A preset entry restarts the count of good frames.
+    // A load restarts the count of good frames.
     lock_detect lock (
         .clk    (clk_ref),
         .rst_n  (rst_n),
-        .enable (loop_on && !preset_entry),
+        .enable (loop_on && !filter_load),
         .code   (code),
-        .locked (locked)
+        .locked (lock_flag)
     );
 
-    // Band search, calibration and the REF-activity check are not built, so
-    // their outputs are held at the levels that leave the loop untouched.
-    assign cal_tie  = 1'b0;
-    assign cal_fail = 1'b0;
-    assign ref_lost = 1'b0;
+    band_track track (
+        .clk         (clk_ref),
+        .rst_n       (rst_n),
+        .enable      (state == S_TRACK && !takeover),
+        .dac         (filter_dac),
+        .band        (band),
+        .code        (code),
+        .step_load   (search_done && state == S_BAND),
+        .step_init   (search_step),
+        .band_up     (band_up),
+        .band_down   (band_down),
+        .shift       (shift),
+        .shift_codes (shift_codes),
+        .lost        (track_lost),
+        .step_codes  (step_codes)
+    );
+
+    // LOSS OF REFERENCE
+    ref_monitor monitor (
+        .clk_ref   (clk_ref),
+        .div_clk   (div_clk),
+        .rst_n     (rst_n),
+        .ref_lost  (ref_lost),
+        .lost_sync (ref_lost_sync),
+        .returned  (ref_returned)
+    );
+
+    // OUTPUTS
+    always_comb begin
+        case (state)
+            S_BAND:           engine_dac = search_dac;
+            S_STEP, S_OFFSET: engine_dac = cal_dac;
+            default:          engine_dac = 6'd32;
+        endcase
+    end
+
+    assign dac     = loop_on ? filter_dac : {engine_dac[5:1], engine_dac[0] ^ dither};
+    assign cal_tie = (state == S_OFFSET) && cal_tie_engine;
+    assign inj_en  = inj_armed & ~ref_lost;
+    assign locked  = lock_flag & ~ref_lost;
 endmodule

@@ -22,6 +22,7 @@ FRAME_BENCH = r"""
 module frame_bench;
     logic        clk_ref   = 1'b0;
     logic        rst_n;
+    logic        rate_sel  = 1'b0;
     logic [7:0]  tdc_q     = 8'h0F;
     logic        tdc_cal   = 1'b0;
     logic        div_clk   = 1'b0;
@@ -270,7 +271,7 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 
 def test_reset_test_sees_a_missing_reset(tmp_path):
-    rtl = mutate(tmp_path, "mdll_ctrl.sv", "inj_en <= 1'b0;", "")
+    rtl = mutate(tmp_path, "loop_filter.sv", "acc <= {6'd32, HALF};", "acc <= acc;")
     result = logic_bench(tmp_path, rtl)
     assert result.returncode == 0, result.stderr
     count = [int(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith("x_outputs =")]

@@ -18,6 +18,7 @@ Every time is in seconds and every frequency in hertz. The API below is stable:
                                 the same, started from a transistor run's state
     ideal_trim(params), ideal_ofs(params, trim)
                                 the codes that a correct calibration reaches
+    lock_code(params, band)     the DAC code (not rounded) of zero injected frame error
 """
 import dataclasses
 import json
@@ -365,6 +366,24 @@ def follow(params, state, frames, ki=4, ref_steps=None, dac_steps=None):
         first = simulate(params, 1, **arguments)["errors_s"][0]
         offset = state["error_s"] - first
     return simulate(params, frames, error_offset_s=offset, **arguments)["errors_s"]
+
+
+def lock_code(params, band):
+    """The DAC code, not rounded, at which the injected frame error is zero in this band."""
+    def error(code):
+        return params.divide / params.frequency(band, code) - params.frame_period() + params.inj_offset_s
+
+    low, high = 0.0, 63.0
+    if error(low) * error(high) > 0:
+        raise ModelError(f"band {band} does not reach the lock point within DAC codes 0 to 63 "
+                         f"(frame errors {error(low) * 1e12:.1f} and {error(high) * 1e12:.1f} ps)")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if error(low) * error(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
 
 
 # CALIBRATION REFERENCES

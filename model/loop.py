@@ -99,7 +99,7 @@ class Loop:
 
 def from_params(params, band, dac, ki=4 / 16, trim=None, ofs=None, extra_frames=0):
     """The linear loop at a band and DAC code of a frames.Params set."""
-    from model import frames
+    from . import frames
 
     trim = trim if trim is not None else frames.ideal_trim(params)
     ofs = ofs if ofs is not None else frames.OFS_CENTRE

@@ -1,4 +1,3 @@
-import json
 import math
 import sys
 
@@ -117,6 +116,15 @@ def test_ideal_calibration(params):
     levels = params.thresholds(TRIM, ofs)
     centre = (levels[3] + levels[4]) / 2
     assert abs(centre - params.tied_skew_s) < 5e-12
+
+
+def test_lock_code_zeroes_the_frame_error(params):
+    code = frames.lock_code(params, 46)
+    assert 31 < code < 34
+    error = 8 / params.frequency(46, code) - 1 / params.ref_hz + params.inj_offset_s
+    assert abs(error) < 1e-15
+    with pytest.raises(frames.ModelError):
+        frames.lock_code(params, 20)
 
 
 # CLOSED LOOP

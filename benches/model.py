@@ -1,0 +1,715 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import dataclasses
+import importlib
+import importlib.util
+import math
+import os
+import re
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+
+import measure as waves  # noqa: E402
+import ring  # noqa: E402
+import spice_run  # noqa: E402
+import tdc  # noqa: E402
+from spice_run import BenchError  # noqa: E402
+
+
+def load_package():
+    """The package model/ under the name gemline_model.
+
+    This script is also called model, and whichever comes first on sys.path would hide the
+    other, so the package is loaded from its folder under a name of its own.
+    """
+    name = "gemline_model"
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, ROOT / "model" / "__init__.py",
+                                                      submodule_search_locations=[str(ROOT / "model")])
+        package = importlib.util.module_from_spec(spec)
+        sys.modules[name] = package
+        spec.loader.exec_module(package)
+    return [importlib.import_module(f"{name}.{part}") for part in ("frames", "loop", "noise")]
+
+
+frames, loop, noise = load_package()
+
+RATES = (625, 500)
+DIVIDE = 8
+KI = 4 / 16
+COARSE_BANDS = (0, 16, 32, 48, 63)
+NEAR = 2                        # bands measured either side of the first guess
+CENTRE = 32
+FIT_CODES = (0, 16, 48, 63)
+STEPS_PER_CYCLE = 50
+CYCLES = 12
+OFS_POINTS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+WORKERS = 2
+
+# core runs: tie for three frames, then injection
+FIRST_EDGE = 2e-9
+CORE_FRAMES = 8
+TIE_FRAMES = 3
+JUDGED = 3
+CORE_STEPS = 50
+LOAD_SIDE_UM = 4.6              # about 50 fF of MIM capacitor, the serializer's clock load
+CLOCK_TO_CODE = 0.35e-9         # logic's clock-to-output and the DAC's bit drivers, an allowance
+
+# impulse sensitivity and noise
+KICKS = 30                      # 10 a node
+KICK_SPACING = 3                # cycles between kicks
+KICK_LEAD = 10                  # cycles before the first kick
+KICK_CHARGE = 2e-15             # a few per cent of a node's swing charge
+KICK_WIDTH = 10e-12
+KICK_STEP = 10e-12
+PHASES = 16                     # bias points over a cycle for .noise
+KICK_VECTORS = ["out", "n1", "n2", "n3", "ring_in", "iring", "vpb"]
+KICK_NODES = {"n1": 3, "ring_in": 1, "out": 1}   # node and the stages it stands for
+FORCED = ("n1", "n2", "n3", "ring_in", "out", "iring", "vpb")
+# .noise needs an input source with an AC value; this one drives nothing
+NOISE_INPUT = ["Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1k noisy=0"]
+WHITE_HZ = 300e6
+FLICKER_HZ = 10e3
+NOISE_CODES = 4                 # DAC codes either side for the control gain
+TDC_STAGES = 12                 # transitions on both lines up to the zero bin
+BUFFER_STAGES = 2
+INJECT_STAGES = 6               # REF buffer, refs replica and mux branch
+
+LEDGER = {}                     # ngspice CPU seconds by run
+LEDGER_LOCK = threading.Lock()
+
+PORTS = (["ref", "clk"] + [f"band{bit}" for bit in range(6)] + [f"dac{bit}" for bit in range(6)]
+         + [f"t{cell}_{bit}" for cell in range(8) for bit in range(4)] + [f"o{bit}" for bit in range(5)]
+         + ["inj_en", "cal_tie"] + [f"q{bit}" for bit in range(8)] + ["q_cal", "div_clk", "clk_ref", "vdd", "vss"])
+
+
+@dataclasses.dataclass
+class Measurement:
+    params: dict                    # rate (MHz) -> frames.Params
+    lock: dict                      # rate -> (band, the fitted model's injected lock code, rounded)
+    free: dict                      # rate -> (band, the free ring's lock code, where the blocks were run)
+    power_w: dict                   # rate -> analog power in the injected core run
+    sources: dict                   # rate -> noise.Sources, when noise was measured
+    log: list
+    cpu_s: float
+
+
+# RING DECKS
+
+def ring_deck(env, title, control, probe=None, extra=()):
+    text = ring.deck(env, title, ring.static_band_pins(), control)
+    if probe is not None:
+        old = " vdd 0 ring_osc\n"
+        if old not in text:
+            raise BenchError("ring deck: the ring's instance line has changed")
+        text = text.replace(old, " vdd 0 " + " ".join(probe["ports"]) + " ring_osc_probe\n", 1)
+        text = text.replace(f".include {env['cells']}\n", f".include {env['cells']}\n.include {probe['path']}\n", 1)
+    if extra:
+        text = text.replace("\n.control\n", "\n" + "\n".join(extra) + "\n.control\n", 1)
+    return text
+
+
+def probe_subcircuit(env, folder):
+    """ring_osc again, with its inner stage nodes and the PMOS mirror gate as ports."""
+    text = Path(env["netlist"]).read_text()
+    found = re.search(r"(?ims)^\.subckt\s+ring_osc\s+([^\n]*)\n(.*?^\.ends[^\n]*)", text)
+    if not found:
+        raise BenchError("no ring_osc subcircuit in the netlist")
+    body = found.group(2)
+    inner = ("n1", "n2", "n3", "vpb")
+    for node in inner:
+        if not re.search(rf"\s{node}\s", body):
+            raise BenchError(f"ring_osc has no node {node}")
+    path = Path(folder) / "ring_osc_probe.spice"
+    path.write_text(f".subckt ring_osc_probe {found.group(1).strip()} {' '.join(inner)}\n{body}\n")
+    return {"path": path, "ports": inner}
+
+
+def simulate(folder, name, deck):
+    """Run one deck and book its ngspice CPU under its name."""
+    log, cpu = spice_run.run_timed(folder, name, deck)
+    with LEDGER_LOCK:
+        LEDGER[name] = LEDGER.get(name, 0.0) + cpu
+    return log
+
+
+def run_ring(env, folder, name, session, probe=None, extra=()):
+    simulate(folder, name, ring_deck(env, name, session.lines, probe, extra))
+
+
+def code_bits(code):
+    return ring.code_params(code)
+
+
+def band_bits(band):
+    return ring.band_params(band)
+
+
+def free_period(folder, name, level):
+    edges = ring.rises(Path(folder), name, level, least=6)[3:]
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def band_table(env, folder, points, name, period_guess):
+    session = ring.Session(folder)
+    for band, code in points:
+        period = period_guess(band)
+        session.run(f"{name}_{band}_{code}", {**band_bits(band), **code_bits(code), "sel_pin": 0, "ref_on": 0},
+                    CYCLES * period, period / STEPS_PER_CYCLE, ["v(out)"])
+    run_ring(env, folder, name, session)
+    level = env["vdd"] / 2
+    return {(band, code): 1 / free_period(folder, f"{name}_{band}_{code}", level) for band, code in points}
+
+
+def guess_band(table, target):
+    below = [band for band, hz in table.items() if hz <= target]
+    above = [band for band, hz in table.items() if hz > target]
+    if not below or not above:
+        raise BenchError(f"no band reaches {target / 1e6:.1f} MHz at DAC {CENTRE}: "
+                         + ", ".join(f"{band}:{hz / 1e6:.1f}" for band, hz in sorted(table.items())))
+    low, high = max(below), min(above)
+    share = math.log(target / table[low]) / math.log(table[high] / table[low])
+    return int(round(low + share * (high - low)))
+
+
+def bands(env, folder):
+    """Ring frequency at DAC 32 of the coarse bands and of the bands near both targets."""
+    coarse = band_table(env, folder, [(band, CENTRE) for band in COARSE_BANDS], "coarse", lambda band: 4.5e-9)
+    table = {band: hz for (band, _), hz in coarse.items()}
+    near = set()
+    for rate in RATES:
+        guess = guess_band(table, rate * 1e6)
+        near |= {band for band in range(guess - NEAR, guess + NEAR + 1) if 0 <= band < 64 and band not in table}
+
+    def estimate(band):
+        low = max(b for b in table if b <= band)
+        return 1 / table[low]
+
+    fine = band_table(env, folder, [(band, CENTRE) for band in sorted(near)], "fine", estimate)
+    table.update({band: hz for (band, _), hz in fine.items()})
+    return table
+
+
+def nearest_band(table, target):
+    return min(sorted(table), key=lambda band: abs(table[band] - target))
+
+
+def dac_fit(table):
+    """dac_gain and dac_curve from frequencies at several codes of one band."""
+    codes = np.array(sorted(table), dtype=float)
+    centre = table[CENTRE]
+    relative = np.array([table[int(code)] / centre - 1 for code in codes])
+    offset = codes - CENTRE
+    design = np.vstack([offset, offset ** 2]).T
+    (gain, curve), *_ = np.linalg.lstsq(design, relative, rcond=None)
+    if not gain > 0:
+        raise BenchError(f"DAC gain {gain:.3g} a code: the DAC does not raise the frequency")
+    return float(gain), float(curve)
+
+
+def dac_detail(env, folder, rate, band, period):
+    """Frequencies at several codes and the settling of a DAC step, in one session."""
+    name = f"dac{rate}"
+    work = Path(folder) / name
+    work.mkdir(exist_ok=True)
+    session = ring.Session(work)
+    base = {**band_bits(band), "sel_pin": 0, "ref_on": 0, "step_at": 1}
+    for code in FIT_CODES:
+        session.run(f"{name}_{code}", {**base, **code_bits(code)}, CYCLES * period * 1.1, period / STEPS_PER_CYCLE,
+                    ["v(out)"])
+    step_at = ring.STEP_AFTER * period
+    session.run("dac_step", {**base, **ring.code_params(ring.STEP_CODES[0], ring.STEP_CODES[1]), "step_at": step_at},
+                step_at + 30 * period, period / ring.DETAIL_STEPS_PER_CYCLE, ["v(out)"])
+    run_ring(env, work, name, session)
+    level = env["vdd"] / 2
+    found = {code: 1 / free_period(work, f"{name}_{code}", level) for code in FIT_CODES}
+    tau = ring.settling(work, level, step_at)
+    return found, tau
+
+
+# TDC
+
+def tdc_measure(env, folder):
+    """Every cell's step at every trim code, the thresholds at the chosen trims, and the offset bank."""
+    work = Path(folder) / "tdc"
+    session, cell = tdc.open_tdc(work, env["header"], env["netlist"], env["cells"], env["vdd"])
+    log = []
+    try:
+        cell.calibrate_length()
+        cell.set_offset(tdc.OFFSET_MID)
+        trim, walk = tdc.trim_search(cell, log)
+        levels = cell.thresholds()
+        cell.calibrate_offset_length()
+        shifts = {}
+        for code in OFS_POINTS:
+            cell.set_offset(code)
+            shifts[code] = cell.cal_threshold()
+        with LEDGER_LOCK:
+            LEDGER["tdc"] = session.cpu()
+    finally:
+        session.close()
+    if levels != sorted(levels):
+        raise BenchError("TDC thresholds out of order: " + " ".join(f"{value:.2f}" for value in levels))
+    points = sorted(shifts)
+    table = np.interp(range(frames.OFS_CODES), points, [shifts[code] - shifts[tdc.OFFSET_MID] for code in points])
+    if np.any(np.diff(table) <= 0):
+        raise BenchError("the offset bank is not monotonic: " + " ".join(f"{value:.2f}" for value in table))
+    steps = [[walk[code][index] * 1e-12 for code in range(frames.TRIM_CODES)] for index in range(8)]
+    return dict(trim=trim, steps=steps, base=levels[0] * 1e-12, ofs=[value * 1e-12 for value in table],
+                levels=levels)
+
+
+# CORE RUNS
+
+def core_deck(env, band, dac, rate):
+    vdd = env["vdd"]
+    frame = DIVIDE / (rate * 1e6)
+    switch = FIRST_EDGE + (TIE_FRAMES - 0.25) * frame
+    stop = FIRST_EDGE + (CORE_FRAMES - 0.4) * frame
+    static = {**{f"band{bit}": (band >> bit) & 1 for bit in range(6)},
+              **{f"dac{bit}": (dac >> bit) & 1 for bit in range(6)},
+              **{f"t{cell}_{bit}": (tdc.TRIM_RESET >> bit) & 1 for cell in range(8) for bit in range(4)},
+              **{f"o{bit}": (tdc.OFFSET_MID >> bit) & 1 for bit in range(5)}}
+    lines = [f"* Gemline core: tied frames, then injected frames at {rate} MHz", f".include {env['header']}",
+             f".include {env['netlist']}", f".include {ROOT / 'spice' / 'mdll_core.spice'}", f".include {env['cells']}",
+             "", "* SUPPLIES AND LOAD", f"Vdd vdd 0 {vdd}", f"Vdd_dig vdd_dig 0 {vdd}", "Vss vss 0 0",
+             f"XCload clk vss {spice_run.KIT_CAP} w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}", "", "* REFERENCE"]
+    points = [(0.0, 0.0)]
+    for index in range(CORE_FRAMES + 1):
+        start = FIRST_EDGE + index * frame
+        points += [(start, 0.0), (start + 100e-12, vdd), (start + frame / 2, vdd), (start + frame / 2 + 100e-12, 0.0)]
+    lines += ["Vref ref_source vss pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")", "Rref ref_source ref 50",
+              "", "* LOGIC LEVELS THROUGH KIT INVERTERS"]
+    for net, level in static.items():
+        lines += [f"Vset_{net} set_{net} vss {0 if level else vdd}",
+                  f"Xset_{net} set_{net} vss vss vdd_dig vdd_dig {net} sky130_fd_sc_hd__inv_1"]
+    # the sources sit at the complement of their pins
+    lines += [f"Vset_cal_tie set_cal_tie vss pwl(0 0 {switch:.6e} 0 {switch + 50e-12:.6e} {vdd})",
+              "Xset_cal_tie set_cal_tie vss vss vdd_dig vdd_dig cal_tie sky130_fd_sc_hd__inv_1",
+              f"Vset_inj_en set_inj_en vss pwl(0 {vdd} {switch:.6e} {vdd} {switch + 50e-12:.6e} 0)",
+              "Xset_inj_en set_inj_en vss vss vdd_dig vdd_dig inj_en sky130_fd_sc_hd__inv_1",
+              "", "* CORE", "X1 " + " ".join(PORTS) + " mdll_core", ".ic v(x1.ring_out)=0"]
+    saved = "v(ref) v(x1.start) v(x1.stop) v(x1.ring_out) v(clk_ref) i(vdd)"
+    step = frame / DIVIDE / CORE_STEPS
+    lines += [".option klu", ".control", "set num_threads=1", "option method=trap", f"save {saved}",
+              f"tran {step:.4g} {stop:.6e}", f"wrdata core.txt {saved}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def core_run(env, folder, rate, band, dac):
+    """Tied skew, injected frame errors, REF to clk_ref and to the injected edge, and power."""
+    work = Path(folder) / f"core{rate}"
+    simulate(work, f"core{rate}", core_deck(env, band, dac, rate))
+    vdd = env["vdd"]
+    frame = DIVIDE / (rate * 1e6)
+    names = ["ref", "start", "stop", "out", "clk_ref", "supply"]
+    data = waves.read_wrdata(work / "core.txt", names)
+    level = vdd / 2
+    ref = waves.crossings(*data["ref"], level, "rise")
+    start = waves.crossings(*data["start"], level, "rise")
+    stop = waves.crossings(*data["stop"], level, "rise")
+
+    def window(edges, first, last):
+        return edges[(edges > FIRST_EDGE + first * frame) & (edges < FIRST_EDGE + last * frame)]
+
+    tied = waves.frame_errors(window(start, 0.5, TIE_FRAMES - 0.5), window(stop, 0.0, TIE_FRAMES - 0.25))
+    injected = waves.frame_errors(window(start, CORE_FRAMES - JUDGED - 0.5, CORE_FRAMES - 0.5),
+                                  window(stop, CORE_FRAMES - JUDGED - 1, CORE_FRAMES))
+    judged = window(ref, CORE_FRAMES - JUDGED - 0.5, CORE_FRAMES - 0.5)
+    if len(judged) != JUDGED:
+        raise BenchError(f"core {rate}: {len(judged)} REF edges in the judged frames, {JUDGED} expected")
+    clk_ref = waves.crossings(*data["clk_ref"], level, "rise")
+    out = waves.crossings(*data["out"], level, "rise")
+    to_clk, to_out = [], []
+    for edge in judged:
+        later = clk_ref[clk_ref > edge]
+        first = out[out > edge + 0.3e-9]
+        if not len(later) or not len(first):
+            raise BenchError(f"core {rate}: no clk_ref or ring_out edge after REF at {edge * 1e9:.2f} ns")
+        to_clk.append(later[0] - edge)
+        to_out.append(first[0] - edge)
+    time_axis, current = data["supply"]
+    power = waves.supply_power(time_axis, current, vdd, judged[0], judged[-1])
+    return dict(tied=tied, injected=injected, clk_ref=float(np.mean(to_clk)), inject=float(np.mean(to_out)),
+                power=float(power))
+
+
+# IMPULSE SENSITIVITY AND NOISE SOURCES
+
+def kick_session(env, folder, rate, band, dac, period, probe):
+    """One free-running transient with charge kicks spread over the cycle at each kicked node in turn."""
+    work = Path(folder) / f"isf{rate}"
+    work.mkdir(exist_ok=True)
+    nodes = list(KICK_NODES)
+    plan = []
+    for index in range(KICKS):
+        node = nodes[index % len(nodes)]
+        turn = index // len(nodes)
+        phase = (turn + (index % len(nodes)) / len(nodes)) / math.ceil(KICKS / len(nodes))
+        plan.append((node, KICK_LEAD * period + index * KICK_SPACING * period + phase * period))
+    stop = plan[-1][1] + (KICK_SPACING + 1) * period
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    extra = []
+    for node in nodes:
+        points = ["0 0"]
+        for target, moment in plan:
+            if target == node:
+                points += [f"{moment:.6e} 0", f"{moment + KICK_WIDTH / 2:.6e} {peak:.6e}",
+                           f"{moment + KICK_WIDTH:.6e} 0"]
+        extra.append(f"Ikick_{node} 0 {node} pwl(" + " ".join(points) + ")")
+    session = ring.Session(work)
+    session.run("kicks", {**band_bits(band), **code_bits(dac), "sel_pin": 0, "ref_on": 0, "step_at": 1}, stop,
+                KICK_STEP, [f"v({name})" for name in KICK_VECTORS])
+    run_ring(env, work, f"isf{rate}", session, probe, extra)
+    return work, plan
+
+
+def impulse_sensitivity(work, plan, period, level):
+    """Each kick's phase after out's rising edge and the delay that it caused per coulomb.
+
+    The out edges are fitted at once to a slow cubic drift plus a step at every kick, so the
+    run needs no kick-free twin; edges within 1.5 periods after a kick are left out.
+    """
+    time_axis, value = waves.read_wrdata(work / "kicks.txt", KICK_VECTORS)["out"]
+    edges = waves.crossings(time_axis, value, level, "rise")
+    edges = edges[edges > (KICK_LEAD - 6) * period]
+    moments = np.array([moment for _, moment in plan])
+    keep = np.ones(len(edges), dtype=bool)
+    for moment in moments:
+        keep &= ~((edges > moment) & (edges < moment + 1.5 * period))
+    index = np.arange(len(edges), dtype=float)
+    scale = index / index[-1]
+    columns = [np.ones_like(index), index, scale ** 2, scale ** 3]
+    columns += [(edges > moment).astype(float) for moment in moments]
+    design = np.vstack(columns).T[keep]
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise BenchError(f"{work.name}: kicks too close together to separate their steps")
+    solution, residual, *_ = np.linalg.lstsq(design, edges[keep], rcond=None)
+    fitted = design @ solution
+    spread = float(np.std(edges[keep] - fitted))
+    steps = solution[4:]
+    found = {}
+    for node in KICK_NODES:
+        phases, delays = [], []
+        for (target, moment), step in zip(plan, steps):
+            if target != node:
+                continue
+            previous = edges[edges <= moment]
+            if not len(previous):
+                raise BenchError(f"kick at {moment * 1e9:.2f} ns: no edge of out before it")
+            phases.append(((moment - previous[-1]) / period) % 1.0)
+            delays.append(step / KICK_CHARGE)
+        order = np.argsort(phases)
+        found[node] = (np.array(phases)[order], np.array(delays)[order])
+    return found, spread
+
+
+def periodic(phases, values, at):
+    return np.interp(at, phases, values, period=1.0)
+
+
+def node_voltages(work, period, level):
+    """Node voltages at PHASES points over a cycle before the first kick, and each node's slope."""
+    names = KICK_VECTORS
+    data = waves.read_wrdata(work / "kicks.txt", names)
+    rises = waves.crossings(*data["out"], level, "rise")
+    rises = rises[rises < (KICK_LEAD - 1) * period]
+    if len(rises) < 3:
+        raise BenchError("kick run: too few rising edges of out before the first kick")
+    origin = rises[-2]
+    phases = np.arange(PHASES) / PHASES
+    moments = origin + phases * period
+    found = {name: waves.levels_at(*data[name], moments) for name in names}
+    slopes = {name: waves.levels_at(*data[name], moments + 2e-12) - waves.levels_at(*data[name], moments - 2e-12)
+              for name in names}
+    return phases, found, slopes
+
+
+def forced_noise(env, folder, rate, band, dac, probe, voltages):
+    """Current noise into each kicked node at every sampled phase, every ring node held at its level."""
+    work = Path(folder) / f"noise{rate}"
+    work.mkdir(exist_ok=True)
+    extra = [".param " + " ".join(f"vf_{node}=0" for node in FORCED)] + NOISE_INPUT
+    for node in FORCED:
+        extra += [f"Rf_{node} {node} f_{node} 1 noisy=0", f"Vf_{node} f_{node} 0 {{vf_{node}}}"]
+    lines = [f"alterparam {key} = {value}" for key, value in {**band_bits(band), **code_bits(dac), "sel_pin": 0,
+                                                                "ref_on": 0}.items()]
+    plot = 1
+    files = {}
+    for index in range(PHASES):
+        lines += [f"alterparam vf_{node} = {voltages[node][index]:.6g}" for node in FORCED]
+        lines.append("reset")
+        for node in KICK_NODES:
+            lines.append(f"noise v({node},f_{node}) Vnoise_in dec 3 1e3 1e10")
+            name = f"n_{node}_{index}.txt"
+            lines.append(f"wrdata {work}/{name} noise{plot}.onoise_spectrum")
+            files[node, index] = work / name
+            plot += 2
+    simulate(work, f"noise{rate}", ring_deck(env, f"forced ring nodes at {rate} MHz", lines, probe, extra))
+    found = {}
+    for key, path in files.items():
+        rows = read_columns(path, 2)
+        found[key] = (rows[:, 0], rows[:, 1] ** 2)
+    return found
+
+
+def read_columns(path, count, least=4):
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+        data = np.array(rows, dtype=float)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}")
+    if data.ndim != 2 or data.shape[1] != count or len(data) < least or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected rows of {count} finite numbers")
+    return data
+
+
+def control_noise(env, folder, rate, band, dac, probe):
+    """Noise at both mirror gates with the ring held still, and each gate's voltage a DAC code."""
+    work = Path(folder) / f"control{rate}"
+    work.mkdir(exist_ok=True)
+    lines = [f"alterparam {key} = {value}" for key, value in {**band_bits(band), "sel_pin": 1, "ref_on": 0}.items()]
+    # plots are numbered in the order they are made, so the noise runs come first
+    lines += [f"alterparam {key} = {value}" for key, value in code_bits(dac).items()]
+    lines += ["reset", "noise v(iring) Vnoise_in dec 4 1e3 1e10", f"wrdata {work}/iring.txt noise1.onoise_spectrum",
+              "noise v(vpb) Vnoise_in dec 4 1e3 1e10", f"wrdata {work}/vpb.txt noise3.onoise_spectrum"]
+    levels = {}
+    for code in (max(dac - NOISE_CODES, 0), min(dac + NOISE_CODES, 63)):
+        lines += [f"alterparam {key} = {value}" for key, value in code_bits(code).items()]
+        lines += ["reset", "op", f"wrdata {work}/op_{code}.txt v(iring) v(vpb)"]
+        levels[code] = work / f"op_{code}.txt"
+    simulate(work, f"control{rate}", ring_deck(env, f"mirror gate noise at {rate} MHz", lines, probe,
+                                                    NOISE_INPUT))
+    low, high = (read_columns(levels[code], 4, 1)[0] for code in sorted(levels))
+    span = max(levels) - min(levels)
+    per_code = ((high[1] - low[1]) / span, (high[3] - low[3]) / span)
+    iring = read_columns(work / "iring.txt", 2)
+    vpb = read_columns(work / "vpb.txt", 2)
+    if not np.allclose(iring[:, 0], vpb[:, 0]):
+        raise BenchError("the two noise sweeps differ in frequency")
+    return iring[:, 0], iring[:, 1], vpb[:, 1], per_code
+
+
+def ring_sources(sensitivity, noise_map, phases, slopes, period):
+    """White variance of a cycle and the flicker coefficient of the period, summed over the nodes."""
+    white, flicker = 0.0, 0.0
+    step = period / PHASES
+    for node, weight in KICK_NODES.items():
+        h = periodic(*sensitivity[node], phases)
+        white_psd, flicker_k = [], []
+        for index in range(PHASES):
+            frequency, psd = noise_map[node, index]
+            level_white = float(np.exp(np.interp(np.log(WHITE_HZ), np.log(frequency), np.log(psd))))
+            level_low = float(np.exp(np.interp(np.log(FLICKER_HZ), np.log(frequency), np.log(psd))))
+            white_psd.append(level_white)
+            flicker_k.append(max(level_low - level_white, 0.0) * FLICKER_HZ)
+        white_psd, flicker_k = np.array(white_psd), np.array(flicker_k)
+        white += weight * float(np.sum(h ** 2 * white_psd / 2) * step)
+        # rising and falling edges are set by different devices, whose flicker noise is independent
+        rising = slopes[node] > 0
+        for part in (rising, ~rising):
+            flicker += weight * float(np.sum(h[part] * np.sqrt(flicker_k[part])) * step) ** 2
+    return white, flicker
+
+
+# FIT
+
+def fit(env, folder, noise_on=False, workers=WORKERS):
+    """Measure the blocks at this corner and fit the model's parameters for both rates."""
+    began = os.times()
+    with LEDGER_LOCK:
+        LEDGER.clear()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    log = []
+    level = env["vdd"] / 2
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        tdc_job = pool.submit(tdc_measure, env, folder)
+        table = pool.submit(bands, env, folder).result()
+        chosen = {rate: nearest_band(table, rate * 1e6) for rate in RATES}
+        log.append("bands at DAC 32 (MHz): " + ", ".join(f"{band}:{hz / 1e6:.1f}" for band, hz in sorted(table.items())))
+        details = {rate: pool.submit(dac_detail, env, folder, rate, chosen[rate], 1 / table[chosen[rate]])
+                   for rate in RATES}
+        fits, taus, free = {}, {}, {}
+        for rate in RATES:
+            codes, tau = details[rate].result()
+            codes[CENTRE] = table[chosen[rate]]
+            fits[rate] = dac_fit(codes)
+            taus[rate] = tau
+            gain, curve = fits[rate]
+            target = rate * 1e6 / table[chosen[rate]] - 1
+            roots = np.roots([curve, gain, -target]) if curve else np.array([target / gain])
+            real = [root.real for root in np.atleast_1d(roots) if abs(root.imag) < 1e-12 and -40 < root.real < 40]
+            if not real:
+                raise BenchError(f"{rate} MHz: band {chosen[rate]} cannot reach the target with the DAC")
+            free[rate] = (chosen[rate], int(min(max(round(CENTRE + min(real, key=abs)), 0), 63)))
+            log.append(f"{rate} MHz: band {chosen[rate]}, codes " + ", ".join(
+                f"{code}:{hz / 1e6:.2f}" for code, hz in sorted(codes.items()))
+                + f" MHz, DAC gain {gain * 1e6:.0f} ppm a code, curve {curve * 1e9:.0f} ppb, settling {tau * 1e9:.2f} ns,"
+                f" free ring's lock code {free[rate][1]}")
+        cores = {rate: pool.submit(core_run, env, folder, rate, *free[rate]) for rate in RATES}
+        probe = probe_subcircuit(env, folder) if noise_on else None
+        kicks = {}
+        if noise_on:
+            for rate in RATES:
+                band, dac = free[rate]
+                period = 1 / (table[band] * (1 + fits[rate][0] * (dac - CENTRE) + fits[rate][1] * (dac - CENTRE) ** 2))
+                kicks[rate] = (pool.submit(kick_session, env, folder, rate, band, dac, period, probe),
+                               pool.submit(control_noise, env, folder, rate, band, dac, probe), period)
+        measured_tdc = tdc_job.result()
+        core = {rate: job.result() for rate, job in cores.items()}
+
+        params, power, lock = {}, {}, {}
+        for rate in RATES:
+            band, dac = free[rate]
+            result = core[rate]
+            draft = frames.Params(
+                corner=env["corner"], source=f"model bench at {env['corner']} (schematic)", ref_hz=rate * 1e6 / DIVIDE,
+                band_points={b: hz for b, hz in table.items()}, dac_gain=fits[rate][0], dac_curve=fits[rate][1],
+                dac_delay_s=result["clk_ref"] + CLOCK_TO_CODE, inject_delay_s=result["inject"], dac_tau_s=taus[rate],
+                tdc_steps_s=measured_tdc["steps"], tdc_base_s=measured_tdc["base"], ofs_table_s=measured_tdc["ofs"],
+                inj_offset_s=0.0, tied_skew_s=float(np.mean(result["tied"])))
+            ideal = 8 * draft.period(band, dac) - 1 / draft.ref_hz
+            params[rate] = draft.replace(inj_offset_s=float(np.mean(result["injected"])) - ideal)
+            power[rate] = result["power"]
+            lock[rate] = (band, int(round(frames.lock_code(params[rate], band))))
+            log.append(f"{rate} MHz core run at band {band}, DAC {dac}: tied skew "
+                       + " ".join(f"{value * 1e12:.2f}" for value in result["tied"]) + " ps, injected frame errors "
+                       + " ".join(f"{value * 1e12:.2f}" for value in result["injected"])
+                       + f" ps (model without offset {ideal * 1e12:.2f} ps), REF to clk_ref {result['clk_ref'] * 1e9:.3f} ns,"
+                       f" to the injected edge {result['inject'] * 1e9:.3f} ns, analog power {result['power'] * 1e3:.3f} mW;"
+                       f" the fitted model locks at DAC {frames.lock_code(params[rate], band):.2f}")
+        log.append(f"TDC trims {' '.join(map(str, measured_tdc['trim']))}, thresholds at them (ps) "
+                   + " ".join(f"{value:.2f}" for value in measured_tdc["levels"]))
+
+        sources = {}
+        for rate, (kick_job, control_job, period) in kicks.items():
+            band, dac = free[rate]
+            work, plan = kick_job.result()
+            sensitivity, spread = impulse_sensitivity(work, plan, period, level)
+            phases, voltages, slopes = node_voltages(work, period, level)
+            noise_map = pool.submit(forced_noise, env, folder, rate, band, dac, probe, voltages).result()
+            white, flicker = ring_sources(sensitivity, noise_map, phases, slopes, period)
+            frequency, iring_noise, vpb_noise, per_code = control_job.result()
+            code_period = abs(params[rate].code_period(band, dac))
+            # coherent sum of both gates, each carrying half of the period's sensitivity: an upper bound
+            amplitude = code_period / 2 * (iring_noise / abs(per_code[0]) + vpb_noise / abs(per_code[1]))
+            transition = math.sqrt(white / 10)
+            lsb = params[rate].lsb(measured_tdc["trim"], frames.OFS_CENTRE)
+            sources[rate] = noise.Sources(
+                ring_white_s2=white, ring_flicker_s2=flicker, control_hz=list(frequency),
+                control_psd=list(amplitude ** 2), tdc_noise_s=transition * math.sqrt(TDC_STAGES), lsb_s=lsb,
+                edge_s=transition * math.sqrt(BUFFER_STAGES), inject_s=transition * math.sqrt(INJECT_STAGES))
+            peak = {node: float(np.max(np.abs(sensitivity[node][1]))) for node in KICK_NODES}
+            log.append(f"{rate} MHz ring noise: cycle jitter {math.sqrt(white) * 1e15:.1f} fs from white noise, flicker "
+                       f"{flicker:.3g} s^2 (period spectrum K/f), largest sensitivity "
+                       + ", ".join(f"{node} {value * 1e-3:.2f} ps/fC" for node, value in peak.items())
+                       + f"; mirror gates {per_code[0] * 1e3:.2f} and {per_code[1] * 1e3:.2f} mV a code")
+    done = os.times()
+    cpu = (done.user - began.user) + (done.children_user - began.children_user)
+    with LEDGER_LOCK:
+        log.append("ngspice CPU (s): " + ", ".join(f"{name} {value:.0f}" for name, value in sorted(LEDGER.items())))
+    return Measurement(params=params, lock=lock, free=free, power_w=power, sources=sources, log=log, cpu_s=cpu)
+
+
+def measure(env, folder, noise=False, workers=WORKERS):
+    """The blocks at this corner and the fitted model: a Measurement whose params[625] and
+    params[500] are frames.Params, lock[rate] the band and the model's injected lock code,
+    free[rate] the band and the free ring's lock code at which the blocks were run, power_w the
+    analog power of the injected core run (W), log the lines to print, cpu_s the CPU seconds,
+    and, with noise, sources[rate] the noise sources."""
+    return fit(env, folder, noise_on=noise, workers=workers)
+
+
+# FIGURES
+
+def coldstart(measured, folder):
+    """Cold start through the logic's RTL around the plant, when benches/logic.py offers it."""
+    try:
+        import logic
+    except ImportError:
+        return None
+    start = getattr(logic, "coldstart", None)
+    if start is None:
+        return None
+    results = {}
+    for rate in RATES:
+        path = Path(folder) / f"params_{rate}.json"
+        measured.params[rate].to_json(path)
+        results[rate] = start(str(path), rate, str(Path(folder) / f"coldstart{rate}"))
+        if "ok" not in results[rate]:
+            raise BenchError(f"coldstart at {rate} MHz returned no ok: {results[rate]}")
+    return results
+
+
+def model_figures(measured, rate):
+    """Bandwidth, random jitter and figure of merit at one rate, with the parts that made them."""
+    params = measured.params[rate]
+    band, dac = measured.lock[rate]
+    linear = loop.from_params(params, band, dac, KI, frames.ideal_trim(params), frames.OFS_CENTRE)
+    jitter = noise.contributions(linear, params, measured.sources[rate])
+    power = measured.power_w[rate]
+    return dict(bw_mhz=linear.bandwidth() / 1e6, rj_ps=jitter["total"] * 1e12,
+                fom_db=noise.figure_of_merit(jitter["total"], power), power_mw=power * 1e3, gain=linear.gain,
+                share=linear.share, lsb_ps=linear.lsb_s * 1e12,
+                code_ps=abs(params.code_period(band, dac)) * 1e12,
+                parts={name: jitter[name] * 1e12 for name in ("ring", "control", "tdc", "edges")})
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Block measurements, model fit and model figures at one corner.")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
+    args = parser.parse_args()
+    env = spice_run.environment()
+    folder = env["folder"]
+    print(f"# model bench at {env['corner']}: figures are estimates from simulated sensitivities and device noise "
+          "(schematic)", flush=True)
+    measured = measure(env, folder, noise=True, workers=args.workers)
+    for line in measured.log:
+        print("# " + line)
+    figures = {}
+    for rate in RATES:
+        measured.params[rate].to_json(folder / f"params_{rate}.json")
+        found = model_figures(measured, rate)
+        parts = found["parts"]
+        print(f"# {rate} MHz: loop gain {found['gain']:.3f}, share {found['share']:.3f}, LSB {found['lsb_ps']:.2f} ps, "
+              f"{found['code_ps']:.2f} ps a code; jitter (ps) ring {parts['ring']:.2f}, DAC and bias "
+              f"{parts['control']:.2f}, TDC {parts['tdc']:.2f}, buffer and injected edge {parts['edges']:.2f}")
+        figures[f"bw_{rate}_mhz"] = found["bw_mhz"]
+        figures[f"rj_{rate}_ps"] = found["rj_ps"]
+        figures[f"fom_{rate}_db"] = found["fom_db"]
+        figures[f"power_{rate}_mw"] = found["power_mw"]
+    failure = None
+    try:
+        started = coldstart(measured, folder)
+    except Exception as error:  # the other figures still print, and the bench then fails
+        started, failure = None, f"coldstart failed: {type(error).__name__}: {error}"
+    if started is None:
+        print("# coldstart: no result, so no coldstart_ok is printed"
+              + ("" if failure else " (benches/logic.py has no coldstart() yet)"))
+    else:
+        for rate, result in started.items():
+            print(f"# coldstart at {rate} MHz: " + ", ".join(f"{key} {value}" for key, value in result.items()))
+        figures["coldstart_ok"] = int(all(bool(result["ok"]) for result in started.values()))
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    print(f"cpu_s = {measured.cpu_s:.1f}")
+    if failure:
+        raise BenchError(failure)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, waves.MeasureError, frames.ModelError, loop.LoopError, noise.NoiseError, OSError,
+            ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

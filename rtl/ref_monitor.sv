@@ -26,11 +26,12 @@ module ref_monitor (
     end
 
     // DIV_CLK SIDE
-    // Three edges without a change flag the loss. A toggle sampled at up to
-    // three times its own rate never stands that long, so the ring's free
-    // run during band search raises no false alarm. The check is armed by
-    // the first change, because the samples stand still while the pipeline
-    // fills after reset.
+    // Two edges without a change flag the loss, which with the synchroniser
+    // comes at most four div_clk edges after the first missing REF edge. A
+    // toggle sampled at up to twice its own rate never stands that long, so
+    // the ring's free run during band search raises no false alarm. The check
+    // is armed by the first change, because the samples stand still while the
+    // pipeline fills after reset.
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
             sample     <= '0;
@@ -49,7 +50,7 @@ module ref_monitor (
             end else begin
                 if (still != 2'd3)
                     still <= still + 2'd1;
-                if (still >= 2'd2 && armed)
+                if (still >= 2'd1 && armed)
                     lost <= 1'b1;
             end
             if (lost)

@@ -14,6 +14,7 @@ module logic_harness #(
     logic        reg_we     = 1'b0;
     int          ref_period = 12800000;      // fs
     int          div_period = 12800000;      // fs, eight ring periods
+    int          div_delay  = 0;             // fs
     logic [1:0]  ref_mode   = 2'd0;          // 0 running, 1 stopped low, 2 stuck high
 
     // SEEN BY THE BENCH
@@ -80,8 +81,13 @@ module logic_harness #(
     assign #(CLK_REF_DELAY) clk_ref = ref_clk;
 
     // DIVIDED RING
+    // div_delay lengthens the next low half once, to move the phase.
     always begin
         #(div_period * 0.5e-3);
         div_clk = ~div_clk;
+        if (!div_clk && div_delay != 0) begin
+            #(div_delay * 1e-3);
+            div_delay = 0;
+        end
     end
 endmodule

@@ -232,46 +232,60 @@ async def until_state(loop, wanted, limit, step=64):
     return await loop.state() in wanted
 
 
+async def move_div_phase(loop, offset_fs):
+    """Puts div_clk's rising edges offset_fs after REF's."""
+    dut = loop.dut
+    await RisingEdge(dut.div_clk)
+    phase = (round(get_sim_time("fs")) - round(dut.last_ref_rise.value * 1e3)) % loop.frame_fs
+    dut.div_delay.value = int((offset_fs - phase) % loop.frame_fs)
+    await RisingEdge(dut.div_clk)
+    await RisingEdge(dut.div_clk)
+
+
 async def reference_loss(dut, mode, name):
+    """REF stopped in lock at three phases of div_clk, the first just after clk_ref's edge, then
+    returned: the flags must clear within REF_LOST_EDGES div_clk edges of the first clk_ref edge
+    that does not come, and the loop must relock."""
     params = frames.default_params(625)
     loop = Loop(dut, params)
     await loop.reset()
     await loop.run(2)
     await preset_into_lock(loop)
-    await hold_lock(loop, name)
+    clk_ref_delay = 2_700_000                                  # fs, as the harness places clk_ref
+    for offset in (0.5e6, 5e6, 10.5e6):
+        await hold_lock(loop, name)
+        await move_div_phase(loop, round(clk_ref_delay + offset))
+        await loop.run(1)
 
-    # STOP
-    dut.ref_mode.value = mode
-    await Timer(3 * loop.frame_fs, "fs")
-    missing = dut.last_ref_rise.value * 1e3 + loop.frame_fs   # fs
-    edges = 0
-    cleared = None
-    for _ in range(24):
-        await RisingEdge(dut.div_clk)
-        await Timer(1, "ps")
-        if get_sim_time("fs") > missing:
-            edges += 1
-        loop.sample()
-        if not loop.flag("inj_en"):
-            # the ring runs free once injection is off
-            dut.div_period.value = round(8e15 * params.period(loop.band, loop.dac))
-        if cleared is None and loop.flag("ref_lost") and not loop.flag("inj_en") and not loop.flag("locked"):
-            cleared = edges
-    assert cleared is not None, f"{name}: ref_lost, inj_en and locked not all cleared after 24 div_clk edges"
-    assert cleared <= REF_LOST_EDGES, f"{name}: cleared {cleared} div_clk edges after the first missing REF edge"
-    assert loop.flag("ref_lost") and not loop.flag("inj_en") and not loop.flag("locked"), \
-        f"{name}: flags did not hold while REF was away"
+        # STOP
+        dut.ref_mode.value = mode
+        seen = []
+        for _ in range(12):
+            await RisingEdge(dut.div_clk)
+            await Timer(1, "ps")
+            loop.sample()
+            seen.append((get_sim_time("fs"), loop.flag("ref_lost") and not loop.flag("inj_en")
+                         and not loop.flag("locked")))
+            if not loop.flag("inj_en"):
+                # the ring runs free once injection is off
+                dut.div_period.value = round(8e15 * params.period(loop.band, loop.dac))
+        missing = round(dut.last_ref_rise.value * 1e3) + loop.frame_fs + clk_ref_delay
+        after = [cleared for time, cleared in seen if time > missing]
+        assert True in after, f"{name}: ref_lost, inj_en and locked not all cleared in {len(after)} div_clk edges"
+        edges = after.index(True) + 1
+        dut._log.info("%s, div_clk %.1f ns after clk_ref: cleared at the div_clk edge %d after the first "
+                      "missing clk_ref edge", name, offset / 1e6, edges)
+        assert edges <= REF_LOST_EDGES, f"{name}: cleared at div_clk edge {edges}"
+        assert all(after[edges - 1:]), f"{name}: flags did not hold while REF was away"
 
-    dut._log.info("%s: flags cleared %d div_clk edges after the first missing REF edge", name, cleared)
-
-    # RETURN AND RELOCK
-    dut.ref_mode.value = 0
-    loop.plant = frames.Plant(params, seed=2, jitter_s=0.0)
-    assert await loop.run(8000, until=lambda loop: loop.flag("inj_en")), f"{name}: no relock after REF returned"
-    status = await loop.read(STATUS)
-    assert status & 0x10, f"{name}: STATUS does not show the loss of reference ({status:#04x})"
-    assert loop.band == nearest_band(params), f"{name}: relocked in band {loop.band}"
-    await hold_lock(loop, name + " relock")
+        # RETURN AND RELOCK
+        dut.ref_mode.value = 0
+        loop.plant = frames.Plant(params, seed=2, jitter_s=0.0)
+        assert await loop.run(8000, until=lambda loop: loop.flag("inj_en")), f"{name}: no relock after REF returned"
+        status = await loop.read(STATUS)
+        assert status & 0x10, f"{name}: STATUS does not show the loss of reference ({status:#04x})"
+        assert loop.band == nearest_band(params), f"{name}: relocked in band {loop.band}"
+        await loop.write(CTRL, CLEAR)
 
 
 # CASES

@@ -85,6 +85,9 @@ def run_cases(runner, folder, cases, environment=None):
         results.unlink()
     extra = {"GEMLINE_REPO": str(REPO), "PYTHONHASHSEED": "0", "COCOTB_RANDOM_SEED": "1"}
     extra.update(environment or {})
+    # Under pytest the runner judges the results itself and exits on a failed case, so the
+    # variable that tells it is dropped and the results are read here.
+    os.environ.pop("PYTEST_CURRENT_TEST", None)
     try:
         runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, build_dir=folder / "build",
                     test_dir=COCOTB_DIR, results_xml=str(results), testcase=list(cases), extra_env=extra,

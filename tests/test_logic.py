@@ -13,6 +13,13 @@ LOGIC_BENCH = REPO / "benches" / "logic.py"
 
 sys.path.insert(0, str(REPO / "benches"))
 import cosim  # noqa: E402
+import logic  # noqa: E402
+from spice_run import BenchError  # noqa: E402
+
+sys.path.insert(0, str(REPO))
+sys.path.insert(0, str(REPO / "tests" / "logic"))
+import plant_truth  # noqa: E402
+from model import frames as model_frames  # noqa: E402
 
 # Each script line is "op a b": 1 writes b to register a, 2 runs one frame
 # with a ones on tdc_q, 3 reads register a. Writes and frames take one
@@ -155,10 +162,20 @@ def mutate(tmp_path, file, old, new):
     return copy
 
 
-def logic_bench(tmp_path, rtl=RTL):
+def logic_bench(tmp_path, rtl=RTL, options=("--reset-only",)):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "signoff"))
-    return subprocess.run([sys.executable, str(LOGIC_BENCH), "--rtl", str(rtl)],
+    return subprocess.run([sys.executable, str(LOGIC_BENCH), "--rtl", str(rtl), *options],
                           env=env, capture_output=True, text=True)
+
+
+def figures(result):
+    """The bench's "name = value" lines."""
+    found = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and not line.startswith("#"):
+            found[name] = int(value)
+    return found
 
 
 # FILTER
@@ -320,3 +337,109 @@ def test_block_rejects_bad_presets(tmp_path, change):
     preset_values = dict(band=32, dac=32, trim=[8] * 8, ofs=8, ki=4) | change
     with pytest.raises(ValueError):
         cosim.logic_block(tmp_path, **preset_values)
+
+
+# PLANT TRUTH
+def test_nearest_band_at_both_rates():
+    assert plant_truth.nearest_band(model_frames.default_params(625)) == 46
+    assert plant_truth.nearest_band(model_frames.default_params(500)) == 31
+
+
+def test_nearest_band_follows_a_slower_ring_upward():
+    params = model_frames.default_params(625)
+    slower = 0.034 * params.period(46, 32)
+    assert plant_truth.nearest_band(params, slower) == 48
+    assert plant_truth.nearest_band(params, -slower) == 44
+
+
+def test_band_error_sign_and_size():
+    params = model_frames.default_params(625)
+    assert plant_truth.band_error(params, 46) == pytest.approx(0.0, abs=1e-9)
+    assert plant_truth.band_error(params, 48) == pytest.approx(646.4 / 625 - 1, rel=1e-6)
+    assert plant_truth.band_error(params, 44) < 0
+
+
+def test_lock_code_moves_against_the_injection_offset():
+    params = model_frames.default_params(625)
+    assert plant_truth.lock_code(params, 46) == 32
+    # an offset lower by 5 codes of frame error needs a ring slower by 5 codes
+    lower = params.replace(inj_offset_s=params.inj_offset_s + 5 * 8 * params.code_period(46, 32))
+    assert plant_truth.lock_code(lower, 46) == 27
+
+
+def test_band_step_in_codes():
+    params = model_frames.default_params(625)
+    assert plant_truth.band_step_codes(params, 46) == pytest.approx((635.9 / 625 - 1) / 1.071e-3, rel=1e-3)
+
+
+# RESULTS OF THE COCOTB BENCH
+RESULTS = """<testsuites><testsuite name="all">
+<testcase name="first" classname="logic_cases"/>
+<testcase name="second" classname="logic_cases"><failure message="band 45, the plant's nearest is 46"/></testcase>
+</testsuite></testsuites>
+"""
+
+
+def test_results_read_a_pass_and_a_failure(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    assert logic.read_results(path, ["first", "second"]) == {"first": None,
+                                                             "second": "band 45, the plant's nearest is 46"}
+
+
+@pytest.mark.parametrize("text", ["", "<testsuites><testsuite>", RESULTS.replace("first", "second")])
+def test_garbled_results_are_an_error(tmp_path, text):
+    path = tmp_path / "results.xml"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        logic.read_results(path, ["first", "second"])
+
+
+def test_a_case_without_a_result_is_an_error(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    with pytest.raises(BenchError):
+        logic.read_results(path, ["first", "second", "third"])
+    with pytest.raises(BenchError):
+        logic.read_results(tmp_path / "missing.xml", ["first"])
+
+
+def test_cases_are_found():
+    names = logic.case_names()
+    assert len(names) >= 8 and len(set(names)) == len(names)
+    assert {"cold_start_625", "cold_start_500", "calibration_fails", "preset_entry"} <= set(names)
+
+
+def test_coldstart_refuses_bad_input(tmp_path):
+    with pytest.raises(BenchError):
+        logic.coldstart(tmp_path / "missing.json", 625, tmp_path)
+    model_frames.default_params(625).to_json(tmp_path / "params.json")
+    with pytest.raises(BenchError):
+        logic.coldstart(tmp_path / "params.json", 600, tmp_path)
+
+
+# SHORT CASES, WITH AND WITHOUT THE FILTER FAULT
+QUICK = ("--case", "preset_entry", "--case", "straddle_625")
+
+
+def test_quick_cases_pass(tmp_path):
+    result = logic_bench(tmp_path, options=QUICK)
+    assert result.returncode == 0, result.stderr
+    assert figures(result) == {"x_outputs": 0, "failures": 0, "cases": 2}
+
+
+def test_filter_sign_fault_is_counted(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(RTL, copy / "rtl")
+    patch = REPO / "tests" / "faults" / "filter_sign.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    result = logic_bench(tmp_path, copy / "rtl", QUICK)
+    assert result.returncode == 0, result.stderr
+    assert figures(result) == {"x_outputs": 0, "failures": 1, "cases": 2}
+    assert "failed case: preset_entry" in result.stderr
+
+
+def test_unknown_case_stops_the_bench(tmp_path):
+    result = logic_bench(tmp_path, options=("--case", "no_such_case"))
+    assert result.returncode != 0
+    assert "failures" not in result.stdout

@@ -1,0 +1,144 @@
+# mdll_ctrl registers and sequence
+
+mdll_ctrl runs on clk_ref, the reference delayed by div_sel, and brings the MDLL from reset to lock
+without help. On reset release it searches the band, calibrates the TDC's steps and then its
+offset, and enters lock. A register write can instead load band, DAC code, trims and offset and go
+straight to lock, which is how the transistor loop bench starts. Only the band search counter and
+the REF monitor run on div_clk.
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | controller clock, REF delayed so that this frame's code is taken within the frame |
+| rst_n | in | 1 | asynchronous reset, low active |
+| rate_sel | in | 1 | 0 for the 78.125 MHz reference (625 MHz), 1 for 62.5 MHz (500 MHz) |
+| tdc_q | in | 8 | thermometer word of the TDC, the code is the count of ones less 4 |
+| tdc_cal | in | 1 | calibration arbiter above q7, which bounds the top cell's bin |
+| div_clk | in | 1 | the ring divided by 8 |
+| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register port, written on clk_ref |
+| reg_rdata | out | 8 | register read data, combinational from reg_addr |
+| band | out | 6 | band code, 63 is the fastest band |
+| dac | out | 6 | DAC code, a higher code runs the ring faster |
+| trim | out | 32 | trim code of cell K in bits 4K+3 to 4K |
+| ofs | out | 5 | TDC offset bank, a higher code lowers the reading |
+| inj_en | out | 1 | injection armed, cleared at once by ref_lost |
+| cal_tie | out | 1 | high during the offset calibration |
+| locked | out | 1 | 32 frames in a row within one LSB, cleared at once by ref_lost |
+| cal_fail | out | 1 | a cell's step cannot be trimmed into 10 to 25 ps |
+| ref_lost | out | 1 | div_clk domain, REF has stopped or stuck |
+
+rate_sel is a new input. The co-simulation wrapper benches/loop_logic.sv ties it low, so the
+d_cosim port list is unchanged.
+
+## Register map
+
+| Addr | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x0 | CTRL | write | | command strobes, see below |
+| 0x1 | BAND | read/write | BAND_RESET | preset band, and band search's result when it ends |
+| 0x2 | DAC | read/write | DAC_RESET | preset DAC code |
+| 0x3 | KI | read/write | KI_RESET (4) | filter gain in sixteenths, a write of 0 reads back 1 and above 8 reads back 8 |
+| 0x4 to 0x7 | TRIM01 to TRIM67 | read/write | TRIM_RESET | trims of cells 2N (bits 3:0) and 2N+1 (bits 7:4), and the calibration's result |
+| 0x8 | OFS | read/write | OFS_RESET (16) | preset offset code, and the calibration's result |
+| 0x9 | CONFIG | read/write | 0x01 | bit 0 auto-relock, bit 1 recalibrate on relock |
+| 0xA | STEP | read | 24 | one band step in DAC codes, as tracking will next apply it |
+| 0xB | BANDNOW | read | 32 | band on the output |
+| 0xC | STATUS | read | 0x20 | see below |
+| 0xD | DACNOW | read | 32 | DAC code on the output |
+| 0xE | FRAC | read | 8 | fraction of the accumulator in sixteenths |
+| 0xF | | read | 0 | unused |
+
+The results of band search and calibration are written into BAND, TRIM and OFS, so a preset entry
+after a cold start reloads the calibrated values. A register write on the same edge wins.
+
+| CTRL bit | Command |
+|---|---|
+| 0 | preset entry: load BAND, DAC, TRIM and OFS, arm injection and start the filter |
+| 1 | cold start: band search, both calibrations, lock, and cal_fail cleared |
+| 2 | relock: band search, then lock with the present trims and offset |
+| 3 | stop: injection off, DAC at 32, idle |
+| 4 | clear the two event bits of STATUS |
+
+| STATUS bit | Meaning |
+|---|---|
+| 0 | locked |
+| 1 | cal_fail |
+| 2 | ref_lost, synchronised to clk_ref |
+| 3 | lock was lost (held until cleared) |
+| 4 | REF was lost (held until cleared) |
+| 7:5 | state: 0 idle, 1 band search, 2 step calibration, 3 offset calibration, 4 lock, 5 track |
+
+## Sequence
+
+### Band search
+
+Injection is off and the DAC sits at 32. A counter clocked by div_clk counts its edges while a
+window of 256 clk_ref cycles is open, so a count of 256 is the target frequency. Six trials find
+the highest band whose count does not exceed 256. That band and both neighbours are then counted
+again and the one whose count lies nearest 256 is kept, the lower one on a tie. Every count
+waits four frames for the ring to settle and lasts about 270 frames.
+
+The chosen band is also counted at DAC 16 and 48 over 1024 cycles. The band step in DAC codes is
+then 64 times the count difference across the two neighbours, divided by the difference of those
+two long counts. It is held within 8 to 40 codes and gives tracking its first step. The whole
+search takes about 4,500 frames.
+
+### Step calibration
+
+Injection stays off. The DAC moves 16 codes away from the target (to 48 if the band runs fast,
+else to 16) and its LSB follows a 15-bit LFSR every frame, so the REF edge walks across the ring
+period without repeating. The ring is counted once more in this state, and that count scales the
+hits into picoseconds.
+
+Each of four passes tries one trim bit on all eight cells, from the MSB down, and counts every
+cell's hits over 2^17 frames at once. Cell K's hits are the frames that read K + 1 ones (with
+tdc_cal low for cell 7). Over 2^17 frames a bin of w ps collects 2^12 w N / T_ref hits, where N
+is the count, so a cell wider than 15 ps clears the bit under trial. With the walk spanning one
+ring period, a 15 ps bin collects about 1,200 hits at 625 MHz and 980 at 500 MHz. In the last
+pass any cell that reads outside 10 to 25 ps sets cal_fail. That reading is at the final code or
+one above it.
+
+On cal_fail the sequencer stops in the idle state with injection off and the DAC at 32. It keeps
+the trims, and a preset entry or a cold start command can follow. Step calibration takes 4 x 2^17
+frames, 6.7 ms at 625 MHz and 8.4 ms at 500 MHz.
+
+### Offset calibration
+
+cal_tie is raised and the DAC returns to 32. Two binary searches of five steps each read the tied
+TDC over 256 frames a step. The first finds the highest ofs at which most frames read +1 or more,
+the second the lowest at which most read -1 or less. ofs is set to their midpoint, rounded down.
+
+### Lock and track
+
+Lock entry loads the accumulator with 32 and half an LSB, arms injection and starts the filter
+(acc += Ki x code, four fractional bits, dac = floor(acc) within 0 to 63). After 32 frames within
+one LSB the flag rises and the sequencer moves to track.
+
+In track, when the DAC comes within 8 codes of a rail, the band steps one position toward that
+rail and the accumulator moves the other way by STEP codes. The band switches and the accumulator
+move on the same edge. After 64 frames the loop's own move of the lock code replaces STEP, held
+within 8 to 40 codes. Another step in the same direction waits for those 64 frames to end.
+
+Lock is lost, with the STATUS event bit set, when the code sits at +4 or -4 for 16 frames in a
+row, or when the DAC comes within 8 codes of the other rail during the 64 frames after a step.
+The sequencer then runs band search and lock again if auto-relock is set, else it idles.
+
+### Loss of reference
+
+The controller toggles a flop on every clk_ref edge. div_clk samples it through two synchroniser
+stages, and when the synchronised value stands still for two div_clk edges ref_lost rises. That
+is at the fourth div_clk edge after the first clk_ref edge that does not come, whichever the phase
+of div_clk. inj_en and locked are masked by ref_lost at once, without waiting for clk_ref. The
+check is armed by the first change after reset, and it never fires on a free-running ring up to
+twice the reference rate.
+
+ref_lost stays high until clk_ref has run again and the controller has taken the event. The
+sequencer then relocks as after a loss of lock, or idles if auto-relock is off. A relock
+recalibrates only when CONFIG bit 1 is set or no calibration has finished since reset.
+
+## Clock gating
+
+The div_clk counter of band search and the calibration's frame counter, hit counters and LFSR run
+on clocks gated by a latch and an AND (rtl/clock_gate.sv), which the flow maps to the kit's gate
+cell. They are enabled only while a count or a calibration runs.

@@ -8,8 +8,8 @@ module freq_counter (
     output logic        done,             // one cycle, count valid from then on
     output logic [11:0] count
 );
-    // The div_clk side needs three of its own edges to close; eight clk_ref
-    // cycles cover a ring down to 0.4 of the reference rate.
+    // The div_clk side needs three of its own edges to close, and eight
+    // clk_ref cycles cover a ring down to 0.4 of the reference rate.
     localparam logic [9:0] DRAIN = 10'd8;
 
     logic [9:0]  timer;

@@ -195,7 +195,7 @@ module mdll_ctrl #(
                     S_BAND:  if (search_done) state <= S_STEP;
                     S_STEP:  if (step_done) begin
                         if (step_fail) begin
-                            // injection stays off; a preset entry can still lock
+                            // injection stays off, and a preset entry can still lock
                             cal_fail <= 1'b1;
                             state    <= S_IDLE;
                         end else begin

@@ -27,7 +27,7 @@ module ref_monitor (
 
     // DIV_CLK SIDE
     // Two edges without a change flag the loss, which with the synchroniser
-    // comes at most four div_clk edges after the first missing REF edge. A
+    // comes at most four div_clk edges after the first missing clk_ref edge. A
     // toggle sampled at up to twice its own rate never stands that long, so
     // the ring's free run during band search raises no false alarm. The check
     // is armed by the first change, because the samples stand still while the

@@ -64,7 +64,7 @@ module tdc_cal #(
 
     logic        gclk;
     logic [16:0] frames;
-    logic [11:0] hits [8];                // one counter a cell; the offset searches use hits[0]
+    logic [11:0] hits [8];                // one counter a cell, and hits[0] for the offset searches
     logic [14:0] lfsr;
 
     logic [3:0]  ones;
@@ -235,7 +235,7 @@ module tdc_cal #(
 
                     // OFFSET CALIBRATION
                     // Both searches find where the tied reading leaves 0, the
-                    // code falling as ofs rises; the result is their midpoint.
+                    // code falling as ofs rises, and ofs ends at their midpoint.
                     C_OFFSET_TRIAL: begin
                         ofs_write  <= 1'b1;
                         ofs_value  <= ofs_trial;

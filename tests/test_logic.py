@@ -372,6 +372,20 @@ def test_band_step_in_codes():
     assert plant_truth.band_step_codes(params, 46) == pytest.approx((635.9 / 625 - 1) / 1.071e-3, rel=1e-3)
 
 
+def test_lock_window_surrounds_the_lock_code():
+    params = model_frames.default_params(625)
+    trim = model_frames.ideal_trim(params)
+    ofs = model_frames.ideal_ofs(params, trim)
+    window = plant_truth.lock_window(params, 46, trim, ofs)
+    # three LSB of about 15 ps, and a code moves the frame by about 13.6 ps
+    assert window == list(range(window[0], window[-1] + 1)) and 3 <= len(window) <= 4
+    assert window[0] < plant_truth.lock_code(params, 46) < window[-1]
+    # every threshold 3 LSB higher needs a slower ring, about 3 codes lower
+    higher = params.replace(tdc_base_s=params.tdc_base_s + 3 * params.lsb(trim, ofs))
+    moved = plant_truth.lock_window(higher, 46, trim, ofs)
+    assert window[0] - 4 <= moved[0] <= window[0] - 2
+
+
 # RESULTS OF THE COCOTB BENCH
 RESULTS = """<testsuites><testsuite name="all">
 <testcase name="first" classname="logic_cases"/>

@@ -11,7 +11,7 @@ REPO = Path(os.environ.get("GEMLINE_REPO", Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import frames  # noqa: E402
-from plant_truth import band_error, band_step_codes, lock_code, nearest_band  # noqa: E402
+from plant_truth import band_error, band_step_codes, lock_code, lock_window, nearest_band  # noqa: E402
 
 # STATES, AS STATUS[7:5] READS THEM
 IDLE, BAND, STEP, OFFSET, LOCK, TRACK = range(6)
@@ -197,10 +197,11 @@ async def cold_start(dut, rate_mhz, rate_sel):
         ofs = frames.ideal_ofs(params, loop.trims)
         assert abs(loop.ofs - ofs) <= 1, f"ofs {loop.ofs}, ideal {ofs} for these trims"
         to_lock, codes = await hold_lock(loop, "cold start")
+        window = lock_window(params, loop.band, loop.trims, loop.ofs)
         result.update(frames_to_lock=loop.frames - HOLD_FRAMES, lock_code=codes[-1],
-                      plant_lock_code=lock_code(params, loop.band))
-        assert abs(codes[-1] - lock_code(params, loop.band)) <= 1, \
-            f"locked at DAC {codes[-1]}, the plant's lock code is {lock_code(params, loop.band)}"
+                      plant_lock_code=lock_code(params, loop.band), lock_window=window)
+        assert set(codes) <= set(window), \
+            f"locked at DAC {sorted(set(codes))}, where the plant's TDC reads within one LSB at {window}"
         result["ok"] = True
     finally:
         record(f"cold_start_{rate_mhz}", **result)
@@ -368,7 +369,9 @@ async def preset_entry(dut):
     assert loop.flag("inj_en") and not loop.flag("cal_tie")
     to_lock, codes = await hold_lock(loop, "preset entry")
     assert to_lock <= 48, f"{to_lock} frames to lock from three codes off"
-    assert abs(codes[-1] - lock_code(params, band)) <= 1, f"locked at DAC {codes[-1]}"
+    window = lock_window(params, band, trim, ofs)
+    assert set(codes) <= set(window), \
+        f"locked at DAC {sorted(set(codes))}, where the plant's TDC reads within one LSB at {window}"
     assert await loop.state() == TRACK
 
 

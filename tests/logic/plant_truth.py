@@ -21,3 +21,14 @@ def lock_code(params, band):
 def band_step_codes(params, band):
     """The step from band to band + 1 at DAC 32, in DAC codes."""
     return (params.frequency(band + 1, 32) / params.frequency(band, 32) - 1) / params.dac_gain
+
+
+def lock_window(params, band, trim, ofs):
+    """DAC codes whose injected frame the TDC reads as -1, 0 or +1 with these trims and offset.
+
+    A locked loop keeps its DAC code within these, hunting between two of them where a code moves
+    the frame by more than one LSB.
+    """
+    return [code for code in range(64)
+            if abs(params.code(params.divide * params.period(band, code) - params.frame_period()
+                               + params.inj_offset_s, trim, ofs)) <= 1]

@@ -11,7 +11,7 @@ module band_search (
     output logic [5:0]  band_value,
     output logic [5:0]  dac_value,
     output logic        done,             // one cycle
-    output logic [11:0] band_count,       // the chosen band's count at DAC 32
+    output logic [11:0] band_count,       // the chosen band's count at DAC 32, valid with done
     output logic [5:0]  step_codes        // one band step in DAC codes
 );
     // A count of 256 over 256 reference cycles is the target frequency.
@@ -42,11 +42,11 @@ module band_search (
     logic [5:0]  search;                  // bands kept so far
     logic [5:0]  best_band;
     logic [11:0] best_count;
-    logic [11:0] best_error;
+    logic        have_best;
     logic [11:0] lower_count;
     logic [12:0] band_span;               // count difference across the neighbours, scaled
     logic [11:0] dac_low_count;
-    logic [11:0] dac_span;
+    logic [11:0] dac_span;                // from the counter's output, which holds while dividing
     logic [18:0] remainder;
     logic [2:0]  quotient_bit;
     logic [5:0]  quotient;
@@ -55,11 +55,17 @@ module band_search (
     logic [5:0]  upper_band;
     logic [5:0]  trial_band;
     logic [11:0] error;
+    logic [11:0] best_error;
     logic [18:0] divisor_shifted;
+    logic        gclk;
+    logic        enable;
 
     assign lower_band = (search == 6'd0)  ? 6'd0  : search - 6'd1;
     assign upper_band = (search == 6'd63) ? 6'd63 : search + 6'd1;
     assign error      = (count > TARGET) ? count - TARGET : TARGET - count;
+    assign best_error = !have_best ? 12'hFFF : (best_count > TARGET) ? best_count - TARGET : TARGET - best_count;
+    assign dac_span   = (count > dac_low_count) ? count - dac_low_count : 12'd0;
+    assign band_count = best_count;
     assign divisor_shifted = {7'd0, dac_span} << quotient_bit;
 
     always_comb begin
@@ -76,7 +82,16 @@ module band_search (
     assign dac_value  = (job == DAC_LOW) ? 6'd16 : (job == DAC_HIGH) ? 6'd48 : 6'd32;
     assign count_long = (job >= DAC_LOW);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // SEQUENCE, GATED WHILE IDLE
+    assign enable = run | (phase != P_START) | count_start | band_write | done;
+
+    clock_gate search_gate (
+        .clk    (clk),
+        .enable (enable),
+        .gclk   (gclk)
+    );
+
+    always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             phase         <= P_START;
             job           <= '0;
@@ -84,18 +99,16 @@ module band_search (
             search        <= '0;
             best_band     <= '0;
             best_count    <= '0;
-            best_error    <= '1;
+            have_best     <= 1'b0;
             lower_count   <= '0;
             band_span     <= '0;
             dac_low_count <= '0;
-            dac_span      <= '0;
             remainder     <= '0;
             quotient_bit  <= '0;
             quotient      <= '0;
             band_write    <= 1'b0;
             count_start   <= 1'b0;
             done          <= 1'b0;
-            band_count    <= '0;
             step_codes    <= 6'd24;
         end else begin
             band_write  <= 1'b0;
@@ -106,7 +119,7 @@ module band_search (
                 phase      <= P_START;
                 job        <= '0;
                 search     <= '0;
-                best_error <= '1;
+                have_best  <= 1'b0;
             end else begin
                 case (phase)
                     P_START: begin
@@ -131,7 +144,7 @@ module band_search (
 
                         // nearest of the three, the lower one on a tie
                         if (job >= LOWER && job <= UPPER && error < best_error) begin
-                            best_error <= error;
+                            have_best  <= 1'b1;
                             best_band  <= trial_band;
                             best_count <= count;
                         end
@@ -150,7 +163,6 @@ module band_search (
                             dac_low_count <= count;
 
                         if (job == DAC_HIGH) begin
-                            dac_span     <= (count > dac_low_count) ? count - dac_low_count : 12'd0;
                             remainder    <= {band_span, 6'd0};
                             quotient_bit <= 3'd5;
                             quotient     <= '0;
@@ -188,7 +200,6 @@ module band_search (
                             step_codes <= 6'd40;
                         else
                             step_codes <= quotient;
-                        band_count <= best_count;
                         job        <= MIDDLE;   // hold the chosen band on the outputs
                         search     <= best_band;
                         done       <= 1'b1;

@@ -62,6 +62,8 @@ module tdc_cal #(
     logic [4:0]  ofs_low;
     logic        clear;
 
+    logic        sequence_clk;
+    logic        sequence_enable;
     logic        gclk;
     logic [16:0] frames;
     logic [11:0] hits [8];                // one counter a cell, and hits[0] for the offset searches
@@ -102,6 +104,22 @@ module tdc_cal #(
     assign ofs_trial = ofs_kept | (5'b10000 >> ofs_bit);
     assign ofs_sum   = {1'b0, ofs_low} + {1'b0, ofs_kept} + 6'd1;
 
+    // WRITES, TAKEN BY THE SEQUENCER AT THE END OF THE PHASE
+    // One write clears the rejected bits and sets the next trial bit, since
+    // a second write on the next edge would start from the stale trims.
+    assign trim_write = (phase == C_PASS || phase == C_APPLY);
+    always_comb begin
+        for (int index = 0; index < 8; index++)
+            if (phase == C_PASS)
+                trim_value[4 * index +: 4] = trim[4 * index +: 4] | bit_mask;
+            else
+                trim_value[4 * index +: 4] = (trim[4 * index +: 4] & ~(too_wide[index] ? bit_mask : 4'd0))
+                                             | (bit_mask >> 1);
+    end
+
+    assign ofs_write = (phase == C_OFFSET_TRIAL || phase == C_OFFSET_DONE);
+    assign ofs_value = (phase == C_OFFSET_DONE) ? ofs_sum[5:1] : ofs_trial;
+
     // DAC AND TIE
     always_comb begin
         dac_value = 6'd32;
@@ -114,8 +132,17 @@ module tdc_cal #(
     assign cal_tie = (phase == C_OFFSET_TRIAL || phase == C_OFFSET_SETTLE || phase == C_OFFSET_READ
                       || phase == C_OFFSET_DECIDE);
 
-    // SEQUENCE
-    always_ff @(posedge clk or negedge rst_n) begin
+    // SEQUENCE, GATED WHILE IDLE
+    assign sequence_enable = run_step | run_offset | (phase != C_IDLE) | count_start | step_done | offset_done
+                             | clear;
+
+    clock_gate sequence_gate (
+        .clk    (clk),
+        .enable (sequence_enable),
+        .gclk   (sequence_clk)
+    );
+
+    always_ff @(posedge sequence_clk or negedge rst_n) begin
         if (!rst_n) begin
             phase        <= C_IDLE;
             wait_count   <= '0;
@@ -130,17 +157,11 @@ module tdc_cal #(
             ofs_low      <= '0;
             clear        <= 1'b0;
             count_start  <= 1'b0;
-            trim_write   <= 1'b0;
-            trim_value   <= '0;
-            ofs_write    <= 1'b0;
-            ofs_value    <= '0;
             step_done    <= 1'b0;
             offset_done  <= 1'b0;
             fail         <= 1'b0;
         end else begin
             count_start <= 1'b0;
-            trim_write  <= 1'b0;
-            ofs_write   <= 1'b0;
             step_done   <= 1'b0;
             offset_done <= 1'b0;
             clear       <= 1'b0;
@@ -181,8 +202,6 @@ module tdc_cal #(
                     end
 
                     C_PASS: begin
-                        trim_write <= 1'b1;
-                        trim_value <= trim | {8{bit_mask}};
                         wait_count <= SETTLE;
                         phase      <= C_SETTLE;
                     end
@@ -213,13 +232,7 @@ module tdc_cal #(
                             phase <= C_APPLY;
                     end
 
-                    // One write clears the rejected bits and sets the next trial
-                    // bit, since a second write would start from the stale trims.
                     C_APPLY: begin
-                        trim_write <= 1'b1;
-                        for (int index = 0; index < 8; index++)
-                            trim_value[4 * index +: 4] <= (trim[4 * index +: 4] & ~(too_wide[index] ? bit_mask : 4'd0))
-                                                          | (bit_mask >> 1);
                         wait_count <= SETTLE;
                         pass       <= pass + 2'd1;
                         if (pass == 2'd3)
@@ -237,8 +250,6 @@ module tdc_cal #(
                     // Both searches find where the tied reading leaves 0, the
                     // code falling as ofs rises, and ofs ends at their midpoint.
                     C_OFFSET_TRIAL: begin
-                        ofs_write  <= 1'b1;
-                        ofs_value  <= ofs_trial;
                         wait_count <= SETTLE;
                         phase      <= C_OFFSET_SETTLE;
                     end
@@ -273,8 +284,6 @@ module tdc_cal #(
                     end
 
                     C_OFFSET_DONE: begin
-                        ofs_write   <= 1'b1;
-                        ofs_value   <= ofs_sum[5:1];
                         offset_done <= 1'b1;
                         phase       <= C_HOLD;
                     end

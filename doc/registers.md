@@ -139,6 +139,10 @@ recalibrates only when CONFIG bit 1 is set or no calibration has finished since 
 
 ## Clock gating
 
-The div_clk counter of band search and the calibration's frame counter, hit counters and LFSR run
-on clocks gated by a latch and an AND (rtl/clock_gate.sv), which the flow maps to the kit's gate
-cell. They are enabled only while a count or a calibration runs.
+The div_clk counter of band search, the calibration's frame counter, hit counters and LFSR, and
+the band search and calibration sequencers run on clocks gated by a latch and an AND
+(rtl/clock_gate.sv), which the flow maps to the kit's gate cell. A sequencer's clock stays on
+until it is back at its start with its strobes low, so it leaves nothing pending when it stops.
+Of the 504 flops that Yosys finds, 301 are gated this way, and in lock only the registers,
+the sequencer's own state, the filter, the lock detector, tracking and the REF monitor are
+clocked.

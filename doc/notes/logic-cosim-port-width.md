@@ -12,4 +12,5 @@ of range.
 
 We split the outputs into two ports, `dout[20:0]` and `trim_out[31:0]`, each
 within 32 bits. A 32-bit output was checked to deliver both end bits. Any
-port that the wrapper gains later must stay within 32 bits as well.
+port that the wrapper gains later must stay within 32 bits as well. With the
+5-bit offset bank `dout` is now `dout[21:0]`, as tests/test_logic.py checks.

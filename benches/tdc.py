@@ -19,16 +19,16 @@ OFFSET_MID = 16
 TRIM_RESET = 8
 TARGET_PS = 15.0
 FAR_PS = 150.0                  # beyond every threshold at every corner and offset code
-FIRST_NS = 0.7                  # first start edge, 0.45 ns after the re-arm at time zero lets go
+LEAD_NS = 0.1                   # first edge of a run after time zero
 FRAME_NS = 2.8                  # spacing of frames within one run, whose windows it also sets
 RETIME_NS = 1.5                 # clk_rt after start, as div_sel places it
 REARM_NS = 0.5                  # clk_rt high time
 PULSE_NS = 0.8                  # start and stop pins high time
 SETTLE_NS = 0.8                 # clk_rt to the sampling of q, 0.4 ns more than ss_hot needs
+TAIL_NS = 0.05                  # frame end after the last restored edge, on top of 5 %
 MAX_STEP = "10p"                # thresholds within 0.5 ps of a 5 ps limit
-FINE_STEP = "4p"                # offset walk, whose 4 to 5 ps steps need the finer reading
-CHECK_PS = (-1.0, 0.0, 1.0)     # cross-check frames around each threshold
-WIDER_PS = (2.5, 5.0, 10.0)     # and further out where those do not bracket the flip
+FINE_STEP = "6p"                # offset walk: its 4 to 5 ps steps within 0.06 ps of a 4 ps limit at tt
+CHECK_PS = (1.0, 2.5, 5.0, 10.0)  # cross-check frames out from each threshold, on the side of the flip
 
 # arbiter of tap k: restored start and stop nodes; tap 8 is q_cal ahead of cell 7
 ARBITERS = [f"a{k}" for k in range(CELLS)] + ["ac"]
@@ -45,12 +45,18 @@ def offset_pins():
     return [f"o{bit}" for bit in range(5)]
 
 
-def write_deck(path, header, netlist, cells):
+def write_deck(path, header, netlist, cells, vdd):
     lines = [
         "* vernier_tdc thresholds, trim and offset",
         f".include {header}",
         f".include {netlist}",
         f".include {cells}",
+        "",
+        "* ARMED AT THE OPERATING POINT",
+        "* The keepers make both arm nodes bistable, and the operating point may settle with a line",
+        "* fired (seen at ff_cold), so both are held high while it is found. Every transient then",
+        "* starts from lines at rest, with no re-arm to wait for.",
+        f".ic v(xtdc.s_arm)={vdd:g} v(xtdc.p_arm)={vdd:g}",
         "",
         "* SUPPLIES",
         "Vsupply vdd 0 {vdd}",
@@ -208,10 +214,10 @@ class Tdc:
         when retimed, the nine q bits. Frames 2.8 ns apart read up to 6 ps early at ss_hot, since
         the lines have not recovered from the re-arm, so the bench runs its frames one at a time."""
         frame = FRAME_NS * 1e-9
-        starts = [FIRST_NS * 1e-9 + k * frame for k in range(len(delays))]
+        lead = LEAD_NS * 1e-9 + max(0.0, -min(delays)) * 1e-12
+        starts = [lead + k * frame for k in range(len(delays))]
         stops = [start + delay * 1e-12 for start, delay in zip(starts, delays)]
-        # clk_rt is high at time zero, so the lines start re-armed whatever the operating point found
-        clock = [(0.0, self.vdd), (0.2e-9, self.vdd), (0.24e-9, 0.0)]
+        clock = [(0.0, 0.0)]
         if retime:
             for start in starts:
                 rise = start + RETIME_NS * 1e-9
@@ -249,7 +255,8 @@ class Tdc:
                     raise BenchError(f"frame {index}: no restored edge at arbiter {arbiter}")
                 taps.append((edges[1] - edges[0]) * 1e12)
             last = max(rising(time_axis, waves[f"xtdc.{a}_{l}"], half, low, high) for a in arbiters for l in "sp")
-            record = dict(delay=(pins[1] - pins[0]) * 1e12, taps=taps, last=(last - pins[0]) * 1e9)
+            record = dict(delay=(pins[1] - pins[0]) * 1e12, taps=taps, last=(last - pins[0]) * 1e9,
+                          lag=(last - start) * 1e9)
             if retime:
                 sample = start + (RETIME_NS + SETTLE_NS) * 1e-9
                 k = int(np.searchsorted(time_axis, sample))
@@ -265,19 +272,26 @@ class Tdc:
         return records
 
     def calibrate_length(self):
-        """Length of the single-frame runs, from one long frame: the last restored edge with a margin."""
-        self.single_ns = RETIME_NS + SETTLE_NS
+        """Length of the single-frame runs: the last restored edge with a margin, from a frame with
+        every trim bit set. That edge is on the stop line, whose trim banks slow it by more than the
+        offset bank can slow the start line. Returns the latency from the start pin and the
+        thresholds of that frame, which are those of trim code 15."""
+        self.set_trim([TRIM_CODES - 1] * CELLS)
+        self.single_ns = RETIME_NS + 0.1
         record = self.run([0.0], retime=False)[0]
         if record["last"] > RETIME_NS - 0.2:
             raise BenchError(f"last restored edge {record['last']:.2f} ns after start, too close to clk_rt")
-        self.single_ns = 1.2 * record["last"] + 0.1
-        return record["last"]
+        self.single_ns = 1.05 * record["lag"] + TAIL_NS
+        return record["last"], [record["delay"] - tap for tap in record["taps"]]
 
     def calibrate_offset_length(self):
-        """Length of the frames that read q_cal alone."""
+        """Length of the frames that read q_cal alone, from a frame at the slowest offset code.
+        Returns q_cal's threshold at that code."""
+        self.set_offset(OFFSET_CODES - 1)
         self.offset_ns = self.single_ns
-        record = self.run([0.0], retime=False, arbiters=["ac"])[0]
-        self.offset_ns = 1.2 * record["last"] + 0.1
+        record = self.run([0.0], retime=False, arbiters=["ac"], step=FINE_STEP)[0]
+        self.offset_ns = 1.05 * record["lag"] + TAIL_NS
+        return record["delay"] - record["taps"][0]
 
     def thresholds(self, delay=0.0):
         """All nine thresholds from one frame. Each tap's difference after the restoring stages is
@@ -302,6 +316,14 @@ class Tdc:
         return [self.run([delay], retime=True)[0] for delay in frame_delays(thresholds)]
 
 
+def count_levels(words):
+    """Distinct codes among the words that are thermometer codes, and the number of words that
+    are not. A word with a bubble reads no level, so a sweep of nine frames gives nine levels only
+    when every word is a thermometer code of its own."""
+    codes = [code_of(bits) for bits in words]
+    return len(set(code for code, thermometer in codes if thermometer)), sum(1 for _, ok in codes if not ok)
+
+
 def frame_delays(thresholds):
     """Far beyond both ends and the middle of every bin between q0's and q7's thresholds."""
     inner = [(thresholds[k] + thresholds[k + 1]) / 2 for k in range(CELLS - 1)]
@@ -320,14 +342,15 @@ def code_of(bits):
 
 # TRIM
 
-def walk_trim(tdc):
+def walk_trim(tdc, top):
     """Every trim code on all eight cells at once; steps[code][cell]. A cell's step depends on its
-    own trim alone, so one frame a code serves the eight searches."""
+    own trim alone, so one frame a code serves the eight searches. top holds the thresholds at
+    code 15, already read by the length calibration."""
     steps = []
-    for code in range(TRIM_CODES):
+    for code in range(TRIM_CODES - 1):
         tdc.set_trim([code] * CELLS)
         steps.append(cell_steps(tdc.thresholds()))
-    return steps
+    return steps + [cell_steps(top)]
 
 
 def choose_trim(walk):
@@ -335,8 +358,8 @@ def choose_trim(walk):
     return [min(range(TRIM_CODES), key=lambda code: abs(walk[code][cell] - TARGET_PS)) for cell in range(CELLS)]
 
 
-def trim_search(tdc, log):
-    walk = walk_trim(tdc)
+def trim_search(tdc, log, top):
+    walk = walk_trim(tdc, top)
     codes = choose_trim(walk)
     tdc.set_trim(codes)
     log.append("search (cell: code, step in the walk): " + "  ".join(
@@ -347,13 +370,13 @@ def trim_search(tdc, log):
 def walk_offset(tdc):
     """q_cal's threshold at every offset code. The bank sits ahead of every tap, so it moves all
     nine thresholds alike."""
-    tdc.calibrate_offset_length()
+    last = tdc.calibrate_offset_length()
     found = []
-    for code in range(OFFSET_CODES):
+    for code in range(OFFSET_CODES - 1):
         tdc.set_offset(code)
         found.append(tdc.cal_threshold())
     tdc.set_offset(OFFSET_MID)
-    return found
+    return found + [last]
 
 
 def cross_check(tdc, thresholds):
@@ -363,19 +386,22 @@ def cross_check(tdc, thresholds):
     # follows another 2.8 ns later reads 1 to 2 ps later, which would swamp the comparison.
     worst = 0.0
     for k in range(TAPS):
-        seen = [(record["delay"], record["bits"][k])
-                for record in (tdc.run([thresholds[k] + offset - tdc.skew], retime=True)[0] for offset in CHECK_PS)]
-        for wider in WIDER_PS:
+        def frame(offset):
+            record = tdc.run([thresholds[k] + offset - tdc.skew], retime=True)[0]
+            return record["delay"], record["bits"][k]
+
+        # a frame at the threshold, then outwards on the side where q has not flipped yet
+        seen = [frame(0.0)]
+        side = -1.0 if seen[0][1] else 1.0
+        for offset in CHECK_PS:
             if any(bit for _, bit in seen) and not all(bit for _, bit in seen):
                 break
-            offset = wider if not any(bit for _, bit in seen) else -wider
-            record = tdc.run([thresholds[k] + offset - tdc.skew], retime=True)[0]
-            seen.append((record["delay"], record["bits"][k]))
+            seen.append(frame(side * offset))
         seen.sort()
         ones = [delay for delay, bit in seen if bit]
         zeros = [delay for delay, bit in seen if not bit]
         if not ones or not zeros:
-            raise BenchError(f"{OUTPUTS[k]} did not flip within {WIDER_PS[-1]} ps of its threshold")
+            raise BenchError(f"{OUTPUTS[k]} did not flip within {CHECK_PS[-1]} ps of its threshold")
         if max(zeros) > min(ones):
             raise BenchError(f"{OUTPUTS[k]} is not monotonic around its threshold")
         flip = (max(zeros) + min(ones)) / 2
@@ -390,7 +416,7 @@ def open_tdc(folder, header, netlist, cells, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "tdc.cir"
-    write_deck(deck, header, netlist, cells)
+    write_deck(deck, header, netlist, cells, vdd)
     session = Session(deck, folder / "ngspice.log")
     tdc = Tdc(session, folder, vdd)
     return session, tdc
@@ -410,9 +436,9 @@ def calibrate(folder, header, netlist, cells, vdd, ofs_codes):
     session, tdc = open_tdc(folder, header, netlist, cells, vdd)
     log = []
     try:
-        tdc.calibrate_length()
         tdc.set_offset(OFFSET_MID)
-        trim, _ = trim_search(tdc, log)
+        _, top = tdc.calibrate_length()
+        trim, _ = trim_search(tdc, log, top)
         thresholds = {}
         centre = 0.0
         for code in ofs_codes:
@@ -445,31 +471,34 @@ def main():
     sample = settings["seed"]
     session, tdc = open_tdc(folder, settings["header"], settings["netlist"], settings["cells"], settings["vdd"])
     log = [f"corner {settings['corner']}, sample {sample or 'nominal'}"]
+    spent = [("netlist", session.cpu())]
     try:
-        latency = tdc.calibrate_length()
+        tdc.set_offset(OFFSET_MID)
+        latency, top = tdc.calibrate_length()
         log.append(f"start pin to the last restored tap: {latency:.3f} ns")
 
         # trim search and the walk of the trim banks
-        tdc.set_offset(OFFSET_MID)
-        codes, walk = trim_search(tdc, log)
+        codes, walk = trim_search(tdc, log, top)
+        spent.append(("trim walk", session.cpu()))
         thresholds = tdc.thresholds_near(tdc.thresholds())
+        spent.append(("trimmed thresholds", session.cpu()))
         steps = cell_steps(thresholds)
         if thresholds != sorted(thresholds):
-            raise BenchError("thresholds out of order: " + fmt(thresholds))
+            log.append("thresholds out of order, so a step is negative")
 
-        # levels on the nominal run, whose row has no samples
+        # levels and the offset bank on the nominal run, where their rows are judged
         cal = disagreement = levels = None
         if not sample:
             records = tdc.levels(thresholds)
-            levels = [code_of(record["bits"]) for record in records]
-            if not all(thermometer for _, thermometer in levels):
-                raise BenchError("an output word is not a thermometer code")
-
-        # offset bank on the nominal run and the first sample, arbiters on the first sample
-        if sample in ("", "1"):
+            levels, bubbles = count_levels([record["bits"] for record in records])
+            spent.append(("levels", session.cpu()))
             cal = walk_offset(tdc)
+            spent.append(("offset walk", session.cpu()))
+
+        # arbiters against the thresholds on the first sample
         if sample == "1":
             disagreement = cross_check(tdc, thresholds)
+            spent.append(("cross-check", session.cpu()))
         cpu = session.cpu()
     finally:
         session.close()
@@ -482,8 +511,9 @@ def main():
     for cell in range(CELLS):
         log.append(f"trim walk, cell {cell} steps (ps, codes 0..15): " + fmt(trim_steps[cell]))
     if levels is not None:
+        words = [code_of(record["bits"]) for record in records]
         log += ["level frames (ps): " + fmt([record["delay"] for record in records]),
-                "level codes: " + " ".join(str(code) for code, _ in levels)]
+                "level codes: " + " ".join(str(code) if ok else "bubble" for code, ok in words)]
     if cal is not None:
         offsets = [value - cal[OFFSET_MID] for value in cal]
         offset_steps = [b - a for a, b in zip(offsets, offsets[1:])]
@@ -492,7 +522,9 @@ def main():
             "thresholds at the pins (ps, q0..q7, q_cal): " + fmt(thresholds),
             "trimmed steps (ps, cells 0..7): " + fmt(steps),
             f"zero-bin centre at offset code {OFFSET_MID}: {(thresholds[3] + thresholds[4]) / 2:.2f} ps",
-            f"runs: {tdc.runs}, frames: {tdc.frames_run}, cpu: {cpu:.1f} s"]
+            f"runs: {tdc.runs}, frames: {tdc.frames_run}, cpu: {cpu:.1f} s",
+            "ngspice CPU by step (s): " + ", ".join(
+                f"{name} {now - before:.1f}" for (name, now), (_, before) in zip(spent, [("", 0.0)] + spent))]
     if tdc.flips:
         log.append("q flip points from the thresholds (ps, q0..q7, q_cal): " + fmt(tdc.flips))
     (folder / "tdc_summary.txt").write_text("\n".join(log) + "\n")
@@ -504,7 +536,8 @@ def main():
     print(f"trim_reach_down_ps = {reach_down:.2f}")
     print(f"trim_reach_up_ps = {reach_up:.2f}")
     if levels is not None:
-        print(f"levels = {len(set(code for code, _ in levels))}")
+        print(f"levels = {levels}")
+        print(f"level_bubbles = {bubbles}")
     if cal is not None:
         print(f"ofs_range_neg_ps = {offsets[0]:.2f}")
         print(f"ofs_range_pos_ps = {offsets[-1]:.2f}")

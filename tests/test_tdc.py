@@ -96,10 +96,61 @@ def test_frame_delays_cover_every_level_and_beyond():
     assert codes == list(range(-4, 5))
 
 
+def words_for(thresholds, delays, swapped=()):
+    """q0..q7 and q_cal for each delay, with the arbiters in swapped reading the wrong way round."""
+    return [[(delay > t) != (k in swapped) for k, t in enumerate(thresholds)] for delay in delays]
+
+
+def test_count_levels_sees_nine_levels_in_a_clean_sweep():
+    thresholds = [-60.0 + 15.0 * k for k in range(9)]
+    assert tdc.count_levels(words_for(thresholds, tdc.frame_delays(thresholds))) == (9, 0)
+
+
+def test_count_levels_loses_levels_to_a_swapped_arbiter():
+    thresholds = [-60.0 + 15.0 * k for k in range(9)]
+    levels, bubbles = tdc.count_levels(words_for(thresholds, tdc.frame_delays(thresholds), swapped=(3,)))
+    assert levels == 2
+    assert bubbles == 7
+
+
+def test_count_levels_counts_a_repeated_code_once():
+    thresholds = [-60.0 + 15.0 * k for k in range(9)]
+    delays = tdc.frame_delays(thresholds)
+    delays[5] = delays[4]
+    assert tdc.count_levels(words_for(thresholds, delays)) == (8, 0)
+    assert tdc.count_levels([]) == (0, 0)
+
+
 def test_monotonic_is_strict():
     assert tdc.monotonic([0.0, 1.0, 2.5])
     assert not tdc.monotonic([0.0, 1.0, 1.0])
     assert not tdc.monotonic([0.0, 2.0, 1.0])
+
+
+class Walk:
+    """Stands in for Tdc in the trim walk: every cell's step is 1.8 ps a code."""
+
+    def __init__(self):
+        self.frames = 0
+        self.code = None
+
+    def set_trim(self, codes):
+        self.code = codes[0]
+
+    def thresholds(self):
+        self.frames += 1
+        return [-4.5 * 1.8 * self.code + 1.8 * self.code * k for k in range(9)]
+
+
+def test_walk_trim_reads_code_15_from_the_length_frame():
+    walk = Walk()
+    top = [-100.0 + 30.0 * k for k in range(9)]
+    steps = tdc.walk_trim(walk, top)
+    assert walk.frames == tdc.TRIM_CODES - 1
+    assert len(steps) == tdc.TRIM_CODES
+    assert steps[15] == [30.0] * 8
+    assert steps[5] == pytest.approx([9.0] * 8)
+    assert tdc.choose_trim(steps) == [8] * 8
 
 
 # CROSS-CHECK
@@ -150,3 +201,15 @@ def test_cross_check_widens_until_the_flip_is_bracketed():
     bench.flips = []
     bench.skew = 0.0
     assert tdc.cross_check(bench, thresholds) == pytest.approx(3.75)
+
+
+def test_cross_check_takes_two_frames_a_tap_near_the_flip():
+    thresholds = [-60.0 + 15.0 * k for k in range(9)]
+    flips = [t + (0.4 if k % 2 else -0.4) for k, t in enumerate(thresholds)]
+    frames = Frames(flips)
+    bench = type("Bench", (), {})()
+    bench.run = frames.run
+    bench.flips = []
+    bench.skew = 0.0
+    assert tdc.cross_check(bench, thresholds) == pytest.approx(0.5)
+    assert len(frames.runs) == 2 * tdc.TAPS

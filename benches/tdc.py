@@ -342,15 +342,15 @@ def code_of(bits):
 
 # TRIM
 
-def walk_trim(tdc, top):
+def walk_trim(tdc, top=None):
     """Every trim code on all eight cells at once; steps[code][cell]. A cell's step depends on its
-    own trim alone, so one frame a code serves the eight searches. top holds the thresholds at
-    code 15, already read by the length calibration."""
+    own trim alone, so one frame a code serves the eight searches. top, when given, holds the
+    thresholds at code 15 that the length calibration has already read."""
     steps = []
-    for code in range(TRIM_CODES - 1):
+    for code in range(TRIM_CODES if top is None else TRIM_CODES - 1):
         tdc.set_trim([code] * CELLS)
         steps.append(cell_steps(tdc.thresholds()))
-    return steps + [cell_steps(top)]
+    return steps if top is None else steps + [cell_steps(top)]
 
 
 def choose_trim(walk):
@@ -358,7 +358,7 @@ def choose_trim(walk):
     return [min(range(TRIM_CODES), key=lambda code: abs(walk[code][cell] - TARGET_PS)) for cell in range(CELLS)]
 
 
-def trim_search(tdc, log, top):
+def trim_search(tdc, log, top=None):
     walk = walk_trim(tdc, top)
     codes = choose_trim(walk)
     tdc.set_trim(codes)

@@ -153,6 +153,13 @@ def test_walk_trim_reads_code_15_from_the_length_frame():
     assert tdc.choose_trim(steps) == [8] * 8
 
 
+def test_walk_trim_runs_every_code_without_the_length_frame():
+    walk = Walk()
+    steps = tdc.walk_trim(walk)
+    assert walk.frames == tdc.TRIM_CODES
+    assert steps[15] == pytest.approx([27.0] * 8)
+
+
 # CROSS-CHECK
 
 class Frames:

@@ -1,9 +1,16 @@
-// Latch-based clock gate, the form that the flow maps to the kit's gate cell.
+// Latch-based clock gate, or the kit's gate cell where the flow defines SKY130_CELLS.
 module clock_gate (
     input  logic clk,
     input  logic enable,
     output logic gclk
 );
+`ifdef SKY130_CELLS
+    sky130_fd_sc_hd__dlclkp_1 kit_gate (
+        .CLK  (clk),
+        .GATE (enable),
+        .GCLK (gclk)
+    );
+`else
     logic enable_latched;
 
     always_latch begin
@@ -12,4 +19,5 @@ module clock_gate (
     end
 
     assign gclk = clk & enable_latched;
+`endif
 endmodule

@@ -457,3 +457,20 @@ def test_unknown_case_stops_the_bench(tmp_path):
     result = logic_bench(tmp_path, options=("--case", "no_such_case"))
     assert result.returncode != 0
     assert "failures" not in result.stdout
+
+
+# SYNTHESIS FRONT END
+KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+@pytest.mark.parametrize("kit_gate", [False, True])
+def test_yosys_reads_the_rtl(tmp_path, kit_gate):
+    sources = " ".join(str(path) for path in sorted(RTL.glob("*.sv")))
+    steps = [f"read_liberty -lib {KIT_LIBERTY}"] if kit_gate else []
+    steps += [f"read_slang {'-DSKY130_CELLS ' if kit_gate else ''}{sources} --top mdll_ctrl",
+              "hierarchy -check -top mdll_ctrl", "proc", "stat"]
+    result = subprocess.run(["yosys", "-p", "; ".join(steps)], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, TMPDIR="/tmp"))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    assert "Build succeeded: 0 errors" in result.stdout
+    assert ("sky130_fd_sc_hd__dlclkp_1" in result.stdout) == kit_gate

@@ -140,9 +140,24 @@ recalibrates only when CONFIG bit 1 is set or no calibration has finished since 
 ## Clock gating
 
 The div_clk counter of band search, the calibration's frame counter, hit counters and LFSR, and
-the band search and calibration sequencers run on clocks gated by a latch and an AND
-(rtl/clock_gate.sv), which the flow maps to the kit's gate cell. A sequencer's clock stays on
+the band search and calibration sequencers run on gated clocks (rtl/clock_gate.sv). In simulation
+the gate is a latch and an AND. Where the flow defines SKY130_CELLS it is the kit's
+sky130_fd_sc_hd__dlclkp_1. A sequencer's clock stays on
 until it is back at its start with its strobes low, so it leaves nothing pending when it stops.
 Of the 504 flops that Yosys finds, 301 are gated this way, and in lock only the registers,
 the sequencer's own state, the filter, the lock detector, tracking and the REF monitor are
 clocked.
+
+## Clock domains
+
+clk_ref and div_clk are asynchronous to each other, and rst_n is asynchronous to both. Every
+crossing is listed below, so the flow can treat the rest as one domain each.
+
+| From | To | Signal | Scheme |
+|---|---|---|---|
+| clk_ref | div_clk | count window (freq_counter gate) | two flops |
+| div_clk | clk_ref | count (12 bits) | held still, read eight clk_ref cycles after the window closes |
+| clk_ref | div_clk | REF toggle (ref_monitor) | two flops |
+| div_clk | clk_ref | loss event (ref_monitor held) | two flops, then a handshake |
+| clk_ref | div_clk | loss taken (ref_monitor taken) | two flops |
+| div_clk | outputs | ref_lost masking inj_en and locked | one gate, on purpose without a clock |

@@ -54,10 +54,10 @@ after a cold start reloads the calibrated values. A register write on the same e
 
 | CTRL bit | Command |
 |---|---|
-| 0 | preset entry: load BAND, DAC, TRIM and OFS, arm injection and start the filter |
-| 1 | cold start: band search, both calibrations, lock, and cal_fail cleared |
-| 2 | relock: band search, then lock with the present trims and offset |
-| 3 | stop: injection off, DAC at 32, idle |
+| 0 | preset entry, which loads BAND, DAC, TRIM and OFS, arms injection and starts the filter |
+| 1 | cold start, with band search, both calibrations and lock, and cal_fail cleared |
+| 2 | relock, with band search and then lock on the present trims and offset |
+| 3 | stop, which idles with injection off and the DAC at 32 |
 | 4 | clear the two event bits of STATUS |
 
 | STATUS bit | Meaning |
@@ -77,12 +77,12 @@ Injection is off and the DAC sits at 32. A counter clocked by div_clk counts its
 window of 256 clk_ref cycles is open, so a count of 256 is the target frequency. Six trials find
 the highest band whose count does not exceed 256. That band and both neighbours are then counted
 again and the one whose count lies nearest 256 is kept, the lower one on a tie. Every count
-waits four frames for the ring to settle and lasts about 270 frames.
+waits four frames for the ring to settle and lasts about 280 frames.
 
 The chosen band is also counted at DAC 16 and 48 over 1024 cycles. The band step in DAC codes is
 then 64 times the count difference across the two neighbours, divided by the difference of those
 two long counts. It is held within 8 to 40 codes and gives tracking its first step. The whole
-search takes about 4,500 frames.
+search takes about 4,600 frames.
 
 ### Step calibration
 
@@ -135,18 +135,18 @@ twice the reference rate.
 
 ref_lost stays high until clk_ref has run again and the controller has taken the event. The
 sequencer then relocks as after a loss of lock, or idles if auto-relock is off. A relock
-recalibrates only when CONFIG bit 1 is set or no calibration has finished since reset.
+recalibrates when CONFIG bit 1 is set, or when neither a calibration nor a preset entry has
+completed since reset or the last cold start command.
 
 ## Clock gating
 
 The div_clk counter of band search, the calibration's frame counter, hit counters and LFSR, and
 the band search and calibration sequencers run on gated clocks (rtl/clock_gate.sv). In simulation
 the gate is a latch and an AND. Where the flow defines SKY130_CELLS it is the kit's
-sky130_fd_sc_hd__dlclkp_1. A sequencer's clock stays on
-until it is back at its start with its strobes low, so it leaves nothing pending when it stops.
-Of the 504 flops that Yosys finds, 301 are gated this way, and in lock only the registers,
-the sequencer's own state, the filter, the lock detector, tracking and the REF monitor are
-clocked.
+sky130_fd_sc_hd__dlclkp_1. A sequencer's clock stays on until it is back at its start with its
+strobes low, so it leaves nothing pending when it stops. Of the 504 flops that Yosys finds, 301
+are gated this way, and in lock only the registers, the sequencer's own state, the filter, the
+lock detector, tracking and the REF monitor are clocked.
 
 ## Clock domains
 

@@ -2,7 +2,7 @@
 
 The first step calibration counted one cell at a time, 2^14 frames each, which the plan put at
 about 150 hits a bin. In the scratch cocotb cold start at 625 MHz (model's default tt parameters,
-plant seed 1) the trims came out as 6 7 9 7 8 8 8 7 against the plant's ideal 8 8 9 8 9 8 9 8.
+which come from schematic runs, plant seed 1) the trims came out as 6 7 9 7 8 8 8 7 against the plant's ideal 8 8 9 8 9 8 9 8.
 
 A Python check on the model's plant (default tt parameters, detunes of 12 to 50 codes in bands 45
 to 47, plant seeds from the detune and band) put the worst width error of a cell over 2^14 frames

@@ -1,6 +1,7 @@
 # A restarted count kept the old one
 
-In the track case of the cocotb bench (model's default tt parameters, 625 MHz, plant seed 1) a
+In the track case of the cocotb bench (model's default tt parameters from schematic runs, 625 MHz,
+plant seed 1) a
 relock command chose band 32 and the DAC then ran into its rail. The relock's first count read
 453 at band 32, where the plant gives 207.
 

@@ -54,10 +54,11 @@ CYCLES = 12
 OFS_POINTS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 WORKERS = 2
 
-# core runs: tie for three frames, then injection
+# core runs: free ring, tie, then injection
 FIRST_EDGE = 2e-9
-CORE_FRAMES = 8
-TIE_FRAMES = 3
+CORE_FRAMES = 9
+FREE_UNTIL = 1.75               # frames with the ring free, then tied until TIED_UNTIL, then injected
+TIED_UNTIL = 3.75
 JUDGED = 3
 CORE_STEPS = 50
 LOAD_SIDE_UM = 4.6              # about 50 fF of MIM capacitor, the serializer's clock load
@@ -94,7 +95,7 @@ PORTS = (["ref", "clk"] + [f"band{bit}" for bit in range(6)] + [f"dac{bit}" for 
 @dataclasses.dataclass
 class Measurement:
     params: dict                    # rate (MHz) -> frames.Params
-    lock: dict                      # rate -> (band, the fitted model's injected lock code, rounded)
+    lock: dict                      # rate -> (band that a band search picks, the model's lock code there)
     free: dict                      # rate -> (band, the free ring's lock code, where the blocks were run)
     power_w: dict                   # rate -> analog power in the injected core run
     sources: dict                   # rate -> noise.Sources, when noise was measured
@@ -272,13 +273,14 @@ def tdc_measure(env, folder):
 def core_deck(env, band, dac, rate):
     vdd = env["vdd"]
     frame = DIVIDE / (rate * 1e6)
-    switch = FIRST_EDGE + (TIE_FRAMES - 0.25) * frame
+    tie_on = FIRST_EDGE + FREE_UNTIL * frame
+    tie_off = FIRST_EDGE + TIED_UNTIL * frame
     stop = FIRST_EDGE + (CORE_FRAMES - 0.4) * frame
     static = {**{f"band{bit}": (band >> bit) & 1 for bit in range(6)},
               **{f"dac{bit}": (dac >> bit) & 1 for bit in range(6)},
               **{f"t{cell}_{bit}": (tdc.TRIM_RESET >> bit) & 1 for cell in range(8) for bit in range(4)},
               **{f"o{bit}": (tdc.OFFSET_MID >> bit) & 1 for bit in range(5)}}
-    lines = [f"* Gemline core: tied frames, then injected frames at {rate} MHz", f".include {env['header']}",
+    lines = [f"* Gemline core: free, tied and injected frames at {rate} MHz", f".include {env['header']}",
              f".include {env['netlist']}", f".include {ROOT / 'spice' / 'mdll_core.spice'}", f".include {env['cells']}",
              "", "* SUPPLIES AND LOAD", f"Vdd vdd 0 {vdd}", f"Vdd_dig vdd_dig 0 {vdd}", "Vss vss 0 0",
              f"XCload clk vss {spice_run.KIT_CAP} w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}", "", "* REFERENCE"]
@@ -292,9 +294,10 @@ def core_deck(env, band, dac, rate):
         lines += [f"Vset_{net} set_{net} vss {0 if level else vdd}",
                   f"Xset_{net} set_{net} vss vss vdd_dig vdd_dig {net} sky130_fd_sc_hd__inv_1"]
     # the sources sit at the complement of their pins
-    lines += [f"Vset_cal_tie set_cal_tie vss pwl(0 0 {switch:.6e} 0 {switch + 50e-12:.6e} {vdd})",
+    lines += [f"Vset_cal_tie set_cal_tie vss pwl(0 {vdd} {tie_on:.6e} {vdd} {tie_on + 50e-12:.6e} 0 "
+              f"{tie_off:.6e} 0 {tie_off + 50e-12:.6e} {vdd})",
               "Xset_cal_tie set_cal_tie vss vss vdd_dig vdd_dig cal_tie sky130_fd_sc_hd__inv_1",
-              f"Vset_inj_en set_inj_en vss pwl(0 {vdd} {switch:.6e} {vdd} {switch + 50e-12:.6e} 0)",
+              f"Vset_inj_en set_inj_en vss pwl(0 {vdd} {tie_off:.6e} {vdd} {tie_off + 50e-12:.6e} 0)",
               "Xset_inj_en set_inj_en vss vss vdd_dig vdd_dig inj_en sky130_fd_sc_hd__inv_1",
               "", "* CORE", "X1 " + " ".join(PORTS) + " mdll_core", ".ic v(x1.ring_out)=0"]
     saved = "v(ref) v(x1.start) v(x1.stop) v(x1.ring_out) v(clk_ref) i(vdd)"
@@ -305,10 +308,15 @@ def core_deck(env, band, dac, rate):
 
 
 def core_run(env, folder, rate, band, dac):
-    """Tied skew, injected frame errors, REF to clk_ref and to the injected edge, and power."""
+    """Tied skew and the free ring's frequency in the core, injected frame errors, REF to clk_ref
+    and to the injected edge, and power."""
     work = Path(folder) / f"core{rate}"
     simulate(work, f"core{rate}", core_deck(env, band, dac, rate))
-    vdd = env["vdd"]
+    return core_figures(work, rate, env["vdd"])
+
+
+def core_figures(work, rate, vdd):
+    """The figures of one core run's saved waves."""
     frame = DIVIDE / (rate * 1e6)
     names = ["ref", "start", "stop", "out", "clk_ref", "supply"]
     data = waves.read_wrdata(work / "core.txt", names)
@@ -320,7 +328,9 @@ def core_run(env, folder, rate, band, dac):
     def window(edges, first, last):
         return edges[(edges > FIRST_EDGE + first * frame) & (edges < FIRST_EDGE + last * frame)]
 
-    tied = waves.frame_errors(window(start, 0.5, TIE_FRAMES - 0.5), window(stop, 0.0, TIE_FRAMES - 0.25))
+    # the last gated stop edge of the free frames can fall just after the tie goes on
+    tied = waves.frame_errors(window(start, FREE_UNTIL + 0.05, TIED_UNTIL - 0.05),
+                              window(stop, FREE_UNTIL + 0.3, TIED_UNTIL))
     injected = waves.frame_errors(window(start, CORE_FRAMES - JUDGED - 0.5, CORE_FRAMES - 0.5),
                                   window(stop, CORE_FRAMES - JUDGED - 1, CORE_FRAMES))
     judged = window(ref, CORE_FRAMES - JUDGED - 0.5, CORE_FRAMES - 0.5)
@@ -328,6 +338,11 @@ def core_run(env, folder, rate, band, dac):
         raise BenchError(f"core {rate}: {len(judged)} REF edges in the judged frames, {JUDGED} expected")
     clk_ref = waves.crossings(*data["clk_ref"], level, "rise")
     out = waves.crossings(*data["out"], level, "rise")
+    # cal_tie takes the stop replica's load off ring_in, and the ring runs several per cent faster
+    # while it is high, so the free ring is read before it
+    free = window(out, 0.5, FREE_UNTIL - 0.05)
+    if len(free) < 8:
+        raise BenchError(f"core {rate}: {len(free)} free-running edges of ring_out in the tied frames")
     to_clk, to_out = [], []
     for edge in judged:
         later = clk_ref[clk_ref > edge]
@@ -339,7 +354,7 @@ def core_run(env, folder, rate, band, dac):
     time_axis, current = data["supply"]
     power = waves.supply_power(time_axis, current, vdd, judged[0], judged[-1])
     return dict(tied=tied, injected=injected, clk_ref=float(np.mean(to_clk)), inject=float(np.mean(to_out)),
-                power=float(power))
+                power=float(power), free_hz=(len(free) - 1) / (free[-1] - free[0]))
 
 
 # IMPULSE SENSITIVITY AND NOISE SOURCES
@@ -522,6 +537,13 @@ def ring_sources(sensitivity, noise_map, phases, slopes, period):
 
 # FIT
 
+def locking_band(params, rate):
+    """The band that a band search picks (nearest the target at DAC 32) and the model's lock code there."""
+    target = rate * 1e6
+    band = min(range(64), key=lambda candidate: abs(params.frequency(candidate, CENTRE) - target))
+    return band, int(round(frames.lock_code(params, band)))
+
+
 def fit(env, folder, noise_on=False, workers=WORKERS):
     """Measure the blocks at this corner and fit the model's parameters for both rates."""
     began = os.times()
@@ -571,22 +593,27 @@ def fit(env, folder, noise_on=False, workers=WORKERS):
         for rate in RATES:
             band, dac = free[rate]
             result = core[rate]
+            alone = table[band] * (1 + fits[rate][0] * (dac - CENTRE) + fits[rate][1] * (dac - CENTRE) ** 2)
+            # The ring runs at another frequency in the core than alone, so every band is scaled by
+            # what the core's free-running frames show at the measured band and code.
+            ratio = result["free_hz"] / alone
             draft = frames.Params(
                 corner=env["corner"], source=f"model bench at {env['corner']} (schematic)", ref_hz=rate * 1e6 / DIVIDE,
-                band_points={b: hz for b, hz in table.items()}, dac_gain=fits[rate][0], dac_curve=fits[rate][1],
+                band_points={b: hz * ratio for b, hz in table.items()}, dac_gain=fits[rate][0], dac_curve=fits[rate][1],
                 dac_delay_s=result["clk_ref"] + CLOCK_TO_CODE, inject_delay_s=result["inject"], dac_tau_s=taus[rate],
                 tdc_steps_s=measured_tdc["steps"], tdc_base_s=measured_tdc["base"], ofs_table_s=measured_tdc["ofs"],
                 inj_offset_s=0.0, tied_skew_s=float(np.mean(result["tied"])))
             ideal = 8 * draft.period(band, dac) - 1 / draft.ref_hz
             params[rate] = draft.replace(inj_offset_s=float(np.mean(result["injected"])) - ideal)
             power[rate] = result["power"]
-            lock[rate] = (band, int(round(frames.lock_code(params[rate], band))))
-            log.append(f"{rate} MHz core run at band {band}, DAC {dac}: tied skew "
+            lock[rate] = locking_band(params[rate], rate)
+            log.append(f"{rate} MHz core run at band {band}, DAC {dac}: free ring {result['free_hz'] / 1e6:.2f} MHz "
+                       f"against {alone / 1e6:.2f} MHz alone, tied skew "
                        + " ".join(f"{value * 1e12:.2f}" for value in result["tied"]) + " ps, injected frame errors "
                        + " ".join(f"{value * 1e12:.2f}" for value in result["injected"])
-                       + f" ps (model without offset {ideal * 1e12:.2f} ps), REF to clk_ref {result['clk_ref'] * 1e9:.3f} ns,"
+                       + f" ps ({ideal * 1e12:.2f} ps from the free ring), REF to clk_ref {result['clk_ref'] * 1e9:.3f} ns,"
                        f" to the injected edge {result['inject'] * 1e9:.3f} ns, analog power {result['power'] * 1e3:.3f} mW;"
-                       f" the fitted model locks at DAC {frames.lock_code(params[rate], band):.2f}")
+                       f" the model locks in band {lock[rate][0]} at DAC {lock[rate][1]}")
         log.append(f"TDC trims {' '.join(map(str, measured_tdc['trim']))}, thresholds at them (ps) "
                    + " ".join(f"{value:.2f}" for value in measured_tdc["levels"]))
 

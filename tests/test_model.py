@@ -264,3 +264,90 @@ def test_figure_of_merit():
     assert noise.figure_of_merit(10e-12, 2e-3) == pytest.approx(-220 + 10 * math.log10(2))
     with pytest.raises(noise.NoiseError):
         noise.figure_of_merit(0.0, 1e-3)
+
+
+# BENCH MEASUREMENTS
+
+def load_bench():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def bench():
+    return load_bench()
+
+
+def test_dac_fit_known_answer(bench):
+    table = {code: 600e6 * (1 + 1.1e-3 * (code - 32) - 2e-6 * (code - 32) ** 2) for code in (0, 16, 32, 48, 63)}
+    gain, curve = bench.dac_fit(table)
+    assert gain == pytest.approx(1.1e-3, rel=1e-6)
+    assert curve == pytest.approx(-2e-6, rel=1e-4)
+    falling = {code: 600e6 * (1 - 1e-3 * (code - 32)) for code in (0, 32, 63)}
+    with pytest.raises(bench.BenchError):
+        bench.dac_fit(falling)
+
+
+def test_band_guess_and_pick(bench):
+    table = {0: 350e6, 16: 420e6, 32: 500e6, 48: 640e6, 63: 880e6}
+    guess = bench.guess_band(table, 625e6)
+    assert 44 <= guess <= 48
+    with pytest.raises(bench.BenchError):
+        bench.guess_band(table, 900e6)
+    assert bench.nearest_band({45: 611e6, 46: 622e6, 47: 633e6}, 625e6) == 46
+    assert bench.nearest_band({45: 611e6, 46: 628e6, 47: 633e6}, 625e6) == 46
+
+
+def test_locking_band_of_the_default_set(bench):
+    band, code = bench.locking_band(frames.default_params(625), 625)
+    assert band == 46
+    assert abs(code - 32) <= 2
+
+
+def write_kick_run(folder, period, kicks, level=0.9):
+    """A square wave at out whose edges move by each kick's step, with a slow drift."""
+    edges = []
+    time, shift = 0.0, 0.0
+    for index in range(160):
+        for moment, step in kicks:
+            if time - period < moment <= time:
+                shift += step
+        edges.append(time + shift + 1e-16 * index ** 2)
+        time += period
+    # straight edges 20 ps long, so each crossing of the level falls exactly on its edge time
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - 10e-12, 0.0), (edge + 10e-12, 2 * level), (edge + period / 2 - 10e-12, 2 * level),
+                   (edge + period / 2 + 10e-12, 0.0)]
+    names = ["out", "n1", "n2", "n3", "ring_in", "iring", "vpb"]
+    rows = [" ".join(f"{t:.12e} {v:.6f}" for _ in names) for t, v in points[1:]]
+    (folder / "kicks.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_impulse_sensitivity_recovers_known_steps(bench, tmp_path):
+    period = 1.6e-9
+    plan, kicks = [], []
+    for index in range(bench.KICKS):
+        node = list(bench.KICK_NODES)[index % 3]
+        moment = (bench.KICK_LEAD + index * bench.KICK_SPACING + 0.3) * period
+        step = (index % 5 - 2) * 1e-12
+        plan.append((node, moment))
+        kicks.append((moment, step))
+    write_kick_run(tmp_path, period, kicks)
+    found, spread = bench.impulse_sensitivity(tmp_path, plan, period, 0.9)
+    assert spread < 0.05e-12
+    steps = sorted(step / bench.KICK_CHARGE for (node, _), (_, step) in zip(plan, kicks) if node == "n1")
+    assert sorted(found["n1"][1]) == pytest.approx(steps, abs=0.05e-12 / bench.KICK_CHARGE)
+
+
+def test_read_columns_rejects_garbled_files(bench, tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("1 2\n3 x\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(path, 2, 1)
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(tmp_path / "missing.txt", 2)

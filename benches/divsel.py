@@ -136,8 +136,8 @@ def copy(name, ref, inj_en, cal_tie, split_supply=False, bits=""):
         f"Cw_sel{s} sel{s} 0 4f",
         f"Cw_ref_inj{s} ref_inj{s} 0 4f",
         f"Cw_ring_tap{s} ring_tap{s} 0 4f",
-        f"Cw_start_raw{s} start_raw{s} 0 4f",
-        f"Cw_stop_raw{s} stop_raw{s} 0 4f",
+        f"Cw_start_raw{s} start_raw{s} 0 6f",
+        f"Cw_stop_raw{s} stop_raw{s} 0 6f",
         f"Cw_start{s} start{s} 0 6f",
         f"Cw_stop{s} stop{s} 0 6f",
         f"Cw_clk_rt{s} clk_rt{s} 0 6f",
@@ -258,7 +258,7 @@ def divider_deck(env, hertz):
         "XcalK calsK 0 0 vdd vdd cal_tieK sky130_fd_sc_hd__inv_1",
         "XdivK 0 ring_outK ring_inK ring_tapK 0 0 inj_enK cal_tieK selK ref_injK startK stopK div_clkK clk_rtK "
         "clk_refK vdd 0 div_sel",
-        "Cw_selK selK 0 40f",
+        "Cw_selK selK 0 14f",
         "XlogicK div_clkK 0 0 vdd vdd lgcK sky130_fd_sc_hd__inv_1",
     ]
     lines += control(STEP, (DIVIDED_PERIODS + 3) * N * 2 * half, "divider", ["v(ring_outk)", "v(div_clkk)"])
@@ -291,6 +291,19 @@ def lock_plan():
         stuck_high=(5e-9 + 5 * t6, T_SWITCH - 1.5e-9),
         stopped=(first + 2.5 * t5, RUN_LOCK),
     )
+
+
+def free_window(plan, injected, rate):
+    """Times between which the ring_in falls after an injected edge count as free cycles: from 1 ns after it to
+    0.8 of a frame, or to 0.2 ns before the plan next changes inj_en, cal_tie, the codes or REF, if that is sooner.
+    cal_tie takes the stop replica's input off ring_in, which moves ring_in's edge by tens of ps."""
+    events = [t for span in plan["inj"] for t in span] + list(plan["cal"]) + [plan["stuck_high"][0], plan["stopped"][0],
+                                                                               T_BAND, T_SWITCH]
+    later = [t for t in events if t > injected]
+    end = min([injected + 0.8 * FRAME[rate]] + [t - 0.2e-9 for t in later])
+    if end <= injected + 1e-9:
+        raise BenchError(f"no free cycles after the injected edge at {injected * 1e9:.3f} ns before the plan changes")
+    return injected + 1e-9, end
 
 
 LOCK_SIGNALS = ["refA", "ring_outA", "ring_inA", "ring_tapA", "ref_injA", "selA", "div_clkA", "startA", "stopA",
@@ -471,9 +484,9 @@ def lock_results(env, wave):
             inj = row["injected"]
             # The ring's own would-be edge: the fall of ring_in that the injected edge replaces, plus the delay
             # from a ring_in fall to the ring_out rise through branch a, taken from the frame's free cycles.
-            free = [after(e["out_r"], x, "ring_outA") - x
-                    for x in e["in_f"][(e["in_f"] > inj + 1e-9) & (e["in_f"] < inj + 0.8 * FRAME[rate])]]
-            if len(free) < 4:
+            begin, end = free_window(plan, inj, rate)
+            free = [after(e["out_r"], x, "ring_outA") - x for x in e["in_f"][(e["in_f"] > begin) & (e["in_f"] < end)]]
+            if len(free) < 3:
                 raise BenchError(f"lock at {rate} MHz: {len(free)} free cycles after {inj * 1e9:.3f} ns")
             branch_a = float(np.mean(free))
             would_be = e["in_f"][np.argmin(np.abs(e["in_f"] + branch_a - inj))] + branch_a
@@ -585,6 +598,18 @@ def arm_results(env, wave, starts, nominal):
     return runt_count, early, details, least, max(latencies)
 
 
+def least_margin(band_ends, key):
+    """Least margin (s) over the band-end runs, and the least in stage delays of each run's own band."""
+    if not band_ends:
+        raise BenchError(f"no band-end run for the {key} margin")
+    for band, run in band_ends.items():
+        if key not in run or not run.get("stage", 0) > 0:
+            raise BenchError(f"band {band}: no {key} or no stage delay")
+    seconds = min(run[key] for run in band_ends.values())
+    stages = min(run[key] / run["stage"] for run in band_ends.values())
+    return seconds, stages
+
+
 def ps(x):
     return f"{x * 1e12:.0f}"
 
@@ -657,14 +682,16 @@ def main():
           f"{ps(FRAME[625] / N / (2 * STAGES))} ps at 625 MHz")
     print(f"ngspice CPU time {used:.0f} s")
 
-    # sel is the gate of one enable device of each branch; selb, the mux's own inverter of it, drives the other two
-    margins = {band: b["margin_sel"] for band, b in band_ends.items()}
+    # sel reaches the mux through its inverter selb, which turns branch a's NMOS on again after the window
+    sel_ps, sel_stages = least_margin(band_ends, "margin_sel")
+    selb_ps, selb_stages = least_margin(band_ends, "margin_selb")
     print(f"stage delay at band 0 and 63, DAC 32: {ps(band_ends[0]['stage'])} and {ps(band_ends[63]['stage'])} ps")
     for key in ("clk_rt_delay_ns", "clk_ref_after_rt_ns", "sel_width_ps", "sel_stuck"):
         print(f"{key} = {figures[key]:.4g}")
-    print(f"sel_margin_ps = {min(margins.values()) * 1e12:.4g}")
-    print(f"sel_margin_stages = {min(margins[b] / band_ends[b]['stage'] for b in margins):.4g}")
-    print(f"selb_margin_ps = {min(b['margin_selb'] for b in band_ends.values()) * 1e12:.4g}")
+    print(f"sel_margin_ps = {sel_ps * 1e12:.4g}")
+    print(f"sel_margin_stages = {sel_stages:.4g}")
+    print(f"selb_margin_ps = {selb_ps * 1e12:.4g}")
+    print(f"selb_margin_stages = {selb_stages:.4g}")
     print(f"arm_runts = {runt_count}")
     print(f"arm_early = {early}")
     print(f"arm_lead_ps = {arm_lead * 1e12:.4g}")

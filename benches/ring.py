@@ -29,8 +29,8 @@ SKEW_CODE = 32
 # first-stage devices of outbuf and div_sel on each ring output: name, net, PMOS and NMOS width (um)
 LOADS = (
     ("outbuf", "out", 1.2, 0.5),
-    ("ring_out", "out", 0.84, 0.42),
-    ("ring_in", "ring_in", 1.0, 1.5),
+    ("ring_out", "out", 0.84, 1.26),
+    ("ring_in", "ring_in", 1.68, 0.84),
     ("ring_tap", "ring_tap", 0.84, 0.42),
     ("start_raw", "start_raw", 0.84, 0.84),
     ("stop_raw", "stop_raw", 0.84, 0.84),
@@ -89,8 +89,8 @@ def deck(env, title, band_pins, control):
     lines += [
         "Cw_ring_in ring_in 0 4f",
         "Cw_ring_out out 0 6f",
-        "Cw_start_raw start_raw 0 4f",
-        "Cw_stop_raw stop_raw 0 4f",
+        "Cw_start_raw start_raw 0 6f",
+        "Cw_stop_raw stop_raw 0 6f",
         "",
     ]
     lines += [

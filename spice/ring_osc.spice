@@ -38,7 +38,7 @@ XNSR nsR iring vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.
 * The enables sit next to out, so a disabled branch shows out only its enable's junction.
 XPS5a ps5a vpb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ starving device as stages 1 to 4
 XPI5a pi5a ring_in ps5a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wider than stages 1 to 4, so that the three-device stack rises as fast as it falls
-XPE5a out sel pi5a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ enable, as wide as the input
+XPE5a out sel_buf pi5a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ enable, as wide as the input
 XNE5a out selb ni5a vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, twice the input
 XNI5a ni5a ring_in ns5a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input as stages 1 to 4
 XNS5a ns5a iring vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ starving device as stages 1 to 4
@@ -46,20 +46,31 @@ XNS5a ns5a iring vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=6
 XPS5b ps5b vpb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ starving device as stages 1 to 4
 XPI5b pi5b refs ps5b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wider than stages 1 to 4, so that the three-device stack rises as fast as it falls
 XPE5b out selb pi5b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ enable, as wide as the input
-XNE5b out sel ni5b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, twice the input
+XNE5b out sel_buf ni5b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, twice the input
 XNI5b ni5b refs ns5b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input as stages 1 to 4
 XNS5b ns5b iring vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ starving device as stages 1 to 4
 
-XPSEL selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, drives two enable gates
-XNSEL selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small inverter
+* ENABLE DRIVERS
+* Every enable gate hangs on one of two equal inverters, so the enabled PMOS sees the same
+* holding device and the same kick from out in either branch. The replicas carry copies.
+XPSEL selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 24 um of enable gates, so that branch a is back on a stage delay before ring_in moves
+XNSEL selb sel vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the PMOS
+XPSBF sel_buf selb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the selb inverter
+XNSBF sel_buf selb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the selb inverter
+XPSBD vdd sel_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy gate, so that sel_buf carries what selb carries
+XNSBD vss sel_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy gate
 
 * SELECTORS
-* Both replicas take their input through the same transmission-gate selector, and
+* Both replicas take their input through a transmission-gate selector, and
 * cal_tie switches both to refs. The start selector has refs on both of its inputs.
 XPCAL calb cal_tie vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, drives four selector gates
 XNCAL calb cal_tie vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small inverter
-XTNA_stop sstop calb ring_in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate of the normal input, its RC small against the stage's edge
-XTPA_stop sstop cal_tie ring_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate of the normal input
+* The stop selector's normal input is narrower than the other three gates. Its extra delay, which only
+* lock sees, makes up for two things that the tie cannot see: the injected cycle's own switching kicks
+* iring and vpb and speeds branch b against the free cycles, and the stop replica is faster on ring_in's
+* edge than on refs'.
+XTNA_stop sstop calb ring_in vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 0.85 of the others, sets offset_at_out
+XTPA_stop sstop cal_tie ring_in vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 0.85 of the others
 XTNB_stop sstop cal_tie refs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate of the tie input
 XTPB_stop sstop calb refs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate of the tie input
 XTNA_start sstart calb refs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate of the normal input, its RC small against the stage's edge
@@ -73,28 +84,49 @@ XTND2 vss vss ring_in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XTPD2 vss vdd ring_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy gate, off
 
 * MUX BRANCH REPLICAS
-* Always enabled, and loaded like out with a disabled branch's enables and the output buffer's input
+* Each replica is always enabled, and its enable gates hang on a copy of the mux's two enable
+* inverters whose input is tied to the rail that selects its branch. Its output carries a working
+* copy of the output buffer's first stage, and an NMOS gate for the part of div_sel's ring_out
+* inverter that the NAND2 on start_raw and stop_raw does not match.
 XPS5s ps5s vpb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ starving device as stages 1 to 4
-XPI5s pi5s sstart ps5s vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wider than stages 1 to 4, so that the three-device stack rises as fast as it falls
-XPE5s start_raw vss pi5s vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ enable, as wide as the input
-XNE5s start_raw vdd ni5s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, twice the input
-XNI5s ni5s sstart ns5s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input as stages 1 to 4
+XPI5s pi5s sstart ps5s vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input as in the mux
+XPE5s start_raw start_selb pi5s vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ enable, on
+XNE5s start_raw start_sel ni5s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, on
+XNI5s ni5s sstart ns5s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input as in the mux
 XNS5s ns5s iring vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ starving device as stages 1 to 4
-XPEDs start_raw vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ disabled enable, as on out
-XNEDs start_raw vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ disabled enable, as on out
-XPLs vdd start_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ output buffer's input
-XNLs vss start_raw vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output buffer's input
+XPEDs start_raw start_sel vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the other branch's enable, off
+XNEDs start_raw start_selb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the other branch's enable, off
+XPSELs start_selb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the selb inverter, input high
+XNSELs start_selb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the selb inverter
+XPSBFs start_sel start_selb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the sel_buf inverter
+XNSBFs start_sel start_selb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the sel_buf inverter
+XPSBDs vdd start_sel vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the dummy gate on sel_buf
+XNSBDs vss start_sel vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the dummy gate on sel_buf
+XPLs start_ob start_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of the output buffer's first stage
+XNLs start_ob start_raw vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the output buffer's first stage
+XPL2s vdd start_ob vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ its load, the buffer's second stage
+XNL2s vss start_ob vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its load
+XNLDs vss start_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ring_out inverter's NMOS less the NAND2's
 
 XPS5p ps5p vpb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ starving device as stages 1 to 4
-XPI5p pi5p sstop ps5p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wider than stages 1 to 4, so that the three-device stack rises as fast as it falls
-XPE5p stop_raw vss pi5p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ enable, as wide as the input
-XNE5p stop_raw vdd ni5p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, twice the input
-XNI5p ni5p sstop ns5p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input as stages 1 to 4
+XPI5p pi5p sstop ps5p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input as in the mux
+XPE5p stop_raw stop_sel pi5p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ enable, on
+XNE5p stop_raw stop_selb ni5p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, on
+XNI5p ni5p sstop ns5p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input as in the mux
 XNS5p ns5p iring vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ starving device as stages 1 to 4
-XPEDp stop_raw vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ disabled enable, as on out
-XNEDp stop_raw vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ disabled enable, as on out
-XPLp vdd stop_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ output buffer's input
-XNLp vss stop_raw vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output buffer's input
+XPEDp stop_raw stop_selb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the other branch's enable, off
+XNEDp stop_raw stop_sel vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the other branch's enable, off
+XPSELp stop_selb vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the selb inverter, input low
+XNSELp stop_selb vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the selb inverter
+XPSBFp stop_sel stop_selb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the sel_buf inverter
+XNSBFp stop_sel stop_selb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the sel_buf inverter
+XPSBDp vdd stop_sel vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the dummy gate on sel_buf
+XNSBDp vss stop_sel vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the dummy gate on sel_buf
+XPLp stop_ob stop_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of the output buffer's first stage
+XNLp stop_ob stop_raw vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the output buffer's first stage
+XPL2p vdd stop_ob vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ its load, the buffer's second stage
+XNL2p vss stop_ob vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its load
+XNLDp vss stop_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ring_out inverter's NMOS less the NAND2's
 
 * REFS DUMMY FOR THE DIVIDER'S INPUT ON RING_IN
 XPDR vdd refs vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the divider's first ring_in inverter
@@ -237,6 +269,9 @@ Cw_tapn tapn vss 1f
 Cw_iring iring vss 4f
 Cw_vpb vpb vss 4f
 Cw_selb selb vss 1f
+Cw_sel_buf sel_buf vss 1f
+Cw_start_ob start_ob vss 1f
+Cw_stop_ob stop_ob vss 1f
 Cw_calb calb vss 2f
 Cw_bn0 bn0 vss 2f
 Cw_bn1 bn1 vss 2f

@@ -2,7 +2,9 @@
 
 The ring has five current-starved inverting stages. Stages 1 to 4 are plain starved inverters, and stage 5 is the injection mux, two starved tri-state inverters on out: branch a passes ring_in while sel is low, branch b passes refs while sel is high. iring from dac6 is sunk by an NMOS diode that sets every NMOS starving gate, and a 1:1 copy into a PMOS diode sets every PMOS starving gate. Both diodes are a quarter of the starving device they drive, so that a DAC step reaches the ring within a few ns.
 
-refs comes from a starved replica of stage 4 driven by ref_inj, on the same bias and with the same band capacitors as ring_in, so both mux inputs slew alike in every band. Two more replicas of the mux branches, always enabled and loaded like out, give the TDC its edges at the injection point itself: start_raw is branch b's replica fed by refs, and stop_raw is branch a's replica fed by ring_in. Each takes its input through the same transmission-gate selector, and cal_tie switches both selectors to refs. ring_tap is stage 2's output through two small inverters.
+refs comes from a starved replica of stage 4 driven by ref_inj, on the same bias and with the same band capacitors as ring_in, so both mux inputs slew alike in every band. Two more replicas of the mux branches, always enabled and loaded like out, give the TDC its edges at the injection point itself. start_raw is branch b's replica fed by refs, and stop_raw is branch a's replica fed by ring_in. Each takes its input through a transmission-gate selector, and cal_tie switches both selectors to refs. The stop selector's normal input is 0.85 of the other gates, which balances the replicas against the mux in lock (ring-replica-balance.md). ring_tap is stage 2's output through two small inverters.
+
+The mux's four enable gates hang on two equal inverters in series, selb from sel and sel_buf from selb, so that both branches see the same holding device and branch a is enabled again within a few tens of ps of sel's fall (ring-selb-drive.md). Each replica carries its own copy of the pair, with the input tied to the rail that selects its branch.
 
 The band bank hangs MIM units through NMOS switches on the outputs of stages 1 to 4 and on refs, none on out. A low band bit connects its capacitors, so band 63 is the fastest. Bit j puts 2^j units in all, bits 0 and 1 on one and two stages only.
 
@@ -27,7 +29,7 @@ bias is threshold-referenced. XMN2 holds the gate-source voltage of the LVT devi
 | dac6 | d0 to d5, vbp, iring | in, in, out | code, bias gate, output current |
 | bias | en, vbp | in, out | enable (high), LVT PMOS diode gate |
 
-The ports of dac6 and bias did not change. The dummies inside ring_osc assume that div_sel loads ring_in with about 2.5 um of gate, and start_raw and stop_raw each with about as much as it puts on ring_out.
+The ports of dac6 and bias did not change. The dummies inside ring_osc assume that div_sel loads ring_in with one 1.68/0.84 um inverter (refs carries a copy of its gates), ring_out with one 0.84/1.26 um inverter, and start_raw and stop_raw each with one NAND2 input of 0.84/0.84 um. sel now drives one 4/2 um inverter, about 10 fF with its wire.
 
 ## Sizes
 
@@ -37,7 +39,9 @@ The ports of dac6 and bias did not change. The dummies inside ring_osc assume th
 | mux and replica branches, PMOS input and enable, NMOS enable | 16 / 0.15, 16 / 0.15, 8 / 0.15 | three-device stack |
 | starving NMOS, PMOS | 32 / 0.5, 64 / 0.5 | |
 | mirror diodes NMOS, copy, PMOS | 8 / 0.5, 8 / 0.5, 16 / 0.5 | 1:4 to every starving device |
-| selector gates NMOS, PMOS | 2 / 0.15, 4 / 0.15 | |
+| selector gates NMOS, PMOS | 2 / 0.15, 4 / 0.15; stop's normal input 1.7 / 0.15, 3.4 / 0.15 | offset_at_out |
+| enable inverters selb and sel_buf, PMOS, NMOS | 4 / 0.15, 2 / 0.15 | 24 um of enable gates each |
+| replica output load | inverter 1.2 / 0.5 into 4.6 / 2 of gate, NMOS gate 0.42 | output buffer and div_sel's ring_out inverter |
 | band unit | MIM 1.55 by 1.55 (about 5.6 fF), switch 1 um a unit | step at most 3 % |
 | DAC base unit, LVT | 8 / 2, four of them | about 105 uA at tt |
 | DAC LSB unit, LVT | 0.42 / 13 | span and matching |

@@ -3,7 +3,7 @@ CONFIG := signoff/gemline.toml
 PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl loop ring tdc divsel model logic test pytest signoff pending plots readme clean
+.PHONY: all build rtl loop ring tdc divsel model logic model-sweep test pytest signoff pending plots readme clean
 
 all: build
 
@@ -49,6 +49,10 @@ signoff:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# MODEL OVER SUPPLY AND TEMPERATURE (outside CI, about 10 CPU-minutes a point)
+model-sweep:
+	$(PYTHON) model/sweep.py --workers 2
 
 # DOCUMENTS
 plots:

@@ -173,9 +173,11 @@ def band_table(env, folder, points, name, period_guess):
 def guess_band(table, target):
     below = [band for band, hz in table.items() if hz <= target]
     above = [band for band, hz in table.items() if hz > target]
-    if not below or not above:
-        raise BenchError(f"no band reaches {target / 1e6:.1f} MHz at DAC {CENTRE}: "
-                         + ", ".join(f"{band}:{hz / 1e6:.1f}" for band, hz in sorted(table.items())))
+    # beyond either end the DAC has to reach the target from the end band
+    if not below:
+        return min(table)
+    if not above:
+        return max(table)
     low, high = max(below), min(above)
     share = math.log(target / table[low]) / math.log(table[high] / table[low])
     return int(round(low + share * (high - low)))

@@ -296,8 +296,8 @@ def test_band_guess_and_pick(bench):
     table = {0: 350e6, 16: 420e6, 32: 500e6, 48: 640e6, 63: 880e6}
     guess = bench.guess_band(table, 625e6)
     assert 44 <= guess <= 48
-    with pytest.raises(bench.BenchError):
-        bench.guess_band(table, 900e6)
+    assert bench.guess_band(table, 900e6) == 63
+    assert bench.guess_band(table, 300e6) == 0
     assert bench.nearest_band({45: 611e6, 46: 622e6, 47: 633e6}, 625e6) == 46
     assert bench.nearest_band({45: 611e6, 46: 628e6, 47: 633e6}, 625e6) == 46
 

@@ -515,3 +515,18 @@ async def straddle_625(dut):
 @cocotb.test()
 async def straddle_500(dut):
     await straddle(dut, 500, 1)
+
+
+@cocotb.test()
+async def slow_ring_search(dut):
+    """Band search with the ring at 0.61 of the target rate from band 32 down: no false loss of
+    reference while div_clk runs below the reference rate, and the search leaves its state."""
+    params = frames.default_params(625)
+    loop = Loop(dut, params)
+    await loop.reset()
+    loop.plant.period_shift = params.period(32, 32) * (1 / 0.61 - 1)
+    lost = []
+    await loop.run(6000, until=lambda loop: lost.append(loop.flag("ref_lost")) or loop.flag("cal_tie")
+                   or loop.flag("cal_fail"))
+    assert not any(lost), f"ref_lost raised {sum(lost)} times during the search"
+    assert await loop.state() != BAND, "still in band search after 6000 frames"

@@ -126,12 +126,13 @@ The sequencer then runs band search and lock again if auto-relock is set, else i
 
 ### Loss of reference
 
-The controller toggles a flop on every clk_ref edge. div_clk samples it through two synchroniser
-stages, and when the synchronised value stands still for two div_clk edges ref_lost rises. That
-is at the fourth div_clk edge after the first clk_ref edge that does not come, whichever the phase
-of div_clk. inj_en and locked are masked by ref_lost at once, without waiting for clk_ref. The
-check is armed by the first change after reset, and it never fires on a free-running ring up to
-twice the reference rate.
+The controller counts clk_ref edges modulo 8 in Gray code. div_clk samples the count through two
+synchroniser stages, and when the synchronised value stands still for two div_clk edges ref_lost
+rises. That is at the fourth div_clk edge after the first clk_ref edge that does not come,
+whichever the phase of div_clk. inj_en and locked are masked by ref_lost at once, without waiting
+for clk_ref. The check is armed by the first change after reset. While REF runs, the count can
+stand for two edges only if div_clk runs above twice the reference rate, so a free-running ring at
+any band raises no false alarm (a single toggle did, below the reference rate).
 
 ref_lost stays high until clk_ref has run again and the controller has taken the event. The
 sequencer then relocks as after a loss of lock, or idles if auto-relock is off. A relock
@@ -157,7 +158,7 @@ crossing is listed below, so the flow can treat the rest as one domain each.
 |---|---|---|---|
 | clk_ref | div_clk | count window (freq_counter gate) | two flops |
 | div_clk | clk_ref | count (12 bits) | held still, read eight clk_ref cycles after the window closes |
-| clk_ref | div_clk | REF toggle (ref_monitor) | two flops |
+| clk_ref | div_clk | REF edge count, 3-bit Gray (ref_monitor) | two flops |
 | div_clk | clk_ref | loss event (ref_monitor held) | two flops, then a handshake |
 | clk_ref | div_clk | loss taken (ref_monitor taken) | two flops |
 | div_clk | outputs | ref_lost masking inj_en and locked | one gate, on purpose without a clock |

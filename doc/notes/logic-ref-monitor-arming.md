@@ -10,6 +10,7 @@ to the old RTL's, edge for edge, at seven div_clk phases and three div_clk perio
 
 The first version also waited for three still samples. In the cocotb bench (the model's default tt
 parameters from schematic runs, 625 MHz, plant seed 1) with div_clk rising 1.6 ns after REF, the flags cleared at the fifth div_clk
-edge after the first missing REF edge. Two still samples are enough for a toggle sampled at up to
-twice its own rate. The flags now clear at the fourth div_clk edge after the first missing clk_ref
+edge after the first missing REF edge. Two still samples were taken to be enough for a toggle
+sampled at up to twice its own rate, which was wrong below the reference rate (see
+logic-ref-monitor-alias.md). The flags now clear at the fourth div_clk edge after the first missing clk_ref
 edge, with REF stopped low or stuck high and div_clk at 0.5, 5 and 10.5 ns after clk_ref.

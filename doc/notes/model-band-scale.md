@@ -8,8 +8,10 @@ table picked band 59 for 625 MHz, and the fitted model locked there at DAC 4. Th
 start around those parameters never reached lock entry at 625 MHz (model bench, ss_hot,
 schematic, coldstart_ok 0).
 
-The ring runs 0.6 to 0.8 % faster in the core than alone, and the offset fit had absorbed that
-as eight periods of error a frame. The band choice and the free-running frequencies that the
+The ring runs faster in the core than alone, and the offset fit had absorbed that as eight
+periods of error a frame. The fixed bench later measured the core's free ring at 627.84 MHz
+against 625.23 MHz alone at tt (band 46, DAC 38) and 630.93 MHz against 624.97 MHz at ss_hot
+(band 58, DAC 43), both model bench runs, schematic. The band choice and the free-running frequencies that the
 logic's band search counts were therefore wrong by that much.
 
 The core run's tied frames leave the ring free-running, so the bench now measures the ring's

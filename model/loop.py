@@ -1,15 +1,3 @@
-"""Linearised loop of the integral filter, sampled once a reference frame.
-
-With injection the ring's phase is reset every frame, so the frame error e is memoryless in the
-ring and the only integrator is the filter's accumulator. With d the DAC code set after frame n,
-
-    e[n] = s[n] - 8 * Tcode * (a * d[n-1] + (1 - a) * d[n-2] + extra frames of delay)
-    d[n] = d[n-1] + (Ki / LSB) * e[n]
-
-where a is the share of a frame that a new code acts on in its first frame. The open loop is
-
-    L(z) = g * (a * z^-1 + (1 - a) * z^-2) * z^-extra / (1 - z^-1),   g = Ki * 8 * Tcode / LSB
-"""
 import dataclasses
 import math
 
@@ -22,6 +10,17 @@ class LoopError(Exception):
 
 @dataclasses.dataclass
 class Loop:
+    """Linearised loop of the integral filter, sampled once a reference frame.
+
+    With injection the ring's phase is reset every frame, so the frame error e has no memory in
+    the ring and the only integrator is the filter's accumulator. With d the DAC code set after
+    frame n and a the share of a frame that a new code acts on in its first frame,
+
+        e[n] = s[n] - 8 * Tcode * (a * d[n-1-extra] + (1 - a) * d[n-2-extra])
+        d[n] = d[n-1] + (Ki / LSB) * e[n]
+
+    so L(z) = g * (a * z^-1 + (1 - a) * z^-2) * z^-extra / (1 - z^-1), g = Ki * 8 * Tcode / LSB.
+    """
     ref_hz: float
     code_period_s: float        # magnitude of the period change of one DAC code
     lsb_s: float                # the TDC's mean step

@@ -1,17 +1,3 @@
-"""Random jitter of the locked loop from its noise sources, shaped by the linearised loop.
-
-The output time error x is taken at every output edge. With injection, frame n starts at the
-injected edge (error r[n]) and edge m of the frame carries the cycles before it:
-
-    x[8n + m] = r[n] + sum over i < m of (p[8n + i] + u[n, i]) + y[8n + m]
-
-p is the ring's period noise (its own devices and the DAC and bias current), u the DAC's
-correction, which the TDC's reading of e[n] = r[n] + sum of p and u - r[n + 1] + v[n] drives
-through the integral filter, and y the white noise that the output buffer adds to each edge.
-Sources are drawn from seeded generators, run through these equations one at a time, and the
-spectrum of x is integrated from 10 kHz to half the output frequency. The sources are
-independent, so their variances add.
-"""
 import dataclasses
 import math
 
@@ -147,6 +133,16 @@ def spectrum(error, rate):
 
 def contributions(loop, params, sources, frames=FRAMES, seed=SEED):
     """rms jitter (s) of each source and the total, integrated from 10 kHz to half the output rate.
+
+    The time error x is taken at every output edge. Frame n starts at the injected edge, whose
+    error is r[n], and edge m of the frame carries the m cycles before it:
+
+        x[8n + m] = r[n] + sum over i < m of (p[8n + i] + u[n, i]) + y[8n + m]
+
+    p is the ring's period noise (its own devices, the DAC and the bias), u the DAC's correction,
+    which the TDC's reading e[n] = r[n] + sum of p and u - r[n + 1] + v[n] drives through the
+    filter, and y the noise that the output buffer adds to each edge. Each source is drawn from a
+    seeded generator and run alone; the sources are independent, so their variances add.
 
     Returns a dict: ring, control, tdc, edges (buffer and injected edge) and total, each in
     seconds, and "spectrum": (frequency, total one-sided spectrum).

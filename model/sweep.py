@@ -1,4 +1,3 @@
-"""Model bench over supply and temperature at the typical process, written to doc/model_sweep.md."""
 import argparse
 import importlib.util
 import os

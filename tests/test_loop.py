@@ -215,3 +215,225 @@ def test_offset_code_rejects_bad_thresholds():
 def test_code_window():
     low, high = loop.code_window(thresholds(0))
     assert low == pytest.approx(-22.5e-12) and high == pytest.approx(22.5e-12)
+
+
+# STEP ERROR
+
+def test_step_error_known_answer():
+    transistor = np.array([0, -30, -12, -6, -3]) * PS
+    model = transistor.copy()
+    model[2] += 3 * PS
+    assert loop.step_error(transistor, model) == pytest.approx(10)
+    assert loop.step_error(transistor, transistor) == pytest.approx(0)
+
+
+def test_step_error_doubled_and_swapped():
+    transistor = np.array([2, -28, -10, -4, -1]) * PS
+    response = transistor - transistor[0]
+    doubled = transistor[0] + 2 * response
+    swapped = transistor[0] - response
+    assert loop.step_error(transistor, doubled) == pytest.approx(100)
+    assert loop.step_error(transistor, swapped) == pytest.approx(200)
+    # The peak is the transistors' own, so the order of the arguments matters
+    assert loop.step_error(doubled, transistor) == pytest.approx(50)
+
+
+@pytest.mark.parametrize("model", [np.array([0, -30, -12]) * PS, [], np.array([0, np.nan, -12, -6]) * PS])
+def test_step_error_garbled_input(model):
+    with pytest.raises(MeasureError):
+        loop.step_error(np.array([0, -30, -12, -6]) * PS, model)
+
+
+def test_step_error_no_response():
+    with pytest.raises(MeasureError, match="peaks"):
+        loop.step_error(np.array([0, 2, -1, 1]) * PS, np.zeros(4))
+
+
+# STEP RUNS
+
+def step_rows(errors, codes, dacs=None, fracs=None):
+    count = len(errors)
+    dacs = np.full(count, 31) if dacs is None else np.asarray(dacs)
+    fracs = np.full(count, 8) if fracs is None else np.asarray(fracs)
+    times = loop.FIRST_EDGE + (np.arange(count) + 3) * T_REF + 4 * NS
+    return np.column_stack([times, codes, dacs, fracs, np.ones(count), np.asarray(errors) * PS])
+
+
+THRESHOLDS = np.array([15 * (k - 3.5) - 2 for k in range(8)]) * PS   # -54.5 ... 50.5 ps
+
+
+def test_count_check_known_answer():
+    errors = [0, -30, 12, 20, -60, 70, 5]
+    codes = [0, -2, 1, 2, -4, 4, 0]
+    assert loop.count_check(step_rows(errors, codes), THRESHOLDS) == (1, [])
+
+
+@pytest.mark.parametrize("code", [-1, 1])
+def test_count_check_wrong_code_either_side(code):
+    ok, reasons = loop.count_check(step_rows([0, 20], [code * 2, 2]), THRESHOLDS)
+    assert ok == 0 and "expected 0" in reasons[0]
+
+
+def test_count_check_guard_at_a_threshold():
+    # 6 ps lies 1.5 ps above the threshold at 4.5 ps, so 0 or +1 may be read; 10 ps may not read 0
+    assert loop.count_check(step_rows([6], [0]), THRESHOLDS)[0] == 1
+    assert loop.count_check(step_rows([6], [1]), THRESHOLDS)[0] == 1
+    assert loop.count_check(step_rows([10], [0]), THRESHOLDS)[0] == 0
+    assert loop.count_check(step_rows([6], [-1]), THRESHOLDS)[0] == 0
+
+
+def test_count_check_garbled_thresholds():
+    with pytest.raises(MeasureError, match="ascending"):
+        loop.count_check(step_rows([0], [0]), THRESHOLDS[::-1])
+    with pytest.raises(MeasureError, match="ascending"):
+        loop.count_check(step_rows([0], [0]), THRESHOLDS[:7])
+    with pytest.raises(MeasureError, match="rows"):
+        loop.count_check(np.zeros((0, 6)), THRESHOLDS)
+
+
+def test_sign_check():
+    # acc = 16 * dac + fraction: 31.8 to 31.0 after a frame 30 ps short, with REF 30 ps late
+    rows = step_rows([0, -30, -2], [0, -2, 0], dacs=[31, 31, 31], fracs=[8, 8, 0])
+    assert loop.sign_check(rows, 1, 30 * PS) == (1, [])
+    assert loop.sign_check(rows, 1, -30 * PS)[0] == 0
+    wrong = step_rows([0, -30, -2], [0, -2, 0], dacs=[31, 31, 32], fracs=[8, 8, 0])
+    assert "moves" in loop.sign_check(wrong, 1, 30 * PS)[1][0]
+    still = step_rows([0, -30, -2], [0, -2, 0], dacs=[31, 31, 31], fracs=[8, 8, 8])
+    assert "stays" in loop.sign_check(still, 1, 30 * PS)[1][0]
+    with pytest.raises(MeasureError):
+        loop.sign_check(rows, 2, 30 * PS)
+
+
+def test_frame_rows_and_step_row():
+    errors = np.linspace(-20, 20, FRAMES + 1) * PS
+    waves, trace = synthetic_run(errors=errors)
+    rows = loop.frame_rows(waves, trace, VDD)
+    np.testing.assert_allclose(rows[:, 5], errors[:FRAMES], atol=1e-15)
+    assert loop.step_row(rows, loop.FIRST_EDGE + 5 * T_REF) == 5
+    with pytest.raises(MeasureError):
+        loop.step_row(rows, 0.0)
+
+
+def test_frame_rows_missing_edges():
+    waves, trace = synthetic_run()
+    del waves["start"]
+    with pytest.raises(MeasureError, match="start"):
+        loop.frame_rows(waves, trace, VDD)
+    waves, trace = synthetic_run()
+    time, value = waves["stop"]
+    waves["stop"] = (time, np.where(time > loop.FIRST_EDGE + 5.5 * T_REF, 0.0, value))
+    with pytest.raises(MeasureError, match="stop edges"):
+        loop.frame_rows(waves, trace, VDD)
+
+
+# MODEL COMPARISON
+
+def test_compare_with_the_model_itself():
+    """Rows made by the model itself compare at 0 %; rows with the step doubled do not."""
+    params = loop.model_frames.default_params(625)
+    trim = loop.model_frames.ideal_trim(params)
+    ofs = loop.model_frames.ideal_ofs(params, trim)
+    made = loop.model_frames.simulate(params, 12, 46, 31, acc_frac=8, trim=trim, ofs=ofs, ref_steps={6: 30 * PS})
+    count = len(made["errors_s"])
+    times = loop.FIRST_EDGE + (np.arange(count) + 3) * T_REF + 4 * NS
+    rows = np.column_stack([times, made["codes"], made["dac"], np.array(made["acc"]) % 16, np.ones(count),
+                            made["errors_s"]])
+    # acc after each frame's update; the trace holds it before, so shift by one frame
+    rows[1:, 3] = np.array(made["acc"][:-1]) % 16
+    rows[0, 3] = 8
+    step_time = times[6] - 2 * NS
+    error, transistor, model = loop.compare(params, rows, step_time, 46, trim, ofs, 30 * PS)
+    assert error == pytest.approx(0, abs=1e-6)
+    assert transistor[1] - transistor[0] == pytest.approx(-30 * PS, abs=1 * PS)
+    doubled = rows.copy()
+    doubled[6:, 5] += -30 * PS
+    assert loop.compare(params, doubled, step_time, 46, trim, ofs, 30 * PS)[0] > 40
+
+
+def test_model_params_from_bench_figures():
+    table = {44: 604e6, 46: 625e6, 48: 646e6}
+    thresholds = {code: [15 * (k - 3.5) + 5 * (code - 16) for k in range(8)] for code in range(32)}
+    delays = {"clk_ref": 4.3 * NS, "start": 1.0 * NS}
+    params = loop.model_params("tt", table, 46, (603e6, 645e6), thresholds, 18, delays, 0.0)
+    assert params.frequency(46, 0) == pytest.approx(603e6)
+    assert params.frequency(46, 63) == pytest.approx(645e6)
+    assert params.frequency(46, 32) == pytest.approx(625e6)
+    np.testing.assert_allclose(params.thresholds([8] * 8, 18)[:8], np.array(thresholds[18]) * PS, atol=1e-18)
+    assert params.code(0.0, [8] * 8, 18) == -1
+    del thresholds[3]
+    with pytest.raises(BenchError, match="offset code 3"):
+        loop.model_params("tt", table, 46, (603e6, 645e6), thresholds, 18, delays, 0.0)
+
+
+# STAND-INS AND REF
+
+def test_fit_ring_known_answer():
+    guess = {"ro_f0": 625e6, "ro_band": 46, "ro_step": 1.017, "ro_imid": 100e-6, "ro_alpha": 1.0}
+    # Stand-in 10 % slow in its loads; the transistor ring follows the square root of the current
+    current = {0: 80e-6, 32: 100e-6, 63: 125e-6}
+    measured = {code: 0.9 * 625e6 * current[code] / 100e-6 for code in current}
+    measured["current"] = current
+    target = {code: 625e6 * (current[code] / 100e-6) ** 0.5 for code in current}
+    fitted = loop.fit_ring(guess, target, measured)
+    assert fitted["ro_alpha"] == pytest.approx(0.5)
+    assert fitted["ro_f0"] == pytest.approx(625e6 / 0.9)
+    assert fitted["ro_imid"] == pytest.approx(100e-6)
+    measured["current"] = {0: 125e-6, 32: 100e-6, 63: 80e-6}
+    with pytest.raises(BenchError, match="does not rise"):
+        loop.fit_ring(guess, target, measured)
+
+
+def test_fit_divider_and_standin_copy(tmp_path):
+    delays = {"ref_inj": 0.4 * NS, "clk_rt_after_start": 1.0 * NS, "clk_ref_after_rt": 2.0 * NS}
+    values = loop.fit_divider(delays, 625e6)
+    assert values["ds_sel"] == pytest.approx(loop.SEL_SHARE * 1.6 * NS)
+    path = loop.standin_copy(tmp_path, "div_sel", values)
+    line = [line for line in path.read_text().splitlines() if line.startswith(".param")][0]
+    assert "ds_rt=1e-09" in line and "ds_ref=2e-09" in line
+    with pytest.raises(BenchError, match="parameters"):
+        loop.standin_copy(tmp_path, "div_sel", {"ds_rt": 1e-9})
+    delays["clk_ref_after_rt"] = -1e-12
+    with pytest.raises(BenchError, match="not positive"):
+        loop.fit_divider(delays, 625e6)
+
+
+def test_ref_source_steps():
+    def rises(text):
+        values = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()]
+        points = list(zip(values[0::2], values[1::2]))
+        return np.array([time for (time, volts), (_, after) in zip(points[:-1], points[1:])
+                         if volts == 0 and after == VDD])
+    plain = rises(loop.ref_source(VDD, 6))
+    stepped = rises(loop.ref_source(VDD, 6, step_at=3, step=30 * PS, period_step=5 * PS))
+    np.testing.assert_allclose((stepped - plain) / PS, [0, 0, 0, 35, 40, 45], atol=1e-3)
+
+
+def test_found_code_from_the_last_rows():
+    trace = np.array([[t, -1, dac, frac, 0] for t, (dac, frac) in
+                      enumerate([(41, 8), (39, 0), (33, 12), (33, 4), (32, 12), (32, 8)])], dtype=float)
+    # (33.75 + 33.25 + 32.75 + 32.5) / 4 rounds to 33
+    assert loop.found_code(trace[[0, 1, 3, 4, 5, 2]]) == 33
+    assert loop.found_code(trace[-4:]) == 33
+    with pytest.raises(MeasureError, match="rows"):
+        loop.found_code(trace[:3])
+
+
+def test_tie_figures_known_delays():
+    stop_time = loop.FIRST_EDGE + (loop.TIE_FRAMES + 1) * T_REF
+    ref = loop.FIRST_EDGE + T_REF * np.arange(loop.TIE_FRAMES + 1)
+    start = ref + 1.7 * NS
+    waves = {"ref": square(ref, ref + T_REF / 2, stop_time),
+             "start": square(start, start + 2 * NS, stop_time),
+             "stop": square(start - 0.3 * PS, start + 2 * NS, stop_time),
+             "ref_inj": square(ref + 1.0 * NS, ref + 5 * NS, stop_time),
+             "clk_rt": square(start + 1.5 * NS, start + 2 * NS, stop_time),
+             "clk_ref": square(ref + 6.5 * NS, ref + 8 * NS, stop_time)}
+    skew, errors, delays = loop.tie_figures(waves, VDD)
+    assert skew == pytest.approx(-0.3 * PS, abs=1e-15)
+    assert delays["ref_inj"] == pytest.approx(1.0 * NS) and delays["start"] == pytest.approx(1.7 * NS)
+    # clk_ref 6.5 ns after REF lies beyond half a frame, as at ss_hot
+    assert delays["clk_ref"] == pytest.approx(6.5 * NS)
+    assert delays["clk_ref_after_rt"] == pytest.approx(3.3 * NS)
+    waves["clk_ref"] = square(ref + 0.5 * NS, ref + 0.6 * NS, stop_time)
+    with pytest.raises(MeasureError, match="before clk_rt"):
+        loop.tie_figures(waves, VDD)

@@ -3,7 +3,7 @@
 * eighth cycle and cleared a fixed time later, injection armed on a falling ring edge
 * while REF is low and held until the next REF edge, divider preset during the hold,
 * START and STOP passed from the mux-branch replicas, clk_rt timed from START.
-.param ds_hold=0.35n ds_rt=1.0n ds_ref=2.0n ds_sel=0.9n ds_tail=0.5n
+.param ds_hold=0.35n ds_rt=1.0n ds_ref=2.0n ds_sel=0.9n ds_tail=0.5n ds_open=0.4n
 .subckt div_sel ref ring_out ring_in ring_tap start_raw stop_raw inj_en cal_tie sel ref_inj start stop div_clk clk_rt clk_ref vdd vss
 .model sadc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
 .model sdac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
@@ -19,7 +19,8 @@
 .model ssel d_buffer(rise_delay={ds_sel} fall_delay={ds_sel})
 .model stail d_buffer(rise_delay={ds_tail} fall_delay={ds_tail})
 .model spass d_buffer(rise_delay=1e-12 fall_delay=1e-12)
-Ain [ref ring_out ring_in inj_en cal_tie start_raw stop_raw] [dref dout din den dcal dsr dpr] sadc
+.model sopen d_buffer(rise_delay={ds_open} fall_delay={ds_open})
+Ain [ref ring_out ring_in inj_en cal_tie start_raw] [dref dout din den dcal dsr] sadc
 Aup one sup
 
 * REF PATH
@@ -50,9 +51,15 @@ Apend pulse pend ssel
 Asel [hold pulse] dsel sor
 
 * START AND STOP
-Aopen [pulse dcal] dopen sor
-Astop [dpr dopen] dstop sand
+* The STOP gate opens a quarter period into the window: opened with the window, it raced the
+* stop_raw edge that falls with ring_out and passed a runt. START and STOP follow the replicas'
+* own waveforms, because an edge through the bridges lands on the next time point and the TDC
+* then reads the time step, not the frame error.
+Awin pulse pulse_late sopen
+Aopen [pulse_late dcal] dopen sor
 Astrt dsr dstart spass
 
-Aout [dsel dinj dstart dstop c2 drt dcr] [sel ref_inj start stop div_clk clk_rt clk_ref] sdac
+Aout [dsel dinj dopen c2 drt dcr] [sel ref_inj open div_clk clk_rt clk_ref] sdac
+Bstart start vss V = v(start_raw)
+Bstop stop vss V = v(stop_raw)*v(open)/{vdd}
 .ends

@@ -54,7 +54,7 @@ CYCLES = 12
 OFS_POINTS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 WORKERS = 2
 
-# core runs: free ring, tie, then injection
+# CORE RUN TIMING
 FIRST_EDGE = 2e-9
 CORE_FRAMES = 9
 FREE_UNTIL = 1.75               # frames with the ring free, then tied until TIED_UNTIL, then injected
@@ -64,7 +64,7 @@ CORE_STEPS = 50
 LOAD_SIDE_UM = 4.6              # about 50 fF of MIM capacitor, the serializer's clock load
 CLOCK_TO_CODE = 0.35e-9         # logic's clock-to-output and the DAC's bit drivers, an allowance
 
-# impulse sensitivity and noise
+# KICKS AND NOISE
 KICKS = 30                      # 10 a node
 KICK_SPACING = 3                # cycles between kicks
 KICK_LEAD = 10                  # cycles before the first kick

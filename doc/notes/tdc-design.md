@@ -62,36 +62,40 @@ The code rises with D: a positive D (stop later than start) above threshold K se
 benches/tdc.py keeps one ngspice session a run, so the mismatch sample holds throughout, and
 changes the sources with alter between transients. start and stop come from PWL sources through
 kit buf_2 cells, the trim and offset bits through kit inv_1 cells, and every q drives a kit
-inv_1.
+inv_1. Both arm nodes are held high by .ic while the operating point is found and clk_rt is low
+from time zero, so every transient starts with the lines at rest and its first edge comes 0.1 ns
+in. A single frame ends 5 % plus 50 ps after the last restored edge of a frame with every trim
+bit set, which is the slowest setting (tdc-bench-cpu.md).
 
 Each threshold is read from one frame. The bench takes the crossings at half supply of the two
 restored edges at every arbiter, and the threshold is the pin delay less their difference,
 which is where the two restored edges would coincide. The difference is nearly linear in the
 pin delay: at trim code 8 and offset code 16, frames at D = -60 and +60 ps gave thresholds
 within 1.1 ps of a frame at D = 0 (frame reader of the bench, tt, nominal, schematic). One
-single-frame transient gives all nine thresholds for about 1.5 CPU-s at tt, with a 10 ps step
-limit that keeps them within 0.5 ps of a 5 ps limit.
+single-frame transient gives all nine thresholds, with a 10 ps step limit that keeps them within
+0.5 ps of a 5 ps limit.
 
 - **Trim search and walk.** A cell's step depends on its own trim only, so one frame a code with
-  all cells at that code serves all eight searches. The walk of the sixteen codes shows each trim
-  bank's monotonicity, and each cell takes the code whose step lay nearest 15 ps. Three frames
-  at the chosen codes, at D = 0 and in the second and seventh bins, give the trimmed thresholds,
-  each from the frame nearest it.
+  all cells at that code serves all eight searches. The frame that sets the length serves as
+  code 15. The walk of the sixteen codes shows each trim bank's monotonicity, and each cell takes
+  the code whose step lay nearest 15 ps. Three frames at the chosen codes, at D = 0 and in the
+  second and seventh bins, give the trimmed thresholds, each from the frame nearest it.
 - **Levels.** On the nominal run, nine retimed frames, each alone from the operating point, from
-  150 ps below to 150 ps above the thresholds and in the middle of every bin, read q. Every word
-  must be a thermometer code.
-- **Offset walk.** On the nominal run and the first sample, q_cal's threshold at all 32 offset
-  codes, with frames that end after its tap and a 4 ps step limit. The bank sits ahead of every
-  tap, so it moves all thresholds alike.
-- **Cross-check.** On the first sample, retimed frames alone at -1, 0 and +1 ps from every
-  threshold, widened to 2.5, 5 and 10 ps where they do not bracket the flip, give the delay at
-  which each q flips. The bench prints the largest distance from a threshold.
+  150 ps below to 150 ps above the thresholds and in the middle of every bin, read q. A word that
+  is not a thermometer code reads no level, so the sweep gives nine levels only when every word
+  is a thermometer code of its own. The bench prints such words as level_bubbles.
+- **Offset walk.** On the nominal run, where the offset rows are judged, q_cal's threshold at all
+  32 offset codes, with frames that end after its tap and a 6 ps step limit. The bank sits ahead
+  of every tap, so it moves all thresholds alike.
+- **Cross-check.** On the first sample, a retimed frame alone at every threshold and then frames
+  1, 2.5, 5 and 10 ps out on the side where q has not yet flipped, until the flip is bracketed,
+  give the delay at which each q flips. The bench prints the largest distance from a threshold.
 
 The bench prints step_min_ps, step_max_ps, levels, trim_monotonic, trim_reach_down_ps (the
 least drop in step from code 8 to 0 over the cells), trim_reach_up_ps (the least rise from code
 8 to 15), ofs_range_neg_ps and ofs_range_pos_ps (q_cal's threshold at codes 0 and 31 from code
 16), ofs_step_min_ps, ofs_step_max_ps, ofs_monotonic, arbiter_disagreement_ps and cpu_s. It
-writes its log to tdc_summary.txt in its work folder.
+writes its log, with the CPU time of each step, to tdc_summary.txt in its work folder.
 
 The trim must reach 15 ps from an untrimmed step of 0.7 to 1.7 times typical, which for a cell
 trimmed to 15 ps at code 8 means a reach of at least 10.5 ps down and 4.5 ps up.
@@ -175,8 +179,9 @@ The block holds 505 MOSFETs (259 NMOS, 246 PMOS), two res_high_po_0p35, 37 MIM c
 
 ### Bench CPU time
 
-User CPU of each run as the bench prints it, with two runs of ours and other designers' runs
-on the 8 cores at the same time:
+These are the times of the bench before its frames were shortened (tdc-bench-cpu.md has the
+times after, run by run). User CPU of each run as the bench printed it, with two runs of ours
+and other designers' runs on the 8 cores at the same time:
 
 | Corner | Nominal run | Sample 1 | Samples 2 to 10 | Whole `signoff sim` (11 runs) |
 |---|---|---|---|---|
@@ -204,7 +209,8 @@ and the cross-check.
   configuration from one frame.
 - Frames closer than about 4 ns read early at ss_hot (tdc-frame-memory.md). The bench runs its
   frames alone, and the loop's 12.8 ns frames are not affected.
-- A sample takes 35 to 61 CPU-s on the shared machine, against about 30 CPU-s planned.
+- A sample takes 25 to 57 CPU-s on the shared machine, against about 30 CPU-s planned, and a
+  nominal run 101 to 162 CPU-s (tdc-bench-cpu.md).
 - Power was not measured by this bench.
 - Schematic only. Extraction will slow both lines, and the trim range and the latency margin at
   ss_hot must be checked again on the drawn block.

@@ -12,3 +12,8 @@ clk_rt is now high at time zero and falls at 0.2 ns, and the first start edge co
 Frames at D = -60 and +60 ps then give thresholds within 1.1 ps of a frame at D = 0, against
 16 ps before (frame reader of the tdc bench, tt, nominal, trim code 8, offset code 16,
 schematic).
+
+The bench now holds both arm nodes high by .ic while the operating point is found and keeps
+clk_rt low from time zero, so no re-arm precedes the first frame and its first edge comes 0.1 ns
+in. Frames at D = 0, -38 and +37 ps read the same thresholds within 0.15 ps as with the re-arm
+at time zero (tdc bench, ff_cold, nominal and sample 1, schematic; tdc-bench-cpu.md).

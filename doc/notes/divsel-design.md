@@ -35,22 +35,20 @@ a timeout from the window's start ends sel (3.6 ns at tt).
 
 ## Results
 
-divsel bench, schematic, ring_osc of commit d7bf3f9, 625 MHz in lock unless stated. The stage delay
-is a tenth of the ring period (160 ps at 625 MHz).
+divsel bench, schematic, commit fec14fa (build/sim/circuits/d5_CORNER), 625 MHz in lock unless stated. The stage delay is a tenth of the ring period (160 ps at 625 MHz).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| sel_margin_ps (sel's fall to ring_in's next edge, worst of band 0 and 63) | 195 | 225 | 151 |
-| stage delay at band 63, DAC 32 (ps) | 114 | 141 | 87 |
-| selb_margin_ps (the mux's own inverted enable) | 57 | 67 | 26 |
-| arm_lead_ps (least lead of sel over refs) | 285 | 495 | 198 |
+| sel_margin_ps (sel's fall to ring_in's next edge, worst of band 0 and 63) | 207 | 242 | 165 |
+| stage delay at band 63, DAC 32 (ps) | 113 | 139 | 86 |
+| selb_margin_ps (the mux's inverted enable) | 145 | 168 | 116 |
+| selb_margin_stages | 1.29 | 1.21 | 1.34 |
+| arm_lead_ps (least lead of sel over refs) | 303 | 515 | 210 |
 | arm_early, arm_runts | 0, 0 | 0, 0 | 0, 0 |
-| clk_rt_delay_ns, clk_rt after start (ns) | 2.23, 1.01 | 3.19, 1.54 | 1.62, 0.68 |
+| clk_rt_delay_ns, clk_rt after start (ns) | 2.24, 1.01 | 3.20, 1.54 | 1.62, 0.68 |
 | clk_ref_after_rt_ns | 2.05 | 3.19 | 1.31 |
-| offset_at_out_ps | -3.7 | 0.3 | -2.3 |
-| outbuf_duty_pct (ring's own) | 50.28 (51.12) | 49.69 (52.41) | 51.22 (50.53) |
-| div_sel power (mW) | 0.43 | 0.40 | 0.46 |
+| offset_at_out_ps | -0.93 | -2.18 | -1.34 |
+| outbuf_duty_pct (ring's own) | 50.33 (50.84) | 49.61 (52.03) | 51.16 (50.22) |
+| div_sel power (mW) | 0.42 | 0.40 | 0.45 |
 
-selb lags sel by 140 ps at tt and more at ss_hot in ring_osc's own small inverter, so the margin
-at selb stays below one stage delay at band 63 whatever div_sel does. That inverter belongs to
-ring_osc.
+sel now drives only the mux's 4/2 um selb inverter, about 10 fF with its wire, where it drove 24 um of enable gates. The bench's divider deck loads sel with 14 fF accordingly. The runs took 407, 376 and 448 s of user CPU for the whole `signoff sim` command at tt, ss_hot and ff_cold on a shared machine.

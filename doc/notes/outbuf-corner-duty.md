@@ -2,15 +2,15 @@
 
 The buffer keeps its first stage of 1.2/0.5 um, whose threshold at tt, 25 C is 10 mV below
 mid-supply (DC sweep of a single inverter, scratch deck, schematic). In the divsel bench at 625 MHz
-in lock (schematic, ring_osc of commit d7bf3f9) the output duty into 50 fF was:
+in lock (schematic, ring_osc of commit fec14fa, build/sim/circuits/d5_CORNER) the output duty into 50 fF was:
 
 | Corner | Ring's own duty (%) | Output duty (%) | Buffer's shift (points) |
 |---|---|---|---|
-| tt | 51.12 | 50.29 | -0.83 |
-| ss_hot | 52.41 | 49.69 | -2.71 |
-| ff_cold | 50.53 | 51.22 | +0.70 |
+| tt | 50.84 | 50.33 | -0.51 |
+| ss_hot | 52.03 | 49.61 | -2.42 |
+| ff_cold | 50.22 | 51.16 | +0.93 |
 
-The output stays within 47 to 53 % with at least 1.7 points to spare, but the 1 % target against
+The output stays within 47 to 53 % with at least 1.8 points to spare, but the 1 % target against
 the ring's own duty is missed at ss_hot.
 
 The shift follows the first stage's threshold, and the threshold moves with temperature rather than

@@ -51,26 +51,26 @@ The ports of dac6 and bias did not change. The dummies inside ring_osc assume th
 
 ## Results (schematic)
 
-Ring bench (benches/ring.py, seed 1), every band at DAC codes 0 and 63 in transients of 16 bands each, then single runs at the band nearest 625 MHz at code 32:
+Ring bench (benches/ring.py, seed 1, commit fec14fa, build/sim/circuits/r4_CORNER), every band at DAC codes 0 and 63 in transients of 16 bands each, then single runs at the band nearest 625 MHz at code 32:
 
 | Corner | Temp (C) | fmin (MHz) | fmax (MHz) | Least overlap (%) | Range | Largest band step (%) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 337.4 | 895.6 | 62.8 | 2.65 | 2.61 |
-| tt | 125 | 335.9 | 897.6 | 49.5 | 2.67 | 2.96 |
-| ss_hot | -40 | 240.5 | 698.4 | 48.9 | 2.91 | 3.04 |
-| ss_hot | 125 | 251.1 | 723.8 | 32.2 | 2.88 | 3.19 |
-| ff_cold | -40 | 484.4 | 1184.2 | 67.7 | 2.44 | 2.48 |
-| ff_cold | 125 | 448.3 | 1093.8 | 62.6 | 2.44 | 2.65 |
+| tt | -40 | 337.9 | 900.3 | 62.6 | 2.66 | 2.65 |
+| tt | 125 | 336.2 | 899.0 | 49.7 | 2.67 | 2.92 |
+| ss_hot | -40 | 241.0 | 704.0 | 49.9 | 2.92 | 3.03 |
+| ss_hot | 125 | 251.5 | 728.9 | 31.7 | 2.90 | 3.21 |
+| ff_cold | -40 | 484.8 | 1186.8 | 69.1 | 2.45 | 2.41 |
+| ff_cold | 125 | 448.4 | 1092.1 | 63.1 | 2.44 | 2.61 |
 
 | Corner | Temp (C) | Supply shift (%) | DAC settling (ns) | Mux skew (ps) | Duty (%) | Power (mW) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 3.39 | 1.29 | 4.95 | 49.82 | 1.45 |
-| tt | 125 | 1.48 | 2.87 | 2.74 | 52.62 | 1.52 |
-| ss_hot | -40 | 4.85 | 1.41 | 6.82 | 48.88 | 1.30 |
-| ss_hot | 125 | 2.85 | 2.26 | 2.44 | 51.98 | 1.36 |
-| ff_cold | -40 | 2.67 | 1.38 | 2.68 | 50.40 | 1.68 |
-| ff_cold | 125 | 1.33 | 2.64 | 5.11 | 53.08 | 1.78 |
+| tt | -40 | 3.24 | 1.40 | 2.96 | 49.79 | 1.47 |
+| tt | 125 | 1.34 | 2.66 | 3.31 | 52.73 | 1.55 |
+| ss_hot | -40 | 4.75 | 1.45 | 3.88 | 48.65 | 1.33 |
+| ss_hot | 125 | 2.53 | 2.27 | 2.72 | 52.21 | 1.38 |
+| ff_cold | -40 | 2.59 | 1.39 | 1.33 | 50.32 | 1.71 |
+| ff_cold | 125 | 1.41 | 2.61 | 5.45 | 53.11 | 1.82 |
 
 The supply shift is the larger deviation of the frequency at 1.71 V and 1.89 V from that at 1.8 V, at every corner. The DAC settling is the time constant of the period after a step from code 32 to 40, with the ring's own slow drift fitted out (ring-dac-settling.md). The mux skew is the worse of bands 0 and 63 (ring-mux-skew.md), and the DAC span and ps a code are in dac-span-spread.md. Power is that of ring, DAC and bias at 1.8 V.
 
-Each corner's run took 13 to 16 CPU-minutes for both temperatures on a shared machine. Nothing here has been extracted, and an extracted ring is expected at 0.45 to 0.8 of these frequencies, so the 12 % margin of fmax at ss_hot, -40 C does not cover extraction. fmin at ff_cold, -40 C has 3 % margin.
+Each corner's run took 14 to 16 CPU-minutes for both temperatures on a shared machine (842 to 942 s of user CPU for the whole `signoff sim` command). Nothing here has been extracted, and an extracted ring is expected at 0.45 to 0.8 of these frequencies, so the 12 % margin of fmax at ss_hot, -40 C does not cover extraction. fmin at ff_cold, -40 C has 3 % margin.

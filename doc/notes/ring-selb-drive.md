@@ -10,12 +10,12 @@ Out's rising edge kicks the gate of whichever PMOS enable is on, through its gat
 
 Every enable gate of the mux now hangs on one of two equal 4/2 um inverters in series, selb from sel and sel_buf from selb, and sel_buf carries a dummy gate for the second inverter's input. Branch a's PMOS enable and branch b's NMOS enable take sel_buf, the other two take selb. Both replicas carry their own copy of the pair with its input tied to the rail that selects their branch, and their dummy enables hang on the copy as the other branch's enables hang on the mux's pair. The balance of the replicas against the mux is in ring-replica-balance.md.
 
-divsel bench, schematic (build/sim/circuits/d4_CORNER):
+divsel bench, schematic, commit fec14fa (build/sim/circuits/d5_CORNER):
 
 | Corner | selb_margin_ps | Stage delay at band 63 (ps) | selb_margin_stages | sel_margin_stages |
 |---|---|---|---|---|
-| tt | 144.8 | 113 | 1.28 | 1.83 |
+| tt | 144.8 | 113 | 1.29 | 1.83 |
 | ss_hot | 168.3 | 139 | 1.21 | 1.73 |
 | ff_cold | 115.7 | 86 | 1.34 | 1.91 |
 
-The stage delays are those of the same runs' band-63 frames at DAC 32. The tt and ss_hot runs printed the margin in ps only, and the ratio is taken from the two figures.
+The stage delays are those of the same runs' band-63 frames at DAC 32. With a margin above one stage delay at every corner, selb_margin_stages can gate.

@@ -25,9 +25,10 @@ RETIME_NS = 1.5                 # clk_rt after start, as div_sel places it
 REARM_NS = 0.5                  # clk_rt high time
 PULSE_NS = 0.8                  # start and stop pins high time
 SETTLE_NS = 0.8                 # clk_rt to the sampling of q, 0.4 ns more than ss_hot needs
-TAIL_NS = 0.05                  # frame end after the last restored edge, on top of 5 %
+TAIL_NS = 0.03                  # frame end after the last restored edge, on top of 2 %
 MAX_STEP = "10p"                # thresholds within 0.5 ps of a 5 ps limit
 FINE_STEP = "6p"                # offset walk: its 4 to 5 ps steps within 0.06 ps of a 4 ps limit at tt
+LEVEL_STEP = "20p"              # level frames lie mid-bin, 6.5 ps or more from a threshold, and this reads within 1.5 ps
 CHECK_PS = (1.0, 2.5, 5.0, 10.0)  # cross-check frames out from each threshold, on the side of the flip
 
 # arbiter of tap k: restored start and stop nodes; tap 8 is q_cal ahead of cell 7
@@ -281,7 +282,7 @@ class Tdc:
         record = self.run([0.0], retime=False)[0]
         if record["last"] > RETIME_NS - 0.2:
             raise BenchError(f"last restored edge {record['last']:.2f} ns after start, too close to clk_rt")
-        self.single_ns = 1.05 * record["lag"] + TAIL_NS
+        self.single_ns = 1.02 * record["lag"] + TAIL_NS
         return record["last"], [record["delay"] - tap for tap in record["taps"]]
 
     def calibrate_offset_length(self):
@@ -290,7 +291,7 @@ class Tdc:
         self.set_offset(OFFSET_CODES - 1)
         self.offset_ns = self.single_ns
         record = self.run([0.0], retime=False, arbiters=["ac"], step=FINE_STEP)[0]
-        self.offset_ns = 1.05 * record["lag"] + TAIL_NS
+        self.offset_ns = 1.02 * record["lag"] + TAIL_NS
         return record["delay"] - record["taps"][0]
 
     def thresholds(self, delay=0.0):
@@ -313,7 +314,7 @@ class Tdc:
 
     def levels(self, thresholds):
         """Retimed frames swept from far below to far above the thresholds, each run alone."""
-        return [self.run([delay], retime=True)[0] for delay in frame_delays(thresholds)]
+        return [self.run([delay], retime=True, step=LEVEL_STEP)[0] for delay in frame_delays(thresholds)]
 
 
 def count_levels(words):

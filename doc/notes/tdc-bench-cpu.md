@@ -21,8 +21,9 @@ run's headers and netlist, at tt (nominal, schematic):
   time zero. Every transient then starts with the lines at rest, and its first edge comes 0.1 ns
   in. Frames at D = 0, -38 and +37 ps read the same thresholds within 0.15 ps in both schemes,
   and the first edge at 0.1 or 0.5 ns made no difference (ff_cold, nominal and sample 1).
-- A single frame ends 5 % plus 50 ps after its last restored edge, counted from the source edge,
-  in place of 20 % plus 100 ps from the pin.
+- A single frame ends 2 % plus 30 ps after its last restored edge, counted from the source edge,
+  in place of 20 % plus 100 ps from the pin. A frame that ended too early would miss an edge and
+  stop the run, never give a wrong figure.
 - The frame that sets the length has every trim bit set and the offset at code 16, and it serves
   as the walk's code 15. Its last restored edge is on the stop line, so the latency is the one
   read at offset code 31 before (0.939, 1.191 and 0.752 ns against 0.940, 1.19 and 0.75 ns at
@@ -34,6 +35,8 @@ run's headers and netlist, at tt (nominal, schematic):
 - The cross-check takes a frame at each threshold and then goes out 1, 2.5, 5 and 10 ps on the
   side where q has not flipped yet, so a flip within 1 ps costs two frames instead of three and
   is bracketed as finely as before.
+- The level frames run at a 20 ps step limit. They sit in the middle of a bin, 6.5 ps or more
+  from the nearest threshold, and a 20 ps limit reads thresholds within 1.5 ps of a 10 ps one.
 - A word that is not a thermometer code no longer stops the run. It reads no level, and the
   bench prints the number of such words as level_bubbles.
 
@@ -53,7 +56,10 @@ far from 15 ps, because the search then picks the other one.
 
 Before: third clean-clone CI run, commit 7ed8f56. After: `signoff sim signoff/gemline.toml tdc
 --corner tt,ss_hot,ff_cold -j 1` on commit 3b559cd, with the loop and model benches of other
-designers running beside it (load about 8 on the 8 cores). Schematic in both.
+designers running beside it (load about 8 on the 8 cores). Schematic in both. Commit 773693d
+then moved the level frames to 20 ps and shortened the frames' tails. Its nominal runs at the
+three corners and sample 2 at tt (scratch runs with the same headers) printed every figure
+exactly as 3b559cd did, and they are the last rows of the CPU tables.
 
 | Corner | Figure | Before | After |
 |---|---|---|---|
@@ -113,11 +119,23 @@ and new bench with the same headers.
 | ff_cold | sample 1 | 275.4 | 148.6 |
 | ff_cold | samples 2 to 10 | 45.1 to 62.8 | 33.6 to 57.1 |
 | all | 33 runs | 2,506 | 1,794 |
-
-| Run at tt | Iterations before | Iterations after |
-|---|---|---|
-| nominal | 59,875 | 34,174 |
-| sample 2 | 16,045 | 10,153 |
-| sample 1 | not counted | 28,984 |
+| tt, ss_hot, ff_cold | nominal, 773693d | | 59.9, 71.6, 105.1 |
+| tt | sample 2, 773693d | 32.1 | 29.2 |
 
 The whole `signoff sim` command of the after runs took 1,784 s of user CPU.
+
+| Run | Iterations before | Iterations, 3b559cd | Iterations, 773693d |
+|---|---|---|---|
+| tt nominal | 59,875 | 34,174 | 29,838 |
+| ss_hot nominal | not counted | 36,067 | 31,979 |
+| ff_cold nominal | not counted | 31,847 | 27,652 |
+| tt sample 1 | not counted | 28,984 | not counted |
+| tt sample 2 | 16,045 | 10,153 | 9,879 |
+
+On an idle core an iteration costs about 1.9 ms (tt, frame reader of the bench), so a plain
+sample needs about 20 CPU-s and a nominal run about 60 CPU-s. With the machine loaded as in CI
+an iteration costs 3 to 4 ms, and a sample took 25 to 57 CPU-s.
+
+The planted arbiter swap (tests/faults/tdc_arbiter_swap.patch) reruns the nominal run at each
+corner. On a patched copy of 773693d at tt it printed levels = 2 and level_bubbles = 7, so
+tdc_levels failed, in 70.9 s of user CPU for the whole `signoff sim` command.

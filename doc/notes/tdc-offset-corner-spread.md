@@ -16,3 +16,18 @@ The walk of the bank through the arbiters showed the higher bits 1 to 4 % weaker
 binary share of bit 0 (tdc bench, tt and ss_hot, nominal, schematic), which made the steps
 from code 7 to 8 and from 15 to 16 the smallest. Bits 1 to 4 are widened by 0.8, 2.7, 3.6 and
 3.3 % to make up for it.
+
+## Attempt 3: a smaller bank
+
+A bank that still reaches +60 ps at ff_cold needs about 1.25 times that step at ss_hot, so it
+can only meet both rows if its steps are uniform to better than 1 %. We shortened every offset
+varactor and its depleted copy from 0.48 to 0.475 um (scratch netlist, tdc bench's offset walk,
+nominal, schematic). ff_cold then reached -66.05 and +59.95 ps, just short of +60, and ss_hot
+still stepped by up to 5.33 ps. No size meets both, and spice/vernier_tdc.spice is unchanged.
+
+The crossings show where the spread comes from. At ss with low resistors and capacitors (1.71 V,
+125 C) the bank reaches +60.41 ps, as at ff_cold, and at ss_hot with high ones it reaches
++75.64 ps (tdc bench, nominal, schematic, doc/crossings.md). The spread therefore follows the
+passives' corner, through the poly resistor, and not the transistors. A next attempt would need
+a resistor or a capacitor whose corner moves the other way. We did not try attempt 2, a bank
+whose step follows the TDC's own step, for lack of time.

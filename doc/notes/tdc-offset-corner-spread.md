@@ -28,6 +28,7 @@ still stepped by up to 5.33 ps. No size meets both, and spice/vernier_tdc.spice 
 The crossings show where the spread comes from. At ss with low resistors and capacitors (1.71 V,
 125 C) the bank reaches +60.41 ps, as at ff_cold, and at ss_hot with high ones it reaches
 +75.64 ps (tdc bench, nominal, schematic, doc/crossings.md). The spread therefore follows the
-passives' corner, through the poly resistor, and not the transistors. A next attempt would need
+passives' corner and not the transistors, most likely through the poly resistor, the one
+passive in the pre-delay path. A next attempt would need
 a resistor or a capacitor whose corner moves the other way. We did not try attempt 2, a bank
 whose step follows the TDC's own step, for lack of time.

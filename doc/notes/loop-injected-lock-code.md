@@ -1,6 +1,6 @@
 # Injected lock code far from the free-running one at ss_hot
 
-The first runs at ss_hot (loop bench run ss3, schematic) started the trimmed and phase step runs
+The first runs at ss_hot (loop bench run ss3, schematic, ring_osc before commit fec14fa) started the trimmed and phase step runs
 on transistors at the free-running lock code, 41, as the tt runs had done. Neither settled. Over
 19 frames of the trimmed run the DAC walked from 41 to 36 with the TDC reading -1 or -2 in every
 frame, and the frame error at the TDC's pins rose only from about -25 ps to -11 ps. The phase step

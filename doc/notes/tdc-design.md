@@ -64,7 +64,7 @@ changes the sources with alter between transients. start and stop come from PWL 
 kit buf_2 cells, the trim and offset bits through kit inv_1 cells, and every q drives a kit
 inv_1. Both arm nodes are held high by .ic while the operating point is found and clk_rt is low
 from time zero, so every transient starts with the lines at rest and its first edge comes 0.1 ns
-in. A single frame ends 5 % plus 50 ps after the last restored edge of a frame with every trim
+in. A single frame ends 2 % plus 30 ps after the last restored edge of a frame with every trim
 bit set, which is the slowest setting (tdc-bench-cpu.md).
 
 Each threshold is read from one frame. The bench takes the crossings at half supply of the two
@@ -81,7 +81,8 @@ single-frame transient gives all nine thresholds, with a 10 ps step limit that k
   the code whose step lay nearest 15 ps. Three frames at the chosen codes, at D = 0 and in the
   second and seventh bins, give the trimmed thresholds, each from the frame nearest it.
 - **Levels.** On the nominal run, nine retimed frames, each alone from the operating point, from
-  150 ps below to 150 ps above the thresholds and in the middle of every bin, read q. A word that
+  150 ps below to 150 ps above the thresholds and in the middle of every bin, read q at a 20 ps
+  step limit, which reads a threshold within 1.5 ps of a 10 ps one. A word that
   is not a thermometer code reads no level, so the sweep gives nine levels only when every word
   is a thermometer code of its own. The bench prints such words as level_bubbles.
 - **Offset walk.** On the nominal run, where the offset rows are judged, q_cal's threshold at all

@@ -82,9 +82,9 @@ single-frame transient gives all nine thresholds, with a 10 ps step limit that k
   second and seventh bins, give the trimmed thresholds, each from the frame nearest it.
 - **Levels.** On the nominal run, nine retimed frames, each alone from the operating point, from
   150 ps below to 150 ps above the thresholds and in the middle of every bin, read q at a 20 ps
-  step limit, which reads a threshold within 1.5 ps of a 10 ps one. A word that
-  is not a thermometer code reads no level, so the sweep gives nine levels only when every word
-  is a thermometer code of its own. The bench prints such words as level_bubbles.
+  step limit, which reads a threshold within 1.5 ps of a 10 ps one. A word that is not a
+  thermometer code reads no level, so the sweep gives nine levels only when every word is a
+  thermometer code of its own. The bench prints such words as level_bubbles.
 - **Offset walk.** On the nominal run, where the offset rows are judged, q_cal's threshold at all
   32 offset codes, with frames that end after its tap and a 6 ps step limit. The bank sits ahead
   of every tap, so it moves all thresholds alike.

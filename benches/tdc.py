@@ -28,7 +28,7 @@ SETTLE_NS = 0.8                 # clk_rt to the sampling of q, 0.4 ns more than 
 TAIL_NS = 0.03                  # frame end after the last restored edge, on top of 2 %
 MAX_STEP = "10p"                # thresholds within 0.5 ps of a 5 ps limit
 FINE_STEP = "6p"                # offset walk: its 4 to 5 ps steps within 0.06 ps of a 4 ps limit at tt
-LEVEL_STEP = "20p"              # level frames lie mid-bin, 6.5 ps or more from a threshold, and this reads within 1.5 ps
+LEVEL_STEP = "20p"              # level frames sit mid-bin, 6.5 ps or more from any threshold
 CHECK_PS = (1.0, 2.5, 5.0, 10.0)  # cross-check frames out from each threshold, on the side of the flip
 
 # arbiter of tap k: restored start and stop nodes; tap 8 is q_cal ahead of cell 7

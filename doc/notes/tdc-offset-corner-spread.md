@@ -29,6 +29,13 @@ The crossings show where the spread comes from. At ss with low resistors and cap
 125 C) the bank reaches +60.41 ps, as at ff_cold, and at ss_hot with high ones it reaches
 +75.64 ps (tdc bench, nominal, schematic, doc/crossings.md). The spread therefore follows the
 passives' corner and not the transistors, most likely through the poly resistor, the one
-passive in the pre-delay path. A next attempt would need
-a resistor or a capacitor whose corner moves the other way. We did not try attempt 2, a bank
-whose step follows the TDC's own step, for lack of time.
+passive in the pre-delay path.
+
+## Attempt 2: a wider resistor
+
+The 0.35 um resistor's width tolerance is a large share of its width, so we tried the same
+resistance in res_high_po_1p41, 16 um long, on both lines (scratch netlist, tdc bench's offset
+walk, nominal, schematic). The spread grew: ff_cold reached -64.84 and +59.08 ps and ss_hot
+-86.22 and +77.59 ps, a ratio of 1.31 on the positive side against 1.25 with the narrow
+resistor, and ss_hot stepped by up to 5.53 ps. The narrow resistor stays. A next attempt needs
+an element in the pre-delay path whose corner moves the other way, and we stopped here.

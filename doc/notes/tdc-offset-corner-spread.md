@@ -17,10 +17,18 @@ binary share of bit 0 (tdc bench, tt and ss_hot, nominal, schematic), which made
 from code 7 to 8 and from 15 to 16 the smallest. Bits 1 to 4 are widened by 0.8, 2.7, 3.6 and
 3.3 % to make up for it.
 
+## Attempt 2: a wider resistor
+
+The 0.35 um resistor's width tolerance is a large share of its width, so we tried the same
+resistance in res_high_po_1p41, 16 um long, on both lines (scratch netlist, tdc bench's offset
+walk, nominal, schematic). The spread grew: ff_cold reached -64.84 and +59.08 ps and ss_hot
+-86.22 and +77.59 ps, a ratio of 1.31 on the positive side against 1.25 with the narrow
+resistor, and ss_hot stepped by up to 5.53 ps. The narrow resistor stays.
+
 ## Attempt 3: a smaller bank
 
 A bank that still reaches +60 ps at ff_cold needs about 1.25 times that step at ss_hot, so it
-can only meet both rows if its steps are uniform to better than 1 %. We shortened every offset
+can only meet both rows if its steps are uniform to about 0.2 %. We shortened every offset
 varactor and its depleted copy from 0.48 to 0.475 um (scratch netlist, tdc bench's offset walk,
 nominal, schematic). ff_cold then reached -66.05 and +59.95 ps, just short of +60, and ss_hot
 still stepped by up to 5.33 ps. No size meets both, and spice/vernier_tdc.spice is unchanged.
@@ -29,13 +37,5 @@ The crossings show where the spread comes from. At ss with low resistors and cap
 125 C) the bank reaches +60.41 ps, as at ff_cold, and at ss_hot with high ones it reaches
 +75.64 ps (tdc bench, nominal, schematic, doc/crossings.md). The spread therefore follows the
 passives' corner and not the transistors, most likely through the poly resistor, the one
-passive in the pre-delay path.
-
-## Attempt 2: a wider resistor
-
-The 0.35 um resistor's width tolerance is a large share of its width, so we tried the same
-resistance in res_high_po_1p41, 16 um long, on both lines (scratch netlist, tdc bench's offset
-walk, nominal, schematic). The spread grew: ff_cold reached -64.84 and +59.08 ps and ss_hot
--86.22 and +77.59 ps, a ratio of 1.31 on the positive side against 1.25 with the narrow
-resistor, and ss_hot stepped by up to 5.53 ps. The narrow resistor stays. A next attempt needs
-an element in the pre-delay path whose corner moves the other way, and we stopped here.
+passive in the pre-delay path. A next attempt needs an element in that path whose corner
+moves the other way.

@@ -19,8 +19,9 @@ run's headers and netlist, at tt (nominal, schematic):
 
 - Both arm nodes are held high by .ic while the operating point is found, and clk_rt is low from
   time zero. Every transient then starts with the lines at rest, and its first edge comes 0.1 ns
-  in. Frames at D = 0, -38 and +37 ps read the same thresholds within 0.15 ps in both schemes,
-  and the first edge at 0.1 or 0.5 ns made no difference (ff_cold, nominal and sample 1).
+  in. Frames at D = 0, -38 and +37 ps read the same thresholds within 0.2 ps in both schemes
+  (ff_cold, nominal and sample 1), and moving the first edge from 0.1 to 0.5 ns changed no
+  threshold (ff_cold, nominal).
 - A single frame ends 2 % plus 30 ps after its last restored edge, counted from the source edge,
   in place of 20 % plus 100 ps from the pin. A frame that ended too early would miss an edge and
   stop the run, never give a wrong figure.
@@ -119,7 +120,7 @@ and new bench with the same headers.
 | ff_cold | sample 1 | 275.4 | 148.6 |
 | ff_cold | samples 2 to 10 | 45.1 to 62.8 | 33.6 to 57.1 |
 | all | 33 runs | 2,506 | 1,794 |
-| tt, ss_hot, ff_cold | nominal, 773693d | | 59.9, 71.6, 105.1 |
+| tt, ss_hot, ff_cold | nominal, 773693d | 171.5, 180.5, 176.2 | 59.9, 71.6, 105.1 |
 | tt | sample 2, 773693d | 32.1 | 29.2 |
 
 The whole `signoff sim` command of the after runs took 1,784 s of user CPU.

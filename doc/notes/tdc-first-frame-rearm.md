@@ -15,5 +15,5 @@ schematic).
 
 The bench now holds both arm nodes high by .ic while the operating point is found and keeps
 clk_rt low from time zero, so no re-arm precedes the first frame and its first edge comes 0.1 ns
-in. Frames at D = 0, -38 and +37 ps read the same thresholds within 0.15 ps as with the re-arm
+in. Frames at D = 0, -38 and +37 ps read the same thresholds within 0.2 ps as with the re-arm
 at time zero (tdc bench, ff_cold, nominal and sample 1, schematic; tdc-bench-cpu.md).

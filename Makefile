@@ -3,7 +3,7 @@ CONFIG := signoff/gemline.toml
 PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl loop ring tdc divsel model logic model-sweep test pytest signoff pending plots readme clean
+.PHONY: all build rtl loop ring tdc divsel model logic model-sweep crossings test pytest signoff pending plots readme clean
 
 all: build
 
@@ -53,6 +53,23 @@ pending:
 # MODEL OVER SUPPLY AND TEMPERATURE (outside CI, about 10 CPU-minutes a point)
 model-sweep:
 	$(PYTHON) model/sweep.py --workers 2
+
+# CROSSINGS, OUTSIDE CI
+# Each block's shortest bench once at the crossings of the specification's ranges. The ring's
+# rows sweep temperature, so each crossing holds it at its own. A miss does not stop the
+# others, and the target fails at the end.
+CROSSINGS := benches/crossings/crossings.toml
+CROSSING_TEMPS := ss_cold:-40 ff_hot_low:125 ss_rc_low:125 ff_rc_high:-40
+
+crossings:
+	@status=0; \
+	for crossing in $(CROSSING_TEMPS); do \
+		corner=$${crossing%%:*}; temp=$${crossing#*:}; \
+		$(SIGNOFF) sim $(CROSSINGS) ring --corner $$corner --at temp=$$temp --out build/crossings/ring_$$corner || status=1; \
+	done; \
+	$(SIGNOFF) sim $(CROSSINGS) tdc --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 --out build/crossings/tdc || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) divsel --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --out build/crossings/divsel || status=1; \
+	exit $$status
 
 # DOCUMENTS
 plots:

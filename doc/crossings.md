@@ -78,10 +78,11 @@ Every figure is from the schematic. A limit in the table is the sign-off row's.
 
 ## What misses
 
-Every block kept working at every crossing: the ring covered 500 to 625 MHz with its bands
-overlapping, the TDC gave nine levels with every cell's step between 13.96 and 16.13 ps after
-trim, and the divider divided by eight with no stuck SEL. The locked rows that these benches
-carry were all met.
+The ring covered 500 to 625 MHz with its bands overlapping at every crossing, the TDC gave nine
+levels with every cell's step between 13.96 and 16.13 ps after trim, and the divider divided by
+eight with no stuck SEL. The locked rows that these benches carry were all met. div_sel's arming
+did not work at ff_hot_low (below), which is the one crossing at which a block stopped doing its
+job.
 
 Most of the misses are rows that signoff/pending already lists as open at the sign-off corners
 (band_step, dac_span, dac_ps_code_low and high, ring_supply_shift, tdc_ofs_step). These rows
@@ -108,8 +109,8 @@ are not in signoff/pending and missed at a crossing:
   reaches only +55.78 ps at ff_hot_low and steps by up to 8.87 ps at ss_cold, where the step
   from code 15 to 16 is the largest. The TDC's own rows (steps, levels, trim) hold everywhere.
 
-The ring and div_sel items are left to those blocks' owners. The TDC keeps working at every
-crossing, and its offset bank's misses belong to the open tdc_ofs_step item.
+The ring and div_sel items are not mended and stand in signoff/pending. The TDC keeps working at
+every crossing, and its offset bank's misses belong to the open tdc_ofs_step item.
 
 ## Runs
 

@@ -1,16 +1,13 @@
-# Cold start at ss_hot, 625 MHz, never reaches lock entry
+# Cold start at ss_hot, 625 MHz, never reached lock entry
 
 Around the parameters that the model bench fitted at ss_hot, the logic's `coldstart()` at 625 MHz
-timed out after 560,000 frames with cal_fail low and injection never armed, so coldstart_ok is 0
-at ss_hot (model bench, ss_hot, schematic, twice). The 500 MHz set at ss_hot and both sets at tt
-and ff_cold lock at the model's lock code.
+timed out after 560,000 frames with cal_fail low and injection never armed, so coldstart_ok was 0
+at ss_hot (model bench, ss_hot, schematic, two runs with the RTL before commit b037de6). The
+500 MHz set at ss_hot and both sets at tt and ff_cold locked at the model's lock code.
 
-Two checks narrowed it down. Moving dac_delay_s from 6.78 to 6.0 ns, so that clk_ref comes before
-REF's falling edge, changed nothing. Swapping either half for the tt default lets it lock: the
-ss_hot ring with the tt TDC tables locks in band 58 at DAC 29, and the tt ring with the ss_hot TDC
-tables locks in band 46 at DAC 32. Only the two together fail.
-
-With the DAC detuned 16 codes for step calibration, the ss_hot ring's frame walks about 155 ps a
-frame, close to the width of the untrimmed ss_hot TDC window (about 150 ps), which points to the
-step calibration's coverage of the bins. The sequencer is the logic's, so the case has gone to
-the logic designer with the parameter files, and the model is unchanged.
+Moving dac_delay_s from 6.78 to 6.0 ns, so that clk_ref comes before REF's falling edge, changed
+nothing. Two more runs, each with one half of the set swapped for the tt default, both locked, but
+they ran after the logic's commit b037de6, which replaced the toggle in its loss-of-reference
+monitor by a Gray-coded REF count because the toggle aliased. The unchanged ss_hot set then locked
+too (model bench, ss_hot, schematic, after b037de6: band 58, DAC 29, coldstart_ok 1). The swaps
+therefore isolated nothing, and the failure went with the logic's fix. The model did not change.

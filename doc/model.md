@@ -126,24 +126,19 @@ Model bench, schematic, one run a corner:
 
 | Corner | bw_625 (MHz) | bw_500 (MHz) | rj_625 (ps) | rj_500 (ps) | fom_625 (dB) | fom_500 (dB) | power 625, 500 (mW) | coldstart_ok | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.52 | 3.89 | 3.28 | 3.99 | -226.0 | -224.7 | 2.34, 2.12 | 1 | 9.8 |
-| ss_hot | 2.55 | 2.87 | 2.95 | 4.08 | -227.5 | -225.1 | 2.06, 1.84 | 0 | 8.9 |
-| ff_cold | 4.79 | 4.99 | 3.48 | 4.07 | -224.7 | -223.8 | 2.81, 2.54 | 1 | 14.9 |
+| tt | 3.54 | 3.91 | 3.28 | 4.01 | -225.9 | -224.6 | 2.37, 2.14 | 1 | 6.9 |
+| ss_hot | 2.55 | 2.87 | 2.95 | 4.08 | -227.5 | -225.1 | 2.06, 1.84 | 1 | 7.7 |
+| ff_cold | 4.79 | 4.99 | 3.48 | 4.07 | -224.7 | -223.8 | 2.81, 2.54 | 1 | 10.6 |
 
-The CPU is the user time of the whole `signoff sim` command, the logic's two cold starts
-(about 75 s) included. The ss_hot and tt runs were made by the bench of commit 981572c on the
-ring of the commit before fec14fa, and the ff_cold run by commit adea385 on the ring of fec14fa.
-
-At ss_hot the cold start at 625 MHz never reached lock entry, while the 500 MHz one and both at
-the other corners locked at the model's lock code. The failing parameter set is with the logic
-designer. At ff_cold the 500 MHz target lies below band 0 at DAC 32, so band 0 is taken and the
-model locks at DAC 20.
-
-The core runs cost most of the CPU (180 s a corner at tt, 415 s at ff_cold), followed by the
-kicks, the ring-alone runs and the TDC.
+These runs used the bench of commit 9c542c8, the ring of fec14fa and the RTL of b037de6. The CPU
+is the user time of the whole `signoff sim` command, the logic's two cold starts (about 75 s)
+included. At ff_cold the 500 MHz target lies below band 0 at DAC 32, so band 0 is taken and the
+model locks there at DAC 20. The core runs cost most of the CPU (126 s at tt, 247 s at ff_cold),
+followed by the kicks, the ring-alone runs and the TDC.
 
 ## Sweep
 
 `make model-sweep` runs model/sweep.py, which repeats the bench's measurements and fit at the
 typical process over 1.71 to 1.89 V and -40 to 125 C and writes doc/model_sweep.md, failures
-included. It takes about 10 CPU-minutes a point and is not part of CI.
+included. It takes about 10 CPU-minutes a point and is not part of CI. Its one run so far kept
+the bandwidth within 3.1 to 4.7 MHz and the random jitter within 3.0 to 4.6 ps at both rates.

@@ -136,6 +136,10 @@ included. At ff_cold the 500 MHz target lies below band 0 at DAC 32, so band 0 i
 model locks there at DAC 20. The core runs cost most of the CPU (126 s at tt, 247 s at ff_cold),
 followed by the kicks, the ring-alone runs and the TDC.
 
+The planted fault tests/faults/dac_unit_wide.patch draws every binary DAC unit three times too
+wide. On a patched copy at tt the loop gain rose to 0.59 and 0.75, and bw_625 and bw_500 to 14.3
+and 14.5 MHz (model bench, tt, schematic), so both bandwidth rows fail.
+
 ## Sweep
 
 `make model-sweep` runs model/sweep.py, which repeats the bench's measurements and fit at the

@@ -26,10 +26,9 @@ row, and medium where it costs margin or CPU time.
      - high
      - Count both neighbours of the search result and keep the nearer band,
        which bounds the error to 2.2 %.
-     - Not built yet: band search and the logic bench case with adjacent bands
-       straddling the target (listed in signoff/pending as ``logic_bench`` and
-       ``coldstart``). The loop bench already picks the nearest band from its
-       own ring measurement at the corner.
+     - Logic bench cases ``straddle_625`` and ``straddle_500`` (row
+       ``logic_bench``), and the cold starts of the logic bench and of the
+       model bench at every corner (row ``coldstart``).
    * - DR-02
      - Without latency in the bandwidth formula, a DAC update two frames after
        the measurement puts the closed-loop bandwidth at 8.3 to 9.4 MHz for
@@ -40,7 +39,9 @@ row, and medium where it costs margin or CPU time.
        Four fractional bits and Ki from 1/16 to 1/2.
      - The divsel bench prints ``clk_rt_delay_ns`` and ``clk_ref_after_rt_ns``
        at every corner (rows ``clk_rt_delay`` and ``clk_ref_after_rt``). The
-       bandwidth rows need the model and are pending.
+       model bench takes the latency from its core runs at the corner (rows
+       ``bw_625`` and ``bw_500``), and tests/test_model.py checks that a frame
+       of added latency moves the bandwidth as the closed-form loop says.
    * - DR-03
      - inj_en rising at a random ring phase can let SEL move the mux from a low
        ring_in to a high REF input, giving an early edge or a runt into the
@@ -58,9 +59,9 @@ row, and medium where it costs margin or CPU time.
      - high
      - Start the model from the transistor run's DAC code, accumulator and
        residue and compare edge by edge. See also R2-4.
-     - Not built yet: the model (``model_agreement`` is pending). The
-       co-simulated logic already writes its per-frame code, DAC and fraction
-       for that comparison.
+     - The loop bench starts the frame model (model/frames.py) from the
+       transistor run's DAC code, accumulator and frame error and compares
+       frame by frame (row ``model_agreement``).
    * - DR-05
      - Five inverters and a single-level NAND mux give six inversions and
        latch. A two-level mux adds two untuned delays.
@@ -76,8 +77,9 @@ row, and medium where it costs margin or CPU time.
      - SEL ends a fixed delay after it rises. A REF-activity check in the
        div_clk domain clears inj_en and locked.
      - SEL: the divsel bench stops REF low and holds it high (rows
-       ``sel_width`` and ``sel_stuck``). The REF-activity check is not built
-       yet (``logic_bench`` is pending).
+       ``sel_width`` and ``sel_stuck``). The REF-activity check: logic bench
+       cases ``reference_stopped_low``, ``reference_stuck_high`` and
+       ``slow_ring_search`` (row ``logic_bench``).
    * - DR-07
      - Offset calibrated before the steps moves the zero bin by 22.5 ps at
        ss_hot when a step is trimmed from 20 to 15 ps. A sign-driven search on a
@@ -85,8 +87,10 @@ row, and medium where it costs margin or CPU time.
      - high
      - Calibrate the steps first, then set ofs to the midpoint of the two codes
        at which the tied reading leaves 0.
-     - Not built yet: calibration (``logic_bench`` pending). The loop rows
-       ``dj`` and ``dj_untrimmed`` print the effect of trim.
+     - The logic bench's cold starts check ofs against the plant's ideal
+       code after the trims (row ``logic_bench``), and the model bench's cold
+       start does so at every corner (row ``coldstart``). The loop rows ``dj``
+       and ``dj_untrimmed`` print the effect of trim.
    * - DR-08
      - The full start-up sequence takes about 527,000 REF cycles, which the
        transistor loop can't simulate.
@@ -110,8 +114,9 @@ row, and medium where it costs margin or CPU time.
      - medium
      - Detune the DAC 16 codes toward the band error and toggle its LSB from
        an LFSR, scaling by 8 ring periods from the band count.
-     - Not built yet: calibration and the model's cold start (``coldstart``
-       pending).
+     - Logic bench cases ``cold_start_625``, ``cold_start_500`` and
+       ``calibration_fails``, and the model bench's cold start at every corner
+       (row ``coldstart``).
    * - DR-11
      - The full ring sweep repeated in the model and loop benches costs 140 to
        280 core-minutes per run.
@@ -125,8 +130,9 @@ row, and medium where it costs margin or CPU time.
      - medium
      - Budget 1.4 mW, and gate the calibration and band-search counters when
        idle.
-     - Not built yet: the flow (``logic_power`` and ``total_power_mw``
-       pending).
+     - The band-search and calibration sequencers are clock-gated while idle
+       (doc/registers.md). Their power needs the flow, which is not built yet
+       (``logic_power`` and ``total_power_mw`` pending).
    * - R2-1
      - The retiming flop on clk_rt and the accumulator on clk_ref share one
        edge, so the code reaches the DAC a whole frame late (8 to 9 MHz at
@@ -149,7 +155,8 @@ row, and medium where it costs margin or CPU time.
      - The loop bench measures the tied skew at the TDC's pins and picks the
        offset code whose zero bin is centred on it. The divsel row
        ``offset_at_out`` holds what the tie leaves at the injection point. The
-       logic's tied search is pending (``offset_calibration``).
+       logic's tied search runs in the logic bench's and the model bench's
+       cold starts.
    * - R2-3
      - A resistor-defined bias moves the ring about 8 % from 1.71 to 1.89 V,
        more than the DAC's whole span, so ordinary drift can rail the DAC and
@@ -160,8 +167,8 @@ row, and medium where it costs margin or CPU time.
        that ramps supply and temperature after lock.
      - The case held for the first bias (about 11 % either way in scratch
        runs). The threshold-referenced bias (DR-15) brings it to 3.4 % at tt
-       (ring row ``ring_supply_shift``). Track and the model case are not
-       built yet (``logic_sequencer`` and ``model`` pending).
+       (ring row ``ring_supply_shift``). Track: logic bench cases
+       ``track_ramp`` and ``opposite_steps``.
    * - R2-4
      - After a 30 ps phase step, injection alone restores the edges, so model
        and transistors agree even with the loop gain wrong by a factor of 2.
@@ -206,17 +213,17 @@ corners (tt, ss_hot, ff_cold).
      - high
      - REF reaches the mux through a starved replica of stage 4 that carries
        the same band capacitors.
-     - ring row ``mux_skew``, at most 5 ps. Missed at ss_hot -40 C (6.8 ps)
-       and ff_cold 125 C (5.1 ps), pending with three attempts.
+     - ring row ``mux_skew``, at most 5 ps. Missed at ff_cold 125 C
+       (5.45 ps), pending with five attempts.
    * - DR-15
      - The resistor-referenced bias moved the ring +-11.7 % over supply and
        left 0.70 of typical current at ss -40 C.
      - high
      - Threshold-referenced LVT bias with supply compensation and a start-up
        leg.
-     - ring rows ``range_high`` (698 MHz at ss_hot -40 C) and
-       ``ring_supply_shift`` (3.4 % at tt, missed at ss_hot -40 C with 4.85 %,
-       pending).
+     - ring rows ``range_high`` (704 MHz at ss_hot -40 C) and
+       ``ring_supply_shift`` (missed at ss_hot -40 C with 4.75 %, pending
+       with three attempts).
    * - DR-16
      - 1:16 mirrors settled a DAC step with a 9.5 ns time constant.
      - medium-high
@@ -227,8 +234,9 @@ corners (tt, ss_hot, ff_cold).
      - high
      - DAC span 5 to 6 %, at most 1.5 ps a code.
      - ring rows ``dac_span``, ``dac_ps_code_low`` and ``dac_ps_code_high``.
-       Missed (2.07 ps a code at tt -40 C), pending: the loop at tt hunts
-       between two codes while the lock counter runs and then holds one code.
+       Missed (2.49 ps a code at ff_cold -40 C), pending with three attempts.
+       The model bench's bandwidth rows, which carry the DAC's measured gain,
+       are met at every corner.
    * - DR-18
      - The output buffer's first stage switched above mid-supply on the ring's
        slow rising edge, giving 45.5 % duty in the loop.
@@ -290,8 +298,8 @@ corners (tt, ss_hot, ff_cold).
      - A track band step of 3.5 % landed near the other rail.
      - high
      - Band step at most half the DAC span.
-     - ring row ``band_step`` (missed at ss_hot, 3.04 and 3.19 %, pending).
-       Track is not built yet.
+     - ring row ``band_step`` (missed at ss_hot, 3.03 and 3.21 %, pending
+       with three attempts). Track: logic bench case ``track_ramp``.
    * - DR-27
      - A 4-bit offset bank could not cover +-60 ps in 5 ps steps.
      - medium-high
@@ -315,8 +323,8 @@ corners (tt, ss_hot, ff_cold).
        after every injected edge.
      - high
      - SEL falls as soon as both mux branches agree after the injected edge.
-     - divsel row ``sel_margin`` (1.6 to 1.7 stage delays) and the printed
-       ``selb_margin``, which is below one stage delay because the mux's
-       inverted enable lags (``mux_enable_timing`` pending); the loop prints
-       each cycle's period deviation.
+     - divsel rows ``sel_margin`` and ``selb_margin`` (the mux's inverted
+       enable, now on a pair of equal inverters copied into the replicas), at
+       least one stage delay at every corner; the loop prints each cycle's
+       period deviation.
 

@@ -40,3 +40,16 @@ thresholds taken from the zero bin and window that the bench printed). It gave 2
 error sat 6 to 10 ps lower than in the coarse run, the TDC read -1 in every frame but the step's,
 and the DAC walked from 27 to 25 while the model held still. The fine step does not cure the
 disagreement, and the two steps differ in where the frame error settles at ss_hot.
+
+At ff_cold (run ff1, schematic) the phase step gave 40.0 %:
+
+| Frame | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| transistors (ps) | -7.8 | -37.2 | 4.8 | 8.3 | 8.8 | -2.1 | -9.0 | 3.6 |
+| model (ps) | -7.8 | -37.8 | 4.0 | 9.6 | 9.6 | 9.6 | -2.2 | -7.8 |
+
+Both step the DAC down one code after the step and back up after two frames that read +1, but
+the transistors take the code back one frame earlier than the model, whose accumulator fraction
+reaches the next code a frame later. That single frame gives the whole 11.7 ps difference. This
+is the sub-code sensitivity that the comparison from the transistor run's own state was meant to
+remove, and it still shows when one frame's error lies near a TDC threshold.

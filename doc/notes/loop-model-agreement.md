@@ -48,8 +48,8 @@ At ff_cold (run ff1, schematic) the phase step gave 40.0 %:
 | transistors (ps) | -7.8 | -37.2 | 4.8 | 8.3 | 8.8 | -2.1 | -9.0 | 3.6 |
 | model (ps) | -7.8 | -37.8 | 4.0 | 9.6 | 9.6 | 9.6 | -2.2 | -7.8 |
 
-Both step the DAC down one code after the step and back up after two frames that read +1, but
-the transistors take the code back one frame earlier than the model, whose accumulator fraction
-reaches the next code a frame later. That single frame gives the whole 11.7 ps difference. This
-is the sub-code sensitivity that the comparison from the transistor run's own state was meant to
-remove, and it still shows when one frame's error lies near a TDC threshold.
+Both step the DAC down one code after the step and back up later, but the transistors take the
+code back one frame earlier than the model. That single frame gives the whole 11.7 ps difference.
+Starting the model from the transistor run's own state was meant to remove this sub-code
+sensitivity, and it still shows when the frame errors lie near a TDC threshold (the zero bin ends
+near +7 ps at ff_cold).

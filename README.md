@@ -34,27 +34,32 @@ the coarse frequency.
 
 ## Status
 
-Every analog block of the loop is hand-written transistors on sky130A, and the
-logic (integral filter, lock detector, register port and preset entry) runs in
-the loop bench through d_cosim on Icarus, behind kit standard cells. The TDC's
-START and STOP now come from replicas of the injection mux's two branches, so
-the TDC compares the injected edge with the ring's own edge at the injection
-point, and a tie ahead of both replicas gives the offset code.
+Every analog block of the loop is hand-written transistors on sky130A. The
+logic (mdll_ctrl) holds the start-up sequencer, band search, step calibration by
+code density, offset calibration through the tie, the integral filter, lock and
+loss-of-lock detection, track, loss-of-reference detection and the register
+block (doc/registers.md). It runs in the loop bench through d_cosim on Icarus,
+behind kit standard cells, and in its own self-checking cocotb bench around the
+phase-domain model's frame-level plant.
 
-At tt the whole transistor loop enters by preset two codes off, closes, takes a
-30 ps REF phase step, counts 32 good frames and holds lock over its judged
-frames (`lock_tt` met). In CI's run at tt (schematic) the deterministic jitter
-after trim is 19.4 ps (29.8 ps untrimmed), the output duty cycle 50.2 to 50.7 %
-and the analog blocks draw 2.35 mW. The loop, jitter and duty rows have no
-figure at ss_hot and ff_cold yet, because the pair of runs that stands in for
-the whole loop there is not built.
+At tt the whole transistor loop enters by preset a few codes off, closes and
+holds lock over its judged frames. At ss_hot and ff_cold two runs stand in for
+it, as the specification allows: a settling run with the ring and divider
+replaced by behavioural stand-ins fitted at the corner, and transistor runs
+started in lock that show the right TDC count and a correction of the right sign
+after a 30 ps REF step, and give the jitter and duty figures. The phase-domain
+model (model/, doc/model.md) is fitted at every corner to the block benches and
+gives the loop bandwidth, the random jitter estimate and the cold start at both
+rates, with the logic's RTL in the loop.
 
-Not built yet: the phase-domain model, band search, calibration and the rest of
-the sequencer, the logic's self-checking bench and flow, the TDC's layout, the
-pair of loop runs at ss_hot and ff_cold, and the planted faults. The datasheet
-(doc/datasheet.md) gives the figures with their runs, doc/design_review.rst the
-review findings and what covers each, and doc/cpu_times.md the CPU and wall
-times.
+Still open, each with its reason in signoff/pending: the model's agreement with
+the transistor loop (just over 20 % at tt and ss_hot, 40 % at ff_cold), the
+DAC's span and step, the band step, supply shift, mux skew and the TDC's offset
+step at some corners, the misses at the crossings (doc/crossings.md), the TDC's
+layout and its fault, and the logic's OpenROAD flow. CI takes longer than its
+30-minute aim (doc/cpu_times.md). The datasheet (doc/datasheet.md) gives the
+figures with their runs, and doc/design_review.rst the review findings and what
+covers each.
 
 ## Results
 
@@ -135,7 +140,9 @@ Every figure is from a schematic transistor run; the model rows stay empty until
 ## Set-up
 
 Two commands set up a fresh machine and run the work. The first runs the main
-job, the closed transistor loop at the typical corner. The second builds
+job, the loop bench at the typical corner (the closed transistor loop with its
+jitter, duty, phase-step and frequency-step runs, about 32 minutes of wall time
+on 8 cores), and prints the bench's progress as it goes. The second builds
 everything and runs the tests and the sign-off, as CI does.
 
 ```
@@ -152,7 +159,8 @@ packages (from `requirements.txt` into a venv under build/).
 |---|---|
 | `signoff` | the project's sign-off: it runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every transistor bench, with d_cosim running the logic in Icarus |
-| Icarus Verilog | the logic in the loop bench and its reset test |
+| Icarus Verilog | the logic in the loop bench, its cocotb bench and its reset test |
+| Yosys | a synthesis read of the RTL in the logic's tests |
 | Python 3 with numpy, scipy, pytest, cocotb, matplotlib | measurements, tests and plots |
 | sky130A | the process kit, under `$PDK_ROOT` |
 
@@ -162,7 +170,9 @@ packages (from `requirements.txt` into a venv under build/).
 |---|---|
 | spice/ | one block a file, and mdll_core, the level above the blocks |
 | rtl/ | mdll_ctrl and its modules |
+| model/ | the phase-domain model: frame-level plant, loop bandwidth, noise and the supply and temperature sweep |
 | benches/ | the bench scripts, the measurements, the co-simulation wrapper and the behavioural stand-ins |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases and the inputs they use |
+| benches/crossings/ | the configuration of the crossings, outside CI (`make crossings`) |
+| tests/ | pytest cases, the logic's cocotb bench (tests/logic/), the planted faults (tests/faults/) and the inputs they use |
 | doc/ | datasheet, design review, design notes, CPU times and plots |

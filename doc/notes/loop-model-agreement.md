@@ -78,9 +78,11 @@ the frame error wanders by several ps in frames where the code does not change.
 
 The step errors below were recomputed offline on the saved transistor traces of runs tt1, ss6
 and ff1 (loop bench, schematic, nominal devices, the loop bench takes no seed). The model was
-rebuilt from the same runs' saved band sweeps, tied run and TDC walk, and reproduces attempt 1's
-model sequences exactly at tt and ff_cold. At ss_hot the frame errors recomputed from ss6's saved
-waves differ from the printed ones by up to 0.1 ps and give 21.1 % instead of 21.3 %. We have not
+rebuilt from the same runs' saved band sweeps and tied run. The TDC thresholds at each offset
+code are not saved, so those at the chosen code were rebuilt from the printed zero bin and window
+and the cell steps of the saved TDC walk. The rebuilt model reproduces attempt 1's model sequences
+exactly at tt and ff_cold. The frame errors recomputed from the saved waves of ss6 and ff1 differ
+from the printed ones by up to 0.1 ps, which gives 21.1 % instead of 21.3 % at ss_hot. We have not
 traced that difference.
 
 | Corner | Attempt 1 | Attempt 2 |
@@ -98,9 +100,9 @@ With the share alone (the gain left at the free-running figure) the tt frequency
 At ff_cold the state frame (the one before the step) has a frame error of -7.8 ps. The
 transistor TDC read 0 there, while the model's threshold between -1 and 0 lies at -7.4 ps, so the
 model read -1 and entered the step with its accumulator four sixteenths lower. That is what
-brought the DAC back one frame late. We now start the model's
-accumulator so that after the state frame it holds what the transistors' accumulator held, which
-takes the TDC code of that frame from the transistor run. This is the same as starting from the
+brought the DAC back one frame late. We now start the model's accumulator so that after the
+state frame it holds what the transistors' accumulator held, which takes the TDC code of that
+frame from the transistor run. This is the same as starting from the
 row after the state frame and needs no new run.
 
 | Corner | Attempt 3 alone | Attempts 2 and 3 |

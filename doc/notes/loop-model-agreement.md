@@ -58,7 +58,7 @@ near +7 ps at ff_cold).
 
 The model's DAC step is set by the free-running ring's gain and by a share of the first frame
 that comes from the clk_ref delay and the 2.1 ns settling constant. We measured both on the
-transistor loop instead. For every frame of the saved finder, trimmed, closure and phase step runs
+transistor loop instead. For every frame of the saved finder, trimmed, phase step and (at tt) closure runs
 (the first three rows left out as arming, the phase step's two frames corrected by the known
 30 ps), we fitted the change of frame error to the DAC code's change in that frame and in the
 frame before, plus a constant drift a frame, by least squares. The fitted gain and the share of
@@ -66,11 +66,11 @@ the first frame replace the model's gain (dac_gain and dac_curve scaled together
 at the found lock code is worth the fitted figure) and its share (dac_tau_s set to zero and the
 code's arrival placed so that Params.share() gives the fitted share).
 
-| Corner (run) | Fitted gain (ps/code) | Model gain (ps/code) | Fitted share | Model share | Fit residual rms (ps) |
-|---|---|---|---|---|---|
-| tt (tt1) | 13.1 | 13.9 | 0.81 | 0.60 | 1.3 |
-| ss_hot (ss6) | 7.7 | 9.8 | 0.79 | 0.47 | 3.5 |
-| ff_cold (ff1) | 17.2 | 17.5 | 0.73 | 0.68 | 1.2 |
+| Corner (run) | Code steps in the fit | Fitted gain (ps/code) | Model gain (ps/code) | Fitted share | Model share | Fit residual rms (ps) |
+|---|---|---|---|---|---|---|
+| tt (tt1) | 4 | 13.1 | 13.9 | 0.81 | 0.60 | 1.3 |
+| ss_hot (ss6) | 6 | 7.7 | 9.8 | 0.79 | 0.47 | 3.5 |
+| ff_cold (ff1) | 7 | 17.2 | 17.5 | 0.73 | 0.68 | 1.2 |
 
 At tt and ff_cold the gain under injection is within 6 % of the free-running figure, and the
 first frame sees more of a new code than the model gave it. At ss_hot the fit is poor, because

@@ -176,7 +176,10 @@ row, and medium where it costs margin or CPU time.
      - step_error_pct is the larger of the phase-step error and the
        frame-by-frame error while settling after a frequency step, both held
        to the same 20 % limit.
-     - Not built yet: the model (``model_agreement`` pending).
+     - Loop bench: the 30 ps phase step at every corner and the frequency step
+       of three codes at tt, each against the frame model started from the
+       transistor run's state (row ``model_agreement``, missed, pending with
+       three attempts).
 
 Review of the first transistor loop
 -----------------------------------
@@ -278,8 +281,11 @@ corners (tt, ss_hot, ff_cold).
      - medium
      - Fit them in the bench to the corner's own measurements, and name every
        figure's run.
-     - Not built yet: the pair of runs at ss_hot and ff_cold
-       (``loop_corner_runs`` pending).
+     - The loop bench fits the ring and divider stand-ins at ss_hot and
+       ff_cold to its own runs there and prints the settling run's lock as
+       ``settling_behavioural_locked``. The transistor runs beside it give
+       rows ``loop_corner_counts``, ``loop_corner_sign``, ``lock``, ``dj`` and
+       the duty rows.
    * - DR-24
      - The whole transistor loop at 7.17 ps a step made CI take 52 minutes.
      - high

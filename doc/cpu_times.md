@@ -1,59 +1,71 @@
 # CPU times
 
-The times below come from the first of two clean-clone runs of `.ci/run` on this 8-core
-machine (`env HOME= CI=true bash .ci/run` in a fresh clone with shared/ beside
-it, 2026-12-21), unless a line names another run. signoff runs up to eight
-bench runs at once and the loop bench runs three ngspice processes of its own,
-so every run shared the machine and its CPU time is higher than on an idle
-core.
+The times below come from clean-clone runs of `.ci/run` on this 8-core machine
+(`env HOME= CI=true bash .ci/run` in a fresh clone with shared/ beside it). signoff
+runs up to eight bench runs at once, and the loop and model benches run several
+ngspice processes of their own, so every run shared the machine and its CPU time
+is higher than on an idle core.
 
 ## CI
 
-| Figure | First run | Second run | Third run |
-|---|---|---|---|
-| wall time of `.ci/run` | 35 min 7 s | 35 min 26 s | 30 min 40 s |
-| user CPU of `.ci/run` | 10,613 s (177 min) | 9,744 s (162 min) | 8,799 s (147 min) |
-| verdict | SIGNOFF OPEN, exit 0 | SIGNOFF OPEN, exit 0 | SIGNOFF OPEN, exit 0 |
+| Figure | Run of commit 61bd37e | Run of commit 692466f |
+|---|---|---|
+| wall time of `.ci/run` | 49 min 7 s | see below |
+| user CPU of `.ci/run` | 16,094 s (268 min) | see below |
+| spec checks (all benches) | 2,049 s of wall time | |
+| faults (three planted faults) | 859 s of wall time | |
+| verdict | SIGNOFF FAIL: one stale pending row (dj_untrimmed, a printed row), every other failing item pending; faults 3 of 3 caught | |
 
-The second and third runs were fresh clones of later commits that changed
-documents, one progress line of the loop bench and, for the third, where the
-benches take the standard-cell path from. Their bench figures equal the first
-run's. The spread of wall and CPU time comes from the load of the machine.
+The run of 692466f started ten minutes before the run of 61bd37e ended, so the
+two shared the machine for that time.
 
-The wall time is within the 45 minutes that we aim at for now, but not yet
-reliably within 30 minutes. The CPU total is at or over the 150 CPU-minutes that keep a 2-core
-machine inside CI's limit of 120 minutes: at 147 to 177 CPU-minutes a 2-core
-machine would need 75 to 90 minutes for the benches alone (an estimate, not run). The
-tdc bench is the largest part after the loop.
-
-signoff starts the runs in the order of the locked rows, so the six ring runs
-and the thirty TDC mismatch samples start before the loop bench. In this run
-the loop bench at tt started 10.5 minutes after the sign-off began and took
-24 minutes of wall time, which sets CI's wall time.
+CI misses both of its aims. It takes about 49 minutes of wall time against 30,
+and about 268 CPU-minutes against the 150 that would keep a 2-core machine inside
+CI's 120-minute limit; a 2-core machine would need about 135 minutes for the
+benches alone (an estimate from the CPU total, not run). The loop bench is about
+half of the CPU, the ring bench and the planted faults' reruns most of the rest.
+The earlier runs of this file's history (before the model, the logic bench, the
+corner runs and the faults) took 31 to 35 minutes and 147 to 177 CPU-minutes.
 
 ## Benches
 
-| Bench | Runs | Wall time of each run in CI | CPU |
+Wall times are those of each run in the run of 61bd37e (from the run folder's
+files). CPU is the bench's own print where it has one (ngspice CPU of its runs,
+or the simulators' CPU for the logic bench).
+
+| Bench | Runs | Wall time of each run | CPU |
 |---|---|---|---|
-| ring | 3 corners x 2 temperatures, eight transients a run, each stepping 16 bands at one DAC end, plus supply, DAC-settling and mux-skew runs | 7.1 to 7.9 min | 649 to 961 s for both temperatures of one corner in `signoff sim ... ring` runs while designing (user CPU of the command) |
-| tdc | 3 corners x (nominal run + 10 samples) | 35 to 368 s | 3,270 s in all as printed by the bench (`cpu_s`): 228 to 244 s for a nominal run, 259 to 345 s for sample 1 (cross-check and bank walks), 35 to 61 s for the other samples |
-| divsel | 3 corners | 4.1 to 4.8 min | 301 to 376 s a corner in `signoff sim ... divsel` runs while designing |
-| loop, tt | band choice, TDC trim and thresholds, tied skew, then three runs in parallel | 24 min | ngspice CPU as printed by the bench: closure run 2,292 s, trimmed run 645 s, untrimmed run 1,301 s |
-| loop, ss_hot and ff_cold | band choice only | 4 and 6.5 min | |
-| logic | Icarus reset test | under 1 s | |
+| ring | 3 corners x 2 temperatures | 6.0 to 6.5 min | not printed; 842 to 942 s of user CPU for both temperatures of one corner in `signoff sim` runs while designing |
+| tdc | 3 corners x (nominal + 10 samples) | 112 to 141 s nominal, 66 to 113 s for sample 1, 21 to 46 s for the others | 1,291 s for all 33 runs |
+| divsel | 3 corners | 4.4 to 4.7 min | 376 to 448 s a corner in `signoff sim` runs while designing |
+| model | 3 corners | 6.8 to 9.1 min | 412, 383 and 656 s (tt, ss_hot, ff_cold), the logic's two cold starts included |
+| loop, tt | band choice, TDC trim, tied run, finder run, then closure, trimmed, untrimmed, phase-step and frequency-step runs | 27 min | ngspice: tie 74, finder 342, closure 969, trimmed 617, untrimmed 580, phase step 200, frequency step 246 s |
+| loop, ss_hot | the same preparation, then the behavioural settling run, trimmed and phase-step runs | 20 min | ngspice: tie 73, stand-in fit 25, finder 266, settling 479, trimmed 548, phase step 223 s |
+| loop, ff_cold | as ss_hot | 25 min | ngspice: tie 117, stand-in fit 45, finder 418, settling 497, trimmed 570, phase step 339 s |
+| logic | reset test and 13 cocotb cases | 2.8 min | 110 s of simulator CPU |
+| faults | model bench at three corners (dac_unit_wide), tdc nominal runs at three corners (tdc_arbiter_swap), logic bench (filter_sign) | 14 min for all three | not printed |
+
+The loop bench's trimmed and untrimmed runs take a 7.17 ps step from time zero,
+because ngspice keeps one maximum step for a whole run
+(doc/notes/loop-step-change.md); they are the largest single runs after the
+closure run. The corner pair costs 30 to 40 CPU-minutes a corner against the
+plan's 5 to 8.
 
 ## Loop bench
 
-The closure run is 62 reference frames (794 ns) at 50 steps a ring cycle (32 ps
-maximum step). It enters by preset, takes a 30 ps REF step at frame 14, counts
-32 good frames in the logic's lock detector and is judged over its last 10
-frames. The trimmed and untrimmed runs are 24 frames each at 223 steps a cycle
-(7.17 ps), started at the free-running lock code, and give the jitter and duty
-figures over their last 10 frames. Before the runs, the band choice takes about
-4.5 min of wall time and the tied-skew run about 3 min.
+At every corner a finder run (20 frames at 32 steps a ring cycle, Ki 8/16) first
+finds the lock code under injection, and the other transistor runs start there.
+At tt the closure run enters by preset from the free-running lock code plus two
+(56 frames at 32 steps a cycle), counts 32 good frames in the logic's lock
+detector and is judged over its last 10 frames. The trimmed and untrimmed runs
+are 20 frames each at 223 steps a cycle (7.17 ps) and give the jitter and duty
+figures. The phase-step run (16 frames, REF 30 ps late from frame 9) and, at tt,
+the frequency-step run (20 frames, REF period 41.7 ps longer from frame 9) are
+compared with the frame model. At ss_hot and ff_cold the behavioural settling
+run replaces the closure run. The runs go three at a time.
 
-We compared step sizes on the untrimmed run while designing, with the blocks of
-that hour (scratch runs at tt, schematic, 18 frames from the same preset):
+We compared step sizes on the untrimmed run of an earlier version of the blocks
+(scratch runs at tt, schematic, 18 frames from the same preset):
 
 | Steps a ring cycle | ngspice CPU | DJ | injected cycle | duty |
 |---|---|---|---|---|
@@ -64,8 +76,8 @@ The two runs moved the DAC differently (lock code 35 against 34), so their
 edges are not those of one loop state, and DJ differed by 0.9 ps. That is why
 the jitter and duty figures come from runs at 7.17 ps, and the coarse step
 serves only the closure run, whose lock decision has a window of about +-20 ps.
-The closure run also prints its own DJ (22.2 ps in the CI run) for comparison
-with the trimmed run's 19.4 ps.
+That earlier closure run printed its own DJ (22.2 ps in an earlier CI run) for
+comparison with that run's trimmed 19.4 ps.
 
 The first whole loop on the repaired blocks ran 58 frames at 7.17 ps: 2,572 s of
 ngspice CPU for that run alone (working-tree run at tt while other benches

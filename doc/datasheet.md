@@ -39,8 +39,8 @@ runs). A preset entry (one register write) skips to lock.
 ## Results
 
 The sign-off table of the latest CI run is in the README. The figures below
-come from the clean-clone run of `.ci/run` on 2026-12-21 at commit 61bd37e
-(signoff run of signoff/gemline.toml).
+come from the clean-clone runs of `.ci/run` on 2026-12-21 at commits 61bd37e
+and 692466f (signoff run of signoff/gemline.toml), whose figures are equal.
 
 ### Loop at 625 MHz (loop bench, schematic, logic in d_cosim)
 

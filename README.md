@@ -68,73 +68,76 @@ not met yet, and every part of the specification not built yet, stands in
 [signoff/pending](signoff/pending) with its reason.
 
 <!-- results: begin -->
-Made by doc/results_table.py from `signoff run signoff/gemline.toml` in the clean-clone run of `.ci/run` on 2026-12-21 (verdict OPEN).
-Every figure is from a schematic transistor run; the model rows stay empty until the model exists.
+Made by doc/results_table.py from `signoff run signoff/gemline.toml` in the clean-clone run of `.ci/run` at commit 692466f on 2026-12-21 (verdict OPEN).
+Transistor figures are from schematic runs, the model rows from the model fitted to them at each corner, and the loop rows at ss_hot and ff_cold from the pair of runs that doc/datasheet.md describes. The tt column gives every figure at the typical corner (both temperatures, or every sample, as a range).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Lowest output frequency over all bands and DAC codes (transistor bench) | at most 500 | 484.44 | MHz | ff_cold temp=-40 | 240.45 | 484.44 | met on the schematic |
-| Highest output frequency over all bands and DAC codes (transistor bench) | at least 625 | 698.38 | MHz | ss_hot temp=-40 | 698.38 | 1184.2 | met on the schematic |
-| Least overlap of adjacent bands, as a share of the smaller band's fine range (transistor bench) | at least 25 | 32.18 | % | ss_hot temp=125 | 32.18 | 67.67 | met on the schematic |
-| Smallest step of the eight Vernier cells after trim, fixed-seed mismatch run (transistor bench) | at least 10 | 13.65 | ps | ss_hot sample 3 | 13.65 | 14.71 | met on the schematic |
-| Largest step of the eight Vernier cells after trim, fixed-seed mismatch run (transistor bench) | at most 25 | 16.24 | ps | ff_cold sample 9 | 15.41 | 16.24 | met on the schematic |
-| Output levels of the TDC, saturating beyond +-4 LSB (transistor bench) | at least 9, at most 9 | 9 |  | tt | 9 | 9 | met on the schematic |
-| Transistor loop reaches and holds lock from preset codes and a phase error, typical corner (transistor loop) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Transistor loop reaches and holds lock from preset codes and a phase error (transistor loop) | at least 1 |  |  |  |  |  | not measured |
-| Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 |  | ps |  |  |  | not measured |
-| The same deterministic jitter with the TDC untrimmed, printed for comparison (transistor loop) | no limit |  | ps |  |  |  | not measured (stretch) |
-| Least output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at least 47 |  | % |  |  |  | not measured |
-| Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 |  | % |  |  |  | not measured |
-| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 2.349 | mW | tt | 2.349 | 2.349 | met on the schematic |
-| Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 |  | % |  |  |  | not measured |
-| Loop bandwidth at 625 MHz after trim (model) | at least 1, at most 6 |  | MHz |  |  |  | not measured |
-| Loop bandwidth at 500 MHz after trim (model) | at least 1, at most 6 |  | MHz |  |  |  | not measured |
-| Integrated random jitter, 10 kHz to 312.5 MHz, at 625 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 |  | ps |  |  |  | not measured |
-| Integrated random jitter, 10 kHz to 250 MHz, at 500 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 |  | ps |  |  |  | not measured |
-| Stretch: integrated random jitter at 625 MHz at typical, estimate (model) | at most 10 |  | ps |  |  |  | not measured (stretch) |
-| Stretch: integrated random jitter at 500 MHz at typical, estimate (model) | at most 10 |  | ps |  |  |  | not measured (stretch) |
-| Cold start through band search and TDC calibration to lock, at both rates (model) | at least 1 |  |  |  |  |  | not measured |
-| Jitter-power figure of merit at 625 MHz, 10*log10((rj/1 s)^2 * P/1 mW) (model with block-bench power) | no limit |  | dB |  |  |  | not measured (stretch) |
-| Jitter-power figure of merit at 500 MHz (model with block-bench power) | no limit |  | dB |  |  |  | not measured (stretch) |
-| Failed checks of the logic's self-checking bench around the model, with a case where calibration can't succeed (logic bench) | at most 0 |  |  |  |  |  | not measured |
-| Cases run by the logic's self-checking bench (logic bench) | at least 6 |  |  |  |  |  | not measured |
-| Outputs with an unknown bit after reset, in Icarus (logic bench) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Detailed-route DRC and antenna violations of the logic in the kit's stock OpenROAD flow (logic flow) | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow corner, 5 % derate (logic flow) | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow corner, 5 % derate (logic flow) | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack at the fast corner, 5 % derate (logic flow) | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the fast corner, 5 % derate (logic flow) | at least 0 |  | ns |  |  |  | not measured |
-| Power of the logic at the reference rate, typical Liberty corner (logic flow) | no limit |  | mW |  |  |  | not measured (stretch) |
-| REF to clk_rt: the TDC's arbiters must have decided before the retiming flops close (schematic) | at least 1 | 1.617 | ns | ff_cold | 1.617 | 3.192 | met on the schematic |
-| clk_rt to clk_ref, so that the accumulator takes this frame's code in the same frame (schematic) | at least 1.2 | 1.308 | ns | ff_cold | 1.308 | 3.191 | met on the schematic |
-| SEL still high, or the ring stopped, after REF stops low or sticks high (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Runt pulses on ring_out or the divider clock when injection is armed at eight ring phases (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Armings at eight ring phases whose first injected edge is more than 50 ps from REF's nominal path delay (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| The TSPC divider divides by eight at 1.3 times the highest band frequency (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Width of the SEL window in lock at 625 MHz, printed (schematic) | no limit | 833.5 | ps | tt | 825.5 | 837.7 | measured on the schematic (stretch) |
-| Stop minus start at the TDC pins when the ring's own edge and the injected edge coincide at out, printed (schematic) | no limit | -4.137 | ps | tt | -4.137 | -0.1923 | measured on the schematic (stretch) |
-| Distance of the output's duty cycle from 50 % in the divider bench, printed (schematic) | no limit | 0.2848 | % | tt | 0.2848 | 1.224 | measured on the schematic (stretch) |
-| Offset at the injection point that a calibration through the tie leaves: stop minus start at the TDC's pins with the two edges coincident at out, less the same with cal_tie high (schematic) | at least -5, at most 5 | -3.742 | ps | tt | -3.742 | 0.2864 | met on the schematic |
-| SEL's fall before ring_in's next transition after the injected edge, in stage delays of band 63, worst of bands 0 and 63 (schematic) | at least 1 | 1.595 |  | ss_hot | 1.595 | 1.73 | met on the schematic |
-| The same margin at the mux's inverted enable, printed (schematic) | no limit | 56.87 | ps | tt | 25.59 | 67.27 | measured on the schematic (stretch) |
-| Least lead of SEL over the REF path's edge at the mux, over arming phases across a ring period (schematic) | at least 160 | 198.3 | ps | ff_cold | 198.3 | 495 | met on the schematic |
-| Output duty cycle into 50 fF at 625 MHz in lock, divider bench; the loop rows duty_low and duty_high bind in the loop (schematic) | at least 47, at most 53 | 51.22 | % | ff_cold | 49.69 | 51.22 | met on the schematic |
-| Duty change through the output buffer against the ring's own, printed (schematic) | no limit | -0.8307 | % | tt | -2.712 | 0.697 | measured on the schematic (stretch) |
-| Highest over lowest frequency of all bands and codes, with the mux stage and the switches' off capacitance (schematic) | at least 2.3 | 2.44 |  | ff_cold temp=125 | 2.44 | 2.905 | met on the schematic |
-| Largest step between adjacent bands, at most half the DAC span, so that a track band step lands far from the other rail (schematic) | at most 3 | 3.19 | % | ss_hot temp=125 | 2.48 | 3.19 | missed on the schematic |
-| DAC span over 63 codes as a share of the ring frequency, in the band nearest 625 MHz (schematic) | at least 5, at most 6 | 9.03 | % | ff_cold temp=-40 | 4.87 | 9.03 | missed on the schematic |
-| Period change a DAC code at the low end of the band nearest 625 MHz, so that a code moves a frame by less than the TDC's LSB (schematic) | at most 1.5 | 2.471 | ps | ff_cold temp=-40 | 1.304 | 2.471 | missed on the schematic |
-| Period change a DAC code at the high end of the band nearest 625 MHz (schematic) | at most 1.5 | 1.949 | ps | ff_cold temp=-40 | 1.06 | 1.949 | missed on the schematic |
-| Time for a DAC step to settle in the ring's period, through the 1:4 mirrors (schematic) | at most 3 | 2.873 | ns | tt temp=125 | 1.291 | 2.873 | met on the schematic |
-| Largest change of the ring frequency at a fixed band and code over 1.71 to 1.89 V (schematic) | at most 4 | 4.85 | % | ss_hot temp=-40 | 1.33 | 4.85 | missed on the schematic |
-| Skew between the mux's two inputs' paths to out on the edge that injection replaces, worst of bands 0 and 63 (schematic) | at most 5 | 6.82 | ps | ss_hot temp=-40 | 2.44 | 6.82 | missed on the schematic |
-| Every cell's trim bank moves its step monotonically over its 16 codes, fixed-seed mismatch run (schematic) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| Least change of a cell's step between trim code 8 and code 0, so that an untrimmed step of 1.7 times 15 ps can be trimmed to 15 ps (schematic) | at least 10.5 | 10.65 | ps | ff_cold sample 1 | 10.65 | 18.48 | met on the schematic |
-| Least change of a cell's step between trim code 8 and code 15, so that an untrimmed step of 0.7 times 15 ps can be trimmed to 15 ps (schematic) | at least 4.5 | 9.18 | ps | ff_cold sample 5 | 9.18 | 16.45 | met on the schematic |
-| The 5-bit offset bank moves the TDC's zero monotonically over its 32 codes (schematic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Offset bank's reach below its centre code (schematic) | at most -60 | -66.77 | ps | ff_cold | -66.77 | -66.77 | met on the schematic |
-| Offset bank's reach above its centre code (schematic) | at least 60 | 60.62 | ps | ff_cold | 60.62 | 60.62 | met on the schematic |
-| Largest step of the offset bank between adjacent codes (schematic) | at most 5 | 5.39 | ps | ss_hot | 4.32 | 5.39 | missed on the schematic |
+| Row | Limit | tt | Worst | Unit | Where | Least | Greatest | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Lowest output frequency over all bands and DAC codes (transistor bench) | at most 500 | 336.2 to 337.9 | 484.78 | MHz | ff_cold temp=-40 | 240.97 | 484.78 | met on the schematic |
+| Highest output frequency over all bands and DAC codes (transistor bench) | at least 625 | 899 to 900.3 | 703.99 | MHz | ss_hot temp=-40 | 703.99 | 1186.8 | met on the schematic |
+| Least overlap of adjacent bands, as a share of the smaller band's fine range (transistor bench) | at least 25 | 49.65 to 62.6 | 31.68 | % | ss_hot temp=125 | 31.68 | 69.12 | met on the schematic |
+| Smallest step of the eight Vernier cells after trim, fixed-seed mismatch run (transistor bench) | at least 10 | 13.95 to 14.37 | 13.55 | ps | ss_hot sample 2 | 13.55 | 14.71 | met on the schematic |
+| Largest step of the eight Vernier cells after trim, fixed-seed mismatch run (transistor bench) | at most 25 | 15.33 to 16 | 16.22 | ps | ss_hot sample 4 | 15.06 | 16.22 | met on the schematic |
+| Output levels of the TDC, saturating beyond +-4 LSB (transistor bench) | at least 9, at most 9 | 9 | 9 |  | tt | 9 | 9 | met on the schematic |
+| Transistor loop reaches and holds lock from preset codes and a phase error, typical corner (transistor loop) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Transistor loop reaches and holds lock from preset codes and a phase error (transistor loop) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 | 9.7 | 12.11 | ps | ss_hot | 9.33 | 12.11 | met on the schematic |
+| The same deterministic jitter with the TDC untrimmed, printed for comparison (transistor loop) | no limit |  |  | ps |  |  |  | not measured (stretch) |
+| Least output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at least 47 | 50.23 | 49.24 | % | ss_hot | 49.24 | 51.02 | met on the schematic |
+| Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 | 50.55 | 51.49 | % | ff_cold | 49.75 | 51.49 | met on the schematic |
+| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 2.375 | 2.375 | mW | tt | 2.375 | 2.375 | met on the schematic |
+| Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 | 20.1 | 40 | % | ff_cold | 20.1 | 40 | missed on the schematic |
+| Loop bandwidth at 625 MHz after trim (model) | at least 1, at most 6 | 3.536 | 4.785 | MHz | ff_cold | 2.55 | 4.785 | met on the schematic |
+| Loop bandwidth at 500 MHz after trim (model) | at least 1, at most 6 | 3.908 | 4.992 | MHz | ff_cold | 2.869 | 4.992 | met on the schematic |
+| Integrated random jitter, 10 kHz to 312.5 MHz, at 625 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 3.28 | 3.477 | ps | ff_cold | 2.95 | 3.477 | met on the schematic |
+| Integrated random jitter, 10 kHz to 250 MHz, at 500 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 4.008 | 4.079 | ps | ss_hot | 4.008 | 4.079 | met on the schematic |
+| Stretch: integrated random jitter at 625 MHz at typical, estimate (model) | at most 10 | 3.28 | 3.28 | ps | tt | 3.28 | 3.28 | met on the schematic (stretch) |
+| Stretch: integrated random jitter at 500 MHz at typical, estimate (model) | at most 10 | 4.008 | 4.008 | ps | tt | 4.008 | 4.008 | met on the schematic (stretch) |
+| Cold start through band search and TDC calibration to lock, at both rates (model) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Jitter-power figure of merit at 625 MHz, 10*log10((rj/1 s)^2 * P/1 mW) (model with block-bench power) | no limit | -225.9 | -225.94 | dB | tt | -227.46 | -224.68 | measured on the schematic (stretch) |
+| Jitter-power figure of merit at 500 MHz (model with block-bench power) | no limit | -224.6 | -224.64 | dB | tt | -225.14 | -223.75 | measured on the schematic (stretch) |
+| Failed checks of the logic's self-checking bench around the model, with a case where calibration can't succeed (logic bench) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
+| Cases run by the logic's self-checking bench (logic bench) | at least 6 | 13 | 13 |  | tt | 13 | 13 | met |
+| Outputs with an unknown bit after reset, in Icarus (logic bench) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
+| Detailed-route DRC and antenna violations of the logic in the kit's stock OpenROAD flow (logic flow) | at most 0 |  |  |  |  |  |  | not measured |
+| Worst setup slack at the slow corner, 5 % derate (logic flow) | at least 0 |  |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow corner, 5 % derate (logic flow) | at least 0 |  |  | ns |  |  |  | not measured |
+| Worst setup slack at the fast corner, 5 % derate (logic flow) | at least 0 |  |  | ns |  |  |  | not measured |
+| Worst hold slack at the fast corner, 5 % derate (logic flow) | at least 0 |  |  | ns |  |  |  | not measured |
+| Power of the logic at the reference rate, typical Liberty corner (logic flow) | no limit |  |  | mW |  |  |  | not measured (stretch) |
+| REF to clk_rt: the TDC's arbiters must have decided before the retiming flops close (schematic) | at least 1 | 2.24 | 1.619 | ns | ff_cold | 1.619 | 3.203 | met on the schematic |
+| clk_rt to clk_ref, so that the accumulator takes this frame's code in the same frame (schematic) | at least 1.2 | 2.045 | 1.308 | ns | ff_cold | 1.308 | 3.191 | met on the schematic |
+| SEL still high, or the ring stopped, after REF stops low or sticks high (schematic) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Runt pulses on ring_out or the divider clock when injection is armed at eight ring phases (schematic) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Armings at eight ring phases whose first injected edge is more than 50 ps from REF's nominal path delay (schematic) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| The TSPC divider divides by eight at 1.3 times the highest band frequency (schematic) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Width of the SEL window in lock at 625 MHz, printed (schematic) | no limit | 860.3 | 860.3 | ps | tt | 847 | 867.4 | measured on the schematic (stretch) |
+| Stop minus start at the TDC pins when the ring's own edge and the injected edge coincide at out, printed (schematic) | no limit | -2.133 | -2.133 | ps | tt | -3.826 | -2.133 | measured on the schematic (stretch) |
+| Distance of the output's duty cycle from 50 % in the divider bench, printed (schematic) | no limit | 0.33 | 0.33 | % | tt | 0.33 | 1.156 | measured on the schematic (stretch) |
+| Offset at the injection point that a calibration through the tie leaves: stop minus start at the TDC's pins with the two edges coincident at out, less the same with cal_tie high (schematic) | at least -5, at most 5 | -0.9302 | -2.182 | ps | ss_hot | -2.182 | -0.9302 | met on the schematic |
+| SEL's fall before ring_in's next transition after the injected edge, in stage delays of band 63, worst of bands 0 and 63 (schematic) | at least 1 | 1.833 | 1.733 |  | ss_hot | 1.733 | 1.905 | met on the schematic |
+| The mux's inverted enable back on before ring_in's next transition after the injected edge, in stage delays of each band, worst of bands 0 and 63 (schematic) | at least 1 | 1.285 | 1.207 |  | ss_hot | 1.207 | 1.338 | met on the schematic |
+| Least lead of SEL over the REF path's edge at the mux, over arming phases across a ring period (schematic) | at least 160 | 302.6 | 210.3 | ps | ff_cold | 210.3 | 515.3 | met on the schematic |
+| Output duty cycle into 50 fF at 625 MHz in lock, divider bench; the loop rows duty_low and duty_high bind in the loop (schematic) | at least 47, at most 53 | 50.33 | 51.16 | % | ff_cold | 49.61 | 51.16 | met on the schematic |
+| Duty change through the output buffer against the ring's own, printed (schematic) | no limit | -0.5136 | -0.5136 | % | tt | -2.416 | 0.9314 | measured on the schematic (stretch) |
+| Highest over lowest frequency of all bands and codes, with the mux stage and the switches' off capacitance (schematic) | at least 2.3 | 2.664 to 2.674 | 2.435 |  | ff_cold temp=125 | 2.435 | 2.922 | met on the schematic |
+| Largest step between adjacent bands, at most half the DAC span, so that a track band step lands far from the other rail (schematic) | at most 3 | 2.65 to 2.92 | 3.21 | % | ss_hot temp=125 | 2.41 | 3.21 | missed on the schematic |
+| DAC span over 63 codes as a share of the ring frequency, in the band nearest 625 MHz (schematic) | at least 5, at most 6 | 6.69 to 7.61 | 9.05 | % | ff_cold temp=-40 | 4.97 | 9.05 | missed on the schematic |
+| Period change a DAC code at the low end of the band nearest 625 MHz, so that a code moves a frame by less than the TDC's LSB (schematic) | at most 1.5 | 1.839 to 2.128 | 2.492 | ps | ff_cold temp=-40 | 1.371 | 2.492 | missed on the schematic |
+| Period change a DAC code at the high end of the band nearest 625 MHz (schematic) | at most 1.5 | 1.463 to 1.714 | 1.959 | ps | ff_cold temp=-40 | 1.126 | 1.959 | missed on the schematic |
+| Time for a DAC step to settle in the ring's period, through the 1:4 mirrors (schematic) | at most 3 | 1.403 to 2.662 | 2.662 | ns | tt temp=125 | 1.389 | 2.662 | met on the schematic |
+| Largest change of the ring frequency at a fixed band and code over 1.71 to 1.89 V (schematic) | at most 4 | 1.34 to 3.24 | 4.75 | % | ss_hot temp=-40 | 1.34 | 4.75 | missed on the schematic |
+| Skew between the mux's two inputs' paths to out on the edge that injection replaces, worst of bands 0 and 63 (schematic) | at most 5 | 2.96 to 3.31 | 5.45 | ps | ff_cold temp=125 | 1.33 | 5.45 | missed on the schematic |
+| Every cell's trim bank moves its step monotonically over its 16 codes, fixed-seed mismatch run (schematic) | at least 1 | 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| Least change of a cell's step between trim code 8 and code 0, so that an untrimmed step of 1.7 times 15 ps can be trimmed to 15 ps (schematic) | at least 10.5 | 13.69 to 14.06 | 10.7 | ps | ff_cold sample 9 | 10.7 | 18.48 | met on the schematic |
+| Least change of a cell's step between trim code 8 and code 15, so that an untrimmed step of 0.7 times 15 ps can be trimmed to 15 ps (schematic) | at least 4.5 | 11.88 to 12.39 | 9.21 | ps | ff_cold sample 5 | 9.21 | 16.56 | met on the schematic |
+| The 5-bit offset bank moves the TDC's zero monotonically over its 32 codes (schematic) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Offset bank's reach below its centre code (schematic) | at most -60 |  | -66.73 | ps | ff_cold | -66.73 | -66.73 | met on the schematic |
+| Offset bank's reach above its centre code (schematic) | at least 60 |  | 60.61 | ps | ff_cold | 60.61 | 60.61 | met on the schematic |
+| Largest step of the offset bank between adjacent codes (schematic) | at most 5 | 4.92 | 5.39 | ps | ss_hot | 4.34 | 5.39 | missed on the schematic |
+| Every TDC count over the phase step run's ten checked frames matches the frame error at the TDC's pins, on transistors (schematic) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| After a 30 ps REF phase step the accumulator moves against the frame error, on transistors (schematic) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Lock of the settling run with the ring and divider stand-ins fitted at the corner, printed (behavioural) | no limit |  | 1 |  | ss_hot | 1 | 1 | measured on the schematic (stretch) |
 <!-- results: end -->
 
 ## Set-up

@@ -10,19 +10,20 @@ is higher than on an idle core.
 
 | Figure | Run of commit 61bd37e | Run of commit 692466f |
 |---|---|---|
-| wall time of `.ci/run` | 49 min 7 s | see below |
-| user CPU of `.ci/run` | 16,094 s (268 min) | see below |
-| spec checks (all benches) | 2,049 s of wall time | |
-| faults (three planted faults) | 859 s of wall time | |
-| verdict | SIGNOFF FAIL: one stale pending row (dj_untrimmed, a printed row), every other failing item pending; faults 3 of 3 caught | |
+| wall time of `.ci/run` | 49 min 7 s | 45 min 20 s |
+| user CPU of `.ci/run` | 16,094 s (268 min) | 14,698 s (245 min) |
+| spec checks (all benches) | 2,049 s of wall time | 1,968 s of wall time |
+| faults (three planted faults) | 859 s of wall time | 716 s of wall time |
+| verdict | SIGNOFF FAIL: one stale pending row (dj_untrimmed, a printed row), every other failing item pending; faults 3 of 3 caught | SIGNOFF OPEN, exit 0; 283 pytest cases passed; faults 3 of 3 caught |
 
 The run of 692466f started ten minutes before the run of 61bd37e ended, so the
-two shared the machine for that time.
+two shared the machine for that time. Their bench figures are equal, and the
+only change between them is the pending row.
 
-CI misses both of its aims. It takes about 49 minutes of wall time against 30,
-and about 268 CPU-minutes against the 150 that would keep a 2-core machine inside
-CI's 120-minute limit; a 2-core machine would need about 135 minutes for the
-benches alone (an estimate from the CPU total, not run). The loop bench is about
+CI misses both of its aims. It takes 45 to 49 minutes of wall time against 30,
+and 245 to 268 CPU-minutes against the 150 that would keep a 2-core machine
+inside CI's 120-minute limit; a 2-core machine would need about 125 to 135
+minutes for the benches alone (an estimate from the CPU total, not run). The loop bench is about
 half of the CPU, the ring bench and the planted faults' reruns most of the rest.
 The earlier runs of this file's history (before the model, the logic bench, the
 corner runs and the faults) took 31 to 35 minutes and 147 to 177 CPU-minutes.

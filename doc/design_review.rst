@@ -311,7 +311,7 @@ corners (tt, ss_hot, ff_cold).
      - medium-high
      - ofs[4:0].
      - tdc rows ``tdc_ofs_range_neg``, ``tdc_ofs_range_pos`` and
-       ``tdc_ofs_step`` (5.39 ps at ss_hot, pending).
+       ``tdc_ofs_step`` (5.39 ps at ss_hot, pending with three attempts).
    * - DR-28
      - clk_rt and clk_ref were both 1.5 ns after REF.
      - medium

@@ -3,7 +3,7 @@ CONFIG := signoff/gemline.toml
 PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl loop ring tdc divsel model logic model-sweep crossings test pytest signoff pending plots readme clean
+.PHONY: all build rtl layout loop ring tdc divsel model logic model-sweep crossings test pytest signoff pending plots readme clean
 
 all: build
 
@@ -19,6 +19,13 @@ build/rtl/mdll_ctrl.vvp: $(RTL)
 build/rtl/loop_logic.vvp: $(RTL) benches/loop_logic.sv
 	@mkdir -p $(@D)
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import cosim; cosim.write_preset('$(@D)', 32, 16, [8] * 8, 16, 4); cosim.compile_logic('$(@D)')"
+
+# THE TDC'S LAYOUT
+layout: build/layout/vernier_tdc.gds
+
+build/layout/vernier_tdc.gds: layout/vernier_tdc.tcl spice/vernier_tdc.spice
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vernier_tdc.tcl
 
 # BENCHES AT THE TYPICAL CORNER
 # The bench's own log is followed while signoff runs it, so that its progress shows.

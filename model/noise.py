@@ -190,3 +190,93 @@ def figure_of_merit(jitter_s, power_w):
     if not jitter_s > 0 or not power_w > 0:
         raise NoiseError(f"jitter {jitter_s!r} s and power {power_w!r} W must be positive")
     return 10 * math.log10(jitter_s ** 2 * power_w / 1e-3)
+
+
+# BUDGET BY SOURCE
+
+BUDGET_PARTS = ("ring_white", "ring_flicker", "control", "tdc", "inject", "buffer")
+
+
+def source_spectra(loop, params, sources, frames=FRAMES, seed=SEED):
+    """One-sided time-error spectrum (s^2/Hz) at the output of each source run alone.
+
+    The sequences are drawn in the order and from the generator that contributions() uses, so
+    "ring" (white and flicker together), "control", "tdc" and "edges" (buffer and injected edge
+    together) are exactly its spectra. The ring's white and flicker parts and the injected edge
+    and the buffer are also run apart. Returns (frequency, {name: spectrum}).
+    """
+    sources.check()
+    cycles = params.divide
+    rate = params.ref_hz * cycles
+    shares = cycle_shares(params, cycles)
+    generator = np.random.default_rng(seed)
+    count = frames * cycles
+    zero_cycles = np.zeros((frames, cycles))
+    zero_frames = np.zeros(frames)
+    zero_edges = np.zeros(frames + 1)
+
+    white = math.sqrt(sources.ring_white_s2) * generator.standard_normal(count)
+    flicker = np.zeros(count)
+    if sources.ring_flicker_s2 > 0:
+        flicker = shaped(count, rate, lambda f: sources.ring_flicker_s2 / f, generator)
+    if len(sources.control_hz):
+        control = shaped(count, rate, log_interpolator(sources.control_hz, sources.control_psd), generator)
+    else:
+        control = np.zeros(count)
+    reading = math.sqrt(sources.tdc_noise_s ** 2 + sources.lsb_s ** 2 / 12) * generator.standard_normal(frames)
+    edges = sources.edge_s * generator.standard_normal((frames, cycles))
+    inject = sources.inject_s * generator.standard_normal(frames + 1)
+
+    cases = {
+        "ring_white": (white.reshape(frames, cycles), zero_edges, zero_frames, zero_cycles),
+        "ring_flicker": (flicker.reshape(frames, cycles), zero_edges, zero_frames, zero_cycles),
+        "ring": ((white + flicker).reshape(frames, cycles), zero_edges, zero_frames, zero_cycles),
+        "control": (control.reshape(frames, cycles), zero_edges, zero_frames, zero_cycles),
+        "tdc": (zero_cycles, zero_edges, reading, zero_cycles),
+        "inject": (zero_cycles, inject, zero_frames, zero_cycles),
+        "buffer": (zero_cycles, zero_edges, zero_frames, edges),
+        "edges": (zero_cycles, inject, zero_frames, edges),
+    }
+    found = {}
+    for name, sequences in cases.items():
+        frequency, found[name] = spectrum(output_error(loop, shares, *sequences), rate)
+    return frequency, found
+
+
+def jitter_budget(frequency, spectra, rate):
+    """rms jitter (s) of each spectrum from 10 kHz to half the output rate, and two totals.
+
+    "total" adds the four groups of contributions() (ring, control, tdc, edges), so it equals
+    the model bench's rj figure, and "total_parts" adds the six parts of BUDGET_PARTS.
+    """
+    groups = ("ring", "control", "tdc", "edges")
+    missing = [name for name in groups + BUDGET_PARTS if name not in spectra]
+    if missing:
+        raise NoiseError("no spectrum for " + ", ".join(missing))
+    found = {name: integrate(frequency, psd, LOW_HZ, rate / 2) for name, psd in spectra.items()}
+    found["total"] = math.sqrt(sum(found[name] ** 2 for name in groups))
+    found["total_parts"] = math.sqrt(sum(found[name] ** 2 for name in BUDGET_PARTS))
+    return found
+
+
+def log_average(frequency, psd, low=LOW_HZ, per_decade=20):
+    """A spectrum averaged over log-spaced bins from low up, each placed at the geometric mean of
+    its points. Empty bins are dropped."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequency.shape != psd.shape or frequency.ndim != 1 or not np.any(frequency >= low):
+        raise NoiseError(f"a spectrum with points at {low:g} Hz and above is needed")
+    if not np.all(np.isfinite(psd)) or np.any(psd < 0):
+        raise NoiseError("the spectrum must be finite and not negative")
+    keep = frequency >= low
+    frequency, psd = frequency[keep], psd[keep]
+    decades = math.log10(frequency[-1] / low)
+    edges = low * 10 ** (np.arange(math.ceil(decades * per_decade) + 1) / per_decade)
+    edges[-1] = max(edges[-1], frequency[-1]) * (1 + 1e-12)
+    index = np.digitize(frequency, edges) - 1
+    centres, levels = [], []
+    for bin_index in np.unique(index):
+        inside = index == bin_index
+        centres.append(float(np.exp(np.mean(np.log(frequency[inside])))))
+        levels.append(float(np.mean(psd[inside])))
+    return np.array(centres), np.array(levels)

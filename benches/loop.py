@@ -30,6 +30,7 @@ FIRST_ROW_FRAME = 3         # REF edge of the logic's first trace row: injection
 LOCK_COUNT = 32             # the lock detector's count of good frames
 JUDGED_FRAMES = 10
 TIE_FRAMES = 3
+TIE_DAC = 32
 
 # RUN LENGTHS
 # The closure run has room for about eight frames of closing before the lock count. The runs
@@ -62,7 +63,7 @@ COARSE_STEPS = 32
 SETTLING_STEPS = 50         # the ring stand-in's period is accurate to 0.2 ps rms at 50, 3.4 ps at 32
 FINE_STEPS = 223
 WHOLE_LOOP_CORNERS = ("tt",)  # corners at which the whole transistor loop runs
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 5             # the closure run and the finder, then every run that starts in lock
 
 CORE = ROOT / "spice" / "mdll_core.spice"
 STANDINS = ROOT / "benches" / "standins"
@@ -213,12 +214,17 @@ def lock_code(low_end, high_end, target):
     return int(round(63 * (target - low_end) / (high_end - low_end)))
 
 
-def choose_band(env, folder, standins):
-    """The band nearest the target at DAC 32, its DAC ends, and the free-running lock code."""
+def coarse_bands(env, folder, standins):
+    """Five bands at DAC 32, the two either side of the target and the guess between them."""
     target = REF_HZ * DIVIDE
     coarse = {band: f for (band, _), f in
               ring_frequencies(env, folder, standins, [(band, 32) for band in (0, 16, 32, 48, 63)], "coarse").items()}
-    low, high, guess = bracket(coarse, target)
+    return (coarse, *bracket(coarse, target))
+
+
+def finish_band(env, folder, standins, coarse, low, high, guess):
+    """The band nearest the target at DAC 32 near the guess, its DAC ends, and the free-running lock code."""
+    target = REF_HZ * DIVIDE
     near = [(band, 32) for band in range(guess - 2, guess + 3) if low < band < high]
     every = dict(coarse)
     if near:
@@ -227,6 +233,11 @@ def choose_band(env, folder, standins):
     ends = ring_frequencies(env, folder, standins, [(band, 0), (band, 63)], "ends")
     low_end, high_end = ends[band, 0], ends[band, 63]
     return band, lock_code(low_end, high_end, target), every, (low_end, high_end)
+
+
+def choose_band(env, folder, standins):
+    """The band nearest the target at DAC 32, its DAC ends, and the free-running lock code."""
+    return finish_band(env, folder, standins, *coarse_bands(env, folder, standins))
 
 
 # TDC TRIM, THRESHOLDS AND OFFSET
@@ -767,24 +778,24 @@ def main():
     cpu = {}
 
     print(f"# loop bench at {corner}: band choice, TDC trim and thresholds, tied skew", flush=True)
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        chosen = pool.submit(choose_band, env, folder, [])
+    # The tie runs at the coarse sweep's guess, DAC 32 and mid trims, beside the fine sweep. Its skew
+    # moved by under 0.01 ps against the chosen band, lock code and trims at tt (doc/notes/loop-tie-early.md).
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         calibrated = pool.submit(tdc_calibration, env, folder)
-        band, lock, table, ends = chosen.result()
-        calibration = calibrated.result()
-    trim = calibration["trim"]
-    print(f"# band {band} at DAC 32: " + ", ".join(f"{key}:{value / 1e6:.1f}" for key, value in sorted(table.items())))
-    print(f"# band {band} spans {ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz; free-running lock code {lock}")
-    print(f"# trim codes at this corner, cells 0 to 7: {' '.join(map(str, trim))}", flush=True)
-
-    # The stand-in ring's own run needs only the band choice, so it runs beside the tie
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        tie = pool.submit(tied_skew, env, folder, band, lock, trim)
+        coarse, low, high, guess = coarse_bands(env, folder, [])
+        tie = pool.submit(tied_skew, env, folder, guess, TIE_DAC, [TRIM_MID] * 8)
+        band, lock, table, ends = finish_band(env, folder, [], coarse, low, high, guess)
         if not whole:
             standin = pool.submit(standin_fit, env, folder, band, table, ends)
+        calibration = calibrated.result()
         skew, tied, delays, cpu["tie"] = tie.result()
         if not whole:
             ring, measured, cpu["standin_ring"] = standin.result()
+    trim = calibration["trim"]
+    print(f"# band {band} at DAC 32: " + ", ".join(f"{key}:{value / 1e6:.1f}" for key, value in sorted(table.items())))
+    print(f"# band {band} spans {ends[0] / 1e6:.1f} to {ends[1] / 1e6:.1f} MHz; free-running lock code {lock}")
+    print(f"# trim codes at this corner, cells 0 to 7: {' '.join(map(str, trim))}")
+    print(f"# tied run at band {guess}, DAC {TIE_DAC}, trims {TRIM_MID}", flush=True)
     ofs, centres = offset_code(calibration["thresholds_ps"], skew)
     window = code_window(calibration["thresholds_ps"][ofs])
     thresholds = np.asarray(calibration["thresholds_ps"][ofs]) * 1e-12

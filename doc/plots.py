@@ -255,7 +255,7 @@ def read_power(path):
             found[key] = float(value)
         except ValueError:
             raise PlotError(f"{path}: {line!r} is not a block and a number")
-    missing = [key for key, _ in BLOCKS if key not in found] + [key for key in ("sum",) if key not in found]
+    missing = [key for key in [key for key, _ in BLOCKS] + ["sum"] if key not in found]
     if missing:
         raise PlotError(f"{path}: no figure for " + ", ".join(missing))
     if any(found[key] <= 0 for key, _ in BLOCKS):
@@ -290,7 +290,7 @@ def write_budget(budgets, power, name, loop_mw, command, out):
               f"(model bench, {corner}, schematic, {name}). Each source is run alone through the model's loop, and its "
               "time error at the output edges is integrated from 10 kHz to half the output frequency, as the rj "
               "rows are. The sources are independent, so the total is the root of the sum of squares.", "",
-              "| Source | 625 MHz (ps rms) | 500 MHz (ps rms) |", "|---|---|---|"]
+              "| Source | 625 MHz (ps rms, model estimate) | 500 MHz (ps rms, model estimate) |", "|---|---|---|"]
     rows = [("ring devices, white and flicker", "ring"), ("ring, white part", "ring_white"),
             ("ring, flicker part", "ring_flicker"), ("DAC and bias current", "control"),
             ("TDC quantisation and noise", "tdc"), ("injected edge (REF buffer and mux branch)", "inject"),

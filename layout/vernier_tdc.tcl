@@ -273,6 +273,7 @@ proc row_build {ylower} {
     foreach net [array names level] {
         set row(track,$net) [expr {$y0 + $level($net) * $TRACK}]
         set ::trk($row(name),$net) $row(track,$net)
+        set ::lvl($row(name),$net) $level($net)
     }
     set ydiff_up [expr {$yU - 110}]
     set ydiff_lo [expr {$yL + 110}]
@@ -551,7 +552,7 @@ proc line_row {name x pin} {
         }
         landing [expr {$b + 10}] a${k}_${x}
         for {set i 0} {$i < 4} {incr i} {
-            set c [expr {$b + 13 + 3 * $i}]
+            set c [expr {$b + 13 + 4 * $i}]
             set w [expr {0.42 * (1 << $i)}]
             if {$k % 2} {
                 set net [expr {$x eq "s" ? "vdd" : "t${k}_${i}_b"}]
@@ -560,23 +561,38 @@ proc line_row {name x pin} {
                 set net [expr {$x eq "s" ? "vss" : "t${k}_${i}"}]
                 mos $hp $c $w 0.4 $net $node $net
             }
-            if {$x eq "p"} { landing [expr {$c - 1}] $net }
+            # The stop line's bank nets sit past the line node, so that their stubs cross
+            # its track as the depleted copies' supply stubs cross the start line's.
+            if {$x eq "p"} {
+                landing [expr {$c - 1}] $net
+                pin $net [expr {$k % 2 ? 9 : 0}]
+            }
         }
     }
     inv [expr {$END + 1}] ${x}8 ${x}_end 1.68 3.36
 
     # line nodes and restored taps sit on mirrored levels
-    set top 7
-    for {set j 0} {$j <= 8} {incr j} {
-        set lv [expr {$j % 2}]
-        pin ${x}$j [expr {$x eq "s" ? $lv : $top - $lv}]
+    foreach j {0 1 2 3 4 5 6 7 8} {
+        set lv [expr {1 + $j % 2}]
+        pin ${x}$j [expr {$x eq "s" ? $lv : 9 - $lv}]
     }
     foreach tap [concat ac [lmap k $CELLS {set k a$k}]] {
-        set tap [expr {$tap eq "ac" ? "ac" : $tap}]
-        pin ${tap}_${x} [expr {$x eq "s" ? 2 : $top - 2}]
-        pin ${tap}_${x}i [expr {$x eq "s" ? 3 : $top - 3}]
+        pin ${tap}_${x} [expr {$x eq "s" ? 3 : 6}]
+        pin ${tap}_${x}i [expr {$x eq "s" ? 4 : 5}]
     }
-    set ::row(levels) 8
+    # The offset nets lie farthest from their varactors, as the stop line's supply stubs
+    # run to the far rail. Every stop-line net then takes the level that mirrors its
+    # start-line twin.
+    if {$x eq "s"} {
+        foreach bit {0 1 2 3 4} { pin o${bit}_b [expr {$bit % 2}] }
+    } else {
+        foreach key [array names ::lvl E,*] {
+            set net [string range $key 2 end]
+            if {$net eq "start"} { set twin stop } elseif {$net eq "rstb"} { set twin rstb } elseif {[regexp {^s(.*)$} $net -> rest]} { set twin p$rest } else { continue }
+            pin $twin [expr {9 - $::lvl($key)}]
+        }
+    }
+    set ::row(levels) 10
 }
 
 # ARBITER ROW
@@ -597,7 +613,7 @@ proc arbiter {b tap w} {
     mos $hp [expr {$b + 19}] 0.84 0.15 vdd $bb ${tap}_z
     landing [expr {$b + 10}] ${tap}_s
     landing [expr {$b + 10}] ${tap}_p
-    landing [expr {$b - 2}] $w
+    landing [expr {$b - 1}] $w
     pin ${tap}_s 1
     pin $a 2
     pin $bb 3
@@ -621,7 +637,7 @@ proc flop {d f in q} {
     inv [expr {$d + 19}] ${f}_s $q 0.84 1.68
     mos $hn [expr {$d + 22}] 0.42 0.15 ${f}_f2n $q vss
     mos $hp [expr {$d + 22}] 0.42 0.15 ${f}_f2p $q vdd
-    landing [expr {$d - 2}] $in
+    landing [expr {$d - 1}] $in
 }
 
 proc near {c cols} {
@@ -665,7 +681,7 @@ if {[catch {
     }
     foreach k {6 4 2 0} {
         foreach i {0 1 2 3} w {2.66 3.76 5.31 7.51} {
-            lappend caps [list $w t${k}_${i} vdd [expr {[base $k] + 12 + 3 * $i}]]
+            lappend caps [list $w t${k}_${i} vdd [expr {[base $k] + 12 + 4 * $i}]]
         }
     }
     cap_row M2 lo $caps
@@ -716,7 +732,7 @@ if {[catch {
     }
     foreach k {7 5 3 1} {
         for {set i 0} {$i < 4} {incr i} {
-            set c [expr {[base $k] + 13 + 3 * $i}]
+            set c [expr {[base $k] + 13 + 4 * $i}]
             inv $c t${k}_${i} t${k}_${i}_b 0.84 1.68
             landing [expr {$c - 1}] t${k}_${i}_b
         }
@@ -727,7 +743,7 @@ if {[catch {
     set caps {}
     foreach k {7 5 3 1} {
         foreach i {0 1 2 3} w {2.97 4.2 5.94 8.4} {
-            lappend caps [list $w t${k}_${i}_b vss [expr {[base $k] + 12 + 3 * $i}]]
+            lappend caps [list $w t${k}_${i}_b vss [expr {[base $k] + 12 + 4 * $i}]]
         }
     }
     set y [expr {$y + $RAILGAP}]
@@ -756,18 +772,28 @@ if {[catch {
     link metal3 31 rstb {F E A}
     link metal3 [expr {$AC + 10}] ac_s {E C}
     link metal3 [expr {$AC + 10}] ac_p {C A}
-    link metal3 [expr {$AC - 2}] w_cal {C F}
+    link metal3 [expr {$AC - 1}] w_cal {C F}
     foreach k $CELLS {
         set b [base $k]
         link metal3 [expr {$b + 10}] a${k}_s {E C}
         link metal3 [expr {$b + 10}] a${k}_p {C A}
-        link metal3 [expr {$b - 2}] w$k {C F}
+        link metal3 [expr {$b - 1}] w$k {C F}
         for {set i 0} {$i < 4} {incr i} {
-            set c [expr {$b + 12 + 3 * $i}]
+            set c [expr {$b + 12 + 4 * $i}]
             if {$k % 2} { link metal4 $c t${k}_${i}_b {M1 G A} } else { link metal4 $c t${k}_${i} {M2 A} }
         }
     }
     foreach bit {0 1 2 3 4} { link metal4 [expr {53 + 3 * $bit}] o${bit}_b {M2 E G} }
+
+    # Each flop input crosses the start line on its way down, so a grounded copy of it
+    # crosses the stop line at the mirrored place.
+    set ymirror [expr {$rail(C,lo) + $rail(C,up)}]
+    foreach k [concat cal $CELLS] {
+        if {$k eq "cal"} { set c [expr {$AC - 1}]; set net w_cal } else { set c [expr {[base $k] - 1}]; set net w$k }
+        set x [col $c]
+        rect metal3 [expr {$x-34}] [expr {$ymirror - $trk(C,$net) - 50}] [expr {$x+34}] $rail(A,up)
+        stack $x $rail(A,up) metal3
+    }
 
     # SUPPLY STRAPS
     foreach net {vss vdd} {

@@ -8,7 +8,7 @@ RTL := $(wildcard rtl/*.sv)
 all: build
 
 # BUILD
-build: rtl
+build: rtl layout
 
 rtl: build/rtl/mdll_ctrl.vvp build/rtl/loop_logic.vvp
 
@@ -44,11 +44,23 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run whole, and the pending list is printed whatever the verdict.
+# Every configuration is run whole, and the pending list is printed whatever the verdict. The
+# drawn blocks' configurations run beside the main one on two cores each, and their logs follow it.
+JOBS ?= $(shell nproc)
+DRAWN := $(filter-out signoff/gemline.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	@status=0; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		$(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs; status=0; \
+	for config in $(DRAWN); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run -j 2 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG) || status=1; \
+	wait; \
+	for config in $(DRAWN); do \
+		name=$$(basename $$config .toml); \
+		cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -116,13 +116,43 @@ signoff/pending with their attempts.
 The levels above the blocks are spice/mdll_core.spice (the analog core) and
 the loop bench's deck, which adds the logic in d_cosim behind kit standard cells.
 
-## Registers and pins
+## Pins
 
-The controller's ports, register map, commands and sequence are in
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| ref | in | 1 | lane reference, 78.125 or 62.5 MHz, driven from 50 ohm |
+| clk | out | 1 | output clock, 625 or 500 MHz, into up to 50 fF |
+| rst_n | in | 1 | asynchronous reset, low active; release starts a cold start |
+| rate_sel | in | 1 | 0 for 78.125 MHz (625 MHz out), 1 for 62.5 MHz (500 MHz out) |
+| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register port, written on clk_ref |
+| reg_rdata | out | 8 | register read data |
+| locked | out | 1 | 32 frames in a row within one LSB |
+| cal_fail | out | 1 | a TDC cell's step cannot be trimmed into 10 to 25 ps |
+| ref_lost | out | 1 | the reference has stopped or stuck |
+| vdd, vss | supply | | 1.8 V analog supply and ground |
+| vdd_dig | supply | | 1.8 V supply of the logic and its boundary cells |
+
+## Registers
+
+| Address | Name | Access | Contents |
+|---|---|---|---|
+| 0x0 | CTRL | write | bit 0 preset entry, 1 cold start, 2 relock, 3 stop, 4 clear the event bits |
+| 0x1 | BAND | read/write | preset band, and band search's result |
+| 0x2 | DAC | read/write | preset DAC code |
+| 0x3 | KI | read/write | filter gain in sixteenths (1 to 8, reset 4) |
+| 0x4 to 0x7 | TRIM01 to TRIM67 | read/write | trims of two TDC cells each, and the calibration's result |
+| 0x8 | OFS | read/write | TDC offset code (reset 16), and the calibration's result |
+| 0x9 | CONFIG | read/write | bit 0 auto-relock, bit 1 recalibrate on relock |
+| 0xA | STEP | read | one band step in DAC codes, as tracking applies it |
+| 0xB | BANDNOW | read | band on the output |
+| 0xC | STATUS | read | locked, cal_fail, ref_lost, lock lost, REF lost, state |
+| 0xD | DACNOW | read | DAC code on the output |
+| 0xE | FRAC | read | fraction of the filter's accumulator in sixteenths |
+
+The bit fields, the sequence and the controller's own ports are in
 doc/registers.md. The reset values of BAND, DAC, KI, TRIM and OFS are
 parameters of mdll_ctrl, so an integrator can strap a lane's presets and enter
-lock with one write to CTRL. rate_sel selects the 78.125 MHz (0) or 62.5 MHz (1)
-reference.
+lock with one write to CTRL.
 
 ## Loop
 

@@ -81,14 +81,19 @@ proc row_begin {name lower upper {lowernet ""} {uppernet ""}} {
     set row(landings) {}
     set row(pins) {}
     set row(sym) 0
+    set row(buses) {}
+    set row(pad) 0
+    set row(ties) {}
     set row(xmin) 0
     set row(xmax) 0
 }
 
-proc mos {half c w l left gate right} {
+# A span of 2 keeps the drain stub two columns from the gate stub, for less Miller load.
+proc mos {half c w l left gate right {span 0}} {
     global row
-    lappend row(devices) [list mos $half $c $w $l $left $gate $right]
-    expand_x $c [halfspan $l]
+    if {$span == 0} { set span [halfspan $l] }
+    lappend row(devices) [list mos $half $c $w $l $left $gate $right $span]
+    expand_x $c $span
 }
 
 # A resistor lies along the row, its ends on columns c-6 and c+6.
@@ -105,6 +110,13 @@ proc mim {half c w top bottom} {
     expand_x $c [expr {int(([u $w] + 372) / 90) + 2}]
 }
 
+# A tie joins a track to the rail of HALF on column c, through that half.
+proc tie {half c net} {
+    global row
+    lappend row(ties) [list $half $c $net]
+    expand_x $c 1
+}
+
 proc landing {c net} {
     global row
     lappend row(landings) [list $c $net]
@@ -119,6 +131,10 @@ proc expand_x {c span} {
 
 proc pin {net level} { global row; lappend row(pins) $net $level }
 
+# A bus is a metal3 net along the row, OFFSET inside the rail of HALF, reached by stubs
+# through the devices. Every half of a row with buses is made that much taller.
+proc bus {net half offset} { global row; dict set row(buses) $net [list $half $offset] }
+
 # Height of a device over its diffusion edge or plate, gate via included
 proc devheight {d} {
     global row
@@ -132,11 +148,10 @@ proc devheight {d} {
 }
 
 proc terminals {d} {
-    lassign $d type half c w l left gate right
+    lassign $d type half c w l left gate right h
     set out {}
     switch $type {
         mos {
-            set h [halfspan $l]
             lappend out [list [expr {$c - $h}] $left sd] [list $c $gate g] [list [expr {$c + $h}] $right sd]
         }
         res { lappend out [list [expr {$c - 6}] $left r] [list [expr {$c + 6}] $right r] }
@@ -160,12 +175,12 @@ proc row_build {ylower} {
     set yL $ylower
 
     # HEIGHTS OF THE HALVES
-    set lotop [expr {$yL + 110}]
+    set lotop [expr {$yL + 110 + $row(pad)}]
     set uph 0
     foreach d $row(devices) {
         set h [devheight $d]
         if {[lindex $d 1] eq "lo"} {
-            set t [expr {$yL + 110 + $h}]
+            set t [expr {$yL + 110 + $row(pad) + $h}]
             if {$t > $lotop} { set lotop $t }
         } else {
             if {$h > $uph} { set uph $h }
@@ -174,6 +189,7 @@ proc row_build {ylower} {
 
     # NETS, THEIR COLUMNS AND ORDER CONSTRAINTS
     array unset span
+    array unset busspan
     array unset colnets
     foreach d $row(devices) {
         set half [lindex $d 1]
@@ -182,11 +198,12 @@ proc row_build {ylower} {
             if {$net eq $row($half,net)} { continue }
             set other [expr {$half eq "lo" ? "up" : "lo"}]
             if {$net eq $row($other,net) && $kind ne "g"} { continue }
+            if {[dict exists $row(buses) $net]} { lappend busspan($net) $c; continue }
             lappend span($net) $c
             lappend colnets($c,$half) $net
         }
     }
-    foreach l $row(landings) {
+    foreach l [concat $row(landings) [lmap t $row(ties) {lrange $t 1 2}]] {
         lassign $l c net
         lappend span($net) $c
     }
@@ -258,12 +275,13 @@ proc row_build {ylower} {
     set y0 [expr {$lotop + 54}]
     set ytop [expr {$y0 + ($nlevels - 1) * $TRACK + 54}]
     if {$nlevels == 0} { set ytop [expr {$lotop + 60}]; set y0 $ytop }
-    set yU [expr {$ytop + $uph + 110}]
+    set yU [expr {$ytop + $uph + 110 + $row(pad)}]
     if {$row(sym)} {
         set lowh [expr {$y0 - 54 - $yL}]
         set uph2 [expr {$yU - $ytop}]
         if {$lowh > $uph2} { set yU [expr {$ytop + $lowh}] } else {
             set shift [expr {$uph2 - $lowh}]
+            set lotop [expr {$lotop + $shift}]
             set y0 [expr {$y0 + $shift}]
             set ytop [expr {$ytop + $shift}]
             set yU [expr {$yU + $shift}]
@@ -275,6 +293,7 @@ proc row_build {ylower} {
         set ::trk($row(name),$net) $row(track,$net)
         set ::lvl($row(name),$net) $level($net)
     }
+    set ::levels($row(name)) $nlevels
     set ydiff_up [expr {$yU - 110}]
     set ydiff_lo [expr {$yL + 110}]
     if {[info exists row(loshift)]} { set ydiff_lo [expr {$yL + 110 + $row(loshift)}] }
@@ -282,15 +301,17 @@ proc row_build {ylower} {
     # DEVICES AND TERMINAL VIAS
     set segs {}
     foreach d $row(devices) {
-        lassign $d type half c w l left gate right
+        lassign $d type half c w l left gate right h
         set k $row($half,kind)
         set xc [col $c]
         set termy {}
         switch $type {
             mos {
                 set W [u $w]
+                # Transistors hug the channel, so their stubs stay short; supply pads
+                # reach across to the rails instead.
                 if {$half eq "lo"} {
-                    set db $ydiff_lo
+                    set db [expr {$lotop - [padgap $k] - 64 - $W}]
                     set def [devcell $k $w $l top]
                     set oy [expr {$db + ($W + [polyext $k] - 26) / 2}]
                     set yg0 [expr {$db + $W + [padgap $k]}]
@@ -298,8 +319,8 @@ proc row_build {ylower} {
                     set ygv [expr {$yg0 + 32}]
                     set yrail $yL
                 } else {
-                    set dt $ydiff_up
-                    set db [expr {$dt - $W}]
+                    set db [expr {$ytop + [padgap $k] + 64}]
+                    set dt [expr {$db + $W}]
                     set def [devcell $k $w $l bottom]
                     set oy [expr {$db + ($W + 26 - [polyext $k]) / 2}]
                     set yg1 [expr {$db - [padgap $k]}]
@@ -309,7 +330,8 @@ proc row_build {ylower} {
                 }
                 place $def $xc $oy
                 set ymid [expr {$db + $W / 2}]
-                set h [halfspan $l]
+                # source and drain vias sit at the channel end of the diffusion
+                if {$half eq "lo"} { set yv [expr {$db + $W - 32}] } else { set yv [expr {$db + 32}] }
                 set sd [sdcentre $l]
                 # gate
                 rect metal1 [expr {$xc-26}] $yg0 [expr {$xc+26}] $yg1
@@ -324,14 +346,14 @@ proc row_build {ylower} {
                         rect metal1 [expr {$xp-23}] $ymid [expr {$xp+23}] $yrail
                         continue
                     }
-                    rect metal1 [expr {$xp}] [expr {$ymid-32}] [expr {$xv}] [expr {$ymid+32}]
-                    via1 $xv $ymid
-                    lappend termy [list [expr {$c + $side * $h}] $net $ymid]
+                    rect metal1 [expr {$xp}] [expr {$yv-32}] [expr {$xv}] [expr {$yv+32}]
+                    via1 $xv $yv
+                    lappend termy [list [expr {$c + $side * $h}] $net $yv]
                 }
             }
             res {
                 set def [rescell]
-                if {$half eq "up"} { set yc [expr {$ydiff_up - 135}] } else { set yc [expr {$ydiff_lo + 135}] }
+                if {$half eq "up"} { set yc [expr {$ytop + 100}] } else { set yc [expr {$lotop - 100}] }
                 place $def $xc $yc 90
                 foreach side {-1 1} net [list $left $right] {
                     set xv [expr {$xc + $side * 540}]
@@ -371,7 +393,14 @@ proc row_build {ylower} {
             lassign $t tc net yv
             if {$net eq $row($half,net)} { continue }
             set other [expr {$half eq "lo" ? "up" : "lo"}]
-            if {[info exists row(track,$net)]} {
+            if {[dict exists $row(buses) $net]} {
+                lassign [dict get $row(buses) $net] bh offset
+                if {$bh eq "lo"} {
+                    lappend segs [list $tc $net [expr {$yL + $offset - 37}] $yv]
+                } else {
+                    lappend segs [list $tc $net $yv [expr {$yU - $offset + 37}]]
+                }
+            } elseif {[info exists row(track,$net)]} {
                 set yt $row(track,$net)
                 if {$half eq "lo"} { set ya $yv; set yb [expr {$yt + 32}] } else { set ya [expr {$yt - 32}]; set yb $yv }
                 lappend segs [list $tc $net $ya $yb]
@@ -386,7 +415,13 @@ proc row_build {ylower} {
         }
     }
 
-    # LANDINGS
+    # TIES AND LANDINGS
+    foreach t $row(ties) {
+        lassign $t half c net
+        set yt $row(track,$net)
+        if {$half eq "lo"} { set yr $yL; lappend segs [list $c $net [expr {$yr - 32}] [expr {$yt + 32}]] } else { set yr $yU; lappend segs [list $c $net [expr {$yt - 32}] [expr {$yr + 32}]] }
+        via1 [col $c] $yr
+    }
     foreach l $row(landings) {
         lassign $l c net
         set yt $row(track,$net)
@@ -413,10 +448,24 @@ proc row_build {ylower} {
         set yt $row(track,$net)
         lassign [netspan $span($net)] c0 c1
         set ::firstcol($row(name),$net) $c0
+
         rect metal1 [expr {[col $c0]-32}] [expr {$yt-26}] [expr {[col $c1]+32}] [expr {$yt+26}]
         foreach c [lsort -unique -integer $span($net)] {
             rect via1 [expr {[col $c]-26}] [expr {$yt-26}] [expr {[col $c]+26}] [expr {$yt+26}]
             rect metal2 [expr {[col $c]-26}] [expr {$yt-32}] [expr {[col $c]+26}] [expr {$yt+32}]
+        }
+    }
+
+    # BUSES
+    foreach {net where} $row(buses) {
+        lassign $where bh offset
+        if {$bh eq "lo"} { set yb [expr {$yL + $offset}] } else { set yb [expr {$yU - $offset}] }
+        lassign [netspan $busspan($net)] c0 c1
+        rect metal3 [expr {[col $c0]-50}] [expr {$yb-34}] [expr {[col $c1]+50}] [expr {$yb+34}]
+        foreach c [lsort -unique -integer $busspan($net)] {
+            set x [col $c]
+            rect metal2 [expr {$x-28}] [expr {$yb-37}] [expr {$x+28}] [expr {$yb+37}]
+            rect via2 [expr {$x-28}] [expr {$yb-28}] [expr {$x+28}] [expr {$yb+28}]
         }
     }
 
@@ -484,22 +533,24 @@ set straps(vdd) -9
 
 set CELLS {7 6 5 4 3 2 1 0}
 set AC 74                        ;# base column of the calibration tap
-proc base {k} { return [expr {101 + (7 - $k) * 27}] }
-set END 317
+set WCAL 71                      ;# its flop input, left of the tap to leave room for the flop
+proc base {k} { return [expr {101 + (7 - $k) * 32}] }
+set END 357
 
 # HALF-ROW HELPERS
 # hn and hp name the halves that hold the NMOS and PMOS of the row being described.
-proc inv {c in out wn wp} {
+proc inv {c in out wn wp {span 1}} {
     global hn hp
-    mos $hn $c $wn 0.15 $out $in vss
-    mos $hp $c $wp 0.15 $out $in vdd
+    mos $hn $c $wn 0.15 $out $in vss $span
+    mos $hp $c $wp 0.15 $out $in vdd $span
 }
 
-# LINE ROWS
-# The start line and the stop line are described once and drawn as mirror images
-# about the arbiter row, so every line node sees the same wire on both lines.
-proc line_row {name x pin} {
-    global hn hp AC CELLS END
+# FRONT-END ROWS
+# The capture, pre-delay and offset bank of each line have a row of their own beside
+# the line row, so the line rows keep a shallow channel. The two are drawn as mirror
+# images about the arbiter row.
+proc front_row {name x pin} {
+    global hn hp
     if {$x eq "s"} { set hp lo; set hn up; row_begin $name p n } else { set hp up; set hn lo; row_begin $name n p }
 
     # capture
@@ -531,11 +582,42 @@ proc line_row {name x pin} {
         }
     }
     inv 72 ${x}_pre ${x}0 1.68 3.36
+    landing 75 ${x}0
+
+    # On the start side the offset nets lie farthest from their varactors, as the stop
+    # side's supply stubs run to the far rail. Every stop-side net then takes the level
+    # that mirrors its start-side twin.
+    if {$x eq "s"} {
+        foreach bit {0 1 2 3 4} { pin o${bit}_b [expr {$bit % 2}] }
+    } else {
+        set top [expr {$::levels(ES) - 1}]
+        foreach key [array names ::lvl ES,*] {
+            set net [string range $key 3 end]
+            if {$net eq "start"} { set twin stop } elseif {$net eq "rstb"} { set twin rstb } elseif {[regexp {^s(.*)$} $net -> rest]} { set twin p$rest } else { continue }
+            pin $twin [expr {$top - $::lvl($key)}]
+        }
+        set ::row(levels) $::levels(ES)
+    }
+}
+
+# LINE ROWS
+# The start line and the stop line are described once and drawn as mirror images
+# about the arbiter row, so every line node sees the same wire on both lines. Levels
+# count from the PMOS side: 0 holds the NMOS bank nets and one restored tap, 1 and 2
+# the line nodes, 3 the PMOS bank nets and the other tap. The stop line's bank nets
+# thus cross its line tracks as the start line's supply ties cross its own.
+proc line_row {name x} {
+    global hn hp AC CELLS END
+    if {$x eq "s"} { set hp lo; set hn up; row_begin $name p n } else { set hp up; set hn lo; row_begin $name n p }
+    if {$x eq "s"} { set flip 0 } else { set flip 3 }
 
     # calibration tap
-    inv [expr {$AC + 4}] ${x}0 ac_${x}i 0.84 0.84
-    inv [expr {$AC + 7}] ac_${x}i ac_${x} 1.26 2.52
-    landing [expr {$AC + 10}] ac_${x}
+    landing 75 ${x}0
+    inv [expr {$AC + 7}] ${x}0 ac_${x}i 0.84 0.84 2
+    inv [expr {$AC + 11}] ac_${x}i ac_${x} 1.26 2.52
+    landing [expr {$AC + 14}] ac_${x}
+    pin ac_${x} [mirror $flip 0]
+    pin ac_${x}i [mirror $flip 3]
 
     # cells
     foreach k $CELLS {
@@ -543,60 +625,45 @@ proc line_row {name x pin} {
         set j [expr {8 - $k}]
         set in ${x}[expr {$j - 1}]
         set node ${x}$j
-        inv [expr {$b + 1}] $in $node 1.68 3.36
+        inv [expr {$b + 2}] $in $node 1.68 3.36 2
         if {$k % 2} {
-            inv [expr {$b + 4}] $node a${k}_${x} 0.84 3.36
+            inv [expr {$b + 7}] $node a${k}_${x} 0.84 3.36 2
         } else {
-            inv [expr {$b + 4}] $node a${k}_${x}i 0.84 0.84
-            inv [expr {$b + 7}] a${k}_${x}i a${k}_${x} 1.26 2.52
+            inv [expr {$b + 7}] $node a${k}_${x}i 0.84 0.84 2
+            inv [expr {$b + 11}] a${k}_${x}i a${k}_${x} 1.26 2.52
+            pin a${k}_${x}i [mirror $flip 3]
         }
-        landing [expr {$b + 10}] a${k}_${x}
+        landing [expr {$b + 14}] a${k}_${x}
+        pin a${k}_${x} [mirror $flip 0]
+        pin $node [mirror $flip [expr {1 + $j % 2}]]
+
+        # trim bank, or its depleted copy tied to the supply through the empty half
+        if {$k % 2} { set bank [expr {$x eq "s" ? "vdd$k" : ""}] } else { set bank [expr {$x eq "s" ? "vss$k" : ""}] }
         for {set i 0} {$i < 4} {incr i} {
-            set c [expr {$b + 13 + 4 * $i}]
+            set c [expr {$b + 17 + 4 * $i}]
             set w [expr {0.42 * (1 << $i)}]
             if {$k % 2} {
-                set net [expr {$x eq "s" ? "vdd" : "t${k}_${i}_b"}]
+                set net [expr {$x eq "s" ? "vdd$k" : "t${k}_${i}_b"}]
                 mos $hn $c $w 0.5 $net $node $net
+                pin $net [mirror $flip 0]
             } else {
-                set net [expr {$x eq "s" ? "vss" : "t${k}_${i}"}]
+                set net [expr {$x eq "s" ? "vss$k" : "t${k}_${i}"}]
                 mos $hp $c $w 0.4 $net $node $net
+                pin $net [mirror $flip 3]
             }
-            # The stop line's bank nets sit past the line node, so that their stubs cross
-            # its track as the depleted copies' supply stubs cross the start line's.
-            if {$x eq "p"} {
-                landing [expr {$c - 1}] $net
-                pin $net [expr {$k % 2 ? 9 : 0}]
-            }
+            if {$x eq "p"} { landing [expr {$c - 1}] $net }
         }
+        if {$x eq "s"} { tie [expr {$k % 2 ? $hp : $hn}] [expr {$b + 16}] $bank }
     }
-    inv [expr {$END + 1}] ${x}8 ${x}_end 1.68 3.36
-
-    # line nodes and restored taps sit on mirrored levels
-    foreach j {0 1 2 3 4 5 6 7 8} {
-        set lv [expr {1 + $j % 2}]
-        pin ${x}$j [expr {$x eq "s" ? $lv : 9 - $lv}]
-    }
-    foreach tap [concat ac [lmap k $CELLS {set k a$k}]] {
-        pin ${tap}_${x} [expr {$x eq "s" ? 3 : 6}]
-        pin ${tap}_${x}i [expr {$x eq "s" ? 4 : 5}]
-    }
-    # The offset nets lie farthest from their varactors, as the stop line's supply stubs
-    # run to the far rail. Every stop-line net then takes the level that mirrors its
-    # start-line twin.
-    if {$x eq "s"} {
-        foreach bit {0 1 2 3 4} { pin o${bit}_b [expr {$bit % 2}] }
-    } else {
-        foreach key [array names ::lvl E,*] {
-            set net [string range $key 2 end]
-            if {$net eq "start"} { set twin stop } elseif {$net eq "rstb"} { set twin rstb } elseif {[regexp {^s(.*)$} $net -> rest]} { set twin p$rest } else { continue }
-            pin $twin [expr {9 - $::lvl($key)}]
-        }
-    }
-    set ::row(levels) 10
+    inv [expr {$END + 2}] ${x}8 ${x}_end 1.68 3.36 2
+    pin ${x}0 [mirror $flip 1]
+    set ::row(levels) 4
 }
 
+proc mirror {flip lv} { return [expr {$flip ? $flip - $lv : $lv}] }
+
 # ARBITER ROW
-proc arbiter {b tap w} {
+proc arbiter {b tap w wcol} {
     global hn hp
     set a ${tap}_a
     set bb ${tap}_b
@@ -613,7 +680,7 @@ proc arbiter {b tap w} {
     mos $hp [expr {$b + 19}] 0.84 0.15 vdd $bb ${tap}_z
     landing [expr {$b + 10}] ${tap}_s
     landing [expr {$b + 10}] ${tap}_p
-    landing [expr {$b - 1}] $w
+    landing $wcol $w
     pin ${tap}_s 1
     pin $a 2
     pin $bb 3
@@ -621,22 +688,23 @@ proc arbiter {b tap w} {
 }
 
 # RETIMING FLOP
+# The four clocked columns keep their drains two columns from the clock stub.
 proc flop {d f in q} {
     global hn hp
-    mos $hn [expr {$d + 1}] 0.42 0.15 $in ckb ${f}_m
-    mos $hp [expr {$d + 1}] 0.42 0.15 ${f}_f1p ckb ${f}_m
-    mos $hn [expr {$d + 4}] 0.42 0.15 ${f}_f1n ck ${f}_m
-    mos $hp [expr {$d + 4}] 0.42 0.15 $in ck ${f}_m
-    inv [expr {$d + 7}] ${f}_m ${f}_mb 0.42 0.84
-    mos $hn [expr {$d + 10}] 0.42 0.15 ${f}_f1n ${f}_mb vss
-    mos $hp [expr {$d + 10}] 0.42 0.15 ${f}_f1p ${f}_mb vdd
-    mos $hn [expr {$d + 13}] 0.42 0.15 ${f}_mb ck ${f}_s
-    mos $hp [expr {$d + 13}] 0.42 0.15 ${f}_f2p ck ${f}_s
-    mos $hn [expr {$d + 16}] 0.42 0.15 ${f}_f2n ckb ${f}_s
-    mos $hp [expr {$d + 16}] 0.42 0.15 ${f}_mb ckb ${f}_s
-    inv [expr {$d + 19}] ${f}_s $q 0.84 1.68
-    mos $hn [expr {$d + 22}] 0.42 0.15 ${f}_f2n $q vss
-    mos $hp [expr {$d + 22}] 0.42 0.15 ${f}_f2p $q vdd
+    mos $hn [expr {$d + 2}] 0.42 0.15 $in ckb ${f}_m 2
+    mos $hp [expr {$d + 2}] 0.42 0.15 ${f}_f1p ckb ${f}_m 2
+    mos $hn [expr {$d + 7}] 0.42 0.15 ${f}_f1n ck ${f}_m 2
+    mos $hp [expr {$d + 7}] 0.42 0.15 $in ck ${f}_m 2
+    inv [expr {$d + 11}] ${f}_m ${f}_mb 0.42 0.84
+    mos $hn [expr {$d + 14}] 0.42 0.15 ${f}_f1n ${f}_mb vss
+    mos $hp [expr {$d + 14}] 0.42 0.15 ${f}_f1p ${f}_mb vdd
+    mos $hn [expr {$d + 18}] 0.42 0.15 ${f}_mb ck ${f}_s 2
+    mos $hp [expr {$d + 18}] 0.42 0.15 ${f}_f2p ck ${f}_s 2
+    mos $hn [expr {$d + 23}] 0.42 0.15 ${f}_f2n ckb ${f}_s 2
+    mos $hp [expr {$d + 23}] 0.42 0.15 ${f}_mb ckb ${f}_s 2
+    inv [expr {$d + 27}] ${f}_s $q 0.84 1.68
+    mos $hn [expr {$d + 30}] 0.42 0.15 ${f}_f2n $q vss
+    mos $hp [expr {$d + 30}] 0.42 0.15 ${f}_f2p $q vdd
     landing [expr {$d - 1}] $in
 }
 
@@ -681,7 +749,7 @@ if {[catch {
     }
     foreach k {6 4 2 0} {
         foreach i {0 1 2 3} w {2.66 3.76 5.31 7.51} {
-            lappend caps [list $w t${k}_${i} vdd [expr {[base $k] + 12 + 4 * $i}]]
+            lappend caps [list $w t${k}_${i} vdd [expr {[base $k] + 16 + 4 * $i}]]
         }
     }
     cap_row M2 lo $caps
@@ -691,19 +759,27 @@ if {[catch {
     set y [expr {$yM2 + $RAILGAP}]
     set hn lo; set hp up
     row_begin F n p
-    inv 1 clk_rt ckb 0.84 1.68
-    inv 4 ckb ck 0.84 1.68
-    inv 7 ck r1 0.42 0.84
-    inv 10 r1 r2 0.42 0.84
-    inv 13 r2 rstb 0.84 1.68
+    # The clocks run on metal3 beside the two rails, far apart and clear of the channel,
+    # and their drivers stand next to the first flop. Links land here on metal4.
+    set row(pad) 180
+    bus ck lo 170
+    bus ckb up 170
+    inv 47 clk_rt ckb 0.84 1.68
+    inv 50 ckb ck 0.84 1.68
+    inv 53 ck r1 0.42 0.84
+    inv 56 r1 r2 0.42 0.84
+    inv 59 r2 rstb 0.84 1.68
     landing 31 rstb
-    flop $AC fc w_cal q_cal
-    foreach k $CELLS { flop [base $k] f$k w$k q$k }
+    flop [expr {$WCAL + 1}] fc w_cal q_cal
+    foreach k $CELLS { flop [expr {[base $k] + 4}] f$k w$k q$k }
     set y [row_build $y]
 
     # start line
     set y [expr {$y + $RAILGAP}]
-    line_row E s start
+    front_row ES s start
+    set y [row_build $y]
+    set y [expr {$y + $RAILGAP}]
+    line_row E s
     set y [row_build $y]
 
     # arbiters
@@ -712,13 +788,16 @@ if {[catch {
     row_begin C n p
     set row(sym) 1
     set row(levels) 6
-    arbiter $AC ac w_cal
-    foreach k $CELLS { arbiter [base $k] a$k w$k }
+    arbiter [expr {$AC + 4}] ac w_cal $WCAL
+    foreach k $CELLS { arbiter [expr {[base $k] + 4}] a$k w$k [expr {[base $k] + 3}] }
     set y [row_build $y]
 
     # stop line
     set y [expr {$y + $RAILGAP}]
-    line_row A p stop
+    line_row A p
+    set y [row_build $y]
+    set y [expr {$y + $RAILGAP}]
+    front_row AP p stop
     set y [row_build $y]
 
     # control inversion
@@ -732,7 +811,7 @@ if {[catch {
     }
     foreach k {7 5 3 1} {
         for {set i 0} {$i < 4} {incr i} {
-            set c [expr {[base $k] + 13 + 4 * $i}]
+            set c [expr {[base $k] + 17 + 4 * $i}]
             inv $c t${k}_${i} t${k}_${i}_b 0.84 1.68
             landing [expr {$c - 1}] t${k}_${i}_b
         }
@@ -743,7 +822,7 @@ if {[catch {
     set caps {}
     foreach k {7 5 3 1} {
         foreach i {0 1 2 3} w {2.97 4.2 5.94 8.4} {
-            lappend caps [list $w t${k}_${i}_b vss [expr {[base $k] + 12 + 4 * $i}]]
+            lappend caps [list $w t${k}_${i}_b vss [expr {[base $k] + 16 + 4 * $i}]]
         }
     }
     set y [expr {$y + $RAILGAP}]
@@ -752,7 +831,7 @@ if {[catch {
 
     # WELLS BETWEEN ROWS
     # Facing PMOS halves of neighbouring rows share one well, to avoid a well gap under 1.27 um.
-    foreach lower {F A} upper {E G} {
+    foreach lower {F AP} upper {ES G} {
         rect nwell [expr {[col -14]}] [expr {$rail($lower,up) - 80}] [expr {[col [expr {$END + 4}]]}] [expr {$rail($upper,lo) + 80}]
     }
 
@@ -769,30 +848,32 @@ if {[catch {
         foreach y $ys { stack $x $y $layer }
     }
 
-    link metal3 31 rstb {F E A}
-    link metal3 [expr {$AC + 10}] ac_s {E C}
-    link metal3 [expr {$AC + 10}] ac_p {C A}
-    link metal3 [expr {$AC - 1}] w_cal {C F}
+    link metal4 31 rstb {F ES AP}
+    link metal3 75 s0 {ES E}
+    link metal3 75 p0 {A AP}
+    link metal3 [expr {$AC + 14}] ac_s {E C}
+    link metal3 [expr {$AC + 14}] ac_p {C A}
+    link metal4 $WCAL w_cal {C F}
     foreach k $CELLS {
         set b [base $k]
-        link metal3 [expr {$b + 10}] a${k}_s {E C}
-        link metal3 [expr {$b + 10}] a${k}_p {C A}
-        link metal3 [expr {$b - 1}] w$k {C F}
+        link metal3 [expr {$b + 14}] a${k}_s {E C}
+        link metal3 [expr {$b + 14}] a${k}_p {C A}
+        link metal4 [expr {$b + 3}] w$k {C F}
         for {set i 0} {$i < 4} {incr i} {
-            set c [expr {$b + 12 + 4 * $i}]
+            set c [expr {$b + 16 + 4 * $i}]
             if {$k % 2} { link metal4 $c t${k}_${i}_b {M1 G A} } else { link metal4 $c t${k}_${i} {M2 A} }
         }
     }
-    foreach bit {0 1 2 3 4} { link metal4 [expr {53 + 3 * $bit}] o${bit}_b {M2 E G} }
+    foreach bit {0 1 2 3 4} { link metal4 [expr {53 + 3 * $bit}] o${bit}_b {M2 ES G} }
 
     # Each flop input crosses the start line on its way down, so a grounded copy of it
     # crosses the stop line at the mirrored place.
     set ymirror [expr {$rail(C,lo) + $rail(C,up)}]
     foreach k [concat cal $CELLS] {
-        if {$k eq "cal"} { set c [expr {$AC - 1}]; set net w_cal } else { set c [expr {[base $k] - 1}]; set net w$k }
+        if {$k eq "cal"} { set c $WCAL; set net w_cal } else { set c [expr {[base $k] + 3}]; set net w$k }
         set x [col $c]
-        rect metal3 [expr {$x-34}] [expr {$ymirror - $trk(C,$net) - 50}] [expr {$x+34}] $rail(A,up)
-        stack $x $rail(A,up) metal3
+        rect metal4 [expr {$x-34}] [expr {$ymirror - $trk(C,$net) - 50}] [expr {$x+34}] $rail(A,up)
+        stack $x $rail(A,up) metal4
     }
 
     # SUPPLY STRAPS
@@ -815,7 +896,7 @@ if {[catch {
     }
 
     set index 0
-    foreach name {start stop clk_rt} r {E A F} { port_label $name [incr index] $r }
+    foreach name {start stop clk_rt} r {ES AP F} { port_label $name [incr index] $r }
     for {set k 0} {$k < 8} {incr k} {
         for {set i 0} {$i < 4} {incr i} { port_label t${k}_${i} [incr index] [expr {$k % 2 ? "G" : "A"}] }
     }
@@ -826,8 +907,8 @@ if {[catch {
     port_label vss [incr index] F
 
     # probed by the testbench
-    port_label s_arm 0 E
-    port_label p_arm 0 A
+    port_label s_arm 0 ES
+    port_label p_arm 0 AP
     foreach tap [concat ac [lmap k $CELLS {set k a$k}]] {
         port_label ${tap}_s 0 E
         port_label ${tap}_p 0 A

@@ -34,14 +34,15 @@ proc stack {x y top} {
 # DEVICE CELLS
 # Each size is drawn once by the kit's generator and placed by its origin.
 array set devcells {}
-proc devcell {kind w l contact} {
+proc devcell {kind w l contact {cov 100}} {
     global devcells
-    set key "$kind/$w/$l/$contact"
+    set key "$kind/$w/$l/$contact/$cov"
     if {[info exists devcells($key)]} { return $devcells($key) }
     set topc [expr {$contact eq "top"}]
     set botc [expr {!$topc}]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 scratchdev w $w l $l nf 1 guard 0 topc $topc botc $botc
+    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 scratchdev w $w l $l nf 1 guard 0 topc $topc botc $botc \
+        diffcov $cov viasrc $cov viadrn $cov
     select cell scratchdev
     set def [lindex [lindex [lindex [what -list] 2] 0] 1]
     delete
@@ -308,11 +309,14 @@ proc row_build {ylower} {
         switch $type {
             mos {
                 set W [u $w]
+                # A varactor, whose source and drain are one net, gets short contacts at
+                # the middle of its diffusion, to keep metal away from the line on its gate.
+                set cov [expr {$left eq $right ? 20 : 100}]
                 # Transistors hug the channel, so their stubs stay short; supply pads
                 # reach across to the rails instead.
                 if {$half eq "lo"} {
                     set db [expr {$lotop - [padgap $k] - 64 - $W}]
-                    set def [devcell $k $w $l top]
+                    set def [devcell $k $w $l top $cov]
                     set oy [expr {$db + ($W + [polyext $k] - 26) / 2}]
                     set yg0 [expr {$db + $W + [padgap $k]}]
                     set yg1 [expr {$yg0 + 64}]
@@ -321,7 +325,7 @@ proc row_build {ylower} {
                 } else {
                     set db [expr {$ytop + [padgap $k] + 64}]
                     set dt [expr {$db + $W}]
-                    set def [devcell $k $w $l bottom]
+                    set def [devcell $k $w $l bottom $cov]
                     set oy [expr {$db + ($W + 26 - [polyext $k]) / 2}]
                     set yg1 [expr {$db - [padgap $k]}]
                     set yg0 [expr {$yg1 - 64}]
@@ -332,6 +336,7 @@ proc row_build {ylower} {
                 set ymid [expr {$db + $W / 2}]
                 # source and drain vias sit at the channel end of the diffusion
                 if {$half eq "lo"} { set yv [expr {$db + $W - 32}] } else { set yv [expr {$db + 32}] }
+                if {$cov < 100} { set yv $ymid }
                 set sd [sdcentre $l]
                 # gate
                 rect metal1 [expr {$xc-26}] $yg0 [expr {$xc+26}] $yg1

@@ -22,6 +22,7 @@ LAYERS = [
     ((71, 20), 0x808080, "met4"),
 ]
 CAPTION = (255, 0)
+STIPPLE = {(64, 20): 1, (65, 20): 0, (66, 20): 0, (71, 20): 1, (89, 44): 1}  # KLayout's pattern index
 
 
 def commit():
@@ -76,7 +77,7 @@ def main():
         props.source = f"{number}/{datatype}@1"
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 1 if (number, datatype) != CAPTION else 0
+        props.dither_pattern = 0 if (number, datatype) == CAPTION else STIPPLE.get((number, datatype), 5)
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.set_config("background-color", "#ffffff")

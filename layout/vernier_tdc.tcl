@@ -1,5 +1,4 @@
-# Coordinates are in Magic's internal units of 5 nm.
-set G 90                         ;# terminal column pitch
+set G 90                         ;# terminal column pitch, in Magic's internal units of 5 nm
 set TRACK 92                     ;# channel track pitch
 set RAILGAP 320                  ;# rail centre to rail centre between rows
 
@@ -32,7 +31,7 @@ proc stack {x y top} {
 }
 
 # DEVICE CELLS
-# Each size is drawn once by the kit's generator and placed by its origin.
+# The kit's generator draws each size once, and every device places that cell by its origin.
 array set devcells {}
 proc devcell {kind w l contact {cov 100}} {
     global devcells
@@ -56,16 +55,17 @@ proc place {def x y {orient 0}} {
     select clear
 }
 
-# Gate pad distance from the diffusion edge and poly extent on the contact side
+# GENERATOR GEOMETRY
+# gate pad gap, poly overhang, terminal columns
 proc padgap {kind} { if {$kind eq "n"} { return 32 } else { return 41 } }
 proc polyext {kind} { if {$kind eq "n"} { return 88 } else { return 97 } }
 proc halfspan {l} { if {$l > 0.6} { return 2 } else { return 1 } }
 proc sdcentre {l} { return [expr {[u $l] / 2 + 29}] }
 
 # ROWS
-# A row is a lower half and an upper half of devices around one channel. Lower devices
-# face the channel with their gate contact on top, upper devices with it below. Every
-# terminal drops a metal2 stub on its column to its net's metal1 track, or to a rail.
+# A row holds a lower and an upper half of devices around one channel, gate contacts
+# facing the channel. Every terminal drops a metal2 stub on its column to its net's
+# metal1 track in the channel, or across the channel to the other half's rail.
 proc row_begin {name lower upper {lowernet ""} {uppernet ""}} {
     global row
     array unset row
@@ -133,7 +133,7 @@ proc expand_x {c span} {
 proc pin {net level} { global row; lappend row(pins) $net $level }
 
 # A bus is a metal3 net along the row, OFFSET inside the rail of HALF, reached by stubs
-# through the devices. Every half of a row with buses is made that much taller.
+# through the devices. Its row sets row(pad) to make room beside the rails.
 proc bus {net half offset} { global row; dict set row(buses) $net [list $half $offset] }
 
 # Height of a device over its diffusion edge or plate, gate via included
@@ -164,8 +164,8 @@ proc terminals {d} {
     return $out
 }
 
+# top-plate tab at the centre, bottom-plate tab to the right
 proc mimcols {c w} {
-    # c is the column of the top-plate tab, at the centre of the capacitor
     set W [u $w]
     set cb [expr {$c + int(ceil(($W / 2.0 + 100) / 90.0))}]
     return [list $c $cb]
@@ -286,7 +286,6 @@ proc row_build {ylower} {
             set y0 [expr {$y0 + $shift}]
             set ytop [expr {$ytop + $shift}]
             set yU [expr {$yU + $shift}]
-            set row(loshift) $shift
         }
     }
     foreach net [array names level] {
@@ -297,7 +296,6 @@ proc row_build {ylower} {
     set ::levels($row(name)) $nlevels
     set ydiff_up [expr {$yU - 110}]
     set ydiff_lo [expr {$yL + 110}]
-    if {[info exists row(loshift)]} { set ydiff_lo [expr {$yL + 110 + $row(loshift)}] }
 
     # DEVICES AND TERMINAL VIAS
     set segs {}
@@ -334,7 +332,7 @@ proc row_build {ylower} {
                 }
                 place $def $xc $oy
                 set ymid [expr {$db + $W / 2}]
-                # source and drain vias sit at the channel end of the diffusion
+                # source and drain vias
                 if {$half eq "lo"} { set yv [expr {$db + $W - 32}] } else { set yv [expr {$db + 32}] }
                 if {$cov < 100} { set yv $ymid }
                 set sd [sdcentre $l]
@@ -386,7 +384,7 @@ proc row_build {ylower} {
                     set inbot [expr {$pbot + $W + 60}]
                 }
                 place [mimcell $w] $ox $cy
-                # top plate out on metal4, bottom plate on metal3
+                # plate tabs
                 rect metal4 [expr {$xct-34}] $intop [expr {$xct+34}] $yv
                 stack $xct $yv metal4
                 rect metal3 [expr {$xcb-34}] $inbot [expr {$xcb+34}] $yv
@@ -543,7 +541,8 @@ proc base {k} { return [expr {101 + (7 - $k) * 32}] }
 set END 357
 
 # HALF-ROW HELPERS
-# hn and hp name the halves that hold the NMOS and PMOS of the row being described.
+set hn lo                        ;# half of the current row that holds the NMOS
+set hp up                        ;# and the PMOS
 proc inv {c in out wn wp {span 1}} {
     global hn hp
     mos $hn $c $wn 0.15 $out $in vss $span
@@ -737,6 +736,31 @@ proc cap_row {name half caps} {
     }
 }
 
+# LINKS AND LABELS
+# A link climbs between rows on metal3 or metal4 and lands on its net's track in every
+# row it names.
+proc link {layer c net rowlist} {
+    global trk
+    set ys {}
+    foreach r $rowlist { lappend ys $trk($r,$net) }
+    set ys [lsort -integer $ys]
+    set x [col $c]
+    rect $layer [expr {$x-34}] [expr {[lindex $ys 0]-50}] [expr {$x+34}] [expr {[lindex $ys end]+50}]
+    foreach y $ys { stack $x $y $layer }
+}
+
+# Ports and probed nets are labelled on their first track column in the named row.
+proc port_label {name index r {layer metal1}} {
+    global trk rail straps
+    if {$name eq "vdd"} { set y $rail(F,up); set x [col $straps(vdd)] } elseif {$name eq "vss"} { set y $rail(F,lo); set x [col $straps(vss)] } else {
+        set y $trk($r,$name)
+        set x [expr {[col $::firstcol($r,$name)]}]
+    }
+    box values [expr {$x-20}] [expr {$y-20}] [expr {$x+20}] [expr {$y+20}]
+    paint $layer
+    label $name c $layer
+    if {$index > 0} { port make $index }
+}
 
 # BUILD
 drc off
@@ -835,24 +859,12 @@ if {[catch {
     set ytop [row_build $y]
 
     # WELLS BETWEEN ROWS
-    # Facing PMOS halves of neighbouring rows share one well, to avoid a well gap under 1.27 um.
+    # Facing PMOS halves of neighbouring rows share one well, to avoid a gap under 1.27 um.
     foreach lower {F AP} upper {ES G} {
         rect nwell [expr {[col -14]}] [expr {$rail($lower,up) - 80}] [expr {[col [expr {$END + 4}]]}] [expr {$rail($upper,lo) + 80}]
     }
 
     # LINKS BETWEEN ROWS
-    # Signals between rows climb on metal3, control nets on metal4; each lands on its
-    # net's track in every row it names.
-    proc link {layer c net rowlist} {
-        global trk
-        set ys {}
-        foreach r $rowlist { lappend ys $trk($r,$net) }
-        set ys [lsort -integer $ys]
-        set x [col $c]
-        rect $layer [expr {$x-34}] [expr {[lindex $ys 0]-50}] [expr {$x+34}] [expr {[lindex $ys end]+50}]
-        foreach y $ys { stack $x $y $layer }
-    }
-
     link metal4 31 rstb {F ES AP}
     link metal3 75 s0 {ES E}
     link metal3 75 p0 {A AP}
@@ -871,8 +883,8 @@ if {[catch {
     }
     foreach bit {0 1 2 3 4} { link metal4 [expr {53 + 3 * $bit}] o${bit}_b {M2 ES G} }
 
-    # Each flop input crosses the start line on its way down, so a grounded copy of it
-    # crosses the stop line at the mirrored place.
+    # Each flop input crosses the start line on its way down, so a copy of it tied to the
+    # supply crosses the stop line at the mirrored place.
     set ymirror [expr {$rail(C,lo) + $rail(C,up)}]
     foreach k [concat cal $CELLS] {
         if {$k eq "cal"} { set c $WCAL; set net w_cal } else { set c [expr {[base $k] + 3}]; set net w$k }
@@ -888,18 +900,6 @@ if {[catch {
     }
 
     # PORTS
-    proc port_label {name index r {layer metal1}} {
-        global trk rail
-        if {$name eq "vdd"} { set y $rail(F,up); set x [col -9] } elseif {$name eq "vss"} { set y $rail(F,lo); set x [col -12] } else {
-            set y $trk($r,$name)
-            set x [expr {[col $::firstcol($r,$name)]}]
-        }
-        box values [expr {$x-20}] [expr {$y-20}] [expr {$x+20}] [expr {$y+20}]
-        paint $layer
-        label $name c $layer
-        if {$index > 0} { port make $index }
-    }
-
     set index 0
     foreach name {start stop clk_rt} r {ES AP F} { port_label $name [incr index] $r }
     for {set k 0} {$k < 8} {incr k} {
@@ -911,7 +911,7 @@ if {[catch {
     port_label vdd [incr index] F
     port_label vss [incr index] F
 
-    # probed by the testbench
+    # nets probed by the testbench
     port_label s_arm 0 ES
     port_label p_arm 0 AP
     foreach tap [concat ac [lmap k $CELLS {set k a$k}]] {

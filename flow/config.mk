@@ -1,0 +1,32 @@
+export DESIGN_NAME = mdll_ctrl
+export PLATFORM    = sky130hd
+
+export VERILOG_FILES = $(sort $(wildcard $(GEMLINE_ROOT)/rtl/*.sv))
+export SDC_FILE      = $(GEMLINE_ROOT)/flow/mdll_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+export ADDER_MAP_FILE =
+export VERILOG_DEFINES = -D SKY130_CELLS
+
+# CORNERS
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.05
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.5
+
+# REPAIR EFFORT
+# The TDC code's paths can't close in this RTL, and the repair spends most of
+# its time on them, so the floorplan's repair and the last gasp are skipped.
+export REMOVE_ABC_BUFFERS = 1
+export SKIP_LAST_GASP     = 1
+export TNS_END_PERCENT    = 100
+
+# TIMING REPAIR AFTER THE TREE
+export GEMLINE_SDC = $(SDC_FILE)
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(GEMLINE_ROOT)/flow/post_cts.tcl

@@ -1,0 +1,150 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import flow  # noqa: E402
+from spice_run import BenchError  # noqa: E402
+
+DRC_REPORT = """\
+violation type: Short
+    srcs: net812 net813
+    congestion information: 
+    bbox = ( 101.2, 40.5 ) - ( 101.4, 40.7 ) on Layer met1
+violation type: EOL spacing
+    srcs: net5 PIN/VPWR
+    bbox = ( 20.1, 3.3 ) - ( 20.3, 3.6 ) on Layer li1
+"""
+
+ANTENNA_REPORT = """\
+[INFO ANT-0002] Found 3 net violations.
+[INFO ANT-0001] Found 5 pin violations.
+"""
+
+TIMING_REPORT = """\
+worst slack ...
+setup_slack_ns = -0.2500
+hold_slack_ns = 0.0420
+"""
+
+POWER_REPORT = """\
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             1.00e-04   2.00e-05   1.00e-09   1.20e-04  60.0%
+Combinational          3.00e-05   5.00e-05   1.00e-09   8.00e-05  40.0%
+----------------------------------------------------------------
+Total                  1.30e-04   7.00e-05   2.00e-09   2.00e-04 100.0%
+                          65.0%      35.0%       0.0%
+"""
+
+VCD = """\
+$timescale 1ps $end
+$scope module logic_harness $end
+$var reg 1 ! ref_clk $end
+$scope module dut $end
+$var wire 1 " clk_ref $end
+$var wire 2 # code [1:0] $end
+$scope module filter $end
+$var reg 3 $ acc [2:0] $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+0!
+0"
+b00 #
+b000 $
+#500
+1"
+b01 #
+b100 $
+#1000
+0"
+b10 #
+#2000
+"""
+
+
+# DRC
+def test_drc_counts_each_violation():
+    assert flow.parse_drc_report(DRC_REPORT) == 2
+
+
+def test_drc_empty_report_is_clean():
+    assert flow.parse_drc_report("") == 0
+
+
+def test_drc_missing_or_garbled_fails():
+    with pytest.raises(BenchError):
+        flow.parse_drc_report(None)
+    with pytest.raises(BenchError):
+        flow.parse_drc_report("%%% truncated @@@\nviolation type: Short\n")
+
+
+# ANTENNAS
+def test_antennas_add_nets_and_pins():
+    assert flow.parse_antennas(ANTENNA_REPORT) == 8
+
+
+def test_antennas_need_both_summaries():
+    with pytest.raises(BenchError):
+        flow.parse_antennas("[INFO ANT-0002] Found 3 net violations.\n")
+    with pytest.raises(BenchError):
+        flow.parse_antennas(None)
+
+
+# SLACK
+def test_slack_lines_read_with_sign():
+    values = flow.parse_figures(TIMING_REPORT, ["setup_slack_ns", "hold_slack_ns"])
+    assert values == {"setup_slack_ns": -0.25, "hold_slack_ns": 0.042}
+
+
+def test_slack_missing_garbled_or_twice_fails():
+    with pytest.raises(BenchError):
+        flow.parse_figures("hold_slack_ns = 0.1\n", ["setup_slack_ns"])
+    with pytest.raises(BenchError):
+        flow.parse_figures("setup_slack_ns = INF\n", ["setup_slack_ns"])
+    with pytest.raises(BenchError):
+        flow.parse_figures("setup_slack_ns = 1\nsetup_slack_ns = 2\n", ["setup_slack_ns"])
+    with pytest.raises(BenchError):
+        flow.parse_figures(None, ["setup_slack_ns"])
+
+
+# POWER
+def test_power_total_in_milliwatts():
+    assert flow.parse_power(POWER_REPORT) == pytest.approx(0.2)
+
+
+def test_power_garbled_or_missing_fails():
+    with pytest.raises(BenchError):
+        flow.parse_power(POWER_REPORT.replace("2.00e-04", "-nan"))
+    with pytest.raises(BenchError):
+        flow.parse_power(POWER_REPORT.replace("2.00e-04 100.0%", "9.00e-04 100.0%"))
+    with pytest.raises(BenchError):
+        flow.parse_power(POWER_REPORT.replace("Total", "Totl"))
+    with pytest.raises(BenchError):
+        flow.parse_power(None)
+
+
+# VCD ACTIVITY
+def test_vcd_density_and_duty():
+    activity = flow.vcd_activity(VCD, "logic_harness.dut")
+    seconds = 2000e-12
+    density, duty = activity["clk_ref"]
+    assert density == pytest.approx(2 / seconds)
+    assert duty == pytest.approx(0.25)
+    assert activity["code[0]"] == (pytest.approx(2 / seconds), pytest.approx(0.25))
+    assert activity["code[1]"] == (pytest.approx(1 / seconds), pytest.approx(0.5))
+    assert activity["filter.acc[2]"] == (pytest.approx(1 / seconds), pytest.approx(0.75))
+    assert activity["filter.acc[0]"] == (0.0, 0.0)
+    assert "ref_clk" not in activity
+
+
+def test_vcd_without_scope_or_time_fails():
+    with pytest.raises(BenchError):
+        flow.vcd_activity(VCD, "logic_harness.nothing")
+    with pytest.raises(BenchError):
+        flow.vcd_activity(VCD.split("#500")[0].replace("#0\n", ""), "logic_harness.dut")

@@ -535,10 +535,10 @@ set straps(vss) -12
 set straps(vdd) -9
 
 set CELLS {7 6 5 4 3 2 1 0}
-set AC 74                        ;# base column of the calibration tap
-set WCAL 71                      ;# its flop input, left of the tap to leave room for the flop
-proc base {k} { return [expr {101 + (7 - $k) * 32}] }
-set END 357
+set AC 58                        ;# base column of the calibration tap
+set WCAL 49                      ;# its flop input, left of the tap to leave room for the flop
+proc base {k} { return [expr {80 + (7 - $k) * 32}] }
+set END 336
 
 # HALF-ROW HELPERS
 set hn lo                        ;# half of the current row that holds the NMOS
@@ -793,11 +793,11 @@ if {[catch {
     set row(pad) 180
     bus ck lo 170
     bus ckb up 170
-    inv 47 clk_rt ckb 0.84 1.68
-    inv 50 ckb ck 0.84 1.68
-    inv 53 ck r1 0.42 0.84
-    inv 56 r1 r2 0.42 0.84
-    inv 59 r2 rstb 0.84 1.68
+    inv 33 clk_rt ckb 0.84 1.68
+    inv 36 ckb ck 0.84 1.68
+    inv 39 ck r1 0.42 0.84
+    inv 42 r1 r2 0.42 0.84
+    inv 45 r2 rstb 0.84 1.68
     landing 31 rstb
     flop [expr {$WCAL + 1}] fc w_cal q_cal
     foreach k $CELLS { flop [expr {[base $k] + 4}] f$k w$k q$k }

@@ -105,8 +105,8 @@ class Measurement:
 
 # RING DECKS
 
-def ring_deck(env, title, control, probe=None, extra=()):
-    text = ring.deck(env, title, ring.static_band_pins(), control)
+def ring_deck(env, title, control, probe=None, extra=(), klu=True):
+    text = ring.deck(env, title, ring.static_band_pins(), control, klu)
     if probe is not None:
         old = " vdd 0 ring_osc\n"
         if old not in text:
@@ -470,7 +470,7 @@ def forced_noise(env, folder, rate, band, dac, probe, voltages):
             lines.append(f"wrdata {work}/{name} noise{plot}.onoise_spectrum")
             files[node, index] = work / name
             plot += 2
-    simulate(work, f"noise{rate}", ring_deck(env, f"forced ring nodes at {rate} MHz", lines, probe, extra))
+    simulate(work, f"noise{rate}", ring_deck(env, f"forced ring nodes at {rate} MHz", lines, probe, extra, klu=False))
     found = {}
     for key, path in files.items():
         rows = read_columns(path, 2)
@@ -504,7 +504,7 @@ def control_noise(env, folder, rate, band, dac, probe):
         lines += ["reset", "op", f"wrdata {work}/op_{code}.txt v(iring) v(vpb)"]
         levels[code] = work / f"op_{code}.txt"
     simulate(work, f"control{rate}", ring_deck(env, f"mirror gate noise at {rate} MHz", lines, probe,
-                                                    NOISE_INPUT))
+                                                    NOISE_INPUT, klu=False))
     low, high = (read_columns(levels[code], 4, 1)[0] for code in sorted(levels))
     span = max(levels) - min(levels)
     per_code = ((high[1] - low[1]) / span, (high[3] - low[3]) / span)

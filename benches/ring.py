@@ -3,6 +3,7 @@ import functools
 import pathlib
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -13,7 +14,7 @@ from spice_run import BenchError, environment, run  # noqa: E402
 BANDS = range(64)
 CODES = (0, 63)
 GROUP = 16                       # bands stepped in one transient
-SETTLE_CYCLES = 2                # after a band switch
+SETTLE_CYCLES = 1                # after a band switch
 MEASURE_CYCLES = 6
 SEGMENT_MARGIN = 1.2             # on the predicted period
 STEPS_PER_CYCLE = 50
@@ -25,6 +26,7 @@ STEP_AFTER = 25                  # cycles, so that the bias has settled from the
 END_CODES = (0, 4, 59, 63)       # ps a code at both DAC ends
 SKEW_BANDS = (0, 63)
 SKEW_CODE = 32
+DUTY_PERIODS = 16
 
 # first-stage devices of outbuf and div_sel on each ring output: name, net, PMOS and NMOS width (um)
 LOADS = (
@@ -43,8 +45,10 @@ def bits(value):
 
 # DECK
 
-def deck(env, title, band_pins, control):
-    """A deck of bias, dac6 and ring_osc with their loads; band_pins gives the band drivers' sources."""
+def deck(env, title, band_pins, control, klu=True):
+    """A deck of bias, dac6 and ring_osc with their loads; band_pins gives the band drivers' sources.
+    KLU gives the same waves as the default solver in less time, but breaks .noise, so a deck
+    with a noise analysis passes klu=False."""
     lines = [
         f"* {title}",
         f".include {env['header']}",
@@ -97,6 +101,10 @@ def deck(env, title, band_pins, control):
         "* Start from a defined ring state so that no run sits at the metastable point",
         ".ic v(out)=0 v(ring_in)={supply}",
         "",
+    ]
+    if klu:
+        lines.append(".option klu")
+    lines += [
         ".control",
         "set num_threads=1",
         "option method=trap",
@@ -264,13 +272,15 @@ def detail_session(env, folder, corners, band):
     base = {**band_params(band), "supply": env["vdd"], "sel_pin": 0, "ref_on": 0, "step_at": 1}
     fine = DETAIL_STEPS_PER_CYCLE
 
-    for code in END_CODES + STEP_CODES:
+    # the supply run at the corner's own supply is the code-32 run, so it serves the duty cycle
+    codes = END_CODES if duty_run(env) else END_CODES + STEP_CODES[:1]
+    for code in codes:
         period = interpolated_period(corners, band, code)
-        session.run(f"code_{code}", {**base, **code_params(code)}, 16 * period, period / fine, ["v(out)"])
+        session.run(f"code_{code}", {**base, **code_params(code)}, DUTY_PERIODS * period, period / fine, ["v(out)"])
 
     period = interpolated_period(corners, band, 32)
     for supply in SUPPLIES:
-        session.run(f"supply_{supply:.2f}", {**base, **code_params(32), "supply": supply}, 16 * period * 1.1,
+        session.run(f"supply_{supply:.2f}", {**base, **code_params(32), "supply": supply}, DUTY_PERIODS * period * 1.1,
                     period / fine, ["v(out)", "i(Vdd)"])
 
     step_at = STEP_AFTER * period
@@ -285,6 +295,25 @@ def detail_session(env, folder, corners, band):
         session.run(f"inject_{skew_band}", params, 14 * period, period / fine, ["v(out)", "v(xring.refs)"])
     run(folder, "ring_detail", deck(env, "ring_osc at the band nearest 625 MHz, and the mux skew",
                                     static_band_pins(), session.lines))
+
+
+def duty_run(env):
+    """The supply run at the corner's own supply, or None when the corner's supply is not among them."""
+    for volts in SUPPLIES:
+        if abs(volts - env["vdd"]) < 1e-6:
+            return f"supply_{volts:.2f}"
+    return None
+
+
+def duty(folder, name, level, period):
+    """Mean duty cycle of out over the first DUTY_PERIODS periods, leaving out the first three cycles."""
+    names = ("out", "i(Vdd)") if name.startswith("supply_") else ("out",)
+    time, out = wave(folder, name, names)["out"]
+    inside = time <= DUTY_PERIODS * period * (1 + 1e-9)
+    cycles = measure.duty_cycles(time[inside], out[inside], level)[3:]
+    if len(cycles) < 6:
+        raise BenchError(f"{name}: only {len(cycles)} duty cycles after the first three")
+    return float(np.mean(cycles))
 
 
 def settling(folder, level, step_at):
@@ -369,8 +398,11 @@ def main():
     band = min(BANDS, key=lambda b: abs(centre[b] - TARGET))
     plan = sweep_plan(corners)
 
-    sweep_session(env, folder, corners, plan)
-    detail_session(env, folder, corners, band)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(sweep_session, env, folder, corners, plan),
+                pool.submit(detail_session, env, folder, corners, band)]
+        for job in jobs:
+            job.result()
 
     table = sweep_table(env, folder, corners, plan)
     with open(folder / "ring_table.csv", "w") as handle:
@@ -378,7 +410,7 @@ def main():
         for b in BANDS:
             handle.write(f"{b},{table[b, 0] / 1e6:.3f},{table[b, 63] / 1e6:.3f}\n")
 
-    periods = {code: mean_period(folder, f"code_{code}", level) for code in END_CODES + STEP_CODES}
+    periods = {code: mean_period(folder, f"code_{code}", level) for code in END_CODES}
     supply = {}
     for volts in SUPPLIES:
         data = wave(folder, f"supply_{volts:.2f}", ("out", "i(Vdd)"))
@@ -392,8 +424,7 @@ def main():
     shift = max(abs(supply[v]["freq"] / nominal["freq"] - 1) for v in SUPPLIES) * 100
     edges = nominal["edges"]
     power = measure.supply_power(nominal["time"], nominal["current"], 1.8, edges[0], edges[-1])
-    time, out = wave(folder, f"code_{STEP_CODES[0]}")["out"]
-    duty = measure.duty_cycles(time, out, level)[3:]
+    duty_pct = duty(folder, duty_run(env) or f"code_{STEP_CODES[0]}", level, interpolated_period(corners, band, 32))
     settle = settling(folder, level, STEP_AFTER * interpolated_period(corners, band, 32))
     skews = {b: mux_skew(folder, level, b) for b in SKEW_BANDS}
     steps = [table[b + 1, code] / table[b, code] - 1 for b in BANDS[:-1] for code in CODES]
@@ -418,7 +449,7 @@ def main():
     print(f"supply_shift_pct = {shift:.2f}")
     print(f"dac_settle_ns = {settle * 1e9:.3f}")
     print(f"mux_skew_ps = {max(abs(s) for s in skews.values()) * 1e12:.2f}")
-    print(f"duty_pct = {float(np.mean(duty)):.2f}")
+    print(f"duty_pct = {duty_pct:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"f_detail_mhz = {nominal['freq'] / 1e6:.2f}")
 

@@ -1,4 +1,5 @@
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gemline.toml
 PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)

@@ -22,8 +22,16 @@ We made three attempts, each judged by the tdc bench at tt on the extracted TDC:
   same layout takes 0.987 ns and passes.
 
 At ss_hot the bench still fails, with no restored edge at arbiter a0 inside its frame (tdc
-bench, nominal, extracted TDC, commit bb3a3f9), and our transient puts the stop line's last
-restored edge 1.396 ns after the start pin at trim code 8, against 0.998 ns for the
-schematic. Most of what remains is the wire that any placement of a 14 um cell needs, plus
-the coupling of each gate to its own contacts, so we see no layout that recovers 0.25 ns.
-The margin has to come from the circuit (stronger line inverters) or from a later clk_rt.
+bench, nominal, extracted TDC, commits bb3a3f9 and 1b65c99), and our transient puts the stop
+line's last restored edge 1.396 ns after the start pin at trim code 8, against 0.998 ns for
+the schematic. At tt the margin is thin too: one of the ten mismatch samples reads q4
+between the rails (commit 4ed902c).
+
+Two later changes were measured with `signoff extract` alone. Short contacts on the
+varactors took 0.2 fF off each line node, and moving the calibration tap into the free
+columns took 0.5 fF off s0, a gain of about 2 ps. Taking the trim bank off a line node's
+gate removes 1.8 fF and the restoring stage 0.8 fF, so about 5.7 fF belongs to the line
+inverter's own drain, the next gate and the 14 um track between them. At about 2.7 ps a
+femtofarad for each cell, even a denser hand-drawn cell that halved this wiring would win
+back under 0.1 ns of the 0.25 ns needed at ss_hot. The margin has to come from the circuit
+(stronger line inverters) or from a later clk_rt.

@@ -310,7 +310,7 @@ proc row_build {ylower} {
                 # A varactor, whose source and drain are one net, gets short contacts at
                 # the middle of its diffusion, to keep metal away from the line on its gate.
                 set cov [expr {$left eq $right ? 20 : 100}]
-                # Transistors hug the channel, so their stubs stay short; supply pads
+                # Transistors hug the channel, so their stubs stay short, and supply pads
                 # reach across to the rails instead.
                 if {$half eq "lo"} {
                     set db [expr {$lotop - [padgap $k] - 64 - $W}]

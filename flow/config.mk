@@ -12,19 +12,21 @@ LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN  = 0.1
+export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.05
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.5
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.6
 
 # REPAIR EFFORT
-# The TDC code's paths can't close in this RTL, and the repair spends most of
-# its time on them, so the floorplan's repair and the last gasp are skipped.
-export REMOVE_ABC_BUFFERS = 1
-export SKIP_LAST_GASP     = 1
-export TNS_END_PERCENT    = 100
+# The TDC code's paths can't close in this RTL, and the repair spent most of
+# its time on them, so timing is repaired once, after the tree. The hold
+# margin covers the step from placement to route parasitics.
+export REMOVE_ABC_BUFFERS     = 1
+export SKIP_LAST_GASP         = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export TNS_END_PERCENT        = 100
 
 # TIMING REPAIR AFTER THE TREE
 export GEMLINE_SDC = $(SDC_FILE)

@@ -26,7 +26,7 @@ set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks div_clk]
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks clk_ref]
 
 # TDC CODE
-# The TDC's retiming flop launches tdc_q and tdc_cal on clk_rt, 1.2 ns at least and 3.2 ns at most ahead of clk_ref at this block's pin, so the delays count from the clk_ref port with the flop's 0.8 ns clock-to-q.
+# The TDC's retiming flop launches tdc_q and tdc_cal on clk_rt, 1.2 to 3.2 ns ahead of clk_ref at this pin (divsel bench, schematic), so the delays count from the clk_ref port with the flop's 0.8 ns clock-to-q (tdc bench, schematic).
 set tdc_inputs [get_ports {tdc_q[*] tdc_cal}]
 set_input_delay -clock clk_ref -max [expr {$period - 1.2 + 0.8}] $tdc_inputs
 set_input_delay -clock clk_ref -min [expr {$period - 3.2}] $tdc_inputs

@@ -1,0 +1,111 @@
+# mdll_ctrl in the stock OpenROAD flow
+
+flow/run.sh runs the kit's stock OpenROAD flow (sky130hd) on mdll_ctrl out of
+tree, with every result under build/flow/. Yosys reads the RTL through
+read_slang with SKY130_CELLS defined, so the four clock gates become the kit's
+sky130_fd_sc_hd__dlclkp_1. The flow repairs against two Liberty corners at
+once:
+
+| Corner | Liberty | Used for |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | repair, setup_slow and hold_slow |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | repair, setup_fast and hold_fast |
+| typical | sky130_fd_sc_hd__tt_025C_1v80 | synthesis, power_mw |
+
+The kit has no view at 1.71 V and 125 C, so the slow corner takes the 1.60 V,
+100 C view, which is slower than ss_hot.
+
+## Settings
+
+- `ADDER_MAP_FILE` is empty, so ABC builds the adders from gates. The kit's
+  full adder takes about 1 ns at the slow corner, and the mapped ripple chains
+  were the slowest way through the filter (see flow-tdc-code-path.md).
+- `SKIP_CTS_REPAIR_TIMING` is set and flow/post_cts.tcl reads the SDC again
+  once the tree is built, then repairs and legalises. The register port's
+  budgets are counted from the mean clock arrival at the registers, which
+  only exists after the tree.
+- The floorplan's repair, the last gasp and the repair after global routing
+  are skipped, and `HOLD_SLACK_MARGIN` is 0.15 ns to cover the step from
+  placement to route parasitics. See flow-cpu.md for what they cost.
+- `CORE_UTILIZATION` 40 and `PLACE_DENSITY` 0.6. At 30 and 0.5 the detailed
+  router needed more time, not less.
+
+## Constraints
+
+The SDC (flow/mdll_ctrl.sdc) is the one that the flow bench times with.
+
+| Item | Constraint | Reference |
+|---|---|---|
+| clk_ref, div_clk | 12.8 ns clocks on their ports | |
+| uncertainty | 0.1 ns setup, 0.05 ns hold | |
+| derate | 0.95 early, 1.05 late, cells and nets | |
+| tdc_q, tdc_cal | input delay 12.4 ns max, 9.6 ns min | clk_ref at the pin |
+| band, dac, trim, ofs, inj_en, cal_tie | output delay 8.8 ns max, 0 min | clk_ref at the pin |
+| rst_n, rate_sel, reg_addr, reg_wdata, reg_we | input delay 4.0 ns max, 0 min | mean arrival of clk_ref |
+| reg_rdata, locked, cal_fail | output delay 4.0 ns max, 0 min | mean arrival of clk_ref |
+| ref_lost | output delay 4.0 ns max, 0 min | mean arrival of div_clk |
+| clk_ref to div_clk and back | max delay 12.8 ns without clock latency, no hold check | |
+
+clk_rt gets no clock, because it clocks no register in mdll_ctrl. The TDC's
+retiming flop launches tdc_q on it outside the block, and clk_ref follows it
+by 1.2 ns at least and 3.2 ns at most (divsel bench, schematic, tt, ss_hot
+and ff_cold). With the flop's 0.8 ns clock-to-q the code arrives 0.4 ns
+before clk_ref at the pin, hence 12.4 ns. The analog codes and enables count
+from clk_ref at the pin as well, because the loop's latency runs from there,
+and they must be out within 4 ns, the first third of the frame.
+
+Every crossing between clk_ref and div_clk passes a two-stage synchroniser,
+a Gray count, or the frequency counter's count, which clk_ref reads only
+after its window has closed and the div_clk side has stopped.
+
+## Bench
+
+benches/flow.py runs flow/run.sh from scratch and then reads the final
+layout (6_final.odb) in its own OpenROAD sessions:
+
+- violations is the count of the detailed router's final DRC report plus the
+  net and pin violations of check_antennas.
+- Each corner is timed alone, with its Liberty only, parasitics extracted
+  again with the platform's OpenRCX rules, and the committed SDC.
+- power_mw is read at the typical corner. The switching activity comes from
+  a VCD of the logic bench's preset_entry case (preset entry, lock and
+  track, 244 frames), annotated on the inputs and on every register output
+  whose name matches a signal in the VCD. When the VCD can't be had, every
+  input toggles 0.1 times a cycle, and the bench says which it used.
+
+A missing or unreadable report stops the bench with an error.
+
+## Results
+
+| Figure | Second run | Third run |
+|---|---|---|
+| violations | 0 | 0 |
+| setup_slack_slow_ns | -8.103 | -8.365 |
+| hold_slack_slow_ns | 0.370 | 0.429 |
+| setup_slack_fast_ns | -2.247 | -2.247 |
+| hold_slack_fast_ns | 0.076 | 0.111 |
+| power_mw | 1.795 | 1.732 |
+| worst setup not from the TDC, slow (ns) | -0.782 | -0.798 |
+| worst setup not from the TDC, fast (ns) | 2.350 | 2.441 |
+| flow CPU (minutes) | 42.9 | 34.2 |
+| flow wall time (minutes) | 24.1 | 19.5 |
+
+The second run was the flow bench run directly. The third is the committed
+flow through `signoff sim` with the bench entry of the scratch configuration
+build/scratch/flow/flow.toml. Both are on the committed RTL (logic flow,
+layout). The setup rows fail on the TDC code's paths
+(flow-tdc-code-path.md).
+
+The rest miss only at the slow corner, by less than 1 ns. On the third run's
+layout, without the TDC's paths:
+
+| Path | Slack at slow (ns) |
+|---|---|
+| rate_sel through the step calibration's weighting (hits times 25 or 125) into calibration.too_wide | -0.73 |
+| calibration.current_cell through the same weighting and compare into calibration.fail | -0.42 |
+| the state register through the DAC's select to dac[4], against the 4 ns budget | -0.34 |
+
+The weighting and its compare are ripple chains of 9 to 10 majority gates at
+about 0.66 ns each. They serve only the step calibration, which reads a
+cell's count once per pass, so a register after the product costs one cycle
+per cell. We have passed that on as a request for the RTL.

@@ -116,12 +116,12 @@ def vcd_activity(text, scope):
                 below = path[len(scope) + 1:]
                 name = (below + "." if below else "") + words[4]
                 width = int(words[2])
-                low = 0
-                if len(words) > 6 and re.fullmatch(r"\[(\d+)(:(\d+))?\]", words[5]):
-                    bounds = re.fullmatch(r"\[(\d+)(?::(\d+))?\]", words[5])
-                    low = int(bounds[2]) if bounds[2] is not None else int(bounds[1])
-                bits = [name] if width == 1 and low == 0 and len(words) <= 6 else \
-                    [f"{name}[{low + index}]" for index in range(width)]
+                bounds = re.fullmatch(r"\[(\d+)(?::(\d+))?\]", words[5]) if len(words) > 6 else None
+                if bounds:
+                    low = int(bounds[2] if bounds[2] is not None else bounds[1])
+                    bits = [f"{name}[{low + index}]" for index in range(width)]
+                else:
+                    bits = [name] if width == 1 else [f"{name}[{index}]" for index in range(width)]
                 ids.setdefault(words[3], []).append(bits)
         elif words[0] == "$enddefinitions":
             break
@@ -255,11 +255,12 @@ report_checks -path_delay min -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 set tdc [get_ports {{tdc_q[*] tdc_cal}}]
 proc worst {{side args}} {{
-    set worst 1.0
+    set slacks {{}}
     foreach end [find_timing_paths -path_delay $side -group_path_count 1 {{*}}$args] {{
-        set worst [expr {{min($worst, [$end slack])}}]
+        lappend slacks [$end slack]
     }}
-    return [format %.4f [expr {{$worst * 1e9}}]]
+    if {{![llength $slacks]}} {{ return "none" }}
+    return [format %.4f [sta::time_sta_ui [tcl::mathfunc::min {{*}}$slacks]]]
 }}
 puts "setup_slack_ns = [worst max]"
 puts "hold_slack_ns = [worst min]"

@@ -101,11 +101,11 @@ layout, without the TDC's paths:
 
 | Path | Slack at slow (ns) |
 |---|---|
-| rate_sel through the step calibration's weighting (hits times 25 or 125) into calibration.too_wide | -0.73 |
-| calibration.current_cell through the same weighting and compare into calibration.fail | -0.42 |
+| rate_sel through the step calibration's weighting (hits times 25 or 125) into calibration.fail and calibration.too_wide | -0.80 |
+| calibration.current_cell through the same weighting and compare into calibration.fail, with rate_sel held | -0.42 |
 | the state register through the DAC's select to dac[4], against the 4 ns budget | -0.34 |
 
 The weighting and its compare are ripple chains of 9 to 10 majority gates at
-about 0.66 ns each. They serve only the step calibration, which reads a
-cell's count once per pass, so a register after the product costs one cycle
-per cell. We have passed that on as a request for the RTL.
+about 0.66 ns each. They serve only the step calibration's decide phase,
+which judges one cell a cycle, so a register after the product costs one
+more cycle a pass. We have passed that on as a request for the RTL.

@@ -26,10 +26,10 @@ STIPPLE = {(64, 20): 1, (65, 20): 0, (66, 20): 0, (71, 20): 1, (89, 44): 1}  # K
 
 
 def commit():
-    """Short hash of HEAD, marked when the layout script differs from it."""
+    """Short hash of the last commit of the layout script, marked when the script differs from it."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
+        head = subprocess.run(["git", "log", "-1", "--format=%h", "--", "layout/vernier_tdc.tcl"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
         dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "layout/vernier_tdc.tcl"], cwd=ROOT)
     except (OSError, subprocess.CalledProcessError):
         return "unknown"

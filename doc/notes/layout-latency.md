@@ -34,4 +34,7 @@ gate removes 1.8 fF and the restoring stage 0.8 fF, so about 5.7 fF belongs to t
 inverter's own drain, the next gate and the 14 um track between them. At about 2.7 ps a
 femtofarad for each cell, even a denser hand-drawn cell that halved this wiring would win
 back under 0.1 ns of the 0.25 ns needed at ss_hot. The margin has to come from the circuit
-(stronger line inverters) or from a later clk_rt.
+or from a later clk_rt. As a pointer for the circuit, widening the 32 line inverters of the
+extracted netlist (commit bb3a3f9) by 1.5 and by 2 times in our ss_hot transient moves the
+stop line's last restored edge from 1.396 ns to 1.177 and 1.075 ns after the start pin. The
+steps and the trim bank's reach would shrink with the stage delay, and were not simulated.

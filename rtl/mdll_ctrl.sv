@@ -40,7 +40,9 @@ module mdll_ctrl #(
     logic               entering;         // holds the engines at their start for one cycle
     logic               full_cal;         // the next band search goes on to calibration
     logic               inj_armed;
-    logic signed [3:0]  code;
+    logic signed [3:0]  code;                // this frame's code, for the benches' traces
+    logic signed [3:0]  code_held;           // the code a frame later
+    logic [8:0]         word_held;
     logic [3:0]         dac_frac;
     logic [5:0]         filter_dac;
     logic               loop_on;
@@ -253,8 +255,8 @@ module mdll_ctrl #(
         .run_step    (state == S_STEP && !entering),
         .run_offset  (state == S_OFFSET && !entering),
         .band_count  (band_count),
-        .code        (code),
-        .tdc_cal     (tdc_cal),
+        .code        (code_held),
+        .tdc_cal     (word_held[8]),
         .count_start (cal_count_start),
         .count_done  (count_done),
         .count       (count),
@@ -277,6 +279,20 @@ module mdll_ctrl #(
         .code  (code)
     );
 
+    // Only the filter must act within the frame. The code's other readers
+    // take it from a register at the pins, a frame later.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            word_held <= 9'h00F;
+        else
+            word_held <= {tdc_cal, tdc_q};
+    end
+
+    tdc_code decode_held (
+        .tdc_q (word_held[7:0]),
+        .code  (code_held)
+    );
+
     loop_filter filter (
         .clk         (clk_ref),
         .rst_n       (rst_n),
@@ -286,7 +302,7 @@ module mdll_ctrl #(
         .shift       (shift && state == S_TRACK),
         .shift_codes (shift_codes),
         .ki          (ki),
-        .code        (code),
+        .tdc_q       (tdc_q),
         .dac         (filter_dac),
         .frac        (dac_frac)
     );
@@ -296,7 +312,7 @@ module mdll_ctrl #(
         .clk    (clk_ref),
         .rst_n  (rst_n),
         .enable (loop_on && !filter_load),
-        .code   (code),
+        .code   (code_held),
         .locked (lock_flag)
     );
 
@@ -306,7 +322,7 @@ module mdll_ctrl #(
         .enable      (state == S_TRACK && !takeover),
         .dac         (filter_dac),
         .band        (band),
-        .code        (code),
+        .code        (code_held),
         .step_load   (search_done && state == S_BAND),
         .step_init   (search_step),
         .band_up     (band_up),

@@ -218,7 +218,7 @@ def test_leaves_rail_without_windup(tmp_path):
 
 
 def test_sign_error_is_caught(tmp_path):
-    rtl = mutate(tmp_path, "loop_filter.sv", "+ step;", "- step;")
+    rtl = mutate(tmp_path, "loop_filter.sv", "(c - 4) * $signed", "(4 - c) * $signed")
     ops = preset(ki=4, dac=20) + frames(8, 12)
     edges, _ = run_script(tmp_path / "bench", ops, rtl)
     with pytest.raises(AssertionError):
@@ -245,17 +245,18 @@ def test_codes_of_one_lock(tmp_path):
     assert locked == [0] * 31 + [1]
 
 
+# The detector reads each code from the pins' register, a frame after the filter.
 def test_code_of_two_restarts_the_count(tmp_path):
-    ops = preset(ki=4, dac=32) + frames(4, 20) + frames(6, 1) + frames(4, 32)
+    ops = preset(ki=4, dac=32) + frames(4, 20) + frames(6, 1) + frames(4, 33)
     locked = [edge["locked"] for edge in after_preset(ops, run_script(tmp_path, ops)[0])]
-    assert locked[:52] == [0] * 52
-    assert locked[52] == 1
+    assert locked[:53] == [0] * 53
+    assert locked[53] == 1
 
 
 def test_code_of_minus_two_drops_lock(tmp_path):
     ops = preset(ki=4, dac=32) + frames(4, 32) + frames(2, 1) + frames(4, 2)
     locked = [edge["locked"] for edge in after_preset(ops, run_script(tmp_path, ops)[0])]
-    assert locked[31:] == [1, 0, 0, 0]
+    assert locked[31:] == [1, 1, 0, 0]
 
 
 def test_lock_waits_for_preset(tmp_path):

@@ -32,6 +32,7 @@ STEP_LOCK = 10e-12
 PROBE_FROM = 8e-9                     # a new code settles in the ring within 3 ns, so the period has by then
 PROBE_CYCLES = 3
 PROBE_SLOWEST = 7.5e-9                # longest period that a probe leaves room for (band 0 at ss_hot runs near 200 MHz)
+END_RATIO = 3.5                       # band 0 over band 63 in period at DAC 32, at most; 2.3 to 2.8 is seen
 STEP = 20e-12
 END_FRAMES = 3                        # REF frames in each band-end run, the first one arms
 END_SETTLE = 12e-9                    # free-running time before inj_en rises in a band-end run
@@ -80,8 +81,9 @@ def constant(vdd, high):
 
 
 def deck_head(env, title):
+    # KLU gives the default solver's waves in less time; no deck here runs .noise, which KLU breaks
     return [f"* {title}", f".include {env['header']}", f".include {env['cells']}", f".include {env['netlist']}",
-            f"Vdd vdd 0 {env['vdd']}"]
+            f"Vdd vdd 0 {env['vdd']}", ".option klu"]
 
 
 def code_bits(vdd, prefix, codes, switch=None):
@@ -181,11 +183,18 @@ def search_deck(env):
               f"set half = {vdd / 2}"]
 
     def probe(band, dac, period=PROBE_SLOWEST):
-        stop = stop_time(PROBE_FROM + (PROBE_CYCLES + 1.5) * period, STEP)
+        if isinstance(period, str):
+            # a bound known only to the running search, on the grid as stop_time() puts it
+            length = f"{PROBE_FROM:.4g} + {PROBE_CYCLES + 1.5}*({period})"
+            stop = keep("tend", f"(floor(({length})/{STEP:.3g} + 0.5) + 0.5)*{STEP:.3g}")
+            tran = f"tran {STEP:.3g} $tend"
+        else:
+            stop = []
+            tran = f"tran {STEP:.3g} {stop_time(PROBE_FROM + (PROBE_CYCLES + 1.5) * period, STEP):.4g}"
         return [
             *keep("band", band), *keep("dac", dac),
             *code_lines("band", "band", vdd), *code_lines("dac", "dac", vdd),
-            f"tran {STEP:.3g} {stop:.4g}",
+            *stop, tran,
             "let ta = -1", "let tb = -1",
             f"meas tran ta when v(ring_outS)=$half rise=1 from={PROBE_FROM:.4g}",
             f"meas tran tb when v(ring_outS)=$half rise={1 + PROBE_CYCLES} from={PROBE_FROM:.4g}",
@@ -197,8 +206,10 @@ def search_deck(env):
             "echo PROBE band $band dac $dac period $per",
         ]
 
-    lines += ["* ENDS OF THE BAND RANGE", *probe(0, 32), "set p0 = $per", "echo END 0 period $per",
-              *probe(63, 32, 1.5e-9), "set p63 = $per", "echo END 63 period $per"]
+    # band 63 first, so that its period bounds the length of band 0's probe
+    lines += ["* ENDS OF THE BAND RANGE", *probe(63, 32, 1.5e-9), "set p63 = $per", "echo END 63 period $per",
+              *keep("bound", f"{END_RATIO}*$p63"), f"if $bound > {PROBE_SLOWEST:.4g}", f"set bound = {PROBE_SLOWEST:.4g}", "end",
+              *probe(0, 32, "$bound"), "set p0 = $per", "echo END 0 period $per"]
     for rate in (625, 500):
         lines += [f"* SEARCH {rate}", f"set target = {FRAME[rate] / N:.6g}",
                   "set lo = 0", "set plo = $p0", "set hi = 63", "set phi = $p63",

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import divsel
@@ -57,3 +58,34 @@ def test_free_window_fails_when_the_plan_changes_at_once():
     plan = divsel.lock_plan()
     with pytest.raises(BenchError):
         divsel.free_window(plan, plan["cal"][0] - 0.5e-9, 625)
+
+
+# SEARCH DECK
+
+def search_text():
+    env = {"vdd": 1.8, "header": "h.spice", "cells": "c.spice", "netlist": "n.spice"}
+    return divsel.search_deck(env)
+
+
+def test_search_bounds_band_0_by_band_63():
+    text = search_text()
+    assert text.index("echo END 63 period") < text.index("echo END 0 period")
+    lines = text.splitlines()
+    bound = lines.index(f"if $bound > {divsel.PROBE_SLOWEST:.4g}")
+    assert lines[bound - 1] == 'set bound = "$&tmp"'
+    assert lines[bound - 2] == f"let tmp = {divsel.END_RATIO}*$p63"
+    end0 = lines.index("echo END 0 period $per")
+    assert any(line == "tran 2e-11 $tend" for line in lines[bound:end0])
+
+
+def test_search_probe_length_on_the_grid_of_stop_time():
+    # the control-language length must equal stop_time() for the same bound
+    text = search_text()
+    line = next(line for line in text.splitlines() if line.startswith("let tmp = (floor(("))
+    bound = 3.3e-9
+    expression = line.split("=", 1)[1].replace("$bound", repr(bound)).replace("floor", "np.floor")
+    assert eval(expression) == pytest.approx(divsel.stop_time(divsel.PROBE_FROM + 4.5 * bound, divsel.STEP))
+
+
+def test_every_deck_uses_klu():
+    assert ".option klu" in divsel.deck_head({"vdd": 1.8, "header": "h", "cells": "c", "netlist": "n"}, "t")

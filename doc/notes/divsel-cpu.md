@@ -55,7 +55,7 @@ CI split, that is about 18 % less CPU a corner, roughly 275 CPU-s at tt against 
 ## Target
 
 The target of 3 CPU-minutes a corner is missed by about a factor of two. The lock and arming
-runs are two thirds of the CPU, and each of their segments serves a figure: the locked frames at
+runs are more than half of the CPU, and each of their segments serves a figure: the locked frames at
 both rates, the calibration tie, the REF stuck high and stopped low, and the eight arming phases.
 Their steps are those at which the offsets and margins were characterized, and the ring bench
 shows what a coarser step does to a ring's period (ring-cpu.md). We left them alone.

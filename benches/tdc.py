@@ -19,7 +19,7 @@ OFFSET_MID = 16
 TRIM_RESET = 8
 TARGET_PS = 15.0
 FAR_PS = 150.0                  # beyond every threshold at every corner and offset code
-LEAD_NS = 0.1                   # first edge of a run after time zero
+LEAD_NS = 0.03                  # first edge of a run after time zero
 FRAME_NS = 2.8                  # spacing of frames within one run, whose windows it also sets
 RETIME_NS = 1.5                 # clk_rt after start, as div_sel places it
 REARM_NS = 0.5                  # clk_rt high time
@@ -82,7 +82,8 @@ def write_deck(path, header, netlist, cells, vdd):
               "", "* OUTPUT LOADS"]
     for name in OUTPUTS:
         lines.append(f"Xload_{name} {name} 0 0 vdd vdd {name}_load sky130_fd_sc_hd__inv_1")
-    lines.append(".end")
+    lines += ["", "* KLU reads the same thresholds as the default solver and factors in less time", ".option klu",
+              ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

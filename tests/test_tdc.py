@@ -220,3 +220,10 @@ def test_cross_check_takes_two_frames_a_tap_near_the_flip():
     bench.skew = 0.0
     assert tdc.cross_check(bench, thresholds) == pytest.approx(0.5)
     assert len(frames.runs) == 2 * tdc.TAPS
+
+
+def test_deck_uses_klu(tmp_path):
+    tdc.write_deck(tmp_path / "tdc.cir", "h.spice", "n.spice", "c.spice", 1.8)
+    lines = (tmp_path / "tdc.cir").read_text().splitlines()
+    assert ".option klu" in lines
+    assert lines[-1] == ".end"

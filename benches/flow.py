@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import fcntl
 import os
 import re
 import resource
@@ -340,6 +341,10 @@ def main():
 
     try:
         work = Path(os.environ.get("FLOW_WORK", WORK)).resolve()
+        work.mkdir(parents=True, exist_ok=True)
+        # A second run into the same folder would wipe this one's results midway, so runs take turns.
+        lock = open(work / ".lock", "w")
+        fcntl.flock(lock, fcntl.LOCK_EX)
         if not args.no_flow:
             cpu, wall = run_flow(folder, work)
             print(f"# flow: {cpu / 60:.1f} CPU-minutes, {wall / 60:.1f} minutes of wall time")

@@ -15,9 +15,10 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.05
 
-# FLOORPLAN AND PLACEMENT
+# FLOORPLAN, PLACEMENT AND ROUTING
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.6
+export FASTROUTE_TCL    = $(GEMLINE_ROOT)/flow/fastroute.tcl
 
 # REPAIR EFFORT
 # The TDC code's paths can't close in this RTL, and the repair spent most of

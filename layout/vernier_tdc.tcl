@@ -561,12 +561,12 @@ proc front_row {name x pin} {
     inv 1 $pin ${x}_dly1 0.42 0.84
     inv 4 ${x}_dly1 ${x}_dly2 0.42 0.84
     inv 7 ${x}_dly2 ${x}_dlyb 0.42 0.84
-    mos $hn 10 1.5 0.15 ${x}_pull $pin ${x}_arm
+    mos $hn 10 3 0.15 ${x}_pull $pin ${x}_arm
     mos $hp 10 0.84 0.15 vdd rstb ${x}_arm
-    mos $hn 13 1.5 0.15 ${x}_pull ${x}_dlyb vss
+    mos $hn 13 3 0.15 ${x}_pull ${x}_dlyb vss
     mos $hn 17 0.42 1 ${x}_arm ${x}_in vss
     mos $hp 17 0.42 1 ${x}_arm ${x}_in vdd
-    inv 22 ${x}_arm ${x}_in 1.68 3.36
+    inv 22 ${x}_arm ${x}_in 3.36 6.72
     landing 31 rstb
 
     # pre-delay and offset bank
@@ -585,7 +585,7 @@ proc front_row {name x pin} {
             mos $hn $c $w 0.48 vdd ${x}_pre vdd
         }
     }
-    inv 72 ${x}_pre ${x}0 1.68 3.36
+    inv 72 ${x}_pre ${x}0 3.36 6.72
     landing 75 ${x}0
 
     # On the start side the offset nets lie farthest from their varactors, as the stop
@@ -617,7 +617,7 @@ proc line_row {name x} {
 
     # calibration tap
     landing 75 ${x}0
-    inv [expr {$AC + 7}] ${x}0 ac_${x}i 0.84 0.84 2
+    inv [expr {$AC + 7}] ${x}0 ac_${x}i 0.42 0.42 2
     inv [expr {$AC + 11}] ac_${x}i ac_${x} 1.26 2.52
     landing [expr {$AC + 14}] ac_${x}
     pin ac_${x} [mirror $flip 0]
@@ -629,11 +629,15 @@ proc line_row {name x} {
         set j [expr {8 - $k}]
         set in ${x}[expr {$j - 1}]
         set node ${x}$j
-        inv [expr {$b + 2}] $in $node 1.68 3.36 2
+        inv [expr {$b + 2}] $in $node 5.04 10.08 2
         if {$k % 2} {
-            inv [expr {$b + 7}] $node a${k}_${x} 0.84 3.36 2
+            inv [expr {$b + 7}] $node a${k}_${x} 0.42 1.68 2
+        } elseif {$k == 0} {
+            # the last tap restores fastest, for the retiming
+            inv [expr {$b + 7}] $node a${k}_${x}i 1.68 1.68 2
+            inv [expr {$b + 11}] a${k}_${x}i a${k}_${x} 2.52 5.04
         } else {
-            inv [expr {$b + 7}] $node a${k}_${x}i 0.84 0.84 2
+            inv [expr {$b + 7}] $node a${k}_${x}i 0.42 0.42 2
             inv [expr {$b + 11}] a${k}_${x}i a${k}_${x} 1.26 2.52
             pin a${k}_${x}i [mirror $flip 3]
         }
@@ -645,7 +649,7 @@ proc line_row {name x} {
         if {$k % 2} { set bank [expr {$x eq "s" ? "vdd$k" : ""}] } else { set bank [expr {$x eq "s" ? "vss$k" : ""}] }
         for {set i 0} {$i < 4} {incr i} {
             set c [expr {$b + 17 + 4 * $i}]
-            set w [expr {0.42 * (1 << $i)}]
+            set w [expr {($k % 2 ? 1.26 : 1.39) * (1 << $i)}]   ;# PMOS banks wider, for reach at ff_cold
             if {$k % 2} {
                 set net [expr {$x eq "s" ? "vdd$k" : "t${k}_${i}_b"}]
                 mos $hn $c $w 0.5 $net $node $net
@@ -659,7 +663,7 @@ proc line_row {name x} {
         }
         if {$x eq "s"} { tie [expr {$k % 2 ? $hp : $hn}] [expr {$b + 16}] $bank }
     }
-    inv [expr {$END + 2}] ${x}8 ${x}_end 1.68 3.36 2
+    inv [expr {$END + 2}] ${x}8 ${x}_end 5.04 10.08 2
     pin ${x}0 [mirror $flip 1]
     set ::row(levels) 4
 }
@@ -777,7 +781,7 @@ if {[catch {
         lappend caps [list $w o${bit}_b vss [expr {53 + 3 * $bit}]]
     }
     foreach k {6 4 2 0} {
-        foreach i {0 1 2 3} w {2.66 3.76 5.31 7.51} {
+        foreach i {0 1 2 3} w {4.84 6.84 9.66 13.66} {
             lappend caps [list $w t${k}_${i} vdd [expr {[base $k] + 16 + 4 * $i}]]
         }
     }
@@ -793,8 +797,8 @@ if {[catch {
     set row(pad) 180
     bus ck lo 170
     bus ckb up 170
-    inv 33 clk_rt ckb 0.84 1.68
-    inv 36 ckb ck 0.84 1.68
+    inv 33 clk_rt ckb 2.52 5.04
+    inv 36 ckb ck 2.52 5.04
     inv 39 ck r1 0.42 0.84
     inv 42 r1 r2 0.42 0.84
     inv 45 r2 rstb 0.84 1.68
@@ -850,7 +854,7 @@ if {[catch {
     # odd-cell capacitors
     set caps {}
     foreach k {7 5 3 1} {
-        foreach i {0 1 2 3} w {2.97 4.2 5.94 8.4} {
+        foreach i {0 1 2 3} w {5.14 7.27 10.29 14.55} {
             lappend caps [list $w t${k}_${i}_b vss [expr {[base $k] + 16 + 4 * $i}]]
         }
     }

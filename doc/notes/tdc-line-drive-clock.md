@@ -1,0 +1,18 @@
+# Retiming clock too slow at ss_hot
+
+Once the lines were fast enough for the tdc bench's latency check at ss_hot, its first
+retimed run stopped with "frame 0: q0 unresolved when sampled" (tdc bench, ss_hot, nominal,
+extracted netlist of commit 1b65c99 with the lines widened 3 times in a scratch copy). Every
+q output sat between 1.2 and 1.4 V when the bench read it, 0.8 ns after clk_rt.
+
+A transient of the same edges (trim code 8) showed the cause in the flops' clock. The extracted ck and ckb
+carry about 40 fF each, and their 0.84/1.68 um drivers are too weak for them at ss_hot:
+ck began to rise 0.4 ns after clk_rt and reached only 1.07 V before clk_rt fell again, so
+the slave latches never opened fully and the re-arm never fired. The unmodified extracted
+netlist behaves the same, while the schematic's ck crosses half supply 0.2 ns after clk_rt. The
+fault had stayed hidden because the bench never got past its latency check at ss_hot.
+
+Both clock inverters are now 2.52/5.04 um. In the same transient ck then crosses half
+supply 0.25 ns after clk_rt and q0 0.5 ns after it, inside the bench's 0.8 ns.
+The level frames of the tdc bench read nine levels without bubbles at ss_hot (nominal,
+extracted TDC, commit 5f95f46).

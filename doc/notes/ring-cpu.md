@@ -108,13 +108,14 @@ is within the scatter of the load.
 
 The target of 3 CPU-minutes a run is missed. A run still needs about 330 to 400 CPU-s on the
 loaded machine, and we found no further cut that leaves the figures within their resolution.
-We tried and left out the following (tt, 125 C, group 0 of the sweep at code 0, schematic):
+We tried and left out the following (tt, 125 C, group 0 of the sweep at code 0, schematic, each
+against the same deck at 50 steps a cycle, all four without signoff's start-up file):
 
 1. A coarser step. 35 steps a cycle cut the time points by 19 % and moved all 16 points by
    -1,570 to -2,490 ppm, and 25 steps cut 27 % and moved them by -3,860 to -5,960 ppm. The step
    sets a bias of the ring's frequency, so it cannot change under a 0.1 % resolution.
-2. `.option bypass=1`, which skips devices whose voltages did not move. It cut the analysis time
-   of that transient from 30.5 to 23.9 s and moved every point by +1,400 to +2,280 ppm.
+2. `.option bypass=1`, which skips devices whose voltages did not move. It took the same
+   number of iterations (46,889 against 46,938) and moved every point by +1,400 to +2,280 ppm.
 3. A DAC step run that ends 20, 15 or 12 periods after the step in place of 30, read from the
    CI waves. dac_settle_ns moved from 2.662 to 2.813, 2.861 and 2.815 ns (tt, 125 C) and from
    2.269 to 2.751, 2.925 and 2.971 ns (ss_hot, 125 C), because the period still creeps after the

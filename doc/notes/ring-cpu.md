@@ -108,8 +108,9 @@ is within the scatter of the load.
 
 The target of 3 CPU-minutes a run is missed. A run still needs about 330 to 400 CPU-s on the
 loaded machine, and we found no further cut that leaves the figures within their resolution.
-We tried and left out the following (tt, 125 C, group 0 of the sweep at code 0, schematic, each
-against the same deck at 50 steps a cycle, all four without signoff's start-up file):
+We tried and left out the following. The first two ran group 0 of the sweep at code 0 (tt,
+125 C, schematic) against the same deck at 50 steps a cycle, both without signoff's start-up
+file, and the third reads the CI waves.
 
 1. A coarser step. 35 steps a cycle cut the time points by 19 % and moved all 16 points by
    -1,570 to -2,490 ppm, and 25 steps cut 27 % and moved them by -3,860 to -5,960 ppm. The step

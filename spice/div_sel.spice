@@ -21,31 +21,61 @@ XRB3P ref_inj rdn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 XRB3N ref_inj rdn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one starved inverter's gate and the route, about 20 fF
 
 * RETIMING AND LOGIC CLOCKS
-* clk_rt is timed from start, so that the TDC's arbiters get the same time to decide
-* whatever the REF path's delay. stop carries an equal dummy of the first stage.
-XRT1P rt1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the delay
-XRT1N rt1 start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the delay
-XCRT1 rt1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ stage load
-XRT2P rt2 rt1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the delay
-XRT2N rt2 rt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the delay
-XCRT2 rt2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ stage load
-XRT3P rt3 rt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the delay
-XRT3N rt3 rt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the delay
-XCRT3 rt3 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ stage load
-XRTOP clk_rt rt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ restores the edge for the retiming flops
-XRTON clk_rt rt3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the edge for the retiming flops
-XRTDP rtd stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy of the first clk_rt stage, so that start and stop carry the same load
-XRTDN rtd stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy of the first clk_rt stage, so that start and stop carry the same load
-XCRTD rtd vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ dummy stage load
+* clk_rt is timed from start by inverters of the same kind and width as the TDC's line
+* inverters, each loaded by a MOS pair, so that it moves with the TDC's last restored edge over
+* the corners. stop carries a dummy of the first stage. The NMOS load is inverted while its node
+* is high and the PMOS load while it is low, so both edges of clk_rt see nearly the same chain.
+XRT1N rt1 start vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the TDC line inverter, so the delay tracks the line
+XRT1P rt1 start vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ the TDC line inverter, so the delay tracks the line
+XRT1LN vss rt1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load, nine stages reach the TDC's last edge plus 0.25 ns
+XRT1LP vdd rt1 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.4 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load for the other edge
+XRT2N rt2 rt1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the TDC line inverter, so the delay tracks the line
+XRT2P rt2 rt1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ the TDC line inverter, so the delay tracks the line
+XRT2LN vss rt2 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load, nine stages reach the TDC's last edge plus 0.25 ns
+XRT2LP vdd rt2 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.4 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load for the other edge
+XRT3N rt3 rt2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the TDC line inverter, so the delay tracks the line
+XRT3P rt3 rt2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ the TDC line inverter, so the delay tracks the line
+XRT3LN vss rt3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load, nine stages reach the TDC's last edge plus 0.25 ns
+XRT3LP vdd rt3 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.4 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load for the other edge
+XRT4N rt4 rt3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the TDC line inverter, so the delay tracks the line
+XRT4P rt4 rt3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ the TDC line inverter, so the delay tracks the line
+XRT4LN vss rt4 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load, nine stages reach the TDC's last edge plus 0.25 ns
+XRT4LP vdd rt4 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.4 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load for the other edge
+XRT5N rt5 rt4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the TDC line inverter, so the delay tracks the line
+XRT5P rt5 rt4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ the TDC line inverter, so the delay tracks the line
+XRT5LN vss rt5 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load, nine stages reach the TDC's last edge plus 0.25 ns
+XRT5LP vdd rt5 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.4 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load for the other edge
+XRT6N rt6 rt5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the TDC line inverter, so the delay tracks the line
+XRT6P rt6 rt5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ the TDC line inverter, so the delay tracks the line
+XRT6LN vss rt6 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load, nine stages reach the TDC's last edge plus 0.25 ns
+XRT6LP vdd rt6 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.4 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load for the other edge
+XRT7N rt7 rt6 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the TDC line inverter, so the delay tracks the line
+XRT7P rt7 rt6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ the TDC line inverter, so the delay tracks the line
+XRT7LN vss rt7 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load, nine stages reach the TDC's last edge plus 0.25 ns
+XRT7LP vdd rt7 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.4 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load for the other edge
+XRT8N rt8 rt7 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the TDC line inverter, so the delay tracks the line
+XRT8P rt8 rt7 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ the TDC line inverter, so the delay tracks the line
+XRT8LN vss rt8 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load, nine stages reach the TDC's last edge plus 0.25 ns
+XRT8LP vdd rt8 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.4 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load for the other edge
+XRT9N rt9 rt8 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the TDC line inverter, so the delay tracks the line
+XRT9P rt9 rt8 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ the TDC line inverter, so the delay tracks the line
+XRT9LN vss rt9 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load, nine stages reach the TDC's last edge plus 0.25 ns
+XRT9LP vdd rt9 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.4 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ stage load for the other edge
+XRTOP clk_rt rt9 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ restores the edge for the retiming flops
+XRTON clk_rt rt9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the edge for the retiming flops
+XRTDN rtd stop vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ dummy of the first clk_rt stage, so that start and stop carry the same load
+XRTDP rtd stop vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ dummy of the first clk_rt stage, so that start and stop carry the same load
+XRTDLN vss rtd vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ dummy of the first clk_rt stage, so that start and stop carry the same load
+XRTDLP vdd rtd vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.4 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ dummy of the first clk_rt stage, so that start and stop carry the same load
 * clk_ref continues from clk_rt so that the order of the two never reverses at a corner.
-XCR1P cr1 clk_rt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same stage as the clk_rt chain
-XCR1N cr1 clk_rt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same stage as the clk_rt chain
+XCR1P cr1 clk_rt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the delay
+XCR1N cr1 clk_rt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the delay
 XCCR1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ stage load
-XCR2P cr2 cr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same stage as the clk_rt chain
-XCR2N cr2 cr1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same stage as the clk_rt chain
+XCR2P cr2 cr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the delay
+XCR2N cr2 cr1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the delay
 XCCR2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ stage load
-XCR3P cr3 cr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same stage as the clk_rt chain
-XCR3N cr3 cr2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same stage as the clk_rt chain
+XCR3P cr3 cr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel and a capacitor set the delay
+XCR3N cr3 cr2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel and a capacitor set the delay
 XCCR3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ stage load
 XCROP clk_ref cr3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ restores the edge for the logic's clock buffer
 XCRON clk_ref cr3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the edge for the logic's clock buffer
@@ -287,6 +317,12 @@ Cw_rdn rdn vss 1f
 Cw_rt1 rt1 vss 1f
 Cw_rt2 rt2 vss 1f
 Cw_rt3 rt3 vss 1f
+Cw_rt4 rt4 vss 1f
+Cw_rt5 rt5 vss 1f
+Cw_rt6 rt6 vss 1f
+Cw_rt7 rt7 vss 1f
+Cw_rt8 rt8 vss 1f
+Cw_rt9 rt9 vss 1f
 Cw_rtd rtd vss 1f
 Cw_cr1 cr1 vss 1f
 Cw_cr2 cr2 vss 1f

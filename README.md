@@ -163,7 +163,9 @@ packages (from `requirements.txt` into a venv under build/).
 | `signoff` | the project's sign-off: it runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every transistor bench, with d_cosim running the logic in Icarus |
 | Icarus Verilog | the logic in the loop bench, its cocotb bench and its reset test |
-| Yosys | a synthesis read of the RTL in the logic's tests |
+| Yosys | a synthesis read of the RTL in the logic's tests, and synthesis in the flow |
+| OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | the logic's stock sky130hd flow (flow/run.sh), timed at the slow and fast Liberty corners |
+| Magic, netgen, KLayout | the TDC's layout (layout/vernier_tdc.tcl), its DRC, LVS and extraction, and its plot |
 | Python 3 with numpy, scipy, pytest, cocotb, matplotlib | measurements, tests and plots |
 | sky130A | the process kit, under `$PDK_ROOT` |
 
@@ -173,6 +175,8 @@ packages (from `requirements.txt` into a venv under build/).
 |---|---|
 | spice/ | one block a file, and mdll_core, the level above the blocks |
 | rtl/ | mdll_ctrl and its modules |
+| layout/ | the TDC's Magic script |
+| flow/ | the logic's OpenROAD flow: its script, settings and SDC |
 | model/ | the phase-domain model: frame-level plant, loop bandwidth, noise and the supply and temperature sweep |
 | benches/ | the bench scripts, the measurements, the co-simulation wrapper and the behavioural stand-ins |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

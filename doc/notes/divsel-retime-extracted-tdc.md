@@ -51,10 +51,11 @@ delay and tracks as well. The 11.5 um loads gave more margin than needed.
 
 ## Bench results
 
-The kept version (nominal models, seed 1), simulated through a scratch configuration that differs from
-signoff/gemline.toml only in div_sel's schematic path. The loop bench figures come from its
-preparation (GEMLINE_LOOP_STOP=offset), a tied run of the whole core with the extracted TDC and
-the other blocks schematic. The divsel bench runs the schematic blocks without the TDC.
+The kept version was simulated through a scratch configuration that differs from
+signoff/gemline.toml only in div_sel's schematic path (nominal models, seed 1). The loop bench
+figures come from its preparation (GEMLINE_LOOP_STOP=offset), a tied run of the whole core with
+the extracted TDC and the other blocks schematic. The divsel bench runs the schematic blocks
+without the TDC.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

@@ -334,3 +334,73 @@ corners (tt, ss_hot, ff_cold).
        least one stage delay at every corner; the loop prints each cycle's
        period deviation.
 
+
+Review of the drawn TDC
+-----------------------
+
+The Vernier TDC is drawn by layout/vernier_tdc.tcl with Magic's device
+generators and judged alone in signoff/vernier_tdc.toml (kind analog,
+extracted for capacitance). Every bench of signoff/gemline.toml simulates its
+extracted netlist, with the other blocks schematic. The script places every
+device by hand in rows, one row a line, and assigns the wires inside each row's
+channel to track levels from the nets its device lines name; the line nets are
+pinned to mirrored levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DL-1
+     - The first extraction loaded the start line's odd nodes with 14.8 fF of
+       wiring against 12.8 fF on the stop line (doc/notes/layout-line-symmetry.md).
+     - high
+     - Mirrored track levels, the stop line's bank nets past its tracks, and
+       grounded copies of the flop inputs over the stop line.
+     - tdc rows ``tdc_step_min`` and ``tdc_step_max`` on the extracted TDC
+       with ten samples at every corner, in both configurations.
+   * - DL-2
+     - Each extracted line node carried 5 to 12 fF of wiring, so the last
+       restored edge came 1.22 ns after start at tt and none reached arbiter
+       a0 within the tdc bench's frame at ss_hot
+       (doc/notes/layout-latency.md).
+     - high
+     - Line inverters and trim banks three times wider, with the capture
+       stages, clock drivers and restoring stages sized for the drawn wiring
+       (doc/notes/tdc-line-drive.md).
+     - the tdc bench's latency check (the last restored edge at most 1.3 ns
+       after start) at every corner; tdc rows in both configurations.
+   * - DL-3
+     - div_sel's clk_rt came 1.03 ns after start at tt and 0.69 ns at ff_cold,
+       before the extracted TDC's far arbiters had decided, and the transistor
+       loop at tt locked with the TDC reading 0 for a +17 ps frame error.
+     - high
+     - clk_rt from nine inverters of the TDC line's own size with MOS loads,
+       so that it tracks the line over the corners
+       (doc/notes/divsel-retime-extracted-tdc.md).
+     - loop rows ``lock``, ``loop_corner_counts`` and ``loop_corner_sign``;
+       divsel rows ``clk_rt_delay`` and ``clk_ref_after_rt``; the loop bench
+       prints clk_rt after start in its tied run.
+   * - DL-4
+     - A trim capacitor left off its control net would shift one cell's step
+       with no visible error.
+     - medium
+     - none needed
+     - planted fault ``tdc_trim_cap_open`` in signoff/vernier_tdc.toml, caught
+       by LVS.
+   * - DL-5
+     - The arbiter swap drawn in the schematic alone no longer reaches the
+       simulated TDC once the benches take the extracted netlist.
+     - medium
+     - The planted fault ``tdc_arbiter_swap`` swaps cell 3's arbiter inputs in
+       the layout script and the schematic alike and rebuilds the layout.
+     - the fault, caught by ``tdc_levels`` (2 levels at tt on a patched copy,
+       tdc bench, extracted TDC).
+
+DRC (Magic's full rules and the kit's KLayout deck) and LVS run in
+signoff/vernier_tdc.toml on every landing. The checks above were run on the
+commits named in their notes; the figures of the last CI run are in the README.

@@ -246,9 +246,10 @@ def tdc_measure(env, folder):
     session, cell = tdc.open_tdc(work, env["header"], env["netlist"], env["cells"], env["vdd"])
     log = []
     try:
-        cell.calibrate_length()
+        # the length frame runs at trim code 15, so it is also the walk's frame at that code
         cell.set_offset(tdc.OFFSET_MID)
-        trim, walk = tdc.trim_search(cell, log)
+        _, top = cell.calibrate_length()
+        trim, walk = tdc.trim_search(cell, log, top)
         levels = cell.thresholds()
         cell.calibrate_offset_length()
         shifts = {}

@@ -351,3 +351,36 @@ def test_read_columns_rejects_garbled_files(bench, tmp_path):
         bench.read_columns(path, 2, 1)
     with pytest.raises(bench.BenchError):
         bench.read_columns(tmp_path / "missing.txt", 2)
+
+
+# SOLVER OF THE RING DECKS
+
+class Captured(Exception):
+    pass
+
+
+def captured_deck(bench, monkeypatch, call):
+    decks = []
+
+    def simulate(folder, name, deck):
+        decks.append(deck)
+        raise Captured()
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    with pytest.raises(Captured):
+        call()
+    return decks[0]
+
+
+def test_noise_decks_keep_the_default_solver(bench, monkeypatch, tmp_path):
+    env = {"header": "h.spice", "netlist": "n.spice", "cells": "c.spice", "vdd": 1.8}
+    probe = {"path": tmp_path / "probe.spice", "ports": ("n1", "n2", "n3", "vpb")}
+    control = captured_deck(bench, monkeypatch, lambda: bench.control_noise(env, tmp_path, 625, 46, 30, probe))
+    assert "noise v(iring)" in control and ".option klu" not in control
+    voltages = {node: [0.9] * bench.PHASES for node in bench.FORCED}
+    forced = captured_deck(bench, monkeypatch,
+                           lambda: bench.forced_noise(env, tmp_path, 625, 46, 30, probe, voltages))
+    assert "noise v(n1,f_n1)" in forced and ".option klu" not in forced
+    kicks = captured_deck(bench, monkeypatch,
+                          lambda: bench.kick_session(env, tmp_path, 625, 46, 30, 1.6e-9, probe))
+    assert ".option klu" in kicks

@@ -34,41 +34,6 @@ number of processes does not matter.
   walk's frame at code 15. That is one frame fewer.
 - The TDC frames start 0.03 ns after time zero in place of 0.1 ns (see tdc-cpu.md).
 
-## Tried and left out
-
-Each attempt was checked on the waves of the CI run of 692466f (schematic), by reading them as a
-shorter run would have left them.
-
-1. A core run of 8 frames judged over frames 5 to 7, in place of 9 frames judged over 6 to 8,
-   would save 11 % of the core runs. The first injected frame with start and stop edges is frame
-   5, and its frame error is not settled: -110.6 ps against -69.7 to -73.3 ps in frames 6 to 8
-   (tt, 625 MHz), -109.0 against -42.6 to -44.0 ps (tt, 500 MHz), -170.1 against -133.5 to
-   -139.9 ps (ss_hot, 625 MHz) and -68.7 against -29.5 to -32.5 ps (ff_cold, 625 MHz).
-2. A DAC step run that ends 20, 15 or 12 periods after the step in place of 30 would save up to
-   a third of it. The settling time moved from 1.800 to 1.899, 1.933 and 1.916 ns (tt, 625 MHz)
-   and from 2.292 to 2.762, 2.930 and 2.973 ns (ss_hot, 625 MHz), so the period still creeps
-   after 12 periods.
-3. A kick run of 24 or 18 kicks in place of 30 would save 20 or 40 % of it. We refitted the
-   impulse sensitivity from the first 24 and 18 kicks of the same runs and summed the sources
-   with the saved .noise spectra. The cycle jitter from white noise went from 493.5 fs to 615.1
-   and 457.7 fs (tt, 625 MHz) and from 666.2 fs to 571.7 and 582.7 fs (ss_hot, 500 MHz), and
-   the flicker coefficient moved by up to a factor of 11, so every kick is needed.
-
-A coarser step in the core or kick runs was not tried here. In the ring bench a step of 35 in
-place of 50 steps a cycle moved the ring's frequency by about -0.2 % (ring-cpu.md), which would
-move an eight-cycle frame by about 25 ps at 625 MHz.
-
-## Extracted TDC at ss_hot
-
-Since commit edbdf1a the benches simulate the drawn TDC. Our first model run on it (`signoff sim
-signoff/gemline.toml model --corner ss_hot` on the working tree after d2552ca) stopped in the TDC
-walk with "frame 0: no restored edge at arbiter a0". In that frame (trim code 15, offset code
-16, edge at 0.1 ns) a0_p never rose and a0_s rose after a1_s. A scratch session on the same
-header and netlist failed in the same frame with the default solver and with KLU, and with the
-length frame at offset code 31 as the old bench had it, while the schematic netlist passed. The
-fault is therefore in the extracted TDC at ss_hot, not in these bench changes. Every run in this
-note uses the schematic (--schematic).
-
 ## Before and after
 
 Commit 202d78c took the estimated wire loads out of the TDC schematic, which moves the TDC's
@@ -110,10 +75,43 @@ CPU, with the same machine load as our other runs:
 
 The whole command took 2,224 s of user CPU and 22 min. The core runs at ff_cold took 546 CPU-s
 against 316 in CI, and they contain nothing that this change touches, so most of the rise is
-the load of the machine and the TDC without its wire loads.
+the load of the machine or the TDC without its wire loads, not this change.
 
 ## Target
 
 The target of 4 CPU-minutes a corner is missed. Side by side the new bench saves 0.2 to 2 % at
-tt and ss_hot, where it needs 537 to 539 CPU-s, and the parts that hold most of the time do not
-shorten without moving the figures, as the three attempts above show.
+tt and ss_hot, where it needs 537 to 539 CPU-s. The parts that hold most of the time do not
+shorten without moving the figures, as the three attempts below show.
+
+Each attempt was checked on the waves of the CI run of 692466f (schematic), by reading them as a
+shorter run would have left them.
+
+1. A core run of 8 frames judged over frames 5 to 7, in place of 9 frames judged over 6 to 8,
+   would save 11 % of the core runs. The first injected frame with start and stop edges is frame
+   5, and its frame error is not settled: -110.6 ps against -69.7 to -73.3 ps in frames 6 to 8
+   (tt, 625 MHz), -109.0 against -42.6 to -44.0 ps (tt, 500 MHz), -170.1 against -133.5 to
+   -139.9 ps (ss_hot, 625 MHz) and -68.7 against -29.5 to -32.5 ps (ff_cold, 625 MHz).
+2. A DAC step run that ends 20, 15 or 12 periods after the step in place of 30 would save up to
+   a third of it. The settling time moved from 1.800 to 1.899, 1.933 and 1.916 ns (tt, 625 MHz)
+   and from 2.292 to 2.762, 2.930 and 2.973 ns (ss_hot, 625 MHz), so the period still creeps
+   after 12 periods.
+3. A kick run of 24 or 18 kicks in place of 30 would save 17 or 35 % of it. We refitted the
+   impulse sensitivity from the first 24 and 18 kicks of the same runs and summed the sources
+   with the saved .noise spectra. The cycle jitter from white noise went from 493.5 fs to 615.1
+   and 457.7 fs (tt, 625 MHz) and from 666.2 fs to 571.7 and 582.7 fs (ss_hot, 500 MHz), and
+   the flicker coefficient moved by up to a factor of 11, so every kick is needed.
+
+A coarser step in the core or kick runs was not tried here. In the ring bench a step of 35 in
+place of 50 steps a cycle moved the ring's frequency by about -0.2 % (ring-cpu.md), which would
+move an eight-cycle frame by about 25 ps at 625 MHz.
+
+## Extracted TDC at ss_hot
+
+Since commit edbdf1a the benches simulate the drawn TDC. Our first model run on it (`signoff sim
+signoff/gemline.toml model --corner ss_hot` on the working tree after d2552ca) stopped in the TDC
+walk with "frame 0: no restored edge at arbiter a0". In that frame (trim code 15, offset code
+16, edge at 0.1 ns) a0_p never rose and a0_s rose after a1_s. A scratch session on the same
+header and netlist failed in the same frame with the default solver and with KLU, and with the
+length frame at offset code 31 as the old bench had it, while the schematic netlist passed. The
+fault is therefore in the extracted TDC at ss_hot, not in these bench changes. Every run in this
+note uses the schematic (--schematic).

@@ -36,7 +36,8 @@ That probe alone took 18 s of the search's 78 s.
 ## Before and after
 
 Before is the CI run of 692466f, after is `signoff sim signoff/gemline.toml divsel --schematic
---corner tt,ss_hot,ff_cold -j 1` on the working tree with these changes, both schematic. At all
+--corner tt,ss_hot,ff_cold -j 1` on the working tree with these changes, both schematic and
+both with the div_sel of 692466f (2f515f0 has since changed its clk_rt drivers). At all
 three corners every line that the bench prints, the frame tables, the arming phases and all 17
 figures, came out character for character the same. Only the CPU line differs:
 

@@ -39,7 +39,7 @@ number of processes does not matter.
 Commit 202d78c took the estimated wire loads out of the TDC schematic, which moves the TDC's
 steps and the core runs, so the CI run of 692466f is no longer a fair before. We ran the old
 bench (commit 3f81427) and the new one side by side on the headers and netlists of the run
-below, with one worker each, so that both saw the same load (schematic):
+below (the TDC schematic of 202d78c, before 5f95f46 widened its lines), with one worker each, so that both saw the same load (schematic):
 
 | Figure | tt, old | tt, new | ss_hot, old | ss_hot, new |
 |---|---|---|---|---|

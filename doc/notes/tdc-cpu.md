@@ -39,7 +39,7 @@ loop bench calls.
 Commit 202d78c took the estimated wire loads out of the TDC schematic, so the CI run of 692466f
 no longer shows the circuit that the bench now simulates. We therefore ran the old bench
 (commit 3f81427) and the new one side by side on the same headers and netlists, those of the
-run below, with one ngspice process each (schematic, nominal and sample 1 at each corner). Both
+run below (the TDC schematic of 202d78c, before 5f95f46 widened its lines), with one ngspice process each (schematic, nominal and sample 1 at each corner). Both
 printed the same digits for every figure:
 
 | Figure | tt | tt, sample 1 | ss_hot | ss_hot, sample 1 | ff_cold | ff_cold, sample 1 |

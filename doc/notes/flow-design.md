@@ -29,6 +29,9 @@ The kit has no view at 1.71 V and 125 C, so the slow corner takes the 1.60 V,
   placement to route parasitics. See flow-cpu.md for what they cost.
 - `CORE_UTILIZATION` 40 and `PLACE_DENSITY` 0.6. At 30 and 0.5 the detailed
   router needed more time, not less.
+- flow/fastroute.tcl lowers met1's capacity in global routing to half
+  (adjustment 0.5, the other layers 0.2). The detailed router's first pass
+  then starts from fewer met1 shorts (see flow-cpu.md).
 
 ## Constraints
 
@@ -73,39 +76,36 @@ layout (6_final.odb) in its own OpenROAD sessions:
   whose name matches a signal in the VCD. When the VCD can't be had, every
   input toggles 0.1 times a cycle, and the bench says which it used.
 
-A missing or unreadable report stops the bench with an error.
+A missing or unreadable report stops the bench with an error. Two bench runs
+into the same folder take turns, because a second run wipes the folder that
+the first one is routing in.
 
 ## Results
 
-| Figure | Second run | Third run |
+| Figure | Third run, first filter | Fifth run, look-ahead filter |
 |---|---|---|
 | violations | 0 | 0 |
-| setup_slack_slow_ns | -8.103 | -8.365 |
-| hold_slack_slow_ns | 0.370 | 0.429 |
-| setup_slack_fast_ns | -2.247 | -2.247 |
-| hold_slack_fast_ns | 0.076 | 0.111 |
-| power_mw | 1.795 | 1.732 |
-| worst setup not from the TDC, slow (ns) | -0.782 | -0.798 |
-| worst setup not from the TDC, fast (ns) | 2.350 | 2.441 |
-| flow CPU (minutes) | 42.9 | 34.2 |
-| flow wall time (minutes) | 24.1 | 19.5 |
+| setup_slack_slow_ns | -8.365 | -1.860 |
+| hold_slack_slow_ns | 0.429 | 0.530 |
+| setup_slack_fast_ns | -2.247 | -0.223 |
+| hold_slack_fast_ns | 0.111 | 0.142 |
+| power_mw | 1.732 | 1.899 |
+| worst setup not from the TDC, slow (ns) | -0.798 | -0.061 |
+| worst setup not from the TDC, fast (ns) | 2.441 | 2.556 |
+| flow CPU (minutes) | 34.2 | 42.6 |
+| flow wall time (minutes) | 19.5 | 23.7 |
 
-The second run was the flow bench run directly. The third is the committed
-flow through `signoff sim` with the bench entry of the scratch configuration
-build/scratch/flow/flow.toml. Both are on the committed RTL (logic flow,
-layout). The setup rows fail on the TDC code's paths
+Both are flow bench runs through `signoff sim` (logic flow, layout). The
+third ran the flow of commit 974acb8 on the RTL before commit 47c8e0c, from
+the scratch configuration build/scratch/flow/flow.toml. The fifth ran the
+flow of commit aefe3ff on the look-ahead filter of commit 47c8e0c, from
+signoff/gemline.toml. The setup rows fail on the TDC code's paths
 (flow-tdc-code-path.md).
 
-The rest miss only at the slow corner, by less than 1 ns. On the third run's
-layout, without the TDC's paths:
-
-| Path | Slack at slow (ns) |
-|---|---|
-| rate_sel through the step calibration's weighting (hits times 25 or 125) into calibration.fail and calibration.too_wide | -0.80 |
-| calibration.current_cell through the same weighting and compare into calibration.fail, with rate_sel held | -0.42 |
-| the state register through the DAC's select to dac[4], against the 4 ns budget | -0.34 |
-
-The weighting and its compare are ripple chains of 9 to 10 majority gates at
-about 0.66 ns each. They serve only the step calibration's decide phase,
-which judges one cell a cycle, so a register after the product costs one
-more cycle a pass. We have passed that on as a request for the RTL.
+In the fifth run the only other path that misses is the state register
+through the DAC's select to dac[5], by 0.06 ns against its 4 ns budget at
+slow. In the third run the step calibration's weighting (hits times 25 or
+125) and its compare also missed at slow, by up to 0.80 ns from rate_sel and
+0.42 ns from calibration.current_cell. Those are ripple chains of 9 to 10
+majority gates at about 0.66 ns each, and they met in the fifth run, so they
+need watching rather than a change.

@@ -617,7 +617,7 @@ proc line_row {name x} {
 
     # calibration tap
     landing 75 ${x}0
-    inv [expr {$AC + 7}] ${x}0 ac_${x}i 0.42 0.42 2
+    inv [expr {$AC + 7}] ${x}0 ac_${x}i 0.84 0.84 2
     inv [expr {$AC + 11}] ac_${x}i ac_${x} 1.26 2.52
     landing [expr {$AC + 14}] ac_${x}
     pin ac_${x} [mirror $flip 0]
@@ -629,15 +629,15 @@ proc line_row {name x} {
         set j [expr {8 - $k}]
         set in ${x}[expr {$j - 1}]
         set node ${x}$j
-        inv [expr {$b + 2}] $in $node 5.04 10.08 2
+        inv [expr {$b + 2}] $in $node 5.88 11.76 2
         if {$k % 2} {
-            inv [expr {$b + 7}] $node a${k}_${x} 0.42 1.68 2
+            inv [expr {$b + 7}] $node a${k}_${x} 0.84 3.36 2
         } elseif {$k == 0} {
             # the last tap restores fastest, for the retiming
-            inv [expr {$b + 7}] $node a${k}_${x}i 1.68 1.68 2
-            inv [expr {$b + 11}] a${k}_${x}i a${k}_${x} 2.52 5.04
+            inv [expr {$b + 7}] $node a${k}_${x}i 2.52 2.52 2
+            inv [expr {$b + 11}] a${k}_${x}i a${k}_${x} 3.78 7.56
         } else {
-            inv [expr {$b + 7}] $node a${k}_${x}i 0.42 0.42 2
+            inv [expr {$b + 7}] $node a${k}_${x}i 0.84 0.84 2
             inv [expr {$b + 11}] a${k}_${x}i a${k}_${x} 1.26 2.52
             pin a${k}_${x}i [mirror $flip 3]
         }
@@ -649,7 +649,8 @@ proc line_row {name x} {
         if {$k % 2} { set bank [expr {$x eq "s" ? "vdd$k" : ""}] } else { set bank [expr {$x eq "s" ? "vss$k" : ""}] }
         for {set i 0} {$i < 4} {incr i} {
             set c [expr {$b + 17 + 4 * $i}]
-            set w [expr {($k % 2 ? 1.26 : 1.39) * (1 << $i)}]   ;# PMOS banks wider, for reach at ff_cold
+            # PMOS banks wider, and cell 0's wider still, for reach at ff_cold
+            set w [expr {($k == 0 ? 1.75 : ($k % 2 ? 1.47 : 1.62)) * (1 << $i)}]
             if {$k % 2} {
                 set net [expr {$x eq "s" ? "vdd$k" : "t${k}_${i}_b"}]
                 mos $hn $c $w 0.5 $net $node $net
@@ -663,7 +664,7 @@ proc line_row {name x} {
         }
         if {$x eq "s"} { tie [expr {$k % 2 ? $hp : $hn}] [expr {$b + 16}] $bank }
     }
-    inv [expr {$END + 2}] ${x}8 ${x}_end 5.04 10.08 2
+    inv [expr {$END + 2}] ${x}8 ${x}_end 5.88 11.76 2
     pin ${x}0 [mirror $flip 1]
     set ::row(levels) 4
 }
@@ -703,14 +704,14 @@ proc flop {d f in q} {
     mos $hp [expr {$d + 2}] 0.42 0.15 ${f}_f1p ckb ${f}_m 2
     mos $hn [expr {$d + 7}] 0.42 0.15 ${f}_f1n ck ${f}_m 2
     mos $hp [expr {$d + 7}] 0.42 0.15 $in ck ${f}_m 2
-    inv [expr {$d + 11}] ${f}_m ${f}_mb 0.42 0.84
+    inv [expr {$d + 11}] ${f}_m ${f}_mb 0.84 1.68
     mos $hn [expr {$d + 14}] 0.42 0.15 ${f}_f1n ${f}_mb vss
     mos $hp [expr {$d + 14}] 0.42 0.15 ${f}_f1p ${f}_mb vdd
-    mos $hn [expr {$d + 18}] 0.42 0.15 ${f}_mb ck ${f}_s 2
+    mos $hn [expr {$d + 18}] 0.84 0.15 ${f}_mb ck ${f}_s 2
     mos $hp [expr {$d + 18}] 0.42 0.15 ${f}_f2p ck ${f}_s 2
     mos $hn [expr {$d + 23}] 0.42 0.15 ${f}_f2n ckb ${f}_s 2
-    mos $hp [expr {$d + 23}] 0.42 0.15 ${f}_mb ckb ${f}_s 2
-    inv [expr {$d + 27}] ${f}_s $q 0.84 1.68
+    mos $hp [expr {$d + 23}] 0.84 0.15 ${f}_mb ckb ${f}_s 2
+    inv [expr {$d + 27}] ${f}_s $q 1.68 3.36
     mos $hn [expr {$d + 30}] 0.42 0.15 ${f}_f2n $q vss
     mos $hp [expr {$d + 30}] 0.42 0.15 ${f}_f2p $q vdd
     landing [expr {$d - 1}] $in
@@ -781,7 +782,8 @@ if {[catch {
         lappend caps [list $w o${bit}_b vss [expr {53 + 3 * $bit}]]
     }
     foreach k {6 4 2 0} {
-        foreach i {0 1 2 3} w {4.84 6.84 9.66 13.66} {
+        set sides [expr {$k == 0 ? {5.42 7.67 10.84 15.33} : {5.22 7.38 10.43 14.75}}]
+        foreach i {0 1 2 3} w $sides {
             lappend caps [list $w t${k}_${i} vdd [expr {[base $k] + 16 + 4 * $i}]]
         }
     }
@@ -854,7 +856,7 @@ if {[catch {
     # odd-cell capacitors
     set caps {}
     foreach k {7 5 3 1} {
-        foreach i {0 1 2 3} w {5.14 7.27 10.29 14.55} {
+        foreach i {0 1 2 3} w {5.55 7.85 11.11 15.72} {
             lappend caps [list $w t${k}_${i}_b vss [expr {[base $k] + 16 + 4 * $i}]]
         }
     }

@@ -16,3 +16,12 @@ Both clock inverters are now 2.52/5.04 um. In the same transient ck then crosses
 supply 0.25 ns after clk_rt and q0 0.5 ns after it, inside the bench's 0.8 ns.
 The level frames of the tdc bench read nine levels without bubbles at ss_hot (nominal,
 extracted TDC, commit 5f95f46).
+
+The mismatch samples showed a second case. The cross-check of sample 1 places a frame on
+each threshold, where the mutex stays undecided for a few hundred picoseconds, and q0 or
+q5 then crossed half supply 0.72 to 0.75 ns after clk_rt, too close to the bench's reading
+at 0.8 ns (tdc bench, ss_hot, sample 1, extracted TDC, commit 5f95f46 and a scratch copy).
+The flops' slave gates, master inverters and output inverters are now twice as wide, which
+brings q of an ordinary frame 0.13 ns earlier in our transient (ss_hot, trim code 8).
+Three times as wide was worse, because the minimum master gate then charged too large a
+master inverter, and q0 stayed between the rails in a level frame of the nominal run.

@@ -41,31 +41,31 @@ steps and the core runs, so the CI run of 692466f is no longer a fair before. We
 bench (commit 3f81427) and the new one side by side on the headers and netlists of the run
 below (the TDC schematic of 202d78c, before 5f95f46 widened its lines), with one worker each, so that both saw the same load (schematic):
 
-| Figure | tt, old | tt, new | ss_hot, old | ss_hot, new |
-|---|---|---|---|---|
-| bw_625_mhz | 3.608 | 3.608 | 2.542 | 2.542 |
-| rj_625_ps | 3.278 | 3.278 | 2.950 | 2.950 |
-| fom_625_db | -225.974 | -225.974 | -227.489 | -227.489 |
-| power_625_mw | 2.351 | 2.351 | 2.049 | 2.049 |
-| bw_500_mhz | 3.992 | 3.992 | 2.860 | 2.860 |
-| rj_500_ps | 4.007 | 4.007 | 4.079 | 4.079 |
-| fom_500_db | -224.669 | -224.669 | -225.167 | -225.167 |
-| power_500_mw | 2.126 | 2.126 | 1.829 | 1.829 |
-| coldstart_ok | 1 | 1 | 1 | 1 |
-| cpu_s | 540.2 | 539.2 | 548.7 | 537.0 |
+| Figure | tt, old | tt, new | ss_hot, old | ss_hot, new | ff_cold, old | ff_cold, new |
+|---|---|---|---|---|---|---|
+| bw_625_mhz | 3.608 | 3.608 | 2.542 | 2.542 | 4.758 | 4.758 |
+| rj_625_ps | 3.278 | 3.278 | 2.950 | 2.950 | 3.478 | 3.478 |
+| fom_625_db | -225.974 | -225.974 | -227.489 | -227.489 | -224.708 | -224.708 |
+| power_625_mw | 2.351 | 2.351 | 2.049 | 2.049 | 2.796 | 2.796 |
+| bw_500_mhz | 3.992 | 3.992 | 2.860 | 2.860 | 4.962 | 4.962 |
+| rj_500_ps | 4.007 | 4.007 | 4.079 | 4.079 | 4.073 | 4.073 |
+| fom_500_db | -224.669 | -224.669 | -225.167 | -225.167 | -223.779 | -223.779 |
+| power_500_mw | 2.126 | 2.126 | 1.829 | 1.829 | 2.526 | 2.526 |
+| coldstart_ok | 1 | 1 | 1 | 1 | 1 | 1 |
+| cpu_s | 540.2 | 539.2 | 548.7 | 537.0 | 875.1 | 827.5 |
 
 Every other printed line was the same too, the band table, DAC fits, core-run figures, TDC
-trims and thresholds and the ring noise, except the trim codes that the logic's cold start
-chose. These differ in two cells at tt and in one at ss_hot, with the same lock, lock code and
-frames to lock. The fitted parameters of old and new differ by round-off only (1.4e-4 ps in the
+trims and thresholds and the ring noise, except two. At ff_cold band 63 read 1141.7 MHz in
+place of 1141.8 MHz at DAC 32, a round-off of KLU within the 0.1 % resolution of a ring point
+(ring-cpu.md). And the logic's cold start chose other trim codes in two cells at tt, one at
+ss_hot and three at ff_cold, and at ff_cold another offset code (19 for 20) and lock window at
+625 MHz, with the same lock, lock code and frames to lock within one frame. The fitted parameters of old and new differ by round-off only (1.4e-4 ps in the
 TDC steps), so those cells sit where two trim codes are equally good.
 
 The new bench through signoff (`signoff sim signoff/gemline.toml model --schematic --corner
-tt,ss_hot,ff_cold -j 1`) printed the same figures at tt and ss_hot, and at ff_cold bw_625_mhz
-4.758, rj_625_ps 3.478, fom_625_db -224.708, power_625_mw 2.796, bw_500_mhz 4.962, rj_500_ps
-4.073, fom_500_db -223.779, power_500_mw 2.526 and coldstart_ok 1 (4.785, 3.477, -224.683,
-2.813, 4.992, 4.072, -223.755, 2.540 and 1 in CI, on the schematic with the wire loads). Its
-CPU, with the same machine load as our other runs:
+tt,ss_hot,ff_cold -j 1`) printed the same figures at every corner. In CI, on the schematic with
+the wire loads, ff_cold gave bw_625_mhz 4.785, rj_625_ps 3.477 and bw_500_mhz 4.992. Its CPU,
+with the same machine load as our other runs:
 
 | Corner | cpu_s, CI run of 692466f | cpu_s, new | core runs, new (ngspice CPU-s) |
 |---|---|---|---|
@@ -79,8 +79,8 @@ the load of the machine or the TDC without its wire loads, not this change.
 
 ## Target
 
-The target of 4 CPU-minutes a corner is missed. Side by side the new bench saves 0.2 to 2 % at
-tt and ss_hot, where it needs 537 to 539 CPU-s. The parts that hold most of the time do not
+The target of 4 CPU-minutes a corner is missed. Side by side the new bench saves 0.2 %, 2 % and
+5 % at tt, ss_hot and ff_cold, where it needs 539, 537 and 828 CPU-s. The parts that hold most of the time do not
 shorten without moving the figures, as the three attempts below show.
 
 Each attempt was checked on the waves of the CI run of 692466f (schematic), by reading them as a

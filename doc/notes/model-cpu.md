@@ -57,10 +57,11 @@ below (the TDC schematic of 202d78c, before 5f95f46 widened its lines), with one
 Every other printed line was the same too, the band table, DAC fits, core-run figures, TDC
 trims and thresholds and the ring noise, except two. At ff_cold band 63 read 1141.7 MHz in
 place of 1141.8 MHz at DAC 32, a round-off of KLU within the 0.1 % resolution of a ring point
-(ring-cpu.md). And the logic's cold start chose other trim codes in two cells at tt, one at
-ss_hot and three at ff_cold, and at ff_cold another offset code (19 for 20) and lock window at
-625 MHz, with the same lock, lock code and frames to lock within one frame. The fitted parameters of old and new differ by round-off only (1.4e-4 ps in the
-TDC steps), so those cells sit where two trim codes are equally good.
+(ring-cpu.md). And the logic's cold start chose other trim codes in one to three cells at
+some rates and corners, and at ff_cold another offset code (19 for 20) and lock window at
+625 MHz, with the same lock, lock code and frames to lock within one frame. The fitted
+parameters of old and new differ by round-off only (1.4e-4 ps in the TDC steps at tt), so
+those cells sit where two trim codes are equally good.
 
 The new bench through signoff (`signoff sim signoff/gemline.toml model --schematic --corner
 tt,ss_hot,ff_cold -j 1`) printed the same figures at every corner. In CI, on the schematic with

@@ -25,3 +25,6 @@ The flops' slave gates, master inverters and output inverters are now twice as w
 brings q of an ordinary frame 0.13 ns earlier in our transient (ss_hot, trim code 8).
 Three times as wide was worse, because the minimum master gate then charged too large a
 master inverter, and q0 stayed between the rails in a level frame of the nominal run.
+Sample 1 at ss_hot still stops in its cross-check with the flops at twice the width (q0,
+scratch copy of commit 6ffa226), so a frame that sits exactly on a threshold needs more
+than the 0.8 ns that the bench leaves between clk_rt and its reading of q.

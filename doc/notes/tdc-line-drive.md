@@ -67,11 +67,10 @@ The rows' ten fixed-seed samples were run on the same files (`--samples 10`, ext
 |---|---|---|---|---|
 | tt | 1 to 10 | 1.031 to 1.040 | 13.61 to 16.24 | 13.47, 11.92 |
 | ss_hot | 2 to 10 | 1.265 to 1.278 | 13.37 to 16.81 | 17.42, 15.30 |
-| ff_cold | 1 to 6 | 0.803 to 0.808 | 13.84 to 16.59 | 10.89, 8.37 |
+| ff_cold | 1 to 10 | 0.802 to 0.809 | 13.84 to 17.19 | 10.83, 8.37 |
 
 Sample 1 at ss_hot stopped in its cross-check with q0 unresolved, a frame on the threshold
 of tap 0 (tdc-line-drive-clock.md), so tdc_step_min and tdc_step_max have no value there.
-Samples 7 to 10 at ff_cold had not finished when this note was written.
 
 ## Attempts
 

@@ -30,6 +30,11 @@ MAX_STEP = "10p"                # thresholds within 0.5 ps of a 5 ps limit
 FINE_STEP = "6p"                # offset walk: its 4 to 5 ps steps within 0.06 ps of a 4 ps limit at tt
 LEVEL_STEP = "20p"              # level frames sit mid-bin, 6.5 ps or more from any threshold
 CHECK_PS = (1.0, 2.5, 5.0, 10.0)  # cross-check frames out from each threshold, on the side of the flip
+UNDECIDED_PS = 2.5              # a cross-check frame this close to its threshold may sample a balancing mutex
+
+class Unresolved(BenchError):
+    """An output still between the rails when it is sampled."""
+
 
 # arbiter of tap k: restored start and stop nodes; tap 8 is q_cal ahead of cell 7
 ARBITERS = [f"a{k}" for k in range(CELLS)] + ["ac"]
@@ -266,7 +271,7 @@ class Tdc:
                 for name in OUTPUTS:
                     level = waves[name][min(k, len(time_axis) - 1)] / self.vdd
                     if 0.2 < level < 0.8:
-                        raise BenchError(f"frame {index}: {name} unresolved when sampled")
+                        raise Unresolved(f"frame {index}: {name} unresolved when sampled")
                     bits.append(level > 0.5)
                 record["bits"] = bits
             records.append(record)
@@ -389,16 +394,28 @@ def cross_check(tdc, thresholds):
     worst = 0.0
     for k in range(TAPS):
         def frame(offset):
-            record = tdc.run([thresholds[k] + offset - tdc.skew], retime=True)[0]
+            # Within UNDECIDED_PS of its threshold the mutex may still be balancing when q is
+            # sampled, which marks the flip's neighbourhood and gives no reading.
+            try:
+                record = tdc.run([thresholds[k] + offset - tdc.skew], retime=True)[0]
+            except Unresolved:
+                if abs(offset) > UNDECIDED_PS:
+                    raise
+                return None
             return record["delay"], record["bits"][k]
 
-        # a frame at the threshold, then outwards on the side where q has not flipped yet
-        seen = [frame(0.0)]
-        side = -1.0 if seen[0][1] else 1.0
+        def bracketed(seen):
+            return any(bit for _, bit in seen) and not all(bit for _, bit in seen)
+
+        # a frame at the threshold, then outwards on the side where q has not flipped yet, or on
+        # both sides when the frame at the threshold gave no reading
+        first = frame(0.0)
+        seen = [first] if first else []
+        sides = ((-1.0 if first[1] else 1.0),) if first else (-1.0, 1.0)
         for offset in CHECK_PS:
-            if any(bit for _, bit in seen) and not all(bit for _, bit in seen):
+            if bracketed(seen):
                 break
-            seen.append(frame(side * offset))
+            seen += [found for found in (frame(side * offset) for side in sides) if found]
         seen.sort()
         ones = [delay for delay, bit in seen if bit]
         zeros = [delay for delay, bit in seen if not bit]

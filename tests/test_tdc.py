@@ -227,3 +227,54 @@ def test_deck_uses_klu(tmp_path):
     lines = (tmp_path / "tdc.cir").read_text().splitlines()
     assert ".option klu" in lines
     assert lines[-1] == ".end"
+
+
+def test_cross_check_steps_past_a_frame_left_undecided_at_its_threshold():
+    thresholds = [-60.0 + 15.0 * k for k in range(9)]
+    flips = [t + 0.4 for t in thresholds]
+    frames = Frames(flips)
+
+    def run(delays, retime):
+        if any(delay in thresholds for delay in delays):
+            raise tdc.Unresolved("q unresolved when sampled")
+        return frames.run(delays, retime)
+
+    bench = type("Bench", (), {})()
+    bench.run = run
+    bench.flips = []
+    bench.skew = 0.0
+    # frames 1 ps either side bracket each flip, whose midpoint is the threshold itself
+    assert tdc.cross_check(bench, thresholds) == pytest.approx(0.0)
+    assert not any(delay in thresholds for delays in frames.runs for delay in delays)
+
+
+def test_cross_check_steps_past_frames_undecided_beside_the_threshold():
+    thresholds = [-60.0 + 15.0 * k for k in range(9)]
+    flips = [t + 1.0 for t in thresholds]
+    frames = Frames(flips)
+
+    def run(delays, retime):
+        if any(abs(delay - flip) <= 1.0 for delay in delays for flip in flips):
+            raise tdc.Unresolved("q unresolved when sampled")
+        return frames.run(delays, retime)
+
+    bench = type("Bench", (), {})()
+    bench.run = run
+    bench.flips = []
+    bench.skew = 0.0
+    # frames at -1 and +2.5 ps bracket each flip
+    assert tdc.cross_check(bench, thresholds) == pytest.approx(0.75)
+
+
+def test_cross_check_fails_when_frames_far_from_the_threshold_stay_undecided():
+    thresholds = [-60.0 + 15.0 * k for k in range(9)]
+
+    def run(delays, retime):
+        raise tdc.Unresolved("q unresolved when sampled")
+
+    bench = type("Bench", (), {})()
+    bench.run = run
+    bench.flips = []
+    bench.skew = 0.0
+    with pytest.raises(BenchError):
+        tdc.cross_check(bench, thresholds)

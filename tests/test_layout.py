@@ -87,7 +87,7 @@ def test_fault_patch_refuses_a_garbled_script(tmp_path):
 def test_plot_of_a_small_layout(tmp_path):
     python = klayout_python()
     if python is None:
-        pytest.skip("no Python with the klayout module (PYTHON_EXE)")
+        pytest.fail("no Python with the klayout module (PYTHON_EXE)")
     gds = tmp_path / "square.gds"
     maker = ("import klayout.db as db; layout = db.Layout(); top = layout.create_cell('vernier_tdc'); "
              "top.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 20000, 10000)); "
@@ -105,7 +105,7 @@ def test_plot_of_a_small_layout(tmp_path):
 def test_plot_fails_without_a_layout(tmp_path):
     python = klayout_python()
     if python is None:
-        pytest.skip("no Python with the klayout module (PYTHON_EXE)")
+        pytest.fail("no Python with the klayout module (PYTHON_EXE)")
     run = subprocess.run([python, str(PLOT), str(tmp_path / "missing.gds"), str(tmp_path / "x.png")],
                          capture_output=True, text=True)
     assert run.returncode != 0 and "not found" in run.stderr

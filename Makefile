@@ -4,7 +4,7 @@ CONFIG := signoff/gemline.toml
 PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl layout loop ring tdc divsel model logic model-sweep crossings test pytest signoff pending plots readme clean
+.PHONY: all build rtl layout loop ring tdc divsel model logic flow model-sweep crossings test pytest signoff pending plots readme clean
 
 all: build
 
@@ -30,7 +30,7 @@ build/layout/vernier_tdc.gds: layout/vernier_tdc.tcl spice/vernier_tdc.spice
 
 # BENCHES AT THE TYPICAL CORNER
 # The bench's own log is followed while signoff runs it, so that its progress shows.
-ring tdc divsel model loop logic:
+ring tdc divsel model loop logic flow: build
 	@echo "$@ bench at tt: $(SIGNOFF) sim $(CONFIG) $@ --corner tt --out build/sim/$@"
 	@rm -rf build/sim/$@; \
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --out build/sim/$@ & pid=$$!; \

@@ -34,13 +34,17 @@ the coarse frequency.
 
 ## Status
 
-Every analog block of the loop is hand-written transistors on sky130A. The
-logic (mdll_ctrl) holds the start-up sequencer, band search, step calibration by
-code density, offset calibration through the tie, the integral filter, lock and
-loss-of-lock detection, track, loss-of-reference detection and the register
-block (doc/registers.md). It runs in the loop bench through d_cosim on Icarus,
-behind kit standard cells, and in its own self-checking cocotb bench around the
-phase-domain model's frame-level plant.
+Every analog block of the loop is hand-written transistors on sky130A, and the
+Vernier TDC is drawn (layout/vernier_tdc.tcl, Magic's device generators), clean
+in DRC and LVS in its own configuration (signoff/vernier_tdc.toml), and
+extracted for capacitance. Every bench simulates the extracted TDC with the
+other blocks schematic. The logic (mdll_ctrl) holds the start-up sequencer,
+band search, step calibration by code density, offset calibration through the
+tie, the integral filter, lock and loss-of-lock detection, track,
+loss-of-reference detection and the register block (doc/registers.md). It runs
+in the loop bench through d_cosim on Icarus, behind kit standard cells, in its
+own self-checking cocotb bench around the phase-domain model's frame-level
+plant, and through the kit's stock OpenROAD flow (flow/run.sh).
 
 At tt the whole transistor loop enters by preset a few codes off, closes and
 holds lock over its judged frames. At ss_hot and ff_cold two runs stand in for
@@ -53,13 +57,14 @@ gives the loop bandwidth, the random jitter estimate and the cold start at both
 rates, with the logic's RTL in the loop.
 
 Still open, each with its reason in signoff/pending: the model's agreement with
-the transistor loop (just over 20 % at tt and ss_hot, 40 % at ff_cold), the
-DAC's span and step, the band step, supply shift, mux skew and the TDC's offset
-step at some corners, the misses at the crossings (doc/crossings.md), the TDC's
-layout and its fault, and the logic's OpenROAD flow. CI takes longer than its
-30-minute aim (doc/cpu_times.md). The datasheet (doc/datasheet.md) gives the
-figures with their runs, and doc/design_review.rst the review findings and what
-covers each.
+the transistor loop, setup slack at the flow's slow and fast corners on the
+TDC code's path into the filter, the DAC's span and step, the band step, supply
+shift, mux skew and the TDC's offset step at some corners, and the misses at the
+crossings (doc/crossings.md, not run again since the TDC was drawn). CI takes
+longer than its 30-minute aim (doc/cpu_times.md). The datasheet
+(doc/datasheet.md) gives the figures with their runs, doc/budget.md the jitter
+and power budget, and doc/design_review.rst the review findings and what covers
+each.
 
 ## Results
 
@@ -144,9 +149,11 @@ Transistor figures are from schematic runs, the model rows from the model fitted
 
 Two commands set up a fresh machine and run the work. The first runs the main
 job, the loop bench at the typical corner (the closed transistor loop with its
-jitter, duty, phase-step and frequency-step runs, about 32 minutes of wall time
-on 8 cores), and prints the bench's progress as it goes. The second builds
-everything and runs the tests and the sign-off, as CI does.
+jitter, duty, phase-step and frequency-step runs, with the TDC's layout built
+and extracted first), and prints the bench's progress as it goes. It took 33
+minutes of wall time on 8 cores with other simulations running beside it (load
+average 6 to 10). The second builds everything and runs the tests and the
+sign-off, as CI does.
 
 ```
 make loop

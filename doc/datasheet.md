@@ -7,9 +7,11 @@ reference rate trims the ring's starving current through a 6-bit DAC. Bands of
 switched MIM capacitors set the coarse frequency. The controller finds the band,
 calibrates the TDC and locks without help after reset.
 
-Every figure below says where it comes from. "Schematic" means a transistor run
-of the hand-written netlists with junction areas and estimated wire loads. No
-block has been laid out or extracted yet. "Model" means the phase-domain model
+Every figure below says where it comes from. "Extracted TDC" means a transistor
+run in which the Vernier TDC is its drawn layout (layout/vernier_tdc.tcl),
+extracted for capacitance, and every other block is its hand-written netlist
+with junction areas and estimated wire loads. "Schematic" means all blocks as
+hand-written netlists. "Model" means the phase-domain model
 (doc/model.md) fitted to the block benches at that corner, and its random
 jitter figures are estimates from simulated sensitivities and device noise.
 "Behavioural" marks the settling runs at ss_hot and ff_cold, in which the ring
@@ -158,9 +160,16 @@ lock with one write to CTRL.
 
 The filter adds Ki times the TDC code (-4 to +4) to a 6.4-bit accumulator every
 clk_ref edge, and the DAC takes the accumulator's integer part, held within 0
-to 63. clk_rt retimes the TDC 1.6 to 3.2 ns after REF and clk_ref clocks the
-logic 1.3 to 3.2 ns later over the corners (divsel bench in the same CI run, schematic), so
-a new code lands in the same frame.
+to 63. The nine possible next values of the accumulator are formed from it over
+the frame, and the TDC's thermometer word only selects one, so the code that
+arrives shortly before clk_ref still lands in the same frame. The lock
+detector, the calibration and band tracking read the code a frame later from a
+register at the pins.
+
+clk_rt comes from a chain of inverters of the TDC line's own size, so it
+follows the TDC's last arbiter input over the corners with 0.27 to 0.48 ns to
+spare (loop bench tied runs, extracted TDC). clk_ref follows clk_rt by 1.3 to
+3.2 ns over the corners (divsel bench, schematic).
 
 ## Power, jitter and area
 

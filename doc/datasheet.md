@@ -40,9 +40,50 @@ runs). A preset entry (one register write) skips to lock.
 
 ## Results
 
-The sign-off table of the latest CI run is in the README. The figures below
-come from the clean-clone runs of `.ci/run` on 2026-12-21 at commits 61bd37e
-and 692466f (signoff run of signoff/gemline.toml), whose figures are equal.
+The sign-off table of the latest CI run is in the README.
+
+### With the drawn TDC
+
+These figures come from runs with the TDC drawn and extracted, the retimed
+clk_rt and the look-ahead filter, made on the working tree before the last CI
+run: the loop bench at each corner (`signoff sim signoff/gemline.toml loop`,
+extracted TDC of commit 5f95f46, other blocks schematic), the tdc bench through
+signoff/vernier_tdc.toml (extracted TDC of commit 6ffa226, the final one, whose
+lines are 3.5 times the first drawing's against 3 times in 5f95f46) and the flow
+bench (logic flow, commit aefe3ff).
+
+| Figure | tt | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 | tt: closure run; ss_hot and ff_cold: settling run (behavioural) with the count and sign checks |
+| TDC count right in every checked frame, right sign after a 30 ps REF step | 1, 1 | 1, 1 | 1, 1 | 1 | phase-step run |
+| deterministic jitter after trim, peak-to-peak | 8.33 ps | 12.59 ps | 8.36 ps | 30 ps | trimmed run |
+| the same, untrimmed | 15.32 ps | not run | not run | printed | untrimmed run |
+| duty cycle, least and greatest | 50.24, 50.69 % | 49.39, 49.88 % | 51.00, 51.38 % | 47 to 53 % | trimmed run |
+| power of the analog blocks at 625 MHz | 2.908 mW | 2.550 mW | 3.426 mW | 6 mW at tt | trimmed run |
+| model against transistors, worst step response | 32.5 % | 25.7 % | 47.8 % | 20 % | phase-step and (tt) frequency-step runs, missed |
+| TDC steps after trim, ten samples | 13.61 to 16.24 ps | 13.37 to 16.81 ps | 13.84 to 17.19 ps | 10 to 25 ps | tdc bench, extracted |
+| TDC levels | 9 | 9 | 9 | 9 | tdc bench, extracted |
+| TDC start pin to last restored tap | 1.035 ns | 1.271 ns | 0.805 ns | 1.3 ns | tdc bench, extracted |
+
+| Figure (logic flow) | Value | Limit |
+|---|---|---|
+| detailed-route DRC and antenna violations | 0 | 0 |
+| setup slack, slow Liberty corner, 5 % derate | -1.86 ns | 0, missed |
+| hold slack, slow | 0.53 ns | 0 |
+| setup slack, fast Liberty corner, 5 % derate | -0.22 ns | 0, missed |
+| hold slack, fast | 0.14 ns | 0 |
+| logic power at 78.125 MHz, typical Liberty | 1.90 mW | printed |
+
+The setup misses lie on the TDC code's path into the filter, which the flow
+times with the specification's least clk_rt to clk_ref separation of 1.2 ns
+(doc/notes/flow-tdc-code-path.md, doc/notes/logic-filter-lookahead.md).
+
+### Before the TDC was drawn (schematic)
+
+The figures below come from the clean-clone runs of `.ci/run` on 2026-12-21 at
+commits 61bd37e and 692466f (signoff run of signoff/gemline.toml), whose
+figures are equal. Every block was schematic, the TDC with its estimated wire
+loads.
 
 ### Loop at 625 MHz (loop bench, schematic, logic in d_cosim)
 
@@ -110,8 +151,8 @@ signoff/pending with their attempts.
 | ring_osc | four starved inverters and a starved two-branch injection mux, a starved stage-4 replica for REF, replicas of both mux branches behind the calibration tie, a stage-2 tap, 1:4 mirrors, 6-bit MIM bands on four stages and the replica, mux enables on a pair of equal inverters copied into the replicas | 134 |
 | dac6 | base current and 63 binary-weighted LVT units | 91 |
 | bias | threshold-referenced LVT bias with supply compensation and a start-up leg | 18 |
-| vernier_tdc | start pre-delay with a 5-bit offset bank, eight split-path cells with 4-bit varactor trim, restoring stages on both lines, eight arbiters and a calibration arbiter, nine retiming flops, decoupled control nets | 505 |
-| div_sel | REF buffer and hold-back, clk_rt and clk_ref, TSPC divide-by-8, select window, injection arming, matched START and STOP gates | 213 |
+| vernier_tdc | start pre-delay with a 5-bit offset bank, eight split-path cells with 4-bit varactor trim, restoring stages on both lines, eight arbiters and a calibration arbiter, nine retiming flops, decoupled control nets; drawn, with line inverters and banks sized for the drawn wiring | 505 |
+| div_sel | REF buffer and hold-back, clk_rt from nine TDC-line inverters and clk_ref after it, TSPC divide-by-8, select window, injection arming, matched START and STOP gates | 245 |
 | outbuf | two-inverter non-inverting buffer into 50 fF | 4 |
 | mdll_ctrl | sequencer, band search, step and offset calibration, integral filter, lock and loss of lock, track, loss of reference, register block (RTL) | 504 flops (Yosys) |
 

@@ -214,11 +214,27 @@ spare (loop bench tied runs, extracted TDC). clk_ref follows clk_rt by 1.3 to
 
 ## Power, jitter and area
 
-- Power: 2.38 mW for every analog block at 625 MHz, tt (trimmed loop run,
-  schematic), 2.07 mW at ss_hot and 2.83 mW at ff_cold. The logic's power needs
-  its flow, which is not built yet.
+- Power: 2.908 mW for every analog block at 625 MHz, tt (trimmed loop run,
+  extracted TDC of commit 5f95f46), 2.550 mW at ss_hot and 3.426 mW at
+  ff_cold. The logic takes 1.90 mW at 78.125 MHz (logic flow, typical Liberty,
+  activity from the logic bench's preset-entry case), so the IP takes about
+  4.8 mW at tt against the 6 mW goal. doc/budget.md splits the analog power by
+  block on the schematic before the TDC was drawn (ring with bias and DAC 1.55
+  mW, div_sel 0.42 mW, TDC 0.27 mW, output buffer 0.12 mW); the drawn TDC's
+  wider lines and the retimed clk_rt (0.59 mW in div_sel at tt, divsel bench)
+  account for most of the rise to 2.9 mW, and that split was not run again.
 - Random jitter: 3.0 to 4.1 ps rms over the three corners and both rates
-  (model, estimates from simulated sensitivities and device noise).
-- Deterministic jitter: 9.3 to 12.1 ps after trim over the three corners
-  (trimmed loop runs, schematic), against 30 ps.
-- Area: no block is laid out yet, so no area is given.
+  (model bench, schematic TDC; estimates from simulated sensitivities and
+  device noise), split by source in doc/budget.md and doc/phase_noise.png.
+- Figure of merit, 10 log10((rj / 1 s)^2 x P / 1 mW): -225.9 dB at 625 MHz and
+  -224.6 dB at 500 MHz with the analog power of the model bench's core run
+  (model bench at tt, schematic TDC). With the logic's 1.90 mW added to the
+  loop's 2.908 mW the 625 MHz figure would be -222.9 dB, which combines runs
+  made on different commits.
+- Deterministic jitter: 8.3 to 12.6 ps after trim over the three corners
+  (trimmed loop runs, extracted TDC), against 30 ps.
+- Area, reported only: the drawn TDC is 50,500 um2 (its layout at commit
+  6ffa226). The other blocks are not drawn; their device footprints
+  (doc/area.py) scaled by the drawn TDC's ratio of layout to device area (10.0)
+  give about 29,000 um2, so about 80,000 um2 for the analog blocks, an estimate.
+  The logic's placed core is the flow's.

@@ -28,6 +28,37 @@ half of the CPU, the ring bench and the planted faults' reruns most of the rest.
 The earlier runs of this file's history (before the model, the logic bench, the
 corner runs and the faults) took 31 to 35 minutes and 147 to 177 CPU-minutes.
 
+## Runs since the TDC was drawn
+
+signoff starts a configuration's runs in the order of the rows that name their
+benches, the locked limits' rows first (a four-bench test configuration run with
+`-j 1` here), and a bench's mismatch samples before its corners. The ring and
+tdc rows come first in the locked limits, so the loop bench, the longest, waits
+for the ring's six runs and the tdc bench's 33. The order of the [[bench]]
+entries does not change that.
+
+The loop bench at each corner, run on the working tree with the drawn TDC of
+commit 5f95f46, the retimed clk_rt and the look-ahead filter, three corners at
+once beside the other designers' runs (load average 10 to 12):
+
+| Corner | Wall time | User CPU of `signoff sim` |
+|---|---|---|
+| tt | 51 min 32 s | 6,208 s |
+| ss_hot | 43 min 39 s | 3,249 s |
+| ff_cold | 56 min 0 s | 4,654 s |
+
+The same bench at tt alone, with the first drawn TDC (commit edbdf1a) and a load
+average of 6 to 10, took 33 min 21 s and 5,093 s. Its closure run took 1,417 s of
+ngspice CPU against 803 s in the CI run of 692466f. A 30 ns piece of the closure
+run, run twice side by side on the schematic and the extracted TDC, took 80 and
+75 s, so the extraction does not cost the time: the load does, through the
+shared cores' caches and memory.
+
+The flow bench (logic flow) took 42.6 CPU-minutes and 23.7 minutes of wall time
+with two threads, two thirds of it in detailed routing (doc/notes/flow-cpu.md).
+signoff/vernier_tdc.toml, which runs the tdc bench again on the drawn TDC with
+its samples, took 1,688 CPU-s and 15 min 12 s on two cores.
+
 ## Benches
 
 Wall times are those of each run in the run of 61bd37e (from the run folder's

@@ -51,8 +51,8 @@ The same bench at tt alone, with the first drawn TDC (commit edbdf1a) and a load
 average of 6 to 10, took 33 min 21 s and 5,093 s. Its closure run took 1,417 s of
 ngspice CPU against 803 s in the CI run of 692466f. A 30 ns piece of the closure
 run, run twice side by side on the schematic and the extracted TDC, took 80 and
-75 s, so the extraction does not cost the time: the load does, through the
-shared cores' caches and memory.
+75 s, so the extraction accounts for little of it. The rest came with the
+machine's load, whose mechanism we did not measure.
 
 The flow bench (logic flow) took 42.6 CPU-minutes and 23.7 minutes of wall time
 with two threads, two thirds of it in detailed routing (doc/notes/flow-cpu.md).

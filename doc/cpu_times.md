@@ -59,6 +59,17 @@ with two threads, two thirds of it in detailed routing (doc/notes/flow-cpu.md).
 signoff/vernier_tdc.toml, which runs the tdc bench again on the drawn TDC with
 its samples, took 1,688 CPU-s and 15 min 12 s on two cores.
 
+The clean-clone CI run of commit d49b391 ran every bench under a load average of
+13 to 15 (signoff/gemline.toml with `-j 8` beside signoff/vernier_tdc.toml with
+`-j 2`, and the benches' own parallel ngspice runs and the flow's two threads).
+Its runs took two to three times their unloaded wall time, and three of them
+passed their time-outs: the logic bench (5 minutes, 2 of its 13 cases done), the
+tdc bench's nominal run at ff_cold (10 minutes), and the loop bench at tt had
+finished only its finder run 33 minutes into its 60. The loop bench started 12.7
+minutes into the spec checks, behind the ring and tdc runs. The time-outs were
+raised afterwards (logic and tdc 30 minutes, model and flow 60, loop 90); no CI
+run has been made with them.
+
 ## Benches
 
 Wall times are those of each run in the run of 61bd37e (from the run folder's

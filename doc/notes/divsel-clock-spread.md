@@ -16,3 +16,5 @@ clk_rt used to follow REF by a fixed chain. START now comes from the mux-branch 
 against the 0.94 ns that its last arbiter needs at ss_hot. clk_rt is now timed from start through
 three long-channel stages (1.01 ns at tt in the divsel bench, schematic), and stop carries an equal
 dummy of the first stage.
+
+Since commit 2f515f0, clk_rt comes from nine inverters of the TDC line's size, 1.57 ns after start at tt, 2.04 ns at ss_hot and 1.26 ns at ff_cold (loop bench tied runs, extracted TDC), and div_sel takes 0.59 mW at tt (doc/notes/divsel-retime-extracted-tdc.md). The clk_rt figures above are from before that change.

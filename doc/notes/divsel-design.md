@@ -52,3 +52,5 @@ divsel bench, schematic, commit fec14fa (build/sim/circuits/d5_CORNER), 625 MHz 
 | div_sel power (mW) | 0.42 | 0.40 | 0.45 |
 
 sel now drives only the mux's 4/2 um selb inverter, about 10 fF with its wire, where it drove 24 um of enable gates. The bench's divider deck loads sel with 14 fF accordingly. The runs took 407, 376 and 448 s of user CPU for the whole `signoff sim` command at tt, ss_hot and ff_cold on a shared machine.
+
+Since commit 2f515f0, clk_rt comes from nine inverters of the TDC line's size, 1.57 ns after start at tt, 2.04 ns at ss_hot and 1.26 ns at ff_cold (loop bench tied runs, extracted TDC), and div_sel takes 0.59 mW at tt (doc/notes/divsel-retime-extracted-tdc.md). The clk_rt figures above are from before that change.

@@ -38,3 +38,5 @@ or from a later clk_rt. As a pointer for the circuit, widening the 32 line inver
 extracted netlist (commit bb3a3f9) by 1.5 and by 2 times in our ss_hot transient moves the
 stop line's last restored edge from 1.396 ns to 1.177 and 1.075 ns after the start pin. The
 steps and the trim bank's reach would shrink with the stage delay, and were not simulated.
+
+Since commit 2f515f0, clk_rt comes from nine inverters of the TDC line's size, 1.57 ns after start at tt, 2.04 ns at ss_hot and 1.26 ns at ff_cold (loop bench tied runs, extracted TDC), and div_sel takes 0.59 mW at tt (doc/notes/divsel-retime-extracted-tdc.md). The clk_rt figures above are from before that change.

@@ -661,7 +661,7 @@ def model_params(corner, table, band, ends, thresholds, ofs, delays, skew):
             raise BenchError(f"offset code {code}: no eight thresholds for the model")
     centre = thresholds[OFS_MID][0] * 1e-12
     return model_frames.Params(
-        corner=corner, source="loop bench: band choice, tdc calibration and tied run at this corner (schematic)",
+        corner=corner, source="loop bench: band choice, tdc calibration and tied run at this corner, on the netlists that signoff gives",
         ref_hz=REF_HZ, band_points=dict(table), dac_gain=float(gain), dac_curve=float(curve),
         dac_delay_s=delays["clk_ref"], inject_delay_s=delays["start"],
         dac_tau_s=model_frames.default_params(625).dac_tau_s,
@@ -894,14 +894,14 @@ def main():
     # FIGURES
     trimmed = judged["trimmed"]
     if whole:
-        print(f"# figures from schematic transistor runs at {corner}: locked and lock_code from the closure run, "
+        print(f"# figures from transistor runs at {corner} on the netlists that signoff gives (the TDC extracted where it has a layout): locked and lock_code from the closure run, "
               "dj_untrimmed from the untrimmed run, step_error_pct the larger of the phase and frequency step "
               "runs' against the model, corner_count_ok and corner_sign_ok from the phase step run, the rest from "
               "the trimmed run")
         locked, lock_code = judged["closure"]["locked"], judged["closure"]["lock_code"]
     else:
         settling = judged["settling"]
-        print(f"# figures at {corner} (schematic): settling_behavioural_* from the settling run with the behavioural "
+        print(f"# figures at {corner}, on the netlists that signoff gives (the TDC extracted where it has a layout): settling_behavioural_* from the settling run with the behavioural "
               "ring and divider; corner_count_ok, corner_sign_ok and step_error_pct from the phase step run on "
               "transistors; locked is 1 only when the behavioural settling run locked and both checks hold; dj, "
               "duty and power from the trimmed run on transistors; dj_untrimmed is not run here")

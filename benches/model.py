@@ -601,7 +601,7 @@ def fit(env, folder, noise_on=False, workers=WORKERS):
             # what the core's free-running frames show at the measured band and code.
             ratio = result["free_hz"] / alone
             draft = frames.Params(
-                corner=env["corner"], source=f"model bench at {env['corner']} (schematic)", ref_hz=rate * 1e6 / DIVIDE,
+                corner=env["corner"], source=f"model bench at {env['corner']}, on the netlists that signoff gives", ref_hz=rate * 1e6 / DIVIDE,
                 band_points={b: hz * ratio for b, hz in table.items()}, dac_gain=fits[rate][0], dac_curve=fits[rate][1],
                 dac_delay_s=result["clk_ref"] + CLOCK_TO_CODE, inject_delay_s=result["inject"], dac_tau_s=taus[rate],
                 tdc_steps_s=measured_tdc["steps"], tdc_base_s=measured_tdc["base"], ofs_table_s=measured_tdc["ofs"],

@@ -66,7 +66,8 @@ Its runs took two to three times their unloaded wall time, and three of them
 passed their time-outs: the logic bench (5 minutes, 2 of its 13 cases done), the
 tdc bench's nominal run at ff_cold (10 minutes), and the loop bench at tt had
 finished only its finder run 33 minutes into its 60. The loop bench started 12.7
-minutes into the spec checks, behind the ring and tdc runs. The time-outs were
+minutes into the spec checks, behind the ring and tdc runs. Its spec checks took 4,455 s and ended with those runs' rows in error; the loop
+at tt finished in 57.7 minutes and the flow bench was stopped at 40. The time-outs were
 raised afterwards (logic and tdc 30 minutes, model and flow 60, loop 90); no CI
 run has been made with them.
 

@@ -74,6 +74,14 @@ bench (logic flow, commit aefe3ff).
 | hold slack, fast | 0.14 ns | 0 |
 | logic power at 78.125 MHz, typical Liberty | 1.90 mW | printed |
 
+The clean-clone CI run of commit d49b391 simulated the final TDC (6ffa226) in
+the loop bench at tt and ss_hot before its ff_cold run timed out: at tt locked 1,
+DJ 8.38 ps after trim and 15.08 ps untrimmed, duty 50.24 to 50.67 %, power
+2.985 mW, model agreement 21.6 %; at ss_hot locked 1, DJ 9.58 ps, duty 49.42 to
+49.79 %, power 2.618 mW, model agreement 30.6 % (extracted TDC, other blocks
+schematic). Its model bench gave bw_625 3.72, 2.55 and 4.92 MHz and rj_625
+3.29, 2.96 and 3.50 ps (estimates) at tt, ss_hot and ff_cold.
+
 The setup misses lie on the TDC code's path into the filter, which the flow
 times with the specification's least clk_rt to clk_ref separation of 1.2 ns
 (doc/notes/flow-tdc-code-path.md, doc/notes/logic-filter-lookahead.md).

@@ -2,7 +2,8 @@
 * and timing rules as the transistor block: SEL set by the falling ring edge of the
 * eighth cycle and cleared a fixed time later, injection armed on a falling ring edge
 * while REF is low and held until the next REF edge, divider preset during the hold,
-* START and STOP passed from the mux-branch replicas, clk_rt timed from START.
+* START and STOP passed from the mux-branch replicas, clk_rt timed from START. The injected
+* edge, ref_inj, is REF through an analog delay line, not through the bridges.
 .param ds_hold=0.35n ds_rt=1.0n ds_ref=2.0n ds_sel=0.9n ds_tail=0.5n ds_open=0.4n
 .subckt div_sel ref ring_out ring_in ring_tap start_raw stop_raw inj_en cal_tie sel ref_inj start stop div_clk clk_rt clk_ref vdd vss
 .model sadc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
@@ -15,7 +16,6 @@
 .model sup d_pullup
 .model srt d_buffer(rise_delay={ds_rt} fall_delay={ds_rt})
 .model sref d_buffer(rise_delay={ds_ref} fall_delay={ds_ref})
-.model shold d_buffer(rise_delay={ds_hold} fall_delay={ds_hold})
 .model ssel d_buffer(rise_delay={ds_sel} fall_delay={ds_sel})
 .model stail d_buffer(rise_delay={ds_tail} fall_delay={ds_tail})
 .model spass d_buffer(rise_delay=1e-12 fall_delay=1e-12)
@@ -24,7 +24,16 @@ Ain [ref ring_out ring_in inj_en cal_tie start_raw] [dref dout din den dcal dsr]
 Aup one sup
 
 * REF PATH
-Ainj dref dinj shold
+* The injected edge follows REF through an analog delay line and keeps REF's own timing. Through
+* the bridges it landed on the first time point after REF's crossing, up to a time step late, and
+* a frame error is the difference of two such landings: at 50 steps a ring cycle the settling run
+* at ff_cold swung by -30 to +34 ps at a fixed DAC code and never held its lock count.
+Bref_buf refb vss V = v(ref)
+Rref_src refb refl 1k
+Tref refl vss refd vss Z0=1k TD={ds_hold}
+Rref_end refd vss 1k
+* the delayed REF, at half its swing across the matched line, squared up to about a 25 ps edge
+Bref_inj ref_inj vss V = 0.5*{vdd}*(1 + tanh(4/{vdd}*(2*v(refd) - 0.5*{vdd})))
 Art dstart drt srt
 Aref drt dcr sref
 
@@ -59,7 +68,7 @@ Awin pulse pulse_late sopen
 Aopen [pulse_late dcal] dopen sor
 Astrt dsr dstart spass
 
-Aout [dsel dinj dopen c2 drt dcr] [sel ref_inj open div_clk clk_rt clk_ref] sdac
+Aout [dsel dopen c2 drt dcr] [sel open div_clk clk_rt clk_ref] sdac
 Bstart start vss V = v(start_raw)
 Bstop stop vss V = v(stop_raw)*v(open)/{vdd}
 .ends

@@ -32,3 +32,29 @@ The runs in lock at ss_hot and ff_cold now start at the expected code, beside th
 as at tt. This has not been run at ss_hot or ff_cold yet. The settling run's hunting at ff_cold is
 not fixed: the stand-in ring should follow the DAC's current through the settling that the DAC
 step check measures on the transistor ring, and the run should then be repeated.
+
+## Cause and fix
+
+The hunting came from the stand-in divider, not from the loop. Its injected edge, ref_inj, went
+from REF through an adc_bridge, a digital delay and a dac_bridge. A bridge turns a crossing into an
+event at the first time point after it, so the injected edge landed up to one time step late, and
+at 50 steps a ring cycle a step is up to 32 ps at ff_cold. A frame error is the injected edge of
+one frame less that of the frame before (STOP follows the ring from the last injection, START the
+new one), so it carried the difference of two landings. In the settling run of ff1 the delay from
+REF's crossing to START's rose by 10 to 22 ps on 8 of 51 frames and fell back on the next one (51.8
+ps between the least and the largest); the frame errors swung by the same amounts in pairs, -24.6
+then +18.2 ps, -29.5 then +32.1 ps, with the DAC fixed at 33, and each swing of two LSBs restarted
+the lock counter. In the twin on transistors the same delay held within 2.3 ps after the first
+frames. At ss_hot the landings spread over 14 ps, enough to pass.
+
+The stand-in now takes ref_inj from REF through an analog delay line (a lossless line of the fitted
+delay, matched at both ends and squared up by a behavioural buffer), so the injected edge keeps
+REF's own timing. Everything else in the stand-in is unchanged.
+
+Run on the deck of the CI run of bb35fc6 at ff_cold (its settling run, the fitted stand-ins and the
+same netlists, only the divider stand-in replaced, run alone with signoff's .spiceinit): the loop
+entered at DAC 36, reached DAC 33 after eight frames and held code 0 on every frame after, and the
+lock flag rose after 40 trace rows; judged over the counter's 32 frames (9 to 40), locked 1, frame
+errors -3.6 to -5.7 ps after the first four (-13.9 to -19.9 ps), mean code 33.80, in 329 s of
+ngspice CPU. The stand-in ring's lock code is still 1.7 codes below the transistors' (35.50 in the
+twin of that run).

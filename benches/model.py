@@ -56,20 +56,24 @@ OFS_POINTS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 SETTLE_STEPS_PER_CYCLE = 100
 SETTLE_AFTER = 30               # periods after the DAC step
 SETTLE_POINTS = 20              # periods of each edge sense on either side of the step that the fit needs
-WORKERS = 2
+WORKERS = 4                     # block runs at once; each takes a core of the pool
 
 # CORE RUN TIMING
 FIRST_EDGE = 2e-9
 FREE_UNTIL = 1.75               # frames with the ring free, then tied for TIED_FRAMES, then injected
-TIED_FRAMES = {625: 1, 500: 0}
-INJECTED_FRAMES = {625: 7, 500: 3}
+# Each core run follows a plan: its rate, or FINDER, the short run at 625 MHz that finds the
+# injected lock code at which the 625 MHz run is then made.
+FINDER = "finder"
+TIED_FRAMES = {625: 1, 500: 0, FINDER: 0}
+INJECTED_FRAMES = {625: 7, 500: 3, FINDER: 3}
 # REF edges moved late for the echo fit, counted from the end of the first injected frame: a
 # step of +20 ps and back, which leaves the frames' REF periods at 0, 0, +20, 0, -20, 0, 0 ps
-ECHO_SHIFTS = {625: {2: 20e-12, 3: 20e-12}, 500: {}}
+ECHO_SHIFTS = {625: {2: 20e-12, 3: 20e-12}, 500: {}, FINDER: {}}
 ECHO_RATE = 625                 # the rate whose core run fits kappa and the tied skew for both
 DELAY_EDGES = 2                 # unmoved REF edges at the start of the injected frames for the delays
 AFTER_LAST = 2.5e-9             # run time after the last REF edge, for its start and stop edges
 CORE_STEPS = 100               # a ring cycle; frame errors at 50 moved the injection offset by 3.8 ps
+FINDER_STEPS = 50               # the finder needs the lock code to a code or so, about 5 to 10 ps a frame
 LOAD_SIDE_UM = 4.6              # about 50 fF of MIM capacitor, the serializer's clock load
 
 # KICKS AND NOISE
@@ -171,14 +175,26 @@ def free_period(folder, name, level):
 
 
 def band_table(env, folder, points, name, period_guess):
-    session = ring.Session(folder)
-    for band, code in points:
+    """The free ring's frequency (Hz) at each (band, code) point, one deck a point, all at once.
+
+    Each point has its own deck, so that the points share the cores that are free; in one
+    session they ran one after the other on one core, which was the model bench's longest wait.
+    """
+    def one(point):
+        band, code = point
+        label = f"{name}_{band}_{code}"
+        session = ring.Session(folder)
         period = period_guess(band)
-        session.run(f"{name}_{band}_{code}", {**band_bits(band), **code_bits(code), "sel_pin": 0, "ref_on": 0},
+        session.run(label, {**band_bits(band), **code_bits(code), "sel_pin": 0, "ref_on": 0},
                     CYCLES * period, period / STEPS_PER_CYCLE, ["v(out)"])
-    run_ring(env, folder, name, session)
-    level = env["vdd"] / 2
-    return {(band, code): 1 / free_period(folder, f"{name}_{band}_{code}", level) for band, code in points}
+        simulate(folder, label, ring_deck(env, label, session.lines))
+        with LEDGER_LOCK:
+            LEDGER[name] = LEDGER.get(name, 0.0) + LEDGER.pop(label)
+        return 1 / free_period(folder, label, env["vdd"] / 2)
+
+    points = list(points)
+    with concurrent.futures.ThreadPoolExecutor(len(points)) as pool:
+        return dict(zip(points, pool.map(one, points)))
 
 
 def guess_band(table, target):
@@ -337,28 +353,30 @@ def tdc_measure(env, folder):
 
 # CORE RUNS
 
-def core_timing(rate):
+def core_timing(plan):
     """Frames at which the tie ends (injection starts), the REF edges that end the first and last
-    injected frames with start and stop edges, and the moved REF edges (edge: shift in s)."""
-    inject_on = FREE_UNTIL + TIED_FRAMES[rate]
+    injected frames with start and stop edges, and the moved REF edges (edge: shift in s), of a
+    plan: a rate or FINDER."""
+    inject_on = FREE_UNTIL + TIED_FRAMES[plan]
     first = math.ceil(inject_on) + 1
-    last = first + INJECTED_FRAMES[rate] - 1
-    shifts = {first + offset: shift for offset, shift in ECHO_SHIFTS[rate].items()}
+    last = first + INJECTED_FRAMES[plan] - 1
+    shifts = {first + offset: shift for offset, shift in ECHO_SHIFTS[plan].items()}
     if any(edge < first + DELAY_EDGES or edge > last for edge in shifts):
-        raise BenchError(f"{rate} MHz: moved REF edges {sorted(shifts)} outside the echo frames")
+        raise BenchError(f"{plan}: moved REF edges {sorted(shifts)} outside the echo frames")
     return inject_on, first, last, shifts
 
 
-def ref_departures(rate):
+def ref_departures(plan):
     """Each injected frame's REF period less nominal (s), the first injected frame first."""
-    _, first, last, shifts = core_timing(rate)
+    _, first, last, shifts = core_timing(plan)
     return [shifts.get(edge, 0.0) - shifts.get(edge - 1, 0.0) for edge in range(first, last + 1)]
 
 
-def core_deck(env, band, dac, rate, steps=CORE_STEPS):
+def core_deck(env, band, dac, rate, steps=CORE_STEPS, plan=None):
+    plan = rate if plan is None else plan
     vdd = env["vdd"]
     frame = DIVIDE / (rate * 1e6)
-    inject_on, _, last, shifts = core_timing(rate)
+    inject_on, _, last, shifts = core_timing(plan)
     tie_on = FIRST_EDGE + FREE_UNTIL * frame
     tie_off = FIRST_EDGE + inject_on * frame
     stop = FIRST_EDGE + last * frame + AFTER_LAST
@@ -381,7 +399,7 @@ def core_deck(env, band, dac, rate, steps=CORE_STEPS):
                   f"Xset_{net} set_{net} vss vss vdd_dig vdd_dig {net} sky130_fd_sc_hd__inv_1"]
     # the sources sit at the complement of their pins
     tie = (f"pwl(0 {vdd} {tie_on:.6e} {vdd} {tie_on + 50e-12:.6e} 0 {tie_off:.6e} 0 {tie_off + 50e-12:.6e} {vdd})"
-           if TIED_FRAMES[rate] else f"{vdd}")
+           if TIED_FRAMES[plan] else f"{vdd}")
     lines += [f"Vset_cal_tie set_cal_tie vss {tie}",
               "Xset_cal_tie set_cal_tie vss vss vdd_dig vdd_dig cal_tie sky130_fd_sc_hd__inv_1",
               f"Vset_inj_en set_inj_en vss pwl(0 {vdd} {tie_off:.6e} {vdd} {tie_off + 50e-12:.6e} 0)",
@@ -394,13 +412,14 @@ def core_deck(env, band, dac, rate, steps=CORE_STEPS):
     return "\n".join(lines)
 
 
-def core_run(env, folder, rate, band, dac, steps=CORE_STEPS, name=None):
+def core_run(env, folder, rate, band, dac, steps=CORE_STEPS, name=None, plan=None):
     """Tied skew and the free ring's frequency in the core, injected frame errors, REF to clk_ref
-    and to the injected edge, and power."""
-    name = name or f"core{rate}"
+    and to the injected edge, and power, with the band and code of the run."""
+    plan = rate if plan is None else plan
+    name = name or (f"core{rate}" if plan == rate else f"core{rate}_{plan}")
     work = Path(folder) / name
-    simulate(work, name, core_deck(env, band, dac, rate, steps))
-    return core_figures(work, rate, env["vdd"])
+    simulate(work, name, core_deck(env, band, dac, rate, steps, plan))
+    return {**core_figures(work, rate, env["vdd"], plan), "band": band, "dac": dac}
 
 
 def nearest_errors(starts, stops, reach):
@@ -418,15 +437,16 @@ def nearest_errors(starts, stops, reach):
     return found
 
 
-def core_figures(work, rate, vdd):
-    """The figures of one core run's saved waves.
+def core_figures(work, rate, vdd, plan=None):
+    """The figures of one core run's saved waves, of the plan (a rate or FINDER) that it ran.
 
     injected holds the frame errors of the injected frames, the one that ends at REF edge
     first_injected first, and departures their REF periods less nominal. tied is empty where the
     run has no tied frames.
     """
+    plan = rate if plan is None else plan
     frame = DIVIDE / (rate * 1e6)
-    inject_on, first_injected, last, _ = core_timing(rate)
+    inject_on, first_injected, last, _ = core_timing(plan)
     names = ["ref", "start", "stop", "out", "clk_ref", "supply"]
     data = waves.read_wrdata(work / "core.txt", names)
     level = vdd / 2
@@ -439,11 +459,11 @@ def core_figures(work, rate, vdd):
 
     # the last gated stop edge of the free frames can fall just after the tie goes on
     tied = []
-    if TIED_FRAMES[rate]:
+    if TIED_FRAMES[plan]:
         tied = nearest_errors(window(start, FREE_UNTIL + 0.05, inject_on - 0.05),
                               window(stop, FREE_UNTIL + 0.3, inject_on), frame / 2)
     starts = window(start, first_injected - 0.5, last + 0.5)
-    departures = ref_departures(rate)
+    departures = ref_departures(plan)
     if len(starts) != len(departures):
         raise BenchError(f"core {rate}: {len(starts)} start edges in the injected frames, {len(departures)} expected")
     injected = waves.frame_errors(starts, window(stop, first_injected - 1, last + 1))
@@ -697,18 +717,63 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES):
                 f"{code}:{hz / 1e6:.2f}" for code, hz in sorted(codes.items()))
                 + f" MHz, DAC gain {gain * 1e6:.0f} ppm a code, curve {curve * 1e9:.0f} ppb, settling {tau * 1e9:.2f} ns,"
                 f" free ring's lock code {free[rate][1]}")
-        cores = {rate: pool.submit(core_run, env, folder, rate, *free[rate]) for rate in rates}
+        def draft(rate, result, kappa, measured_tdc, tied_skew):
+            """The model's parameters from one core run, its injection offset still zero."""
+            band, dac = result["band"], result["dac"]
+            alone = table[band] * (1 + fits[rate][0] * (dac - CENTRE) + fits[rate][1] * (dac - CENTRE) ** 2)
+            # The ring runs at another frequency in the core than alone, so every band is scaled by
+            # what the core's free-running frames show at the measured band and code.
+            ratio = result["free_hz"] / alone
+            return frames.Params(
+                corner=env["corner"], source=f"model bench at {env['corner']}, on the netlists that signoff gives", ref_hz=rate * 1e6 / DIVIDE,
+                band_points={b: hz * ratio for b, hz in table.items()}, dac_gain=fits[rate][0], dac_curve=fits[rate][1],
+                dac_delay_s=result["clk_ref"] + frames.DAC_ARRIVAL_S, inject_delay_s=result["inject"], dac_tau_s=taus[rate],
+                tdc_steps_s=measured_tdc["steps"], tdc_base_s=measured_tdc["base"], ofs_table_s=measured_tdc["ofs"],
+                inj_offset_s=0.0, tied_skew_s=tied_skew, kappa=kappa)
+
+        def echo_core(rate):
+            """The 625 MHz core run at the injected lock code, which a short finder run locates first.
+
+            The echo and the level at lock are read where the loop locks: at the free ring's lock code
+            the injected frames sit 60 to 150 ps off, and kappa fitted there was a third of the echo
+            that the loop shows after a phase step at ss_hot.
+            """
+            found = core_run(env, folder, rate, *free[rate], steps=FINDER_STEPS, plan=FINDER)
+            rough = draft(rate, found, 0.0, tdc_job.result(), 0.0)
+            ideal = 8 * rough.period(found["band"], found["dac"]) - 1 / rough.ref_hz
+            level = frames.echo_level(found["injected"], found["departures"], 0.0)
+            rough = rough.replace(inj_offset_s=level - ideal)
+            band, dac = locking_band(rough, rate)
+            dac = min(max(dac, 0), 63)
+            finder_log.append(
+                f"{rate} MHz finder core run at band {found['band']}, DAC {found['dac']} ({FINDER_STEPS} steps a cycle): "
+                "injected frame errors " + " ".join(f"{value * 1e12:.2f}" for value in found["injected"])
+                + f" ps, level {level * 1e12:.2f} ps; its injected lock code, band {band} at DAC {dac}, is where the "
+                f"{rate} MHz core run is made")
+            return core_run(env, folder, rate, band, dac)
+
+        finder_log = []
+        cores = {rate: pool.submit(echo_core, rate) if rate == ECHO_RATE else
+                 pool.submit(core_run, env, folder, rate, *free[rate]) for rate in rates}
         probe = probe_subcircuit(env, folder) if noise_on else None
         kick_job, controls = None, {}
         if noise_on:
             band, dac = free[RING_NOISE_RATE]
             gain, curve = fits[RING_NOISE_RATE]
             ring_period = 1 / (table[band] * (1 + gain * (dac - CENTRE) + curve * (dac - CENTRE) ** 2))
-            kick_job = pool.submit(kick_session, env, folder, RING_NOISE_RATE, band, dac, ring_period, probe)
+            def kicks_and_noise():
+                """The kicked run, then .noise at its node voltages, while the core runs go on."""
+                work, plan = kick_session(env, folder, RING_NOISE_RATE, band, dac, ring_period, probe)
+                phases, voltages, slopes = node_voltages(work, ring_period, level)
+                noise_map = forced_noise(env, folder, RING_NOISE_RATE, band, dac, probe, voltages)
+                return work, plan, phases, slopes, noise_map
+
+            kick_job = pool.submit(kicks_and_noise)
             controls = {rate: pool.submit(control_noise, env, folder, rate, *free[rate], probe) for rate in rates}
         measured_tdc = tdc_job.result()
         core = {rate: job.result() for rate, job in cores.items()}
 
+        log.extend(finder_log)
         echo = frames.fit_kappa(core[ECHO_RATE]["injected"], core[ECHO_RATE]["departures"])
         kappa = echo["kappa"]
         log.append(f"kappa = {kappa:.3f} from the {ECHO_RATE} MHz core run's injected frames, REF departures "
@@ -716,24 +781,16 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES):
                    + f" ps, fit residual {echo['residual_s'] * 1e12:.2f} ps rms")
         params, power, lock = {}, {}, {}
         for rate in rates:
-            band, dac = free[rate]
             result = core[rate]
+            band, dac = result["band"], result["dac"]
             alone = table[band] * (1 + fits[rate][0] * (dac - CENTRE) + fits[rate][1] * (dac - CENTRE) ** 2)
-            # The ring runs at another frequency in the core than alone, so every band is scaled by
-            # what the core's free-running frames show at the measured band and code.
-            ratio = result["free_hz"] / alone
-            draft = frames.Params(
-                corner=env["corner"], source=f"model bench at {env['corner']}, on the netlists that signoff gives", ref_hz=rate * 1e6 / DIVIDE,
-                band_points={b: hz * ratio for b, hz in table.items()}, dac_gain=fits[rate][0], dac_curve=fits[rate][1],
-                dac_delay_s=result["clk_ref"] + frames.DAC_ARRIVAL_S, inject_delay_s=result["inject"], dac_tau_s=taus[rate],
-                tdc_steps_s=measured_tdc["steps"], tdc_base_s=measured_tdc["base"], ofs_table_s=measured_tdc["ofs"],
-                inj_offset_s=0.0, tied_skew_s=float(np.mean(core[ECHO_RATE]["tied"])), kappa=kappa)
-            ideal = 8 * draft.period(band, dac) - 1 / draft.ref_hz
+            params_draft = draft(rate, result, kappa, measured_tdc, float(np.mean(core[ECHO_RATE]["tied"])))
+            ideal = 8 * params_draft.period(band, dac) - 1 / params_draft.ref_hz
             if rate == ECHO_RATE:
                 at_lock = float(np.mean(echo["levels_s"]))
             else:
                 at_lock = frames.echo_level(result["injected"], result["departures"], kappa)
-            params[rate] = draft.replace(inj_offset_s=at_lock - ideal)
+            params[rate] = params_draft.replace(inj_offset_s=at_lock - ideal)
             power[rate] = result["power"]
             lock[rate] = locking_band(params[rate], rate)
             tied = " ".join(f"{value * 1e12:.2f}" for value in result["tied"]) + " ps" if result["tied"] else "none"
@@ -749,10 +806,8 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES):
         sources = {}
         if noise_on:
             band, dac = free[RING_NOISE_RATE]
-            work, plan = kick_job.result()
+            work, plan, phases, slopes, noise_map = kick_job.result()
             sensitivity, _ = impulse_sensitivity(work, plan, ring_period, level)
-            phases, voltages, slopes = node_voltages(work, ring_period, level)
-            noise_map = pool.submit(forced_noise, env, folder, RING_NOISE_RATE, band, dac, probe, voltages).result()
             white, flicker = ring_sources(sensitivity, noise_map, phases, slopes, ring_period)
             transition = math.sqrt(white / 10)
             peak = {node: float(np.max(np.abs(sensitivity[node][1]))) for node in KICK_NODES}
@@ -814,13 +869,17 @@ def coldstart(measured, folder):
     start = getattr(logic, "coldstart", None)
     if start is None:
         return None
-    results = {}
-    for rate in RATES:
+    def one(rate):
         path = Path(folder) / f"params_{rate}.json"
         measured.params[rate].to_json(path)
-        results[rate] = start(str(path), rate, str(Path(folder) / f"coldstart{rate}"))
-        if "ok" not in results[rate]:
-            raise BenchError(f"coldstart at {rate} MHz returned no ok: {results[rate]}")
+        return start(str(path), rate, str(Path(folder) / f"coldstart{rate}"))
+
+    # both rates at once, each in its own folder and on its own core of the pool
+    with concurrent.futures.ThreadPoolExecutor(len(RATES)) as pool:
+        results = dict(zip(RATES, pool.map(one, RATES)))
+    for rate, result in results.items():
+        if "ok" not in result:
+            raise BenchError(f"coldstart at {rate} MHz returned no ok: {result}")
     return results
 
 

@@ -40,7 +40,7 @@ from REF through an adc_bridge, a digital delay and a dac_bridge. A bridge turns
 event at the first time point after it, so the injected edge landed up to one time step late, and
 at 50 steps a ring cycle a step is up to 32 ps at ff_cold. A frame error is the injected edge of
 one frame less that of the frame before (STOP follows the ring from the last injection, START the
-new one), so it carried the difference of two landings. In the settling run of ff1 the delay from
+new one), so it carried the difference of two landings. In the settling run of the CI run of c1b775c at ff_cold the delay from
 REF's crossing to START's rose by 10 to 22 ps on 8 of 51 frames and fell back on the next one (51.8
 ps between the least and the largest); the frame errors swung by the same amounts in pairs, -24.6
 then +18.2 ps, -29.5 then +32.1 ps, with the DAC fixed at 33, and each swing of two LSBs restarted
@@ -51,7 +51,7 @@ The stand-in now takes ref_inj from REF through an analog delay line (a lossless
 delay, matched at both ends and squared up by a behavioural buffer), so the injected edge keeps
 REF's own timing. Everything else in the stand-in is unchanged.
 
-Run on the deck of the CI run of bb35fc6 at ff_cold (its settling run, the fitted stand-ins and the
+Run on the deck of the CI run of c1b775c at ff_cold (its settling run, the fitted stand-ins and the
 same netlists, only the divider stand-in replaced, run alone with signoff's .spiceinit): the loop
 entered at DAC 36, reached DAC 33 after eight frames and held code 0 on every frame after, and the
 lock flag rose after 40 trace rows; judged over the counter's 32 frames (9 to 40), locked 1, frame

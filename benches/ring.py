@@ -248,15 +248,19 @@ def sweep_plan(corners):
     return plan
 
 
-def sweep_session(env, folder, corners, plan):
+def sweep_session(env, folder, corners, plan, code_run):
+    """The band sweep's transients at one DAC end, in one session of their own: the two ends run at
+    once, each on a core of the pool."""
     session = Session(folder)
     for (code, group), (starts, stop) in plan.items():
+        if code != code_run:
+            continue
         fastest = min(predicted_period(corners, group * GROUP + index, code) for index in range(GROUP))
         params = {"b4": bits(group * GROUP)[4], "b5": bits(group * GROUP)[5], **code_params(code)}
         params.update({f"t{s}": starts[s] for s in range(1, GROUP)})
         session.run(f"sweep_{group}_{code}", params, stop, fastest / STEPS_PER_CYCLE, ["v(out)"])
-    _, cpu = run_timed(folder, "ring_sweep", deck(env, "ring_osc, 16 bands a transient at DAC codes 0 and 63",
-                                                 stepped_band_pins(), session.lines))
+    _, cpu = run_timed(folder, f"ring_sweep_{code_run}", deck(env, f"ring_osc, 16 bands a transient at DAC code {code_run}",
+                                                            stepped_band_pins(), session.lines))
     return cpu
 
 
@@ -432,10 +436,11 @@ def main():
     band = min(BANDS, key=lambda b: abs(centre[b] - TARGET))
     plan = sweep_plan(corners)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(sweep_session, env, folder, corners, plan),
-                pool.submit(detail_session, env, folder, corners, band)]
-        sweep_cpu, detail_cpu = (job.result() for job in jobs)
+    with ThreadPoolExecutor(max_workers=len(CODES) + 1) as pool:
+        sweeps = [pool.submit(sweep_session, env, folder, corners, plan, code) for code in CODES]
+        detail = pool.submit(detail_session, env, folder, corners, band)
+        sweep_cpu = sum(job.result() for job in sweeps)
+        detail_cpu = detail.result()
 
     table = sweep_table(env, folder, corners, plan)
     with open(folder / "ring_table.csv", "w") as handle:

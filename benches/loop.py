@@ -426,14 +426,31 @@ def code_window(thresholds):
 
 # MODEL PARAMETERS
 
-def model_parameters(env, folder):
+def model_parameters(env, folder, ready=None):
     """The frame model's parameters at 625 MHz from the model bench's block runs at this corner,
-    with the bench's log lines and the CPU of its ngspice runs (s)."""
+    with the bench's log lines and the CPU of its ngspice runs (s).
+
+    In a signoff run the model bench at this corner runs beside this one, in the folder
+    spec/model/CORNER next to this one's spec/loop/CORNER, and shares its fit: once ready is set
+    (the coarse band sweep has run, by when a model bench started beside this one holds its lock),
+    the fit is read from there if that bench is at work on the same inputs, and made here with the
+    same block runs and rates otherwise. Both give the same parameters.
+    """
     spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
+    if ready is not None:
+        ready.wait()
+    other = folder.parent.parent / "model" / folder.name
+    shared = bench.shared_fit(env, other)
+    if shared is not None:
+        with CPU_LOCK:
+            CPU["model_blocks"] = 0.0
+        lines = [f"(read from the model bench's fit at this corner, {other.relative_to(folder.parent.parent)}, "
+                 f"whose block runs took {sum(shared['cpu_by_run'].values()):.0f} s of ngspice CPU there)"]
+        return model_frames.Params.from_dict(shared["params"]["625"]), lines + list(shared["log"])
     work = folder / "model"
-    found = bench.measure(env, work, noise=False, rates=(625,))
+    found = bench.measure(env, work, noise=False, rates=bench.SHARED_RATES)
     params = found.params[625]
     lines = list(found.log)
     with bench.LEDGER_LOCK:
@@ -1048,14 +1065,16 @@ def prepare(env, folder, whole):
         tie_ready.wait()
         return [offset_code(centres, tie["job"].result()[0])]
 
+    swept = threading.Event()
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        model_job = pool.submit(model_parameters, env, folder)
+        model_job = pool.submit(model_parameters, env, folder, swept)
         tdc_job = pool.submit(tdc_calibration, env, folder, choose)
         try:
             coarse, low, high, guess = coarse_bands(env, folder, [])
             tie["job"] = pool.submit(tied_skew, env, folder, guess, TIE_DAC, [TRIM_MID] * 8)
         finally:
             tie_ready.set()
+            swept.set()
         band, table = finish_band(env, folder, [], coarse, low, high, guess)
         ends = {steps: pool.submit(band_ends, env, folder, band, steps, f"ends{steps}")
                 for steps in (COARSE_STEPS, FINE_STEPS)}

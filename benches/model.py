@@ -2,8 +2,11 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import fcntl
+import hashlib
 import importlib
 import importlib.util
+import json
 import math
 import os
 import re
@@ -679,7 +682,7 @@ def locking_band(params, rate):
     return band, int(round(frames.lock_code(params, band)))
 
 
-def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES):
+def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
     """Measure the blocks at this corner and fit the model's parameters for the given rates."""
     rates = tuple(rates)
     if not rates or any(rate not in RATES for rate in rates) or len(set(rates)) != len(rates):
@@ -743,12 +746,13 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES):
             ideal = 8 * rough.period(found["band"], found["dac"]) - 1 / rough.ref_hz
             level = frames.echo_level(found["injected"], found["departures"], 0.0)
             rough = rough.replace(inj_offset_s=level - ideal)
-            band, dac = locking_band(rough, rate)
-            dac = min(max(dac, 0), 63)
+            # the same band, whose frequencies at both codes are measured
+            band = found["band"]
+            dac = int(min(max(round(frames.lock_code(rough, band)), 0), 63))
             finder_log.append(
-                f"{rate} MHz finder core run at band {found['band']}, DAC {found['dac']} ({FINDER_STEPS} steps a cycle): "
+                f"{rate} MHz finder core run at band {band}, DAC {found['dac']} ({FINDER_STEPS} steps a cycle): "
                 "injected frame errors " + " ".join(f"{value * 1e12:.2f}" for value in found["injected"])
-                + f" ps, level {level * 1e12:.2f} ps; its injected lock code, band {band} at DAC {dac}, is where the "
+                + f" ps, level {level * 1e12:.2f} ps; its injected lock code in that band, DAC {dac}, is where the "
                 f"{rate} MHz core run is made")
             return core_run(env, folder, rate, band, dac)
 
@@ -802,6 +806,8 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES):
                        f" power {result['power'] * 1e3:.3f} mW; the model locks in band {lock[rate][0]} at DAC {lock[rate][1]}")
         log.append(f"TDC trims {' '.join(map(str, measured_tdc['trim']))}, thresholds at them (ps) "
                    + " ".join(f"{value:.2f}" for value in measured_tdc["levels"]))
+        if on_fit is not None:
+            on_fit(dict(params), list(log))     # the parameters are whole; the noise runs go on
 
         sources = {}
         if noise_on:
@@ -833,7 +839,7 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES):
     return Measurement(params=params, lock=lock, free=free, power_w=power, sources=sources, log=log, cpu_s=cpu)
 
 
-def measure(env, folder, noise=False, workers=WORKERS, rates=RATES):
+def measure(env, folder, noise=False, workers=WORKERS, rates=RATES, on_fit=None):
     """The blocks at this corner and the fitted model, from block and core runs alone.
 
     rates names the rates to fit (625, 500 or both); 625 must be among them, since its core
@@ -849,13 +855,73 @@ def measure(env, folder, noise=False, workers=WORKERS, rates=RATES):
       thresholds and offset bank alone; tied_skew_s the 625 MHz core's tied frame; kappa the echo fit
       of the 625 MHz core run's injected frames, whose REF edges step by +20 ps and back;
       inj_offset_s the injected frames' level at lock less 8 T - T_ref of the core's free ring.
+      The 625 MHz core run is made at the injected lock code that a finder core run at the free
+      ring's lock code (FINDER_STEPS a cycle, three injected frames) gives; the 500 MHz one at
+      the free ring's lock code.
     - lock[rate]: the band that a band search picks and the model's injected lock code there.
-    - free[rate]: the band and the free ring's lock code at which the blocks were run.
+    - free[rate]: the band and the free ring's lock code, where the DAC, noise and finder runs were made.
     - power_w[rate]: the analog power of the injected core run (W).
     - sources[rate]: noise.Sources, with noise only.
     - log: the lines to print; cpu_s: CPU seconds of this process and its simulators.
+
+    on_fit, if given, is called with the parameters and the log so far as soon as both rates'
+    parameters are fitted, before the noise runs are read.
     """
-    return fit(env, folder, noise_on=noise, workers=workers, rates=rates)
+    return fit(env, folder, noise_on=noise, workers=workers, rates=rates, on_fit=on_fit)
+
+
+# THE FIT, SHARED WITH THE LOOP BENCH
+
+# The loop bench needs this corner's fit at 625 MHz, and in a signoff run it runs beside this
+# bench on the same netlists. This bench holds SHARED_LOCK from its start until the fit is written
+# to SHARED_FIT, so that the loop bench can wait for it and read it instead of making the same
+# block runs again. The loop bench never holds anything that this bench waits for.
+SHARED_LOCK = "fit.lock"
+SHARED_FIT = "fit.json"
+SHARED_RATES = RATES                # the loop bench's own fit, where none is shared, takes both rates too
+
+
+def fit_inputs(env):
+    """A digest of what the fit depends on beyond this checkout: the corner, the header and the cells.
+
+    The cells file's comment lines name the bench that it was written for, so they are left out."""
+    digest = hashlib.sha256()
+    digest.update(f"{env['corner']} {env['vdd']} {env['temp']}\n".encode())
+    digest.update(Path(env["header"]).read_bytes())
+    for line in Path(env["netlist"]).read_text().splitlines():
+        if not line.startswith("*"):
+            digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def share_fit(env, folder, params, log):
+    """Write the fit for the loop bench, whole or not at all (a rename is atomic)."""
+    with LEDGER_LOCK:
+        ledger = dict(LEDGER)
+    record = {"inputs": fit_inputs(env), "rates": list(params),
+              "params": {str(rate): value.to_dict() for rate, value in params.items()},
+              "log": list(log), "cpu_by_run": ledger}
+    path = Path(folder) / SHARED_FIT
+    partial = path.with_suffix(".partial")
+    partial.write_text(json.dumps(record))
+    partial.rename(path)
+
+
+def shared_fit(env, other):
+    """The fit that the model bench at this corner wrote in its folder other, once it is done; None
+    when that bench is not running or has not begun, failed, or worked on other inputs."""
+    lock = Path(other) / SHARED_LOCK
+    if not lock.is_file():
+        return None
+    with open(lock) as handle:
+        fcntl.flock(handle, fcntl.LOCK_SH)      # held by that bench until its fit is written
+    path = Path(other) / SHARED_FIT
+    if not path.is_file():
+        return None
+    record = json.loads(path.read_text())
+    if record.get("inputs") != fit_inputs(env) or sorted(record.get("rates", [])) != sorted(SHARED_RATES):
+        return None
+    return record
 
 
 # FIGURES
@@ -905,7 +971,14 @@ def main():
     folder = env["folder"]
     print(f"# model bench at {env['corner']}: figures are estimates from simulated sensitivities and device noise "
           "(schematic)", flush=True)
-    measured = measure(env, folder, noise=True, workers=args.workers)
+    with open(folder / SHARED_LOCK, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+
+        def publish(params, log):
+            share_fit(env, folder, params, log)
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+        measured = measure(env, folder, noise=True, workers=args.workers, on_fit=publish)
     for line in measured.log:
         print("# " + line)
     figures = {}

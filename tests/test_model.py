@@ -613,6 +613,91 @@ def test_core_run_plan(bench):
     assert bench.TIED_FRAMES[bench.ECHO_RATE] >= 1
 
 
+def test_finder_plan(bench):
+    # the finder has free frames for the ring's frequency and unmoved injected frames for the level
+    inject_on, first, last, shifts = bench.core_timing(bench.FINDER)
+    assert bench.TIED_FRAMES[bench.FINDER] == 0 and not shifts
+    assert last - first + 1 == bench.INJECTED_FRAMES[bench.FINDER] >= 2
+    assert bench.ref_departures(bench.FINDER) == [0.0] * bench.INJECTED_FRAMES[bench.FINDER]
+    assert inject_on == bench.FREE_UNTIL
+
+
+def fit_env(tmp_path, corner="tt", header="* tt\n.temp 27\n"):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text("* The cells of bench model\n.subckt a x\nR1 x 0 1k\n.ends\n")
+    return {"corner": corner, "vdd": 1.8, "temp": 27.0, "header": tmp_path / "header.spice",
+            "netlist": tmp_path / "cells.spice"}
+
+
+def test_shared_fit_round_trip(bench, tmp_path):
+    other = tmp_path / "model"
+    other.mkdir()
+    env = fit_env(other)
+    params = {rate: frames.default_params(rate) for rate in bench.SHARED_RATES}
+    (other / bench.SHARED_LOCK).write_text("")
+    bench.share_fit(env, other, params, ["a line"])
+    record = bench.shared_fit(env, other)
+    assert record is not None and record["log"] == ["a line"]
+    assert frames.Params.from_dict(record["params"]["625"]).to_dict() == params[625].to_dict()
+    # the cells file's own comment line names its bench, and only that may differ
+    loop_side = tmp_path / "loop"
+    loop_side.mkdir()
+    mine = fit_env(loop_side)
+    (loop_side / "cells.spice").write_text("* The cells of bench loop\n.subckt a x\nR1 x 0 1k\n.ends\n")
+    assert bench.shared_fit(mine, other) is not None
+
+
+def test_shared_fit_refused(bench, tmp_path):
+    other = tmp_path / "model"
+    other.mkdir()
+    env = fit_env(other)
+    params = {rate: frames.default_params(rate) for rate in bench.SHARED_RATES}
+    # no model bench at work there
+    assert bench.shared_fit(env, other) is None
+    # a model bench that began but wrote no fit (it failed)
+    (other / bench.SHARED_LOCK).write_text("")
+    assert bench.shared_fit(env, other) is None
+    bench.share_fit(env, other, params, [])
+    # other inputs: another corner, header or netlist
+    assert bench.shared_fit({**env, "corner": "ss_hot"}, other) is None
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    assert bench.shared_fit(fit_env(elsewhere, header="* tt\n.temp 125\n"), other) is None
+    changed = fit_env(elsewhere)
+    (elsewhere / "cells.spice").write_text("* The cells of bench loop\n.subckt a x\nR1 x 0 2k\n.ends\n")
+    assert bench.shared_fit(changed, other) is None
+    # a fit of one rate alone is not the loop bench's fit
+    bench.share_fit(env, other, {625: params[625]}, [])
+    assert bench.shared_fit(env, other) is None
+
+
+def test_shared_fit_waits_for_the_lock(bench, tmp_path):
+    import fcntl
+    import threading
+    other = tmp_path / "model"
+    other.mkdir()
+    env = fit_env(other)
+    params = {rate: frames.default_params(rate) for rate in bench.SHARED_RATES}
+    order = []
+    with open(other / bench.SHARED_LOCK, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        asked = threading.Event()
+
+        def reader():
+            asked.set()
+            order.append(("read", bench.shared_fit(env, other) is not None))
+
+        thread = threading.Thread(target=reader)
+        thread.start()
+        asked.wait()
+        # the reader cannot pass the held lock, so the fit written now is the one that it reads
+        bench.share_fit(env, other, params, [])
+        order.append(("written", True))
+        fcntl.flock(lock, fcntl.LOCK_UN)
+        thread.join()
+    assert order == [("written", True), ("read", True)]
+
+
 def test_tied_skew_from_the_nearest_stop(bench):
     starts = [10e-9, 22.8e-9]
     assert bench.nearest_errors(starts, [10.002e-9, 22.797e-9, 30e-9], 6.4e-9) == pytest.approx([2e-12, -3e-12])

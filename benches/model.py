@@ -746,13 +746,16 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
             ideal = 8 * rough.period(found["band"], found["dac"]) - 1 / rough.ref_hz
             level = frames.echo_level(found["injected"], found["departures"], 0.0)
             rough = rough.replace(inj_offset_s=level - ideal)
-            # the same band, whose frequencies at both codes are measured
-            band = found["band"]
-            dac = int(min(max(round(frames.lock_code(rough, band)), 0), 63))
+            # the band that a band search picks, where the loop locks; the finder's own band where
+            # that one was not measured, since the core run's figures scale the measured bands
+            band, dac = locking_band(rough, rate)
+            if band not in table:
+                band, dac = found["band"], int(round(frames.lock_code(rough, found["band"])))
+            dac = int(min(max(dac, 0), 63))
             finder_log.append(
-                f"{rate} MHz finder core run at band {band}, DAC {found['dac']} ({FINDER_STEPS} steps a cycle): "
+                f"{rate} MHz finder core run at band {found['band']}, DAC {found['dac']} ({FINDER_STEPS} steps a cycle): "
                 "injected frame errors " + " ".join(f"{value * 1e12:.2f}" for value in found["injected"])
-                + f" ps, level {level * 1e12:.2f} ps; its injected lock code in that band, DAC {dac}, is where the "
+                + f" ps, level {level * 1e12:.2f} ps; its injected lock code, band {band} at DAC {dac}, is where the "
                 f"{rate} MHz core run is made")
             return core_run(env, folder, rate, band, dac)
 

@@ -454,11 +454,13 @@ signoff/pending under a key of its own.
      - medium-high
      - The frame model carries d[n] = 8T - Tref + inj_offset - kappa (d[n-1] -
        d_lock), with kappa fitted at each corner from a core run whose
-       injected frames come at REF +-20 ps.
-     - the model bench prints ``kappa`` at every corner; tests/test_model.py
-       fits a synthetic echo; ``model_agreement``. The fitted kappa is smaller
-       than the echo that the loop's step runs show (signoff/pending
-       ``model_echo_kappa``).
+       injected frames come at REF +-20 ps. That core run is made at the
+       injected lock code that a short finder core run gives, since the echo
+       fitted at the free ring's lock code, 150 ps from lock at ss_hot, was a
+       third of the loop's (doc/notes/model-echo-at-lock.md).
+     - the model bench prints ``kappa`` and the finder's code at every corner;
+       tests/test_model.py fits a synthetic echo and checks the finder's
+       plan; ``model_agreement``.
    * - DR-34
      - step_error_pct took one frame's difference against a state frame, so
        one DAC code decision 0.6 ps past a threshold could fail it.
@@ -561,8 +563,12 @@ signoff/pending under a key of its own.
      - The stand-ins are checked against the transistor ring on the same DAC
        step at the corner, and the settling run's frame errors are printed
        beside the transistor frames'. The datasheet states the reference
-       jitter assumed.
-     - the loop bench's prints at ss_hot and ff_cold; doc/datasheet.md.
+       jitter assumed. Most of the swing came from the stand-in divider,
+       whose injected edge landed on the first time point after REF's
+       crossing; it now follows REF through an analog delay line
+       (doc/notes/loop-settling-ff-cold.md).
+     - the loop bench's prints at ss_hot and ff_cold; row ``lock`` at
+       ff_cold; doc/datasheet.md.
    * - DR-49
      - Slowed binary band switches leave the ring many units light during a
        carry.
@@ -587,9 +593,11 @@ signoff/pending under a key of its own.
      - medium-high
      - Every run costed in one table, one twin for both tt steps, and a cheap
        model bench.
-     - doc/cpu_times.md. The model bench's two core runs at a step shown to
-       agree keep it at 5 to 7.5 CPU-minutes a corner in CI, over its
-       budget of 4 (signoff/pending ``ci_time``).
+     - doc/cpu_times.md. The model bench's block runs go at once on the
+       free cores, and in a signoff run the loop bench reads the model
+       bench's fit at its corner instead of making the same block runs again.
+       Its core runs at a step shown to agree keep it at 5 to 9 CPU-minutes a
+       corner, over its budget of 4.
    * - DR-53
      - Two closed loops quantise on their own, so one flipped code decision
        leaves a 25 % difference that the twin does not cancel.

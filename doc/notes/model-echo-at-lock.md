@@ -33,6 +33,7 @@ MHz core run stays at the free ring's lock code.
 
 | Corner | Finder code (band) | Core run code | Its injected frames (ps) | kappa | Injection offset (ps) |
 |---|---|---|---|---|---|
+| tt | 34 (46) | 29 | -69.1 -24.7 -46.4 -27.1 -9.8 -31.0 -30.4 | 0.034 (was 0.010) | 5.29 (was 8.69) |
 | ss_hot | 43 (58) | 30 | -68.3 -44.6 -70.4 -49.2 -35.3 -60.5 -58.1 | 0.169 (was 0.067) | -26.6 (was -15.5) |
 | ff_cold | 30 (22) | 36 in band 21 | -67.8 -16.8 -37.1 -17.6 1.2 -19.2 -18.7 | 0.008 (was -0.008) | 6.99 (was 9.52) |
 
@@ -46,6 +47,7 @@ The loop bench then gave, in the same scratch runs:
 
 | Corner | step_error_pct | Before (CI run of c1b775c) | locked | DJ (ps) | In-lock runs started at DAC |
 |---|---|---|---|---|---|
+| tt | 6.9 (frequency step; phase step 6.6) | 9.6 (phase step 6.0) | 1 (closure run) | 15.34 (was 7.80) | 26 (was 27) |
 | ss_hot | 6.5 | 27.0 | 1 | 28.52 (was 20.88) | 24 (was 25) |
 | ff_cold | 3.4 | 3.4 | 1 | 9.12 | 35 |
 
@@ -55,7 +57,7 @@ cycle from 24.72 to 23.61, further from the 25.71 that the twin settled at, and 
 drift by -2 ps a frame at a fixed code, so DJ rose to 28.52 ps, within the limit of 30 ps by 1.5
 ps. The drift is the one that ring_band_float describes (a switched-off band capacitor's bottom
 plate charging over hundreds of ns), and the expected code at every corner falls 0.9 to 2.1 codes
-below where the twin settles (tt 26.54 against 27.50, ss_hot 23.61 against 25.71, ff_cold 34.63
+below where the twin settles (tt 26.30 against 27.14, ss_hot 23.61 against 25.71, ff_cold 34.63
 against 35.50).
 
 ## Cost

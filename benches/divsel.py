@@ -652,9 +652,10 @@ def main():
         arm_text, arm = arm_deck(env, codes)
         end_decks = {band: end_deck(env, band, ends[band]) for band in (0, 63)}
 
-        # Two ngspice runs at a time, the longest first
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            decks = {"lock": lock_text, "arm": arm_text, "end0": end_decks[0][0], "end63": end_decks[63][0],
+        # Every run at once, the longest first; each takes a core of the pool, so that the bench,
+        # which signoff starts last, finishes sooner once the other benches leave their cores
+        with ThreadPoolExecutor(max_workers=5) as pool:
+            decks = {"arm": arm_text, "lock": lock_text, "end0": end_decks[0][0], "end63": end_decks[63][0],
                      "divider": divider_deck(env, divider_hz)}
             jobs = {name: pool.submit(spice_run.run_timed, folder, name, text) for name, text in decks.items()}
             cpu = {"search": search_cpu, **{name: job.result()[1] for name, job in jobs.items()}}

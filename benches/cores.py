@@ -14,10 +14,11 @@ _FIRST = False
 _OWNED = threading.Lock()
 
 
-def first():
-    """Put this process's requests ahead of every other's, for the run on CI's critical path."""
+def first(ahead=True):
+    """Put this process's requests from now on ahead of every other's (or, with ahead False, back
+    in line), for the runs of CI's longest chains."""
     global _FIRST
-    _FIRST = True
+    _FIRST = bool(ahead)
 
 
 def _alive(pid):

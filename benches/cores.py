@@ -14,11 +14,10 @@ _FIRST = False
 _OWNED = threading.Lock()
 
 
-def first(ahead=True):
-    """Put this process's requests from now on ahead of every other's (or, with ahead False, back
-    in line), for the runs of CI's longest chains."""
+def first():
+    """Put this process's requests ahead of every other's, for the run on CI's critical path."""
     global _FIRST
-    _FIRST = bool(ahead)
+    _FIRST = True
 
 
 def _alive(pid):

@@ -1134,9 +1134,9 @@ def main():
     env = spice_run.environment()
     folder, corner, vdd = env["folder"], env["corner"], env["vdd"]
     whole = corner in WHOLE_LOOP_CORNERS
-    # The loop bench is CI's longest chain at every corner, so its runs take cores ahead of the
-    # other benches'; the short benches fill the cores around it.
-    cores.first()
+    if whole:
+        # the whole loop at tt is the longest bench, so its runs take cores ahead of the others
+        cores.first()
 
     print(f"# loop bench at {corner}: band choice, ring ends at two steps, TDC trim and thresholds, tied skew, "
           "model parameters", flush=True)

@@ -21,7 +21,6 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
-import cores  # noqa: E402
 import measure as waves  # noqa: E402
 import ring  # noqa: E402
 import spice_run  # noqa: E402
@@ -975,16 +974,12 @@ def main():
     folder = env["folder"]
     print(f"# model bench at {env['corner']}: figures are estimates from simulated sensitivities and device noise "
           "(schematic)", flush=True)
-    # The loop bench at this corner waits for the fit, so the fit's runs take cores ahead of the
-    # other benches' until it is written; the noise runs and the cold starts then go back in line.
-    cores.first()
     with open(folder / SHARED_LOCK, "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
 
         def publish(params, log):
             share_fit(env, folder, params, log)
             fcntl.flock(lock, fcntl.LOCK_UN)
-            cores.first(False)
 
         measured = measure(env, folder, noise=True, workers=args.workers, on_fit=publish)
     for line in measured.log:

@@ -108,29 +108,6 @@ def test_first_request_goes_ahead_of_a_waiting_one(monkeypatch, tmp_path):
     assert theirs < mine
 
 
-def test_first_can_be_taken_back(monkeypatch, tmp_path):
-    pool(monkeypatch, tmp_path, 1)
-    seen = []
-    real_touch = Path.touch
-
-    def touch(self, *args, **kwargs):
-        if self.name.startswith("wait-"):
-            seen.append(self.name.split("-")[1])
-        return real_touch(self, *args, **kwargs)
-
-    monkeypatch.setattr(Path, "touch", touch)
-    try:
-        cores.first()
-        with cores.held():
-            pass
-        cores.first(False)
-        with cores.held():
-            pass
-    finally:
-        cores.first(False)
-    assert seen == ["0", "1"]
-
-
 def test_request_for_two_cores_is_not_passed_over(monkeypatch, tmp_path):
     pool(monkeypatch, tmp_path, 2)
     holders = [launch(HOLDER, tmp_path, 2, seconds=seconds) for seconds in (0.6, 1.2)]

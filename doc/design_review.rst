@@ -437,9 +437,10 @@ signoff/pending under a key of its own.
        from one pool (benches/cores.py) sized by the Makefile, and each bench
        has a CPU budget.
      - doc/cpu_times.md, with the clean-clone CI runs and each bench's CPU;
-       tests/test_cores.py. The clean-clone run of bb35fc6 took 183
-       CPU-minutes and 30 min 46 s, just over its 30 minutes (signoff/pending
-       ``ci_time``).
+       tests/test_cores.py. The clean-clone run of 6f3c140 took 29 min 10 s
+       and 192 CPU-minutes; the next two, of the same work, took 33 min 26 s
+       and 219 CPU-minutes and 34 min 34 s and 235 CPU-minutes as the
+       machine's speed moved (signoff/pending ``ci_time``).
    * - DR-32
      - Runs started in lock drift at a fixed DAC code, and the model, started
        flat, counted the drift as disagreement.
@@ -491,19 +492,31 @@ signoff/pending under a key of its own.
      - A preset entry beyond the DAC's reach rails the DAC in S_LOCK and never
        raises loss of lock.
      - high
-     - The saturation rule and a lock time-out in S_LOCK too.
-     - open: signoff/pending ``logic_lock_unreachable``.
+     - The saturation rule, with the DAC at a rail, and a lock time-out of
+       1,024 frames in S_LOCK too.
+     - logic bench case ``preset_out_of_reach`` (a preset entry four bands
+       below the nearest, +398 ps at DAC 63), which failed on the RTL of
+       aea75d3 and of d5a1bf1, the commit before the fix
+       (doc/notes/logic-sequencer-review.md).
    * - DR-38
      - A stop in mid-search leaves band search's registers set, so the next
        search resumes mid-way.
      - medium-high
-     - Clear them on the ungated clock.
-     - open: signoff/pending ``logic_search_stop``.
+     - The search's clock gate stays open until job, search and have_best
+       are cleared.
+     - logic bench case ``stop_mid_search`` (a stop at each of eight frames
+       around the end of the first count at 625 MHz, then a cold start at
+       500 MHz with the ring 15 % fast), which failed on the RTL of aea75d3
+       and d5a1bf1; ``takeover_mid_search``
+       (a preset entry during the search, then a cold start) and
+       ``track_ramp_500`` (track at 500 MHz) were added beside it.
    * - DR-39
      - Recalibration ORs its first trial bit into the old trims.
      - medium
      - Pass 0 writes 1000.
-     - open: signoff/pending ``logic_recalibration``.
+     - logic bench case ``recalibration_from_trims`` (every cell preset to
+       0111, then a recalibrating relock, every cell aiming at 1011), which
+       failed on the RTL of aea75d3 and d5a1bf1.
    * - DR-40
      - The chip's calibration truncates to at most 15 ps while the tdc bench
        picks the code nearest 15 ps.

@@ -88,7 +88,10 @@ module band_search (
     assign count_long = (job >= LOWER);
 
     // SEQUENCE, GATED WHILE IDLE
-    assign enable = run | (phase != P_START) | count_start | band_write | done;
+    // The gate stays open until a stopped search is cleared: a stop at the edge where a count
+    // ends leaves phase at P_START with job, search and have_best still set.
+    assign enable = run | (phase != P_START) | count_start | band_write | done
+                    | (job != '0) | (search != '0) | have_best;
 
     clock_gate search_gate (
         .clk    (clk),

@@ -320,6 +320,7 @@ module mdll_ctrl #(
         .clk         (clk_ref),
         .rst_n       (rst_n),
         .enable      (state == S_TRACK && !takeover),
+        .locking     (state == S_LOCK && !takeover),
         .dac         (filter_dac),
         .band        (band),
         .code        (code_held),

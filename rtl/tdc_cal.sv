@@ -111,7 +111,8 @@ module tdc_cal #(
     always_comb begin
         for (int index = 0; index < 8; index++)
             if (phase == C_PASS)
-                trim_value[4 * index +: 4] = trim[4 * index +: 4] | bit_mask;
+                // every cell starts from 1000, whatever trims it held
+                trim_value[4 * index +: 4] = 4'b1000;
             else
                 trim_value[4 * index +: 4] = (trim[4 * index +: 4] & ~(too_wide[index] ? bit_mask : 4'd0))
                                              | (bit_mask >> 1);

@@ -415,11 +415,10 @@ async def reset_mid_run(dut):
     await check_reset("lock")
 
 
-@cocotb.test()
-async def track_ramp(dut):
+async def track_ramp(dut, rate_mhz, rate_sel):
     """Ring period ramped up and down after lock: the band steps before the DAC rails, and lock holds."""
-    params = frames.default_params(625)
-    loop = Loop(dut, params)
+    params = frames.default_params(rate_mhz)
+    loop = Loop(dut, params, rate_sel)
     await loop.reset()
     await loop.run(2)
     await preset_into_lock(loop)
@@ -459,6 +458,16 @@ async def track_ramp(dut):
     assert 2 <= min(seen["dac"]) and max(seen["dac"]) <= 61, "the DAC reached its rail"
     assert seen["locked"] >= 0.95 * len(profile), "locked for less than 95 % of the ramp"
     assert loop.flag("locked")
+
+
+@cocotb.test()
+async def track_ramp_625(dut):
+    await track_ramp(dut, 625, 0)
+
+
+@cocotb.test()
+async def track_ramp_500(dut):
+    await track_ramp(dut, 500, 1)
 
 
 @cocotb.test()
@@ -539,3 +548,117 @@ async def slow_ring_search(dut):
                    or loop.flag("cal_fail"))
     assert not any(lost), f"ref_lost raised {sum(lost)} times during the search"
     assert await loop.state() != BAND, f"still in band search after {SEARCH_FRAMES} frames"
+
+
+# SEQUENCER CASES OF THE REVIEW (DR-37 TO DR-39)
+def switch_rate(loop, params, rate_sel):
+    """The other rate without a reset: REF's period, rate_sel and the plant change, the logic keeps
+    whatever state it holds."""
+    dut = loop.dut
+    loop.params = params
+    loop.rate_sel = rate_sel
+    loop.frame_fs = round(1e15 / params.ref_hz)
+    dut.rate_sel.value = rate_sel
+    dut.ref_period.value = loop.frame_fs
+    loop.plant = frames.Plant(params, seed=loop.seed, jitter_s=0.0)
+    loop.div_fs = None
+
+
+@cocotb.test()
+async def preset_out_of_reach(dut):
+    """A preset entry in a band whose lock code lies beyond the DAC's reach (DR-37): the DAC rails
+    with the code saturated, and loss of lock must rise and injection stop; with auto-relock off the
+    sequencer then idles."""
+    params = frames.default_params(625)
+    best = nearest_band(params)
+    band = best - 4
+    at_rail = params.divide * params.period(band, 63) - params.frame_period() + params.inj_offset_s
+    assert params.code(at_rail, frames.ideal_trim(params), frames.ideal_ofs(params, frames.ideal_trim(params))) == 4, \
+        f"band {band} is not beyond the DAC's reach: {at_rail * 1e12:.1f} ps at DAC 63"
+    loop = Loop(dut, params)
+    await loop.reset()
+    await loop.run(2)
+    await loop.write(CONFIG, 0)
+    await preset_into_lock(loop, band=band)
+    assert await loop.run(1200, until=lambda loop: not loop.flag("inj_en")), \
+        f"injection still on 1200 frames after an entry out of reach (DAC {loop.dac}, locked {loop.flag('locked')})"
+    status = await loop.read(STATUS)
+    assert status & 0x08 and status >> 5 == IDLE, f"STATUS {status:#04x}: no loss of lock, or not idle"
+    assert not loop.flag("locked")
+
+
+@cocotb.test()
+async def stop_mid_search(dut):
+    """A stop at each frame around the end of band search's first count at 625 MHz, then a cold start
+    at 500 MHz without a reset (DR-38): every search starts afresh and picks the 500 MHz plant's
+    nearest band. The 500 MHz ring runs 15 % fast, so that its nearest band lies well below 32 and a
+    search that kept the stopped one's bit 5 cannot reach it through the neighbours it compares."""
+    fast = frames.default_params(625)
+    base = frames.default_params(500)
+    slow = base.replace(band_points={str(band): 1.15 * base.band_frequency(band) for band in range(64)})
+    assert nearest_band(slow) <= 24, f"the 500 MHz plant's nearest band is {nearest_band(slow)}"
+    loop = Loop(dut, fast)
+    await loop.reset()
+    # the band output first changes two clk_ref edges after the first count ends
+    assert await loop.run(SEARCH_FRAMES, until=lambda loop: loop.band != 32), "band search never left band 32"
+    changed = loop.frames
+    best = nearest_band(slow)
+    for stop_at in range(changed - 6, changed + 2):
+        loop = Loop(dut, fast)
+        await loop.reset()
+        await loop.run(stop_at - loop.frames - 1)
+        await loop.write(CTRL, STOP)
+        switch_rate(loop, slow, 1)
+        await loop.run(2)
+        await loop.write(CTRL, COLD_START)
+        assert await until_state(loop, (STEP,), SEARCH_FRAMES), f"stop at frame {stop_at}: band search did not end"
+        assert loop.band == best, f"stop at frame {stop_at}: the 500 MHz search chose band {loop.band}, nearest {best}"
+        await loop.write(CTRL, STOP)
+
+
+@cocotb.test()
+async def recalibration_from_trims(dut):
+    """Recalibration from trims away from their reset value (DR-39): every cell starts again from
+    1000 and ends within a code of where the calibration aims. The plant's cells aim at 1011, so that
+    a first trial of 0111 | 1000 = 1111 is too wide and leaves the stale 0111."""
+    base = frames.default_params(625)
+    steps = [[value - row[11] + 14.5e-12 for value in row] for row in base.tdc_steps_s]
+    params = base.replace(tdc_steps_s=steps)
+    assert chip_trim(params) == [11] * 8, f"the calibration's aim {chip_trim(params)}"
+    loop = Loop(dut, params)
+    await loop.reset()
+    await loop.run(2)
+    band = nearest_band(params)
+    await loop.write(BAND_REG, band)
+    await loop.write(DAC_REG, lock_code(params, band))
+    for pair in range(4):
+        await loop.write(TRIM01 + pair, 0x77)
+    await loop.write(CTRL, PRESET)
+    assert loop.trims == [7] * 8, f"preset trims {loop.trims}"
+    await loop.write(CONFIG, 3)                 # recalibrate on the next relock, auto-relock on
+    await loop.write(CTRL, RELOCK)
+    assert await loop.run(COLD_START_FRAMES, until=lambda loop: loop.flag("inj_en") or loop.flag("cal_fail")), \
+        "no lock entry after the recalibration"
+    assert not loop.flag("cal_fail"), "the recalibration failed"
+    aimed = chip_trim(params)
+    assert all(abs(got - want) <= 1 for got, want in zip(loop.trims, aimed)), \
+        f"trims {loop.trims} after recalibrating from 0111, the calibration's aim {aimed}"
+
+
+@cocotb.test()
+async def takeover_mid_search(dut):
+    """A preset entry in the middle of band search takes over and locks; the cold start after it
+    searches afresh."""
+    params = frames.default_params(625)
+    loop = Loop(dut, params)
+    await loop.reset()
+    await loop.run(1500)
+    assert await loop.state() == BAND, "not in band search"
+    band, dac, trim, ofs = await preset_into_lock(loop)
+    assert (loop.band, loop.trims, loop.ofs) == (band, trim, ofs), "the presets did not take over"
+    await hold_lock(loop, "entry during the search")
+    assert await loop.state() == TRACK
+    await loop.write(CONFIG, 1)                 # auto-relock on, no recalibration
+    await loop.write(CTRL, COLD_START)
+    assert await until_state(loop, (STEP,), SEARCH_FRAMES), "the cold start's band search did not end"
+    assert loop.band == nearest_band(params), f"the cold start's search chose band {loop.band}"

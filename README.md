@@ -56,16 +56,16 @@ model (model/, doc/model.md) is fitted at every corner to the block benches and
 gives the loop bandwidth, the random jitter estimate and the cold start at both
 rates, with the logic's RTL in the loop.
 
-Still open, each with its reason in signoff/pending: the loop's lock at ff_cold,
-where the behavioural settling run hunts and never raises the lock flag although
-the transistor frames started in lock count and correct as they should; the
-model's agreement at ss_hot, where the transistors' echo after a REF step is
-larger than the model's; setup slack at the flow's slow and fast corners on the
-TDC code's path into the filter; the DAC's span and step, the band step, supply
-shift, mux skew and the TDC's offset step at some corners; the parts of the
-latest design review that are not built yet; and the misses at the crossings
-(doc/crossings.md, not run again since the TDC was drawn). CI took 30 min 46 s
-and 183 CPU-minutes on 8 cores (doc/cpu_times.md). The datasheet
+Still open, each with its reason in signoff/pending: setup slack at the flow's
+slow and fast corners on the TDC code's path into the filter; the DAC's span and
+step, the band step, supply shift, mux skew and the TDC's offset step at some
+corners; the parts of the latest design review that are not built yet; the
+bench finds that are not mended (among them the band capacitors' floating
+bottom plates, whose drift the runs in lock still carry); and the misses at the
+crossings (doc/crossings.md, not run again since the TDC was drawn). CI took
+29 min 10 s and 192 CPU-minutes on 8 cores in the clean-clone run of 6f3c140, and
+33 min 26 s and 219 CPU-minutes for the same work in the run after it, as the
+machine's speed moved; both budgets stand in signoff/pending (doc/cpu_times.md). The datasheet
 (doc/datasheet.md) gives the figures with their runs, doc/budget.md the jitter
 and power budget, and doc/design_review.rst the review findings and what covers
 each.
@@ -156,8 +156,10 @@ job, the loop bench at the typical corner (the closed transistor loop with its
 jitter, duty, phase-step and frequency-step runs, with the TDC's layout built
 and extracted first), and prints the bench's progress as it goes. It took about
 24 minutes of wall time and 63 CPU-minutes with three cores of the pool while
-other simulations loaded the machine (loop bench run tt2, doc/notes/loop-runs-cpu.md). The second builds everything and runs the tests and the
-sign-off, as CI does.
+other simulations loaded the machine (loop bench run tt2, doc/notes/loop-runs-cpu.md); run
+alone it also makes the model bench's block runs, which in a signoff run it reads from the
+model bench beside it. The second builds everything and runs the tests and the sign-off, as
+CI does.
 
 ```
 make loop

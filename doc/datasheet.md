@@ -42,6 +42,32 @@ runs). A preset entry (one register write) skips to lock.
 
 The sign-off table of the latest CI run is in the README.
 
+### Clean-clone CI runs of 6f3c140 and 89d7331
+
+Both runs gave the same figures (fixed seeds; the second differs from the first only in the
+divsel bench's scheduling). The loop and tdc figures are from runs on the extracted TDC with
+the other blocks schematic, the model's from block runs on the same netlists.
+
+| Figure | tt | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 | tt: closure run, every block transistors; ss_hot and ff_cold: settling run (ring and divider behavioural) with the count and sign checks of the transistor frames |
+| deterministic jitter after trim, peak-to-peak | 15.34 ps | 28.52 ps | 9.12 ps | 30 ps | twin run, started in lock at the expected code |
+| the same, untrimmed | 15.37 ps | not run | not run | printed | untrimmed run |
+| duty cycle, least and greatest | 50.24, 51.10 % | 49.29, 50.41 % | 50.99, 51.44 % | 47 to 53 % | twin run |
+| power of the analog blocks at 625 MHz | 2.990 mW | 2.624 mW | 3.512 mW | 6 mW at tt | twin run |
+| model against transistors, worst step response | 6.9 % (frequency step; phase step 6.6 %) | 6.5 % | 3.4 % | 20 % | stepped runs less their twin, model replaying the transistors' codes |
+| echo coefficient kappa | 0.034 | 0.169 | 0.008 | | model bench's core run at the injected lock code |
+| loop bandwidth, 625 and 500 MHz | 3.77, 4.22 MHz | 2.52, 2.78 MHz | 5.01, 5.21 MHz | 1 to 6 MHz | model |
+| random jitter, 625 and 500 MHz (estimate) | 3.25, 4.00 ps | 2.84, 3.84 ps | 3.50, 4.08 ps | 15 ps | model |
+| cold start at both rates | 1 | 1 | 1 | 1 | model with the RTL |
+
+The deterministic jitter of these runs carries settling: the runs in lock start at the code
+that the band's ends and the model's injection offset give, which lies 0.9 to 2.1 codes below
+where the twin settles, and at ss_hot the twin's frame errors also drift by about 2 ps a frame
+at a fixed code (signoff/pending ``loop_start_code`` and ``ring_band_float``). In the CI run of
+bb35fc6, whose runs in lock started one code higher, DJ read 7.80, 20.88 and 9.12 ps. The
+sections below hold earlier runs' figures, each with its run.
+
 ### With the drawn TDC
 
 These figures come from runs with the TDC drawn and extracted, the retimed

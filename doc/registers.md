@@ -124,7 +124,13 @@ within 8 to 40 codes. Another step in the same direction waits for those 64 fram
 
 Lock is lost, with the STATUS event bit set, when the code sits at +4 or -4 for 16 frames in a
 row, or when the DAC comes within 8 codes of the other rail during the 64 frames after a step.
-The sequencer then runs band search and lock again if auto-relock is set, else it idles.
+Before the first lock (the lock state, after a lock entry or a preset entry) lock is lost when the
+code sits at +4 or -4 for 16 frames in a row with the DAC at 0 or 63, the sign of an entry beyond
+the DAC's reach, or when the flag has not risen 1,024 frames after the entry (13 us at 625 MHz,
+16 us at 500 MHz; the slowest pull-in, 20 codes at the least Ki, takes about 350). Saturated codes
+while the DAC is still moving do not count, since a pull-in from a code far off saturates for
+as many frames as it takes. The sequencer then runs band search and lock again if auto-relock is
+set, else it idles.
 
 ### Loss of reference
 
@@ -139,7 +145,8 @@ any band raises no false alarm (a single toggle did, below the reference rate).
 ref_lost stays high until clk_ref has run again and the controller has taken the event. The
 sequencer then relocks as after a loss of lock, or idles if auto-relock is off. A relock
 recalibrates when CONFIG bit 1 is set, or when neither a calibration nor a preset entry has
-completed since reset or the last cold start command.
+completed since reset or the last cold start command. A recalibration starts every cell from
+1000, whatever trims it held.
 
 ## Clock gating
 
@@ -147,7 +154,8 @@ The div_clk counter of band search, the calibration's frame counter, hit counter
 the band search and calibration sequencers run on gated clocks (rtl/clock_gate.sv). In simulation
 the gate is a latch and an AND. Where the flow defines SKY130_CELLS it is the kit's
 sky130_fd_sc_hd__dlclkp_1. A sequencer's clock stays on until it is back at its start with its
-strobes low, so it leaves nothing pending when it stops. Of the 504 flops that Yosys finds, 301
+strobes low and, for band search, its job, kept bands and best band cleared, so it leaves
+nothing pending when it stops, even at the edge where a count ends. Of the 504 flops that Yosys finds, 301
 are gated this way, and in lock only the registers, the sequencer's own state, the filter, the
 lock detector, tracking and the REF monitor are clocked.
 

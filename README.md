@@ -65,7 +65,8 @@ bottom plates, whose drift the runs in lock still carry); and the misses at the
 crossings (doc/crossings.md, not run again since the TDC was drawn). CI took
 29 min 10 s and 192 CPU-minutes on 8 cores in the clean-clone run of 6f3c140, and
 33 min 26 s and 219 CPU-minutes for the same work in the run after it, as the
-machine's speed moved; both budgets stand in signoff/pending (doc/cpu_times.md). The datasheet
+machine's speed moved (32 min 46 s and 221 CPU-minutes for b1ea0d9); both budgets
+stand in signoff/pending (doc/cpu_times.md). The datasheet
 (doc/datasheet.md) gives the figures with their runs, doc/budget.md the jitter
 and power budget, and doc/design_review.rst the review findings and what covers
 each.
@@ -77,37 +78,37 @@ not met yet, and every part of the specification not built yet, stands in
 [signoff/pending](signoff/pending) with its reason.
 
 <!-- results: begin -->
-Made by doc/results_table.py from `signoff run signoff/gemline.toml` in the clean-clone CI run of commit bb35fc6 (verdict FAIL).
+Made by doc/results_table.py from `signoff run signoff/gemline.toml` in a clean clone of b1ea0d9 (its .ci/run on 2026-12-22) (verdict OPEN).
 Transistor figures are from runs on the extracted TDC with the other blocks schematic (signoff's status column says schematic because those blocks are), the model rows from the model fitted to such runs at each corner, and the loop rows at ss_hot and ff_cold from the pair of runs that doc/datasheet.md describes. The tt column gives every figure at the typical corner (both temperatures, or every sample, as a range).
 
 | Row | Limit | tt | Worst | Unit | Where | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Transistor loop reaches and holds lock from preset codes and a phase error, typical corner (transistor loop) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Transistor loop reaches and holds lock from preset codes and a phase error (transistor loop) | at least 1 | 1 | 0 |  | ff_cold | 0 | 1 | missed on the schematic |
-| Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 | 7.8 | 20.88 | ps | ss_hot | 7.8 | 20.88 | met on the schematic |
+| Transistor loop reaches and holds lock from preset codes and a phase error (transistor loop) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 | 15.34 | 28.52 | ps | ss_hot | 9.12 | 28.52 | met on the schematic |
 | The same deterministic jitter with the TDC untrimmed, printed for comparison (transistor loop) | no limit |  |  | ps |  |  |  | not measured (stretch) |
-| Least output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at least 47 | 50.24 | 49.34 | % | ss_hot | 49.34 | 50.99 | met on the schematic |
-| Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 | 50.8 | 51.44 | % | ff_cold | 50.13 | 51.44 | met on the schematic |
-| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 2.988 | 2.988 | mW | tt | 2.988 | 2.988 | met on the schematic |
-| Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 | 9.6 | 27 | % | ss_hot | 3.4 | 27 | missed on the schematic |
+| Least output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at least 47 | 50.24 | 49.29 | % | ss_hot | 49.29 | 50.99 | met on the schematic |
+| Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 | 51.1 | 51.44 | % | ff_cold | 50.41 | 51.44 | met on the schematic |
+| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 2.99 | 2.99 | mW | tt | 2.99 | 2.99 | met on the schematic |
+| Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 | 6.9 | 6.9 | % | tt | 3.4 | 6.9 | met on the schematic |
 | Failed checks of the logic's self-checking bench around the model, with a case where calibration can't succeed (logic bench) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
-| Cases run by the logic's self-checking bench (logic bench) | at least 6 | 13 | 13 |  | tt | 13 | 13 | met |
+| Cases run by the logic's self-checking bench (logic bench) | at least 6 | 18 | 18 |  | tt | 18 | 18 | met |
 | Outputs with an unknown bit after reset, in Icarus (logic bench) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
 | Detailed-route DRC and antenna violations of the logic in the kit's stock OpenROAD flow (logic flow) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at the slow corner, 5 % derate (logic flow) | at least 0 | -2.338 | -2.3376 | ns | tt | -2.3376 | -2.3376 | missed |
-| Worst hold slack at the slow corner, 5 % derate (logic flow) | at least 0 | 0.5774 | 0.5774 | ns | tt | 0.5774 | 0.5774 | met |
-| Worst setup slack at the fast corner, 5 % derate (logic flow) | at least 0 | -0.3125 | -0.3125 | ns | tt | -0.3125 | -0.3125 | missed |
-| Worst hold slack at the fast corner, 5 % derate (logic flow) | at least 0 | 0.1423 | 0.1423 | ns | tt | 0.1423 | 0.1423 | met |
-| Power of the logic at the reference rate, typical Liberty corner (logic flow) | no limit | 1.808 | 1.8076 | mW | tt | 1.8076 | 1.8076 | measured (stretch) |
-| Loop bandwidth at 625 MHz after trim (model) | at least 1, at most 6 | 3.777 | 5.019 | MHz | ff_cold | 2.551 | 5.019 | met on the schematic |
-| Loop bandwidth at 500 MHz after trim (model) | at least 1, at most 6 | 4.23 | 5.215 | MHz | ff_cold | 2.818 | 5.215 | met on the schematic |
-| Integrated random jitter, 10 kHz to 312.5 MHz, at 625 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 3.284 | 3.523 | ps | ff_cold | 2.882 | 3.523 | met on the schematic |
-| Integrated random jitter, 10 kHz to 250 MHz, at 500 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 4.033 | 4.1 | ps | ff_cold | 3.893 | 4.1 | met on the schematic |
-| Stretch: integrated random jitter at 625 MHz at typical, estimate (model) | at most 10 | 3.284 | 3.284 | ps | tt | 3.284 | 3.284 | met on the schematic (stretch) |
-| Stretch: integrated random jitter at 500 MHz at typical, estimate (model) | at most 10 | 4.033 | 4.033 | ps | tt | 4.033 | 4.033 | met on the schematic (stretch) |
+| Worst setup slack at the slow corner, 5 % derate (logic flow) | at least 0 | -1.756 | -1.7556 | ns | tt | -1.7556 | -1.7556 | missed |
+| Worst hold slack at the slow corner, 5 % derate (logic flow) | at least 0 | 0.4339 | 0.4339 | ns | tt | 0.4339 | 0.4339 | met |
+| Worst setup slack at the fast corner, 5 % derate (logic flow) | at least 0 | -0.2641 | -0.2641 | ns | tt | -0.2641 | -0.2641 | missed |
+| Worst hold slack at the fast corner, 5 % derate (logic flow) | at least 0 | 0.1371 | 0.1371 | ns | tt | 0.1371 | 0.1371 | met |
+| Power of the logic at the reference rate, typical Liberty corner (logic flow) | no limit | 1.93 | 1.9297 | mW | tt | 1.9297 | 1.9297 | measured (stretch) |
+| Loop bandwidth at 625 MHz after trim (model) | at least 1, at most 6 | 3.766 | 5.013 | MHz | ff_cold | 2.517 | 5.013 | met on the schematic |
+| Loop bandwidth at 500 MHz after trim (model) | at least 1, at most 6 | 4.221 | 5.213 | MHz | ff_cold | 2.782 | 5.213 | met on the schematic |
+| Integrated random jitter, 10 kHz to 312.5 MHz, at 625 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 3.252 | 3.499 | ps | ff_cold | 2.836 | 3.499 | met on the schematic |
+| Integrated random jitter, 10 kHz to 250 MHz, at 500 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 4 | 4.077 | ps | ff_cold | 3.836 | 4.077 | met on the schematic |
+| Stretch: integrated random jitter at 625 MHz at typical, estimate (model) | at most 10 | 3.252 | 3.252 | ps | tt | 3.252 | 3.252 | met on the schematic (stretch) |
+| Stretch: integrated random jitter at 500 MHz at typical, estimate (model) | at most 10 | 4 | 4 | ps | tt | 4 | 4 | met on the schematic (stretch) |
 | Cold start through band search and TDC calibration to lock, at both rates (model) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Jitter-power figure of merit at 625 MHz, 10*log10((rj/1 s)^2 * P/1 mW) (model with block-bench power) | no limit | -225 | -224.97 | dB | tt | -226.66 | -223.68 | measured on the schematic (stretch) |
-| Jitter-power figure of merit at 500 MHz (model with block-bench power) | no limit | -223.7 | -223.74 | dB | tt | -224.64 | -222.9 | measured on the schematic (stretch) |
+| Jitter-power figure of merit at 625 MHz, 10*log10((rj/1 s)^2 * P/1 mW) (model with block-bench power) | no limit | -225 | -225.02 | dB | tt | -226.76 | -223.7 | measured on the schematic (stretch) |
+| Jitter-power figure of merit at 500 MHz (model with block-bench power) | no limit | -223.8 | -223.82 | dB | tt | -224.77 | -222.95 | measured on the schematic (stretch) |
 | Smallest step of the eight Vernier cells after trim, fixed-seed mismatch run (extracted transistor bench) | at least 10 | 13.61 to 14.19 | 13.37 | ps | ss_hot sample 10 | 13.37 | 14.49 | met |
 | Largest step of the eight Vernier cells after trim, fixed-seed mismatch run (extracted transistor bench) | at most 25 | 15.3 to 16.24 | 17.19 | ps | ff_cold sample 7 | 15.3 | 17.19 | met |
 | Output levels of the TDC, saturating beyond +-4 LSB (transistor bench) | at least 9, at most 9 | 9 | 9 |  | tt | 9 | 9 | met |
@@ -146,7 +147,7 @@ Transistor figures are from runs on the extracted TDC with the other blocks sche
 | Largest step of the offset bank between adjacent codes (schematic) | at most 5 | 5.15 | 5.58 | ps | ss_hot | 4.51 | 5.58 | missed |
 | Every TDC count over the phase step run's checked frames (its injected frames after the first) matches the frame error at the TDC's pins, on transistors (schematic) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | After a 30 ps REF phase step the accumulator moves against the frame error, on transistors (schematic) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Lock of the settling run with the ring and divider stand-ins fitted at the corner, printed (behavioural) | no limit |  | 1 |  | ss_hot | 0 | 1 | measured on the schematic (stretch) |
+| Lock of the settling run with the ring and divider stand-ins fitted at the corner, printed (behavioural) | no limit |  | 1 |  | ss_hot | 1 | 1 | measured on the schematic (stretch) |
 <!-- results: end -->
 
 ## Set-up

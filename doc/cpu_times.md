@@ -27,17 +27,19 @@ from each bench's print for its runs.
 
 ## CI
 
-| Figure | Run of 6f3c140 | Run of 89d7331 | Run of d5a1bf1 |
-|---|---|---|---|
-| wall time of `.ci/run` | 29 min 10 s | 33 min 26 s | 34 min 34 s |
-| CPU of `.ci/run` and every process it waited for | 188.5 min user, 3.1 min system (191.6 CPU-minutes) | 216.0 min user, 3.2 min system (219.2 CPU-minutes) | 231.2 min user, 3.6 min system (234.7 CPU-minutes) |
-| spec checks of signoff/gemline.toml | 1,344 s of wall time | 1,523 s | 1,669 s |
-| faults of signoff/gemline.toml (two) | 365 s of wall time | 444 s | 358 s |
-| signoff/vernier_tdc.toml, beside the main run | spec 193 s, faults (two) 192 s | spec 239 s, faults 211 s | faults 292 s |
-| verdict | SIGNOFF OPEN for gemline, exit 0 (45 of 54 spec items, every failing one listed); SIGNOFF PASS for vernier_tdc | the same | the same |
-| pytest | 441 passed | 441 passed | 442 passed |
+| Figure | Run of 6f3c140 | Run of 89d7331 | Run of d5a1bf1 | Run of b1ea0d9 |
+|---|---|---|---|---|
+| wall time of `.ci/run` | 29 min 10 s | 33 min 26 s | 34 min 34 s | 32 min 46 s |
+| CPU of `.ci/run` and every process it waited for | 188.5 min user, 3.1 min system (191.6 CPU-minutes) | 216.0 min user, 3.2 min system (219.2 CPU-minutes) | 231.2 min user, 3.6 min system (234.7 CPU-minutes) | 218.1 min user, 3.4 min system (221.4 CPU-minutes) |
+| spec checks of signoff/gemline.toml | 1,344 s of wall time | 1,523 s | 1,669 s | 1,524 s |
+| faults of signoff/gemline.toml (two) | 365 s of wall time | 444 s | 358 s | 399 s |
+| signoff/vernier_tdc.toml, beside the main run | spec 193 s, faults (two) 192 s | spec 239 s, faults 211 s | faults 292 s | DRC 143 s, spec 217 s, faults 220 s |
+| verdict | SIGNOFF OPEN for gemline, exit 0 (45 of 54 spec items, every failing one listed); SIGNOFF PASS for vernier_tdc | the same | the same | the same |
+| pytest | 441 passed | 441 passed | 442 passed | 441 passed |
 
-The three runs gave the same figures. 89d7331 differs from 6f3c140 in the divsel
+The four runs gave the same figures of the loop, model, tdc, ring and divsel
+benches; b1ea0d9 changed the RTL (the sequencer's repairs, doc/notes/logic-sequencer-review.md), so its
+logic bench ran 18 cases and its flow gave other slack and power (doc/datasheet.md). 89d7331 differs from 6f3c140 in the divsel
 bench's scheduling alone (its five runs after the search at once); d5a1bf1 put
 the loop benches at every corner and the model benches' fits ahead of the other
 benches in the pool, and was reverted after this run. The later two runs missed
@@ -71,6 +73,7 @@ simulator CPU.
 | logic | reset test and 13 cases | 99 s | |
 | model in the DAC fault | 3 corners | 403, 407 and 505 s | 292, 274 and 360 s of wall time, side by side |
 | the same benches in the run of 89d7331 | | loop 5,574 s, model 1,514 s, tdc 1,148 s, ring 760 s, divsel 615 s, flow 618 s, logic 101 s | |
+| the same benches in the run of b1ea0d9 | | loop 5,791 s, model 1,402 s, tdc 1,134 s, ring 803 s, divsel 554 s, flow 780 s, logic 141 s (18 cases) | model in the DAC fault 423, 444 and 576 s |
 | logic in the filter fault | one | 94 s | |
 
 The rest of the 192 CPU-minutes is signoff's own work (netlists, extraction,

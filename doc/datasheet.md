@@ -42,10 +42,11 @@ runs). A preset entry (one register write) skips to lock.
 
 The sign-off table of the latest CI run is in the README.
 
-### Clean-clone CI runs of 6f3c140 and 89d7331
+### Clean-clone CI runs of 6f3c140, 89d7331 and b1ea0d9
 
-Both runs gave the same figures (fixed seeds; the second differs from the first only in the
-divsel bench's scheduling). The loop and tdc figures are from runs on the extracted TDC with
+The three runs gave the same figures below (fixed seeds; the second differs from the first in the
+divsel bench's scheduling, the third in the sequencer's repairs, which no loop or model run
+reaches). The loop and tdc figures are from runs on the extracted TDC with
 the other blocks schematic, the model's from block runs on the same netlists.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
@@ -60,6 +61,16 @@ the other blocks schematic, the model's from block runs on the same netlists.
 | loop bandwidth, 625 and 500 MHz | 3.77, 4.22 MHz | 2.52, 2.78 MHz | 5.01, 5.21 MHz | 1 to 6 MHz | model |
 | random jitter, 625 and 500 MHz (estimate) | 3.25, 4.00 ps | 2.84, 3.84 ps | 3.50, 4.08 ps | 15 ps | model |
 | cold start at both rates | 1 | 1 | 1 | 1 | model with the RTL |
+
+| Figure (logic flow, run of b1ea0d9) | Value | Limit |
+|---|---|---|
+| detailed-route DRC and antenna violations | 0 | 0 |
+| setup slack, slow Liberty corner, 5 % derate | -1.76 ns | 0, missed |
+| hold slack, slow | 0.43 ns | 0 |
+| setup slack, fast Liberty corner, 5 % derate | -0.26 ns | 0, missed |
+| hold slack, fast | 0.14 ns | 0 |
+| logic power at 78.125 MHz, typical Liberty | 1.93 mW | printed |
+| logic bench | 18 cases, 0 failures | 0 failures |
 
 The deterministic jitter of these runs carries settling: the runs in lock start at the code
 that the band's ends and the model's injection offset give, which lies 0.9 to 2.1 codes below

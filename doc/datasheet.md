@@ -36,7 +36,11 @@ and divider are stand-ins fitted at the corner.
 The frame counts are the logic's (doc/registers.md), and the lock times come
 from the logic bench's cold starts and the model bench's cold starts at every
 corner (RTL in Icarus around the frame model, parameters fitted to schematic
-runs). A preset entry (one register write) skips to lock.
+runs). A preset entry (one register write) skips to lock. An entry that does not
+lock, with the code saturated and the DAC at a rail for 16 frames or without the
+lock flag 1,024 frames after the entry (13 us at 625 MHz, 16 us at 500 MHz),
+raises loss of lock and relocks or idles as after a loss in track
+(doc/registers.md).
 
 ## Results
 

@@ -65,3 +65,7 @@ against 35.50).
 The finder adds one short core run to each model fit: 36 s of ngspice CPU at ss_hot and 81 s at
 ff_cold in the runs above. The loop bench no longer makes the model's block runs itself: in a
 signoff run it reads the fit that the model bench at the same corner writes (doc/cpu_times.md).
+
+The two paths give the same parameters: at tt, on the netlists and header of the scratch runs
+above, the loop bench's own fit (model_parameters with no model bench beside it, 393 s of ngspice
+CPU) gave kappa 0.0342 and an injection offset of 5.29 ps, as the model bench's shared fit did.

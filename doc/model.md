@@ -149,12 +149,16 @@ thread each, with fixed seeds. Every deck reads $SIGNOFF_HEADER and $SIGNOFF_NET
 | coarse, fine | ring alone at DAC 32 in bands 0, 16, 32, 48 and 63, then two bands either side of each target's guess |
 | dac625, dac500 | the chosen band at four more codes, and the settling of a step from 32 to 40 at 100 steps a cycle |
 | tdc | trim walk of every cell, thresholds at the chosen trims, q_cal at nine offset codes |
-| core625 | whole core without the logic, with the 50 fF load, at 100 steps a ring cycle: 1.75 frames free, one tied frame, then seven injected frames at the free ring's lock code, whose REF edges move 20 ps late for two frames and back |
+| core625_finder | the same core at 50 steps a ring cycle at the free ring's lock code: 1.75 frames free, then three injected frames, whose level gives the injected lock code |
+| core625 | whole core without the logic, with the 50 fF load, at 100 steps a ring cycle: 1.75 frames free, one tied frame, then seven injected frames at the injected lock code that the finder gives (in the band that a band search picks), whose REF edges move 20 ps late for two frames and back |
 | core500 | the same at 500 MHz without the tie and the REF steps: 1.75 frames free, then three injected frames |
 | isf625 | charge kicks in one transient |
 | noise625, control625, control500 | .noise of the ring nodes in the 625 MHz band, and of the mirror gates at each rate |
 
-The core runs take 100 steps a ring cycle because the injected frame errors move with the step.
+The echo and the level at lock are read at the injected lock code because they move with the
+operating point: at ss_hot kappa came out 0.067 at the free ring's lock code, 150 ps from lock,
+and 0.169 at the finder's code, about 50 ps from it (doc/notes/model-echo-at-lock.md). The core
+runs take 100 steps a ring cycle because the injected frame errors move with the step.
 At 50 steps the injection offset came out 3.8 ps and kappa 0.05 away from 223 steps
 (doc/notes/model-core-timestep.md). The 625 MHz run gives kappa and the tied skew for both rates,
 and the 500 MHz run its own free ring, delays, power and level at lock, the first injected

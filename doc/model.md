@@ -172,7 +172,11 @@ are written to params_625.json and params_500.json in the bench's folder, and th
 each job's ngspice CPU.
 
 `measure(env, folder, noise=False, rates=(625,))` gives the 625 MHz parameters alone, kappa and
-dac_tau_s included, from the coarse and fine bands, dac625, tdc and core625 runs.
+dac_tau_s included, from the coarse and fine bands, dac625, tdc, the finder and core625 runs. The
+loop bench needs the 625 MHz parameters of both rates' fit (the fine bands differ with the rates):
+in a signoff run it reads them from fit.json, which the model bench writes in its folder as soon as
+both rates are fitted, while it holds fit.lock there; run alone, it calls
+`measure(env, folder, noise=False, rates=(625, 500))` itself.
 
 ## Results
 

@@ -438,9 +438,9 @@ signoff/pending under a key of its own.
        has a CPU budget.
      - doc/cpu_times.md, with the clean-clone CI runs and each bench's CPU;
        tests/test_cores.py. The clean-clone run of 6f3c140 took 29 min 10 s
-       and 192 CPU-minutes; the next three took 33 min 26 s and 219, 34 min
-       34 s and 235, and 32 min 46 s and 221 CPU-minutes as the machine's
-       speed moved (signoff/pending ``ci_time``).
+       and 192 CPU-minutes; the next four took 33 min 26 s and 219, 34 min
+       34 s and 235, 32 min 46 s and 221, and 37 min 8 s and 249 CPU-minutes
+       as the machine's speed moved (signoff/pending ``ci_time``).
    * - DR-32
      - Runs started in lock drift at a fixed DAC code, and the model, started
        flat, counted the drift as disagreement.

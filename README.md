@@ -65,8 +65,9 @@ bottom plates, whose drift the runs in lock still carry); and the misses at the
 crossings (doc/crossings.md, not run again since the TDC was drawn). CI took
 29 min 10 s and 192 CPU-minutes on 8 cores in the clean-clone run of 6f3c140, and
 33 min 26 s and 219 CPU-minutes for the same work in the run after it, as the
-machine's speed moved (32 min 46 s and 221 CPU-minutes for b1ea0d9); both budgets
-stand in signoff/pending (doc/cpu_times.md). The datasheet
+machine's speed moved (32 min 46 s and 221 CPU-minutes for b1ea0d9, 37 min 8 s
+and 249 for the documents after it); both budgets stand in signoff/pending
+(doc/cpu_times.md). The datasheet
 (doc/datasheet.md) gives the figures with their runs, doc/budget.md the jitter
 and power budget, and doc/design_review.rst the review findings and what covers
 each.

@@ -27,25 +27,26 @@ from each bench's print for its runs.
 
 ## CI
 
-| Figure | Run of 6f3c140 | Run of 89d7331 | Run of d5a1bf1 | Run of b1ea0d9 |
-|---|---|---|---|---|
-| wall time of `.ci/run` | 29 min 10 s | 33 min 26 s | 34 min 34 s | 32 min 46 s |
-| CPU of `.ci/run` and every process it waited for | 188.5 min user, 3.1 min system (191.6 CPU-minutes) | 216.0 min user, 3.2 min system (219.2 CPU-minutes) | 231.2 min user, 3.6 min system (234.7 CPU-minutes) | 218.1 min user, 3.4 min system (221.4 CPU-minutes) |
-| spec checks of signoff/gemline.toml | 1,344 s of wall time | 1,523 s | 1,669 s | 1,524 s |
-| faults of signoff/gemline.toml (two) | 365 s of wall time | 444 s | 358 s | 399 s |
-| signoff/vernier_tdc.toml, beside the main run | spec 193 s, faults (two) 192 s | spec 239 s, faults 211 s | faults 292 s | DRC 143 s, spec 217 s, faults 220 s |
-| verdict | SIGNOFF OPEN for gemline, exit 0 (45 of 54 spec items, every failing one listed); SIGNOFF PASS for vernier_tdc | the same | the same | the same |
-| pytest | 441 passed | 441 passed | 442 passed | 441 passed |
+| Figure | Run of 6f3c140 | Run of 89d7331 | Run of d5a1bf1 | Run of b1ea0d9 | Run of 4551f9b |
+|---|---|---|---|---|---|
+| wall time of `.ci/run` | 29 min 10 s | 33 min 26 s | 34 min 34 s | 32 min 46 s | 37 min 8 s |
+| CPU of `.ci/run` and every process it waited for | 188.5 min user, 3.1 min system (191.6 CPU-minutes) | 216.0 min user, 3.2 min system (219.2 CPU-minutes) | 231.2 min user, 3.6 min system (234.7 CPU-minutes) | 218.1 min user, 3.4 min system (221.4 CPU-minutes) | 244.7 min user, 3.8 min system (248.5 CPU-minutes) |
+| spec checks of signoff/gemline.toml | 1,344 s of wall time | 1,523 s | 1,669 s | 1,524 s | 1,770 s |
+| faults of signoff/gemline.toml (two) | 365 s of wall time | 444 s | 358 s | 399 s | 419 s |
+| signoff/vernier_tdc.toml, beside the main run | spec 193 s, faults (two) 192 s | spec 239 s, faults 211 s | faults 292 s | DRC 143 s, spec 217 s, faults 220 s | faults 271 s |
+| verdict | SIGNOFF OPEN for gemline, exit 0 (45 of 54 spec items, every failing one listed); SIGNOFF PASS for vernier_tdc | the same | the same | the same | the same |
+| pytest | 441 passed | 441 passed | 442 passed | 441 passed | 441 passed |
 
-The four runs gave the same figures of the loop, model, tdc, ring and divsel
-benches; b1ea0d9 changed the RTL (the sequencer's repairs, doc/notes/logic-sequencer-review.md), so its
+The five runs gave the same figures of the loop, model, tdc, ring and divsel
+benches (4551f9b differs from b1ea0d9 in documents alone); b1ea0d9 changed the RTL (the sequencer's repairs, doc/notes/logic-sequencer-review.md), so its
 logic bench ran 18 cases and its flow gave other slack and power (doc/datasheet.md). 89d7331 differs from 6f3c140 in the divsel
 bench's scheduling alone (its five runs after the search at once); d5a1bf1 put
 the loop benches at every corner and the model benches' fits ahead of the other
 benches in the pool, and was reverted after this run. The later two runs missed
 both budgets although their work was the same: the same decks cost 14 to 43 %
-more CPU there (the twin at tt 327 s in 6f3c140, 357 and 376 s after; a TDC
-sample 21.7, 28.7 and 29.0 s; the ring at tt, -40 C, 124, 130 and 129 s), and
+more CPU there (the twin at tt 327 s in 6f3c140, 357 and 376 s after and 420 s
+in 4551f9b; a TDC sample 21.7, 28.7, 29.0 and 40.3 s; the ring at tt, -40 C, 124,
+130 and 129 s), and
 the ss_hot twin deck of d5a1bf1's run, rerun alone on the idle machine
 afterwards, took 302 s against 275 s in 6f3c140's run and 360 s in its own. The
 machine's speed moved between the runs, and more so for the core decks that ran

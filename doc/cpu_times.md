@@ -43,7 +43,7 @@ logic bench ran 18 cases and its flow gave other slack and power (doc/datasheet.
 bench's scheduling alone (its five runs after the search at once); d5a1bf1 put
 the loop benches at every corner and the model benches' fits ahead of the other
 benches in the pool, and was reverted after this run. The later two runs missed
-both budgets although their work was the same: the same decks cost 14 to 43 %
+both budgets although their work was the same: the same decks cost 14 to 86 %
 more CPU there (the twin at tt 327 s in 6f3c140, 357 and 376 s after and 420 s
 in 4551f9b; a TDC sample 21.7, 28.7, 29.0 and 40.3 s; the ring at tt, -40 C, 124,
 130 and 129 s), and

@@ -53,9 +53,10 @@ machine's speed moved between the runs, and more so for the core decks that ran
 eight at a time at the start than for the ring and divsel runs at the end.
 signoff/pending ``ci_time`` keeps the figures.
 
-On 2 cores a run would take about 100 minutes, an estimate from its CPU (about
-192 CPU-minutes over two cores, and the faults' and the tail's waits) that was
-not run.
+On 2 cores a run would take about 100 minutes at the CPU of the run of 6f3c140
+(192 CPU-minutes over two cores, and the faults' and the tail's waits) and about
+130 minutes at that of 4551f9b (249 CPU-minutes), past CI's 120-minute limit;
+both are estimates that were not run.
 
 ## Benches in the run of 6f3c140
 

@@ -27,16 +27,14 @@ DIVIDE = 8
 KI = 4                      # Ki = 4/16
 TRIM_MID = 8
 OFS_MID = 16
-# The closure and settling runs enter one code above the lock code expected at their own step,
-# so the first frames err early. The lock counter counts every frame within one LSB, so a DAC
+# The closure and settling runs enter one code above the model's injected lock code, so the
+# first frames err early (at 50 steps a cycle the ring runs about a code slower than at 223). The lock counter counts every frame within one LSB, so a DAC
 # further off walks more than a code through the counted frames (doc/notes/loop-lock-window.md).
 CLOSURE_OFFSET = 1
-SETTLING_OFFSET = 1         # the settling run's stand-ins are fitted to the fine-step ring
+SETTLING_OFFSET = 1         # the settling run's stand-ins are fitted to the model's ring
 FIRST_EDGE = 2e-9
 FIRST_ROW_FRAME = 3         # REF edge of the logic's first trace row: injection is armed two frames after reset
 LOCK_COUNT = 32             # the lock detector's count of good frames
-TIE_FRAMES = 3
-TIE_DAC = 32
 
 # RUN LENGTHS
 # The closure and settling runs stop at the clk_ref edge that raises the lock flag, so their
@@ -60,7 +58,9 @@ TWIN_MATCH = 0.5e-12        # largest difference of a stepped run from its twin 
 # The closure and settling runs take 50 steps a ring cycle, the runs that give frame errors,
 # jitter and duty 223 (7.17 ps): at exactly 8 ps a run stopped on a REF edge with 'timestep too
 # small'. ngspice keeps one maximum step through a run, so the fine step holds from time zero.
-# The free ring's ends are read at both steps, which gives the coarse step's bias on a frame.
+# The tt twin deck of a CI run, rerun four times side by side at 223, 150, 100 and 70 steps,
+# took 437, 315, 295 and 279 CPU-s, and its frame errors moved by up to 2.1, 4.6 and 8.2 ps
+# against 223 (doc/notes/loop-time-step.md), so the fine step stays.
 # While designing, GEMLINE_LOOP_STOP=offset ends the bench once the band, trims, offset and
 # stand-ins are chosen.
 COARSE_STEPS = 50
@@ -75,6 +75,7 @@ WAVES = ["ref", "start", "stop", "clk", "supply", "locked"]
 SEL_SHARE = 0.7             # the stand-in divider's SEL width in ring periods: past the injected
                             # edge (half a period after SEL rises) and before ring_in's next turn
 OPEN_SHARE = 0.25           # its STOP gate opens this far into the window, clear of ring_out's fall
+TDC_STANDIN_DELAY = 100e-12 # the stand-in TDC's common delay, beyond any threshold
 DAC_CHECK_CODES = 4         # the stand-in check steps the DAC this many codes either side of lock
 DAC_CHECK_CYCLES = (10, 30) # ring cycles before the DAC step and in all
 
@@ -180,48 +181,26 @@ def free_ring_deck(env, standins, levels, title, changes=None, at=None):
         ".option klu"])
 
 
-def ring_frequencies(env, folder, standins, points, name, steps=COARSE_STEPS):
-    """Free-running frequency at each (band, DAC code), with the divider and output buffer in place.
+def model_band(params):
+    """The band nearest 625 MHz at DAC 32 among the bands that the model bench measured (scaled to the
+    core by its free-running frames), the ring there at DAC 0, 32 and 63 (Hz), and the model's
+    injected lock code in it (not rounded).
 
-    The TDC hangs on the gated start and stop nodes, which are idle while the ring runs free, so its
-    stand-in serves here and saves most of the run's devices.
+    The model bench's 625 MHz core run is made at this lock code, so its injection offset is read
+    where the loop locks (doc/notes/model-echo-at-lock.md).
     """
-    vdd = env["vdd"]
-    period = 1 / (REF_HZ * DIVIDE)
-    stop = 24 * period
-    levels = {**bits("band", 0, 6), **bits("dac", 0, 6), "inj_en": 0, "cal_tie": 0,
-              **trim_bits([TRIM_MID] * 8), **bits("o", OFS_MID, 5)}
-    runs = []
-    for band, dac in points:
-        runs += [f"alter Vset_band{bit} dc = {0 if (band >> bit) & 1 else vdd}" for bit in range(6)]
-        runs += [f"alter Vset_dac{bit} dc = {0 if (dac >> bit) & 1 else vdd}" for bit in range(6)]
-        runs += [f"tran {period / steps:.4g} {stop:.4g}", f"wrdata {name}_{band}_{dac}.txt v(x1.ring_out)", "destroy all"]
-    deck = free_ring_deck(env, sorted({*standins, "vernier_tdc"}), levels, "Gemline ring frequency at the loop's bands")
-    deck += "\n" + "\n".join([".control", "set num_threads=1", "save v(x1.ring_out)", *runs, ".endc", ".end", ""])
-    simulate(folder, name, deck)
-    found = {}
-    for band, dac in points:
-        time, value = measure.read_wrdata(folder / f"{name}_{band}_{dac}.txt", ["out"])["out"]
-        keep = time > 8 * period
-        found[band, dac] = measure.frequency(time[keep], value[keep], vdd / 2)
-    return found
-
-
-def bracket(frequencies, target):
-    """The bands either side of the target in a coarse sweep, and a first guess between them.
-
-    The band step is close to geometric, so the guess interpolates in log frequency.
-    """
-    below = [band for band, frequency in frequencies.items() if frequency <= target]
-    above = [band for band, frequency in frequencies.items() if frequency > target]
-    if not below or not above:
-        raise BenchError(f"no band reaches {target / 1e6:.1f} MHz at DAC 32: "
-                         + ", ".join(f"{band}:{value / 1e6:.1f}" for band, value in sorted(frequencies.items())))
-    low, high = max(below), min(above)
-    if low > high:
-        raise BenchError(f"band {low} runs faster than band {high}: the band code is not monotonic")
-    share = np.log(target / frequencies[low]) / np.log(frequencies[high] / frequencies[low])
-    return low, high, int(round(low + share * (high - low)))
+    target = REF_HZ * DIVIDE
+    band = nearest_band({b: params.frequency(b, 32) for b in params.band_points}, target)
+    lower = [b for b in params.band_points if b < band]
+    upper = [b for b in params.band_points if b > band]
+    if not lower or not upper:
+        raise BenchError(f"band {band}: the model bench measured no band on both sides of it")
+    points = {code: params.frequency(band, code) for code in (0, 32, 63)}
+    try:
+        code = model_frames.lock_code(params, band)
+    except model_frames.ModelError as error:
+        raise BenchError(f"the model bench's fit: {error}") from error
+    return band, points, code
 
 
 def nearest_band(frequencies, target):
@@ -229,76 +208,6 @@ def nearest_band(frequencies, target):
     if not frequencies:
         raise BenchError("no band was measured")
     return min(sorted(frequencies), key=lambda band: abs(frequencies[band] - target))
-
-
-def lock_code(low_end, high_end, target):
-    """The DAC code at which a band spanning low_end (code 0) to high_end (code 63) reaches the target."""
-    if not low_end < high_end:
-        raise BenchError(f"the band runs at {low_end / 1e6:.1f} MHz at code 0 and {high_end / 1e6:.1f} MHz at "
-                         "code 63: the DAC does not raise the frequency")
-    if not low_end < target < high_end:
-        raise BenchError(f"the band spans {low_end / 1e6:.1f} to {high_end / 1e6:.1f} MHz, which misses "
-                         f"{target / 1e6:.1f} MHz")
-    return int(round(63 * (target - low_end) / (high_end - low_end)))
-
-
-def injected_code(points, inj_offset):
-    """The DAC code (not rounded) of zero injected frame error, from the ring at codes 0, 32 and 63 (Hz).
-
-    The frame error is 8 T - T_ref + inj_offset, so the ring must run at 8 / (T_ref - inj_offset).
-    The frequency is taken as quadratic in the code through the three points.
-    """
-    for code in (0, 32, 63):
-        if not points.get(code, 0) > 0:
-            raise BenchError(f"no positive ring frequency at DAC {code}: {points}")
-    target = DIVIDE / (1 / REF_HZ - inj_offset)
-    centre = points[32]
-    gain, curve = np.linalg.solve(np.array([[-32.0, 1024.0], [31.0, 961.0]]),
-                                  [points[0] / centre - 1, points[63] / centre - 1])
-    if not points[0] < target < points[63]:
-        raise BenchError(f"the band spans {points[0] / 1e6:.2f} to {points[63] / 1e6:.2f} MHz, which misses "
-                         f"{target / 1e6:.2f} MHz")
-    roots = np.roots([curve, gain, 1 - target / centre]) if curve else np.array([(target / centre - 1) / gain])
-    found = [root.real for root in np.atleast_1d(roots) if abs(root.imag) < 1e-9 and -32 <= root.real <= 31]
-    if len(found) != 1:
-        raise BenchError(f"the DAC reaches {target / 1e6:.2f} MHz at {len(found)} codes: not monotonic")
-    return 32 + found[0]
-
-
-def coarse_bands(env, folder, standins):
-    """Five bands at DAC 32, the two either side of the target and the guess between them."""
-    target = REF_HZ * DIVIDE
-    coarse = {band: f for (band, _), f in
-              ring_frequencies(env, folder, standins, [(band, 32) for band in (0, 16, 32, 48, 63)], "coarse").items()}
-    return (coarse, *bracket(coarse, target))
-
-
-def finish_band(env, folder, standins, coarse, low, high, guess):
-    """The band nearest the target at DAC 32 near the guess, and every band measured."""
-    target = REF_HZ * DIVIDE
-    near = [(band, 32) for band in range(guess - 2, guess + 3) if low < band < high]
-    every = dict(coarse)
-    if near:
-        every.update({band: f for (band, _), f in ring_frequencies(env, folder, standins, near, "fine").items()})
-    return nearest_band(every, target), every
-
-
-def band_ends(env, folder, band, steps, name):
-    """The chosen band's free-running frequency at DAC 0 and 63 (Hz)."""
-    ends = ring_frequencies(env, folder, [], [(band, 0), (band, 63)], name, steps)
-    return ends[band, 0], ends[band, 63]
-
-
-def ring_points(centre, coarse_ends, fine_ends):
-    """The ring at DAC 0, 32 and 63 at the fine step: the centre, read at the coarse step, is scaled
-    by the ends' mean ratio of the two steps."""
-    ratio = float(np.mean([fine / coarse for fine, coarse in zip(fine_ends, coarse_ends)]))
-    return {0: fine_ends[0], 32: centre * ratio, 63: fine_ends[1]}, ratio
-
-
-def step_bias(ratio):
-    """How much longer (s) a frame of eight ring cycles is at the coarse step, from the frequency ratio."""
-    return DIVIDE / (REF_HZ * DIVIDE) * (ratio - 1)
 
 
 # TDC TRIM, THRESHOLDS AND OFFSET
@@ -328,66 +237,6 @@ def tdc_calibration(env, folder, choose):
     if "centres" not in held:
         raise BenchError("the TDC's calibration never asked for the offset codes")
     return found, held["centres"], held["chosen"]
-
-
-def tied_skew(env, folder, band, dac, trim):
-    """Stop minus start at the TDC's pins with cal_tie high, and the REF path's delays.
-
-    With the tie both mux-branch replicas carry REF's edge, so the skew is what the TDC must read
-    as zero. Every block is transistors, driven at static codes. The delays (s) fit the stand-in
-    divider and end the loop runs: ref_inj, start and clk_ref after REF, clk_rt after start and
-    clk_ref after clk_rt, as means over the frames.
-    """
-    vdd = env["vdd"]
-    name = "tie"
-    stop = FIRST_EDGE + TIE_FRAMES / REF_HZ
-    levels = {**bits("band", band, 6), **bits("dac", dac, 6), "inj_en": 0, "cal_tie": 1,
-              **trim_bits(trim), **bits("o", OFS_MID, 5)}
-    names = ["ref", "start", "stop", "ref_inj", "clk_rt", "clk_ref"]
-    saved = "v(ref) v(x1.start) v(x1.stop) v(x1.ref_inj) v(x1.clk_rt) v(clk_ref)"
-    deck = "\n".join([
-        "Gemline tied start and stop at the TDC's pins",
-        f".include {env['header']}",
-        models(env, []),
-        f".include {env['cells']}",
-        supplies(vdd),
-        ref_source(vdd, TIE_FRAMES + 1),
-        core_instance(),
-        static_drivers(levels),
-        ".ic v(x1.ring_out)=0",
-        ".option klu",
-        ".control", "set num_threads=1", f"save {saved}",
-        f"tran {time_step():.4g} {stop:.4g}", f"wrdata {name}.txt {saved}", ".endc", ".end", ""])
-    simulate(folder, name, deck)
-    waves = measure.read_wrdata(folder / f"{name}.txt", names)
-    return tie_figures(waves, vdd)
-
-
-def tie_figures(waves, vdd):
-    """The tied run's mean skew, its frame errors and the REF path's delays (s)."""
-    period = 1 / REF_HZ
-    edges = {name: measure.crossings(*waves[name], vdd / 2, "rise") for name in waves}
-    ref = edges["ref"][(edges["ref"] > FIRST_EDGE + 0.5 * period) & (edges["ref"] < FIRST_EDGE + (TIE_FRAMES - 0.5) * period)]
-    if len(ref) < 1:
-        raise measure.MeasureError("no REF edge in the tied run's measured frames")
-    start = edges["start"][(edges["start"] > ref[0]) & (edges["start"] < ref[-1] + 0.5 * period)]
-    errors = measure.frame_errors(start, edges["stop"])
-
-    def after(name, origins):
-        found = []
-        for origin in origins:
-            later = edges[name][(edges[name] > origin) & (edges[name] < origin + 0.9 * period)]
-            if len(later) == 0:
-                raise measure.MeasureError(f"no {name} edge within 0.9 frame after {origin:.6e} s")
-            found.append(later[0] - origin)
-        return float(np.mean(found))
-
-    delays = {"ref_inj": after("ref_inj", ref), "start": after("start", ref), "clk_ref": after("clk_ref", ref),
-              "clk_rt_after_start": after("clk_rt", start)}
-    delays["clk_ref_after_rt"] = delays["clk_ref"] - delays["start"] - delays["clk_rt_after_start"]
-    if delays["clk_ref_after_rt"] <= 0:
-        raise measure.MeasureError("clk_ref comes before clk_rt in the tied run")
-    return float(np.mean(errors)), errors, delays
 
 
 def offset_code(centres, skew):
@@ -428,11 +277,11 @@ def code_window(thresholds):
 
 def model_parameters(env, folder, ready=None):
     """The frame model's parameters at 625 MHz from the model bench's block runs at this corner,
-    with the bench's log lines and the CPU of its ngspice runs (s).
+    the bench's log lines, and the REF path's delays in its 625 MHz core run (model.ref_path).
 
     In a signoff run the model bench at this corner runs beside this one, in the folder
     spec/model/CORNER next to this one's spec/loop/CORNER, and shares its fit: once ready is set
-    (the coarse band sweep has run, by when a model bench started beside this one holds its lock),
+    (the TDC's trim search has run, by when a model bench started beside this one holds its lock),
     the fit is read from there if that bench is at work on the same inputs, and made here with the
     same block runs and rates otherwise. Both give the same parameters.
     """
@@ -448,7 +297,8 @@ def model_parameters(env, folder, ready=None):
             CPU["model_blocks"] = 0.0
         lines = [f"(read from the model bench's fit at this corner, {other.relative_to(folder.parent.parent)}, "
                  f"whose block runs took {sum(shared['cpu_by_run'].values()):.0f} s of ngspice CPU there)"]
-        return model_frames.Params.from_dict(shared["params"]["625"]), lines + list(shared["log"])
+        return (model_frames.Params.from_dict(shared["params"]["625"]), lines + list(shared["log"]),
+                dict(shared["paths"]["625"]))
     work = folder / "model"
     found = bench.measure(env, work, noise=False, rates=bench.SHARED_RATES)
     params = found.params[625]
@@ -457,7 +307,7 @@ def model_parameters(env, folder, ready=None):
         seconds = float(sum(bench.LEDGER.values()))
     with CPU_LOCK:
         CPU["model_blocks"] = seconds
-    return model_frames.Params.from_dict(params.to_dict()), lines
+    return model_frames.Params.from_dict(params.to_dict()), lines, dict(found.paths[625])
 
 
 # STAND-IN FIT
@@ -519,6 +369,25 @@ def fit_divider(delays, ring_hz):
     if any(value <= 0 for value in values.values()):
         raise BenchError(f"stand-in divider: a delay is not positive: {values}")
     return values
+
+
+def fit_tdc(thresholds):
+    """Stand-in TDC parameters: its eight cells' thresholds (s), ascending, those that the TDC's
+    calibration read on the TDC at this corner at the chosen trims and offset code.
+
+    Each cell's start waits tdc_d plus its threshold and the stop tdc_d, so tdc_d must exceed the
+    most negative threshold. The calibration cell's threshold lies one step above q7's, where the
+    TDC's q_cal sits; the logic reads it only while it calibrates, which the settling run does not.
+    """
+    values = np.asarray(thresholds, dtype=float)
+    if values.shape != (8,) or np.any(np.diff(values) <= 0):
+        raise BenchError(f"stand-in TDC: thresholds are not eight ascending values: {values}")
+    found = {"tdc_d": TDC_STANDIN_DELAY, "tdc_thcal": float(2 * values[7] - values[6])}
+    found.update({f"tdc_th{cell}": float(value) for cell, value in enumerate(values)})
+    if TDC_STANDIN_DELAY + values.min() <= 0:
+        raise BenchError(f"stand-in TDC: a threshold of {values.min() * 1e12:.1f} ps is beyond its "
+                         f"{TDC_STANDIN_DELAY * 1e12:.0f} ps delay")
+    return found
 
 
 def standin_ring_run(env, folder, values):
@@ -1026,7 +895,7 @@ def submit(pool, env, folder, band, ofs, clk_ref_s, name, run, ahead=False):
 
 
 def describe(name, run):
-    kind = "behavioural ring and divider" if run.get("standins") else "every block transistors"
+    kind = "behavioural ring, divider and TDC" if run.get("standins") else "every block transistors"
     if run.get("until_lock"):
         text = f"# {name} run: from DAC {run['dac']} to the lock flag (at most {run['frames']} frames)"
     else:
@@ -1039,52 +908,43 @@ def describe(name, run):
     return text
 
 
-def code_period(points, code):
-    """Period change (s, negative) of one DAC code of the ring at code, from its frequencies (Hz) at
-    DAC 0, 32 and 63, quadratic in the code."""
-    centre = points[32]
-    gain, curve = np.linalg.solve(np.array([[-32.0, 1024.0], [31.0, 961.0]]),
-                                  [points[0] / centre - 1, points[63] / centre - 1])
-
-    def period(value):
-        offset = value - 32
-        return 1 / (centre * (1 + gain * offset + curve * offset * offset))
-
-    return period(code + 0.5) - period(code - 0.5)
-
-
 # PREPARATION
 
 def prepare(env, folder, whole):
-    """Band, ring ends at both steps, TDC trims and thresholds, tied skew, model parameters and, away
-    from the whole-loop corners, the fitted stand-ins, all in parallel where they can be."""
-    tie_ready = threading.Event()
-    tie = {}
+    """Model parameters, band, TDC trims and thresholds and, away from the whole-loop corners, the
+    fitted stand-ins, in parallel where they can be.
+
+    The band, the ring at DAC 0, 32 and 63, the expected lock code, the tied skew and the REF
+    path's delays come from the model bench's fit at this corner, whose block and core runs
+    measured them; the loop bench repeats no band sweep and no tied run.
+    """
+    model = {}
+    had = threading.Event()
+    searched = threading.Event()
 
     def choose(centres):
-        tie_ready.wait()
-        return [offset_code(centres, tie["job"].result()[0])]
+        searched.set()
+        had.wait()
+        if "params" not in model:
+            raise BenchError("no tied skew: the model's parameters were not had")
+        return [offset_code(centres, model["params"].tied_skew_s)]
 
-    swept = threading.Event()
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        model_job = pool.submit(model_parameters, env, folder, swept)
+        # the TDC's trim search runs first: by its end a model bench started beside this one
+        # holds its lock, so that its fit is read rather than made again
         tdc_job = pool.submit(tdc_calibration, env, folder, choose)
+        tdc_job.add_done_callback(lambda _: searched.set())
+        model_job = pool.submit(model_parameters, env, folder, searched)
         try:
-            coarse, low, high, guess = coarse_bands(env, folder, [])
-            tie["job"] = pool.submit(tied_skew, env, folder, guess, TIE_DAC, [TRIM_MID] * 8)
+            params, model_log, path = model_job.result()
+            model["params"] = params
         finally:
-            tie_ready.set()
-            swept.set()
-        band, table = finish_band(env, folder, [], coarse, low, high, guess)
-        ends = {steps: pool.submit(band_ends, env, folder, band, steps, f"ends{steps}")
-                for steps in (COARSE_STEPS, FINE_STEPS)}
-        ends = {steps: job.result() for steps, job in ends.items()}
-        points, ratio = ring_points(table[band], ends[COARSE_STEPS], ends[FINE_STEPS])
-        standin = pool.submit(standin_fit, env, folder, band, table, points) if not whole else None
-        found = dict(band=band, table=table, guess=guess, ends=ends, points=points, ratio=ratio)
-        found["skew"], found["tied"], found["delays"] = tie["job"].result()
+            had.set()
+        band, points, expected = model_band(params)
+        standin = pool.submit(standin_fit, env, folder, band, params.band_points, points) if not whole else None
+        found = dict(band=band, points=points, expected=expected, params=params, model_log=model_log, delays=path,
+                     skew=params.tied_skew_s)
         found["calibration"], found["centres"], chosen = tdc_job.result()
-        found["params"], found["model_log"] = model_job.result()
         if standin is not None:
             found["ring"], found["measured"] = standin.result()
     found["ofs"] = chosen[0]
@@ -1092,23 +952,23 @@ def prepare(env, folder, whole):
 
 
 def print_preparation(prep, corner):
-    band, table, ends, points = prep["band"], prep["table"], prep["ends"], prep["points"]
-    delays, params = prep["delays"], prep["params"]
+    band, points, params = prep["band"], prep["points"], prep["params"]
+    delays = prep["delays"]
     for line in prep["model_log"]:
         print(f"# model bench's block runs: {line}")
-    print(f"# band {band} at DAC 32: " + ", ".join(f"{key}:{value / 1e6:.1f}" for key, value in sorted(table.items())))
-    print(f"# band {band} free ring at DAC 0 and 63: {ends[COARSE_STEPS][0] / 1e6:.2f} and {ends[COARSE_STEPS][1] / 1e6:.2f} "
-          f"MHz at {COARSE_STEPS} steps a cycle, {ends[FINE_STEPS][0] / 1e6:.2f} and {ends[FINE_STEPS][1] / 1e6:.2f} MHz at "
-          f"{FINE_STEPS}; a frame of eight cycles is {step_bias(prep['ratio']) * 1e12:.1f} ps longer at "
-          f"{COARSE_STEPS} steps")
+    print(f"# band {band}, nearest {REF_HZ * DIVIDE / 1e6:.0f} MHz at DAC 32 of the bands in the model bench's fit (MHz, "
+          "the ring alone scaled to the core): " + ", ".join(
+              f"{key}:{value / 1e6:.1f}" for key, value in sorted(params.band_points.items())))
+    print(f"# band {band} in the fit at DAC 0, 32 and 63: " + ", ".join(f"{points[code] / 1e6:.2f}" for code in (0, 32, 63))
+          + f" MHz; the model's injected lock code there {prep['expected']:.2f}")
     print(f"# trim codes at this corner, cells 0 to 7: {' '.join(map(str, prep['calibration']['trim']))}")
-    print(f"# tied run at band {prep['guess']}, DAC {TIE_DAC}, trims {TRIM_MID}")
     thresholds = thresholds_at(prep["calibration"], prep["ofs"])
     window = code_window(thresholds)
-    print(f"# tied skew at the TDC's pins {prep['skew'] * 1e12:.2f} ps (frames: {ps_list(prep['tied'])}); offset code "
+    print(f"# tied skew at the TDC's pins {prep['skew'] * 1e12:.2f} ps (the model bench's 625 MHz core run, its tied "
+          "frame, trims at reset); offset code "
           f"{prep['ofs']}, zero bin centred at {prep['centres'][prep['ofs']] * 1e12:.2f} ps; codes -1..+1 span "
           f"{window[0] * 1e12:.1f} to {window[1] * 1e12:.1f} ps; thresholds {ps_list(thresholds)} ps")
-    print("# REF path in the tied run: ref_inj {:.0f} ps, start {:.0f} ps and clk_ref {:.0f} ps after REF; clk_rt "
+    print("# REF path in the model bench's 625 MHz core run: ref_inj {:.0f} ps, start {:.0f} ps and clk_ref {:.0f} ps after REF; clk_rt "
           "{:.0f} ps after start, clk_ref {:.0f} ps after clk_rt".format(
               *(delays[key] * 1e12 for key in ("ref_inj", "start", "clk_ref", "clk_rt_after_start", "clk_ref_after_rt"))))
     print(f"# model at {corner} from the model bench's block runs ({params.source}): injection offset "
@@ -1138,22 +998,18 @@ def main():
         # the whole loop at tt is the longest bench, so its runs take cores ahead of the others
         cores.first()
 
-    print(f"# loop bench at {corner}: band choice, ring ends at two steps, TDC trim and thresholds, tied skew, "
-          "model parameters", flush=True)
+    print(f"# loop bench at {corner}: model parameters and band from the model bench's fit, TDC trim and "
+          "thresholds, tied skew", flush=True)
     prep = prepare(env, folder, whole)
     thresholds, window = print_preparation(prep, corner)
     band, trim, ofs, params = prep["band"], prep["calibration"]["trim"], prep["ofs"], prep["params"]
     clk_ref_s = prep["delays"]["clk_ref"]
-    coarse_points = {0: prep["ends"][COARSE_STEPS][0], 32: prep["table"][band], 63: prep["ends"][COARSE_STEPS][1]}
-    expected = {COARSE_STEPS: injected_code(coarse_points, params.inj_offset_s),
-                FINE_STEPS: injected_code(prep["points"], params.inj_offset_s)}
-    period_step = FREQUENCY_STEP_CODES * DIVIDE * abs(code_period(prep["points"], expected[FINE_STEPS]))
-    print(f"# expected injected lock code, from the band's ends and the model's injection offset: "
-          f"{expected[COARSE_STEPS]:.2f} at {COARSE_STEPS} steps a cycle, {expected[FINE_STEPS]:.2f} at {FINE_STEPS}")
+    expected = prep["expected"]
+    period_step = FREQUENCY_STEP_CODES * DIVIDE * abs(params.code_period(band, expected))
     params.to_json(folder / "model_params.json")
     (folder / "loop_prep.json").write_text(json.dumps(
         {"band": band, "trim": trim, "ofs": ofs, "thresholds_s": list(thresholds), "window_s": list(window),
-         "clk_ref_s": clk_ref_s, "period_step_s": period_step, "expected_codes": {str(k): v for k, v in expected.items()},
+         "clk_ref_s": clk_ref_s, "period_step_s": period_step, "expected_code": expected,
          "points_hz": {str(k): v for k, v in prep["points"].items()}, "skew_s": prep["skew"]}, indent=1) + "\n")
 
     standins = {}
@@ -1163,11 +1019,14 @@ def main():
         print("# stand-in ring in the settling run's loads before its last fit, DAC 0, 32, 63: "
               + ", ".join(f"{measured[code] / 1e6:.1f} MHz at {measured['current'][code] * 1e6:.1f} uA"
                           for code in (0, 32, 63))
-              + "; transistor ring at " + ", ".join(f"{prep['points'][code] / 1e6:.1f}" for code in (0, 32, 63))
-              + f" MHz ({FINE_STEPS} steps a cycle at the ends)")
-        print("# fitted stand-ins: " + ", ".join(f"{key} {value:.4g}" for key, value in {**prep["ring"], **divider}.items()))
+              + "; transistor ring in the model bench's fit at " + ", ".join(
+                  f"{prep['points'][code] / 1e6:.1f}" for code in (0, 32, 63)) + " MHz")
+        tdc_values = fit_tdc(thresholds)
+        print("# fitted stand-ins: " + ", ".join(f"{key} {value:.4g}" for key, value in
+                                                 {**prep["ring"], **divider, **tdc_values}.items()))
         standins = {"ring_osc": standin_copy(folder, "ring_osc", prep["ring"]),
-                    "div_sel": standin_copy(folder, "div_sel", divider)}
+                    "div_sel": standin_copy(folder, "div_sel", divider),
+                    "vernier_tdc": standin_copy(folder, "vernier_tdc", tdc_values)}
 
     if os.environ.get("GEMLINE_LOOP_STOP") == "offset":
         print("# GEMLINE_LOOP_STOP=offset: no loop run, no figure")
@@ -1175,12 +1034,12 @@ def main():
         return
 
     # LOOP RUNS
-    lock_dac = int(min(max(round(expected[FINE_STEPS]), 0), 63))
+    lock_dac = int(min(max(round(expected), 0), 63))
     results, plan = {}, {}
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         futures = {}
         if whole:
-            plan["closure"] = dict(dac=int(min(max(round(expected[COARSE_STEPS]) + CLOSURE_OFFSET, 0), 63)),
+            plan["closure"] = dict(dac=int(min(max(lock_dac + CLOSURE_OFFSET, 0), 63)),
                                    trim=trim, frames=CLOSURE_LIMIT, steps=COARSE_STEPS, until_lock=True)
             plan.update(in_lock_runs(True, lock_dac, trim, period_step))
         else:
@@ -1212,7 +1071,7 @@ def main():
     # LOCK
     lock_name = "closure" if whole else "settling"
     lock = judge_lock(*results[lock_name], vdd, window)
-    kind = "transistors" if whole else "behavioural ring and divider"
+    kind = "transistors" if whole else "behavioural ring, divider and TDC"
     print(f"# {lock_name} run ({kind}, {COARSE_STEPS} steps a cycle): first injected frame error "
           f"{lock['first_error_ps']:.1f} ps; lock flag after {len(results[lock_name][1])} trace rows; judged frames "
           f"{lock.get('frames', ('-', '-'))[0]} to {lock.get('frames', ('-', '-'))[1]}, lock code {lock['lock_code']} "
@@ -1246,7 +1105,7 @@ def main():
         shift = lock["mean_code"] - twin["mean_code"]
         print(f"# time-step bias: the closure run at {COARSE_STEPS} steps a cycle settled at DAC {lock['mean_code']:.2f}, "
               f"the twin at {FINE_STEPS} at {twin['mean_code']:.2f}: {shift:+.2f} codes, "
-              f"{shift * abs(code_period(prep['points'], twin['mean_code'])) * DIVIDE * 1e12:.1f} ps a frame")
+              f"{shift * abs(params.code_period(band, twin['mean_code'])) * DIVIDE * 1e12:.1f} ps a frame")
     else:
         print(f"# settling run (behavioural) frame errors beside the twin's on transistors (ps): "
               f"{' '.join(f'{v:.1f}' for v in lock['frame_error_ps'][-len(twin['frame_error_ps']):])} | "
@@ -1313,7 +1172,8 @@ def main():
         locked = lock["locked"]
     else:
         print(f"# figures at {corner}, on the netlists that signoff gives (the TDC extracted where it has a layout): "
-              "settling_behavioural_* from the settling run with the behavioural ring and divider; corner_count_ok, "
+              "settling_behavioural_* from the settling run with the behavioural ring, divider and TDC (its "
+              "thresholds those of the TDC's calibration at this corner); corner_count_ok, "
               "corner_sign_ok and step_error_pct from the phase step run and its twin on transistors; locked is 1 "
               "only when the behavioural settling run locked and both checks hold; dj, duty and power from the "
               "twin on transistors; dj_untrimmed is not run here")
@@ -1334,7 +1194,7 @@ def main():
     else:
         figures += [("settling_behavioural_locked", lock["locked"], "{}"),
                     ("settling_behavioural_lock_code", lock["lock_code"], "{}")]
-    figures += [("expected_lock_code", round(expected[FINE_STEPS]), "{}"), ("tied_skew_ps", prep["skew"] * 1e12, "{:.2f}"),
+    figures += [("expected_lock_code", lock_dac, "{}"), ("tied_skew_ps", prep["skew"] * 1e12, "{:.2f}"),
                 ("ofs_code", ofs, "{}")]
     figures += [(f"{name}_cpu_s", seconds, "{:.0f}") for name, seconds in listed.items()]
     for name, value, form in figures:

@@ -116,6 +116,7 @@ class Measurement:
     lock: dict                      # rate -> (band that a band search picks, the model's lock code there)
     free: dict                      # rate -> (band, the free ring's lock code, where the blocks were run)
     power_w: dict                   # rate -> analog power in the injected core run
+    paths: dict                     # rate -> the REF path's delays in the injected core run (ref_path)
     sources: dict                   # rate -> noise.Sources, when noise was measured
     log: list
     cpu_s: float
@@ -408,7 +409,7 @@ def core_deck(env, band, dac, rate, steps=CORE_STEPS, plan=None):
               f"Vset_inj_en set_inj_en vss pwl(0 {vdd} {tie_off:.6e} {vdd} {tie_off + 50e-12:.6e} 0)",
               "Xset_inj_en set_inj_en vss vss vdd_dig vdd_dig inj_en sky130_fd_sc_hd__inv_1",
               "", "* CORE", "X1 " + " ".join(PORTS) + " mdll_core", ".ic v(x1.ring_out)=0"]
-    saved = "v(ref) v(x1.start) v(x1.stop) v(x1.ring_out) v(clk_ref) i(vdd)"
+    saved = "v(ref) v(x1.start) v(x1.stop) v(x1.ring_out) v(clk_ref) i(vdd) v(x1.ref_inj) v(x1.clk_rt)"
     step = frame / DIVIDE / steps
     lines += [".option klu", ".control", "set num_threads=1", "option method=trap", f"save {saved}",
               f"tran {step:.4g} {stop:.6e}", f"wrdata core.txt {saved}", "quit", ".endc", ".end", ""]
@@ -450,7 +451,7 @@ def core_figures(work, rate, vdd, plan=None):
     plan = rate if plan is None else plan
     frame = DIVIDE / (rate * 1e6)
     inject_on, first_injected, last, _ = core_timing(plan)
-    names = ["ref", "start", "stop", "out", "clk_ref", "supply"]
+    names = ["ref", "start", "stop", "out", "clk_ref", "supply", "ref_inj", "clk_rt"]
     data = waves.read_wrdata(work / "core.txt", names)
     level = vdd / 2
     ref = waves.crossings(*data["ref"], level, "rise")
@@ -488,11 +489,38 @@ def core_figures(work, rate, vdd, plan=None):
             raise BenchError(f"core {rate}: no clk_ref or ring_out edge after REF at {edge * 1e9:.2f} ns")
         to_clk.append(later[0] - edge)
         to_out.append(first[0] - edge)
+    path = ref_path(judged[:DELAY_EDGES], {name: waves.crossings(*data[name], level, "rise")
+                                           for name in ("ref_inj", "start", "clk_rt", "clk_ref")}, frame)
     time_axis, current = data["supply"]
     power = waves.supply_power(time_axis, current, vdd, judged[0], judged[-1])
     return dict(tied=tied, injected=[float(value) for value in injected], departures=departures,
                 clk_ref=float(np.mean(to_clk)), inject=float(np.mean(to_out)), power=float(power),
-                free_hz=(len(free) - 1) / (free[-1] - free[0]))
+                free_hz=(len(free) - 1) / (free[-1] - free[0]), path=path)
+
+
+def ref_path(origins, edges, frame):
+    """The REF path's delays (s), means over the REF edges origins: ref_inj, start and clk_ref after
+    REF, clk_rt after start, and clk_ref after clk_rt. edges maps those nets to their rising edges.
+    The loop bench fits its stand-in divider to them and ends its runs by them."""
+    def after(name, starts):
+        found = []
+        for origin in starts:
+            later = edges[name][(edges[name] > origin) & (edges[name] < origin + 0.9 * frame)]
+            if len(later) == 0:
+                raise BenchError(f"no {name} edge within 0.9 frame after {origin * 1e9:.3f} ns")
+            found.append(float(later[0] - origin))
+        return found
+
+    if not len(origins):
+        raise BenchError("no REF edge for the REF path's delays")
+    start = after("start", origins)
+    path = {"ref_inj": float(np.mean(after("ref_inj", origins))), "start": float(np.mean(start)),
+            "clk_ref": float(np.mean(after("clk_ref", origins))),
+            "clk_rt_after_start": float(np.mean(after("clk_rt", [o + d for o, d in zip(origins, start)])))}
+    path["clk_ref_after_rt"] = path["clk_ref"] - path["start"] - path["clk_rt_after_start"]
+    if path["clk_ref_after_rt"] <= 0:
+        raise BenchError("clk_ref comes before clk_rt in the core run")
+    return path
 
 
 # IMPULSE SENSITIVITY AND NOISE SOURCES
@@ -786,7 +814,7 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
         log.append(f"kappa = {kappa:.3f} from the {ECHO_RATE} MHz core run's injected frames, REF departures "
                    + " ".join(f"{value * 1e12:+.0f}" for value in core[ECHO_RATE]["departures"])
                    + f" ps, fit residual {echo['residual_s'] * 1e12:.2f} ps rms")
-        params, power, lock = {}, {}, {}
+        params, power, lock, paths = {}, {}, {}, {}
         for rate in rates:
             result = core[rate]
             band, dac = result["band"], result["dac"]
@@ -799,6 +827,7 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
                 at_lock = frames.echo_level(result["injected"], result["departures"], kappa)
             params[rate] = params_draft.replace(inj_offset_s=at_lock - ideal)
             power[rate] = result["power"]
+            paths[rate] = result["path"]
             lock[rate] = locking_band(params[rate], rate)
             tied = " ".join(f"{value * 1e12:.2f}" for value in result["tied"]) + " ps" if result["tied"] else "none"
             log.append(f"{rate} MHz core run at band {band}, DAC {dac}: free ring {result['free_hz'] / 1e6:.2f} MHz "
@@ -810,7 +839,7 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
         log.append(f"TDC trims {' '.join(map(str, measured_tdc['trim']))}, thresholds at them (ps) "
                    + " ".join(f"{value:.2f}" for value in measured_tdc["levels"]))
         if on_fit is not None:
-            on_fit(dict(params), list(log))     # the parameters are whole; the noise runs go on
+            on_fit(dict(params), list(log), dict(paths))   # the parameters are whole; the noise runs go on
 
         sources = {}
         if noise_on:
@@ -839,7 +868,8 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
     cpu = sum(getattr(done, name) - getattr(began, name) for name in ("user", "system", "children_user", "children_system"))
     with LEDGER_LOCK:
         log.append("ngspice CPU (s): " + ", ".join(f"{name} {value:.0f}" for name, value in sorted(LEDGER.items())))
-    return Measurement(params=params, lock=lock, free=free, power_w=power, sources=sources, log=log, cpu_s=cpu)
+    return Measurement(params=params, lock=lock, free=free, power_w=power, paths=paths, sources=sources, log=log,
+                       cpu_s=cpu)
 
 
 def measure(env, folder, noise=False, workers=WORKERS, rates=RATES, on_fit=None):
@@ -867,8 +897,11 @@ def measure(env, folder, noise=False, workers=WORKERS, rates=RATES, on_fit=None)
     - sources[rate]: noise.Sources, with noise only.
     - log: the lines to print; cpu_s: CPU seconds of this process and its simulators.
 
-    on_fit, if given, is called with the parameters and the log so far as soon as both rates'
-    parameters are fitted, before the noise runs are read.
+    - paths[rate]: the REF path's delays in the injected core run (ref_path), over its first
+      DELAY_EDGES injected frames.
+
+    on_fit, if given, is called with the parameters, the log so far and the paths as soon as both
+    rates' parameters are fitted, before the noise runs are read.
     """
     return fit(env, folder, noise_on=noise, workers=workers, rates=rates, on_fit=on_fit)
 
@@ -897,12 +930,15 @@ def fit_inputs(env):
     return digest.hexdigest()
 
 
-def share_fit(env, folder, params, log):
+def share_fit(env, folder, params, log, paths):
     """Write the fit for the loop bench, whole or not at all (a rename is atomic)."""
     with LEDGER_LOCK:
         ledger = dict(LEDGER)
+    if sorted(paths) != sorted(params):
+        raise BenchError(f"the REF path's delays are for rates {sorted(paths)}, the fit for {sorted(params)}")
     record = {"inputs": fit_inputs(env), "rates": list(params),
               "params": {str(rate): value.to_dict() for rate, value in params.items()},
+              "paths": {str(rate): dict(value) for rate, value in paths.items()},
               "log": list(log), "cpu_by_run": ledger}
     path = Path(folder) / SHARED_FIT
     partial = path.with_suffix(".partial")
@@ -923,6 +959,8 @@ def shared_fit(env, other):
         return None
     record = json.loads(path.read_text())
     if record.get("inputs") != fit_inputs(env) or sorted(record.get("rates", [])) != sorted(SHARED_RATES):
+        return None
+    if sorted(record.get("paths", {})) != sorted(str(rate) for rate in SHARED_RATES):
         return None
     return record
 
@@ -977,8 +1015,8 @@ def main():
     with open(folder / SHARED_LOCK, "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
 
-        def publish(params, log):
-            share_fit(env, folder, params, log)
+        def publish(params, log, paths):
+            share_fit(env, folder, params, log, paths)
             fcntl.flock(lock, fcntl.LOCK_UN)
 
         measured = measure(env, folder, noise=True, workers=args.workers, on_fit=publish)

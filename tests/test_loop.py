@@ -228,35 +228,9 @@ def test_read_run_garbled_and_missing(tmp_path):
 
 # BAND CHOICE
 
-def test_bracket_and_guess():
-    coarse = {0: 400e6, 16: 500e6, 32: 600e6, 48: 700e6, 63: 800e6}
-    low, high, guess = loop.bracket(coarse, 625e6)
-    assert (low, high) == (32, 48)
-    assert guess == 36
-
-
-def test_bracket_target_out_of_reach():
-    with pytest.raises(BenchError, match="no band reaches"):
-        loop.bracket({0: 400e6, 63: 600e6}, 625e6)
-
-
-def test_bracket_reversed_band_code():
-    with pytest.raises(BenchError, match="monotonic"):
-        loop.bracket({0: 700e6, 63: 500e6}, 625e6)
-
-
 @pytest.mark.parametrize("frequencies", [{40: 619e6, 41: 627e6}, {41: 627e6, 40: 619e6}])
 def test_nearest_band_in_either_order(frequencies):
     assert loop.nearest_band(frequencies, 625e6) == 41
-
-
-def test_lock_code_known_and_checked():
-    assert loop.lock_code(600e6, 640e6, 625e6) == 39
-    assert loop.lock_code(620e6, 660e6, 625e6) == 8
-    with pytest.raises(BenchError, match="does not raise"):
-        loop.lock_code(640e6, 600e6, 625e6)
-    with pytest.raises(BenchError, match="misses"):
-        loop.lock_code(630e6, 660e6, 625e6)
 
 
 # OFFSET CODE AND WINDOW
@@ -325,34 +299,34 @@ def test_tdc_calibration_reads_the_chosen_code(tmp_path, monkeypatch):
     assert fake.asked == [18]
 
 
-# RING POINTS AND EXPECTED LOCK CODE
+# BAND, RING POINTS AND EXPECTED LOCK CODE FROM THE MODEL'S FIT
 
-def test_injected_code_known_answer():
-    # linear: 600 MHz at code 0, 632 at 32, 663 at 63
-    points = {0: 600e6, 32: 632e6, 63: 663e6}
-    assert loop.injected_code(points, 0.0) == pytest.approx(25, abs=1e-6)
-    # an injected frame 12.8 ps long wants the ring 0.1 % faster, 0.625 MHz or 0.625 codes higher
-    assert loop.injected_code(points, 12.8 * PS) == pytest.approx(25.625, abs=0.01)
-    assert loop.injected_code(points, -12.8 * PS) == pytest.approx(24.375, abs=0.01)
-    with pytest.raises(BenchError, match="misses"):
-        loop.injected_code({0: 630e6, 32: 640e6, 63: 650e6}, 0.0)
-    with pytest.raises(BenchError, match="no positive"):
-        loop.injected_code({0: 600e6, 63: 663e6}, 0.0)
+def test_model_band_from_the_fit():
+    params = loop.model_frames.default_params(625)
+    band, points, code = loop.model_band(params)
+    assert band == loop.nearest_band({b: params.frequency(b, 32) for b in params.band_points}, 625e6)
+    assert points == {c: pytest.approx(params.frequency(band, c)) for c in (0, 32, 63)}
+    assert code == pytest.approx(loop.model_frames.lock_code(params, band))
+    # the injected frame error is zero at that code
+    assert 8 * params.period(band, code) - 1 / params.ref_hz + params.inj_offset_s == pytest.approx(0, abs=1e-15)
 
 
-def test_ring_points_and_step_bias():
-    points, ratio = loop.ring_points(625e6, (600e6, 650e6), (601.2e6, 651.3e6))
-    assert ratio == pytest.approx(1.002, abs=1e-6)
-    assert points == {0: 601.2e6, 32: pytest.approx(626.25e6, rel=1e-6), 63: 651.3e6}
-    # 0.2 % on eight 1.6 ns cycles is 25.6 ps
-    assert loop.step_bias(1.002) == pytest.approx(25.6 * PS, rel=1e-6)
-    assert loop.step_bias(1 / 1.002) == pytest.approx(-25.55 * PS, rel=1e-3)
+def test_model_band_needs_measured_neighbours():
+    params = loop.model_frames.default_params(625)
+    band, _, _ = loop.model_band(params)
+    lone = params.replace(band_points={b: hz for b, hz in params.band_points.items() if b <= band})
+    with pytest.raises(BenchError, match="both sides"):
+        loop.model_band(lone)
 
 
-def test_code_period_known_answer():
-    points = {0: 600e6, 32: 632e6, 63: 663e6}
-    # 1 MHz a code at 625 MHz is 2.56 ps of period
-    assert loop.code_period(points, 25) == pytest.approx(-2.56 * PS, rel=1e-3)
+def test_model_band_out_of_the_dacs_reach():
+    params = loop.model_frames.default_params(625)
+    band, _, _ = loop.model_band(params)
+    # a band table three per cent slow everywhere and a DAC of a tenth of the gain cannot reach 625 MHz
+    slow = params.replace(band_points={b: hz * 0.97 for b, hz in params.band_points.items()},
+                          dac_gain=params.dac_gain / 10, dac_curve=0.0)
+    with pytest.raises(BenchError, match="does not reach the lock point"):
+        loop.model_band(slow)
 
 
 # STAND-IN CHECK ON A DAC STEP
@@ -684,22 +658,22 @@ def test_ref_source_steps():
     np.testing.assert_allclose((stepped - plain) / PS, [0, 0, 0, 35, 40, 45], atol=1e-3)
 
 
-def test_tie_figures_known_delays():
-    stop_time = loop.FIRST_EDGE + (loop.TIE_FRAMES + 1) * T_REF
-    ref = loop.FIRST_EDGE + T_REF * np.arange(loop.TIE_FRAMES + 1)
-    start = ref + 1.7 * NS
-    waves = {"ref": square(ref, ref + T_REF / 2, stop_time),
-             "start": square(start, start + 2 * NS, stop_time),
-             "stop": square(start - 0.3 * PS, start + 2 * NS, stop_time),
-             "ref_inj": square(ref + 1.0 * NS, ref + 5 * NS, stop_time),
-             "clk_rt": square(start + 1.5 * NS, start + 2 * NS, stop_time),
-             "clk_ref": square(ref + 6.5 * NS, ref + 8 * NS, stop_time)}
-    skew, errors, delays = loop.tie_figures(waves, VDD)
-    assert skew == pytest.approx(-0.3 * PS, abs=1e-15)
-    assert delays["ref_inj"] == pytest.approx(1.0 * NS) and delays["start"] == pytest.approx(1.7 * NS)
-    # clk_ref 6.5 ns after REF lies beyond half a frame, as at ss_hot
-    assert delays["clk_ref"] == pytest.approx(6.5 * NS)
-    assert delays["clk_ref_after_rt"] == pytest.approx(3.3 * NS)
-    waves["clk_ref"] = square(ref + 0.5 * NS, ref + 0.6 * NS, stop_time)
-    with pytest.raises(MeasureError, match="before clk_rt"):
-        loop.tie_figures(waves, VDD)
+def test_fit_tdc_and_its_standin(tmp_path):
+    thresholds = (np.arange(8) - 3.5) * 15 * PS + 2 * PS
+    values = loop.fit_tdc(thresholds)
+    assert [values[f"tdc_th{cell}"] for cell in range(8)] == pytest.approx(list(thresholds))
+    assert values["tdc_thcal"] == pytest.approx(thresholds[7] + 15 * PS)
+    assert values["tdc_d"] + thresholds[0] > 0
+    # the stand-in's own parameter line takes exactly these names
+    path = loop.standin_copy(tmp_path, "vernier_tdc", values)
+    line = [line for line in path.read_text().splitlines() if line.startswith(".param")][0]
+    assert "tdc_th0=-5.05e-11" in line and "tdc_d=1e-10" in line
+
+
+def test_fit_tdc_refuses_bad_thresholds():
+    with pytest.raises(BenchError, match="ascending"):
+        loop.fit_tdc([0, 1, 2, 3, 4, 5, 7, 6])
+    with pytest.raises(BenchError, match="ascending"):
+        loop.fit_tdc([0, 1, 2])
+    with pytest.raises(BenchError, match="beyond"):
+        loop.fit_tdc((np.arange(8) - 8) * 15 * PS)

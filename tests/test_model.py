@@ -622,6 +622,13 @@ def test_finder_plan(bench):
     assert inject_on == bench.FREE_UNTIL
 
 
+PATH = {"ref_inj": 1.0e-9, "start": 1.7e-9, "clk_ref": 6.5e-9, "clk_rt_after_start": 1.5e-9, "clk_ref_after_rt": 3.3e-9}
+
+
+def paths_of(rates):
+    return {rate: dict(PATH) for rate in rates}
+
+
 def fit_env(tmp_path, corner="tt", header="* tt\n.temp 27\n"):
     (tmp_path / "header.spice").write_text(header)
     (tmp_path / "cells.spice").write_text("* The cells of bench model\n.subckt a x\nR1 x 0 1k\n.ends\n")
@@ -635,9 +642,10 @@ def test_shared_fit_round_trip(bench, tmp_path):
     env = fit_env(other)
     params = {rate: frames.default_params(rate) for rate in bench.SHARED_RATES}
     (other / bench.SHARED_LOCK).write_text("")
-    bench.share_fit(env, other, params, ["a line"])
+    bench.share_fit(env, other, params, ["a line"], paths_of(params))
     record = bench.shared_fit(env, other)
     assert record is not None and record["log"] == ["a line"]
+    assert record["paths"]["625"] == PATH
     assert frames.Params.from_dict(record["params"]["625"]).to_dict() == params[625].to_dict()
     # the cells file's own comment line names its bench, and only that may differ
     loop_side = tmp_path / "loop"
@@ -657,7 +665,7 @@ def test_shared_fit_refused(bench, tmp_path):
     # a model bench that began but wrote no fit (it failed)
     (other / bench.SHARED_LOCK).write_text("")
     assert bench.shared_fit(env, other) is None
-    bench.share_fit(env, other, params, [])
+    bench.share_fit(env, other, params, [], paths_of(params))
     # other inputs: another corner, header or netlist
     assert bench.shared_fit({**env, "corner": "ss_hot"}, other) is None
     elsewhere = tmp_path / "elsewhere"
@@ -667,8 +675,11 @@ def test_shared_fit_refused(bench, tmp_path):
     (elsewhere / "cells.spice").write_text("* The cells of bench loop\n.subckt a x\nR1 x 0 2k\n.ends\n")
     assert bench.shared_fit(changed, other) is None
     # a fit of one rate alone is not the loop bench's fit
-    bench.share_fit(env, other, {625: params[625]}, [])
+    bench.share_fit(env, other, {625: params[625]}, [], paths_of([625]))
     assert bench.shared_fit(env, other) is None
+    # a fit without the REF path's delays is not shared, and none is written with them missing
+    with pytest.raises(bench.BenchError, match="REF path"):
+        bench.share_fit(env, other, params, [], paths_of([625]))
 
 
 def test_shared_fit_waits_for_the_lock(bench, tmp_path):
@@ -691,7 +702,7 @@ def test_shared_fit_waits_for_the_lock(bench, tmp_path):
         thread.start()
         asked.wait()
         # the reader cannot pass the held lock, so the fit written now is the one that it reads
-        bench.share_fit(env, other, params, [])
+        bench.share_fit(env, other, params, [], paths_of(params))
         order.append(("written", True))
         fcntl.flock(lock, fcntl.LOCK_UN)
         thread.join()
@@ -707,6 +718,26 @@ def test_tied_skew_from_the_nearest_stop(bench):
         bench.nearest_errors(starts, [10.002e-9, 10.01e-9, 22.8e-9], 6.4e-9)
     with pytest.raises(bench.BenchError):
         bench.nearest_errors([], [10e-9], 6.4e-9)
+
+
+def test_ref_path_known_delays(bench):
+    frame = 12.8e-9
+    ref = 2e-9 + frame * np.arange(3)
+    start = ref + 1.7e-9
+    edges = {"ref_inj": ref + 1.0e-9, "start": start, "clk_rt": start + 1.5e-9,
+             # clk_ref 6.5 ns after REF lies beyond half a frame, as at ss_hot
+             "clk_ref": ref + 6.5e-9}
+    path = bench.ref_path(ref[:2], edges, frame)
+    assert path["ref_inj"] == pytest.approx(1.0e-9) and path["start"] == pytest.approx(1.7e-9)
+    assert path["clk_ref"] == pytest.approx(6.5e-9)
+    assert path["clk_rt_after_start"] == pytest.approx(1.5e-9)
+    assert path["clk_ref_after_rt"] == pytest.approx(3.3e-9)
+    with pytest.raises(bench.BenchError, match="before clk_rt"):
+        bench.ref_path(ref[:2], {**edges, "clk_ref": ref + 0.5e-9}, frame)
+    with pytest.raises(bench.BenchError, match="no clk_rt edge"):
+        bench.ref_path(ref[:2], {**edges, "clk_rt": ref[:1] + 1.7e-9 + 1.5e-9}, frame)
+    with pytest.raises(bench.BenchError, match="no REF edge"):
+        bench.ref_path(ref[:0], edges, frame)
 
 
 def settling_wave(tau, period=1.6e-9, change=-14e-12, step_at=40e-9, drift=2e-4, stop=90e-9, delay=0.0):

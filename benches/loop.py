@@ -75,7 +75,7 @@ WAVES = ["ref", "start", "stop", "clk", "supply", "locked"]
 SEL_SHARE = 0.7             # the stand-in divider's SEL width in ring periods: past the injected
                             # edge (half a period after SEL rises) and before ring_in's next turn
 OPEN_SHARE = 0.25           # its STOP gate opens this far into the window, clear of ring_out's fall
-TDC_STANDIN_DELAY = 100e-12 # the stand-in TDC's common delay, beyond any threshold
+LAG_FLOOR = 1e-12           # the stand-in ring's least lag, which leaves it unlagged
 DAC_CHECK_CODES = 4         # the stand-in check steps the DAC this many codes either side of lock
 DAC_CHECK_CYCLES = (10, 30) # ring cycles before the DAC step and in all
 
@@ -337,7 +337,8 @@ def ring_guess(band, table):
         raise BenchError(f"band {band} has no measured band on both sides")
     low, high = max(lower), min(upper)
     step = (table[high] / table[low]) ** (1 / (high - low))
-    return {"ro_f0": table[band], "ro_band": band, "ro_step": step, "ro_imid": 100e-6, "ro_alpha": 1.0}
+    return {"ro_f0": table[band], "ro_band": band, "ro_step": step, "ro_imid": 100e-6, "ro_alpha": 1.0,
+            "ro_tau": LAG_FLOOR}
 
 
 def fit_ring(guess, target, measured):
@@ -362,6 +363,15 @@ def fit_ring(guess, target, measured):
     return {**guess, "ro_f0": target[32] / load, "ro_imid": current[32], "ro_alpha": float(alpha)}
 
 
+def fit_lag(transistor_s, standin_s):
+    """The stand-in ring's lag (s): the transistor ring's 63 % time after a DAC step less the
+    stand-in's without a lag, since a first-order lag adds about its own time constant to the
+    period's 63 % point; at least LAG_FLOOR."""
+    if not (transistor_s > 0 and standin_s > 0):
+        raise BenchError(f"stand-in lag: 63 % times of {transistor_s:.3g} and {standin_s:.3g} s")
+    return max(transistor_s - standin_s, LAG_FLOOR)
+
+
 def fit_divider(delays, ring_hz):
     """Stand-in divider delays from the transistor divider's REF path at this corner."""
     values = {"ds_hold": delays["ref_inj"], "ds_rt": delays["clk_rt_after_start"], "ds_ref": delays["clk_ref_after_rt"],
@@ -369,25 +379,6 @@ def fit_divider(delays, ring_hz):
     if any(value <= 0 for value in values.values()):
         raise BenchError(f"stand-in divider: a delay is not positive: {values}")
     return values
-
-
-def fit_tdc(thresholds):
-    """Stand-in TDC parameters: its eight cells' thresholds (s), ascending, those that the TDC's
-    calibration read on the TDC at this corner at the chosen trims and offset code.
-
-    Each cell's start waits tdc_d plus its threshold and the stop tdc_d, so tdc_d must exceed the
-    most negative threshold. The calibration cell's threshold lies one step above q7's, where the
-    TDC's q_cal sits; the logic reads it only while it calibrates, which the settling run does not.
-    """
-    values = np.asarray(thresholds, dtype=float)
-    if values.shape != (8,) or np.any(np.diff(values) <= 0):
-        raise BenchError(f"stand-in TDC: thresholds are not eight ascending values: {values}")
-    found = {"tdc_d": TDC_STANDIN_DELAY, "tdc_thcal": float(2 * values[7] - values[6])}
-    found.update({f"tdc_th{cell}": float(value) for cell, value in enumerate(values)})
-    if TDC_STANDIN_DELAY + values.min() <= 0:
-        raise BenchError(f"stand-in TDC: a threshold of {values.min() * 1e12:.1f} ps is beyond its "
-                         f"{TDC_STANDIN_DELAY * 1e12:.0f} ps delay")
-    return found
 
 
 def standin_ring_run(env, folder, values):
@@ -895,7 +886,7 @@ def submit(pool, env, folder, band, ofs, clk_ref_s, name, run, ahead=False):
 
 
 def describe(name, run):
-    kind = "behavioural ring, divider and TDC" if run.get("standins") else "every block transistors"
+    kind = "behavioural ring and divider" if run.get("standins") else "every block transistors"
     if run.get("until_lock"):
         text = f"# {name} run: from DAC {run['dac']} to the lock flag (at most {run['frames']} frames)"
     else:
@@ -1021,12 +1012,9 @@ def main():
                           for code in (0, 32, 63))
               + "; transistor ring in the model bench's fit at " + ", ".join(
                   f"{prep['points'][code] / 1e6:.1f}" for code in (0, 32, 63)) + " MHz")
-        tdc_values = fit_tdc(thresholds)
-        print("# fitted stand-ins: " + ", ".join(f"{key} {value:.4g}" for key, value in
-                                                 {**prep["ring"], **divider, **tdc_values}.items()))
+        print("# fitted stand-ins: " + ", ".join(f"{key} {value:.4g}" for key, value in {**prep["ring"], **divider}.items()))
         standins = {"ring_osc": standin_copy(folder, "ring_osc", prep["ring"]),
-                    "div_sel": standin_copy(folder, "div_sel", divider),
-                    "vernier_tdc": standin_copy(folder, "vernier_tdc", tdc_values)}
+                    "div_sel": standin_copy(folder, "div_sel", divider)}
 
     if os.environ.get("GEMLINE_LOOP_STOP") == "offset":
         print("# GEMLINE_LOOP_STOP=offset: no loop run, no figure")
@@ -1042,36 +1030,45 @@ def main():
             plan["closure"] = dict(dac=int(min(max(lock_dac + CLOSURE_OFFSET, 0), 63)),
                                    trim=trim, frames=CLOSURE_LIMIT, steps=COARSE_STEPS, until_lock=True)
             plan.update(in_lock_runs(True, lock_dac, trim, period_step))
-        else:
-            plan["settling"] = dict(dac=int(min(max(lock_dac + SETTLING_OFFSET, 0), 63)), trim=trim,
-                                    frames=CLOSURE_LIMIT, steps=COARSE_STEPS, standins=standins, until_lock=True)
-        # The closure or settling run is the longest, so it takes its core first
+        # The closure run is the longest, so it takes its core first
         for name, run in plan.items():
             print(describe(name, run), flush=True)
             futures[name] = submit(pool, env, folder, band, ofs, clk_ref_s, name, run, ahead=run.get("until_lock", False))
         if not whole:
-            checked = int(min(max(lock_dac, DAC_CHECK_CODES), 63 - DAC_CHECK_CODES))
-            check = (checked + DAC_CHECK_CODES, checked - DAC_CHECK_CODES)
-            futures["dac_step_transistors"] = pool.submit(dac_step_run, env, folder, "dac_step_transistors", [], band,
-                                                          *check)
-            futures["dac_step_standins"] = pool.submit(dac_step_run, env, folder, "dac_step_standins",
-                                                       {"ring_osc": standins["ring_osc"],
-                                                        "div_sel": STANDINS / "div_sel.spice"}, band, *check)
-        if not whole:
-            # The transistor frames start at the expected lock code beside the settling run. Started
-            # at the settling run's own code they began 1.6 codes (ss_hot) and 1.8 codes (ff_cold)
-            # from the transistors' lock, where the expected code was 1.0 and 0.02 codes off
-            # (doc/notes/loop-settling-ff-cold.md).
+            # The transistor frames start at the expected lock code beside the settling run, and
+            # are the longest runs here, so they start first.
             for name, run in in_lock_runs(False, lock_dac, trim, period_step).items():
                 plan[name] = run
                 print(describe(name, run) + ", at the expected lock code", flush=True)
-                futures[name] = submit(pool, env, folder, band, ofs, clk_ref_s, name, run)
-        results = {name: future.result() for name, future in futures.items()}
+                futures[name] = submit(pool, env, folder, band, ofs, clk_ref_s, name, run, ahead=True)
+            # The stand-in ring's lag comes from the transistor ring's DAC step, before the settling run
+            checked = int(min(max(lock_dac, DAC_CHECK_CODES), 63 - DAC_CHECK_CODES))
+            check = (checked + DAC_CHECK_CODES, checked - DAC_CHECK_CODES)
+            steps_in = {"dac_step_transistors": [],
+                        "dac_step_standins": {"ring_osc": standins["ring_osc"], "div_sel": STANDINS / "div_sel.spice"}}
+            stepped = {name: pool.submit(dac_step_run, env, folder, name, blocks, band, *check)
+                       for name, blocks in steps_in.items()}
+            for name, job in stepped.items():
+                results[name] = job.result()
+            settle = {name: settling_figures(*results[name])[1] for name in steps_in}
+            ring_values = {**prep["ring"], "ro_tau": fit_lag(settle["dac_step_transistors"], settle["dac_step_standins"])}
+            print(f"# stand-in ring's lag {ring_values['ro_tau'] * 1e9:.2f} ns: 63 % of a DAC step's period change "
+                  f"after {settle['dac_step_transistors'] * 1e9:.2f} ns in the transistor ring, "
+                  f"{settle['dac_step_standins'] * 1e9:.2f} ns in the stand-in without a lag", flush=True)
+            standins["ring_osc"] = standin_copy(folder, "ring_osc", ring_values)
+            futures["dac_step_lagged"] = pool.submit(dac_step_run, env, folder, "dac_step_lagged",
+                                                     {"ring_osc": standins["ring_osc"],
+                                                      "div_sel": STANDINS / "div_sel.spice"}, band, *check)
+            plan["settling"] = dict(dac=int(min(max(lock_dac + SETTLING_OFFSET, 0), 63)), trim=trim,
+                                    frames=CLOSURE_LIMIT, steps=COARSE_STEPS, standins=standins, until_lock=True)
+            print(describe("settling", plan["settling"]), flush=True)
+            futures["settling"] = submit(pool, env, folder, band, ofs, clk_ref_s, "settling", plan["settling"])
+        results.update({name: future.result() for name, future in futures.items()})
 
     # LOCK
     lock_name = "closure" if whole else "settling"
     lock = judge_lock(*results[lock_name], vdd, window)
-    kind = "transistors" if whole else "behavioural ring, divider and TDC"
+    kind = "transistors" if whole else "behavioural ring and divider"
     print(f"# {lock_name} run ({kind}, {COARSE_STEPS} steps a cycle): first injected frame error "
           f"{lock['first_error_ps']:.1f} ps; lock flag after {len(results[lock_name][1])} trace rows; judged frames "
           f"{lock.get('frames', ('-', '-'))[0]} to {lock.get('frames', ('-', '-'))[1]}, lock code {lock['lock_code']} "
@@ -1111,7 +1108,7 @@ def main():
               f"{' '.join(f'{v:.1f}' for v in lock['frame_error_ps'][-len(twin['frame_error_ps']):])} | "
               f"{' '.join(f'{v:.1f}' for v in twin['frame_error_ps'])}; lock code {lock['mean_code']:.2f} against "
               f"{twin['mean_code']:.2f}")
-        for name in ("dac_step_transistors", "dac_step_standins"):
+        for name in ("dac_step_transistors", "dac_step_standins", "dac_step_lagged"):
             changes, times = results[name]
             final, settle = settling_figures(changes, times)
             print(f"# {name}: DAC {check[0]} to {check[1]} at {COARSE_STEPS} steps a cycle, period change "
@@ -1172,8 +1169,7 @@ def main():
         locked = lock["locked"]
     else:
         print(f"# figures at {corner}, on the netlists that signoff gives (the TDC extracted where it has a layout): "
-              "settling_behavioural_* from the settling run with the behavioural ring, divider and TDC (its "
-              "thresholds those of the TDC's calibration at this corner); corner_count_ok, "
+              "settling_behavioural_* from the settling run with the behavioural ring and divider; corner_count_ok, "
               "corner_sign_ok and step_error_pct from the phase step run and its twin on transistors; locked is 1 "
               "only when the behavioural settling run locked and both checks hold; dj, duty and power from the "
               "twin on transistors; dj_untrimmed is not run here")

@@ -385,7 +385,7 @@ pinned to mirrored levels.
        (doc/notes/divsel-retime-extracted-tdc.md).
      - loop rows ``lock``, ``loop_corner_counts`` and ``loop_corner_sign``;
        divsel rows ``clk_rt_delay`` and ``clk_ref_after_rt``; the loop bench
-       prints clk_rt after start in its tied run.
+       prints clk_rt after start from the model bench's 625 MHz core run.
    * - DL-4
      - A trim capacitor left off its control net would shift one cell's step
        with no visible error.

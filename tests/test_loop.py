@@ -658,22 +658,9 @@ def test_ref_source_steps():
     np.testing.assert_allclose((stepped - plain) / PS, [0, 0, 0, 35, 40, 45], atol=1e-3)
 
 
-def test_fit_tdc_and_its_standin(tmp_path):
-    thresholds = (np.arange(8) - 3.5) * 15 * PS + 2 * PS
-    values = loop.fit_tdc(thresholds)
-    assert [values[f"tdc_th{cell}"] for cell in range(8)] == pytest.approx(list(thresholds))
-    assert values["tdc_thcal"] == pytest.approx(thresholds[7] + 15 * PS)
-    assert values["tdc_d"] + thresholds[0] > 0
-    # the stand-in's own parameter line takes exactly these names
-    path = loop.standin_copy(tmp_path, "vernier_tdc", values)
-    line = [line for line in path.read_text().splitlines() if line.startswith(".param")][0]
-    assert "tdc_th0=-5.05e-11" in line and "tdc_d=1e-10" in line
-
-
-def test_fit_tdc_refuses_bad_thresholds():
-    with pytest.raises(BenchError, match="ascending"):
-        loop.fit_tdc([0, 1, 2, 3, 4, 5, 7, 6])
-    with pytest.raises(BenchError, match="ascending"):
-        loop.fit_tdc([0, 1, 2])
-    with pytest.raises(BenchError, match="beyond"):
-        loop.fit_tdc((np.arange(8) - 8) * 15 * PS)
+def test_fit_lag():
+    assert loop.fit_lag(3.03 * NS, 1.27 * NS) == pytest.approx(1.76 * NS)
+    # a stand-in slower than the transistors keeps the least lag
+    assert loop.fit_lag(1.0 * NS, 1.3 * NS) == loop.LAG_FLOOR
+    with pytest.raises(BenchError, match="63 %"):
+        loop.fit_lag(0.0, 1.3 * NS)

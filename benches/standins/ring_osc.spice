@@ -1,9 +1,10 @@
 * Behavioural stand-in for ring_osc: five inverting RC stages with the same ports.
-* The stage current follows iring (sensed across a 1 kohm load) and the band code
-* scales it, so that f = ro_f0 * ro_step^(band - ro_band) * (iring / ro_imid)^ro_alpha.
+* The stage current follows iring (sensed across a 1 kohm load) through a first-order lag
+* of ro_tau, which stands for the ring's mirrors, and the band code scales it, so that
+* f = ro_f0 * ro_step^(band - ro_band) * (iring / ro_imid)^ro_alpha once settled.
 * benches/loop.py writes a copy with the parameters fitted to the corner's transistor
 * ring and DAC; the values here are a tt example.
-.param ro_f0=625e6 ro_band=46 ro_step=1.017 ro_imid=100u ro_alpha=1
+.param ro_f0=625e6 ro_band=46 ro_step=1.017 ro_imid=100u ro_alpha=1 ro_tau=1p
 .subckt ring_osc ref_inj sel cal_tie iring b0 b1 b2 b3 b4 b5 out ring_in ring_tap start_raw stop_raw vdd vss
 Rsense iring vss 1k
 Bcode code vss V = (v(b0)>0.9) + 2*(v(b1)>0.9) + 4*(v(b2)>0.9) + 8*(v(b3)>0.9) + 16*(v(b4)>0.9) + 32*(v(b5)>0.9)
@@ -13,7 +14,10 @@ Rcode code vss 1meg
 * current were piecewise linear, so the time step never shrank at their switching points
 * and the period snapped to whole time steps. 0.7364 sets 625 MHz on its own, without
 * the core's loads, at 223 steps a cycle; at 50 steps a cycle it runs 0.4 % slow.
-Bistage istage vss V = 0.7364*9*20f*{ro_f0}*pow({ro_step}, v(code)-{ro_band})*pow(max(v(iring)/1k, 1n)/{ro_imid}, {ro_alpha})
+Blag_in lag_in vss V = v(iring)
+Rlag lag_in lag 1k
+Clag lag vss {ro_tau/1k}
+Bistage istage vss V = 0.7364*9*20f*{ro_f0}*pow({ro_step}, v(code)-{ro_band})*pow(max(v(lag)/1k, 1n)/{ro_imid}, {ro_alpha})
 Ristage istage vss 1meg
 B1 vss s1 I = v(istage)*(0.5*v(vdd)*(1 + tanh(8*(0.5*v(vdd)-v(out)))) - v(s1))/0.9
 C1 s1 vss 20f

@@ -176,7 +176,12 @@ dac_tau_s included, from the coarse and fine bands, dac625, tdc, the finder and 
 loop bench needs the 625 MHz parameters of both rates' fit (the fine bands differ with the rates):
 in a signoff run it reads them from fit.json, which the model bench writes in its folder as soon as
 both rates are fitted, while it holds fit.lock there; run alone, it calls
-`measure(env, folder, noise=False, rates=(625, 500))` itself.
+`measure(env, folder, noise=False, rates=(625, 500))` itself. fit.json also holds each rate's REF
+path in its injected core run (REF to ref_inj, start and clk_ref, clk_rt after start, clk_ref
+after clk_rt, means over the first two injected frames), and the loop bench takes from the fit
+its band, the ring at DAC 0, 32 and 63, the injected lock code at which its runs in lock start,
+the tied skew that sets its offset code, and those delays, which fit its stand-in divider and
+end its runs (doc/notes/loop-prep-from-model.md).
 
 ## Results
 

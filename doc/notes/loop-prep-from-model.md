@@ -28,12 +28,8 @@ same fit read 26.96, 24.61 and 34.97 (params_625.json of that run).
   clk_rt) come from the same core run, which now saves ref_inj and clk_rt too
   (benches/model.py, ref_path). The model bench writes them into fit.json beside the
   parameters, and a fit without them is not shared.
-- The settling run at ss_hot and ff_cold takes a stand-in TDC too, its eight thresholds
-  those that the TDC's calibration read on the extracted TDC at the corner at the chosen
-  trims and offset code (benches/standins/vernier_tdc.spice, loop.fit_tdc). The settling
-  run's TDC inputs come from the stand-in divider's bridges, so the TDC's load never shaped
-  them; its arbiters' resolution is what the stand-in leaves out, and the ten transistor
-  frames beside it still check every count against the extracted TDC.
+- The settling run's stand-in ring follows the DAC through a first-order lag fitted at the
+  corner (below).
 
 ## Runs
 
@@ -52,3 +48,34 @@ not, and the model, replaying both runs' codes, puts that code's effect a frame 
 the transistors (3.2 and 7.8 ps against 6.7 and 2.2 ps), so the phase step's error rose to
 18.5 % of the 30.3 ps peak; the row's limit is 20 %. The twin's frame errors there fall by
 about 2 ps a frame at a fixed code (signoff/pending ``ring_band_float``).
+
+## A stand-in TDC in the settling run, tried and dropped
+
+The settling run at ss_hot and ff_cold costs 350 to 540 CPU-s, most of it in the extracted
+TDC, so a stand-in TDC was tried there, its eight thresholds set to those that the TDC's
+calibration read on the extracted TDC at the corner (XSPICE delays and flip-flops behind
+input bridges). At ss_hot the settling run then did not lock within its 51 frames
+(scratch runs, /work/runs/pair2): the stand-in read codes that its thresholds do not give.
+
+- With the bridges switching at a fixed 0.9 V it read -2 at frame errors of -12.6 to -15.5
+  ps, between the thresholds of -25.5 and -10.4 ps. The stand-in divider's start edge is slow
+  (734 ps from 20 to 80 %, against 385 ps for stop, in a debug rerun of the settling deck), so
+  at 1.71 V start crossed 0.9 V 28.5 ps after half the supply and stop 14.4 ps after.
+- With the bridges at half the supply it read 0 for frame errors from -17.3 to 0 ps, and -2
+  or +2 elsewhere. An XSPICE bridge turns an analog crossing into an event at the next analog
+  time point, and at the settling run's 50 steps a cycle those are up to 32 ps apart, so the
+  two edges' events land on time points and not on their crossings. The same quantisation
+  once made the stand-in divider's injected edge hunt (doc/notes/loop-settling-ff-cold.md).
+
+A stand-in that resolved a frame error to a picosecond at that step would have to compare
+the edges in the analog domain, and the stand-in TDC was dropped: the settling run keeps the
+extracted TDC.
+
+## The stand-in ring's lag
+
+The stand-in ring's stage current followed the DAC at once, so its period settled 63 % of a
+DAC step 1.25 ns after it at ss_hot against 3.03 ns for the transistor ring (the bench's DAC
+step check, DAC 29 to 21). Its current now passes a first-order lag, ro_tau, fitted to that
+check at the corner: the transistor ring's 63 % time less the unlagged stand-in's (1.78 ns at
+ss_hot, 0.48 ns at ff_cold), and the check is printed again with the lag (3.21 ns at ss_hot).
+The check runs before the settling run, which then takes the lagged ring.

@@ -967,8 +967,10 @@ def shared_fit(env, other):
 
 # FIGURES
 
-def coldstart(measured, folder):
-    """Cold start through the logic's RTL around the plant, when benches/logic.py offers it."""
+def coldstart(params, folder):
+    """Cold start through the logic's RTL around the plant, when benches/logic.py offers it.
+
+    params maps each rate to its fitted frames.Params."""
     try:
         import logic
     except ImportError:
@@ -977,9 +979,11 @@ def coldstart(measured, folder):
     if start is None:
         return None
     def one(rate):
-        path = Path(folder) / f"params_{rate}.json"
-        measured.params[rate].to_json(path)
-        return start(str(path), rate, str(Path(folder) / f"coldstart{rate}"))
+        work = Path(folder) / f"coldstart{rate}"
+        work.mkdir(parents=True, exist_ok=True)
+        path = work / "params.json"
+        params[rate].to_json(path)
+        return start(str(path), rate, str(work))
 
     # both rates at once, each in its own folder and on its own core of the pool
     with concurrent.futures.ThreadPoolExecutor(len(RATES)) as pool:
@@ -1008,18 +1012,26 @@ def main():
     parser = argparse.ArgumentParser(description="Block measurements, model fit and model figures at one corner.")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
     args = parser.parse_args()
+    began = os.times()
     env = spice_run.environment()
     folder = env["folder"]
     print(f"# model bench at {env['corner']}: figures are estimates from simulated sensitivities and device noise "
           "(schematic)", flush=True)
+    # The cold starts need the fitted parameters alone, so they run beside the noise runs
+    cold = concurrent.futures.ThreadPoolExecutor(1)
+    started_job = {}
     with open(folder / SHARED_LOCK, "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
 
         def publish(params, log, paths):
             share_fit(env, folder, params, log, paths)
             fcntl.flock(lock, fcntl.LOCK_UN)
+            started_job["job"] = cold.submit(coldstart, dict(params), folder)
 
-        measured = measure(env, folder, noise=True, workers=args.workers, on_fit=publish)
+        try:
+            measured = measure(env, folder, noise=True, workers=args.workers, on_fit=publish)
+        finally:
+            cold.shutdown(wait=True)
     for line in measured.log:
         print("# " + line)
     figures = {}
@@ -1037,7 +1049,9 @@ def main():
     figures["kappa"] = measured.params[ECHO_RATE].kappa
     failure = None
     try:
-        started = coldstart(measured, folder)
+        if "job" not in started_job:
+            raise BenchError("the fit was never published, so no cold start ran")
+        started = started_job["job"].result()
     except Exception as error:  # the other figures still print, and the bench then fails
         started, failure = None, f"coldstart failed: {type(error).__name__}: {error}"
     if started is None:
@@ -1049,7 +1063,10 @@ def main():
         figures["coldstart_ok"] = int(all(bool(result["ok"]) for result in started.values()))
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
-    print(f"cpu_s = {measured.cpu_s:.1f}")
+    done = os.times()
+    # the whole bench: its fit's block and core runs, the noise runs and the cold starts
+    cpu = sum(getattr(done, name) - getattr(began, name) for name in ("user", "system", "children_user", "children_system"))
+    print(f"cpu_s = {cpu:.1f}")
     if failure:
         raise BenchError(failure)
 

@@ -440,7 +440,9 @@ signoff/pending under a key of its own.
        tests/test_cores.py. The clean-clone run of 6f3c140 took 29 min 10 s
        and 192 CPU-minutes; the next four took 33 min 26 s and 219, 34 min
        34 s and 235, 32 min 46 s and 221, and 37 min 8 s and 249 CPU-minutes
-       as the machine's speed moved (signoff/pending ``ci_time``).
+       as the machine's speed moved, and that of fc916c3, whose loop bench
+       takes its preparation from the model bench's fit, 34 min 49 s and 234
+       (signoff/pending ``ci_time`` and ``ci_cpu``, with the floor by bench).
    * - DR-32
      - Runs started in lock drift at a fixed DAC code, and the model, started
        flat, counted the drift as disagreement.
@@ -579,7 +581,10 @@ signoff/pending under a key of its own.
        jitter assumed. Most of the swing came from the stand-in divider,
        whose injected edge landed on the first time point after REF's
        crossing; it now follows REF through an analog delay line
-       (doc/notes/loop-settling-ff-cold.md).
+       (doc/notes/loop-settling-ff-cold.md). The stand-in ring's current
+       now passes a lag fitted to the transistor ring's DAC step at the
+       corner, and the check is printed again with it; a stand-in TDC was
+       tried there and dropped (doc/notes/loop-prep-from-model.md).
      - the loop bench's prints at ss_hot and ff_cold; row ``lock`` at
        ff_cold; doc/datasheet.md.
    * - DR-49

@@ -27,36 +27,67 @@ from each bench's print for its runs.
 
 ## CI
 
-| Figure | Run of 6f3c140 | Run of 89d7331 | Run of d5a1bf1 | Run of b1ea0d9 | Run of 4551f9b |
+| Commit | Wall time of `.ci/run` | CPU of `.ci/run` and every process it waited for | Spec checks of gemline | Its two faults | signoff/vernier_tdc.toml beside it |
 |---|---|---|---|---|---|
-| wall time of `.ci/run` | 29 min 10 s | 33 min 26 s | 34 min 34 s | 32 min 46 s | 37 min 8 s |
-| CPU of `.ci/run` and every process it waited for | 188.5 min user, 3.1 min system (191.6 CPU-minutes) | 216.0 min user, 3.2 min system (219.2 CPU-minutes) | 231.2 min user, 3.6 min system (234.7 CPU-minutes) | 218.1 min user, 3.4 min system (221.4 CPU-minutes) | 244.7 min user, 3.8 min system (248.5 CPU-minutes) |
-| spec checks of signoff/gemline.toml | 1,344 s of wall time | 1,523 s | 1,669 s | 1,524 s | 1,770 s |
-| faults of signoff/gemline.toml (two) | 365 s of wall time | 444 s | 358 s | 399 s | 419 s |
-| signoff/vernier_tdc.toml, beside the main run | spec 193 s, faults (two) 192 s | spec 239 s, faults 211 s | faults 292 s | DRC 143 s, spec 217 s, faults 220 s | faults 271 s |
-| verdict | SIGNOFF OPEN for gemline, exit 0 (45 of 54 spec items, every failing one listed); SIGNOFF PASS for vernier_tdc | the same | the same | the same | the same |
-| pytest | 441 passed | 441 passed | 442 passed | 441 passed | 441 passed |
+| 6f3c140 | 29 min 10 s | 191.6 CPU-minutes (188.5 user, 3.1 system) | 1,344 s | 365 s | spec 193 s, faults 192 s |
+| 89d7331 | 33 min 26 s | 219.2 (216.0, 3.2) | 1,523 s | 444 s | spec 239 s, faults 211 s |
+| d5a1bf1 | 34 min 34 s | 234.7 (231.2, 3.6) | 1,669 s | 358 s | faults 292 s |
+| b1ea0d9 | 32 min 46 s | 221.4 (218.1, 3.4) | 1,524 s | 399 s | DRC 143 s, spec 217 s, faults 220 s |
+| 4551f9b | 37 min 8 s | 248.5 (244.7, 3.8) | 1,770 s | 419 s | faults 271 s |
+| fc916c3 | 34 min 49 s | 234.1 (230.5, 3.6) | 1,596 s | 450 s | DRC 166 s, spec 247 s, faults 247 s |
 
-The five runs gave the same figures of the loop, model, tdc, ring and divsel
-benches (4551f9b differs from b1ea0d9 in documents alone); b1ea0d9 changed the RTL (the sequencer's repairs, doc/notes/logic-sequencer-review.md), so its
-logic bench ran 18 cases and its flow gave other slack and power (doc/datasheet.md). 89d7331 differs from 6f3c140 in the divsel
-bench's scheduling alone (its five runs after the search at once); d5a1bf1 put
-the loop benches at every corner and the model benches' fits ahead of the other
-benches in the pool, and was reverted after this run. The later two runs missed
-both budgets although their work was the same: the same decks cost 14 to 86 %
-more CPU there (the twin at tt 327 s in 6f3c140, 357 and 376 s after and 420 s
-in 4551f9b; a TDC sample 21.7, 28.7, 29.0 and 40.3 s; the ring at tt, -40 C, 124,
-130 and 129 s), and
-the ss_hot twin deck of d5a1bf1's run, rerun alone on the idle machine
-afterwards, took 302 s against 275 s in 6f3c140's run and 360 s in its own. The
-machine's speed moved between the runs, and more so for the core decks that ran
-eight at a time at the start than for the ring and divsel runs at the end.
-signoff/pending ``ci_time`` keeps the figures.
+Every run ended SIGNOFF OPEN for gemline with exit 0 (45 of 54 spec items, every failing one
+listed in signoff/pending) and SIGNOFF PASS for vernier_tdc; pytest passed (441, 441, 442,
+441, 441 and 438 tests).
 
-On 2 cores a run would take about 100 minutes at the CPU of the run of 6f3c140
-(192 CPU-minutes over two cores, and the faults' and the tail's waits) and about
-130 minutes at that of 4551f9b (249 CPU-minutes), past CI's 120-minute limit;
-both are estimates that were not run.
+The first five runs gave the same figures of the loop, model, tdc, ring and divsel
+benches (4551f9b differs from b1ea0d9 in documents alone); b1ea0d9 changed the RTL (the
+sequencer's repairs, doc/notes/logic-sequencer-review.md), so its logic bench ran 18 cases
+and its flow gave other slack and power (doc/datasheet.md). 89d7331 differs from 6f3c140 in
+the divsel bench's scheduling alone (its five runs after the search at once); d5a1bf1 put
+the loop benches at every corner and the model benches' fits ahead of the other benches in
+the pool, and was reverted after this run. The later runs missed both budgets although their
+work was the same: the same decks cost 14 to 86 % more CPU there (the twin at tt 327 s in
+6f3c140, 357 and 376 s after and 420 s in 4551f9b; a TDC sample 21.7, 28.7, 29.0 and 40.3 s;
+the ring at tt, -40 C, 124, 130 and 129 s), and the ss_hot twin deck of d5a1bf1's run, rerun
+alone on the idle machine afterwards, took 302 s against 275 s in 6f3c140's run and 360 s in
+its own. The machine's speed moved between the runs.
+
+fc916c3 takes the loop bench's band, ring points, lock code, tied skew and REF path from the
+model bench's fit instead of its own band sweeps, band ends and tied run
+(doc/notes/loop-prep-from-model.md): the loop bench cost 5,500 CPU-s against 6,368 s in
+4551f9b, and the model benches' fits came 6.8 to 9.0 minutes into the spec checks against
+10.6 to 12.4. The machine ran slow through it: the tt twin took 426 s, and the same deck
+rerun alone that morning 437 s (doc/notes/loop-time-step.md). signoff/pending ``ci_time``
+and ``ci_cpu`` keep the figures.
+
+On 2 cores a run takes at least its CPU over two cores: about 96 minutes at the CPU of the
+run of 6f3c140, 117 minutes at that of fc916c3 and 124 minutes at that of 4551f9b, plus the
+waits of the faults and of the last benches; these are estimates that were not run, and
+only the first lies clearly inside CI's 120-minute limit.
+
+### Floor by bench, run of fc916c3
+
+Each bench's own print of its CPU, summed over its runs (CPU-s):
+
+| Bench | CPU | Runs |
+|---|---|---|
+| loop | 5,500 (91.7 min) | tt 2,648: closure 828, twin 426, phase step 437, frequency step 436, untrimmed 461, TDC calibration and the logic's compiles 59; ss_hot 1,328: settling 349, twin 429, phase step 435, stand-in fit and DAC checks 44, TDC calibration and compiles 70; ff_cold 1,524: settling 457, twin 485, phase step 457, stand-in fit and DAC checks 68, TDC calibration and compiles 58 |
+| model | 1,624 (27.1 min) | 482, 466 and 676 (tt, ss_hot, ff_cold), the cold starts not counted (about 38 s a rate) |
+| model in the DAC fault | 1,719 (28.7 min) | 520, 503 and 696 |
+| tdc | 1,263 (21.0 min) | nominal 65 to 75 s, sample 1 75 to 91 s, the other samples 24 to 35 s |
+| flow | 894 (14.9 min) | two threads |
+| ring | 836 (13.9 min) | 122 to 156 s a run |
+| divsel | 712 (11.9 min) | 198, 206 and 308 s |
+| logic | 152 (2.5 min) | reset test and 18 cases |
+
+That is 211.7 CPU-minutes of benches in signoff/gemline.toml and its DAC fault; the other 22.4 of
+the 234.1 are the drawn TDC's configuration (DRC, extraction, LVS, its tdc bench at three
+corners and its two faults), the model benches' cold starts (about 76 CPU-s a corner, six
+times), the filter fault's logic bench, signoff's netlists and extraction, and pip and
+pytest. Every run above is one that a row, a fault or the specification's loop plan needs;
+the loop bench's time step was measured at four settings side by side and cannot be coarser
+(doc/notes/loop-time-step.md).
 
 ## Benches in the run of 6f3c140
 

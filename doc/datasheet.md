@@ -46,27 +46,27 @@ raises loss of lock and relocks or idles as after a loss in track
 
 The sign-off table of the latest CI run is in the README.
 
-### Clean-clone CI runs of 6f3c140, 89d7331 and b1ea0d9
+### Clean-clone CI run of fc916c3
 
-The three runs gave the same figures below (fixed seeds; the second differs from the first in the
-divsel bench's scheduling, the third in the sequencer's repairs, which no loop or model run
-reaches). The loop and tdc figures are from runs on the extracted TDC with
-the other blocks schematic, the model's from block runs on the same netlists.
+The loop and tdc figures are from runs on the extracted TDC with the other blocks schematic,
+the model's from block runs on the same netlists. The loop bench takes its band, the ring's
+points, the lock code at which its runs in lock start, the tied skew and the REF path from the
+model bench's fit at the same corner (doc/notes/loop-prep-from-model.md).
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | tt: closure run, every block transistors; ss_hot and ff_cold: settling run (ring and divider behavioural) with the count and sign checks of the transistor frames |
-| deterministic jitter after trim, peak-to-peak | 15.34 ps | 28.52 ps | 9.12 ps | 30 ps | twin run, started in lock at the expected code |
-| the same, untrimmed | 15.37 ps | not run | not run | printed | untrimmed run |
-| duty cycle, least and greatest | 50.24, 51.10 % | 49.29, 50.41 % | 50.99, 51.44 % | 47 to 53 % | twin run |
-| power of the analog blocks at 625 MHz | 2.990 mW | 2.624 mW | 3.512 mW | 6 mW at tt | twin run |
-| model against transistors, worst step response | 6.9 % (frequency step; phase step 6.6 %) | 6.5 % | 3.4 % | 20 % | stepped runs less their twin, model replaying the transistors' codes |
+| deterministic jitter after trim, peak-to-peak | 7.80 ps | 20.88 ps | 9.11 ps | 30 ps | twin run, started in lock at the model's injected lock code |
+| the same, untrimmed | 7.81 ps | not run | not run | printed | untrimmed run |
+| duty cycle, least and greatest | 50.24, 50.80 % | 49.34, 50.13 % | 50.99, 51.44 % | 47 to 53 % | twin run |
+| power of the analog blocks at 625 MHz | 2.988 mW | 2.623 mW | 3.512 mW | 6 mW at tt | twin run |
+| model against transistors, worst step response | 7.2 % (frequency step; phase step 3.6 %) | 18.5 % | 3.4 % | 20 % | stepped runs less their twin, model replaying the transistors' codes |
 | echo coefficient kappa | 0.034 | 0.169 | 0.008 | | model bench's core run at the injected lock code |
 | loop bandwidth, 625 and 500 MHz | 3.77, 4.22 MHz | 2.52, 2.78 MHz | 5.01, 5.21 MHz | 1 to 6 MHz | model |
 | random jitter, 625 and 500 MHz (estimate) | 3.25, 4.00 ps | 2.84, 3.84 ps | 3.50, 4.08 ps | 15 ps | model |
 | cold start at both rates | 1 | 1 | 1 | 1 | model with the RTL |
 
-| Figure (logic flow, run of b1ea0d9) | Value | Limit |
+| Figure (logic flow, run of fc916c3) | Value | Limit |
 |---|---|---|
 | detailed-route DRC and antenna violations | 0 | 0 |
 | setup slack, slow Liberty corner, 5 % derate | -1.76 ns | 0, missed |
@@ -76,12 +76,16 @@ the other blocks schematic, the model's from block runs on the same netlists.
 | logic power at 78.125 MHz, typical Liberty | 1.93 mW | printed |
 | logic bench | 18 cases, 0 failures | 0 failures |
 
-The deterministic jitter of these runs carries settling: the runs in lock start at the code
-that the band's ends and the model's injection offset give, which lies 0.9 to 2.1 codes below
-where the twin settles, and at ss_hot the twin's frame errors also drift by about 2 ps a frame
-at a fixed code (signoff/pending ``loop_start_code`` and ``ring_band_float``). In the CI run of
-bb35fc6, whose runs in lock started one code higher, DJ read 7.80, 20.88 and 9.12 ps. The
-sections below hold earlier runs' figures, each with its run.
+The runs in lock start at the model's injected lock code (26.96, 24.61 and 34.97 before
+rounding), and the twin settles 0.5 to 1.5 codes above it (27.50, 26.14 and 35.50); at ss_hot
+its frame errors also drift by about 2 ps a frame at a fixed code (signoff/pending
+``loop_start_code`` and ``ring_band_float``). In the CI runs of 6f3c140 to 4551f9b, whose runs
+in lock started at a code from the loop bench's own band sweep, 0.9 to 2.1 codes below the
+twin's, DJ read 15.34, 28.52 and 9.12 ps and the worst step error 6.9, 6.5 and 3.4 %. At
+ss_hot the twin now moves its DAC a code in frames where the stepped run does not, and the
+model, replaying both, puts that code a frame later than the transistors, which takes the step
+error there to 18.5 % of the 30 ps response. The sections below hold earlier runs' figures,
+each with its run.
 
 ### With the drawn TDC
 

@@ -79,3 +79,13 @@ step check, DAC 29 to 21). Its current now passes a first-order lag, ro_tau, fit
 check at the corner: the transistor ring's 63 % time less the unlagged stand-in's (1.78 ns at
 ss_hot, 0.48 ns at ff_cold), and the check is printed again with the lag (3.21 ns at ss_hot).
 The check runs before the settling run, which then takes the lagged ring.
+
+## CI
+
+The clean-clone CI run of fc916c3 gave the figures of the scratch runs above at every corner,
+with the tied skew and REF path from the fit: locked 1, 1 and 1; DJ 7.80, 20.88 and 9.11 ps;
+step error 7.2, 18.5 and 3.4 %; offset codes 17, 15 and 19 (19 at ff_cold, where the fit's tied
+skew of -0.41 ps lies nearer code 19's zero bin than the loop's own tied run's -0.54 ps did).
+The settling runs locked after 35 (ss_hot) and 38 (ff_cold) trace rows, and at ss_hot their
+last seven frame errors lay within -8.8 to +4.4 ps beside the twin's -13.9 to +3.3 ps. The loop
+bench cost 5,500 CPU-s against 6,368 in the run of 4551f9b (doc/cpu_times.md).

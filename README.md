@@ -64,10 +64,10 @@ bench finds that are not mended (among them the band capacitors' floating
 bottom plates, whose drift the runs in lock still carry); and the misses at the
 crossings (doc/crossings.md, not run again since the TDC was drawn). CI took
 29 min 10 s and 192 CPU-minutes on 8 cores in the clean-clone run of 6f3c140, and
-33 min 26 s and 219 CPU-minutes for the same work in the run after it, as the
-machine's speed moved (32 min 46 s and 221 CPU-minutes for b1ea0d9, 37 min 8 s
-and 249 for the documents after it); both budgets stand in signoff/pending
-(doc/cpu_times.md). The datasheet
+from 32 min 46 s and 221 CPU-minutes to 41 min 12 s and 278 CPU-minutes in the
+runs after it as the machine's speed moved, the same work costing up to 19 % more
+within an hour; the 30-minute and 200-CPU-minute budgets stand in signoff/pending
+with the floor by bench (doc/cpu_times.md). The datasheet
 (doc/datasheet.md) gives the figures with their runs, doc/budget.md the jitter
 and power budget, and doc/design_review.rst the review findings and what covers
 each.
@@ -79,19 +79,19 @@ not met yet, and every part of the specification not built yet, stands in
 [signoff/pending](signoff/pending) with its reason.
 
 <!-- results: begin -->
-Made by doc/results_table.py from `signoff run signoff/gemline.toml` in a clean clone of b1ea0d9 (its .ci/run on 2026-12-22) (verdict OPEN).
+Made by doc/results_table.py from `signoff run signoff/gemline.toml` in a clean clone of 5180588 (its .ci/run on 2026-12-22) (verdict OPEN).
 Transistor figures are from runs on the extracted TDC with the other blocks schematic (signoff's status column says schematic because those blocks are), the model rows from the model fitted to such runs at each corner, and the loop rows at ss_hot and ff_cold from the pair of runs that doc/datasheet.md describes. The tt column gives every figure at the typical corner (both temperatures, or every sample, as a range).
 
 | Row | Limit | tt | Worst | Unit | Where | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Transistor loop reaches and holds lock from preset codes and a phase error, typical corner (transistor loop) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor loop reaches and holds lock from preset codes and a phase error (transistor loop) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 | 15.34 | 28.52 | ps | ss_hot | 9.12 | 28.52 | met on the schematic |
+| Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 | 7.8 | 20.88 | ps | ss_hot | 7.8 | 20.88 | met on the schematic |
 | The same deterministic jitter with the TDC untrimmed, printed for comparison (transistor loop) | no limit |  |  | ps |  |  |  | not measured (stretch) |
-| Least output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at least 47 | 50.24 | 49.29 | % | ss_hot | 49.29 | 50.99 | met on the schematic |
-| Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 | 51.1 | 51.44 | % | ff_cold | 50.41 | 51.44 | met on the schematic |
-| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 2.99 | 2.99 | mW | tt | 2.99 | 2.99 | met on the schematic |
-| Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 | 6.9 | 6.9 | % | tt | 3.4 | 6.9 | met on the schematic |
+| Least output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at least 47 | 50.24 | 49.34 | % | ss_hot | 49.34 | 50.99 | met on the schematic |
+| Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 | 50.8 | 51.44 | % | ff_cold | 50.13 | 51.44 | met on the schematic |
+| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 2.988 | 2.988 | mW | tt | 2.988 | 2.988 | met on the schematic |
+| Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 | 7.2 | 18.5 | % | ss_hot | 3.4 | 18.5 | met on the schematic |
 | Failed checks of the logic's self-checking bench around the model, with a case where calibration can't succeed (logic bench) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
 | Cases run by the logic's self-checking bench (logic bench) | at least 6 | 18 | 18 |  | tt | 18 | 18 | met |
 | Outputs with an unknown bit after reset, in Icarus (logic bench) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |

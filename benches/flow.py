@@ -67,6 +67,22 @@ def parse_figures(text, names):
     return values
 
 
+# OpenSTA's counts of pins past their Liberty's max slew, capacitance and fanout, which the route
+# row counts with the detailed router's DRC and the antennas
+CHECK_TYPES = ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations")
+
+
+def check_type_violations(figures):
+    """The three check-type counts of one corner, each a whole number at or above zero."""
+    found = {}
+    for name in CHECK_TYPES:
+        value = figures[name]
+        if value < 0 or value != int(value):
+            raise BenchError(f"report: {name} = {value} is no count")
+        found[name] = int(value)
+    return found
+
+
 def parse_power(text):
     """Total power in mW from the Total row of report_power, whose columns are in watts."""
     if text is None:
@@ -257,6 +273,9 @@ TIMING = LOAD + """
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "max_slew_violations = [sta::max_slew_violation_count]"
+puts "max_capacitance_violations = [sta::max_capacitance_violation_count]"
+puts "max_fanout_violations = [sta::max_fanout_violation_count]"
 set tdc [get_ports {{tdc_q[*] tdc_cal}}]
 proc worst {{side args}} {{
     set slacks {{}}
@@ -377,20 +396,25 @@ def main():
 
         drc = parse_drc_report(read_if_there(reports / "5_route_drc.rpt"))
         antennas = parse_antennas(openroad(folder, "antennas", ANTENNA.format(**files)))
-        print(f"# route DRC {drc}, antenna {antennas}")
-        print(f"violations = {drc + antennas}")
 
+        checked = {}
         for corner in CORNERS:
             lib = variables[f"{corner.upper()}_LIB_FILES"]
             if len(lib.split()) != 1:
                 raise BenchError(f"{corner}: one Liberty file expected, got {lib}")
             text = openroad(folder, f"timing_{corner}", TIMING.format(lib=lib, **files))
             figures = parse_figures(text, ["setup_slack_ns", "hold_slack_ns", "setup_slack_tdc_ns",
-                                           "setup_slack_other_ns"])
+                                           "setup_slack_other_ns", *CHECK_TYPES])
+            checked[corner] = check_type_violations(figures)
             print(f"# {corner}: worst setup from tdc_q and tdc_cal {figures['setup_slack_tdc_ns']:.3f} ns, "
                   f"from every other start {figures['setup_slack_other_ns']:.3f} ns")
             print(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.4f}")
             print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.4f}")
+
+        print(f"# route DRC {drc}, antenna {antennas}; max slew, capacitance and fanout "
+              + ", ".join(f"{' '.join(str(count) for count in checked[corner].values())} at {corner}"
+                          for corner in CORNERS))
+        print(f"violations = {drc + antennas + sum(sum(found.values()) for found in checked.values())}")
 
         try:
             vcd = record_activity(folder / "activity")

@@ -246,3 +246,17 @@ def test_failed_openroad_session_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
     with pytest.raises(BenchError):
         flow.openroad(tmp_path / "run", "session", "puts hello\n")
+
+
+def test_check_type_violations_counted():
+    text = ("max_slew_violations = 3\nmax_capacitance_violations = 0\nmax_fanout_violations = 2\n")
+    figures = flow.parse_figures(text, list(flow.CHECK_TYPES))
+    assert flow.check_type_violations(figures) == {"max_slew_violations": 3, "max_capacitance_violations": 0,
+                                                   "max_fanout_violations": 2}
+    with pytest.raises(BenchError, match="no count"):
+        flow.check_type_violations({**figures, "max_fanout_violations": 1.5})
+    with pytest.raises(BenchError, match="no count"):
+        flow.check_type_violations({**figures, "max_slew_violations": -1})
+    # a report without the fanout count cannot be judged
+    with pytest.raises(BenchError, match="0 lines for max_fanout_violations"):
+        flow.parse_figures(text.replace("max_fanout_violations = 2\n", ""), list(flow.CHECK_TYPES))

@@ -76,6 +76,10 @@ model bench's fit at the same corner (doc/notes/loop-prep-from-model.md).
 | logic power at 78.125 MHz, typical Liberty | 1.93 mW | printed |
 | logic bench | 18 cases, 0 failures | 0 failures |
 
+The route row now also counts the pins past their Liberty's max slew, capacitance and fanout
+at both Liberty corners; on the routed database of the CI run of 5180588 there were none
+(doc/notes/flow-route-violations.md).
+
 The runs in lock start at the model's injected lock code (26.96, 24.61 and 34.97 before
 rounding), and the twin settles 0.5 to 1.5 codes above it (27.50, 26.14 and 35.50); at ss_hot
 its frame errors also drift by about 2 ps a frame at a fixed code (signoff/pending

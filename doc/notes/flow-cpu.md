@@ -44,7 +44,7 @@ pass's violations from 3,116 to 2,463 and the passes from 19.0 to
 to 549 CPU-s for the same settings, depending on how many of the TDC code's
 endpoints it started with (66 to 149).
 
-The machine was shared with other designers' simulations, at a load average
+The machine was shared with other simulations, at a load average
 of 8.5 to 10 on 8 cores during these runs, and the fifth run's routing took
 longer than the fourth's for the same settings. With these settings the flow
 stayed at 34 to 43 CPU-minutes and 20 to 24 minutes of wall time. Cell padding,

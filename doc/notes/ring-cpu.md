@@ -53,7 +53,7 @@ from periods with 100 steps a cycle moves by up to 0.06 ns when the waves move b
 ## Before and after
 
 Before is the CI run of 692466f. After is `signoff sim signoff/gemline.toml ring --corner C --at
-temp=T`, one run at a time, with other designers' benches on the machine. Both are schematic,
+temp=T`, one run at a time, with other benches running on the machine. Both are schematic,
 and each cell gives before, after.
 
 | Figure | tt, -40 C | tt, 125 C | ss_hot, -40 C | ss_hot, 125 C | ff_cold, -40 C | ff_cold, 125 C |

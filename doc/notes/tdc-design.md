@@ -183,8 +183,8 @@ The block holds 505 MOSFETs (259 NMOS, 246 PMOS), two res_high_po_0p35, 37 MIM c
 ### Bench CPU time
 
 These are the times of the bench before its frames were shortened (tdc-bench-cpu.md has the
-times after, run by run). User CPU of each run as the bench printed it, with two runs of ours
-and other designers' runs on the 8 cores at the same time:
+times after, run by run). User CPU of each run as the bench printed it, with two of these runs
+and other benches' runs on the 8 cores at the same time:
 
 | Corner | Nominal run | Sample 1 | Samples 2 to 10 | Whole `signoff sim` (11 runs) |
 |---|---|---|---|---|

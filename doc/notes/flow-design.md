@@ -69,7 +69,9 @@ benches/flow.py runs flow/run.sh from scratch and then reads the final
 layout (6_final.odb) in its own OpenROAD sessions:
 
 - violations is the count of the detailed router's final DRC report plus the
-  net and pin violations of check_antennas.
+  net and pin violations of check_antennas and OpenSTA's counts of pins past
+  their max slew, capacitance and fanout at both Liberty corners
+  (flow-route-violations.md).
 - Each corner is timed alone, with its Liberty only, parasitics extracted
   again with the platform's OpenRCX rules, and the committed SDC.
 - power_mw is read at the typical corner. The switching activity comes from

@@ -442,8 +442,9 @@ signoff/pending under a key of its own.
        34 s and 235, 32 min 46 s and 221, and 37 min 8 s and 249 CPU-minutes
        as the machine's speed moved, and that of fc916c3, whose loop bench
        takes its preparation from the model bench's fit, 34 min 49 s and 234,
-       and the same work within the hour after it 41 min 12 s and 278
-       (signoff/pending ``ci_time`` and ``ci_cpu``, with the floor by bench).
+       and the same work within the hour after it 41 min 12 s and 278, then
+       32 min 38 s and 218 (signoff/pending ``ci_time`` and ``ci_cpu``, with
+       the floor by bench).
    * - DR-32
      - Runs started in lock drift at a fixed DAC code, and the model, started
        flat, counted the drift as disagreement.

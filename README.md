@@ -64,7 +64,7 @@ bench finds that are not mended (among them the band capacitors' floating
 bottom plates, whose drift the runs in lock still carry); and the misses at the
 crossings (doc/crossings.md, not run again since the TDC was drawn). CI took
 29 min 10 s and 192 CPU-minutes on 8 cores in the clean-clone run of 6f3c140, and
-from 32 min 46 s and 221 CPU-minutes to 41 min 12 s and 278 CPU-minutes in the
+from 32 min 38 s and 218 CPU-minutes to 41 min 12 s and 278 CPU-minutes in the
 runs after it as the machine's speed moved, the same work costing up to 19 % more
 within an hour; the 30-minute and 200-CPU-minute budgets stand in signoff/pending
 with the floor by bench (doc/cpu_times.md). The datasheet
@@ -79,7 +79,7 @@ not met yet, and every part of the specification not built yet, stands in
 [signoff/pending](signoff/pending) with its reason.
 
 <!-- results: begin -->
-Made by doc/results_table.py from `signoff run signoff/gemline.toml` in a clean clone of 5180588 (its .ci/run on 2026-12-22) (verdict OPEN).
+Made by doc/results_table.py from `signoff run signoff/gemline.toml` in a clean clone of 3c809d1 (its .ci/run on 2026-12-22) (verdict OPEN).
 Transistor figures are from runs on the extracted TDC with the other blocks schematic (signoff's status column says schematic because those blocks are), the model rows from the model fitted to such runs at each corner, and the loop rows at ss_hot and ff_cold from the pair of runs that doc/datasheet.md describes. The tt column gives every figure at the typical corner (both temperatures, or every sample, as a range).
 
 | Row | Limit | tt | Worst | Unit | Where | Least | Greatest | Status |

@@ -36,10 +36,11 @@ from each bench's print for its runs.
 | 4551f9b | 37 min 8 s | 248.5 (244.7, 3.8) | 1,770 s | 419 s | faults 271 s |
 | fc916c3 | 34 min 49 s | 234.1 (230.5, 3.6) | 1,596 s | 450 s | DRC 166 s, spec 247 s, faults 247 s |
 | 5180588 | 41 min 12 s | 278.2 (274.0, 4.2) | 1,882 s | 533 s | DRC 18 s, spec 274 s, faults 300 s |
+| 3c809d1 | 32 min 38 s | 218.1 (214.4, 3.7) | 1,469 s | 436 s | DRC 14 s, spec 288 s, faults 268 s |
 
 Every run ended SIGNOFF OPEN for gemline with exit 0 (45 of 54 spec items, every failing one
 listed in signoff/pending) and SIGNOFF PASS for vernier_tdc; pytest passed (441, 441, 442,
-441, 441, 438 and 438 tests).
+441, 441, 438, 438 and 439 tests).
 
 The first five runs gave the same figures of the loop, model, tdc, ring and divsel
 benches (4551f9b differs from b1ea0d9 in documents alone); b1ea0d9 changed the RTL (the
@@ -67,12 +68,15 @@ at every corner, and every bench cost more: the loop 6,455 CPU-s against 5,500 (
 s against 426, and 327 s in the run of 6f3c140), the model 2,292 against 1,624 with about 230 s
 of cold starts now counted, the tdc 1,678 against 1,263, the flow 1,032 against 894. The two
 runs were made one after the other on the same otherwise idle machine, with no steal time in
-/proc/stat, so the same work cost 19 % more CPU within the hour. signoff/pending ``ci_time``
-and ``ci_cpu`` keep the figures.
+/proc/stat, so the same work cost 19 % more CPU within the hour. 3c809d1 adds only the flow
+bench's count of max slew, capacitance and fanout violators (doc/notes/flow-route-violations.md)
+and gave the same figures again, at 218.1 CPU-minutes with the tt twin at 377 s: loop 4,754,
+model 1,932 (cold starts included), model in the DAC fault 1,906, tdc 1,213, flow 978, ring 748,
+divsel 533 and logic 178 CPU-s. signoff/pending ``ci_time`` and ``ci_cpu`` keep the figures.
 
 On 2 cores a run takes at least its CPU over two cores: about 96 minutes at the CPU of the
-run of 6f3c140, 117 minutes at that of fc916c3, 124 minutes at that of 4551f9b and 139 at that
-of 5180588, plus the waits of the faults and of the last benches; these are estimates that
+run of 6f3c140, 109 minutes at that of 3c809d1, 117 minutes at that of fc916c3, 124 minutes at
+that of 4551f9b and 139 at that of 5180588, plus the waits of the faults and of the last benches; these are estimates that
 were not run, and only the first lies clearly inside CI's 120-minute limit.
 
 ### Floor by bench, run of fc916c3

@@ -39,7 +39,7 @@ lock code from the fit alone (own tied run, transistor TDC in the settling run):
 
 | Corner | Start code (was) | DJ (was) | step_error_pct (was) | locked | Twin settles at |
 |---|---|---|---|---|---|
-| tt | 27 (26) | 7.80 ps (15.34) | 7.2 % (6.9) | 1 | 27.14 |
+| tt | 27 (26) | 7.80 ps (15.34) | 7.2 % (6.9) | 1 | 27.50 |
 | ss_hot | 25 (24) | 20.88 ps (28.52) | 18.5 % (6.5) | 1 | 26.14 |
 | ff_cold | 35 (35) | 9.12 ps (9.12) | 3.4 % (3.4) | 1 | 35.50 |
 
@@ -54,8 +54,9 @@ about 2 ps a frame at a fixed code (signoff/pending ``ring_band_float``).
 The settling run at ss_hot and ff_cold costs 350 to 540 CPU-s, most of it in the extracted
 TDC, so a stand-in TDC was tried there, its eight thresholds set to those that the TDC's
 calibration read on the extracted TDC at the corner (XSPICE delays and flip-flops behind
-input bridges). At ss_hot the settling run then did not lock within its 51 frames
-(scratch runs, /work/runs/pair2): the stand-in read codes that its thresholds do not give.
+input bridges). The settling run then took 69 to 82 CPU-s, but at ss_hot it did not lock
+within its 51 frames (scratch runs, /work/runs/pair2): the stand-in read codes that its
+thresholds do not give.
 
 - With the bridges switching at a fixed 0.9 V it read -2 at frame errors of -12.6 to -15.5
   ps, between the thresholds of -25.5 and -10.4 ps. The stand-in divider's start edge is slow

@@ -72,8 +72,8 @@ A stand-in that resolved a frame error to a picosecond at that step would have t
 the edges in the analog domain. A track-and-hold of the delayed stop edge at the delayed start's
 crossing, in B-sources behind lossless lines, was tried in a scratch deck of one cell at 1.71 V
 with the stand-in divider's edge rates: it held 0.846 V for every frame error from -14 to -6 ps
-about its -10 ps threshold, so its hold came at one level of the stop edge and not at the start's
-crossing. The stand-in TDC was dropped, and the settling run keeps the extracted TDC.
+about its -10 ps threshold, so the held level did not show the frame error, and the cause was not
+looked for. The stand-in TDC was dropped, and the settling run keeps the extracted TDC.
 
 ## The stand-in ring's lag
 

@@ -37,6 +37,7 @@ from each bench's print for its runs.
 | fc916c3 | 34 min 49 s | 234.1 (230.5, 3.6) | 1,596 s | 450 s | DRC 166 s, spec 247 s, faults 247 s |
 | 5180588 | 41 min 12 s | 278.2 (274.0, 4.2) | 1,882 s | 533 s | DRC 18 s, spec 274 s, faults 300 s |
 | 3c809d1 | 32 min 38 s | 218.1 (214.4, 3.7) | 1,469 s | 436 s | DRC 14 s, spec 288 s, faults 268 s |
+| 71a1abe | 33 min 46 s | 220.1 (216.2, 3.9) | 1,481 s | 438 s | faults 222 s; documents only after 3c809d1 |
 
 Every run ended SIGNOFF OPEN for gemline with exit 0 (45 of 54 spec items, every failing one
 listed in signoff/pending) and SIGNOFF PASS for vernier_tdc; pytest passed (441, 441, 442,

@@ -710,6 +710,12 @@ def locking_band(params, rate):
     return band, int(round(frames.lock_code(params, band)))
 
 
+def cpu_since(began):
+    """CPU seconds of this process and its waited-for children since os.times() gave began."""
+    done = os.times()
+    return sum(getattr(done, name) - getattr(began, name) for name in ("user", "system", "children_user", "children_system"))
+
+
 def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
     """Measure the blocks at this corner and fit the model's parameters for the given rates."""
     rates = tuple(rates)
@@ -864,8 +870,7 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
                 control_psd=list(amplitude ** 2), tdc_noise_s=transition * math.sqrt(TDC_STAGES), lsb_s=lsb,
                 edge_s=transition * math.sqrt(BUFFER_STAGES), inject_s=transition * math.sqrt(INJECT_STAGES))
             log.append(f"{rate} MHz mirror gates {per_code[0] * 1e3:.2f} and {per_code[1] * 1e3:.2f} mV a code")
-    done = os.times()
-    cpu = sum(getattr(done, name) - getattr(began, name) for name in ("user", "system", "children_user", "children_system"))
+    cpu = cpu_since(began)
     with LEDGER_LOCK:
         log.append("ngspice CPU (s): " + ", ".join(f"{name} {value:.0f}" for name, value in sorted(LEDGER.items())))
     return Measurement(params=params, lock=lock, free=free, power_w=power, paths=paths, sources=sources, log=log,
@@ -1063,9 +1068,8 @@ def main():
         figures["coldstart_ok"] = int(all(bool(result["ok"]) for result in started.values()))
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
-    done = os.times()
     # the whole bench: its fit's block and core runs, the noise runs and the cold starts
-    cpu = sum(getattr(done, name) - getattr(began, name) for name in ("user", "system", "children_user", "children_system"))
+    cpu = cpu_since(began)
     print(f"cpu_s = {cpu:.1f}")
     if failure:
         raise BenchError(failure)

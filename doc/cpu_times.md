@@ -38,10 +38,13 @@ from each bench's print for its runs.
 | 5180588 | 41 min 12 s | 278.2 (274.0, 4.2) | 1,882 s | 533 s | DRC 18 s, spec 274 s, faults 300 s |
 | 3c809d1 | 32 min 38 s | 218.1 (214.4, 3.7) | 1,469 s | 436 s | DRC 14 s, spec 288 s, faults 268 s |
 | 71a1abe | 33 min 46 s | 220.1 (216.2, 3.9) | 1,481 s | 438 s | faults 222 s; documents only after 3c809d1 |
+| 67b31f5 | 25 min 33 s | 175 | not recorded | not recorded | one helper for the model bench's CPU sum after 71a1abe; gemline 45 of 54 spec items, faults 2 of 2 |
 
 Every run ended SIGNOFF OPEN for gemline with exit 0 (45 of 54 spec items, every failing one
 listed in signoff/pending) and SIGNOFF PASS for vernier_tdc; pytest passed (441, 441, 442,
-441, 441, 438, 438 and 439 tests).
+441, 441, 438, 438 and 439 tests). The run of 67b31f5 is known only by its wall time, its CPU and its
+verdicts, SIGNOFF OPEN for gemline and SIGNOFF PASS for vernier_tdc; its bench logs were not kept
+here, so its floor by bench is not recorded. It met both budgets, on the same work as 71a1abe.
 
 The first five runs gave the same figures of the loop, model, tdc, ring and divsel
 benches (4551f9b differs from b1ea0d9 in documents alone); b1ea0d9 changed the RTL (the

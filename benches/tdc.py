@@ -18,7 +18,9 @@ TRIM_CODES = 16
 OFFSET_CODES = 32
 OFFSET_MID = 16
 TRIM_RESET = 8
-TARGET_PS = 15.0
+TARGET_PS = 15.0                # tdc_cal's target, compared exactly, a wider step clearing the bit
+CAL_LOW_PS = 10.0               # tdc_cal's last pass fails a step outside these
+CAL_HIGH_PS = 25.0
 FAR_PS = 150.0                  # beyond every threshold at every corner and offset code
 LEAD_NS = 0.03                  # first edge of a run after time zero
 FRAME_NS = 2.8                  # spacing of frames within one run, whose windows it also sets
@@ -87,9 +89,9 @@ def write_deck(path, header, netlist, cells, vdd, rest=None):
     lines += ["", "* DEVICE UNDER TEST",
               "Xtdc start stop clk_rt " + " ".join(trim_pins() + offset_pins()),
               "+ " + " ".join(OUTPUTS) + " vdd_tdc 0 vernier_tdc",
-              "", "* OUTPUT LOADS"]
+              "", "* OUTPUT LOADS, AS THE LOGIC'S INPUT BUFFERS IN THE LOOP DECK"]
     for name in OUTPUTS:
-        lines.append(f"Xload_{name} {name} 0 0 vdd vdd {name}_load sky130_fd_sc_hd__inv_1")
+        lines.append(f"Xload_{name} {name} 0 0 vdd vdd {name}_load sky130_fd_sc_hd__buf_1")
     if rest:
         names = [name for name in rest if name not in ARMED]
         lines += ["", "* REST STATE",
@@ -224,6 +226,19 @@ def read_table(path, names):
     return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
 
 
+def crossing(time_axis, wave, level, start, stop):
+    """First crossing of level either way inside [start, stop), linearly interpolated, and whether
+    it rises, or None."""
+    inside = (time_axis[1:] >= start) & (time_axis[:-1] < stop)
+    above = wave >= level
+    found = np.nonzero(inside & (above[:-1] != above[1:]))[0]
+    if len(found) == 0:
+        return None
+    k = found[0]
+    share = (level - wave[k]) / (wave[k + 1] - wave[k])
+    return time_axis[k] + share * (time_axis[k + 1] - time_axis[k]), bool(above[k + 1])
+
+
 def rising(time_axis, wave, level, start, stop):
     """First rising crossing of level inside [start, stop), linearly interpolated, or None."""
     inside = (time_axis[1:] >= start) & (time_axis[:-1] < stop)
@@ -251,7 +266,8 @@ class Tdc:
         self.single_ns = None
         self.flips = []
         self.skew = 0.0                 # pin delay less source delay, from the last frame
-        nodes = ["start", "stop"]
+        self.waves = None               # time axis and waves of the last run
+        nodes = ["start", "stop", "clk_rt"]
         for arbiter in ARBITERS:
             nodes += [f"xtdc.{arbiter}_s", f"xtdc.{arbiter}_p"]
         self.nodes = nodes + OUTPUTS
@@ -317,6 +333,7 @@ class Tdc:
         self.runs += 1
         self.frames_run += len(delays)
         time_axis, waves = read_table(table, self.nodes)
+        self.waves = time_axis, waves, starts
         half = self.vdd / 2
         records = []
         for index, start in enumerate(starts):
@@ -387,6 +404,29 @@ class Tdc:
         record = self.run([delay], retime=False, arbiters=["ac"], step=FINE_STEP)[0]
         return record["delay"] - record["taps"][0]
 
+    def clock_to_q(self):
+        """Delay from clk_rt at the pin to every q at half supply, rising and falling, from three
+        retimed frames far below, far above and far below every threshold. Returns the delays (ns)
+        by output as {"rise": [...], "fall": [...]}."""
+        self.run([-FAR_PS, FAR_PS, -FAR_PS], retime=True)
+        time_axis, waves, starts = self.waves
+        half = self.vdd / 2
+        delays = {name: {"rise": [], "fall": []} for name in OUTPUTS}
+        for index, start in enumerate(starts):
+            clock = start + RETIME_NS * 1e-9
+            edge = rising(time_axis, waves["clk_rt"], half, clock - 0.3e-9, clock + REARM_NS * 1e-9)
+            if edge is None:
+                raise BenchError(f"frame {index}: no clk_rt edge at the pin")
+            for name in OUTPUTS:
+                found = crossing(time_axis, waves[name], half, edge, clock + SETTLE_NS * 1e-9)
+                if found is not None:
+                    delays[name]["rise" if found[1] else "fall"].append((found[0] - edge) * 1e9)
+        for name in OUTPUTS:
+            for way in ("rise", "fall"):
+                if not delays[name][way]:
+                    raise BenchError(f"{name}: no {way} after clk_rt in the clock-to-q frames")
+        return delays
+
     def levels(self, thresholds):
         """Retimed frames swept from far below to far above the thresholds, each run alone."""
         return [self.run([delay], retime=True, step=LEVEL_STEP)[0] for delay in frame_delays(thresholds)]
@@ -429,18 +469,50 @@ def walk_trim(tdc, top=None):
     return steps if top is None else steps + [cell_steps(top)]
 
 
+def chip_search(walk):
+    """tdc_cal's step calibration replayed on the walk. Every cell starts at 1000, and each of
+    four passes clears its trial bit where the step is wider than the target and sets the next
+    bit down, so a cell ends at the widest step at or below the target (code 0 when none is, 15
+    when all are). The last pass reads the code with bit 0 set and flags a failure when that step
+    is below 10 ps or above 25 ps. Returns the codes and that flag."""
+    codes = []
+    fail = False
+    for cell in range(CELLS):
+        code = TRIM_RESET
+        for bit in (8, 4, 2, 1):
+            step = walk[code][cell]
+            if bit == 1 and not CAL_LOW_PS <= step <= CAL_HIGH_PS:
+                fail = True
+            if step > TARGET_PS:
+                code &= ~bit
+            code |= bit >> 1
+        codes.append(code)
+    return codes, fail
+
+
 def choose_trim(walk):
-    """For each cell the code whose step lies nearest the target."""
-    return [min(range(TRIM_CODES), key=lambda code: abs(walk[code][cell] - TARGET_PS)) for cell in range(CELLS)]
+    """For each cell the code that the chip's calibration chooses."""
+    return chip_search(walk)[0]
 
 
 def trim_search(tdc, log, top=None):
     walk = walk_trim(tdc, top)
-    codes = choose_trim(walk)
+    codes, fail = chip_search(walk)
     tdc.set_trim(codes)
     log.append("search (cell: code, step in the walk): " + "  ".join(
         f"{cell}: {codes[cell]} {walk[codes[cell]][cell]:.1f}" for cell in range(CELLS)))
+    if fail:
+        log.append(f"the calibration's last pass reads a step outside {CAL_LOW_PS:g} to {CAL_HIGH_PS:g} ps "
+                   "and would set cal_fail")
     return codes, walk
+
+
+def write_walk(path, walk, corner, sample):
+    """The walk as the cells' steps (ps) at codes 0..15, one line a cell."""
+    lines = [f"# Trim walk written by benches/tdc.py, corner {corner}, {f'sample {sample}' if sample else 'nominal'}.",
+             "# Step of each cell (ps) at trim codes 0 to 15, offset code 16, one line a cell from cell 0."]
+    lines += [" ".join(f"{walk[code][cell]:.2f}" for code in range(TRIM_CODES)) for cell in range(CELLS)]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def walk_offset(tdc):
@@ -680,11 +752,13 @@ def main():
             log.append("thresholds out of order, so a step is negative")
 
         # levels and the offset bank on the nominal run, where their rows are judged
-        cal = disagreement = levels = None
+        cal = disagreement = levels = clock_to_q = None
         if not sample:
             records = tdc.levels(thresholds)
             levels, bubbles = count_levels([record["bits"] for record in records])
             spent.append(("levels", session.cpu(), session.iterations()))
+            clock_to_q = tdc.clock_to_q()
+            spent.append(("clock to q", session.cpu(), session.iterations()))
             cal = walk_offset(tdc)
             spent.append(("offset walk", session.cpu(), session.iterations()))
 
@@ -703,10 +777,16 @@ def main():
     reach_up = min(cell[TRIM_CODES - 1] - cell[TRIM_RESET] for cell in trim_steps)
     for cell in range(CELLS):
         log.append(f"trim walk, cell {cell} steps (ps, codes 0..15): " + fmt(trim_steps[cell]))
+    write_walk(folder / "trim_walk.txt", walk, settings["corner"], sample)
     if levels is not None:
         words = [code_of(record["bits"]) for record in records]
         log += ["level frames (ps): " + fmt([record["delay"] for record in records]),
                 "level codes: " + " ".join(str(code) if ok else "bubble" for code, ok in words)]
+    if clock_to_q is not None:
+        worst_cq = max(max(times["rise"] + times["fall"]) for times in clock_to_q.values())
+        for way in ("rise", "fall"):
+            log.append(f"clk_rt to q, {way} (ns, q0..q7, q_cal): "
+                       + " ".join(f"{max(clock_to_q[name][way]):.3f}" for name in OUTPUTS))
     if cal is not None:
         offsets = [value - cal[OFFSET_MID] for value in cal]
         offset_steps = [b - a for a, b in zip(offsets, offsets[1:])]
@@ -734,6 +814,8 @@ def main():
     if levels is not None:
         print(f"levels = {levels}")
         print(f"level_bubbles = {bubbles}")
+    if clock_to_q is not None:
+        print(f"retime_cq_ns = {worst_cq:.3f}")
     if cal is not None:
         print(f"ofs_range_neg_ps = {offsets[0]:.2f}")
         print(f"ofs_range_pos_ps = {offsets[-1]:.2f}")

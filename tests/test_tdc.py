@@ -78,9 +78,37 @@ def test_cell_steps_run_from_each_threshold_to_the_next():
     assert tdc.cell_steps(thresholds) == [15.0, 14.0, 16.0, 15.0, 14.0, 16.0, 15.0, 16.0]
 
 
-def test_choose_trim_takes_the_code_nearest_the_target():
+def test_choose_trim_takes_the_widest_step_at_or_below_the_target():
     walk = [[code * slope for slope in (1.0, 1.5, 2.0, 3.0, 1.0, 1.25, 1.9, 0.9)] for code in range(16)]
-    assert tdc.choose_trim(walk) == [15, 10, 7, 5, 15, 12, 8, 15]
+    assert tdc.choose_trim(walk) == [15, 10, 7, 5, 15, 12, 7, 15]
+
+
+def test_chip_search_keeps_a_step_exactly_at_the_target():
+    walk = [[1.875 * code, 15.0 + 0.01 * (code - 11)] + [1.8 * code] * 6 for code in range(16)]
+    assert walk[8][0] == 15.0
+    assert tdc.chip_search(walk) == ([8, 11, 8, 8, 8, 8, 8, 8], False)
+
+
+def test_chip_search_ends_at_a_rail_when_no_code_reaches_the_target():
+    walk = [[16.0 + 0.5 * code, 5.0 + 0.5 * code] + [1.8 * code] * 6 for code in range(16)]
+    assert tdc.chip_search(walk) == ([0, 15, 8, 8, 8, 8, 8, 8], False)
+
+
+def test_chip_search_fails_on_the_last_pass_outside_10_to_25_ps():
+    # the last pass reads code 1 for the first cell and code 15 for the second
+    high = [[25.5 + code, 1.8 * code] + [1.8 * code] * 6 for code in range(16)]
+    assert tdc.chip_search(high) == ([0, 8, 8, 8, 8, 8, 8, 8], True)
+    low = [[1.8 * code, 0.6 * code] + [1.8 * code] * 6 for code in range(16)]
+    assert tdc.chip_search(low) == ([8, 15, 8, 8, 8, 8, 8, 8], True)
+    edge = [[24.0 + code, 10.0 * code / 15] + [1.8 * code] * 6 for code in range(16)]
+    assert tdc.chip_search(edge) == ([0, 15, 8, 8, 8, 8, 8, 8], False)
+
+
+def test_chip_search_follows_the_passes_past_a_non_monotonic_code():
+    # code 12 reads narrow, so the search keeps bit 2 and never looks at code 10
+    walk = [[1.8 * code] * 8 for code in range(16)]
+    walk[12] = [14.0] * 8
+    assert tdc.choose_trim(walk) == [12] * 8
 
 
 def test_code_counts_ones_and_checks_the_thermometer():
@@ -351,7 +379,7 @@ def bank(monkeypatch):
 
 
 def expected_trim():
-    return [min(range(16), key=lambda code: abs(7.0 + (0.6 + 0.05 * cell) * code - 15.0)) for cell in range(8)]
+    return [max(code for code in range(16) if 7.0 + (0.6 + 0.05 * cell) * code <= 15.0) for cell in range(8)]
 
 
 def test_calibrate_full_form_reads_every_code(bank, tmp_path):

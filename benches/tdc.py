@@ -27,6 +27,7 @@ FRAME_NS = 2.8                  # spacing of frames within one run, whose window
 RETIME_NS = 1.5                 # clk_rt after start, as div_sel places it
 REARM_NS = 0.5                  # clk_rt high time
 PULSE_NS = 0.8                  # start and stop pins high time
+CQ_FRAME_NS = 6.0               # clock-to-q frames, far enough apart for the lines to re-arm at ss_hot
 SETTLE_NS = 0.8                 # clk_rt to the sampling of q, 0.4 ns more than ss_hot needs
 TAIL_NS = 0.03                  # frame end after the last restored edge, on top of 2 %
 MAX_STEP = "10p"                # thresholds within 0.5 ps of a 5 ps limit
@@ -299,12 +300,12 @@ class Tdc:
                        (edge + width_ns * 1e-9 + 40e-12, 0.0)]
         return " ".join(f"{t:.7e} {v:g}" for t, v in points)
 
-    def run(self, delays, retime, arbiters=ARBITERS, step=MAX_STEP):
+    def run(self, delays, retime, arbiters=ARBITERS, step=MAX_STEP, spacing=FRAME_NS):
         """Consecutive frames, one per stop delay (ps, at the sources). Returns a record per frame:
         the pin delay, the nine tap differences (stop minus start after the restoring stages) and,
         when retimed, the nine q bits. Frames 2.8 ns apart read up to 6 ps early at ss_hot, since
         the lines have not recovered from the re-arm, so the bench runs its frames one at a time."""
-        frame = FRAME_NS * 1e-9
+        frame = spacing * 1e-9
         lead = LEAD_NS * 1e-9 + max(0.0, -min(delays)) * 1e-12
         starts = [lead + k * frame for k in range(len(delays))]
         stops = [start + delay * 1e-12 for start, delay in zip(starts, delays)]
@@ -408,7 +409,7 @@ class Tdc:
         """Delay from clk_rt at the pin to every q at half supply, rising and falling, from three
         retimed frames far below, far above and far below every threshold. Returns the delays (ns)
         by output as {"rise": [...], "fall": [...]}."""
-        self.run([-FAR_PS, FAR_PS, -FAR_PS], retime=True)
+        self.run([-FAR_PS, FAR_PS, -FAR_PS], retime=True, spacing=CQ_FRAME_NS)
         time_axis, waves, starts = self.waves
         half = self.vdd / 2
         delays = {name: {"rise": [], "fall": []} for name in OUTPUTS}

@@ -584,3 +584,48 @@ def test_stepped_sees_gmin_and_source_stepping_only():
     assert tdc.stepped(["Note: Starting source stepping\n"])
     assert not tdc.stepped([line for line in REST_OUTPUT if not line.startswith("Note:")])
     assert not tdc.stepped([])
+
+
+# CLOCK TO Q
+
+def clocked(run_delays, stuck=None):
+    """A Tdc whose run gives clk_rt at the pin 20 ps after its source and q(k) 0.30 + 0.01 k ns
+    later, following each frame's delay; the output named stuck never moves."""
+    bench = object.__new__(tdc.Tdc)
+    bench.vdd = 1.8
+    time_axis = np.arange(0.0, 20e-9, 5e-12)
+
+    def run(delays, retime, spacing):
+        run_delays.append((delays, spacing))
+        starts = [0.18e-9 + k * spacing * 1e-9 for k in range(len(delays))]
+        waves = {"clk_rt": np.zeros_like(time_axis)}
+        for start in starts:
+            edge = start + tdc.RETIME_NS * 1e-9 + 20e-12
+            waves["clk_rt"] += np.clip((time_axis - edge) / 40e-12 + 0.5, 0, 1)
+            waves["clk_rt"] -= np.clip((time_axis - edge - tdc.REARM_NS * 1e-9) / 40e-12 + 0.5, 0, 1)
+        for k, name in enumerate(tdc.OUTPUTS):
+            level = np.full_like(time_axis, float(k % 2))
+            if name != stuck:
+                for start, delay in zip(starts, delays):
+                    edge = start + tdc.RETIME_NS * 1e-9 + 20e-12 + (0.30 + 0.01 * k) * 1e-9
+                    level = np.where(time_axis > edge, float(delay > 0), level)
+            waves[name] = level * 1.8
+        waves["clk_rt"] *= 1.8
+        bench.waves = time_axis, waves, starts
+
+    bench.run = run
+    return bench
+
+
+def test_clock_to_q_reads_every_output_both_ways():
+    runs = []
+    delays = clocked(runs).clock_to_q()
+    assert runs == [([-tdc.FAR_PS, tdc.FAR_PS, -tdc.FAR_PS], tdc.CQ_FRAME_NS)]
+    for k, name in enumerate(tdc.OUTPUTS):
+        assert delays[name]["rise"] == pytest.approx([0.30 + 0.01 * k], abs=3e-3)
+        assert delays[name]["fall"][-1] == pytest.approx(0.30 + 0.01 * k, abs=3e-3)
+
+
+def test_clock_to_q_fails_on_an_output_that_never_moves():
+    with pytest.raises(BenchError):
+        clocked([], stuck="q5").clock_to_q()

@@ -63,8 +63,8 @@ benches/tdc.py keeps one ngspice session a run, so the mismatch sample holds thr
 changes the sources with alter between transients. Where the first operating point needs gmin or
 source stepping (every frame at ff_cold did), the session is started again with that operating
 point as .nodeset guesses (tdc-operating-point.md). start and stop come from PWL sources through
-kit buf_2 cells, the trim and offset bits through kit inv_1 cells, and every q drives a kit
-inv_1. Both arm nodes are held high by .ic while the operating point is found and clk_rt is low
+kit buf_2 cells, the trim and offset bits through kit inv_1 cells, and every q drives the input
+of a kit buf_1, the logic's input buffer in the loop deck. Both arm nodes are held high by .ic while the operating point is found and clk_rt is low
 from time zero, so every transient starts with the lines at rest and its first edge comes 0.1 ns
 in. A single frame ends 2 % plus 30 ps after the last restored edge of a frame with every trim
 bit set, which is the slowest setting (tdc-bench-cpu.md).
@@ -79,8 +79,9 @@ single-frame transient gives all nine thresholds, with a 10 ps step limit that k
 
 - **Trim search and walk.** A cell's step depends on its own trim only, so one frame a code with
   all cells at that code serves all eight searches. The frame that sets the length serves as
-  code 15. The walk of the sixteen codes shows each trim bank's monotonicity, and each cell takes
-  the code whose step lay nearest 15 ps. Three frames at the chosen codes, at D = 0 and in the
+  code 15. The walk of the sixteen codes shows each trim bank's monotonicity. Each cell takes
+  the code that the chip's calibration (tdc_cal) would reach, found by replaying its four passes
+  on the walk's steps (tdc-chip-trim.md). Three frames at the chosen codes, at D = 0 and in the
   second and seventh bins, give the trimmed thresholds, each from the frame nearest it.
 - **Levels.** On the nominal run, nine retimed frames, each alone from the operating point, from
   150 ps below to 150 ps above the thresholds and in the middle of every bin, read q at a 20 ps
@@ -90,6 +91,10 @@ single-frame transient gives all nine thresholds, with a 10 ps step limit that k
 - **Offset walk.** On the nominal run, where the offset rows are judged, q_cal's threshold at all
   32 offset codes, with frames that end after its tap and a 6 ps step limit. The bank sits ahead
   of every tap, so it moves all thresholds alike.
+- **Clock to q.** On the nominal run, one transient of three retimed frames 6 ns apart, far
+  below, far above and far below every threshold, so that every q rises and falls once. The
+  delay runs from clk_rt's rise at the TDC's pin to each q's crossing, both at half supply
+  (tdc-clock-to-q.md).
 - **Cross-check.** On the first sample, a retimed frame alone at every threshold and then frames
   1, 2.5, 5 and 10 ps out on the side where q has not yet flipped, until the flip is bracketed,
   give the delay at which each q flips. The bench prints the largest distance from a threshold.
@@ -97,8 +102,10 @@ single-frame transient gives all nine thresholds, with a 10 ps step limit that k
 The bench prints step_min_ps, step_max_ps, levels, trim_monotonic, trim_reach_down_ps (the
 least drop in step from code 8 to 0 over the cells), trim_reach_up_ps (the least rise from code
 8 to 15), ofs_range_neg_ps and ofs_range_pos_ps (q_cal's threshold at codes 0 and 31 from code
-16), ofs_step_min_ps, ofs_step_max_ps, ofs_monotonic, arbiter_disagreement_ps and cpu_s. It
-writes its log, with the CPU time of each step, to tdc_summary.txt in its work folder.
+16), ofs_step_min_ps, ofs_step_max_ps, ofs_monotonic, retime_cq_ns (the worst clock-to-q of
+the nine outputs, rising or falling), arbiter_disagreement_ps and cpu_s. It writes its log, with
+the CPU time of each step, to tdc_summary.txt and the trim walk to trim_walk.txt in its work
+folder.
 
 The trim must reach 15 ps from an untrimmed step of 0.7 to 1.7 times typical, which for a cell
 trimmed to 15 ps at code 8 means a reach of at least 10.5 ps down and 4.5 ps up.

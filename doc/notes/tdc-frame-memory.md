@@ -24,3 +24,7 @@ follows its fall by about 5 ns, where the table shows no shift.
 
 Every retimed frame of the bench now runs alone from the operating point, as the thresholds are
 read.
+
+The clock-to-q measurement needs a flop that rises and then falls, so its three frames share one
+transient, 6 ns apart (tdc-clock-to-q.md). At 2.8 ns the third frame's stop edge reached the
+stop line before its re-arm had finished at ss_hot and never arrived at a0.

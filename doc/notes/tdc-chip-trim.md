@@ -43,7 +43,8 @@ The runs are `signoff sim signoff/gemline.toml tdc` at each corner: tt in build/
 in build/sim/tdc_ss_first (4ec2972) and its nominal run in build/sim/tdc_ss (5a1b268), and
 ff_cold in build/sim/tdc_ff (5a1b268). Every run met tdc_step_min (at least 10 ps),
 tdc_step_max (at most 25 ps), tdc_levels and the trim rows. No run's last pass read a step
-outside 10 to 25 ps.
+outside 10 to 25 ps. The TDC's own configuration, signoff/vernier_tdc.toml, at tt
+(build/sim/tdc_drawn, commit 9460522) gave the same 12.97 to 15.58 ps and nine levels.
 
 The smallest step fell by 1.2 to 1.6 ps at tt and ss_hot and by 0.8 ps at ff_cold, and the
 largest by 0.4 to 1.7 ps. A trimmed step can still read up to 1.5 ps above 15 ps, because the

@@ -78,9 +78,37 @@ def test_cell_steps_run_from_each_threshold_to_the_next():
     assert tdc.cell_steps(thresholds) == [15.0, 14.0, 16.0, 15.0, 14.0, 16.0, 15.0, 16.0]
 
 
-def test_choose_trim_takes_the_code_nearest_the_target():
+def test_choose_trim_takes_the_widest_step_at_or_below_the_target():
     walk = [[code * slope for slope in (1.0, 1.5, 2.0, 3.0, 1.0, 1.25, 1.9, 0.9)] for code in range(16)]
-    assert tdc.choose_trim(walk) == [15, 10, 7, 5, 15, 12, 8, 15]
+    assert tdc.choose_trim(walk) == [15, 10, 7, 5, 15, 12, 7, 15]
+
+
+def test_chip_search_keeps_a_step_exactly_at_the_target():
+    walk = [[1.875 * code, 15.0 + 0.01 * (code - 11)] + [1.8 * code] * 6 for code in range(16)]
+    assert walk[8][0] == 15.0
+    assert tdc.chip_search(walk) == ([8, 11, 8, 8, 8, 8, 8, 8], False)
+
+
+def test_chip_search_ends_at_a_rail_when_no_code_reaches_the_target():
+    walk = [[16.0 + 0.5 * code, 5.0 + 0.5 * code] + [1.8 * code] * 6 for code in range(16)]
+    assert tdc.chip_search(walk) == ([0, 15, 8, 8, 8, 8, 8, 8], False)
+
+
+def test_chip_search_fails_on_the_last_pass_outside_10_to_25_ps():
+    # the last pass reads code 1 for the first cell and code 15 for the second
+    high = [[25.5 + code, 1.8 * code] + [1.8 * code] * 6 for code in range(16)]
+    assert tdc.chip_search(high) == ([0, 8, 8, 8, 8, 8, 8, 8], True)
+    low = [[1.8 * code, 0.6 * code] + [1.8 * code] * 6 for code in range(16)]
+    assert tdc.chip_search(low) == ([8, 15, 8, 8, 8, 8, 8, 8], True)
+    edge = [[24.0 + code, 10.0 * code / 15] + [1.8 * code] * 6 for code in range(16)]
+    assert tdc.chip_search(edge) == ([0, 15, 8, 8, 8, 8, 8, 8], False)
+
+
+def test_chip_search_follows_the_passes_past_a_non_monotonic_code():
+    # code 12 reads narrow, so the search keeps bit 2 and never looks at code 10
+    walk = [[1.8 * code] * 8 for code in range(16)]
+    walk[12] = [14.0] * 8
+    assert tdc.choose_trim(walk) == [12] * 8
 
 
 def test_code_counts_ones_and_checks_the_thermometer():
@@ -351,7 +379,7 @@ def bank(monkeypatch):
 
 
 def expected_trim():
-    return [min(range(16), key=lambda code: abs(7.0 + (0.6 + 0.05 * cell) * code - 15.0)) for cell in range(8)]
+    return [max(code for code in range(16) if 7.0 + (0.6 + 0.05 * cell) * code <= 15.0) for cell in range(8)]
 
 
 def test_calibrate_full_form_reads_every_code(bank, tmp_path):
@@ -556,3 +584,48 @@ def test_stepped_sees_gmin_and_source_stepping_only():
     assert tdc.stepped(["Note: Starting source stepping\n"])
     assert not tdc.stepped([line for line in REST_OUTPUT if not line.startswith("Note:")])
     assert not tdc.stepped([])
+
+
+# CLOCK TO Q
+
+def clocked(run_delays, stuck=None):
+    """A Tdc whose run gives clk_rt at the pin 20 ps after its source and q(k) 0.30 + 0.01 k ns
+    later, following each frame's delay; the output named stuck never moves."""
+    bench = object.__new__(tdc.Tdc)
+    bench.vdd = 1.8
+    time_axis = np.arange(0.0, 20e-9, 5e-12)
+
+    def run(delays, retime, spacing):
+        run_delays.append((delays, spacing))
+        starts = [0.18e-9 + k * spacing * 1e-9 for k in range(len(delays))]
+        waves = {"clk_rt": np.zeros_like(time_axis)}
+        for start in starts:
+            edge = start + tdc.RETIME_NS * 1e-9 + 20e-12
+            waves["clk_rt"] += np.clip((time_axis - edge) / 40e-12 + 0.5, 0, 1)
+            waves["clk_rt"] -= np.clip((time_axis - edge - tdc.REARM_NS * 1e-9) / 40e-12 + 0.5, 0, 1)
+        for k, name in enumerate(tdc.OUTPUTS):
+            level = np.full_like(time_axis, float(k % 2))
+            if name != stuck:
+                for start, delay in zip(starts, delays):
+                    edge = start + tdc.RETIME_NS * 1e-9 + 20e-12 + (0.30 + 0.01 * k) * 1e-9
+                    level = np.where(time_axis > edge, float(delay > 0), level)
+            waves[name] = level * 1.8
+        waves["clk_rt"] *= 1.8
+        bench.waves = time_axis, waves, starts
+
+    bench.run = run
+    return bench
+
+
+def test_clock_to_q_reads_every_output_both_ways():
+    runs = []
+    delays = clocked(runs).clock_to_q()
+    assert runs == [([-tdc.FAR_PS, tdc.FAR_PS, -tdc.FAR_PS], tdc.CQ_FRAME_NS)]
+    for k, name in enumerate(tdc.OUTPUTS):
+        assert delays[name]["rise"] == pytest.approx([0.30 + 0.01 * k], abs=3e-3)
+        assert delays[name]["fall"][-1] == pytest.approx(0.30 + 0.01 * k, abs=3e-3)
+
+
+def test_clock_to_q_fails_on_an_output_that_never_moves():
+    with pytest.raises(BenchError):
+        clocked([], stuck="q5").clock_to_q()

@@ -1,4 +1,3 @@
-import importlib.util
 import subprocess
 from pathlib import Path
 
@@ -22,18 +21,12 @@ OUTPUTS = (
 )
 
 
-def _frames():
-    # loaded by path, since benches/model.py would hide the model package on this path
-    spec = importlib.util.spec_from_file_location("gemline_frames", REPO / "model" / "frames.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-# Bridge timing. The d_cosim and adc_bridge delays default to 1 ns. The logic's outputs take the
-# frame model's DAC arrival, so that the loop runs and the model share one arrival, and the
-# receivers their 1 ps minimum. The dac_bridge ramp stands for a flip-flop's edge.
-COSIM_DELAY = _frames().DAC_ARRIVAL_S
+# BRIDGE TIMING
+# d_cosim and adc_bridge default to 1 ns of delay. The logic's outputs take 1 ps after clk_ref,
+# ngspice's least, which sets the timing of trim, ofs, inj_en and cal_tie. band and dac are
+# retimed by the code register at the DAC on clk_dac, so this delay does not move their arrival.
+# The receivers take the same 1 ps, and the dac_bridge ramp stands for a flip-flop's edge.
+LOGIC_OUTPUT_DELAY = 1e-12
 RECEIVE_DELAY = 1e-12
 DRIVE_EDGE = 30e-12
 
@@ -105,7 +98,7 @@ def logic_block(folder, band, dac, trim, ofs, ki, vdd=1.8, include_cells=True):
     if include_cells:
         lines.append(f".include {CELLS}")
     lines += [
-        f'.model logic_cosim d_cosim simulation="ivlng" sim_args=["{VVP_NAME}"] delay={COSIM_DELAY:g}',
+        f'.model logic_cosim d_cosim simulation="ivlng" sim_args=["{VVP_NAME}"] delay={LOGIC_OUTPUT_DELAY:g}',
         f".model logic_receive adc_bridge in_low={0.45 * vdd:g} in_high={0.55 * vdd:g}"
         f" rise_delay={RECEIVE_DELAY:g} fall_delay={RECEIVE_DELAY:g}",
         f".model logic_drive dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g}"

@@ -77,7 +77,8 @@ SEL_SHARE = 0.7             # the stand-in divider's SEL width in ring periods: 
 OPEN_SHARE = 0.25           # its STOP gate opens this far into the window, clear of ring_out's fall
 LAG_FLOOR = 1e-12           # the stand-in ring's least lag, which leaves it unlagged
 DAC_CHECK_CODES = 4         # the stand-in check steps the DAC this many codes either side of lock
-DAC_CHECK_CYCLES = (10, 30) # ring cycles before the DAC step and in all
+DAC_CHECK_CYCLES = (10, 36) # ring cycles before the DAC step's REF edge and in all
+STANDIN_CYCLES = (14, 30)   # ring cycles before the stand-in ring's frequency is read, and in all
 
 TRIM_NETS = [f"t{cell}_{bit}" for cell in range(8) for bit in range(4)]
 PORTS = (["ref", "clk"] + [f"band{bit}" for bit in range(6)] + [f"dac{bit}" for bit in range(6)] + TRIM_NETS
@@ -86,6 +87,24 @@ PORTS = (["ref", "clk"] + [f"band{bit}" for bit in range(6)] + [f"dac{bit}" for 
 
 CPU = {}                    # ngspice CPU seconds by run
 CPU_LOCK = threading.Lock()
+BENCH = {}
+
+
+def model_bench():
+    """benches/model.py, loaded by path once, since its name would hide the model package."""
+    if "model" not in BENCH:
+        spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        BENCH["model"] = module
+    return BENCH["model"]
+
+
+def register_start(env, levels):
+    """.ic lines that start the code register at the DAC holding the band and dac bits of levels."""
+    bench = model_bench()
+    held = {net: level for net, level in levels.items() if net in bench.REGISTERED}
+    return "\n".join(bench.register_ic(bench.read_register(env), held, env["vdd"]))
 
 
 def simulate(folder, name, deck, label=None):
@@ -167,17 +186,24 @@ def time_step(steps=FINE_STEPS):
 
 # BAND CHOICE
 
-def free_ring_deck(env, standins, levels, title, changes=None, at=None):
+def free_ring_deck(env, standins, levels, title, changes=None, at=None, ref_edge=None):
+    """The core with the ring free at static codes. The code register at the DAC loads a change of
+    band or dac only on clk_dac, so such a change needs the one REF edge at ref_edge (s)."""
+    vdd = env["vdd"]
+    ref = "Vref ref vss 0"
+    if ref_edge is not None:
+        ref = f"Vref ref vss pwl(0 0 {ref_edge:.6e} 0 {ref_edge + 100e-12:.6e} {vdd:g})"
     return "\n".join([
         title,
         f".include {env['header']}",
         models(env, standins),
         f".include {env['cells']}",
-        supplies(env["vdd"]),
-        "Vref ref vss 0",
+        supplies(vdd),
+        ref,
         core_instance(),
         static_drivers(levels, changes, at),
         ".ic v(x1.ring_out)=0",
+        register_start(env, levels),
         ".option klu"])
 
 
@@ -285,9 +311,7 @@ def model_parameters(env, folder, ready=None):
     the fit is read from there if that bench is at work on the same inputs, and made here with the
     same block runs and rates otherwise. Both give the same parameters.
     """
-    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
+    bench = model_bench()
     if ready is not None:
         ready.wait()
     other = folder.parent.parent / "model" / folder.name
@@ -374,8 +398,13 @@ def fit_lag(transistor_s, standin_s):
 
 def fit_divider(delays, ring_hz):
     """Stand-in divider delays from the transistor divider's REF path at this corner."""
+    missing = [key for key in ("ref_inj", "clk_rt_after_start", "clk_ref_after_rt", "clk_ref", "clk_dac")
+               if key not in delays]
+    if missing:
+        raise BenchError("stand-in divider: the REF path has no " + ", ".join(missing))
     values = {"ds_hold": delays["ref_inj"], "ds_rt": delays["clk_rt_after_start"], "ds_ref": delays["clk_ref_after_rt"],
-              "ds_sel": SEL_SHARE / ring_hz, "ds_tail": 0.5e-9, "ds_open": OPEN_SHARE / ring_hz}
+              "ds_dac": delays["clk_dac"] - delays["clk_ref"], "ds_sel": SEL_SHARE / ring_hz, "ds_tail": 0.5e-9,
+              "ds_open": OPEN_SHARE / ring_hz}
     if any(value <= 0 for value in values.values()):
         raise BenchError(f"stand-in divider: a delay is not positive: {values}")
     return values
@@ -393,7 +422,8 @@ def standin_ring_run(env, folder, values):
     name = "standin_ring"
     path = standin_copy(folder, "ring_osc", values)
     period = 1 / (REF_HZ * DIVIDE)
-    stop = 24 * period
+    settle, cycles = STANDIN_CYCLES
+    stop = cycles * period
     band = int(values["ro_band"])
     levels = {**bits("band", band, 6), **bits("dac", 0, 6), "inj_en": 0, "cal_tie": 0,
               **trim_bits([TRIM_MID] * 8), **bits("o", OFS_MID, 5)}
@@ -408,17 +438,19 @@ def standin_ring_run(env, folder, values):
         models(env, {"ring_osc": path, "div_sel": STANDINS / "div_sel.spice", "vernier_tdc": STANDINS / "vernier_tdc.spice"}),
         f".include {env['cells']}",
         supplies(vdd),
-        "Vref ref vss 0",
+        # one REF edge, whose clk_dac loads each run's code into the register at the DAC
+        f"Vref ref vss pwl(0 0 {FIRST_EDGE:.6e} 0 {FIRST_EDGE + 100e-12:.6e} {vdd:g})",
         core_instance(),
         static_drivers(levels),
         ".ic v(x1.ring_out)=0",
+        register_start(env, levels),
         ".control", "set num_threads=1", "save v(x1.ring_out) v(x1.iring)", *runs, ".endc", ".end", ""])
     simulate(folder, name, deck)
     found = {"current": {}}
     for dac in (0, 32, 63):
         waves = measure.read_wrdata(Path(folder) / f"{name}_{dac}.txt", ["out", "iring"])
         time, value = waves["out"]
-        keep = time > 8 * period
+        keep = time > settle * period
         found[dac] = measure.frequency(time[keep], value[keep], vdd / 2)
         time, sense = waves["iring"]
         found["current"][dac] = float(np.mean(sense[keep])) / 1e3   # across the stand-in's 1 kohm
@@ -440,6 +472,8 @@ def dac_step_run(env, folder, name, standins, band, before, after):
     """The free ring's cycles across a DAC step from code before to after: each cycle's period less
     the mean before the step (s), from the step on, and the time of the step (s).
 
+    The new code goes to the core's pins with a REF edge, whose clk_dac loads it into the register
+    at the DAC, and the step is timed where the register's changed outputs cross mid-supply.
     Every block is transistors but those named in standins (a list or a map to fitted copies);
     the TDC's stand-in serves as in the band sweep, since nothing gates its inputs.
     """
@@ -453,13 +487,35 @@ def dac_step_run(env, folder, name, standins, band, before, after):
         blocks = {**standins, "vernier_tdc": STANDINS / "vernier_tdc.spice"}
     else:
         blocks = sorted({*standins, "vernier_tdc"})
-    deck = free_ring_deck(env, blocks, levels, "Gemline free ring across a DAC step", bits("dac", after, 6), at)
-    deck += "\n" + "\n".join([".control", "set num_threads=1", "save v(x1.ring_out)",
+    changed = [net for net, level in bits("dac", after, 6).items() if level != levels[net]]
+    if not changed:
+        raise BenchError(f"DAC step from {before} to {after}: no bit changes")
+    register = model_bench().read_register(env)
+    outputs = [f"v(x1.{register['flops'][net]['out']})" for net in changed]
+    saved = " ".join(["v(x1.ring_out)"] + outputs)
+    deck = free_ring_deck(env, blocks, levels, "Gemline free ring across a DAC step", bits("dac", after, 6), at, at)
+    deck += "\n" + "\n".join([".control", "set num_threads=1", f"save {saved}",
                                f"tran {period / COARSE_STEPS:.4g} {cycles * period:.4g}",
-                               f"wrdata {name}.txt v(x1.ring_out)", ".endc", ".end", ""])
+                               f"wrdata {name}.txt {saved}", ".endc", ".end", ""])
     simulate(folder, name, deck)
-    time, value = measure.read_wrdata(Path(folder) / f"{name}.txt", ["out"])["out"]
-    return step_periods(measure.crossings(time, value, vdd / 2, "rise"), at)
+    data = measure.read_wrdata(Path(folder) / f"{name}.txt", ["out"] + changed)
+    time, value = data["out"]
+    return step_periods(measure.crossings(time, value, vdd / 2, "rise"), register_step(data, changed, levels, at, vdd))
+
+
+def register_step(data, changed, levels, at, vdd):
+    """The time (s) of a code step at the DAC: the mean of the register outputs' mid-supply
+    crossings after time at, each changed output crossing once, the way its bit moves."""
+    found = []
+    for net in changed:
+        time, value = data[net]
+        edges = measure.crossings(time, value, vdd / 2, "fall" if levels[net] else "rise")
+        late = edges[edges > at]
+        if len(late) != 1:
+            raise measure.MeasureError(f"the register's {net} crossed {len(late)} times after the step's REF edge, "
+                                       "once expected")
+        found.append(float(late[0]))
+    return float(np.mean(found))
 
 
 def step_periods(rises, at, settle=3):
@@ -523,6 +579,7 @@ def loop_run(env, folder, standins, band, dac, trim, ofs, name, frames, steps, c
         ref_source(vdd, frames, step_at, step, period_step),
         core_instance(),
         ".ic v(x1.ring_out)=0",
+        register_start(env, {**bits("band", band, 6), **bits("dac", dac, 6)}),
         ".option klu",
         *control,
         f"tran {time_step(steps):.4g} {stop:.4g}", f"wrdata loop.txt {saved}", ".endc", ".end", ""])

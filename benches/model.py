@@ -79,6 +79,15 @@ CORE_STEPS = 100               # a ring cycle; frame errors at 50 moved the inje
 FINDER_STEPS = 50               # the finder needs the lock code to a code or so, about 5 to 10 ps a frame
 LOAD_SIDE_UM = 4.6              # about 50 fF of MIM capacitor, the serializer's clock load
 
+# CODE REGISTER AT THE DAC
+REGISTER = "code_reg"
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+FLOP_STATE = "a_891_413#"       # the kit flop's slave latch node, which Q follows
+REGISTERED = [f"band{bit}" for bit in range(6)] + [f"dac{bit}" for bit in range(6)]
+ARRIVAL_WORD = (32, 21)         # band and DAC code held before the flip; every bit moves either way
+ARRIVAL_SPAN = 12e-9            # past REF to clk_dac at every corner, with the flops' output after it
+ARRIVAL_STEP = 5e-12
+
 # KICKS AND NOISE
 KICKS = 30                      # 10 a node
 KICK_SPACING = 3                # cycles between kicks
@@ -378,6 +387,7 @@ def ref_departures(plan):
 
 def core_deck(env, band, dac, rate, steps=CORE_STEPS, plan=None):
     plan = rate if plan is None else plan
+    register = read_register(env)
     vdd = env["vdd"]
     frame = DIVIDE / (rate * 1e6)
     inject_on, _, last, shifts = core_timing(plan)
@@ -408,8 +418,10 @@ def core_deck(env, band, dac, rate, steps=CORE_STEPS, plan=None):
               "Xset_cal_tie set_cal_tie vss vss vdd_dig vdd_dig cal_tie sky130_fd_sc_hd__inv_1",
               f"Vset_inj_en set_inj_en vss pwl(0 {vdd} {tie_off:.6e} {vdd} {tie_off + 50e-12:.6e} 0)",
               "Xset_inj_en set_inj_en vss vss vdd_dig vdd_dig inj_en sky130_fd_sc_hd__inv_1",
-              "", "* CORE", "X1 " + " ".join(PORTS) + " mdll_core", ".ic v(x1.ring_out)=0"]
-    saved = "v(ref) v(x1.start) v(x1.stop) v(x1.ring_out) v(clk_ref) i(vdd) v(x1.ref_inj) v(x1.clk_rt)"
+              "", "* CORE", "X1 " + " ".join(PORTS) + " mdll_core", ".ic v(x1.ring_out)=0",
+              *register_ic(register, {net: static[net] for net in REGISTERED}, vdd)]
+    saved = ("v(ref) v(x1.start) v(x1.stop) v(x1.ring_out) v(clk_ref) i(vdd) v(x1.ref_inj) v(x1.clk_rt) "
+             f"v(x1.{register['clock']})")
     step = frame / DIVIDE / steps
     lines += [".option klu", ".control", "set num_threads=1", "option method=trap", f"save {saved}",
               f"tran {step:.4g} {stop:.6e}", f"wrdata core.txt {saved}", "quit", ".endc", ".end", ""]
@@ -451,7 +463,7 @@ def core_figures(work, rate, vdd, plan=None):
     plan = rate if plan is None else plan
     frame = DIVIDE / (rate * 1e6)
     inject_on, first_injected, last, _ = core_timing(plan)
-    names = ["ref", "start", "stop", "out", "clk_ref", "supply", "ref_inj", "clk_rt"]
+    names = ["ref", "start", "stop", "out", "clk_ref", "supply", "ref_inj", "clk_rt", "clk_dac"]
     data = waves.read_wrdata(work / "core.txt", names)
     level = vdd / 2
     ref = waves.crossings(*data["ref"], level, "rise")
@@ -490,7 +502,7 @@ def core_figures(work, rate, vdd, plan=None):
         to_clk.append(later[0] - edge)
         to_out.append(first[0] - edge)
     path = ref_path(judged[:DELAY_EDGES], {name: waves.crossings(*data[name], level, "rise")
-                                           for name in ("ref_inj", "start", "clk_rt", "clk_ref")}, frame)
+                                           for name in ("ref_inj", "start", "clk_rt", "clk_ref", "clk_dac")}, frame)
     time_axis, current = data["supply"]
     power = waves.supply_power(time_axis, current, vdd, judged[0], judged[-1])
     return dict(tied=tied, injected=[float(value) for value in injected], departures=departures,
@@ -499,9 +511,9 @@ def core_figures(work, rate, vdd, plan=None):
 
 
 def ref_path(origins, edges, frame):
-    """The REF path's delays (s), means over the REF edges origins: ref_inj, start and clk_ref after
-    REF, clk_rt after start, and clk_ref after clk_rt. edges maps those nets to their rising edges.
-    The loop bench fits its stand-in divider to them and ends its runs by them."""
+    """The REF path's delays (s), means over the REF edges origins: ref_inj, start, clk_ref and
+    clk_dac after REF, clk_rt after start, and clk_ref after clk_rt. edges maps those nets to their
+    rising edges. The loop bench fits its stand-in divider to them and ends its runs by them."""
     def after(name, starts):
         found = []
         for origin in starts:
@@ -515,12 +527,189 @@ def ref_path(origins, edges, frame):
         raise BenchError("no REF edge for the REF path's delays")
     start = after("start", origins)
     path = {"ref_inj": float(np.mean(after("ref_inj", origins))), "start": float(np.mean(start)),
-            "clk_ref": float(np.mean(after("clk_ref", origins))),
+            "clk_ref": float(np.mean(after("clk_ref", origins))), "clk_dac": float(np.mean(after("clk_dac", origins))),
             "clk_rt_after_start": float(np.mean(after("clk_rt", [o + d for o, d in zip(origins, start)])))}
     path["clk_ref_after_rt"] = path["clk_ref"] - path["start"] - path["clk_rt_after_start"]
     if path["clk_ref_after_rt"] <= 0:
         raise BenchError("clk_ref comes before clk_rt in the core run")
+    if path["clk_dac"] <= path["clk_ref"]:
+        raise BenchError("clk_dac comes before clk_ref in the core run, so the logic's word could miss it")
     return path
+
+
+# CODE REGISTER
+
+def spice_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit(text, name):
+    """The ports and body lines of one .subckt in a netlist's text."""
+    lines = spice_lines(text)
+    heads = [index for index, line in enumerate(lines)
+             if line.lower().startswith(".subckt") and len(line.split()) > 1 and line.split()[1] == name]
+    if len(heads) != 1:
+        raise BenchError(f"{len(heads)} definitions of subcircuit {name}, one expected")
+    body = []
+    for line in lines[heads[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            return [word for word in lines[heads[0]].split()[2:] if "=" not in word], body
+        body.append(line)
+    raise BenchError(f"subcircuit {name} has no .ends")
+
+
+def instances(body, model):
+    """Instance name and nets of every X line of a body that instantiates model."""
+    found = []
+    for line in body:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0] in "xX" and words[-1] == model:
+            found.append((words[0], words[1:-1]))
+    return found
+
+
+def code_register(core_text, netlist_text, cells_text):
+    """The code register's flops as mdll_core sees them.
+
+    Returns clock, the mdll_core net of their clock, and flops, which maps each of mdll_core's
+    pins band0..5 and dac0..5 to the flop behind it: its instance path below mdll_core and the
+    mdll_core-level path of its output net. Every one of the twelve pins must reach exactly one
+    flop, on one clock.
+    """
+    pins, core_body = subcircuit(core_text, "mdll_core")
+    placed = instances(core_body, REGISTER)
+    if len(placed) != 1:
+        raise BenchError(f"mdll_core holds {len(placed)} instances of {REGISTER}, one expected")
+    name, nets = placed[0]
+    ports, body = subcircuit(netlist_text, REGISTER)
+    if len(ports) != len(nets):
+        raise BenchError(f"{REGISTER} has {len(ports)} ports and its instance in mdll_core {len(nets)} nets")
+    outside = dict(zip(ports, nets))
+    flop_pins, _ = subcircuit(cells_text, FLOP)
+    if any(pin not in flop_pins for pin in ("CLK", "D", "Q")):
+        raise BenchError(f"{FLOP} has no CLK, D or Q pin: {flop_pins}")
+    flops, clocks = {}, set()
+    for flop, connected in instances(body, FLOP):
+        if len(connected) != len(flop_pins):
+            raise BenchError(f"{REGISTER}'s {flop} has {len(connected)} nets, {FLOP} {len(flop_pins)} pins")
+        at = dict(zip(flop_pins, connected))
+        pin = outside.get(at["D"])
+        if pin not in REGISTERED:
+            raise BenchError(f"{REGISTER}'s {flop} takes D from {at['D']}, not one of mdll_core's band or dac pins")
+        if pin in flops:
+            raise BenchError(f"mdll_core's {pin} reaches two flops of {REGISTER}")
+        output = outside[at["Q"]] if at["Q"] in outside else f"{name}.{at['Q']}"
+        flops[pin] = {"flop": f"{name}.{flop}", "out": output}
+        clocks.add(outside.get(at["CLK"], f"{name}.{at['CLK']}"))
+    missing = [pin for pin in REGISTERED if pin not in flops]
+    if missing:
+        raise BenchError(f"no flop of {REGISTER} registers mdll_core's " + ", ".join(missing))
+    if len(clocks) != 1:
+        raise BenchError(f"{REGISTER}'s flops take {len(clocks)} clocks: {sorted(clocks)}")
+    return {"clock": clocks.pop(), "flops": flops}
+
+
+def read_register(env):
+    return code_register((ROOT / "spice" / "mdll_core.spice").read_text(), Path(env["netlist"]).read_text(),
+                         Path(env["cells"]).read_text())
+
+
+def register_ic(register, levels, vdd, instance="X1"):
+    """.ic lines that start every flop of the register holding its pin's level (0 or 1).
+
+    A flop's slave latch is bistable at the operating point and can settle at mid-supply, so it is
+    set to the word that the run starts with, as if loaded by an earlier clk_dac edge.
+    """
+    lines = []
+    for pin, level in sorted(levels.items()):
+        if pin not in register["flops"]:
+            raise BenchError(f"{pin} is not a pin of the code register")
+        node = f"{instance}.{register['flops'][pin]['flop']}.{FLOP_STATE}".lower()
+        lines.append(f".ic v({node})={vdd if level else 0}")
+    return lines
+
+
+def arrival_deck(env, register, word, title="Gemline code register: clk_dac to the word at the DAC"):
+    """The core with the register holding word (band, dac) and its inputs flipped to the word's
+    complement at the one REF edge, so that the next clk_dac edge moves every flop."""
+    vdd = env["vdd"]
+    band, dac = word
+    before = {**{f"band{bit}": (band >> bit) & 1 for bit in range(6)}, **{f"dac{bit}": (dac >> bit) & 1 for bit in range(6)}}
+    static = {**{f"t{cell}_{bit}": (tdc.TRIM_RESET >> bit) & 1 for cell in range(8) for bit in range(4)},
+              **{f"o{bit}": (tdc.OFFSET_MID >> bit) & 1 for bit in range(5)}, "inj_en": 0, "cal_tie": 0}
+    stop = FIRST_EDGE + ARRIVAL_SPAN
+    lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}",
+             f".include {ROOT / 'spice' / 'mdll_core.spice'}", f".include {env['cells']}",
+             "", "* SUPPLIES AND LOAD", f"Vdd vdd 0 {vdd}", f"Vdd_dig vdd_dig 0 {vdd}", "Vss vss 0 0",
+             f"XCload clk vss {spice_run.KIT_CAP} w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}", "", "* REFERENCE",
+             f"Vref ref_source vss pwl(0 0 {FIRST_EDGE:.6e} 0 {FIRST_EDGE + 100e-12:.6e} {vdd})", "Rref ref_source ref 50",
+             "", "* LOGIC LEVELS THROUGH KIT INVERTERS"]
+    # the sources sit at the complement of their pins
+    for net, level in {**static, **before}.items():
+        source = f"{0 if level else vdd}"
+        if net in before:
+            after = f"{vdd if level else 0}"
+            source = f"pwl(0 {source} {FIRST_EDGE:.6e} {source} {FIRST_EDGE + 30e-12:.6e} {after})"
+        lines += [f"Vset_{net} set_{net} vss {source}",
+                  f"Xset_{net} set_{net} vss vss vdd_dig vdd_dig {net} sky130_fd_sc_hd__inv_1"]
+    outputs = [f"v(x1.{register['flops'][pin]['out']})" for pin in REGISTERED]
+    saved = " ".join(["v(ref)", f"v(x1.{register['clock']})"] + outputs)
+    lines += ["", "* CORE", "X1 " + " ".join(PORTS) + " mdll_core", ".ic v(x1.ring_out)=0",
+              *register_ic(register, before, vdd), ".option klu", ".control", "set num_threads=1", "option method=trap",
+              f"save {saved}", f"tran {ARRIVAL_STEP:.4g} {stop:.6e}", f"wrdata arrival.txt {saved}", "quit", ".endc",
+              ".end", ""]
+    return "\n".join(lines), before
+
+
+def arrival_figures(data, before, vdd):
+    """REF to the clock edge that loads the flipped word, and each flop's clock-to-output (s).
+
+    data maps "ref", "clock" and each of REGISTERED to (time, value). Every flop must hold its bit
+    of the old word at the REF edge and move to its complement after that one clock edge.
+    """
+    level = vdd / 2
+    ref = waves.crossings(*data["ref"], level, "rise")
+    if len(ref) != 1:
+        raise BenchError(f"arrival run: {len(ref)} REF edges, one expected")
+    clock = waves.crossings(*data["clock"], level, "rise")
+    clock = clock[clock > ref[0]]
+    if not len(clock):
+        raise BenchError("arrival run: no clk_dac edge after REF")
+    edge = float(clock[0])
+    delays = {}
+    for pin in REGISTERED:
+        time, value = data[pin]
+        held = waves.levels_at(time, value, [ref[0]])[0] > level
+        if held != bool(before[pin]):
+            raise BenchError(f"arrival run: {pin}'s flop did not start at its bit of the old word")
+        moved = waves.crossings(time, value, level, "fall" if before[pin] else "rise")
+        late = moved[moved > ref[0]]
+        if len(late) != 1 or late[0] < edge:
+            raise BenchError(f"arrival run: {pin}'s flop moved {len(late)} times after REF, once after clk_dac expected")
+        delays[pin] = float(late[0] - edge)
+    return {"clk_dac": edge - float(ref[0]), "clock_to_q": delays}
+
+
+def arrival_run(env, folder, register):
+    """The code register's clock-to-output at this corner, in the core: the mean over the dac
+    bits, both ways, with every bit's own delay."""
+    work = Path(folder) / "arrival"
+    deck, before = arrival_deck(env, register, ARRIVAL_WORD)
+    simulate(work, "arrival", deck)
+    data = waves.read_wrdata(work / "arrival.txt", ["ref", "clock"] + REGISTERED)
+    found = arrival_figures(data, before, env["vdd"])
+    word = [found["clock_to_q"][f"dac{bit}"] for bit in range(6)]
+    return {**found, "mean": float(np.mean(word)), "least": float(min(word)), "most": float(max(word))}
 
 
 # IMPULSE SENSITIVITY AND NOISE SOURCES
@@ -730,7 +919,9 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
     folder.mkdir(parents=True, exist_ok=True)
     log = []
     level = env["vdd"] / 2
+    register = read_register(env)
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        arrival_job = pool.submit(arrival_run, env, folder, register)
         tdc_job = pool.submit(tdc_measure, env, folder)
         table = pool.submit(bands, env, folder, rates).result()
         chosen = {rate: nearest_band(table, rate * 1e6) for rate in rates}
@@ -764,7 +955,8 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
             return frames.Params(
                 corner=env["corner"], source=f"model bench at {env['corner']}, on the netlists that signoff gives", ref_hz=rate * 1e6 / DIVIDE,
                 band_points={b: hz * ratio for b, hz in table.items()}, dac_gain=fits[rate][0], dac_curve=fits[rate][1],
-                dac_delay_s=result["clk_ref"] + frames.DAC_ARRIVAL_S, inject_delay_s=result["inject"], dac_tau_s=taus[rate],
+                dac_delay_s=frames.dac_arrival(result["path"]["clk_dac"], arrival_job.result()["mean"]),
+                inject_delay_s=result["inject"], dac_tau_s=taus[rate],
                 tdc_steps_s=measured_tdc["steps"], tdc_base_s=measured_tdc["base"], ofs_table_s=measured_tdc["ofs"],
                 inj_offset_s=0.0, tied_skew_s=tied_skew, kappa=kappa)
 
@@ -840,8 +1032,16 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
                        f"against {alone / 1e6:.2f} MHz alone, tied skew {tied}, injected frame errors "
                        + " ".join(f"{value * 1e12:.2f}" for value in result["injected"])
                        + f" ps, {at_lock * 1e12:.2f} ps at lock ({ideal * 1e12:.2f} ps from the free ring), REF to clk_ref"
-                       f" {result['clk_ref'] * 1e9:.3f} ns, to the injected edge {result['inject'] * 1e9:.3f} ns, analog"
+                       f" {result['clk_ref'] * 1e9:.3f} ns, to clk_dac {result['path']['clk_dac'] * 1e9:.3f} ns, to the injected edge {result['inject'] * 1e9:.3f} ns, analog"
                        f" power {result['power'] * 1e3:.3f} mW; the model locks in band {lock[rate][0]} at DAC {lock[rate][1]}")
+        arrival = arrival_job.result()
+        log.append(f"code register: clk_dac to the DAC word {arrival['mean'] * 1e12:.0f} ps (dac bits "
+                   f"{arrival['least'] * 1e12:.0f} to {arrival['most'] * 1e12:.0f} ps, band bits "
+                   + " ".join(f"{arrival['clock_to_q'][f'band{bit}'] * 1e12:.0f}" for bit in range(6))
+                   + f" ps), REF to clk_dac {arrival['clk_dac'] * 1e9:.3f} ns in its own run; DAC arrival "
+                   + ", ".join(f"{rate} MHz {paths[rate]['clk_dac'] * 1e9:.3f} + {arrival['mean'] * 1e9:.3f} = "
+                               f"{params[rate].dac_delay_s * 1e9:.3f} ns" for rate in rates)
+                   + ", REF to clk_dac from each rate's core run")
         log.append(f"TDC trims {' '.join(map(str, measured_tdc['trim']))}, thresholds at them (ps) "
                    + " ".join(f"{value:.2f}" for value in measured_tdc["levels"]))
         if on_fit is not None:
@@ -887,8 +1087,8 @@ def measure(env, folder, noise=False, workers=WORKERS, rates=RATES, on_fit=None)
       bands, scaled by the core's free-running ring at the measured band and code; dac_gain
       and dac_curve the ring alone at five codes of the chosen band; dac_tau_s the delay plus
       time constant of the ring's period after a DAC step from 32 to 40 in that band, at this
-      corner (period_settling); dac_delay_s REF to
-      clk_ref in the core run plus frames.DAC_ARRIVAL_S; inject_delay_s REF to the injected
+      corner (period_settling); dac_delay_s frames.dac_arrival of REF to clk_dac in the core
+      run and the code register's clock-to-output in the arrival run; inject_delay_s REF to the injected
       edge at ring_out; tdc_steps_s, tdc_base_s and ofs_table_s the TDC's trim walk,
       thresholds and offset bank alone; tied_skew_s the 625 MHz core's tied frame; kappa the echo fit
       of the 625 MHz core run's injected frames, whose REF edges step by +20 ps and back;
@@ -1044,7 +1244,8 @@ def main():
         measured.params[rate].to_json(folder / f"params_{rate}.json")
         found = model_figures(measured, rate)
         parts = found["parts"]
-        print(f"# {rate} MHz: loop gain {found['gain']:.3f}, share {found['share']:.3f}, LSB {found['lsb_ps']:.2f} ps, "
+        print(f"# {rate} MHz: loop gain {found['gain']:.3f}, share {found['share']:.3f} (unsettled at the first frame's "
+              f"end {measured.params[rate].unsettled():.3f}), LSB {found['lsb_ps']:.2f} ps, "
               f"{found['code_ps']:.2f} ps a code; jitter (ps) ring {parts['ring']:.2f}, DAC and bias "
               f"{parts['control']:.2f}, TDC {parts['tdc']:.2f}, buffer and injected edge {parts['edges']:.2f}")
         figures[f"bw_{rate}_mhz"] = found["bw_mhz"]

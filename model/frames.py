@@ -20,7 +20,8 @@ Every time is in seconds and every frequency in hertz. The API below is stable:
                                 the plant driven by a transistor run's recorded TDC codes
     fit_kappa(errors_s, ref_errors_s)
                                 the echo coefficient of injected frames at fixed codes
-    DAC_ARRIVAL_S               clk_ref at the logic's pin to the DAC word at dac6's inputs
+    dac_arrival(clk_dac_s, clock_to_q_s)
+                                REF to a new DAC word at dac6's inputs, from its two measured parts
     ideal_trim(params), ideal_ofs(params, trim)
                                 the codes that a correct calibration reaches
     lock_code(params, band)     the DAC code (not rounded) of zero injected frame error
@@ -39,21 +40,31 @@ ACC_MAX = 1023              # 6 integer and 4 fractional bits
 LEVELS = 4                  # the TDC saturates at +-4
 KI = 4                      # the filter's default gain, in sixteenths
 
-# The transistor loop runs give the logic's outputs d_cosim's delay, which cosim.py takes from
-# this constant, at ngspice's 1 ps minimum, so the model bench adds it to the REF to clk_ref delay
-# of its core run and the model and the loop runs share one arrival. The boundary cells of the
-# loop runs (a kit buffer on clk_ref, a bridge ramp and a kit inverter on every bit) are
-# transistors there and are not counted here, so their code reaches dac6 a few gate delays
-# later. The flow allows the synthesized logic's outputs up to 4 ns after clk_ref, which neither
-# the model nor the loop runs take.
-DAC_ARRIVAL_S = 1e-12
-
 ECHO_MIN_FRAMES = 6         # injected frames that fit_kappa needs, the first one a regressor only
 ECHO_MIN_STEP_S = 5e-12     # smallest REF departure that excites the echo enough to fit it
 
 
 class ModelError(Exception):
     pass
+
+
+def dac_arrival(clk_dac_s, clock_to_q_s):
+    """REF to a new DAC word at dac6's inputs (s), the model's dac_delay_s.
+
+    The band and dac words are registered at the DAC in kit flops clocked by clk_dac, a tap of
+    div_sel's REF buffer, so the word arrives at REF to clk_dac plus the flops' clock-to-output,
+    however early the logic drives it. Both parts must be measured at the corner, never assumed,
+    so a missing or non-positive part is an error.
+    """
+    parts = {"REF to clk_dac": clk_dac_s, "clock-to-output": clock_to_q_s}
+    for name, value in parts.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"DAC arrival: {name} is {value!r}, not a measured time")
+        if value <= 0:
+            raise ModelError(f"DAC arrival: {name} of {value * 1e12:.1f} ps is not positive")
+    if clock_to_q_s >= 2e-9:
+        raise ModelError(f"DAC arrival: a clock-to-output of {clock_to_q_s * 1e9:.2f} ns is no flop's")
+    return float(clk_dac_s) + float(clock_to_q_s)
 
 
 @dataclasses.dataclass
@@ -239,8 +250,8 @@ class Params:
 
         The code changes dac_delay_s after REF, that is dac_delay_s - inject_delay_s into the
         frame, and settles exponentially. The frame error is the integral of the period error
-        over the frame, so the first frame gets this share and the next ones all of it; what is
-        still unsettled at the end of the first frame is under 1 % at every corner measured.
+        over the frame, so the first frame gets this share and the next ones all of it. What is
+        still unsettled at the end of the first frame (unsettled()) is left out of the next one.
         """
         frame = self.frame_period()
         start = min(max(self.dac_delay_s - self.inject_delay_s, 0.0), frame)
@@ -248,6 +259,12 @@ class Params:
         tau = self.dac_tau_s
         settled = left - tau * (1 - math.exp(-left / tau)) if tau > 0 else left
         return settled / frame
+
+    def unsettled(self):
+        """Part of a new code's period change still to come at the end of its first frame."""
+        frame = self.frame_period()
+        left = frame - min(max(self.dac_delay_s - self.inject_delay_s, 0.0), frame)
+        return math.exp(-left / self.dac_tau_s) if self.dac_tau_s > 0 else 0.0
 
     # TDC
 

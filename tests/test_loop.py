@@ -634,12 +634,18 @@ def test_fit_ring_known_answer():
 
 
 def test_fit_divider_and_standin_copy(tmp_path):
-    delays = {"ref_inj": 0.4 * NS, "clk_rt_after_start": 1.0 * NS, "clk_ref_after_rt": 2.0 * NS}
+    delays = {"ref_inj": 0.4 * NS, "clk_rt_after_start": 1.0 * NS, "clk_ref_after_rt": 2.0 * NS,
+              "clk_ref": 4.9 * NS, "clk_dac": 6.9 * NS}
     values = loop.fit_divider(delays, 625e6)
     assert values["ds_sel"] == pytest.approx(loop.SEL_SHARE * 1.6 * NS)
+    assert values["ds_dac"] == pytest.approx(2.0 * NS)
     path = loop.standin_copy(tmp_path, "div_sel", values)
     line = [line for line in path.read_text().splitlines() if line.startswith(".param")][0]
-    assert "ds_rt=1e-09" in line and "ds_ref=2e-09" in line
+    assert "ds_rt=1e-09" in line and "ds_ref=2e-09" in line and "ds_dac=2e-09" in line
+    with pytest.raises(BenchError, match="clk_dac"):
+        loop.fit_divider({key: value for key, value in delays.items() if key != "clk_dac"}, 625e6)
+    with pytest.raises(BenchError, match="not positive"):
+        loop.fit_divider({**delays, "clk_dac": 4.0 * NS}, 625e6)
     with pytest.raises(BenchError, match="parameters"):
         loop.standin_copy(tmp_path, "div_sel", {"ds_rt": 1e-9})
     delays["clk_ref_after_rt"] = -1e-12
@@ -664,3 +670,36 @@ def test_fit_lag():
     assert loop.fit_lag(1.0 * NS, 1.3 * NS) == loop.LAG_FLOOR
     with pytest.raises(BenchError, match="63 %"):
         loop.fit_lag(0.0, 1.3 * NS)
+
+
+def subckt_ports(path, name):
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise AssertionError(f"no {name} in {path}")
+
+
+@pytest.mark.parametrize("block", ["div_sel", "ring_osc", "dac6"])
+def test_standin_ports_match_the_block(block):
+    # mdll_core connects by position, so a stand-in must list the block's ports in its order
+    assert subckt_ports(loop.STANDINS / f"{block}.spice", block) == subckt_ports(loop.ROOT / "spice" / f"{block}.spice", block)
+
+
+def test_register_step_known_answer():
+    time = np.linspace(0, 40 * NS, 4001)
+    levels = {"dac0": 1, "dac1": 0}
+    data = {"dac0": (time, np.where(time < 20 * NS, VDD, 0.0)), "dac1": (time, np.where(time < 20.2 * NS, 0.0, VDD))}
+    at = loop.register_step(data, ["dac0", "dac1"], levels, 10 * NS, VDD)
+    assert at == pytest.approx(20.1 * NS, abs=0.02 * NS)
+
+
+def test_register_step_without_a_load_fails():
+    time = np.linspace(0, 40 * NS, 4001)
+    levels = {"dac0": 1}
+    held = {"dac0": (time, np.full_like(time, VDD))}
+    with pytest.raises(MeasureError, match="0 times"):
+        loop.register_step(held, ["dac0"], levels, 10 * NS, VDD)
+    twice = {"dac0": (time, np.where((time < 20 * NS) | ((time > 25 * NS) & (time < 30 * NS)), VDD, 0.0))}
+    with pytest.raises(MeasureError, match="2 times"):
+        loop.register_step(twice, ["dac0"], {"dac0": 1}, 10 * NS, VDD)

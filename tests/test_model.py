@@ -622,7 +622,8 @@ def test_finder_plan(bench):
     assert inject_on == bench.FREE_UNTIL
 
 
-PATH = {"ref_inj": 1.0e-9, "start": 1.7e-9, "clk_ref": 6.5e-9, "clk_rt_after_start": 1.5e-9, "clk_ref_after_rt": 3.3e-9}
+PATH = {"ref_inj": 1.0e-9, "start": 1.7e-9, "clk_ref": 6.5e-9, "clk_dac": 8.6e-9, "clk_rt_after_start": 1.5e-9,
+        "clk_ref_after_rt": 3.3e-9}
 
 
 def paths_of(rates):
@@ -726,10 +727,10 @@ def test_ref_path_known_delays(bench):
     start = ref + 1.7e-9
     edges = {"ref_inj": ref + 1.0e-9, "start": start, "clk_rt": start + 1.5e-9,
              # clk_ref 6.5 ns after REF lies beyond half a frame, as at ss_hot
-             "clk_ref": ref + 6.5e-9}
+             "clk_ref": ref + 6.5e-9, "clk_dac": ref + 8.6e-9}
     path = bench.ref_path(ref[:2], edges, frame)
     assert path["ref_inj"] == pytest.approx(1.0e-9) and path["start"] == pytest.approx(1.7e-9)
-    assert path["clk_ref"] == pytest.approx(6.5e-9)
+    assert path["clk_ref"] == pytest.approx(6.5e-9) and path["clk_dac"] == pytest.approx(8.6e-9)
     assert path["clk_rt_after_start"] == pytest.approx(1.5e-9)
     assert path["clk_ref_after_rt"] == pytest.approx(3.3e-9)
     with pytest.raises(bench.BenchError, match="before clk_rt"):
@@ -738,6 +739,112 @@ def test_ref_path_known_delays(bench):
         bench.ref_path(ref[:2], {**edges, "clk_rt": ref[:1] + 1.7e-9 + 1.5e-9}, frame)
     with pytest.raises(bench.BenchError, match="no REF edge"):
         bench.ref_path(ref[:0], edges, frame)
+    with pytest.raises(KeyError):
+        bench.ref_path(ref[:2], {name: value for name, value in edges.items() if name != "clk_dac"}, frame)
+    with pytest.raises(bench.BenchError, match="no clk_dac edge"):
+        bench.ref_path(ref[:2], {**edges, "clk_dac": ref[:1] + 8.6e-9}, frame)
+    with pytest.raises(bench.BenchError, match="before clk_ref"):
+        bench.ref_path(ref[:2], {**edges, "clk_dac": ref + 6.0e-9}, frame)
+
+
+# CODE REGISTER AND THE DAC ARRIVAL
+
+def test_dac_arrival_adds_its_parts():
+    assert frames.dac_arrival(6.9e-9, 0.3e-9) == pytest.approx(7.2e-9)
+
+
+@pytest.mark.parametrize("parts", [(None, 0.3e-9), (6.9e-9, None), (float("nan"), 0.3e-9), (6.9e-9, 0.0),
+                                   (-1e-9, 0.3e-9), (6.9e-9, "0.3n"), (True, 0.3e-9), (6.9e-9, 2.5e-9)])
+def test_dac_arrival_needs_both_measured_parts(parts):
+    with pytest.raises(frames.ModelError, match="DAC arrival"):
+        frames.dac_arrival(*parts)
+
+
+CORE_TEXT = """.subckt mdll_core ref band0 band1 band2 band3 band4 band5 dac0 dac1 dac2 dac3 dac4 dac5 vdd vss
+xdiv ref clk_dac vdd vss div_sel
+xreg clk_dac band0 band1 band2 band3 band4 band5 dac0 dac1 dac2 dac3 dac4 dac5
++ bq0 bq1 bq2 bq3 bq4 bq5 dq0 dq1 dq2 dq3 dq4 dq5 vdd vss code_reg
+xdac dq0 dq1 dq2 dq3 dq4 dq5 vdd vss dac6
+.ends
+"""
+CELLS_TEXT = """.subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q
+X0 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def register_text(skip=None, clocks=("clk",)):
+    ports = ["clk"] + [f"b{bit}" for bit in range(6)] + [f"d{bit}" for bit in range(6)]
+    ports += [f"bo{bit}" for bit in range(6)] + [f"do{bit}" for bit in range(6)] + ["vdd", "vss"]
+    lines = [".subckt code_reg " + " ".join(ports)]
+    for index, (kind, out) in enumerate([("b", "bo")] * 6 + [("d", "do")] * 6):
+        bit = index % 6
+        if f"{kind}{bit}" == skip:
+            continue
+        clock = clocks[index % len(clocks)]
+        lines.append(f"xff_{kind}{bit} {clock} {kind}{bit} vss vss vdd vdd {out}{bit} sky130_fd_sc_hd__dfxtp_1 $ flop")
+    return "\n".join(lines + [".ends", ""])
+
+
+def test_code_register_known_answer(bench):
+    found = bench.code_register(CORE_TEXT, register_text(), CELLS_TEXT)
+    assert found["clock"] == "clk_dac"
+    assert found["flops"]["dac3"] == {"flop": "xreg.xff_d3", "out": "dq3"}
+    assert found["flops"]["band5"] == {"flop": "xreg.xff_b5", "out": "bq5"}
+    lines = bench.register_ic(found, {"dac3": 1, "band5": 0}, 1.8)
+    assert lines == [".ic v(x1.xreg.xff_b5.a_891_413#)=0", ".ic v(x1.xreg.xff_d3.a_891_413#)=1.8"]
+    with pytest.raises(bench.BenchError, match="not a pin"):
+        bench.register_ic(found, {"inj_en": 1}, 1.8)
+
+
+def test_code_register_missing_flop_or_second_clock_fails(bench):
+    with pytest.raises(bench.BenchError, match="dac4"):
+        bench.code_register(CORE_TEXT, register_text(skip="d4"), CELLS_TEXT)
+    with pytest.raises(bench.BenchError, match="2 clocks"):
+        bench.code_register(CORE_TEXT, register_text(clocks=("clk", "vdd")), CELLS_TEXT)
+    with pytest.raises(bench.BenchError, match="0 instances"):
+        bench.code_register(CORE_TEXT.replace("code_reg", "other_reg"), register_text(), CELLS_TEXT)
+    with pytest.raises(bench.BenchError, match="0 definitions"):
+        bench.code_register(CORE_TEXT, register_text().replace("code_reg", "other_reg"), CELLS_TEXT)
+
+
+def arrival_waves(clock_at=8.9e-9, delays=None, stuck=None, before=None):
+    time = np.linspace(0, 14e-9, 14001)
+    ramp = 20e-12
+
+    def step(at, rising):
+        rise = np.clip((time - at) / ramp + 0.5, 0, 1) * 1.8
+        return rise if rising else 1.8 - rise
+
+    before = before or {pin: (index % 2) for index, pin in enumerate(["band0", "band1", "band2", "band3", "band4",
+                                                                       "band5", "dac0", "dac1", "dac2", "dac3",
+                                                                       "dac4", "dac5"])}
+    delays = delays or {pin: 250e-12 + 10e-12 * index for index, pin in enumerate(before)}
+    data = {"ref": (time, step(2e-9, True)), "clock": (time, step(clock_at, True))}
+    for pin, bit in before.items():
+        data[pin] = (time, np.full_like(time, 1.8 * bit)) if pin == stuck else (time, step(clock_at + delays[pin], not bit))
+    return data, before, delays
+
+
+def test_arrival_figures_known_answer(bench):
+    data, before, delays = arrival_waves()
+    found = bench.arrival_figures(data, before, 1.8)
+    assert found["clk_dac"] == pytest.approx(6.9e-9, abs=2e-12)
+    for pin, delay in delays.items():
+        assert found["clock_to_q"][pin] == pytest.approx(delay, abs=2e-12)
+
+
+def test_arrival_figures_fail_without_a_load(bench):
+    data, before, _ = arrival_waves(stuck="dac2")
+    with pytest.raises(bench.BenchError, match="dac2"):
+        bench.arrival_figures(data, before, 1.8)
+    data, before, _ = arrival_waves()
+    flipped = {**before, "dac0": 1 - before["dac0"]}
+    with pytest.raises(bench.BenchError, match="did not start"):
+        bench.arrival_figures(data, flipped, 1.8)
+    data, before, _ = arrival_waves(clock_at=1.0e-9)
+    with pytest.raises(bench.BenchError, match="no clk_dac edge"):
+        bench.arrival_figures(data, before, 1.8)
 
 
 def settling_wave(tau, period=1.6e-9, change=-14e-12, step_at=40e-9, drift=2e-4, stop=90e-9, delay=0.0):

@@ -2,10 +2,11 @@
 * and timing rules as the transistor block: SEL set by the falling ring edge of the
 * eighth cycle and cleared a fixed time later, injection armed on a falling ring edge
 * while REF is low and held until the next REF edge, divider preset during the hold,
-* START and STOP passed from the mux-branch replicas, clk_rt timed from START. The injected
+* START and STOP passed from the mux-branch replicas, clk_rt timed from START, clk_ref from
+* clk_rt and clk_dac, which clocks the code register at the DAC, from clk_ref. The injected
 * edge, ref_inj, is REF through an analog delay line, not through the bridges.
-.param ds_hold=0.35n ds_rt=1.0n ds_ref=2.0n ds_sel=0.9n ds_tail=0.5n ds_open=0.4n
-.subckt div_sel ref ring_out ring_in ring_tap start_raw stop_raw inj_en cal_tie sel ref_inj start stop div_clk clk_rt clk_ref vdd vss
+.param ds_hold=0.35n ds_rt=1.0n ds_ref=2.0n ds_dac=2.0n ds_sel=0.9n ds_tail=0.5n ds_open=0.4n
+.subckt div_sel ref ring_out ring_in ring_tap start_raw stop_raw inj_en cal_tie sel ref_inj start stop div_clk clk_rt clk_ref clk_dac vdd vss
 .model sadc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
 .model sdac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
 .model sinv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
@@ -16,6 +17,7 @@
 .model sup d_pullup
 .model srt d_buffer(rise_delay={ds_rt} fall_delay={ds_rt})
 .model sref d_buffer(rise_delay={ds_ref} fall_delay={ds_ref})
+.model sdacclk d_buffer(rise_delay={ds_dac} fall_delay={ds_dac})
 .model ssel d_buffer(rise_delay={ds_sel} fall_delay={ds_sel})
 .model stail d_buffer(rise_delay={ds_tail} fall_delay={ds_tail})
 .model spass d_buffer(rise_delay=1e-12 fall_delay=1e-12)
@@ -36,6 +38,7 @@ Rref_end refd vss 1k
 Bref_inj ref_inj vss V = 0.5*{vdd}*(1 + tanh(4/{vdd}*(2*v(refd) - 0.5*{vdd})))
 Art dstart drt srt
 Aref drt dcr sref
+Adacclk dcr dcd sdacclk
 
 * ARMING
 Aoutn dout doutn sinv
@@ -68,7 +71,7 @@ Awin pulse pulse_late sopen
 Aopen [pulse_late dcal] dopen sor
 Astrt dsr dstart spass
 
-Aout [dsel dopen c2 drt dcr] [sel open div_clk clk_rt clk_ref] sdac
+Aout [dsel dopen c2 drt dcr dcd] [sel open div_clk clk_rt clk_ref clk_dac] sdac
 Bstart start vss V = v(start_raw)
 Bstop stop vss V = v(stop_raw)*v(open)/{vdd}
 .ends

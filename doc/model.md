@@ -27,13 +27,22 @@ The plant's TDC input is d = t_stop - t_start at the TDC's pins. With injection 
 
     d = 8 T - T_ref + inj_offset
 
-where T is the ring's mean period over the frame. A new DAC code reaches dac6 at clk_ref plus
-`DAC_ARRIVAL_S`, which model/frames.py defines once for the model and the loop runs: 1 ps, the
-logic's clock-to-output as the loop runs' d_cosim gives it. clk_ref comes 4.9 ns after REF at tt
-and 6.9 ns at ss_hot, so the code arrives 3.9 to 5.5 ns into the frame and settles through the
-mirrors, and a new code carries only a share a of its effect into its first frame and all of it
-from the next frame on. The flow allows the logic's outputs up to 4 ns after clk_ref, which
-neither the model nor the loop runs include. With injection off, the REF edge's place against
+where T is the ring's mean period over the frame. The logic's band and dac words are registered
+at the DAC in twelve kit flops (code_reg), clocked by clk_dac, which div_sel takes from clk_ref
+about 2 ns later. A new DAC code therefore reaches dac6's inputs at
+
+    dac_delay_s = (REF to clk_dac) + (the flops' clock-to-output)
+
+however early the logic drives it, and `dac_arrival()` in model/frames.py is the one place that
+forms it. Both parts are measured at the corner by the model bench and never assumed: REF to
+clk_dac in each rate's core run, over its first two injected frames, and the clock-to-output in
+its own arrival run, as the mean of the six dac bits rising and falling. A missing or
+non-positive part fails the fit. The loop bench takes dac_delay_s from the same fit, and its loop
+runs have the flops as transistors, so the model and the transistor loop share one arrival. The
+code then settles through the mirrors, and a new code carries only a share a of its effect into
+its first frame and all of it from the next frame on. What is still unsettled at the end of the
+first frame (`unsettled()`, printed by the bench) is not carried into the second.
+With injection off, the REF edge's place against
 the ring's gated edge walks by 8 T - T_ref a frame, modulo T, which the code-density calibration
 relies on. With cal_tie high, d is the tied skew. Each threshold follows its cell's trim code and
 the offset code, and the TDC saturates at +-4.
@@ -56,7 +65,7 @@ about 0.25.
 | band_points | ring frequency at DAC 32 of the measured bands, interpolated geometrically between them | ring alone, scaled to the core's free-running ring |
 | dac_gain, dac_curve | relative frequency change a code, and its curvature | ring alone at codes 0, 16, 32, 48 and 63 of the chosen band |
 | dac_tau_s | delay plus time constant of the period after a DAC step (doc/notes/model-dac-settling.md) | ring alone, step from 32 to 40 at this corner and rate |
-| dac_delay_s | REF to the new code at the DAC | core run, REF to clk_ref, plus DAC_ARRIVAL_S |
+| dac_delay_s | REF to the new code at dac6's inputs | core run's REF to clk_dac, plus the arrival run's clock-to-output of the code register |
 | inject_delay_s | REF to the injected edge at out | core run |
 | tdc_steps_s | step of each cell at each of its 16 trim codes | TDC alone, trim walk |
 | tdc_base_s, ofs_table_s | q0's threshold at offset code 16, and the shift of every threshold at each offset code | TDC alone, q_cal at nine offset codes |
@@ -146,6 +155,7 @@ thread each, with fixed seeds. Every deck reads $SIGNOFF_HEADER and $SIGNOFF_NET
 
 | Job | What it measures |
 |---|---|
+| arrival | the core with the code register holding band 32 and DAC 21, its inputs flipped to the complement at one REF edge; REF to clk_dac and each flop's clock-to-output at a 20 ps step |
 | coarse, fine | ring alone at DAC 32 in bands 0, 16, 32, 48 and 63, then two bands either side of each target's guess |
 | dac625, dac500 | the chosen band at four more codes, and the settling of a step from 32 to 40 at 100 steps a cycle |
 | tdc | trim walk of every cell, thresholds at the chosen trims, q_cal at nine offset codes |

@@ -23,7 +23,10 @@ RUNT_RING = 0.25                      # of a ring period, narrowest whole pulse 
 RUNT_DIVIDED = 0.5e-9                 # narrowest whole pulse on div_clk, well above a kit flop's minimum
 SEL_LONGEST = 10e-9                   # a sel pulse with REF stopped must end within this
 RUNNING = 20e-9                       # the ring must show three rises within this at the end of a REF loss
-RUN_LOCK = 60e-9                      # the calibration frame's reading is the last
+RUN_LOCK = 70e-9                      # the calibration frame's reading, then its clk_dac loads the flipped DAC word
+DAC_FLIP = 1.2e-9                     # the DAC word's D inputs flip this long before the calibration frame's REF
+FLOP_CLOCK_PINS = 21.5e-15            # twelve kit flop clocks at 1.79 fF (Liberty, typical)
+FLOP_STATE = ("a_891_413#", "a_466_413#")  # the kit flop's slave node, as Q, and its master node, inverted
 STUCK = 26e-9                         # REF stuck high, then stopped low to the end of the arming run
 STOPPED = 36e-9
 DIVIDED_PERIODS = 10
@@ -102,13 +105,31 @@ def code_bits(vdd, prefix, codes, switch=None):
     return lines
 
 
-def copy(name, ref, inj_en, cal_tie, split_supply=False, bits=""):
-    """One ring with its DAC and bias, div_sel and outbuf, REF from a pad buffer, TDC inputs as kit inverters."""
+def register_ic(name, codes, vdd):
+    """.ic lines that start copy name's code register holding codes (band, dac), as if loaded by an
+    earlier clk_dac edge. Both latches of a kit flop are set, because one of them is bistable at the
+    operating point and can settle at either level or between them."""
+    lines = []
+    for kind, code in zip(("band", "dac"), codes):
+        for k in range(6):
+            bit = (code >> k) & 1
+            prefix = f"xcode{name}.x{kind}{k}".lower()
+            lines.append(f".ic v({prefix}.{FLOP_STATE[0]})={vdd * bit:g} v({prefix}.{FLOP_STATE[1]})={vdd * (1 - bit):g}")
+    return lines
+
+
+def copy(name, ref, inj_en, cal_tie, split_supply=False, bits="", register=None, vdd=None):
+    """One ring with its DAC and bias, div_sel and outbuf, REF from a pad buffer, TDC inputs as kit inverters.
+
+    With register = (band, dac), the code register stands between the bits and the ring and DAC, starting
+    at those codes at supply vdd. Without it, the bits drive the ring and DAC directly and clk_dac carries the flops'
+    clock pins as a capacitor."""
     s = name
     vd = f"vdd_d{s}" if split_supply else "vdd"
     vo = f"vdd_o{s}" if split_supply else "vdd"
-    band = " ".join(f"band{k}{bits}" for k in range(6))
-    dac = " ".join(f"dac{k}{bits}" for k in range(6))
+    held = "_q" if register else ""
+    band = " ".join(f"band{held}{k}{s if register else bits}" for k in range(6))
+    dac = " ".join(f"dac{held}{k}{s if register else bits}" for k in range(6))
     lines = [
         "",
         f"* COPY {s}",
@@ -127,7 +148,7 @@ def copy(name, ref, inj_en, cal_tie, split_supply=False, bits=""):
         f"Vsri{s} ring_in{s} ri{s} 0",
         f"Vsob{s} ring_out{s} obi{s} 0",
         f"Xdiv{s} ref{s} ro{s} ri{s} ring_tap{s} start_raw{s} stop_raw{s} inj_en{s} cal_tie{s} sel{s} ref_inj{s} "
-        f"start{s} stop{s} div_clk{s} clk_rt{s} clk_ref{s} {vd} 0 div_sel",
+        f"start{s} stop{s} div_clk{s} clk_rt{s} clk_ref{s} clk_dac{s} {vd} 0 div_sel",
         f"Xob{s} obi{s} clk{s} {vo} 0 outbuf",
         f"Xload{s} clk{s} 0 {spice_run.KIT_CAP} w=5 l=5",
         f"Xtdca{s} start{s} 0 0 vdd vdd tdca{s} sky130_fd_sc_hd__inv_2",
@@ -143,8 +164,15 @@ def copy(name, ref, inj_en, cal_tie, split_supply=False, bits=""):
         f"Cw_start{s} start{s} 0 6f",
         f"Cw_stop{s} stop{s} 0 6f",
         f"Cw_clk_rt{s} clk_rt{s} 0 6f",
+        f"Cw_clk_dac{s} clk_dac{s} 0 10f",
         f".ic v(ring_out{s})=0",
     ]
+    if register:
+        words = ([f"clk_dac{s}"] + [f"band{k}{bits}" for k in range(6)] + [f"dac{k}{bits}" for k in range(6)]
+                 + band.split() + dac.split())
+        lines += [f"Xcode{s} " + " ".join(words) + " vdd 0 code_reg", *register_ic(s, register, vdd)]
+    else:
+        lines.append(f"Cflops{s} clk_dac{s} 0 {FLOP_CLOCK_PINS:.3g}")
     if split_supply:
         lines += [f"Vdd_d{s} vdd_d{s} 0 {{vdd}}", f"Vdd_o{s} vdd_o{s} 0 {{vdd}}"]
     return lines
@@ -268,8 +296,9 @@ def divider_deck(env, hertz):
         f"VcalK calsK 0 {vdd}",
         "XcalK calsK 0 0 vdd vdd cal_tieK sky130_fd_sc_hd__inv_1",
         "XdivK 0 ring_outK ring_inK ring_tapK 0 0 inj_enK cal_tieK selK ref_injK startK stopK div_clkK clk_rtK "
-        "clk_refK vdd 0 div_sel",
+        "clk_refK clk_dacK vdd 0 div_sel",
         "Cw_selK selK 0 14f",
+        f"Cw_clk_dacK clk_dacK 0 {10e-15 + FLOP_CLOCK_PINS:.3g}",
         "XlogicK div_clkK 0 0 vdd vdd lgcK sky130_fd_sc_hd__inv_1",
     ]
     lines += control(STEP, (DIVIDED_PERIODS + 3) * N * 2 * half, "divider", ["v(ring_outk)", "v(div_clkk)"])
@@ -288,7 +317,8 @@ def divider_results(env, wave):
 
 def lock_plan():
     """One ring: 625 MHz lock, then a cal_tie frame with injection off. REF stays high after the calibration frame,
-    since the run ends in it."""
+    since the run ends in it. The DAC word's D inputs flip after the last locked frame's clk_dac, so that only the
+    calibration frame's clk_dac moves the flops, once every figure before it has been taken."""
     t6 = FRAME[625]
     calibrated = 5e-9 + 4 * t6
     return dict(
@@ -298,6 +328,7 @@ def lock_plan():
         cal=(calibrated - 4.2e-9, calibrated + 5.3e-9),
         locked={625: [5e-9 + k * t6 for k in (1, 2, 3)]},
         calibrated=calibrated,
+        flip=calibrated - DAC_FLIP,
     )
 
 
@@ -314,18 +345,21 @@ def free_window(plan, injected, rate):
 
 
 LOCK_SIGNALS = ["refA", "ring_outA", "ring_inA", "ring_tapA", "ref_injA", "selA", "div_clkA", "startA", "stopA",
-                "start_rawA", "stop_rawA", "clk_rtA", "clk_refA", "clkA", "xringA.selb", "xringA.refs"]
+                "start_rawA", "stop_rawA", "clk_rtA", "clk_refA", "clkA", "xringA.selb", "xringA.refs", "clk_dacA"]
+DAC_OUTPUTS = [f"dac_q{k}A" for k in range(6)]
 
 
 def lock_deck(env, codes):
     vdd = env["vdd"]
     plan = lock_plan()
     lines = deck_head(env, "div_sel bench: lock at 625 MHz and the cal_tie reading")
-    lines += code_bits(vdd, "", codes[625])
+    band, dac = codes[625]
+    lines += code_bits(vdd, "", (band, dac), switch=(plan["flip"], (band, 63 - dac)))
     lines += copy("A", ref_wave(vdd, plan["rises"], plan["falls"], RUN_LOCK + 1e-9), logic_wave(vdd, plan["inj"]),
-                  logic_wave(vdd, [plan["cal"]]), split_supply=True)
-    vectors = [f"v({n})" for n in LOCK_SIGNALS] + ["i(vdd_da)", "i(vdd_oa)", "i(vsroa)", "i(vsria)", "i(vsoba)"]
-    names = LOCK_SIGNALS + ["idiv", "iob", "iro", "iri", "iobin"]
+                  logic_wave(vdd, [plan["cal"]]), split_supply=True, register=(band, dac), vdd=vdd)
+    vectors = ([f"v({n})" for n in LOCK_SIGNALS + DAC_OUTPUTS]
+               + ["i(vdd_da)", "i(vdd_oa)", "i(vsroa)", "i(vsria)", "i(vsoba)"])
+    names = LOCK_SIGNALS + DAC_OUTPUTS + ["idiv", "iob", "iro", "iri", "iobin"]
     return "\n".join(lines + control(STEP_LOCK, RUN_LOCK, "lock", vectors)) + "\n", names
 
 
@@ -474,6 +508,28 @@ def edge_sets(wave, s, half):
     )
 
 
+def dac_word_arrival(wave, t_ref, flip, half):
+    """REF at t_ref to the clk_dac edge that follows it and to each DAC flop's output (s), for a word whose D
+    inputs flipped at flip. Every output must move once, and only on that clk_dac edge."""
+    t_rt = after(edges(wave, "clk_rtA", "rise", half), t_ref, "clk_rtA")
+    t_cr = after(edges(wave, "clk_refA", "rise", half), t_rt, "clk_refA")
+    clocks = edges(wave, "clk_dacA", "rise", half)
+    t_dac = after(clocks, t_cr, "clk_dacA")
+    if np.any((clocks > flip) & (clocks < t_dac)) or t_dac < flip:
+        raise BenchError(f"clk_dacA rises between the DAC word's flip at {flip * 1e9:.3f} ns and REF's clk_dac")
+    outputs = []
+    for name in DAC_OUTPUTS:
+        t, v = wave[name]
+        moves = np.sort(np.concatenate([measure.crossings(t, v, half, "rise"), measure.crossings(t, v, half, "fall")]))
+        moves = moves[moves > flip]
+        if len(moves) != 1:
+            raise BenchError(f"{name}: {len(moves)} edges after the DAC word flips at {flip * 1e9:.3f} ns, one expected")
+        if moves[0] < t_dac:
+            raise BenchError(f"{name} moves at {moves[0] * 1e9:.3f} ns, before its clock at {t_dac * 1e9:.3f} ns")
+        outputs.append(moves[0] - t_ref)
+    return dict(clock=t_dac - t_ref, outputs=outputs, arrival=max(outputs))
+
+
 def lock_results(env, wave):
     vdd = env["vdd"]
     half = vdd / 2
@@ -488,9 +544,15 @@ def lock_results(env, wave):
     t_ref = refs[np.argmin(abs(refs - plan["locked"][625][0]))]
     t_rt = after(edges(wave, "clk_rtA", "rise", half), t_ref, "clk_rtA")
     t_cr = after(edges(wave, "clk_refA", "rise", half), t_rt, "clk_refA")
+    t_dac = after(edges(wave, "clk_dacA", "rise", half), t_cr, "clk_dacA")
     out["clk_rt_delay_ns"] = (t_rt - t_ref) * 1e9
     out["clk_ref_after_rt_ns"] = (t_cr - t_rt) * 1e9
+    out["dac_clock_after_ref_ns"] = (t_dac - t_cr) * 1e9
     out["clk_rt_after_start_ns"] = (t_rt - after(starts, t_ref, "startA")) * 1e9
+
+    # DAC word at the flops' outputs, loaded by the calibration frame's clk_dac
+    t_word = refs[np.argmin(abs(refs - plan["calibrated"]))]
+    out["dac_arrival"] = dac_word_arrival(wave, t_word, plan["flip"], half)
 
     # Select window and offsets in lock
     frames = {}
@@ -692,6 +754,9 @@ def main():
                   f"{ps(r['lead_ref_inj'])}, ring_tap rise to sel fall {ps(r['tap_to_sel'])}, sel fall and selb rise "
                   f"to ring_in's next edge {ps(r['margin_sel'])} and {ps(r['margin_selb'])}")
     print(f"calibration tie: D {figures['cal_offset_ps']:.1f} ps; clk_rt after start {figures['clk_rt_after_start_ns']:.3f} ns")
+    word = figures["dac_arrival"]
+    print(f"DAC word at the calibration frame's REF (ns): clk_dac {word['clock'] * 1e9:.3f}, flop outputs dac0 to dac5 "
+          + " ".join(f"{x * 1e9:.3f}" for x in word["outputs"]))
     low, high, ring = figures["duty_detail"]
     print(f"duty at 625 MHz over the locked frames (%): clk cycles {low:.2f} to {high:.2f}; ring_out mean {ring:.2f}")
     print(f"power at 625 MHz in lock (mW): div_sel {figures['power_div_mw']:.3f}, outbuf {figures['power_outbuf_mw']:.3f}")
@@ -712,8 +777,9 @@ def main():
     sel_ps, sel_stages = least_margin(band_ends, "margin_sel")
     selb_ps, selb_stages = least_margin(band_ends, "margin_selb")
     print(f"stage delay at band 0 and 63, DAC 32: {ps(band_ends[0]['stage'])} and {ps(band_ends[63]['stage'])} ps")
-    for key in ("clk_rt_delay_ns", "clk_ref_after_rt_ns", "sel_width_ps", "sel_stuck"):
+    for key in ("clk_rt_delay_ns", "clk_ref_after_rt_ns", "dac_clock_after_ref_ns", "sel_width_ps", "sel_stuck"):
         print(f"{key} = {figures[key]:.4g}")
+    print(f"dac_arrival_ns = {word['arrival'] * 1e9:.4g}")
     print(f"sel_margin_ps = {sel_ps * 1e12:.4g}")
     print(f"sel_margin_stages = {sel_stages:.4g}")
     print(f"selb_margin_ps = {selb_ps * 1e12:.4g}")

@@ -210,3 +210,67 @@ def test_search_deck_searches_625_mhz_only():
     text = search_text()
     assert text.count("echo RESULT") == 1
     assert "echo RESULT 625 band $best" in text
+
+
+# CODE REGISTER
+
+def test_register_ic_sets_both_latches_of_every_flop():
+    lines = divsel.register_ic("A", (0b100001, 0b011010), 1.8)
+    assert len(lines) == 12
+    assert lines[0] == ".ic v(xcodea.xband0.a_891_413#)=1.8 v(xcodea.xband0.a_466_413#)=0"
+    assert lines[1] == ".ic v(xcodea.xband1.a_891_413#)=0 v(xcodea.xband1.a_466_413#)=1.8"
+    assert lines[5] == ".ic v(xcodea.xband5.a_891_413#)=1.8 v(xcodea.xband5.a_466_413#)=0"
+    assert lines[7] == ".ic v(xcodea.xdac1.a_891_413#)=1.8 v(xcodea.xdac1.a_466_413#)=0"
+    assert lines[11] == ".ic v(xcodea.xdac5.a_891_413#)=0 v(xcodea.xdac5.a_466_413#)=1.8"
+
+
+def test_only_the_lock_copy_holds_the_register():
+    registered = "\n".join(divsel.copy("A", "0", "0", "0", register=(46, 27), vdd=1.8))
+    plain = "\n".join(divsel.copy("S", "0", "0", "0"))
+    assert "XcodeA clk_dacA band0 " in registered and " vdd 0 code_reg" in registered
+    assert "XdacA dac_q0A dac_q1A" in registered and "iringA band_q0A band_q1A" in registered
+    assert "code_reg" not in plain and "CflopsS clk_dacS 0 " in plain
+    assert "XdacS dac0 dac1" in plain
+
+
+def word_wave(flip_at=50e-9, clock_at=57.2e-9, moves=None, extra_clock=None):
+    """Synthetic lock waves around one REF rise at 50 ns: clk_rt, clk_ref and clk_dac, and six DAC outputs."""
+    t = np.linspace(0, 70e-9, 70001)
+
+    def step(at, rising=True):
+        v = np.where(t < at, 0.0, 1.8)
+        return v if rising else 1.8 - v
+
+    def pulse(begin):
+        return np.where((t >= begin) & (t < begin + 5e-9), 1.8, 0.0)
+
+    clocks = pulse(clock_at)
+    if extra_clock is not None:
+        clocks = np.maximum(clocks, pulse(extra_clock))
+    wave = {"clk_rtA": (t, pulse(52.8e-9)), "clk_refA": (t, pulse(54.9e-9)), "clk_dacA": (t, clocks)}
+    for k, name in enumerate(divsel.DAC_OUTPUTS):
+        at = (moves or {}).get(k, clock_at + 0.2e-9 + k * 10e-12)
+        wave[name] = (t, step(at, rising=k % 2 == 0))
+    return wave
+
+
+def test_dac_word_arrival_is_the_latest_output():
+    word = divsel.dac_word_arrival(word_wave(), 50e-9, 48.8e-9, 0.9)
+    assert word["clock"] == pytest.approx(7.2e-9, abs=2e-12)
+    assert word["outputs"][0] == pytest.approx(7.4e-9, abs=2e-12)
+    assert word["arrival"] == pytest.approx(7.45e-9, abs=2e-12)
+
+
+def test_dac_word_arrival_fails_on_an_output_before_its_clock():
+    with pytest.raises(BenchError):
+        divsel.dac_word_arrival(word_wave(moves={3: 55e-9}), 50e-9, 48.8e-9, 0.9)
+
+
+def test_dac_word_arrival_fails_on_an_output_that_never_moves():
+    with pytest.raises(BenchError):
+        divsel.dac_word_arrival(word_wave(moves={2: 80e-9}), 50e-9, 48.8e-9, 0.9)
+
+
+def test_dac_word_arrival_fails_on_a_clock_between_flip_and_ref():
+    with pytest.raises(BenchError):
+        divsel.dac_word_arrival(word_wave(extra_clock=49.2e-9), 50e-9, 48.8e-9, 0.9)

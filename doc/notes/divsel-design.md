@@ -32,6 +32,7 @@ a timeout from the window's start ends sel (3.6 ns at tt).
 | start, stop | out | TDC inputs, rising edges |
 | div_clk | out | ring_out divided by eight |
 | clk_rt, clk_ref | out | retiming clock, timed from start, and the logic's clock after it |
+| clk_dac | out | clock of the code register at the DAC, continued from clk_ref |
 
 ## Results
 
@@ -54,3 +55,5 @@ divsel bench, schematic, commit fec14fa (build/sim/circuits/d5_CORNER), 625 MHz 
 sel now drives only the mux's 4/2 um selb inverter, about 10 fF with its wire, where it drove 24 um of enable gates. The bench's divider deck loads sel with 14 fF accordingly. The runs took 407, 376 and 448 s of user CPU for the whole `signoff sim` command at tt, ss_hot and ff_cold on a shared machine.
 
 Since commit 2f515f0, clk_rt comes from nine inverters of the TDC line's size, 1.57 ns after start at tt, 2.04 ns at ss_hot and 1.26 ns at ff_cold (loop bench tied runs, extracted TDC), and div_sel takes 0.59 mW at tt (doc/notes/divsel-retime-extracted-tdc.md). The clk_rt figures above are from before that change.
+
+Since commit 51f23ff, div_sel also gives clk_dac, which clocks the band and DAC words into the code register at the DAC, 2.375 ns after clk_ref at tt, 3.079 ns at ss_hot and 1.916 ns at ff_cold (divsel bench, schematic, doc/notes/divsel-dac-clock.md). With it div_sel takes 0.718 mW at tt.

@@ -95,10 +95,10 @@ XDT3N dt3 dt2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XDT3L vss dt3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, inverted while dt3 falls
 XDT4P dt4 dt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ half the TDC line inverter, drives the load below
 XDT4N dt4 dt3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the TDC line inverter
-XDT4L vdd dt4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.76 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, sized with the others for 1.88 ns at ff_cold
+XDT4L vdd dt4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.76 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, sized with the others for about 1.9 ns at ff_cold
 XDT5P dt5 dt4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ half the TDC line inverter
 XDT5N dt5 dt4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the TDC line inverter, drives the load below
-XDT5L vss dt5 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, sized with the others for 1.88 ns at ff_cold
+XDT5L vss dt5 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, sized with the others for about 1.9 ns at ff_cold
 XDTOP clk_dac dt5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives twelve kit flop clocks and the route, about 32 fF
 XDTON clk_dac dt5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives twelve kit flop clocks and the route, about 32 fF
 

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["ring_osc", "dac6", "bias", "vernier_tdc", "div_sel", "outbuf"]
+CELL_BLOCKS = ["code_reg"]         # built of the kit's standard cells, whose drawn size the LEF gives
+CELL_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 # A device's own footprint: diffusion with its contacts, a MIM plate with its
 # enclosure, a poly resistor with its heads. Wells, taps and wires are left out.
@@ -52,6 +55,38 @@ def block_area(path):
     return total, count
 
 
+def cell_sizes(lef_path=CELL_LEF):
+    """Drawn area (um2) of every macro of a LEF file."""
+    sizes = {}
+    macro = None
+    for line in Path(lef_path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "MACRO":
+            macro = words[1]
+        elif macro and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+            sizes[macro] = float(words[1]) * float(words[3].rstrip(";"))
+    if not sizes:
+        raise ValueError(f"{lef_path}: no macro sizes")
+    return sizes
+
+
+def cell_block_area(path, sizes):
+    """Drawn area (um2) of a block of standard-cell instances, and its cell count."""
+    total, count = 0.0, 0
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$", 1)[0].split()
+        if not words or words[0][0] not in "xX":
+            continue
+        cell = words[-1]
+        if cell not in sizes:
+            raise ValueError(f"{path}: {cell} is not a cell of the kit's library")
+        total += sizes[cell]
+        count += 1
+    if count == 0:
+        raise ValueError(f"{path}: no standard cell")
+    return total, count
+
+
 def main():
     parser = argparse.ArgumentParser(description="Device area of each block, and a layout estimate from the drawn TDC.")
     parser.add_argument("--tdc-area", type=float, required=True, help="the drawn TDC's area (um2), signoff's vernier_tdc.area_um2")
@@ -70,9 +105,14 @@ def main():
         else:
             print(f"| {block} | {count} | {area:.0f} | {area * ratio:.0f} | estimate: device area times {ratio:.1f}, "
                   "the drawn TDC's ratio |")
+    sizes = cell_sizes()
+    cells = {block: cell_block_area(ROOT / "spice" / f"{block}.spice", sizes) for block in CELL_BLOCKS}
+    for block, (area, count) in cells.items():
+        print(f"| {block} | {count} kit cells | | {area:.0f} | the kit cells' drawn size, unplaced |")
     analog = sum(area for area, _ in areas.values())
-    estimate = args.tdc_area + ratio * (analog - areas["vernier_tdc"][0])
-    print(f"| analog blocks | {sum(count for _, count in areas.values())} | {analog:.0f} | {estimate:.0f} | "
+    estimate = args.tdc_area + ratio * (analog - areas["vernier_tdc"][0]) + sum(area for area, _ in cells.values())
+    print(f"| analog blocks | {sum(count for _, count in areas.values())} devices and "
+          f"{sum(count for _, count in cells.values())} kit cells | {analog:.0f} | {estimate:.0f} | "
           "drawn TDC and estimates |")
 
 

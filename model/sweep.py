@@ -17,7 +17,7 @@ bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
 POINTS = ((1.71, -40.0), (1.71, 125.0), (1.8, 25.0), (1.89, -40.0), (1.89, 125.0))
-CELLS = ("ring_osc", "dac6", "bias", "vernier_tdc", "div_sel", "outbuf")
+CELLS = ("ring_osc", "dac6", "bias", "vernier_tdc", "div_sel", "outbuf", "code_reg")
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 HEADER = """* tt, {vdd} V, {temp} C
 .param MC_MM_SWITCH=0

@@ -33,3 +33,19 @@ def test_block_without_devices_fails(tmp_path):
     path.write_text(".subckt empty a\n.ends\n")
     with pytest.raises(ValueError):
         area.block_area(path)
+
+
+def test_cell_block_area(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text("MACRO kit_dff\n  CLASS CORE ;\n  SIZE 7.360 BY 2.720 ;\nEND kit_dff\n")
+    block = tmp_path / "reg.spice"
+    block.write_text(".subckt reg d q clk vdd vss\nX0 clk d vss vss vdd vdd q kit_dff\nX1 clk d vss vss vdd vdd q kit_dff\n.ends\n")
+    area_um2, count = area.cell_block_area(block, area.cell_sizes(lef))
+    assert count == 2 and area_um2 == pytest.approx(2 * 7.36 * 2.72)
+
+
+def test_unknown_cell_fails(tmp_path):
+    block = tmp_path / "reg.spice"
+    block.write_text("X0 a b other_cell\n")
+    with pytest.raises(ValueError):
+        area.cell_block_area(block, {"kit_dff": 20.0})

@@ -20,8 +20,7 @@ FLOW_SCRIPT = REPO / "flow" / "run.sh"
 SDC = REPO / "flow" / "mdll_ctrl.sdc"
 WORK = REPO / "build" / "flow"
 FLOW_CORES = 2                    # the flow's NUM_CORES, held from the pool while it runs
-ACTIVITY_CASE = "preset_entry"
-DEFAULT_ACTIVITY = 0.1            # transitions a clk_ref cycle on inputs without a VCD
+ACTIVITY_CASE = "lock_and_track"
 CORNERS = ("slow", "fast")
 
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
@@ -106,11 +105,12 @@ def read_if_there(path):
 
 # VCD ACTIVITY
 
-def vcd_activity(text, scope):
+def vcd_activity(text, scope, after=None):
     """{signal bit: (transitions a second, duty)} for every bit under scope (dotted path).
 
     Names are dotted below the scope, with [i] for a bit of a vector, as the flat netlist
-    names its registers.
+    names its registers. With after (a bit's name below the scope) only the time from that
+    bit's first rise to the end counts.
     """
     lines = iter(text.splitlines())
     stack, ids, timescale = [], {}, None
@@ -148,9 +148,10 @@ def vcd_activity(text, scope):
         raise BenchError(f"VCD: no timescale or no signals under {scope}")
 
     state, toggles, high, since = {}, {}, {}, {}
-    now = 0
+    now, start = 0, None if after else 0
 
     def change(code, bit_values):
+        nonlocal start
         for bits in ids[code]:
             values = bit_values.rjust(len(bits), bit_values[0] if bit_values[0] in "xz" else "0")
             for bit, value in zip(bits, reversed(values[-len(bits):])):
@@ -160,6 +161,13 @@ def vcd_activity(text, scope):
                 if old in ("0", "1") and value in ("0", "1") and value != old:
                     toggles[bit] = toggles.get(bit, 0) + 1
                 state[bit], since[bit] = value, now
+                if start is None and bit == after and value == "1":
+                    # the window opens here: what came before is forgotten
+                    start = now
+                    toggles.clear()
+                    high.clear()
+                    for name in since:
+                        since[name] = now
 
     for line in lines:
         line = line.strip()
@@ -173,13 +181,57 @@ def vcd_activity(text, scope):
                 change(code, value.lower())
         elif line[1:] in ids:
             change(line[1:], line[0].lower())
-    if now == 0:
+    if start is None:
+        raise BenchError(f"VCD: {after} never rises")
+    if now == start:
         raise BenchError("VCD: no time passes")
     for bit, value in state.items():
         if value == "1":
             high[bit] = high.get(bit, 0) + now - since[bit]
-    seconds = now * timescale
-    return {bit: (toggles.get(bit, 0) / seconds, high.get(bit, 0) / now) for bit in state}
+    seconds = (now - start) * timescale
+    return {bit: (toggles.get(bit, 0) / seconds, high.get(bit, 0) / (now - start)) for bit in state}
+
+
+# FLOPS CLOCKED IN LOCK
+
+def parse_registers(text):
+    """{register: clock source} from the 'register NAME SOURCE' lines of the clock trace; the source is
+    a clock port or a clock gate's instance."""
+    if text is None:
+        raise BenchError("no clock trace")
+    registers = {}
+    for line in text.splitlines():
+        if not line.startswith("register "):
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise BenchError(f"clock trace: unreadable line {line!r}")
+        name, source = words[1], words[2]
+        if source.startswith(("none", "unknown", "loop")):
+            raise BenchError(f"clock trace: {name} has no clock source ({source})")
+        registers[name] = source
+    if not registers:
+        raise BenchError("clock trace: no register")
+    return registers
+
+
+def clocked_in_lock(registers, lock_activity, ports=("clk_ref", "div_clk")):
+    """Registers whose clock runs in lock: those on a clock port, and those behind a gate whose gated
+    clock toggles in the lock window. A gate's instance (a kit_gate under the RTL's clock_gate) names its
+    gated clock in the VCD."""
+    count = 0
+    for source in registers.values():
+        if source in ports:
+            count += 1
+            continue
+        gate = source.replace("\\", "")
+        if not gate.endswith(".kit_gate"):
+            raise BenchError(f"clock trace: {source} is neither a clock port nor a clock gate")
+        clock = gate.removesuffix(".kit_gate") + ".gclk"
+        if clock not in lock_activity:
+            raise BenchError(f"VCD: no {clock} for the gate {source}")
+        count += lock_activity[clock][0] > 0
+    return count
 
 
 def activity_tcl(activity):
@@ -290,6 +342,36 @@ puts "hold_slack_ns = [worst min]"
 puts "setup_slack_tdc_ns = [worst max -from $tdc]"
 set_false_path -from $tdc
 puts "setup_slack_other_ns = [worst max]"
+"""
+
+CLOCK_TRACE = """
+read_db {odb}
+# Each register's clock pin is followed back through the tree's buffers to a port or a clock gate.
+proc clock_source {{iterm}} {{
+    for {{set step 0}} {{$step < 64}} {{incr step}} {{
+        set net [$iterm getNet]
+        if {{$net eq "NULL"}} {{ return none }}
+        foreach bterm [$net getBTerms] {{ return [$bterm getName] }}
+        set driver ""
+        foreach other [$net getITerms] {{ if {{[$other isOutputSignal]}} {{ set driver $other }} }}
+        if {{$driver eq ""}} {{ return none }}
+        set inst [$driver getInst]
+        set master [[$inst getMaster] getName]
+        if {{[string match *dlclkp* $master]}} {{ return [$inst getName] }}
+        set inputs {{}}
+        foreach other [$inst getITerms] {{ if {{[$other isInputSignal]}} {{ lappend inputs $other }} }}
+        if {{[llength $inputs] != 1}} {{ return unknown:$master }}
+        set iterm [lindex $inputs 0]
+    }}
+    return loop
+}}
+foreach inst [[ord::get_db_block] getInsts] {{
+    set master [$inst getMaster]
+    if {{![$master isSequential] || [string match *dlclkp* [$master getName]]}} continue
+    set clock [$inst findITerm CLK]
+    if {{$clock eq "NULL"}} {{ puts "register [$inst getName] none"; continue }}
+    puts "register [$inst getName] [clock_source $clock]"
+}}
 """
 
 ANTENNA = """
@@ -416,15 +498,19 @@ def main():
                           for corner in CORNERS))
         print(f"violations = {drc + antennas + sum(sum(found.values()) for found in checked.values())}")
 
+        registers = parse_registers(openroad(folder, "clock_trace", CLOCK_TRACE.format(**files)))
+
+        # The count in lock needs the VCD, so without it the bench stops here.
         try:
             vcd = record_activity(folder / "activity")
-            activity = vcd_activity(vcd.read_text(), "logic_harness.dut")
-            setting = activity_tcl(activity)
-            source = f"activity from a VCD of the logic bench's {ACTIVITY_CASE} case"
-        except (BenchError, ImportError) as error:
-            print(f"# no VCD ({error})", file=sys.stderr)
-            setting = f"set_power_activity -input -activity {DEFAULT_ACTIVITY}\n"
-            source = f"default activity {DEFAULT_ACTIVITY} a cycle on every input"
+        except ImportError as error:
+            raise BenchError(f"no VCD of {ACTIVITY_CASE} ({error})")
+        text = vcd.read_text()
+        activity = vcd_activity(text, "logic_harness.dut")
+        print(f"flops = {len(registers)}")
+        print(f"flops_clocked_in_lock = {clocked_in_lock(registers, vcd_activity(text, 'logic_harness.dut', 'locked'))}")
+        setting = activity_tcl(activity)
+        source = f"activity from a VCD of the logic bench's {ACTIVITY_CASE} case"
         lib = variables["LIB_FILES"].split()[0]
         text = openroad(folder, "power", POWER.format(lib=lib, activity=setting, **files))
         if "vcd_annotated" in setting and parse_figures(text, ["vcd_annotated"])["vcd_annotated"] < 1:

@@ -26,6 +26,7 @@ module loop_logic (
     logic        ref_lost;
     int          edges     = 0;
     int          trace;
+    logic signed [3:0] code;              // the TDC word at the pins, for the trace
 
     // The receivers' bridges pass an unknown level while an input crosses
     // their band. On a clock that would be a second posedge, so the clocks
@@ -84,11 +85,16 @@ module loop_logic (
     // One line a clk_ref edge once the loop runs: time in ps, the code being
     // sampled, and the DAC code, accumulator fraction and lock flag before
     // the edge takes effect.
+    tdc_code trace_code (
+        .tdc_q (din[7:0]),
+        .code  (code)
+    );
+
     initial trace = $fopen(TRACE_FILE, "w");
 
     always @(posedge clk_ref) begin
         if (inj_en) begin
-            $fwrite(trace, "%0d %0d %0d %0d %0d\n", $time, dut.code, dac, dut.dac_frac, locked);
+            $fwrite(trace, "%0d %0d %0d %0d %0d\n", $time, code, dac, dut.dac_frac, locked);
             $fflush(trace);
         end
     end

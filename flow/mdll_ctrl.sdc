@@ -1,10 +1,16 @@
 source /opt/signoff/sdc.tcl
 
-set period 12.8
+# TIMING OF THE BLOCKS AROUND
+set period      12.8   ;# clk_ref
+set div_period  6.4    ;# div_clk at a ring of 1250 MHz, above any band that band search can select
+set rt_to_ref   1.2    ;# clk_rt to clk_ref at this pin, least over corners
+set retime_cq   0.8    ;# the TDC retiming flop's clock-to-q, worst over corners
+set dac_tap     1.8    ;# clk_ref at this pin to the REF-buffer tap that clocks the DAC's flops, least over corners
+set dac_setup   0.3    ;# setup of sky130_fd_sc_hd__dfxtp_1 at the slow Liberty corner
 
 # CLOCKS
 create_clock -name clk_ref -period $period [get_ports clk_ref]
-create_clock -name div_clk -period $period [get_ports div_clk]
+create_clock -name div_clk -period $div_period [get_ports div_clk]
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -19,23 +25,33 @@ set_load 0.01 [all_outputs]
 # DOMAIN CROSSINGS
 # Every crossing between clk_ref and div_clk passes a synchroniser, a Gray
 # count or a count read after its window has closed, so each keeps a bound of
-# one period in place of a setup check, and has no hold check.
-set_max_delay $period -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks div_clk]
+# the capturing clock's period in place of a setup check, and has no hold
+# check. The Gray count needs its bits within one clk_ref period of each
+# other, which the shorter div_clk bound also gives.
+set_max_delay $div_period -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks div_clk]
 set_max_delay $period -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks div_clk]
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks clk_ref]
 
 # TDC CODE
-# The TDC's retiming flop launches tdc_q and tdc_cal on clk_rt, 1.2 to 3.2 ns ahead of clk_ref at this pin (divsel bench, schematic), so the delays count from the clk_ref port with the flop's 0.8 ns clock-to-q (tdc bench, schematic).
+# The TDC's retiming flop launches tdc_q and tdc_cal on clk_rt, which leads
+# clk_ref at this pin by rt_to_ref at least and 3.2 ns at most, so the delays
+# count from the clk_ref port. Only the capture register takes them.
 set tdc_inputs [get_ports {tdc_q[*] tdc_cal}]
-set_input_delay -clock clk_ref -max [expr {$period - 1.2 + 0.8}] $tdc_inputs
+set_input_delay -clock clk_ref -max [expr {$period - $rt_to_ref + $retime_cq}] $tdc_inputs
 set_input_delay -clock clk_ref -min [expr {$period - 3.2}] $tdc_inputs
 
-# ANALOG CONTROLS
-# The DAC, band, trim and offset codes and the two enables must reach the
-# analog blocks 4 ns after clk_ref at this block's pin, within the first third
-# of the frame.
-set analog_outputs [get_ports {band[*] dac[*] trim[*] ofs[*] inj_en cal_tie}]
+# DAC AND BAND
+# Kit flops at the DAC take both words on a tap of the REF buffer dac_tap
+# after clk_ref at this pin, so the words must settle one setup before it.
+set dac_outputs [get_ports {band[*] dac[*]}]
+set_output_delay -clock clk_ref -max [expr {$period - $dac_tap + $dac_setup}] $dac_outputs
+set_output_delay -clock clk_ref -min 0.0 $dac_outputs
+
+# OTHER ANALOG CONTROLS
+# The trim and offset codes and the two enables must reach the analog blocks
+# 4 ns after clk_ref at this block's pin, within the first third of the frame.
+set analog_outputs [get_ports {trim[*] ofs[*] inj_en cal_tie}]
 set_output_delay -clock clk_ref -max [expr {$period - 4.0}] $analog_outputs
 set_output_delay -clock clk_ref -min 0.0 $analog_outputs
 

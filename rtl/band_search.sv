@@ -84,8 +84,12 @@ module band_search (
     end
 
     assign band_value = trial_band;
-    assign dac_value  = (job == DAC_LOW) ? 6'd16 : (job == DAC_HIGH) ? 6'd48 : 6'd32;
     assign count_long = (job >= LOWER);
+
+    // The DAC code is registered beside job, so that it leaves a flop for the DAC.
+    function automatic logic [5:0] dac_for(input logic [3:0] trial);
+        return (trial == DAC_LOW) ? 6'd16 : (trial == DAC_HIGH) ? 6'd48 : 6'd32;
+    endfunction
 
     // SEQUENCE, GATED WHILE IDLE
     // The gate stays open until a stopped search is cleared: a stop at the edge where a count
@@ -103,6 +107,7 @@ module band_search (
         if (!rst_n) begin
             phase         <= P_START;
             job           <= '0;
+            dac_value     <= 6'd32;
             wait_count    <= '0;
             search        <= '0;
             best_band     <= '0;
@@ -126,6 +131,7 @@ module band_search (
             if (!run) begin
                 phase      <= P_START;
                 job        <= '0;
+                dac_value  <= 6'd32;
                 search     <= '0;
                 have_best  <= 1'b0;
             end else begin
@@ -176,8 +182,9 @@ module band_search (
                             quotient     <= '0;
                             phase        <= P_DIVIDE;
                         end else begin
-                            job   <= job + 4'd1;
-                            phase <= P_START;
+                            job       <= job + 4'd1;
+                            dac_value <= dac_for(job + 4'd1);
+                            phase     <= P_START;
                         end
                     end
 
@@ -209,6 +216,7 @@ module band_search (
                         else
                             step_codes <= quotient;
                         job        <= MIDDLE;   // hold the chosen band on the outputs
+                        dac_value  <= 6'd32;
                         search     <= best_band;
                         done       <= 1'b1;
                         phase      <= P_HOLD;

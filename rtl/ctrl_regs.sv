@@ -63,6 +63,8 @@ module ctrl_regs #(
     logic       ctrl_write;
     logic       lock_lost_seen;
     logic       ref_lost_seen;
+    logic       write_enable;
+    logic       write_clk;
 
     assign pair       = reg_addr[1:0];
     assign ctrl_write = reg_we && (reg_addr == ADDR_CTRL);
@@ -70,9 +72,17 @@ module ctrl_regs #(
     assign ki_written = (reg_wdata[3:0] == 4'd0) ? 4'd1 :
                         (reg_wdata[3:0] > 4'd8)  ? 4'd8 : reg_wdata[3:0];
 
-    // WRITES
+    // WRITES, GATED BETWEEN THEM
     // A register write wins over a result arriving on the same edge.
-    always_ff @(posedge clk or negedge rst_n) begin
+    assign write_enable = reg_we | band_result | cal_result;
+
+    clock_gate write_gate (
+        .clk    (clk),
+        .enable (write_enable),
+        .gclk   (write_clk)
+    );
+
+    always_ff @(posedge write_clk or negedge rst_n) begin
         if (!rst_n) begin
             band_preset <= BAND_RESET;
             dac_preset  <= DAC_RESET;

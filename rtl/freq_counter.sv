@@ -16,12 +16,19 @@ module freq_counter (
     logic        gate;
     logic        busy;
     logic        opening;
+    logic        ref_gclk;
     logic [2:0]  gate_sync;              // two synchroniser stages, then the previous sample
     logic        div_gclk;
     logic [11:0] div_count;
 
-    // REFERENCE SIDE
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    // REFERENCE SIDE, GATED WHILE IDLE
+    clock_gate window_gate (
+        .clk    (clk_ref),
+        .enable (start | busy | done),
+        .gclk   (ref_gclk)
+    );
+
+    always_ff @(posedge ref_gclk or negedge rst_n) begin
         if (!rst_n) begin
             timer   <= '0;
             gate    <= 1'b0;

@@ -8,7 +8,7 @@ module loop_filter (
     input  logic              shift,      // band step: acc moved by whole codes
     input  logic signed [6:0] shift_codes,
     input  logic [3:0]        ki,         // gain in sixteenths, 1 .. 8
-    input  logic [7:0]        tdc_q,      // thermometer, q[k] set when the code is above k - 4
+    input  logic [7:0]        word,       // this frame's TDC word from the capture register
     output logic [5:0]        dac,
     output logic [3:0]        frac
 );
@@ -16,11 +16,11 @@ module loop_filter (
     // error of either sign does not move the DAC.
     localparam logic [3:0] HALF = 4'd8;
 
+    logic [9:0] sums [9];                  // acc for a code of c - 4, formed over the last frame
     logic [9:0] acc;                       // unsigned, 6 integer and 4 fractional bits
-    logic [9:0] next [9];                  // acc after a code of c - 4, saturated
+    logic [9:0] next [9];
     logic [9:0] shifted;
     logic [8:0] pick;
-    logic [9:0] picked;
 
     function automatic logic [9:0] saturate(input logic signed [11:0] sum);
         if (sum < 0)
@@ -31,44 +31,54 @@ module loop_filter (
             return sum[9:0];
     endfunction
 
-    // LOOK-AHEAD
-    // The TDC's code arrives about a nanosecond before clk_ref, too late for
-    // a decode and an add. Every possible next value is formed from acc over
-    // the frame, and the code only selects one of them.
+    // PICK
+    // Each thermometer bit steers one branch of a search over the count of
+    // ones, so every bit reaches the select through one gate. A bubble moves
+    // the pick by at most the bubble's own distance from the edge.
+    assign pick[0] = !word[3] && !word[1] && !word[0];
+    assign pick[1] = !word[3] && !word[1] &&  word[0];
+    assign pick[2] = !word[3] &&  word[1] && !word[2];
+    assign pick[3] = !word[3] &&  word[1] &&  word[2];
+    assign pick[4] =  word[3] && !word[5] && !word[4];
+    assign pick[5] =  word[3] && !word[5] &&  word[4];
+    assign pick[6] =  word[3] &&  word[5] && !word[6];
+    assign pick[7] =  word[3] &&  word[5] &&  word[6] && !word[7];
+    assign pick[8] =  word[3] &&  word[5] &&  word[6] &&  word[7];
+
+    // ACCUMULATOR OF THIS FRAME
+    // The captured code selects one of the registered sums, so the DAC word
+    // is out within a select of clk_ref.
+    always_comb begin
+        acc = '0;
+        for (int c = 0; c < 9; c++)
+            acc |= pick[c] ? sums[c] : 10'd0;
+    end
+
+    // SUMS FOR THE NEXT FRAME
     always_comb begin
         for (int c = 0; c < 9; c++)
             next[c] = saturate($signed({2'b00, acc}) + (c - 4) * $signed({8'd0, ki}));
         shifted = saturate($signed({2'b00, acc}) + $signed({shift_codes[6], shift_codes, 4'd0}));
     end
 
-    // Each thermometer bit steers one branch of a search over the count of
-    // ones, so every bit reaches the select through one gate. A bubble moves
-    // the pick by at most the bubble's own distance from the edge.
-    assign pick[0] = !tdc_q[3] && !tdc_q[1] && !tdc_q[0];
-    assign pick[1] = !tdc_q[3] && !tdc_q[1] &&  tdc_q[0];
-    assign pick[2] = !tdc_q[3] &&  tdc_q[1] && !tdc_q[2];
-    assign pick[3] = !tdc_q[3] &&  tdc_q[1] &&  tdc_q[2];
-    assign pick[4] =  tdc_q[3] && !tdc_q[5] && !tdc_q[4];
-    assign pick[5] =  tdc_q[3] && !tdc_q[5] &&  tdc_q[4];
-    assign pick[6] =  tdc_q[3] &&  tdc_q[5] && !tdc_q[6];
-    assign pick[7] =  tdc_q[3] &&  tdc_q[5] &&  tdc_q[6] && !tdc_q[7];
-    assign pick[8] =  tdc_q[3] &&  tdc_q[5] &&  tdc_q[6] &&  tdc_q[7];
-
-    always_comb begin
-        picked = '0;
-        for (int c = 0; c < 9; c++)
-            picked |= pick[c] ? next[c] : 10'd0;
-    end
-
+    // A load, a shift or a held accumulator does not depend on the next
+    // code, so all nine sums take the same value.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            acc <= {6'd32, HALF};
-        else if (load)
-            acc <= {load_code, HALF};
-        else if (shift)
-            acc <= shifted;
-        else if (enable)
-            acc <= picked;
+        if (!rst_n) begin
+            for (int c = 0; c < 9; c++)
+                sums[c] <= {6'd32, HALF};
+        end else begin
+            for (int c = 0; c < 9; c++) begin
+                if (load)
+                    sums[c] <= {load_code, HALF};
+                else if (shift)
+                    sums[c] <= shifted;
+                else if (enable)
+                    sums[c] <= next[c];
+                else
+                    sums[c] <= acc;
+            end
+        end
     end
 
     assign dac  = acc[9:4];

@@ -40,9 +40,8 @@ module mdll_ctrl #(
     logic               entering;         // holds the engines at their start for one cycle
     logic               full_cal;         // the next band search goes on to calibration
     logic               inj_armed;
-    logic signed [3:0]  code;                // this frame's code, for the benches' traces
-    logic signed [3:0]  code_held;           // the code a frame later
-    logic [8:0]         word_held;
+    logic [8:0]         word_held;        // the TDC word captured on clk_ref
+    logic signed [3:0]  code_held;
     logic [3:0]         dac_frac;
     logic [5:0]         filter_dac;
     logic               loop_on;
@@ -94,6 +93,8 @@ module mdll_ctrl #(
     logic               ref_lost_sync;
     logic               ref_returned;
     logic               takeover;
+    logic               setting_enable;
+    logic               setting_clk;
 
     // REGISTERS
     ctrl_regs #(
@@ -150,8 +151,6 @@ module mdll_ctrl #(
             inj_armed <= 1'b0;
             cal_fail  <= 1'b0;
             band      <= 6'd32;
-            trim      <= {8{4'd8}};
-            ofs       <= 5'd16;
         end else begin
             entering <= takeover;
 
@@ -161,18 +160,12 @@ module mdll_ctrl #(
                 band <= band + 6'd1;
             if (state == S_TRACK && band_down)
                 band <= band - 6'd1;
-            if (state == S_STEP && trim_write)
-                trim <= trim_value;
-            if (state == S_OFFSET && ofs_write)
-                ofs <= ofs_value;
 
             if (preset_entry) begin
                 state     <= S_LOCK;
                 inj_armed <= 1'b1;
                 full_cal  <= 1'b0;
                 band      <= band_preset;
-                trim      <= trim_preset;
-                ofs       <= ofs_preset;
             end else if (cold_start) begin
                 state     <= S_BAND;
                 inj_armed <= 1'b0;
@@ -209,6 +202,30 @@ module mdll_ctrl #(
                     default: ;
                 endcase
             end
+        end
+    end
+
+    // TRIMS AND OFFSET, GATED BETWEEN WRITES
+    assign setting_enable = preset_entry | (state == S_STEP && trim_write) | (state == S_OFFSET && ofs_write);
+
+    clock_gate setting_gate (
+        .clk    (clk_ref),
+        .enable (setting_enable),
+        .gclk   (setting_clk)
+    );
+
+    always_ff @(posedge setting_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim <= {8{4'd8}};
+            ofs  <= 5'd16;
+        end else if (preset_entry) begin
+            trim <= trim_preset;
+            ofs  <= ofs_preset;
+        end else begin
+            if (state == S_STEP && trim_write)
+                trim <= trim_value;
+            if (state == S_OFFSET && ofs_write)
+                ofs <= ofs_value;
         end
     end
 
@@ -273,14 +290,10 @@ module mdll_ctrl #(
         .fail        (step_fail)
     );
 
-    // FILTER, LOCK AND TRACK
-    tdc_code decode (
-        .tdc_q (tdc_q),
-        .code  (code)
-    );
-
-    // Only the filter must act within the frame. The code's other readers
-    // take it from a register at the pins, a frame later.
+    // CAPTURE
+    // tdc_q and tdc_cal reach nothing but this register, because they arrive
+    // shortly before clk_ref. The filter selects its DAC word with the
+    // captured code within the frame, and the other readers register it.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)
             word_held <= 9'h00F;
@@ -293,6 +306,7 @@ module mdll_ctrl #(
         .code  (code_held)
     );
 
+    // FILTER, LOCK AND TRACK
     loop_filter filter (
         .clk         (clk_ref),
         .rst_n       (rst_n),
@@ -302,7 +316,7 @@ module mdll_ctrl #(
         .shift       (shift && state == S_TRACK),
         .shift_codes (shift_codes),
         .ki          (ki),
-        .tdc_q       (tdc_q),
+        .word        (word_held[7:0]),
         .dac         (filter_dac),
         .frac        (dac_frac)
     );

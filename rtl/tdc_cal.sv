@@ -61,6 +61,7 @@ module tdc_cal #(
     logic [4:0]  ofs_kept;
     logic [4:0]  ofs_low;
     logic        clear;
+    logic        detuned;                 // in a phase of the step calibration, DAC moved off 32
 
     logic        sequence_clk;
     logic        sequence_enable;
@@ -122,14 +123,10 @@ module tdc_cal #(
     assign ofs_value = (phase == C_OFFSET_DONE) ? ofs_sum[5:1] : ofs_trial;
 
     // DAC AND TIE
-    always_comb begin
-        dac_value = 6'd32;
-        if (phase == C_DETUNE || phase == C_RECOUNT || phase == C_PASS || phase == C_SETTLE
-                || phase == C_MEASURE || phase == C_DECIDE || phase == C_APPLY)
-            dac_value = detune_up ? 6'd48 : 6'd16;
-    end
-
-    assign dither  = (dac_value != 6'd32) && lfsr[0];
+    // detuned is set and cleared with the phases from C_DETUNE to C_APPLY, so
+    // that the DAC code and its dither come from flops through one gate.
+    assign dac_value = !detuned ? 6'd32 : detune_up ? 6'd48 : 6'd16;
+    assign dither    = detuned && lfsr[0];
     assign cal_tie = (phase == C_OFFSET_TRIAL || phase == C_OFFSET_SETTLE || phase == C_OFFSET_READ
                       || phase == C_OFFSET_DECIDE);
 
@@ -157,6 +154,7 @@ module tdc_cal #(
             ofs_kept     <= '0;
             ofs_low      <= '0;
             clear        <= 1'b0;
+            detuned      <= 1'b0;
             count_start  <= 1'b0;
             step_done    <= 1'b0;
             offset_done  <= 1'b0;
@@ -167,9 +165,10 @@ module tdc_cal #(
             offset_done <= 1'b0;
             clear       <= 1'b0;
 
-            if (!run_step && !run_offset)
-                phase <= C_IDLE;
-            else begin
+            if (!run_step && !run_offset) begin
+                phase   <= C_IDLE;
+                detuned <= 1'b0;
+            end else begin
                 case (phase)
                     C_IDLE: begin
                         wait_count <= SETTLE;
@@ -178,6 +177,7 @@ module tdc_cal #(
                             detune_up <= (band_count > BAND_TARGET);
                             fail      <= 1'b0;
                             phase     <= C_DETUNE;
+                            detuned   <= 1'b1;
                         end else begin
                             search   <= 1'b0;
                             ofs_bit  <= '0;
@@ -236,9 +236,10 @@ module tdc_cal #(
                     C_APPLY: begin
                         wait_count <= SETTLE;
                         pass       <= pass + 2'd1;
-                        if (pass == 2'd3)
-                            phase <= C_STEP_DONE;
-                        else
+                        if (pass == 2'd3) begin
+                            phase   <= C_STEP_DONE;
+                            detuned <= 1'b0;
+                        end else
                             phase <= C_SETTLE;
                     end
 
@@ -291,7 +292,10 @@ module tdc_cal #(
 
                     C_HOLD: ;
 
-                    default: phase <= C_IDLE;
+                    default: begin
+                        phase   <= C_IDLE;
+                        detuned <= 1'b0;
+                    end
                 endcase
             end
         end

@@ -385,6 +385,40 @@ async def preset_entry(dut):
 
 
 @cocotb.test()
+async def lock_and_track(dut):
+    """Lock and track alone, the activity that the flow's power reads: a stop before band search's
+    first count, a preset entry, then a slow drift of the ring that track follows with a band step."""
+    params = frames.default_params(625)
+    loop = Loop(dut, params)
+    await loop.reset()
+    await loop.write(CTRL, STOP)
+    assert await loop.state() == IDLE
+    band, _, _, _ = await preset_into_lock(loop)
+    await hold_lock(loop, "preset entry")
+    assert await loop.state() == TRACK
+
+    ramp = 1000
+    shift = 0.03 * params.period(band, 32)
+    seen = dict(bands=[band], locked=0, injection=1, frames=0)
+
+    def drift(loop):
+        loop.plant.period_shift = shift * min(seen["frames"], ramp) / ramp
+
+    def watch(loop):
+        seen["frames"] += 1
+        seen["locked"] += loop.flag("locked")
+        seen["injection"] &= loop.flag("inj_en")
+        if loop.band != seen["bands"][-1]:
+            seen["bands"].append(loop.band)
+        return False
+
+    await loop.run(ramp + 200, until=watch, hook=drift)
+    assert seen["injection"], "injection dropped during the drift"
+    assert len(seen["bands"]) > 1, f"no band step in the drift (DAC {loop.dac})"
+    assert seen["locked"] >= 0.95 * seen["frames"], f"locked in {seen['locked']} of {seen['frames']} frames"
+
+
+@cocotb.test()
 async def reset_mid_run(dut):
     """Reset during the band search and again in lock: outputs at once to their reset values."""
     params = frames.default_params(625)

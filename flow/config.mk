@@ -33,6 +33,11 @@ export SKIP_LAST_GASP         = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export TNS_END_PERCENT        = 100
 
+# CLOCK TREE
+# No delay buffers at the root: they matched the ungated registers' latency
+# to the clock gates' branches and so pushed the DAC word later in the frame.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -delay_buffer_derate 0
+
 # TIMING REPAIR AFTER THE TREE
 export GEMLINE_SDC = $(SDC_FILE)
 export SKIP_CTS_REPAIR_TIMING = 1

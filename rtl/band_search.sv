@@ -63,6 +63,8 @@ module band_search (
     logic [18:0] divisor_shifted;
     logic        gclk;
     logic        enable;
+    logic        dac_low;                 // job is DAC_LOW, registered beside it
+    logic        dac_high;
 
     assign lower_band = (search == 6'd0)  ? 6'd0  : search - 6'd1;
     assign upper_band = (search == 6'd63) ? 6'd63 : search + 6'd1;
@@ -86,10 +88,7 @@ module band_search (
     assign band_value = trial_band;
     assign count_long = (job >= LOWER);
 
-    // The DAC code is registered beside job, so that it leaves a flop for the DAC.
-    function automatic logic [5:0] dac_for(input logic [3:0] trial);
-        return (trial == DAC_LOW) ? 6'd16 : (trial == DAC_HIGH) ? 6'd48 : 6'd32;
-    endfunction
+    assign dac_value  = dac_high ? 6'd48 : dac_low ? 6'd16 : 6'd32;
 
     // SEQUENCE, GATED WHILE IDLE
     // The gate stays open until a stopped search is cleared: a stop at the edge where a count
@@ -107,7 +106,8 @@ module band_search (
         if (!rst_n) begin
             phase         <= P_START;
             job           <= '0;
-            dac_value     <= 6'd32;
+            dac_low       <= 1'b0;
+            dac_high      <= 1'b0;
             wait_count    <= '0;
             search        <= '0;
             best_band     <= '0;
@@ -131,7 +131,8 @@ module band_search (
             if (!run) begin
                 phase      <= P_START;
                 job        <= '0;
-                dac_value  <= 6'd32;
+                dac_low    <= 1'b0;
+                dac_high   <= 1'b0;
                 search     <= '0;
                 have_best  <= 1'b0;
             end else begin
@@ -182,9 +183,10 @@ module band_search (
                             quotient     <= '0;
                             phase        <= P_DIVIDE;
                         end else begin
-                            job       <= job + 4'd1;
-                            dac_value <= dac_for(job + 4'd1);
-                            phase     <= P_START;
+                            job      <= job + 4'd1;
+                            dac_low  <= (job + 4'd1 == DAC_LOW);
+                            dac_high <= (job + 4'd1 == DAC_HIGH);
+                            phase    <= P_START;
                         end
                     end
 
@@ -216,7 +218,8 @@ module band_search (
                         else
                             step_codes <= quotient;
                         job        <= MIDDLE;   // hold the chosen band on the outputs
-                        dac_value  <= 6'd32;
+                        dac_low    <= 1'b0;
+                        dac_high   <= 1'b0;
                         search     <= best_band;
                         done       <= 1'b1;
                         phase      <= P_HOLD;

@@ -14,9 +14,13 @@ module loop_filter (
 );
     // Loads and reset start half an LSB above the code, so the first small
     // error of either sign does not move the DAC.
-    localparam logic [3:0] HALF = 4'd8;
+    localparam logic [3:0] HALF  = 4'd8;
+    localparam logic [9:0] START = {6'd32, HALF};
 
+    // The sums are held less START, bit by bit, so that reset clears every
+    // flop: a kit flop with a set input takes twice as long to its output.
     logic [9:0] sums [9];                  // acc for a code of c - 4, formed over the last frame
+    logic [9:0] picked;
     logic [9:0] acc;                       // unsigned, 6 integer and 4 fractional bits
     logic [9:0] next [9];
     logic [9:0] shifted;
@@ -49,10 +53,12 @@ module loop_filter (
     // The captured code selects one of the registered sums, so the DAC word
     // is out within a select of clk_ref.
     always_comb begin
-        acc = '0;
+        picked = '0;
         for (int c = 0; c < 9; c++)
-            acc |= pick[c] ? sums[c] : 10'd0;
+            picked |= pick[c] ? sums[c] : 10'd0;
     end
+
+    assign acc = picked ^ START;
 
     // SUMS FOR THE NEXT FRAME
     always_comb begin
@@ -66,17 +72,17 @@ module loop_filter (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int c = 0; c < 9; c++)
-                sums[c] <= {6'd32, HALF};
+                sums[c] <= '0;
         end else begin
             for (int c = 0; c < 9; c++) begin
                 if (load)
-                    sums[c] <= {load_code, HALF};
+                    sums[c] <= {load_code, HALF} ^ START;
                 else if (shift)
-                    sums[c] <= shifted;
+                    sums[c] <= shifted ^ START;
                 else if (enable)
-                    sums[c] <= next[c];
+                    sums[c] <= next[c] ^ START;
                 else
-                    sums[c] <= acc;
+                    sums[c] <= picked;
             end
         end
     end

@@ -296,7 +296,7 @@ module mdll_ctrl #(
     // captured code within the frame, and the other readers register it.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)
-            word_held <= 9'h00F;
+            word_held <= '0;
         else
             word_held <= {tdc_cal, tdc_q};
     end

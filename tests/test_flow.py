@@ -260,3 +260,53 @@ def test_check_type_violations_counted():
     # a report without the fanout count cannot be judged
     with pytest.raises(BenchError, match="0 lines for max_fanout_violations"):
         flow.parse_figures(text.replace("max_fanout_violations = 2\n", ""), list(flow.CHECK_TYPES))
+
+
+# WINDOW FROM THE FIRST LOCK
+def test_vcd_window_opens_at_the_first_rise():
+    activity = flow.vcd_activity(VCD, "logic_harness.dut", after="clk_ref")
+    seconds = 1500e-12
+    assert activity["clk_ref"] == (pytest.approx(1 / seconds), pytest.approx(500 / 1500))
+    assert activity["code[1]"] == (pytest.approx(1 / seconds), pytest.approx(1000 / 1500))
+    # a change in the same time step as the rise falls inside the window
+    assert activity["filter.acc[2]"] == (pytest.approx(1 / seconds), pytest.approx(1.0))
+
+
+def test_vcd_window_needs_its_rise():
+    with pytest.raises(BenchError, match="never rises"):
+        flow.vcd_activity(VCD, "logic_harness.dut", after="filter.acc[0]")
+
+
+# FLOPS CLOCKED IN LOCK
+CLOCK_TRACE = """\
+OpenROAD banner
+register state\\[0\\]$_DFF_PN0_ clk_ref
+register regs.ki\\[1\\]$_DFF_PN1_ regs.write_gate.kit_gate
+register filter.sums\\[3\\]\\[2\\]$_DFF_PN0_ clk_ref
+register monitor.lost$_DFF_PN0_ div_clk
+register calibration.frames\\[0\\]$_DFF_PN0_ calibration.counter_gate.kit_gate
+register track.frames\\[0\\]$_DFF_PN0_ track_gate.kit_gate
+"""
+
+
+def test_registers_and_their_clocks():
+    registers = flow.parse_registers(CLOCK_TRACE)
+    assert len(registers) == 6
+    activity = {"regs.write_gate.gclk": (0.0, 0.0), "calibration.counter_gate.gclk": (0.0, 0.0),
+                "track_gate.gclk": (7.8e7, 0.5)}
+    assert flow.clocked_in_lock(registers, activity) == 4
+
+
+def test_clock_trace_gaps_fail():
+    with pytest.raises(BenchError, match="no clock source"):
+        flow.parse_registers(CLOCK_TRACE + "register lonely$_DFF_P_ none\n")
+    with pytest.raises(BenchError, match="no register"):
+        flow.parse_registers("OpenROAD banner\n")
+    with pytest.raises(BenchError):
+        flow.parse_registers(None)
+    registers = flow.parse_registers(CLOCK_TRACE)
+    with pytest.raises(BenchError, match="no track_gate.gclk"):
+        flow.clocked_in_lock(registers, {"regs.write_gate.gclk": (0.0, 0.0),
+                                         "calibration.counter_gate.gclk": (0.0, 0.0)})
+    with pytest.raises(BenchError, match="neither"):
+        flow.clocked_in_lock({"x": "clkbuf_0_clk_ref"}, {})

@@ -289,7 +289,7 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 
 def test_reset_test_sees_a_missing_reset(tmp_path):
-    rtl = mutate(tmp_path, "loop_filter.sv", "acc <= {6'd32, HALF};", "acc <= acc;")
+    rtl = mutate(tmp_path, "loop_filter.sv", "sums[c] <= '0;", "sums[c] <= sums[c];")
     result = logic_bench(tmp_path, rtl)
     assert result.returncode == 0, result.stderr
     count = [int(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith("x_outputs =")]

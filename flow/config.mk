@@ -12,7 +12,7 @@ LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN  = 0.15
+export HOLD_SLACK_MARGIN  = 0.3
 export SETUP_SLACK_MARGIN = 0.05
 
 # FLOORPLAN, PLACEMENT AND ROUTING
@@ -25,18 +25,15 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FASTROUTE_TCL    = $(GEMLINE_ROOT)/flow/fastroute.tcl
 
 # REPAIR EFFORT
-# The TDC code's paths can't close in this RTL, and the repair spent most of
-# its time on them, so timing is repaired once, after the tree. The hold
-# margin covers the step from placement to route parasitics.
+# Timing is repaired once, after the tree, where the port budgets that count
+# from the clock's arrival first exist. The repairs at the floorplan and after
+# global routing are skipped for their CPU, so the hold margin covers the step
+# from placement to route parasitics: at 0.15 ns the reset's removal check
+# still missed by 0.15 ns at the slow corner after routing.
 export REMOVE_ABC_BUFFERS     = 1
 export SKIP_LAST_GASP         = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export TNS_END_PERCENT        = 100
-
-# CLOCK TREE
-# No delay buffers at the root: they matched the ungated registers' latency
-# to the clock gates' branches and so pushed the DAC word later in the frame.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -delay_buffer_derate 0
 
 # TIMING REPAIR AFTER THE TREE
 export GEMLINE_SDC = $(SDC_FILE)

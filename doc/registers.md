@@ -13,13 +13,13 @@ the REF monitor run on div_clk.
 | clk_ref | in | 1 | controller clock, REF delayed so that this frame's code is taken within the frame |
 | rst_n | in | 1 | asynchronous reset, low active |
 | rate_sel | in | 1 | 0 for the 78.125 MHz reference (625 MHz), 1 for 62.5 MHz (500 MHz) |
-| tdc_q | in | 8 | thermometer word of the TDC, the code is the count of ones less 4 |
-| tdc_cal | in | 1 | calibration arbiter above q7, which bounds the top cell's bin |
+| tdc_q | in | 8 | thermometer word of the TDC, the code is the count of ones less 4, taken only by a register on clk_ref |
+| tdc_cal | in | 1 | calibration arbiter above q7, which bounds the top cell's bin, taken with tdc_q |
 | div_clk | in | 1 | the ring divided by 8 |
 | reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register port, written on clk_ref |
 | reg_rdata | out | 8 | register read data, combinational from reg_addr |
 | band | out | 6 | band code, 63 is the fastest band |
-| dac | out | 6 | DAC code, a higher code runs the ring faster |
+| dac | out | 6 | DAC code, a higher code runs the ring faster, taken by flops at the DAC on a tap of the REF buffer |
 | trim | out | 32 | trim code of cell K in bits 4K+3 to 4K |
 | ofs | out | 5 | TDC offset bank, a higher code lowers the reading |
 | inj_en | out | 1 | injection armed, cleared at once by ref_lost |
@@ -117,6 +117,12 @@ Lock entry loads the accumulator with 32 and half an LSB, arms injection and sta
 (acc += Ki x code, four fractional bits, dac = floor(acc) within 0 to 63). After 32 frames within
 one LSB the flag rises and the sequencer moves to track.
 
+The TDC word is captured at each clk_ref edge, and the DAC code changes in the same frame. The
+filter holds the nine possible next accumulators (a code of -4 to +4, each saturated), formed over
+the previous frame, and the captured word selects one of them shortly after the edge. A load or a
+band step sets all nine to the same value. The lock detector, tracking and the calibration read the
+captured code and act at the next edge, as before.
+
 In track, when the DAC comes within 8 codes of a rail, the band steps one position toward that
 rail and the accumulator moves the other way by STEP codes. The band switches and the accumulator
 move on the same edge. After 64 frames the loop's own move of the lock code replaces STEP, held
@@ -150,14 +156,28 @@ completed since reset or the last cold start command. A recalibration starts eve
 
 ## Clock gating
 
-The div_clk counter of band search, the calibration's frame counter, hit counters and LFSR, and
-the band search and calibration sequencers run on gated clocks (rtl/clock_gate.sv). In simulation
-the gate is a latch and an AND. Where the flow defines SKY130_CELLS it is the kit's
-sky130_fd_sc_hd__dlclkp_1. A sequencer's clock stays on until it is back at its start with its
-strobes low and, for band search, its job, kept bands and best band cleared, so it leaves
-nothing pending when it stops, even at the edge where a count ends. Of the 504 flops that Yosys finds, 301
-are gated this way, and in lock only the registers, the sequencer's own state, the filter, the
-lock detector, tracking and the REF monitor are clocked.
+Every counter and sequencer that is idle in lock and track runs on a gated clock
+(rtl/clock_gate.sv): the div_clk counter and the clk_ref side of the frequency counter, band
+search, the calibration's sequence, frame counter, hit counters and LFSR, the preset and
+configuration registers, and the trims and offset. In simulation the gate is a latch and an AND.
+Where the flow defines SKY130_CELLS it is the kit's sky130_fd_sc_hd__dlclkp_1.
+
+| Gate | Open while |
+|---|---|
+| frequency counter, clk_ref side | a count starts, runs or reports |
+| frequency counter, div_clk side | the synchronised window is open |
+| band search | it runs, or has not yet returned to its start |
+| calibration sequence | it runs, or has not yet returned to idle |
+| calibration counters and LFSR | step or offset calibration runs |
+| presets and CONFIG | a register write, or a result of band search or calibration |
+| trims and offset | a preset entry, or a calibration writes them |
+
+A sequencer's clock stays on until it is back at its start with its strobes low and, for band
+search, its job, kept bands and best band cleared, so it leaves nothing pending when it stops,
+even at the edge where a count ends. Of the 614 flops in the flow's layout, 192 are clocked in
+lock and track, among them the capture register, the filter, the lock detector, tracking, the sequencer's
+state and band, the status flags, the REF monitor and the frequency counter's two synchroniser
+stages on div_clk.
 
 ## Clock domains
 

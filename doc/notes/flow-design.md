@@ -25,8 +25,9 @@ The kit has no view at 1.71 V and 125 C, so the slow corner takes the 1.60 V,
   budgets are counted from the mean clock arrival at the registers, which
   only exists after the tree.
 - The floorplan's repair, the last gasp and the repair after global routing
-  are skipped, and `HOLD_SLACK_MARGIN` is 0.15 ns to cover the step from
-  placement to route parasitics. See flow-cpu.md for what they cost.
+  are skipped, and `HOLD_SLACK_MARGIN` is 0.3 ns to cover the step from
+  placement to route parasitics. See flow-cpu.md for what they cost, and
+  flow-dac-tap.md for why 0.15 ns was too little.
 - `CORE_UTILIZATION` 40 and `PLACE_DENSITY` 0.6. At 30 and 0.5 the detailed
   router needed more time, not less.
 - flow/fastroute.tcl lowers met1's capacity in global routing to a fifth
@@ -41,23 +42,42 @@ The SDC (flow/mdll_ctrl.sdc) is the one that the flow bench times with.
 
 | Item | Constraint | Reference |
 |---|---|---|
-| clk_ref, div_clk | 12.8 ns clocks on their ports | |
+| clk_ref | 12.8 ns clock on its port | |
+| div_clk | 6.4 ns clock on its port, a ring at 1250 MHz | |
 | uncertainty | 0.1 ns setup, 0.05 ns hold | |
 | derate | 0.95 early, 1.05 late, cells and nets | |
-| tdc_q, tdc_cal | input delay 12.4 ns max, 9.6 ns min | clk_ref at the pin |
-| band, dac, trim, ofs, inj_en, cal_tie | output delay 8.8 ns max, 0 min | clk_ref at the pin |
+| tdc_q, tdc_cal | input delay 12.8 - rt_to_ref + retime_cq max, 9.6 ns min | clk_ref at the pin |
+| band, dac | output delay 12.8 - dac_tap + dac_setup max, 0 min | clk_ref at the pin |
+| trim, ofs, inj_en, cal_tie | output delay 8.8 ns max, 0 min | clk_ref at the pin |
 | rst_n, rate_sel, reg_addr, reg_wdata, reg_we | input delay 4.0 ns max, 0 min | mean arrival of clk_ref |
 | reg_rdata, locked, cal_fail | output delay 4.0 ns max, 0 min | mean arrival of clk_ref |
 | ref_lost | output delay 4.0 ns max, 0 min | mean arrival of div_clk |
-| clk_ref to div_clk and back | max delay 12.8 ns without clock latency, no hold check | |
+| clk_ref to div_clk | max delay 6.4 ns without clock latency, no hold check | |
+| div_clk to clk_ref | max delay 12.8 ns without clock latency, no hold check | |
+
+The SDC names the figures that come from other blocks once, at its top:
+
+| Variable | Value (ns) | Meaning |
+|---|---|---|
+| rt_to_ref | 1.2 | clk_rt to clk_ref at this pin, least over corners |
+| retime_cq | 0.8 | the TDC retiming flop's clock-to-q, worst over corners |
+| dac_tap | 5.6 | clk_ref at this pin to the REF-buffer tap that clocks the DAC's flops, least over corners |
+| dac_setup | 0.3 | setup of sky130_fd_sc_hd__dfxtp_1 at the slow Liberty corner |
+| div_period | 6.4 | div_clk with the ring at 1250 MHz |
 
 clk_rt gets no clock, because it clocks no register in mdll_ctrl. The TDC's
 retiming flop launches tdc_q on it outside the block, and clk_ref follows it
-by 1.2 ns at least and 3.2 ns at most (divsel bench, schematic, tt, ss_hot
-and ff_cold). With the flop's 0.8 ns clock-to-q the code arrives 0.4 ns
-before clk_ref at the pin, hence 12.4 ns. The analog codes and enables count
-from clk_ref at the pin as well, because the loop's latency runs from there,
-and they must be out within 4 ns, the first third of the frame.
+by rt_to_ref at least and 3.2 ns at most, so with retime_cq the code arrives
+0.4 ns before clk_ref at the pin. Only the capture register takes it
+(logic-capture-register.md). The dac and band words are taken by kit flops
+at the DAC on a tap of div_sel's REF buffer, so they must settle dac_setup
+before dac_tap (flow-dac-tap.md gives how dac_tap was found). The other
+analog codes and enables count from clk_ref at the pin as well and must be
+out within 4 ns, the first third of the frame.
+
+div_clk is timed at the fastest ring that band search can select. The ring
+bench measured at most 1186.3 MHz over all bands, codes and corners, which
+needs a div_clk period of 6.74 ns, and the SDC takes a ring at 1250 MHz.
 
 Every crossing between clk_ref and div_clk passes a two-stage synchroniser,
 a Gray count, or the frequency counter's count, which clk_ref reads only
@@ -75,10 +95,13 @@ layout (6_final.odb) in its own OpenROAD sessions:
 - Each corner is timed alone, with its Liberty only, parasitics extracted
   again with the platform's OpenRCX rules, and the committed SDC.
 - power_mw is read at the typical corner. The switching activity comes from
-  a VCD of the logic bench's preset_entry case (preset entry, lock and
-  track, 244 frames), annotated on the inputs and on every register output
-  whose name matches a signal in the VCD. When the VCD can't be had, every
-  input toggles 0.1 times a cycle, and the bench says which it used.
+  a VCD of the logic bench's lock_and_track case (preset entry, lock, and
+  track through a band step, about 1,440 frames), annotated on the inputs and
+  on every register output whose name matches a signal in the VCD. Without
+  the VCD the bench fails.
+- flops and flops_clocked_in_lock count the registers of the final layout
+  and those whose clock runs after the case first locks
+  (flow-logic-power-gating.md).
 
 A missing or unreadable report stops the bench with an error. Two bench runs
 into the same folder take turns, because a second run wipes the folder that
@@ -113,3 +136,9 @@ slow. In the third run the step calibration's weighting (hits times 25 or
 0.42 ns from calibration.current_cell. Those are ripple chains of 9 to 10
 majority gates at about 0.66 ns each, and they met in the fifth run, so they
 need watching rather than a change.
+
+With the capture register and the DAC tap, the flow bench at commit c303ca8
+(build/sim/flow4, 17.2 CPU-minutes of the `signoff sim` call, 9.7 minutes of
+wall time for the flow) met every row: no violation, setup 0.184 ns and hold
+0.158 ns at slow, setup 0.620 ns and hold 0.120 ns at fast, and 2.189 mW.
+flow-dac-tap.md gives the runs that led there.

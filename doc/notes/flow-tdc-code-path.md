@@ -48,3 +48,10 @@ at the fast one would do), a faster TDC retiming flop than the 0.8 ns that
 the SDC assumes at both corners, or a shorter select in the RTL. We have
 passed these on as requests. Until then the flow's setup rows fail on these
 paths alone.
+
+The code now goes only into a capture register on clk_ref, and the filter's
+registered sums are selected by it within the frame
+(doc/notes/logic-capture-register.md). From the third flow run on that design
+the paths from tdc_q and tdc_cal meet by 0.99 ns at the slow corner and
+0.62 ns at the fast one, with rt_to_ref of 1.2 ns and retime_cq of 0.8 ns
+(flow-dac-tap.md).

@@ -28,3 +28,7 @@ With ideal clocks neither figure counts the clock tree's latency at the capturin
 1.5 ns at slow in the flow), nor the flow's resizing of the weak gates that synthesis left on the
 path (an a2111oi_0 takes 1.44 ns of the 3.56). The flow's own figure comes from its bench in CI.
 The logic bench (13 cases), the reset test and the unit tests pass at this change.
+
+The look-ahead still missed setup in the flow by 1.76 ns at slow and 0.26 ns at fast, and has
+given way to a capture register and nine registered sums (doc/notes/logic-capture-register.md).
+The pick and the saturating sums are unchanged.

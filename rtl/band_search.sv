@@ -63,6 +63,8 @@ module band_search (
     logic [18:0] divisor_shifted;
     logic        gclk;
     logic        enable;
+    logic        dac_low;                 // job is DAC_LOW, registered beside it
+    logic        dac_high;
 
     assign lower_band = (search == 6'd0)  ? 6'd0  : search - 6'd1;
     assign upper_band = (search == 6'd63) ? 6'd63 : search + 6'd1;
@@ -84,8 +86,9 @@ module band_search (
     end
 
     assign band_value = trial_band;
-    assign dac_value  = (job == DAC_LOW) ? 6'd16 : (job == DAC_HIGH) ? 6'd48 : 6'd32;
     assign count_long = (job >= LOWER);
+
+    assign dac_value  = dac_high ? 6'd48 : dac_low ? 6'd16 : 6'd32;
 
     // SEQUENCE, GATED WHILE IDLE
     // The gate stays open until a stopped search is cleared: a stop at the edge where a count
@@ -103,6 +106,8 @@ module band_search (
         if (!rst_n) begin
             phase         <= P_START;
             job           <= '0;
+            dac_low       <= 1'b0;
+            dac_high      <= 1'b0;
             wait_count    <= '0;
             search        <= '0;
             best_band     <= '0;
@@ -126,6 +131,8 @@ module band_search (
             if (!run) begin
                 phase      <= P_START;
                 job        <= '0;
+                dac_low    <= 1'b0;
+                dac_high   <= 1'b0;
                 search     <= '0;
                 have_best  <= 1'b0;
             end else begin
@@ -176,8 +183,10 @@ module band_search (
                             quotient     <= '0;
                             phase        <= P_DIVIDE;
                         end else begin
-                            job   <= job + 4'd1;
-                            phase <= P_START;
+                            job      <= job + 4'd1;
+                            dac_low  <= (job + 4'd1 == DAC_LOW);
+                            dac_high <= (job + 4'd1 == DAC_HIGH);
+                            phase    <= P_START;
                         end
                     end
 
@@ -209,6 +218,8 @@ module band_search (
                         else
                             step_codes <= quotient;
                         job        <= MIDDLE;   // hold the chosen band on the outputs
+                        dac_low    <= 1'b0;
+                        dac_high   <= 1'b0;
                         search     <= best_band;
                         done       <= 1'b1;
                         phase      <= P_HOLD;

@@ -78,7 +78,7 @@ OPEN_SHARE = 0.25           # its STOP gate opens this far into the window, clea
 LAG_FLOOR = 1e-12           # the stand-in ring's least lag, which leaves it unlagged
 DAC_CHECK_CODES = 4         # the stand-in check steps the DAC this many codes either side of lock
 DAC_CHECK_CYCLES = (10, 36) # ring cycles before the DAC step's REF edge and in all
-STANDIN_CYCLES = (14, 30)   # ring cycles before the stand-in ring's frequency is read, and in all
+STANDIN_CYCLES = (8, 24)    # ring cycles before the stand-in ring's frequency is read, and in all
 
 TRIM_NETS = [f"t{cell}_{bit}" for cell in range(8) for bit in range(4)]
 PORTS = (["ref", "clk"] + [f"band{bit}" for bit in range(6)] + [f"dac{bit}" for bit in range(6)] + TRIM_NETS
@@ -416,39 +416,38 @@ def standin_ring_run(env, folder, values):
 
     DAC, bias and output buffer are transistors as in that run, and the divider is its stand-in,
     whose bridges do not load the ring. The TDC hangs on the divider's outputs, so its stand-in
-    serves here.
+    serves here. Each code has a deck of its own, with the code register at the DAC started at
+    that code: in one session the stand-in divider's digital nodes kept their last state from run
+    to run, so no clk_dac edge came to load the altered code and all three runs read DAC 0.
     """
     vdd = env["vdd"]
     name = "standin_ring"
     path = standin_copy(folder, "ring_osc", values)
     period = 1 / (REF_HZ * DIVIDE)
     settle, cycles = STANDIN_CYCLES
-    stop = cycles * period
     band = int(values["ro_band"])
-    levels = {**bits("band", band, 6), **bits("dac", 0, 6), "inj_en": 0, "cal_tie": 0,
-              **trim_bits([TRIM_MID] * 8), **bits("o", OFS_MID, 5)}
-    runs = []
-    for dac in (0, 32, 63):
-        runs += [f"alter Vset_dac{bit} dc = {0 if (dac >> bit) & 1 else vdd}" for bit in range(6)]
-        runs += [f"tran {period / COARSE_STEPS:.4g} {stop:.4g}", f"wrdata {name}_{dac}.txt v(x1.ring_out) v(x1.iring)",
-                 "destroy all"]
-    deck = "\n".join([
-        "Gemline ring stand-in in the loop's loads",
-        f".include {env['header']}",
-        models(env, {"ring_osc": path, "div_sel": STANDINS / "div_sel.spice", "vernier_tdc": STANDINS / "vernier_tdc.spice"}),
-        f".include {env['cells']}",
-        supplies(vdd),
-        # one REF edge, whose clk_dac loads each run's code into the register at the DAC
-        f"Vref ref vss pwl(0 0 {FIRST_EDGE:.6e} 0 {FIRST_EDGE + 100e-12:.6e} {vdd:g})",
-        core_instance(),
-        static_drivers(levels),
-        ".ic v(x1.ring_out)=0",
-        register_start(env, levels),
-        ".control", "set num_threads=1", "save v(x1.ring_out) v(x1.iring)", *runs, ".endc", ".end", ""])
-    simulate(folder, name, deck)
     found = {"current": {}}
     for dac in (0, 32, 63):
-        waves = measure.read_wrdata(Path(folder) / f"{name}_{dac}.txt", ["out", "iring"])
+        label = f"{name}_{dac}"
+        levels = {**bits("band", band, 6), **bits("dac", dac, 6), "inj_en": 0, "cal_tie": 0,
+                  **trim_bits([TRIM_MID] * 8), **bits("o", OFS_MID, 5)}
+        deck = "\n".join([
+            "Gemline ring stand-in in the loop's loads",
+            f".include {env['header']}",
+            models(env, {"ring_osc": path, "div_sel": STANDINS / "div_sel.spice",
+                         "vernier_tdc": STANDINS / "vernier_tdc.spice"}),
+            f".include {env['cells']}",
+            supplies(vdd),
+            "Vref ref vss 0",
+            core_instance(),
+            static_drivers(levels),
+            ".ic v(x1.ring_out)=0",
+            register_start(env, levels),
+            ".control", "set num_threads=1", "save v(x1.ring_out) v(x1.iring)",
+            f"tran {period / COARSE_STEPS:.4g} {cycles * period:.4g}", f"wrdata {label}.txt v(x1.ring_out) v(x1.iring)",
+            ".endc", ".end", ""])
+        simulate(folder, label, deck, label=name)
+        waves = measure.read_wrdata(Path(folder) / f"{label}.txt", ["out", "iring"])
         time, value = waves["out"]
         keep = time > settle * period
         found[dac] = measure.frequency(time[keep], value[keep], vdd / 2)

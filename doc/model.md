@@ -195,8 +195,27 @@ end its runs (doc/notes/loop-prep-from-model.md).
 
 ## Results
 
-Model bench, extracted TDC and the other blocks schematic, one run a corner (runs new_tt,
-new_ss_hot and new_ff_cold, bench of commit f13161d):
+Model bench, extracted TDC and the other blocks schematic, with the code register at the DAC
+(netlists of commit 51f23ff, bench of commit aa9e81e), one run a corner (runs build/sim/model,
+model_ss and model_ff):
+
+| Corner | bw_625 (MHz) | bw_500 (MHz) | rj_625 (ps) | rj_500 (ps) | kappa | fom_625 (dB) | fom_500 (dB) | power 625, 500 (mW) | coldstart_ok | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.066 | 4.610 | 3.307 | 4.083 | 0.036 | -224.7 | -223.4 | 3.12, 2.71 | 1 | 638 |
+| ss_hot | 2.637 | 2.963 | 2.855 | 3.873 | 0.169 | -226.5 | -224.5 | 2.75, 2.37 | 1 | 548 |
+| ff_cold | 5.453 | 5.653 | 3.585 | 4.177 | 0.006 | -223.3 | -222.6 | 3.65, 3.18 | 1 | 834 |
+
+The DAC arrival in the same runs, REF to clk_dac from the 625 MHz core run and the register's
+clock-to-output from the arrival run:
+
+| Corner | REF to clk_ref (ns) | REF to clk_dac (ns) | clock-to-output (ps), dac bits | dac_delay_s at 625, 500 MHz (ns) | share a at 625, 500 MHz | unsettled at the first frame's end, 625, 500 MHz |
+|---|---|---|---|---|---|---|
+| tt | 4.944 | 7.320 | 218 (204 to 231) | 7.537, 7.591 | 0.300, 0.425 | 0.102, 0.034 |
+| ss_hot | 6.980 | 10.059 | 312 (297 to 328) | 10.371, 10.410 | 0.109, 0.226 | 0.377, 0.191 |
+| ff_cold | 3.600 | 5.517 | 159 (152 to 167) | 5.676, 5.732 | 0.451, 0.550 | 0.029, 0.009 |
+
+Before the register (bench of commit f13161d, runs new_tt, new_ss_hot and new_ff_cold) the code
+arrived 1 ps after clk_ref and the same bench gave:
 
 | Corner | bw_625 (MHz) | bw_500 (MHz) | rj_625 (ps) | rj_500 (ps) | kappa | fom_625 (dB) | fom_500 (dB) | power 625, 500 (mW) | coldstart_ok | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -204,20 +223,28 @@ new_ss_hot and new_ff_cold, bench of commit f13161d):
 | ss_hot | 2.551 | 2.818 | 2.882 | 3.893 | 0.067 | -226.7 | -224.6 | 2.60, 2.27 | 1 | 680 |
 | ff_cold | 5.019 | 5.215 | 3.523 | 4.100 | -0.008 | -223.7 | -222.9 | 3.45, 3.05 | 1 | 859 |
 
+The later arrival lowers the share of a new code in its first frame and adds peaking, so the
+bandwidth rose at every corner, by up to 0.44 MHz (ff_cold, both rates), and ff_cold keeps
+0.35 MHz to the 6 MHz limit. The model leaves out the part still unsettled at the end of the
+first frame, which at ss_hot, 625 MHz, moves about 11 % of a code's effect from the second frame
+into the third (doc/notes/model-dac-arrival.md).
+
 The CPU is the user and system time of the whole `signoff sim` command, the logic's two cold
-starts included (doc/notes/model-cpu.md). Against the bench of commit 9209510 on the same
+starts included (doc/notes/model-cpu.md). The arrival run took 22, 16 and 50 s of ngspice CPU
+(tt, ss_hot, ff_cold). Before the register, the bench of f13161d against that of 9209510 on the same
 netlists (tt, ss_hot, ff_cold: bw_625 3.722, 2.548, 4.918; bw_500 4.127, 2.828, 5.128; rj_625
 3.294, 2.957, 3.502; rj_500 4.028, 4.089, 4.099 ps; coldstart_ok 1 at every corner), the DAC
 settling now reads 2.2 to 4.3 ns where it read 1.4 to 2.6 ns, the code arrives 0.35 ns earlier,
 and the core runs take 100 steps a cycle. The bandwidths rose by up to 0.10 MHz (bw_500 at tt,
 bw_625 at ff_cold) and rj_500 at ss_hot fell by 0.20 ps; the rest moved less.
 
-At tt the logic's cold start at 625 MHz ended its band search in band 45, one band from the
-nearest, on a tie of its 256-cycle counts (doc/notes/model-coldstart-band-tie.md), so
-coldstart_ok is 0 there. kappa comes out at -0.008 (ff_cold), 0.010 (tt) and 0.067 (ss_hot)
-from the core runs' REF steps at fixed codes, with fit residuals of 0.5 to 0.7 ps, so at tt and
-ff_cold the echo of a 20 ps step is within the residual. The loop bench's stepped-minus-twin
-response at ss_hot, -29.3 then +7.45 ps, suggested about 0.25 in a closed loop.
+In the runs of f13161d the logic's cold start at tt, 625 MHz, ended its band search in band 45,
+one band from the nearest, on a tie of its 256-cycle counts (doc/notes/model-coldstart-band-tie.md),
+so coldstart_ok was 0 there. With the register it reached band 46 and lock at both rates, at
+every corner. kappa comes out at 0.006 (ff_cold), 0.036 (tt) and 0.169 (ss_hot) from the core
+runs' REF steps at fixed codes, with fit residuals of 0.3 to 0.5 ps, so at ff_cold the echo of a
+20 ps step is within the residual. The loop bench's stepped-minus-twin response at ss_hot, -29.3
+then +7.45 ps, suggested about 0.25 in a closed loop.
 
 The planted fault tests/faults/dac_unit_wide.patch draws every binary DAC unit three times too
 wide. On a patched copy at ss_hot, the corner of the lowest bandwidth, the loop gain rose to 0.49

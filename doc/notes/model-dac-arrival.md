@@ -58,3 +58,18 @@ read DAC 0: the stand-in divider's digital nodes kept their state from one run t
 no clk_dac edge came to load the new code. Each code now has a deck of its own with the register
 started at that code. The DAC step checks load the new code with one REF edge and time the step
 where the register's changed outputs cross mid-supply.
+
+The whole loop at tt (loop bench of commit aa9e81e run alone, so with its own model fit, folder
+build/sim/loop, extracted TDC and the other blocks schematic) closed from DAC 28 and held lock
+at code 27, the model's injected lock code, with DJ 9.89 ps, duty 50.21 to 50.67 %, 3.131 mW and
+a step error of 7.0 % (frequency step; 2.9 % for the phase step), against 7.8 ps, 50.24 to
+50.8 %, 2.988 mW and 7.2 % in the clean-clone CI run of 3c809d1. The twelve flops add about 290
+MOSFETs, and the runs' ngspice CPU did not rise beyond the machine's own spread:
+
+| Run | fc916c3 (s) | with the register (s) |
+|---|---|---|
+| closure | 828 | 755 |
+| twin | 426 | 413 |
+| phase step | 437 | 414 |
+| frequency step | 436 | 441 |
+| untrimmed | 461 | 424 |

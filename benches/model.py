@@ -86,7 +86,7 @@ FLOP_STATE = "a_891_413#"       # the kit flop's slave latch node, which Q follo
 REGISTERED = [f"band{bit}" for bit in range(6)] + [f"dac{bit}" for bit in range(6)]
 ARRIVAL_WORD = (32, 21)         # band and DAC code held before the flip; every bit moves either way
 ARRIVAL_SPAN = 12e-9            # past REF to clk_dac at every corner, with the flops' output after it
-ARRIVAL_STEP = 20e-12         # 5 ps moved the clock-to-output by 2.3 ps at tt, for a quarter more CPU
+ARRIVAL_STEP = 20e-12           # 5 ps moved the clock-to-output by 2.3 ps at tt, for a quarter more CPU
 
 # KICKS AND NOISE
 KICKS = 30                      # 10 a node
@@ -586,7 +586,7 @@ def code_register(core_text, netlist_text, cells_text):
     mdll_core-level path of its output net. Every one of the twelve pins must reach exactly one
     flop, on one clock.
     """
-    pins, core_body = subcircuit(core_text, "mdll_core")
+    _, core_body = subcircuit(core_text, "mdll_core")
     placed = instances(core_body, REGISTER)
     if len(placed) != 1:
         raise BenchError(f"mdll_core holds {len(placed)} instances of {REGISTER}, one expected")

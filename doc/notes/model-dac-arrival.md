@@ -73,3 +73,11 @@ MOSFETs, and the runs' ngspice CPU did not rise beyond the machine's own spread:
 | phase step | 437 | 414 |
 | frequency step | 436 | 441 |
 | untrimmed | 461 | 424 |
+
+At ss_hot (loop bench of commit dc22f0b run alone, folder build/sim/loop_ss) the settling run
+with the stand-in ring and divider locked at code 25, and the transistor runs started in lock gave
+DJ 22.06 ps, duty 49.35 to 50.17 %, 2.758 mW and a phase step error of 8.3 %, against 20.88 ps,
+49.34 to 51.44 % (worst of the corners), 2.988 mW (tt) and 18.5 % in the CI run of 3c809d1. The
+settling run took 353 s of ngspice CPU (349 s in fc916c3), the twin 363 s (429 s), the phase step
+357 s (435 s), and the stand-in fit and DAC checks 94 s (44 s), now that the stand-in ring's three
+codes run as three decks.

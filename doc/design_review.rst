@@ -478,20 +478,26 @@ signoff/pending under a key of its own.
      - The loop bench's model kept tt's DAC settling at every corner and left
        out the DAC delay that the model bench added.
      - high
-     - One DAC arrival, ``DAC_ARRIVAL_S`` in model/frames.py, applied by the
-       loop runs and both benches' models, with the settling from this
-       corner's own ring run. The DAC word's flops on a REF-buffer tap
-       (DR-50) are still open.
-     - ``model_agreement`` at ff_cold; rows ``bw_625`` and ``bw_500``;
-       signoff/pending ``dac_word_flops``.
+     - One DAC arrival, ``dac_arrival()`` in model/frames.py: REF to clk_dac
+       from each rate's core run plus the code register's clock-to-output
+       from the model bench's arrival run, both measured at the corner. Both
+       benches' models take it, the loop runs reach the DAC through the
+       transistor flops, and the settling run's stand-in divider gives
+       clk_dac at the measured delay (doc/notes/model-dac-arrival.md).
+     - ``model_agreement``; rows ``bw_625`` and ``bw_500``; the part of a
+       code still settling after its first frame is left out of the model:
+       signoff/pending ``dac_tail_model``.
    * - DR-36
      - 1.2 ns from clk_rt to clk_ref leaves no room for a filter at the slow
        Liberty corner: setup -1.86 ns slow and -0.22 ns fast.
      - high
-     - A bare capture register on clk_ref selecting precomputed sums, the
-       retiming flop's clock-to-q measured at each corner.
-     - open: rows ``setup_slow`` and ``setup_fast`` and signoff/pending
-       ``retime_clock_to_q``.
+     - A capture register on clk_ref selecting nine registered sums within
+       the frame (doc/notes/logic-capture-register.md, with its equivalence
+       run against the earlier RTL); the retiming flops' clock-to-q measured
+       by the tdc bench at each corner and held at the SDC's figure.
+     - flow rows ``setup_slow`` and ``setup_fast``; row ``tdc_retime_cq``;
+       tests/test_sdc_rows.py checks that the SDC's assumptions are the
+       rows' limits.
    * - DR-37
      - A preset entry beyond the DAC's reach rails the DAC in S_LOCK and never
        raises loss of lock.
@@ -526,10 +532,12 @@ signoff/pending under a key of its own.
        picks the code nearest 15 ps.
      - medium
      - The bench replays the RTL's four passes on its measured thresholds.
-     - the logic bench's cold-start and cal_fail cases check the trims
-       against the calibration's own aim, the largest code whose step is at
-       most 15 ps (doc/notes/logic-band-search-long-count.md); the tdc
-       bench's choice is still open: signoff/pending ``tdc_trim_replay``.
+     - tests/test_tdc_cal.py runs tdc_cal in Icarus on code-density counts
+       made from a recorded walk and from built walks (a step exactly at the
+       target, steps out of reach) and checks that the bench's replay
+       (benches/tdc.py ``chip_search``) gives the same trims; rows
+       ``tdc_step_min`` and ``tdc_step_max`` with the chip's trims
+       (doc/notes/tdc-chip-trim.md).
    * - DR-41
      - The drawn offset bank's wiring makes bit 4 about 4 % weak.
      - medium
@@ -598,8 +606,14 @@ signoff/pending under a key of its own.
    * - DR-50
      - The DAC word's timing exists only in gates that no loop run contains.
      - high
-     - dac and band registered in kit flops at the DAC on a REF-buffer tap.
-     - open: signoff/pending ``dac_word_flops``.
+     - dac and band registered in kit flops at the DAC (spice/code_reg.spice)
+       on clk_dac, a tap of div_sel's clk_ref chain; the SDC times the
+       logic's dac and band outputs to the tap of each Liberty corner's own
+       analog corner.
+     - rows ``dac_clock_slow`` and ``dac_clock_fast`` (the tap at ss_hot and
+       ff_cold, at least the SDC's figures), ``dac_arrival`` (printed); the
+       loop runs carry the flops as transistors
+       (doc/notes/divsel-dac-clock.md, doc/notes/model-dac-arrival.md).
    * - DR-51
      - Static arming flops are too slow to launch SEL inside ring_in's low
        half.

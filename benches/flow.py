@@ -317,6 +317,7 @@ read_db {odb}
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file {rcx}
 set ::clock_tree_built 1
+set ::dac_tap_corner {corner}
 read_sdc {sdc}
 set_propagated_clock [all_clocks]
 """
@@ -340,6 +341,10 @@ proc worst {{side args}} {{
 puts "setup_slack_ns = [worst max]"
 puts "hold_slack_ns = [worst min]"
 puts "setup_slack_tdc_ns = [worst max -from $tdc]"
+set words [lindex [find_timing_paths -path_delay max -to [get_ports {{band[*] dac[*]}}]] 0]
+puts "dac_word_pin = [get_full_name [[$words vertex] pin]]"
+puts "dac_word_arrival_ns = [format %.4f [sta::time_sta_ui [$words data_arrival_time]]]"
+puts "dac_word_slack_ns = [format %.4f [sta::time_sta_ui [$words slack]]]"
 set_false_path -from $tdc
 puts "setup_slack_other_ns = [worst max]"
 """
@@ -384,6 +389,13 @@ POWER = LOAD + """
 report_activity_annotation
 report_power -digits 6
 """
+
+
+def timing_session(corner, lib, files):
+    """The timing session of one Liberty corner, which times the DAC tap at its own analog corner."""
+    if corner not in CORNERS:
+        raise BenchError(f"no DAC tap for the corner {corner}")
+    return TIMING.format(lib=lib, corner=corner, **files)
 
 
 def openroad(folder, name, script):
@@ -484,12 +496,15 @@ def main():
             lib = variables[f"{corner.upper()}_LIB_FILES"]
             if len(lib.split()) != 1:
                 raise BenchError(f"{corner}: one Liberty file expected, got {lib}")
-            text = openroad(folder, f"timing_{corner}", TIMING.format(lib=lib, **files))
+            text = openroad(folder, f"timing_{corner}", timing_session(corner, lib, files))
             figures = parse_figures(text, ["setup_slack_ns", "hold_slack_ns", "setup_slack_tdc_ns",
-                                           "setup_slack_other_ns", *CHECK_TYPES])
+                                           "setup_slack_other_ns", "dac_word_arrival_ns", "dac_word_slack_ns",
+                                           *CHECK_TYPES])
             checked[corner] = check_type_violations(figures)
             print(f"# {corner}: worst setup from tdc_q and tdc_cal {figures['setup_slack_tdc_ns']:.3f} ns, "
                   f"from every other start {figures['setup_slack_other_ns']:.3f} ns")
+            print(f"# {corner}: DAC and band words at the tap of its own corner, latest arrival "
+                  f"{figures['dac_word_arrival_ns']:.3f} ns, slack {figures['dac_word_slack_ns']:.3f} ns")
             print(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.4f}")
             print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.4f}")
 
@@ -512,7 +527,7 @@ def main():
         setting = activity_tcl(activity)
         source = f"activity from a VCD of the logic bench's {ACTIVITY_CASE} case"
         lib = variables["LIB_FILES"].split()[0]
-        text = openroad(folder, "power", POWER.format(lib=lib, activity=setting, **files))
+        text = openroad(folder, "power", POWER.format(lib=lib, corner="slow", activity=setting, **files))
         if "vcd_annotated" in setting and parse_figures(text, ["vcd_annotated"])["vcd_annotated"] < 1:
             raise BenchError("the VCD annotated no pin")
         print(f"# power: typical Liberty, 78.125 MHz, {source}")

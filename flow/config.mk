@@ -35,6 +35,14 @@ export SKIP_LAST_GASP         = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export TNS_END_PERCENT        = 100
 
+# PORT BUFFERS AND CLOCK TREE
+# The ports get plain buffers, because the flow's own choice was a delay cell
+# (clkdlybuf4s15), which put 0.4 ns into the DAC word's path. The tree is not
+# balanced against the clock gates' branches, so no delay buffers go ahead of
+# the capture registers and the sums. Hold between branches is repaired.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+
 # TIMING REPAIR AFTER THE TREE
 export GEMLINE_SDC = $(SDC_FILE)
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -4,9 +4,22 @@ source /opt/signoff/sdc.tcl
 set period      12.8   ;# clk_ref
 set div_period  6.4    ;# div_clk at a ring of 1250 MHz, above any band that band search can select
 set rt_to_ref   1.2    ;# clk_rt to clk_ref at this pin, least over corners
-set retime_cq   0.8    ;# the TDC retiming flop's clock-to-q, worst over corners
-set dac_tap     5.6    ;# clk_ref at this pin to the REF-buffer tap that clocks the DAC's flops, least over corners
+set retime_cq   0.45   ;# the TDC retiming flop's clock-to-q, worst over corners
+set dac_tap_slow 3.9   ;# clk_ref at this pin to the REF-buffer tap that clocks the DAC's flops, least at ss_hot
+set dac_tap_fast 2.4   ;# the same, least at ff_cold
 set dac_setup   0.3    ;# setup of sky130_fd_sc_hd__dfxtp_1 at the slow Liberty corner
+
+# The tap is timed at its own analog corner, the slow Liberty against ss_hot
+# and the fast against ff_cold. The flow bench's timing sessions set
+# dac_tap_corner before reading this file. The flow reads it once for both
+# Liberty corners and gets the slow tap, so its repair works on the slow
+# pairing and the fast one is judged in the bench's fast session.
+if {![info exists ::dac_tap_corner]} { set ::dac_tap_corner slow }
+switch -- $::dac_tap_corner {
+    slow    { set dac_tap $dac_tap_slow }
+    fast    { set dac_tap $dac_tap_fast }
+    default { error "dac_tap_corner is $::dac_tap_corner, not slow or fast" }
+}
 
 # CLOCKS
 create_clock -name clk_ref -period $period [get_ports clk_ref]
@@ -36,7 +49,8 @@ set_false_path -hold -from [get_clocks div_clk] -to [get_clocks clk_ref]
 # TDC CODE
 # The TDC's retiming flop launches tdc_q and tdc_cal on clk_rt, which leads
 # clk_ref at this pin by rt_to_ref at least and 3.2 ns at most, so the delays
-# count from the clk_ref port. Only the capture register takes them.
+# count from the clk_ref port. Only the capture registers take them, the
+# filter's select through one gate.
 set tdc_inputs [get_ports {tdc_q[*] tdc_cal}]
 set_input_delay -clock clk_ref -max [expr {$period - $rt_to_ref + $retime_cq}] $tdc_inputs
 set_input_delay -clock clk_ref -min [expr {$period - 3.2}] $tdc_inputs

@@ -8,7 +8,7 @@ module loop_filter (
     input  logic              shift,      // band step: acc moved by whole codes
     input  logic signed [6:0] shift_codes,
     input  logic [3:0]        ki,         // gain in sixteenths, 1 .. 8
-    input  logic [7:0]        word,       // this frame's TDC word from the capture register
+    input  logic [8:0]        pick,       // this frame's code, one-hot, from the capture register
     output logic [5:0]        dac,
     output logic [3:0]        frac
 );
@@ -24,7 +24,6 @@ module loop_filter (
     logic [9:0] acc;                       // unsigned, 6 integer and 4 fractional bits
     logic [9:0] next [9];
     logic [9:0] shifted;
-    logic [8:0] pick;
 
     function automatic logic [9:0] saturate(input logic signed [11:0] sum);
         if (sum < 0)
@@ -34,20 +33,6 @@ module loop_filter (
         else
             return sum[9:0];
     endfunction
-
-    // PICK
-    // Each thermometer bit steers one branch of a search over the count of
-    // ones, so every bit reaches the select through one gate. A bubble moves
-    // the pick by at most the bubble's own distance from the edge.
-    assign pick[0] = !word[3] && !word[1] && !word[0];
-    assign pick[1] = !word[3] && !word[1] &&  word[0];
-    assign pick[2] = !word[3] &&  word[1] && !word[2];
-    assign pick[3] = !word[3] &&  word[1] &&  word[2];
-    assign pick[4] =  word[3] && !word[5] && !word[4];
-    assign pick[5] =  word[3] && !word[5] &&  word[4];
-    assign pick[6] =  word[3] &&  word[5] && !word[6];
-    assign pick[7] =  word[3] &&  word[5] &&  word[6] && !word[7];
-    assign pick[8] =  word[3] &&  word[5] &&  word[6] &&  word[7];
 
     // ACCUMULATOR OF THIS FRAME
     // The captured code selects one of the registered sums, so the DAC word

@@ -41,6 +41,8 @@ module mdll_ctrl #(
     logic               full_cal;         // the next band search goes on to calibration
     logic               inj_armed;
     logic [8:0]         word_held;        // the TDC word captured on clk_ref
+    logic [8:0]         pick_next_word;
+    logic [8:0]         pick_held;        // the filter's select, decoded from the same word
     logic signed [3:0]  code_held;
     logic [3:0]         dac_frac;
     logic [5:0]         filter_dac;
@@ -291,15 +293,25 @@ module mdll_ctrl #(
     );
 
     // CAPTURE
-    // tdc_q and tdc_cal reach nothing but this register, because they arrive
-    // shortly before clk_ref. The filter selects its DAC word with the
-    // captured code within the frame, and the other readers register it.
+    // tdc_q and tdc_cal arrive shortly before clk_ref, so they reach nothing
+    // but these two registers. The filter's select is decoded ahead of its
+    // own register, one gate a bit, and has no reset: it drives only the DAC
+    // word's select, which passes the same value from every sum until the
+    // loop runs, so its state before the first clk_ref edge never shows.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)
             word_held <= '0;
         else
             word_held <= {tdc_cal, tdc_q};
     end
+
+    tdc_pick pick_next (
+        .tdc_q (tdc_q),
+        .pick  (pick_next_word)
+    );
+
+    always_ff @(posedge clk_ref)
+        pick_held <= pick_next_word;
 
     tdc_code decode_held (
         .tdc_q (word_held[7:0]),
@@ -316,7 +328,7 @@ module mdll_ctrl #(
         .shift       (shift && state == S_TRACK),
         .shift_codes (shift_codes),
         .ki          (ki),
-        .word        (word_held[7:0]),
+        .pick        (pick_held),
         .dac         (filter_dac),
         .frac        (dac_frac)
     );

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -310,3 +311,62 @@ def test_clock_trace_gaps_fail():
                                          "calibration.counter_gate.gclk": (0.0, 0.0)})
     with pytest.raises(BenchError, match="neither"):
         flow.clocked_in_lock({"x": "clkbuf_0_clk_ref"}, {})
+
+
+# DAC TAP AT EACH CORNER
+# Every command of the session other than the SDC's own Tcl is recorded and
+# passed over, so the session runs in a bare Tcl up to its read_sdc.
+SDC_HARNESS = r"""
+rename source tcl_source
+proc source {path} {
+    if {[string match */signoff/sdc.tcl $path]} return
+    uplevel #0 [list tcl_source $path]
+}
+proc read_sdc {path} { uplevel #0 [list source $path]; puts "dac_budget = $::dac_budget"; exit 0 }
+proc unknown {command args} {
+    if {$command eq "set_output_delay" && [string match {*dac*} [lindex $args end]]} {
+        set at [lsearch -exact $args -max]
+        if {$at >= 0} { set ::dac_budget [lindex $args $at+1] }
+    }
+    return [lindex $args end]
+}
+"""
+
+
+def sdc_value(name):
+    text = flow.SDC.read_text()
+    hits = re.findall(rf"^set {name}\s+(\S+)", text, re.MULTILINE)
+    assert len(hits) == 1, name
+    return float(hits[0])
+
+
+def run_session(session):
+    before_read = session.split("read_sdc")[0] + "read_sdc " + session.split("read_sdc")[1].splitlines()[0]
+    script = SDC_HARNESS + "if {[catch {\n" + before_read + "\n} message]} { puts $message; exit 1 }\n"
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("corner", flow.CORNERS)
+def test_each_corner_times_the_tap_of_its_own_corner(corner):
+    files = dict(odb="design.odb", sdc=flow.SDC, rcx="rules")
+    session = flow.timing_session(corner, "cells.lib", files)
+    status, output = run_session(session)
+    assert status == 0, output
+    budget = sdc_value("period") - sdc_value(f"dac_tap_{corner}") + sdc_value("dac_setup")
+    assert flow.parse_figures(output, ["dac_budget"])["dac_budget"] == pytest.approx(budget)
+
+
+def test_the_flow_reads_the_slow_tap():
+    status, output = run_session(f"read_sdc {flow.SDC}\n")
+    assert status == 0, output
+    budget = sdc_value("period") - sdc_value("dac_tap_slow") + sdc_value("dac_setup")
+    assert flow.parse_figures(output, ["dac_budget"])["dac_budget"] == pytest.approx(budget)
+
+
+def test_unknown_tap_corner_fails():
+    status, output = run_session(f"set ::dac_tap_corner typical\nread_sdc {flow.SDC}\n")
+    assert status != 0
+    assert "not slow or fast" in output
+    with pytest.raises(BenchError):
+        flow.timing_session("typical", "cells.lib", dict(odb="design.odb", sdc=flow.SDC, rcx="rules"))

@@ -37,6 +37,10 @@ module mdll_ctrl #(
     } state_t;
 
     state_t             state;
+    state_t             state_next;
+    logic               loop_held;        // state copies for the DAC word's mux, apart from the
+    logic               idle_held;        // state's other readers and their hold repair
+    logic               cal_held;
     logic               entering;         // holds the engines at their start for one cycle
     logic               full_cal;         // the next band search goes on to calibration
     logic               inj_armed;
@@ -145,16 +149,53 @@ module mdll_ctrl #(
     assign lock_entry = !takeover && ((state == S_BAND && search_done && !full_cal)
                                       || (state == S_OFFSET && offset_done));
 
+    always_comb begin
+        state_next = state;
+        if (preset_entry)
+            state_next = S_LOCK;
+        else if (cold_start)
+            state_next = S_BAND;
+        else if (stop)
+            state_next = S_IDLE;
+        else if (relock || ref_returned || track_lost) begin
+            if (relock || auto_relock)
+                state_next = S_BAND;
+            else
+                state_next = S_IDLE;
+        end
+        else if (lock_entry)
+            state_next = S_LOCK;
+        else
+            case (state)
+                S_BAND:  if (search_done) state_next = S_STEP;
+                S_STEP:  if (step_done) begin
+                    if (step_fail)
+                        state_next = S_IDLE;
+                    else
+                        state_next = S_OFFSET;
+                end
+                S_LOCK:  if (lock_flag) state_next = S_TRACK;
+                default: ;
+            endcase
+    end
+
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             state     <= S_BAND;
+            loop_held <= 1'b0;
+            idle_held <= 1'b0;
+            cal_held  <= 1'b0;
             entering  <= 1'b0;
             full_cal  <= 1'b1;
             inj_armed <= 1'b0;
             cal_fail  <= 1'b0;
             band      <= 6'd32;
         end else begin
-            entering <= takeover;
+            state     <= state_next;
+            loop_held <= (state_next == S_LOCK || state_next == S_TRACK);
+            idle_held <= (state_next == S_IDLE || state_next > S_TRACK);
+            cal_held  <= (state_next == S_STEP || state_next == S_OFFSET);
+            entering  <= takeover;
 
             if (state == S_BAND && search_band_write)
                 band <= search_band;
@@ -164,45 +205,29 @@ module mdll_ctrl #(
                 band <= band - 6'd1;
 
             if (preset_entry) begin
-                state     <= S_LOCK;
                 inj_armed <= 1'b1;
                 full_cal  <= 1'b0;
                 band      <= band_preset;
             end else if (cold_start) begin
-                state     <= S_BAND;
                 inj_armed <= 1'b0;
                 full_cal  <= 1'b1;
                 cal_fail  <= 1'b0;
             end else if (stop) begin
-                state     <= S_IDLE;
                 inj_armed <= 1'b0;
             end else if (relock || ref_returned || track_lost) begin
-                if (relock || auto_relock)
-                    state <= S_BAND;
-                else
-                    state <= S_IDLE;
                 inj_armed <= 1'b0;
                 full_cal  <= full_cal | recalibrate;
             end else if (lock_entry) begin
-                state     <= S_LOCK;
                 inj_armed <= 1'b1;
                 full_cal  <= 1'b0;
             end else begin
-                case (state)
-                    S_BAND:  if (search_done) state <= S_STEP;
-                    S_STEP:  if (step_done) begin
-                        if (step_fail) begin
-                            // injection stays off, and a preset entry can still lock
-                            cal_fail <= 1'b1;
-                            state    <= S_IDLE;
-                        end else begin
-                            state    <= S_OFFSET;
-                            entering <= 1'b1;
-                        end
-                    end
-                    S_LOCK:  if (lock_flag) state <= S_TRACK;
-                    default: ;
-                endcase
+                // injection stays off after a failed step, and a preset entry can still lock
+                if (state == S_STEP && step_done) begin
+                    if (step_fail)
+                        cal_fail <= 1'b1;
+                    else
+                        entering <= 1'b1;
+                end
             end
         end
     end
@@ -371,15 +396,11 @@ module mdll_ctrl #(
     );
 
     // OUTPUTS
-    always_comb begin
-        case (state)
-            S_BAND:           engine_dac = search_dac;
-            S_STEP, S_OFFSET: engine_dac = cal_dac;
-            default:          engine_dac = 6'd32;
-        endcase
-    end
-
-    assign dac     = loop_on ? filter_dac : {engine_dac[5:1], engine_dac[0] ^ dither};
+    // The DAC word's mux is steered by the state's copies, which reset to
+    // zero for band search, so that a set flop and the hold buffers that
+    // the state's gated readers need stay off the word's path.
+    assign engine_dac = idle_held ? 6'd32 : cal_held ? cal_dac : search_dac;
+    assign dac        = loop_held ? filter_dac : {engine_dac[5:1], engine_dac[0] ^ dither};
     assign cal_tie = (state == S_OFFSET) && cal_tie_engine;
     assign inj_en  = inj_armed & ~ref_lost;
     assign locked  = lock_flag & ~ref_lost;

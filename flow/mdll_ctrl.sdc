@@ -5,8 +5,8 @@ set period      12.8   ;# clk_ref
 set div_period  6.4    ;# div_clk at a ring of 1250 MHz, above any band that band search can select
 set rt_to_ref   1.2    ;# clk_rt to clk_ref at this pin, least over corners
 set retime_cq   0.45   ;# the TDC retiming flop's clock-to-q, worst over corners
-set dac_tap_slow 3.9   ;# clk_ref at this pin to the REF-buffer tap that clocks the DAC's flops, least at ss_hot
-set dac_tap_fast 2.4   ;# the same, least at ff_cold
+set dac_tap_slow 4.3   ;# clk_ref at this pin to the REF-buffer tap that clocks the DAC's flops, least at ss_hot
+set dac_tap_fast 1.9   ;# the same, least at ff_cold
 set dac_setup   0.3    ;# setup of sky130_fd_sc_hd__dfxtp_1 at the slow Liberty corner
 
 # The tap is timed at its own analog corner, the slow Liberty against ss_hot

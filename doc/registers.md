@@ -13,7 +13,7 @@ the REF monitor run on div_clk.
 | clk_ref | in | 1 | controller clock, REF delayed so that this frame's code is taken within the frame |
 | rst_n | in | 1 | asynchronous reset, low active |
 | rate_sel | in | 1 | 0 for the 78.125 MHz reference (625 MHz), 1 for 62.5 MHz (500 MHz) |
-| tdc_q | in | 8 | thermometer word of the TDC, the code is the count of ones less 4, taken only by a register on clk_ref |
+| tdc_q | in | 8 | thermometer word of the TDC, the code is the count of ones less 4, taken only by registers on clk_ref, the filter's select through one gate |
 | tdc_cal | in | 1 | calibration arbiter above q7, which bounds the top cell's bin, taken with tdc_q |
 | div_clk | in | 1 | the ring divided by 8 |
 | reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register port, written on clk_ref |
@@ -174,8 +174,8 @@ Where the flow defines SKY130_CELLS it is the kit's sky130_fd_sc_hd__dlclkp_1.
 
 A sequencer's clock stays on until it is back at its start with its strobes low and, for band
 search, its job, kept bands and best band cleared, so it leaves nothing pending when it stops,
-even at the edge where a count ends. Of the 614 flops in the flow's layout, 192 are clocked in
-lock and track, among them the capture register, the filter, the lock detector, tracking, the sequencer's
+even at the edge where a count ends. Of the 626 flops in the flow's layout, 204 are clocked in
+lock and track, among them the capture registers, the filter, the lock detector, tracking, the sequencer's
 state and band, the status flags, the REF monitor and the frequency counter's two synchroniser
 stages on div_clk.
 

@@ -47,7 +47,7 @@ The SDC (flow/mdll_ctrl.sdc) is the one that the flow bench times with.
 | uncertainty | 0.1 ns setup, 0.05 ns hold | |
 | derate | 0.95 early, 1.05 late, cells and nets | |
 | tdc_q, tdc_cal | input delay 12.8 - rt_to_ref + retime_cq max, 9.6 ns min | clk_ref at the pin |
-| band, dac | output delay 12.8 - dac_tap + dac_setup max, 0 min | clk_ref at the pin |
+| band, dac | output delay 12.8 - dac_tap + dac_setup max, 0 min, dac_tap of the session's corner | clk_ref at the pin |
 | trim, ofs, inj_en, cal_tie | output delay 8.8 ns max, 0 min | clk_ref at the pin |
 | rst_n, rate_sel, reg_addr, reg_wdata, reg_we | input delay 4.0 ns max, 0 min | mean arrival of clk_ref |
 | reg_rdata, locked, cal_fail | output delay 4.0 ns max, 0 min | mean arrival of clk_ref |
@@ -60,18 +60,21 @@ The SDC names the figures that come from other blocks once, at its top:
 | Variable | Value (ns) | Meaning |
 |---|---|---|
 | rt_to_ref | 1.2 | clk_rt to clk_ref at this pin, least over corners |
-| retime_cq | 0.8 | the TDC retiming flop's clock-to-q, worst over corners |
-| dac_tap | 5.6 | clk_ref at this pin to the REF-buffer tap that clocks the DAC's flops, least over corners |
+| retime_cq | 0.45 | the TDC retiming flop's clock-to-q, worst over corners |
+| dac_tap_slow | 4.3 | clk_ref at this pin to the REF-buffer tap that clocks the DAC's flops, least at ss_hot |
+| dac_tap_fast | 1.9 | the same tap, least at ff_cold |
 | dac_setup | 0.3 | setup of sky130_fd_sc_hd__dfxtp_1 at the slow Liberty corner |
 | div_period | 6.4 | div_clk with the ring at 1250 MHz |
 
 clk_rt gets no clock, because it clocks no register in mdll_ctrl. The TDC's
 retiming flop launches tdc_q on it outside the block, and clk_ref follows it
 by rt_to_ref at least and 3.2 ns at most, so with retime_cq the code arrives
-0.4 ns before clk_ref at the pin. Only the capture register takes it
-(logic-capture-register.md). The dac and band words are taken by kit flops
+0.75 ns before clk_ref at the pin. Only the capture registers take it, the
+filter's select through one gate (logic-capture-register.md). The dac and band words are taken by kit flops
 at the DAC on a tap of div_sel's REF buffer, so they must settle dac_setup
-before dac_tap (flow-dac-tap.md gives how dac_tap was found). The other
+before dac_tap. Each Liberty corner is timed against the tap at its own
+analog corner, which the bench's timing sessions choose through
+dac_tap_corner (flow-dac-tap.md). The other
 analog codes and enables count from clk_ref at the pin as well and must be
 out within 4 ns, the first third of the frame.
 

@@ -43,6 +43,7 @@ track and only change on a write, so gating them between writes changes nothing 
 | before | 67b31f5 | 531 | 230 | 1.721 |
 | flow3 | e44b9a9 | 614 | 192 | 2.198 |
 | flow4 | c303ca8 | 614 | 192 | 2.189 |
+| flow6 | 8daf9dd | 626 | 204 | 1.912 |
 
 before is the RTL and SDC of 67b31f5 with the flow bench of 8dcdab3 and the case above, through
 `signoff sim` from a scratch copy (13.7 CPU-minutes). It repeats the CI run's slacks exactly
@@ -61,3 +62,25 @@ of 0.15 ns, flow3 2.198 mW at 0.3 ns.
 The logic's power is therefore 0.8 mW above the plan's 1.4 mW. Fewer sum bits (the six DAC bits
 with the fraction formed after the select) would save about 36 flops but leaves FRAC's read path
 over its budget. The clock tree is the largest share and is the next place to look.
+
+## Where the power goes in flow6
+
+flow6 (doc/notes/flow-dac-tap.md) read 1.912 mW, 0.28 mW less than flow4, with the same gates. Its
+tree has no delay buffers at the root of clk_ref, its ports have plain buffers in place of delay
+cells, and the repair had less to buffer once the DAC path was shorter. It has 12 flops more than
+flow4: the filter's select register (9) and the output mux's three state copies, all clocked in
+lock. We split its total by instance with report_power on the same activity (typical Liberty):
+
+| Part | Instances | mW |
+|---|---|---|
+| clock tree buffers | 115 | 0.596 |
+| filter sums | 90 | 0.395 |
+| other flops | 472 | 0.377 |
+| word_held and pick_held | 18 | 0.057 |
+| hold buffers | 266 | 0.037 |
+| clock gates | 7 | 0.016 |
+| other cells | | 0.434 |
+
+The clock tree and the sums remain the largest shares, and the capture copies and the hold
+buffers are small. The sums' 90 flops could drop to the 54 DAC bits once FRAC's read no longer
+needs the fraction of the frame's accumulator within its 4 ns.

@@ -7,8 +7,10 @@ accumulator between those two edges, and missed setup by 1.76 ns at the slow Lib
 
 ## Design
 
-tdc_q and tdc_cal now go into one register on clk_ref (word_held in mdll_ctrl), and into nothing
-else. The filter keeps nine sums in registers, the accumulator after a code of -4 to +4, each
+tdc_q and tdc_cal now go into registers on clk_ref and into nothing else. word_held in mdll_ctrl
+takes the whole word for the lock detector, tracking and the calibration. pick_held takes the
+filter's one-hot select, decoded from tdc_q by one gate a bit (tdc_pick) ahead of the register, so
+that the DAC word's path starts at a flop that drives only the select. The filter keeps nine sums in registers, the accumulator after a code of -4 to +4, each
 saturated. They are formed from the present accumulator during the frame and taken at the next
 clk_ref edge, together with the TDC word. Within the frame the captured word's pick selects one of
 the nine, and that sum is the accumulator of the frame. Its upper six bits drive dac.
@@ -20,9 +22,16 @@ the nine, and that sum is the accumulator of the frame. Its upper six bits drive
   through the register port's 4 ns budget, which a sum formed after the select would not meet, so
   the nine whole sums (90 flops) replace the accumulator register instead of 54 flops of DAC bits
   beside it.
-- The path to dac is the capture flop, the pick's single gate, a 9-way AND-OR of registered bits
-  and the output mux. The full sums are formed over a whole frame, from the selected accumulator
-  through one adder each.
+- The path to dac is a pick_held flop, a 9-way AND-OR of registered bits and the output mux. The
+  full sums are formed over a whole frame, from the selected accumulator through one adder each.
+- pick_held has no reset. Until the loop runs all nine sums hold the same value, so any select
+  passes it on, and the first clk_ref edge fills the register. The logic bench holds reset over
+  two clk_ref edges, so its outputs are never unknown after reset.
+- The output mux (the loop's DAC code against the engines') is steered by three flops of its own,
+  loop_held, idle_held and cal_held, registered from the sequencer's next state and reset to zero.
+  The state register itself resets to band search through a set flop, and its gated readers,
+  whose clocks come later since the tree is no longer balanced, got a 1.1 ns hold buffer at its
+  output in flow5 that lay on the DAC path too (doc/notes/flow-dac-tap.md).
 - The sums are held less the reset value (32 and half an LSB) bit by bit, and word_held resets to
   zero, so that every flop on the DAC path has a plain reset. A kit flop with a set input
   (dfstp) took 1.34 ns from its clock to Q at the slow corner, against 0.81 ns for dfrtp.
@@ -56,13 +65,17 @@ resets, rate changes and stops of REF. Each line below is one run, with CAL_FRAM
 | 12 | 8dcdab3 | 1,500,000 | 12 | 28,465,255 | 0 | 22,906 | 55,476 | 352 | 72 | 3 |
 | 21 | 9916755 | 1,500,000 | 12 | 28,465,466 | 0 | 20,836 | 67,579 | 312 | 68 | 5 |
 | 22 | 9916755 | 1,500,000 | 12 | 28,455,613 | 0 | 34,719 | 95,963 | 481 | 65 | 2 |
+| 31 | ee62276 | 1,500,000 | 12 | 28,454,578 | 0 | 14,763 | 33,225 | 175 | 69 | 3 |
+| 32 | ee62276 | 1,500,000 | 12 | 28,462,101 | 0 | 17,807 | 43,883 | 305 | 70 | 2 |
+| 51 | 8daf9dd | 1,500,000 | 12 | 28,465,925 | 0 | 15,503 | 50,525 | 309 | 69 | 3 |
+| 52 | 8daf9dd | 1,500,000 | 12 | 28,454,829 | 0 | 19,078 | 50,673 | 302 | 67 | 3 |
 
-Each run took about 250 CPU-s. The RTL of 9916755 is the committed RTL. The held code is compared
+Each run took about 250 CPU-s. The RTL of 8daf9dd is the committed RTL. The held code is compared
 from the first clk_ref edge after each reset, since its reset value changed. With the filter's
 held case broken on purpose (all sums taking the next sum instead of the present accumulator) the
 bench counted 174,421 mismatches in 20,000 frames, so it sees a wrong sum.
 
-The logic bench passed all 19 cases, with no unknown output after reset, at 9916755's RTL
-(`signoff sim signoff/gemline.toml logic --corner tt --out build/sim/logic2`, 159 CPU-s), and the planted fault tests/faults/filter_sign.patch,
-rewritten for the new filter, failed preset_entry, lock_and_track and track_ramp_625 on a
-patched copy.
+The logic bench passed all 19 cases, with no unknown output after reset, at 8daf9dd's RTL
+(`signoff sim signoff/gemline.toml logic --corner tt --out build/sim/logic3`, 182 CPU-s), and the
+planted fault tests/faults/filter_sign.patch still applies and fails preset_entry on a patched copy
+(tests/test_logic.py).

@@ -28,6 +28,7 @@ doc/notes/logic-capture-register.md.
 | flow4 | c303ca8 | 5.6 | | arrival 5.02, slack 0.18 | 0.184 | 0.158 | 0.620 | 0.120 | 17.2 |
 | flow5 | ee62276 | 3.9 / 2.4 | paired taps, pick register, plain port buffers, no delay buffers in the tree | arrival 4.41, slack -0.91 | -0.906 | 0.521 | 0.522 | 0.161 | 11.9 |
 | flow6 | 8daf9dd | 3.9 / 2.4 | output mux steered by the state's copies | arrival 3.78, slack -0.28 | -0.277 | 0.263 | 0.635 | 0.144 | 12.4 |
+| flow7 | c751bf9 | 4.3 / 1.9 | taps at flow6's least | arrival 3.67, slack 0.23 | 0.233 | 0.224 | 0.192 | 0.144 | 14.6 |
 
 The CPU column is the user and system time of the whole `signoff sim` call. The fast corner's DAC
 path met in every run once its flops had plain resets. At the slow corner the path from clk_ref
@@ -66,6 +67,9 @@ changed, which the margin must cover.
 | Run | Commit | dac_tap slow / fast (ns) | DAC arrival slow / fast (ns) | setup_slow (ns) | hold_slow (ns) | setup_fast (ns) | hold_fast (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | flow6-taps | c751bf9 on flow6's layout | 4.3 / 1.9 | 3.777 / 1.330 | 0.123 | 0.263 | 0.170 | 0.144 | 16 |
+
+flow7 met every row with the SDC of c751bf9 (route 0, fast DAC arrival 1.31 ns), and on its
+layout the least taps with 0.1 ns of margin are 4.17 ns at slow and 1.81 ns at fast.
 
 The engines' DAC codes are the next part of the path to cut. Their flags sit behind the engines'
 clock gates, 0.6 ns later in the tree than the ungated registers, so copies on the ungated clock

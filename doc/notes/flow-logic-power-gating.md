@@ -44,6 +44,7 @@ track and only change on a write, so gating them between writes changes nothing 
 | flow3 | e44b9a9 | 614 | 192 | 2.198 |
 | flow4 | c303ca8 | 614 | 192 | 2.189 |
 | flow6 | 8daf9dd | 626 | 204 | 1.912 |
+| flow7 | c751bf9 | 626 | 204 | 1.909 |
 
 before is the RTL and SDC of 67b31f5 with the flow bench of 8dcdab3 and the case above, through
 `signoff sim` from a scratch copy (13.7 CPU-minutes). It repeats the CI run's slacks exactly

@@ -491,9 +491,15 @@ signoff/pending under a key of its own.
      - 1.2 ns from clk_rt to clk_ref leaves no room for a filter at the slow
        Liberty corner: setup -1.86 ns slow and -0.22 ns fast.
      - high
-     - A capture register on clk_ref selecting nine registered sums within
-       the frame (doc/notes/logic-capture-register.md, with its equivalence
-       run against the earlier RTL); the retiming flops' clock-to-q measured
+     - A bare capture register on clk_ref (word_held) for the code's
+       readers, and nine registered sums that the captured code selects
+       within the frame. The select's one-hot pick is decoded from tdc_q by
+       one gate ahead of a register of its own (pick_held), which departs
+       from a wholly bare register: the gate keeps 0.37 ns of setup slack on
+       the TDC inputs at the slow Liberty corner and takes about 0.4 ns off
+       the DAC word's path, which the DAC tap at ss_hot would otherwise add
+       (doc/notes/logic-capture-register.md, with its equivalence runs
+       against the earlier RTL). The retiming flops' clock-to-q is measured
        by the tdc bench at each corner and held at the SDC's figure.
      - flow rows ``setup_slow`` and ``setup_fast``; row ``tdc_retime_cq``;
        tests/test_sdc_rows.py checks that the SDC's assumptions are the

@@ -86,28 +86,28 @@ XCRON clk_ref cr3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * the corners. Only the rise of clk_dac clocks the code register, so each stage carries just the
 * load that its part of that edge sees: PMOS on a rising node and NMOS on a falling one.
 * Six loaded stages are needed at ss_hot, where the logic's slow-corner path from clk_ref to the
-* D pins takes about 3.5 ns with the flops' setup. A longer tap would push the DAC's arrival
+* D pins takes about 4.0 ns with the flops' setup. A longer tap would push the DAC's arrival
 * further into the frame.
 XDT1P dt1 clk_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, a light load on clk_ref
 XDT1N dt1 clk_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a light load on clk_ref
 XDT2P dt2 dt1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ half the TDC line inverter, drives the load below
 XDT2N dt2 dt1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the TDC line inverter
-XDT2L vdd dt2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.52 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, inverted while dt2 rises
+XDT2L vdd dt2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.68 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, inverted while dt2 rises
 XDT3P dt3 dt2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ half the TDC line inverter
 XDT3N dt3 dt2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the TDC line inverter, drives the load below
-XDT3L vss dt3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.9 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, inverted while dt3 falls
+XDT3L vss dt3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2.1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, inverted while dt3 falls
 XDT4P dt4 dt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ half the TDC line inverter, drives the load below
 XDT4N dt4 dt3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the TDC line inverter
-XDT4L vdd dt4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.52 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, sized with the others for 3.9 to 4.3 ns at ss_hot
+XDT4L vdd dt4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.68 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, sized with the others for at least 4.3 ns at ss_hot
 XDT5P dt5 dt4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ half the TDC line inverter
 XDT5N dt5 dt4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the TDC line inverter, drives the load below
-XDT5L vss dt5 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.9 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, sized with the others for 3.9 to 4.3 ns at ss_hot
+XDT5L vss dt5 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2.1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, sized with the others for at least 4.3 ns at ss_hot
 XDT6P dt6 dt5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ half the TDC line inverter, drives the load below
 XDT6N dt6 dt5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the TDC line inverter
-XDT6L vdd dt6 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.52 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, sized with the others for 3.9 to 4.3 ns at ss_hot
+XDT6L vdd dt6 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.68 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, sized with the others for at least 4.3 ns at ss_hot
 XDT7P dt7 dt6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ half the TDC line inverter
 XDT7N dt7 dt6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the TDC line inverter, drives the load below
-XDT7L vss dt7 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.9 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, sized with the others for 3.9 to 4.3 ns at ss_hot
+XDT7L vss dt7 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2.1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage load, sized with the others for at least 4.3 ns at ss_hot
 XDTOP clk_dac dt7 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives twelve kit flop clocks and the route, about 32 fF
 XDTON clk_dac dt7 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives twelve kit flop clocks and the route, about 32 fF
 

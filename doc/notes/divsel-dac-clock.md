@@ -108,6 +108,17 @@ because the flops would add 288 MOSFETs to runs that do not read them. The bench
 and 249 ngspice CPU-s at tt, ss_hot and ff_cold (lock run 52, 52 and 60), against 218, 195 and
 262 with the first tap and 183 at tt before the code register.
 
+## Longer loads for the logic's slow path
+
+The logic's slow-corner path from clk_ref to the dac outputs came out at 3.67 ns in the flow
+(doc/notes/flow-dac-tap.md), so the SDC times it against a tap of 4.3 ns at ss_hot and 1.9 ns at
+ff_cold, which rows dac_clock_slow and dac_clock_fast hold. The six gate loads were lengthened to
+2.1 um (NMOS) and 1.68 um (PMOS), still 10 um wide. The divsel bench (schematic) then read clk_ref
+to clk_dac 4.409 ns at ss_hot and 2.724 ns at ff_cold, and REF to the DAC word 11.69 and 6.46 ns,
+with every other row as before (`signoff sim signoff/gemline.toml divsel` at each corner,
+build/sim/divsel_ss and build/sim/divsel_ff). The lock run's flip of the DAC word 1.2 ns before
+the calibration frame's REF now comes about 0.25 ns after the previous clk_dac at ss_hot.
+
 ## Flop state at the operating point
 
 A kit flop's slave latch holds while its clock is low, so it is bistable at the operating point.

@@ -214,9 +214,10 @@ signoff/pending with their attempts.
 | dac6 | base current and 63 binary-weighted LVT units | 91 |
 | bias | threshold-referenced LVT bias with supply compensation and a start-up leg | 18 |
 | vernier_tdc | start pre-delay with a 5-bit offset bank, eight split-path cells with 4-bit varactor trim, restoring stages on both lines, eight arbiters and a calibration arbiter, nine retiming flops, decoupled control nets; drawn, with line inverters and banks sized for the drawn wiring | 505 |
-| div_sel | REF buffer and hold-back, clk_rt from nine TDC-line inverters and clk_ref after it, TSPC divide-by-8, select window, injection arming, matched START and STOP gates | 245 |
+| div_sel | REF buffer and hold-back, clk_rt from nine TDC-line inverters, clk_ref after it and clk_dac after clk_ref (six loaded stages), TSPC divide-by-8, select window, injection arming, matched START and STOP gates | 267 |
+| code_reg | the dac and band words in twelve kit flops (sky130_fd_sc_hd__dfxtp_1) beside dac6, clocked by clk_dac | 288 |
 | outbuf | two-inverter non-inverting buffer into 50 fF | 4 |
-| mdll_ctrl | sequencer, band search, step and offset calibration, integral filter, lock and loss of lock, track, loss of reference, register block (RTL) | 504 flops (Yosys) |
+| mdll_ctrl | sequencer, band search, step and offset calibration, integral filter, lock and loss of lock, track, loss of reference, register block (RTL) | 626 flops, 204 of them clocked in lock and track (logic flow) |
 
 The levels above the blocks are spice/mdll_core.spice (the analog core) and
 the loop bench's deck, which adds the logic in d_cosim behind kit standard cells.
@@ -262,17 +263,31 @@ lock with one write to CTRL.
 ## Loop
 
 The filter adds Ki times the TDC code (-4 to +4) to a 6.4-bit accumulator every
-clk_ref edge, and the DAC takes the accumulator's integer part, held within 0
-to 63. The nine possible next values of the accumulator are formed from it over
-the frame, and the TDC's thermometer word only selects one, so the code that
-arrives shortly before clk_ref still lands in the same frame. The lock
-detector, the calibration and band tracking read the code a frame later from a
-register at the pins.
+frame, and the DAC takes the accumulator's integer part, held within 0 to 63.
+The TDC word is captured on clk_ref by a bare register for the lock detector,
+the calibration and band tracking, and the filter's one-hot select is decoded
+from it by one gate ahead of a register of its own. The nine possible
+accumulators after a code of -4 to +4 are formed over the previous frame and
+held in registers, and within the frame the captured select picks one, so a
+code lands in the DAC in the same frame as the REF edge that made it
+(doc/notes/logic-capture-register.md).
+
+The logic's dac and band outputs are taken at the DAC by twelve kit flops
+(code_reg) clocked by clk_dac, a tap of div_sel's clk_ref chain, so that the
+select's glitches end at the flops' D pins. The logic's timing pairs each
+Liberty corner with the tap at its own analog corner: its slow-corner path to
+the D pins (3.67 ns from clk_ref, logic flow) is timed against a tap of at
+least 4.3 ns at ss_hot, and its fast-corner path against 1.9 ns at ff_cold.
+The tap measures 4.41 ns at ss_hot and 2.72 ns at ff_cold (divsel bench,
+schematic), and the new DAC word reaches dac6 6.5 to 11.7 ns after REF over
+the corners. The model takes that arrival from its own block runs at each
+corner (doc/model.md).
 
 clk_rt comes from a chain of inverters of the TDC line's own size, so it
 follows the TDC's last arbiter input over the corners with 0.27 to 0.48 ns to
 spare (loop bench tied runs, extracted TDC). clk_ref follows clk_rt by 1.3 to
-3.2 ns over the corners (divsel bench, schematic).
+3.2 ns over the corners (divsel bench, schematic), and the retiming flops'
+clock-to-q is 0.25 to 0.42 ns (tdc bench, extracted TDC).
 
 ## Power, jitter and area
 

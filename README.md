@@ -56,18 +56,25 @@ model (model/, doc/model.md) is fitted at every corner to the block benches and
 gives the loop bandwidth, the random jitter estimate and the cold start at both
 rates, with the logic's RTL in the loop.
 
-Still open, each with its reason in signoff/pending: setup slack at the flow's
-slow and fast corners on the TDC code's path into the filter; the DAC's span and
+The TDC word is captured on clk_ref and selects one of nine registered sums
+within the frame, and the dac and band words are taken at the DAC by twelve kit
+flops on clk_dac, a tap of div_sel's clk_ref chain, against which the flow's
+slow and fast Liberty corners each close setup with the tap of their own analog
+corner.
+
+Still open, each with its reason in signoff/pending: DJ and the least duty at
+ss_hot, whose twin run still carries the start from preset in its first judged
+frame now that the DAC word lands later in the frame; the DAC's span and
 step, the band step, supply shift, mux skew and the TDC's offset step at some
 corners; the parts of the latest design review that are not built yet; the
 bench finds that are not mended (among them the band capacitors' floating
 bottom plates, whose drift the runs in lock still carry); and the misses at the
 crossings (doc/crossings.md, not run again since the TDC was drawn). CI took
-29 min 10 s and 192 CPU-minutes on 8 cores in the clean-clone run of 6f3c140, and
-from 32 min 38 s and 218 CPU-minutes to 41 min 12 s and 278 CPU-minutes in the
-runs after it as the machine's speed moved, the same work costing up to 19 % more
-within an hour; the 30-minute and 200-CPU-minute budgets stand in signoff/pending
-with the floor by bench (doc/cpu_times.md). The datasheet
+25 min 33 s and 175 CPU-minutes on 8 cores in the clean-clone run of 67b31f5 and
+33 min 16 s and 213 CPU-minutes in that of 30ace9f, and from 29 to 41 minutes and
+192 to 278 CPU-minutes in the runs before them as the machine's speed moved; the
+30-minute and 200-CPU-minute budgets stand in signoff/pending with the floor by
+bench (doc/cpu_times.md). The datasheet
 (doc/datasheet.md) gives the figures with their runs, doc/budget.md the jitter
 and power budget, and doc/design_review.rst the review findings and what covers
 each.
@@ -79,58 +86,62 @@ not met yet, and every part of the specification not built yet, stands in
 [signoff/pending](signoff/pending) with its reason.
 
 <!-- results: begin -->
-Made by doc/results_table.py from `signoff run signoff/gemline.toml` in a clean clone of 3c809d1 (its .ci/run on 2026-12-22) (verdict OPEN).
+Made by doc/results_table.py from `signoff run signoff/gemline.toml` in a clean clone of 30ace9f (its .ci/run on 2026-12-22) (verdict FAIL).
 Transistor figures are from runs on the extracted TDC with the other blocks schematic (signoff's status column says schematic because those blocks are), the model rows from the model fitted to such runs at each corner, and the loop rows at ss_hot and ff_cold from the pair of runs that doc/datasheet.md describes. The tt column gives every figure at the typical corner (both temperatures, or every sample, as a range).
 
 | Row | Limit | tt | Worst | Unit | Where | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Transistor loop reaches and holds lock from preset codes and a phase error, typical corner (transistor loop) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor loop reaches and holds lock from preset codes and a phase error (transistor loop) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 | 7.8 | 20.88 | ps | ss_hot | 7.8 | 20.88 | met on the schematic |
+| Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 | 13.76 | 116.12 | ps | ss_hot | 7.7 | 116.12 | missed on the schematic |
 | The same deterministic jitter with the TDC untrimmed, printed for comparison (transistor loop) | no limit |  |  | ps |  |  |  | not measured (stretch) |
-| Least output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at least 47 | 50.24 | 49.34 | % | ss_hot | 49.34 | 50.99 | met on the schematic |
-| Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 | 50.8 | 51.44 | % | ff_cold | 50.13 | 51.44 | met on the schematic |
-| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 2.988 | 2.988 | mW | tt | 2.988 | 2.988 | met on the schematic |
-| Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 | 7.2 | 18.5 | % | ss_hot | 3.4 | 18.5 | met on the schematic |
+| Least output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at least 47 | 50.21 | 46.51 | % | ss_hot | 46.51 | 51.02 | missed on the schematic |
+| Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 | 50.72 | 51.33 | % | ff_cold | 49.93 | 51.33 | met on the schematic |
+| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 3.182 | 3.182 | mW | tt | 3.182 | 3.182 | met on the schematic |
+| Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 | 16.5 | 16.5 | % | tt | 5.8 | 16.5 | met on the schematic |
 | Failed checks of the logic's self-checking bench around the model, with a case where calibration can't succeed (logic bench) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
-| Cases run by the logic's self-checking bench (logic bench) | at least 6 | 18 | 18 |  | tt | 18 | 18 | met |
+| Cases run by the logic's self-checking bench (logic bench) | at least 6 | 19 | 19 |  | tt | 19 | 19 | met |
 | Outputs with an unknown bit after reset, in Icarus (logic bench) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
 | Detailed-route DRC and antenna violations of the logic in the kit's stock OpenROAD flow (logic flow) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at the slow corner, 5 % derate (logic flow) | at least 0 | -1.756 | -1.7556 | ns | tt | -1.7556 | -1.7556 | missed |
-| Worst hold slack at the slow corner, 5 % derate (logic flow) | at least 0 | 0.4339 | 0.4339 | ns | tt | 0.4339 | 0.4339 | met |
-| Worst setup slack at the fast corner, 5 % derate (logic flow) | at least 0 | -0.2641 | -0.2641 | ns | tt | -0.2641 | -0.2641 | missed |
-| Worst hold slack at the fast corner, 5 % derate (logic flow) | at least 0 | 0.1371 | 0.1371 | ns | tt | 0.1371 | 0.1371 | met |
-| Power of the logic at the reference rate, typical Liberty corner (logic flow) | no limit | 1.93 | 1.9297 | mW | tt | 1.9297 | 1.9297 | measured (stretch) |
-| Loop bandwidth at 625 MHz after trim (model) | at least 1, at most 6 | 3.766 | 5.013 | MHz | ff_cold | 2.517 | 5.013 | met on the schematic |
-| Loop bandwidth at 500 MHz after trim (model) | at least 1, at most 6 | 4.221 | 5.213 | MHz | ff_cold | 2.782 | 5.213 | met on the schematic |
-| Integrated random jitter, 10 kHz to 312.5 MHz, at 625 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 3.252 | 3.499 | ps | ff_cold | 2.836 | 3.499 | met on the schematic |
-| Integrated random jitter, 10 kHz to 250 MHz, at 500 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 4 | 4.077 | ps | ff_cold | 3.836 | 4.077 | met on the schematic |
-| Stretch: integrated random jitter at 625 MHz at typical, estimate (model) | at most 10 | 3.252 | 3.252 | ps | tt | 3.252 | 3.252 | met on the schematic (stretch) |
-| Stretch: integrated random jitter at 500 MHz at typical, estimate (model) | at most 10 | 4 | 4 | ps | tt | 4 | 4 | met on the schematic (stretch) |
+| Worst setup slack at the slow corner, 5 % derate (logic flow) | at least 0 | 0.2325 | 0.2325 | ns | tt | 0.2325 | 0.2325 | met |
+| Worst hold slack at the slow corner, 5 % derate (logic flow) | at least 0 | 0.2238 | 0.2238 | ns | tt | 0.2238 | 0.2238 | met |
+| Worst setup slack at the fast corner, 5 % derate (logic flow) | at least 0 | 0.1915 | 0.1915 | ns | tt | 0.1915 | 0.1915 | met |
+| Worst hold slack at the fast corner, 5 % derate (logic flow) | at least 0 | 0.1443 | 0.1443 | ns | tt | 0.1443 | 0.1443 | met |
+| Power of the logic at the reference rate, typical Liberty corner (logic flow) | no limit | 1.909 | 1.9091 | mW | tt | 1.9091 | 1.9091 | measured (stretch) |
+| Loop bandwidth at 625 MHz after trim (model) | at least 1, at most 6 | 4.196 | 5.651 | MHz | ff_cold | 2.676 | 5.651 | met on the schematic |
+| Loop bandwidth at 500 MHz after trim (model) | at least 1, at most 6 | 4.787 | 5.847 | MHz | ff_cold | 3.036 | 5.847 | met on the schematic |
+| Integrated random jitter, 10 kHz to 312.5 MHz, at 625 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 3.31 | 3.605 | ps | ff_cold | 2.841 | 3.605 | met on the schematic |
+| Integrated random jitter, 10 kHz to 250 MHz, at 500 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 4.099 | 4.205 | ps | ff_cold | 3.866 | 4.205 | met on the schematic |
+| Stretch: integrated random jitter at 625 MHz at typical, estimate (model) | at most 10 | 3.31 | 3.31 | ps | tt | 3.31 | 3.31 | met on the schematic (stretch) |
+| Stretch: integrated random jitter at 500 MHz at typical, estimate (model) | at most 10 | 4.099 | 4.099 | ps | tt | 4.099 | 4.099 | met on the schematic (stretch) |
 | Cold start through band search and TDC calibration to lock, at both rates (model) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Jitter-power figure of merit at 625 MHz, 10*log10((rj/1 s)^2 * P/1 mW) (model with block-bench power) | no limit | -225 | -225.02 | dB | tt | -226.76 | -223.7 | measured on the schematic (stretch) |
-| Jitter-power figure of merit at 500 MHz (model with block-bench power) | no limit | -223.8 | -223.82 | dB | tt | -224.77 | -222.95 | measured on the schematic (stretch) |
-| Smallest step of the eight Vernier cells after trim, fixed-seed mismatch run (extracted transistor bench) | at least 10 | 13.61 to 14.19 | 13.37 | ps | ss_hot sample 10 | 13.37 | 14.49 | met |
-| Largest step of the eight Vernier cells after trim, fixed-seed mismatch run (extracted transistor bench) | at most 25 | 15.3 to 16.24 | 17.19 | ps | ff_cold sample 7 | 15.3 | 17.19 | met |
+| Jitter-power figure of merit at 625 MHz, 10*log10((rj/1 s)^2 * P/1 mW) (model with block-bench power) | no limit | -224.6 | -224.59 | dB | tt | -226.46 | -223.18 | measured on the schematic (stretch) |
+| Jitter-power figure of merit at 500 MHz (model with block-bench power) | no limit | -223.3 | -223.35 | dB | tt | -224.43 | -222.44 | measured on the schematic (stretch) |
+| Smallest step of the eight Vernier cells after trim, fixed-seed mismatch run (extracted transistor bench) | at least 10 | 12.44 to 13.63 | 11.78 | ps | ss_hot sample 4 | 11.78 | 13.79 | met |
+| Largest step of the eight Vernier cells after trim, fixed-seed mismatch run (extracted transistor bench) | at most 25 | 14.46 to 15.88 | 16.41 | ps | ff_cold sample 8 | 13.95 | 16.41 | met |
 | Output levels of the TDC, saturating beyond +-4 LSB (transistor bench) | at least 9, at most 9 | 9 | 9 |  | tt | 9 | 9 | met |
 | Lowest output frequency over all bands and DAC codes (transistor bench) | at most 500 | 336.6 to 338.1 | 485.2 | MHz | ff_cold temp=-40 | 240.97 | 485.2 | met on the schematic |
 | Highest output frequency over all bands and DAC codes (transistor bench) | at least 625 | 896.9 to 898.7 | 702.93 | MHz | ss_hot temp=-40 | 702.93 | 1186.3 | met on the schematic |
 | Least overlap of adjacent bands, as a share of the smaller band's fine range (transistor bench) | at least 25 | 50.34 to 61.18 | 33.39 | % | ss_hot temp=125 | 33.39 | 67.11 | met on the schematic |
 | REF to clk_rt: the TDC's arbiters must have decided before the retiming flops close (schematic) | at least 1 | 2.779 | 2.186 | ns | ff_cold | 2.186 | 3.653 | met on the schematic |
-| clk_rt to clk_ref, so that the accumulator takes this frame's code in the same frame (schematic) | at least 1.2 | 2.038 | 1.306 | ns | ff_cold | 1.306 | 3.176 | met on the schematic |
+| clk_rt to clk_ref, so that the accumulator takes this frame's code in the same frame (schematic) | at least 1.2 | 2.063 | 1.323 | ns | ff_cold | 1.323 | 3.209 | met on the schematic |
+| clk_ref to the DAC word's clock at the DAC flops, at least the SDC's dac_tap_slow (schematic) | at least 4.3 |  | 4.409 | ns | ss_hot | 4.409 | 4.409 | met on the schematic |
+| clk_ref to the DAC word's clock at the DAC flops, at least the SDC's dac_tap_fast (schematic) | at least 1.9 |  | 2.724 | ns | ff_cold | 2.724 | 2.724 | met on the schematic |
+| clk_ref to the DAC word's clock at the DAC flops, printed (schematic) | no limit | 3.383 | 3.383 | ns | tt | 3.383 | 3.383 | measured on the schematic (stretch) |
+| REF to the DAC flops' Q: the tap plus the flop's clock-to-q into dac6's load, printed (schematic) | no limit | 8.529 | 8.529 | ns | tt | 6.46 | 11.69 | measured on the schematic (stretch) |
 | SEL still high, or the ring stopped, after REF stops low or sticks high (schematic) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Runt pulses on ring_out or the divider clock when injection is armed at eight ring phases (schematic) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Armings at eight ring phases whose first injected edge is more than 50 ps from REF's nominal path delay (schematic) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The TSPC divider divides by eight at 1.3 times the highest band frequency (schematic) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Width of the SEL window in lock at 625 MHz, printed (schematic) | no limit | 860.3 | 860.3 | ps | tt | 847 | 867.4 | measured on the schematic (stretch) |
-| Stop minus start at the TDC pins when the ring's own edge and the injected edge coincide at out, printed (schematic) | no limit | -1.829 | -1.829 | ps | tt | -3.69 | -1.813 | measured on the schematic (stretch) |
-| Distance of the output's duty cycle from 50 % in the divider bench, printed (schematic) | no limit | 0.33 | 0.33 | % | tt | 0.33 | 1.156 | measured on the schematic (stretch) |
-| Offset at the injection point that a calibration through the tie leaves: stop minus start at the TDC's pins with the two edges coincident at out, less the same with cal_tie high (schematic) | at least -5, at most 5 | -0.8593 | -2.223 | ps | ss_hot | -2.223 | -0.8593 | met on the schematic |
+| Width of the SEL window in lock at 625 MHz, printed (schematic) | no limit | 860.7 | 860.7 | ps | tt | 847.7 | 867.4 | measured on the schematic (stretch) |
+| Stop minus start at the TDC pins when the ring's own edge and the injected edge coincide at out, printed (schematic) | no limit | -1.819 | -1.819 | ps | tt | -3.691 | -1.81 | measured on the schematic (stretch) |
+| Distance of the output's duty cycle from 50 % in the divider bench, printed (schematic) | no limit | 0.3295 | 0.3295 | % | tt | 0.3295 | 1.154 | measured on the schematic (stretch) |
+| Offset at the injection point that a calibration through the tie leaves: stop minus start at the TDC's pins with the two edges coincident at out, less the same with cal_tie high (schematic) | at least -5, at most 5 | -0.849 | -2.223 | ps | ss_hot | -2.223 | -0.849 | met on the schematic |
 | SEL's fall before ring_in's next transition after the injected edge, in stage delays of band 63, worst of bands 0 and 63 (schematic) | at least 1 | 1.833 | 1.733 |  | ss_hot | 1.733 | 1.905 | met on the schematic |
 | The mux's inverted enable back on before ring_in's next transition after the injected edge, in stage delays of each band, worst of bands 0 and 63 (schematic) | at least 1 | 1.285 | 1.207 |  | ss_hot | 1.207 | 1.338 | met on the schematic |
 | Least lead of SEL over the REF path's edge at the mux, over arming phases across a ring period (schematic) | at least 160 | 302.6 | 210.3 | ps | ff_cold | 210.3 | 515.3 | met on the schematic |
-| Output duty cycle into 50 fF at 625 MHz in lock, divider bench; the loop rows duty_low and duty_high bind in the loop (schematic) | at least 47, at most 53 | 50.33 | 51.16 | % | ff_cold | 49.61 | 51.16 | met on the schematic |
-| Duty change through the output buffer against the ring's own, printed (schematic) | no limit | -0.5136 | -0.5136 | % | tt | -2.416 | 0.9314 | measured on the schematic (stretch) |
+| Output duty cycle into 50 fF at 625 MHz in lock, divider bench; the loop rows duty_low and duty_high bind in the loop (schematic) | at least 47, at most 53 | 50.33 | 51.15 | % | ff_cold | 49.61 | 51.15 | met on the schematic |
+| Duty change through the output buffer against the ring's own, printed (schematic) | no limit | -0.5136 | -0.5136 | % | tt | -2.416 | 0.9312 | measured on the schematic (stretch) |
 | Highest over lowest frequency of all bands and codes, with the mux stage and the switches' off capacitance (schematic) | at least 2.3 | 2.658 to 2.665 | 2.431 |  | ff_cold temp=125 | 2.431 | 2.917 | met on the schematic |
 | Largest step between adjacent bands, at most half the DAC span, so that a track band step lands far from the other rail (schematic) | at most 3 | 2.7 to 2.9 | 3.17 | % | ss_hot temp=125 | 2.52 | 3.17 | missed on the schematic |
 | DAC span over 63 codes as a share of the ring frequency, in the band nearest 625 MHz (schematic) | at least 5, at most 6 | 6.73 to 7.66 | 9.04 | % | ff_cold temp=-40 | 4.97 | 9.04 | missed on the schematic |
@@ -139,6 +150,7 @@ Transistor figures are from runs on the extracted TDC with the other blocks sche
 | Time for a DAC step to settle in the ring's period, through the 1:4 mirrors (schematic) | at most 3 | 1.399 to 2.657 | 2.657 | ns | tt temp=125 | 1.383 | 2.657 | met on the schematic |
 | Largest change of the ring frequency at a fixed band and code over 1.71 to 1.89 V (schematic) | at most 4 | 1.36 to 3.25 | 4.76 | % | ss_hot temp=-40 | 1.36 | 4.76 | missed on the schematic |
 | Skew between the mux's two inputs' paths to out on the edge that injection replaces, worst of bands 0 and 63 (schematic) | at most 5 | 2.96 to 3.26 | 5.47 | ps | ff_cold temp=125 | 1.35 | 5.47 | missed on the schematic |
+| Highest output frequency over all bands and DAC codes at most eight times the SDC's div_clk frequency, 1 over div_period (schematic) | at most 1250 | 896.9 to 898.7 | 1186.3 | MHz | ff_cold temp=-40 | 702.93 | 1186.3 | met on the schematic |
 | Every cell's trim bank moves its step monotonically over its 16 codes, fixed-seed mismatch run (schematic) | at least 1 | 1 | 1 |  | tt sample 1 | 1 | 1 | met |
 | Least change of a cell's step between trim code 8 and code 0, so that an untrimmed step of 1.7 times 15 ps can be trimmed to 15 ps (schematic) | at least 10.5 | 13.47 to 13.97 | 10.83 | ps | ff_cold sample 8 | 10.83 | 17.92 | met |
 | Least change of a cell's step between trim code 8 and code 15, so that an untrimmed step of 0.7 times 15 ps can be trimmed to 15 ps (schematic) | at least 4.5 | 11.92 to 12.2 | 8.37 | ps | ff_cold sample 1 | 8.37 | 15.64 | met |
@@ -146,9 +158,12 @@ Transistor figures are from runs on the extracted TDC with the other blocks sche
 | Offset bank's reach below its centre code (schematic) | at most -60 |  | -67.78 | ps | ff_cold | -67.78 | -67.78 | met |
 | Offset bank's reach above its centre code (schematic) | at least 60 |  | 62.98 | ps | ff_cold | 62.98 | 62.98 | met |
 | Largest step of the offset bank between adjacent codes (schematic) | at most 5 | 5.15 | 5.58 | ps | ss_hot | 4.51 | 5.58 | missed |
+| clk_rt at the TDC's pin to q[7:0] and q_cal at half supply, worst output and edge, into the logic's buf_1 inputs; at most the SDC's retime_cq (extracted transistor bench, nominal devices) | at most 0.45 | 0.325 | 0.42 | ns | ss_hot | 0.254 | 0.42 | met |
 | Every TDC count over the phase step run's checked frames (its injected frames after the first) matches the frame error at the TDC's pins, on transistors (schematic) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | After a 30 ps REF phase step the accumulator moves against the frame error, on transistors (schematic) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Lock of the settling run with the ring and divider stand-ins fitted at the corner, printed (behavioural) | no limit |  | 1 |  | ss_hot | 1 | 1 | measured on the schematic (stretch) |
+| Flops of the logic in the flow's layout, printed (logic flow) | no limit | 626 | 626 |  | tt | 626 | 626 | measured (stretch) |
+| Flops of the logic whose clock runs in lock and track, with the logic bench's lock_and_track activity, printed (logic flow) | no limit | 204 | 204 |  | tt | 204 | 204 | measured (stretch) |
 <!-- results: end -->
 
 ## Set-up

@@ -39,6 +39,7 @@ from each bench's print for its runs.
 | 3c809d1 | 32 min 38 s | 218.1 (214.4, 3.7) | 1,469 s | 436 s | DRC 14 s, spec 288 s, faults 268 s |
 | 71a1abe | 33 min 46 s | 220.1 (216.2, 3.9) | 1,481 s | 438 s | faults 222 s; documents only after 3c809d1 |
 | 67b31f5 | 25 min 33 s | 175 | not recorded | not recorded | one helper for the model bench's CPU sum after 71a1abe; gemline 45 of 54 spec items, faults 2 of 2 |
+| 30ace9f | 33 min 16 s | 212.7 (209.3, 3.4) | 1,472 s | 460 s | capture register, DAC word's flops on clk_dac, chip's trim choice; SIGNOFF FAIL, dj and duty_low at ss_hot not yet listed (signoff/pending) |
 
 Every run ended SIGNOFF OPEN for gemline with exit 0 (45 of 54 spec items, every failing one
 listed in signoff/pending) and SIGNOFF PASS for vernier_tdc; pytest passed (441, 441, 442,
@@ -82,6 +83,21 @@ On 2 cores a run takes at least its CPU over two cores: about 96 minutes at the 
 run of 6f3c140, 109 minutes at that of 3c809d1, 117 minutes at that of fc916c3, 124 minutes at
 that of 4551f9b and 139 at that of 5180588, plus the waits of the faults and of the last benches; these are estimates that
 were not run, and only the first lies clearly inside CI's 120-minute limit.
+
+### Benches in the run of 30ace9f
+
+The code register's twelve kit flops (288 MOSFETs) are in every loop deck, and their cost does not
+show beyond the machine's own swing: the tt twin took 335 CPU-s against 426 in the run of fc916c3.
+
+| Bench | CPU | Runs |
+|---|---|---|
+| loop | 5,046 s (84.1 min) | tt 2,134: closure 748, twin 335, phase step 338, frequency step 318, untrimmed 343; ss_hot 1,264: settling 391, twin 358, phase step 360, stand-in fit and DAC checks 91; ff_cold 1,648: settling 514, twin 458, phase step 482, stand-in fit and DAC checks 143 |
+| model | 1,780 s (29.7 min) | 755, 507 and 518 (tt, ss_hot, ff_cold), the arrival run of the code register included |
+| tdc | 1,061 s (17.7 min) | nominal runs with the clock-to-q frames, ten samples a corner |
+| flow | 13.5 min | two threads, 8.1 minutes of wall time |
+| ring | 754 s (12.6 min) | 114 to 143 s a run |
+| divsel | 621 s (10.4 min) | 187, 178 and 256 s (tt, ss_hot, ff_cold) |
+| logic | 167 s | reset test and 19 cases |
 
 ### Floor by bench, run of fc916c3
 

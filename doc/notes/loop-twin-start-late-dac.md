@@ -13,8 +13,8 @@ acts a frame later than before and the start swings on into the twin's first jud
 edge 5): +157.5 ps in the frame before it, -107.0 ps in it, then -0.2 to -21.5 ps. That one frame
 carries the whole DJ figure. A check on the same saved waves, with benches/loop.py
 `judge()` over frames 6 to 12, gives 23.13 ps and 49.23 to 49.93 %, and over frames 7 to 12 gives
-12.42 ps. At tt and ff_cold the first judged frame is inside the lock window (-1.7 and 7.7 ps of
-DJ at ff_cold), so the figures there do not move with the window.
+12.42 ps. At tt the first judged frame reads -1.7 ps, and DJ there is 13.76 ps over frames 5, 6
+or 7 to 12 alike. ff_cold read 7.70 ps and was not recomputed.
 
 ## Fix
 

@@ -66,7 +66,7 @@ netlists.
 | cold start at both rates | 1 | 1 | 1 | 1 | model with the RTL |
 | TDC steps, nominal devices | 12.97 to 15.58 ps | 12.43 to 15.57 ps | 13.39 to 15.26 ps | 10 to 25 ps | tdc bench, chip's trims |
 | retiming flops' clock-to-q | 0.325 ns | 0.420 ns | 0.254 ns | 0.45 ns, the SDC's | tdc bench |
-| clk_ref to clk_dac | 3.107 ns | 4.409 ns | 2.724 ns | 4.3 ns at ss_hot, 1.9 ns at ff_cold | divsel bench |
+| clk_ref to clk_dac | 3.383 ns | 4.409 ns | 2.724 ns | 4.3 ns at ss_hot, 1.9 ns at ff_cold | divsel bench |
 
 At ss_hot the twin's first judged frame still carries the start from preset (-107.0 ps at the
 TDC's pins after +157.5 ps in the frame before), because the DAC word now lands 11.7 ns after
@@ -318,7 +318,7 @@ Liberty corner with the tap at its own analog corner: its slow-corner path to
 the D pins (3.67 ns from clk_ref, logic flow) is timed against a tap of at
 least 4.3 ns at ss_hot, and its fast-corner path against 1.9 ns at ff_cold.
 The tap measures 4.41 ns at ss_hot and 2.72 ns at ff_cold (divsel bench,
-schematic), and the new DAC word reaches dac6 6.5 to 11.7 ns after REF over
+schematic), and the new DAC word reaches dac6 6.5 to 11.7 ns (8.5 ns at tt) after REF over
 the corners. The model takes that arrival from its own block runs at each
 corner (doc/model.md).
 

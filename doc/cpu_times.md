@@ -40,6 +40,7 @@ from each bench's print for its runs.
 | 71a1abe | 33 min 46 s | 220.1 (216.2, 3.9) | 1,481 s | 438 s | faults 222 s; documents only after 3c809d1 |
 | 67b31f5 | 25 min 33 s | 175 | not recorded | not recorded | one helper for the model bench's CPU sum after 71a1abe; gemline 45 of 54 spec items, faults 2 of 2 |
 | 30ace9f | 33 min 16 s | 212.7 (209.3, 3.4) | 1,472 s | 460 s | capture register, DAC word's flops on clk_dac, chip's trim choice; SIGNOFF FAIL, dj and duty_low at ss_hot not yet listed (signoff/pending) |
+| 0e91f38 | 38 min 59 s | 257.1 (253.4, 3.7) | 1,829 s | 445 s | the same work as 30ace9f with dj and duty_low listed; SIGNOFF OPEN for gemline, SIGNOFF PASS for vernier_tdc, exit 0 |
 
 Every run ended SIGNOFF OPEN for gemline with exit 0 (45 of 54 spec items, every failing one
 listed in signoff/pending) and SIGNOFF PASS for vernier_tdc; pytest passed (441, 441, 442,

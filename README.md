@@ -86,7 +86,7 @@ not met yet, and every part of the specification not built yet, stands in
 [signoff/pending](signoff/pending) with its reason.
 
 <!-- results: begin -->
-Made by doc/results_table.py from `signoff run signoff/gemline.toml` in a clean clone of 30ace9f (its .ci/run on 2026-12-22) (verdict FAIL).
+Made by doc/results_table.py from `signoff run signoff/gemline.toml` in a clean clone of 0e91f38 (its .ci/run on 2026-12-22) (verdict OPEN).
 Transistor figures are from runs on the extracted TDC with the other blocks schematic (signoff's status column says schematic because those blocks are), the model rows from the model fitted to such runs at each corner, and the loop rows at ss_hot and ff_cold from the pair of runs that doc/datasheet.md describes. The tt column gives every figure at the typical corner (both temperatures, or every sample, as a range).
 
 | Row | Limit | tt | Worst | Unit | Where | Least | Greatest | Status |

@@ -438,6 +438,80 @@ def core_run(env, folder, rate, band, dac, steps=CORE_STEPS, name=None, plan=Non
     return {**core_figures(work, rate, env["vdd"], plan), "band": band, "dac": dac}
 
 
+# STEP CALIBRATION'S STATE
+# The logic's step calibration holds inj_en and cal_tie low with the DAC at 16 or 48, away from
+# the target, and counts where stop - start falls among the TDC's bins.
+STEPCAL_RATE = 625
+STEPCAL_CORNER = "tt"           # 115 CPU-s for 12 frames there, so it runs at one corner
+STEPCAL_FRAMES = 10             # REF edges after the first, each ending a free frame
+STEPCAL_DETUNE = (16, 48)       # tdc_cal's two detuned codes, below and above DAC 32
+
+
+def stepcal_code(lock_code):
+    """The code that tdc_cal detunes to: 48 when the ring at DAC 32 is faster than the target."""
+    return STEPCAL_DETUNE[1] if lock_code < CENTRE else STEPCAL_DETUNE[0]
+
+
+def stepcal_deck(env, band, dac, rate=STEPCAL_RATE):
+    register = read_register(env)
+    vdd = env["vdd"]
+    frame = DIVIDE / (rate * 1e6)
+    stop = FIRST_EDGE + STEPCAL_FRAMES * frame + AFTER_LAST
+    static = {**{f"band{bit}": (band >> bit) & 1 for bit in range(6)},
+              **{f"dac{bit}": (dac >> bit) & 1 for bit in range(6)},
+              **{f"t{cell}_{bit}": (tdc.TRIM_RESET >> bit) & 1 for cell in range(8) for bit in range(4)},
+              **{f"o{bit}": (tdc.OFFSET_MID >> bit) & 1 for bit in range(5)}, "inj_en": 0, "cal_tie": 0}
+    lines = [f"* Gemline core: the step calibration's state at {rate} MHz", f".include {env['header']}",
+             f".include {env['netlist']}", f".include {ROOT / 'spice' / 'mdll_core.spice'}", f".include {env['cells']}",
+             "", "* SUPPLIES AND LOAD", f"Vdd vdd 0 {vdd}", f"Vdd_dig vdd_dig 0 {vdd}", "Vss vss 0 0",
+             f"XCload clk vss {spice_run.KIT_CAP} w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}", "", "* REFERENCE"]
+    points = [(0.0, 0.0)]
+    for index in range(STEPCAL_FRAMES + 1):
+        start = FIRST_EDGE + index * frame
+        points += [(start, 0.0), (start + 100e-12, vdd), (start + frame / 2, vdd), (start + frame / 2 + 100e-12, 0.0)]
+    lines += ["Vref ref_source vss pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")", "Rref ref_source ref 50",
+              "", "* LOGIC LEVELS THROUGH KIT INVERTERS"]
+    # the sources sit at the complement of their pins
+    for net, level in static.items():
+        lines += [f"Vset_{net} set_{net} vss {0 if level else vdd}",
+                  f"Xset_{net} set_{net} vss vss vdd_dig vdd_dig {net} sky130_fd_sc_hd__inv_1"]
+    lines += ["", "* CORE", "X1 " + " ".join(PORTS) + " mdll_core", ".ic v(x1.ring_out)=0",
+              *register_ic(register, {net: static[net] for net in REGISTERED}, vdd)]
+    saved = "v(ref) v(x1.start) v(x1.stop)"
+    step = frame / DIVIDE / FINDER_STEPS
+    lines += [".option klu", ".control", "set num_threads=1", "option method=trap", f"save {saved}",
+              f"tran {step:.4g} {stop:.6e}", f"wrdata stepcal.txt {saved}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def stepcal_run(env, folder, band, dac, levels, rate=STEPCAL_RATE):
+    """stop - start of each free frame in the step calibration's state, its span, and the frames
+    whose reading falls inside the TDC's range, levels[0] to levels[8] (s) at the reset trims."""
+    name = f"stepcal{rate}"
+    work = Path(folder) / name
+    simulate(work, name, stepcal_deck(env, band, dac, rate))
+    frame = DIVIDE / (rate * 1e6)
+    data = waves.read_wrdata(work / "stepcal.txt", ["ref", "start", "stop"])
+    level = env["vdd"] / 2
+    start = waves.crossings(*data["start"], level, "rise")
+    stop = waves.crossings(*data["stop"], level, "rise")
+    # the first frame follows the ring's start from rest
+    starts = start[start > FIRST_EDGE + 0.5 * frame]
+    if len(starts) != STEPCAL_FRAMES:
+        raise BenchError(f"step calibration's core run: {len(starts)} start edges after the first frame, "
+                         f"{STEPCAL_FRAMES} expected")
+    readings = []
+    for edge in starts:
+        near = stop[np.abs(stop - edge) < frame / 2]
+        if len(near) != 1:
+            raise BenchError(f"step calibration's core run: {len(near)} stop edges within half a frame of the "
+                             f"start edge at {edge * 1e9:.3f} ns, one expected")
+        readings.append(float(near[0] - edge))
+    inside = sum(1 for value in readings if levels[0] < value < levels[8])
+    return dict(band=band, dac=dac, readings=readings, span=max(readings) - min(readings), inside=inside,
+                stop_spacing=float(np.mean(np.diff(stop[stop > FIRST_EDGE + 0.5 * frame]))))
+
+
 def nearest_errors(starts, stops, reach):
     """stop - start (s) for each start edge, from the one stop edge within reach of it."""
     starts, stops = np.asarray(starts, dtype=float), np.asarray(stops, dtype=float)
@@ -985,6 +1059,15 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
                 f"{rate} MHz core run is made")
             return core_run(env, folder, rate, band, dac)
 
+        def stepcal_core():
+            band, lock_code = free[STEPCAL_RATE]
+            measured = tdc_job.result()
+            levels = [measured["base"] + measured["ofs"][frames.OFS_CENTRE]]
+            for cell in range(8):
+                levels.append(levels[-1] + measured["steps"][cell][tdc.TRIM_RESET])
+            return stepcal_run(env, folder, band, stepcal_code(lock_code), levels)
+
+        stepcal_job = pool.submit(stepcal_core) if env["corner"] == STEPCAL_CORNER else None
         finder_log = []
         cores = {rate: pool.submit(echo_core, rate) if rate == ECHO_RATE else
                  pool.submit(core_run, env, folder, rate, *free[rate]) for rate in rates}
@@ -1042,6 +1125,16 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
                    + ", ".join(f"{rate} MHz {paths[rate]['clk_dac'] * 1e9:.3f} + {arrival['mean'] * 1e9:.3f} = "
                                f"{params[rate].dac_delay_s * 1e9:.3f} ns" for rate in rates)
                    + ", REF to clk_dac from each rate's core run")
+        stepcal = stepcal_job.result() if stepcal_job is not None else None
+        if stepcal is None:
+            log.append(f"step calibration's state: its core run is made at {STEPCAL_CORNER} alone")
+        else:
+            log.append(f"step calibration's state, {STEPCAL_RATE} MHz core run at band {stepcal['band']}, "
+                       f"DAC {stepcal['dac']}, inj_en and cal_tie low, trims {tdc.TRIM_RESET}: stop edges "
+                       f"{stepcal['stop_spacing'] * 1e9:.2f} ns apart, stop - start "
+                       + " ".join(f"{value * 1e12:.0f}" for value in stepcal["readings"])
+                       + f" ps, span {stepcal['span'] * 1e9:.2f} ns, {stepcal['inside']} of "
+                       f"{len(stepcal['readings'])} frames inside the TDC's range")
         log.append(f"TDC trims {' '.join(map(str, measured_tdc['trim']))}, thresholds at them (ps) "
                    + " ".join(f"{value:.2f}" for value in measured_tdc["levels"]))
         if on_fit is not None:

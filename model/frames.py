@@ -305,8 +305,9 @@ class Plant:
     and the ring's mean period over that frame, from which a bench makes div_clk.
 
     The new band and DAC codes act on the frame with Params.share() of their effect, and fully
-    from the next frame on. With inj_en low the REF edge's place against the ring's gated edge
-    walks by 8 * T - T_ref a frame, modulo T, starting from a seeded random place. ref_error_s
+    from the next frame on. With inj_en low the ring runs free and div_sel passes the ring edge of
+    the divider's eighth cycle as STOP, so the REF edge's place against it walks by 8 * T - T_ref
+    a frame, modulo the divider's cycle 8 * T, starting from a seeded random place. ref_error_s
     is this frame's reference period less nominal (a REF phase step of x is x in one frame).
     Injected frames carry the echo of Params.kappa, and departure holds the last injected
     frame's d - d_lock (0 after a free or tied frame). jitter_s adds seeded Gaussian noise to
@@ -349,10 +350,11 @@ class Plant:
             self.phase = d
         else:
             self.departure = 0.0
+            cycle = self.divide * period
             if self.phase is None:
-                self.phase = (self.random.random() - 0.5) * period
+                self.phase = (self.random.random() - 0.5) * cycle
             phase = self.phase + walk
-            self.phase = phase - period * math.floor(phase / period + 0.5)
+            self.phase = phase - cycle * math.floor(phase / cycle + 0.5)
             d = self.phase
         if cal_tie:
             d = params.tied_skew_s

@@ -89,17 +89,17 @@ def test_new_code_acts_by_its_share(params):
     assert period == pytest.approx(new)
 
 
-def test_free_running_reading_walks_modulo_period(params):
+def test_free_running_reading_walks_over_the_divider_cycle(params):
     plant = frames.Plant(params, seed=3)
     plant.prime(46, 16)
     seen = []
-    for _ in range(2000):
+    for _ in range(4000):
         plant.frame(46, 16, TRIM, 16, 0, 0)
         seen.append(plant.last_d)
-    period = params.period(46, 16)
-    assert max(seen) <= period / 2 and min(seen) >= -period / 2
-    counts = np.histogram(seen, bins=8, range=(-period / 2, period / 2))[0]
-    assert counts.min() > 150
+    cycle = 8 * params.period(46, 16)
+    assert max(seen) <= cycle / 2 and min(seen) >= -cycle / 2
+    counts = np.histogram(seen, bins=8, range=(-cycle / 2, cycle / 2))[0]
+    assert counts.min() > 300
 
 
 def test_tie_reads_the_tied_skew(params):
@@ -620,6 +620,13 @@ def test_finder_plan(bench):
     assert last - first + 1 == bench.INJECTED_FRAMES[bench.FINDER] >= 2
     assert bench.ref_departures(bench.FINDER) == [0.0] * bench.INJECTED_FRAMES[bench.FINDER]
     assert inject_on == bench.FREE_UNTIL
+
+
+def test_step_calibration_detunes_away_from_the_target(bench):
+    # a ring that locks below DAC 32 runs fast at 32, so the calibration moves it faster still
+    assert bench.stepcal_code(20) == 48
+    assert bench.stepcal_code(40) == 16
+    assert bench.stepcal_code(32) == 16
 
 
 PATH = {"ref_inj": 1.0e-9, "start": 1.7e-9, "clk_ref": 6.5e-9, "clk_dac": 8.6e-9, "clk_rt_after_start": 1.5e-9,

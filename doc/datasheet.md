@@ -347,8 +347,10 @@ clock-to-q is 0.25 to 0.42 ns (tdc bench, extracted TDC).
   (model bench at tt, schematic TDC). With the logic's 1.90 mW added to the
   loop's 2.908 mW the 625 MHz figure would be -222.9 dB, which combines runs
   made on different commits.
-- Deterministic jitter: 8.3 to 12.6 ps after trim over the three corners
-  (trimmed loop runs, extracted TDC), against 30 ps.
+- Deterministic jitter after trim: 13.76 ps at tt and 7.70 ps at ff_cold
+  against 30 ps. At ss_hot the row is missed (116.12 ps) and listed in
+  signoff/pending (twin runs of the clean-clone CI run of 30ace9f, extracted
+  TDC, other blocks schematic).
 - Area, reported only: the drawn TDC is 50,500 um2 (its layout at commit
   6ffa226). The other blocks are not drawn; their device footprints
   (doc/area.py) scaled by the drawn TDC's ratio of layout to device area (10.0)

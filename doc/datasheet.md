@@ -253,7 +253,7 @@ signoff/pending with their attempts.
 | dac6 | base current and 63 binary-weighted LVT units | 91 |
 | bias | threshold-referenced LVT bias with supply compensation and a start-up leg | 18 |
 | vernier_tdc | start pre-delay with a 5-bit offset bank, eight split-path cells with 4-bit varactor trim, restoring stages on both lines, eight arbiters and a calibration arbiter, nine retiming flops, decoupled control nets; drawn, with line inverters and banks sized for the drawn wiring | 505 |
-| div_sel | REF buffer and hold-back, clk_rt from nine TDC-line inverters, clk_ref after it and clk_dac after clk_ref (six loaded stages), TSPC divide-by-8, select window, injection arming, matched START and STOP gates | 267 |
+| div_sel | REF buffer and hold-back, clk_rt from nine TDC-line inverters, clk_ref after it and clk_dac after clk_ref (six loaded stages), TSPC divide-by-8, select window, injection arming, REF window for STOP in the step calibration, matched START and STOP gates | 306 |
 | code_reg | the dac and band words in twelve kit flops (sky130_fd_sc_hd__dfxtp_1) beside dac6, clocked by clk_dac | 288 |
 | outbuf | two-inverter non-inverting buffer into 50 fF | 4 |
 | mdll_ctrl | sequencer, band search, step and offset calibration, integral filter, lock and loss of lock, track, loss of reference, register block (RTL) | 626 flops, 204 of them clocked in lock and track (logic flow) |

@@ -89,8 +89,9 @@ search takes about 6,800 frames.
 ### Step calibration
 
 Injection stays off. The DAC moves 16 codes away from the target (to 48 if the band runs fast,
-else to 16) and its LSB follows a 15-bit LFSR every frame, so the REF edge walks across the ring
-period without repeating. The ring is counted once more in this state, and that count scales the
+else to 16) and its LSB follows a 15-bit LFSR every frame. With injection off, div_sel opens a
+window at REF that passes the first ring edge after it as STOP, so the reading walks across one
+ring period without repeating. The ring is counted once more in this state, and that count scales the
 hits into picoseconds.
 
 Each of four passes tries one trim bit on all eight cells, from the MSB down, and counts every

@@ -645,10 +645,3 @@ signoff/pending under a key of its own.
      - The model's filter is driven by the transistors' recorded TDC codes;
        the model's own closed-loop codes are compared apart.
      - ``model_agreement``; the loop bench prints ``code_differences``.
-   * - DR-54
-     - With injection off, STOP was the divider's eighth-cycle edge, so the
-       step calibration's walk spanned the frame and ended in cal_fail.
-     - high
-     - div_sel's REF window passes the first ring edge after REF.
-     - ``stepcal_open``, ``stepcal_close``, ``stepcal_stop_faults``,
-       ``coldstart``.

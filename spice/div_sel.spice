@@ -217,70 +217,21 @@ XDLN1 done doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XDLN2 done pn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * STOP WINDOW
-* ste is set once ring_tap has fallen inside a window, about 0.4 ns before the stop_raw edge
-* that it lets through and well after stop_raw has fallen, and it clears when the window
-* closes. With inj_en high the window is the divider's (pn on tsel and sclr). With inj_en low
-* tsel is stop_armn and sclr is stop_clear, so that the window opens at the first fall of
-* ring_tap after REF and closes at the next rise of ring_in, when stop_raw is low again.
-XTSP1 tsa tsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2, two in series
+* ste is set once ring_tap has fallen inside the window, half a ring period before the
+* stop_raw edge that it lets through and well after stop_raw has fallen, and it clears
+* when the window closes.
+XTSP1 tsa pn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2, two in series
 XTSP2 tset ring_tap tsa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2
-XTSN1 tset tsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XTSN1 tset pn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XTSN2 tset ring_tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XSEP1 se_a steb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
-XSEP2 ste sclr se_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
+XSEP2 ste pn se_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
 XSEN1 ste steb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XSEN2 ste sclr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XSEN2 ste pn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XSEP3 se_b ste vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
 XSEP4 steb tset se_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
 XSEN3 steb ste vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XSEN4 steb tset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the latch against its own pull-up
-
-* REF WINDOW IN THE STEP CALIBRATION
-* stop_arm follows REF (refok low) only while rtap is high, and its keeper takes it to a rail
-* once ring_tap falls. A REF edge late in the high half of ring_tap then opens the window in
-* that cycle or cleanly in the next one. stop_done is set by ste once rlow has risen after the
-* passed edge, ends stop_arm and arms stop_clear, which rises with ring_in and then holds. REF low
-* with stop_clear high resets stop_done. rtap is ring_tap through a pass gate that is off in lock,
-* so that the lock's ring_tap and tset carry their own loads only.
-XIJP1 injn inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest load on inj_en, whose timing decides the first arming
-XIJN1 injn inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest load on inj_en
-XIJP2 injp injn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pass gates, about 5 um
-XIJN2 injp injn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XRTN rtap injn ring_tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum so that ring_tap sees little junction in lock
-XRTP rtap injp ring_tap vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum
-XRTL rtap injp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds rtap low in lock
-XRIP rtapn rtap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-XRIN rtapn rtap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XRWP refw refok vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast rise at REF, small load on refok
-XRWN refw refok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XWN1 tsel refw wn_a vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ opens the window, three in series, refw switches last and sits next to tsel
-XWN2 wn_a rtap wn_b vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ only while ring_tap is high
-XWN3 wn_b stop_doneb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ not after the passed edge
-XWP1 wp_a rtapn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ closes the window while ring_tap is high
-XWP2 tsel refw wp_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ with REF low
-XWP3 tsel stop_doneb wp_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ or once stop_done is set
-XWKP tselb tsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XWKN tselb tsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XWFP tsel tselb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper while ring_tap is low
-XWFN tsel tselb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMTN1 tsel injp pn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, pn to tsel in lock
-XMTP1 tsel injn pn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate
-XMCN1 sclr injp pn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, pn to sclr in lock
-XMCP1 sclr injn pn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate
-XMCN2 sclr injn stop_clear vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, stop_clear to sclr in the step calibration
-XMCP2 sclr injp stop_clear vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate
-XDSN1 stop_doneb rlow ds_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set stack, minimum load on rlow
-XDSN2 ds_a ste ds_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set stack, minimum load on ste
-XDSN3 ds_b injn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set stack, overrides the weak pull-up
-XDRN1 stop_done refok ds_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset stack, minimum load on refok
-XDRN2 ds_c stop_clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset stack, overrides the long-channel pull-up
-XDIP stop_done stop_doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, so that the reset stack wins
-XDIN stop_done stop_doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XDKP stop_doneb stop_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, the set stack overrides it
-XDKN stop_doneb stop_done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
-XSCP1 sc_a stop_doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-XSCP2 stop_clear rlow sc_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on rlow
-XSCN stop_clear stop_doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * INJECTION ARMING
 * lowok records at the fall of ring_in that REF was low, and arm is taken at the next rise
@@ -370,8 +321,7 @@ XCT1N caln cal_tie vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * START AND STOP
 * Both paths are the same NAND2 and output inverter, with the edge on the upper device.
-* STOP opens on ste, or on cal_tie, and START is held open, so each passes one edge a frame
-* whether inj_en is high or low.
+* STOP opens on ste, or on cal_tie, and START is held open, so each passes one edge a frame.
 XSENP1 spen steb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable, ste or cal_tie
 XSENP2 spen caln vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable
 XSENN1 spen steb sena vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable
@@ -447,17 +397,6 @@ Cw_dnc dnc vss 1f
 Cw_tset tset vss 1f
 Cw_ste ste vss 1f
 Cw_steb steb vss 1f
-Cw_tsel tsel vss 1f
-Cw_tselb tselb vss 1f
-Cw_sclr sclr vss 1f
-Cw_injn injn vss 1f
-Cw_injp injp vss 1f
-Cw_rtap rtap vss 1f
-Cw_rtapn rtapn vss 1f
-Cw_refw refw vss 1f
-Cw_stop_done stop_done vss 1f
-Cw_stop_doneb stop_doneb vss 1f
-Cw_stop_clear stop_clear vss 1f
 Cw_l_x l_x vss 1f
 Cw_l_y l_y vss 1f
 Cw_a_x a_x vss 1f

@@ -89,26 +89,17 @@ def test_new_code_acts_by_its_share(params):
     assert period == pytest.approx(new)
 
 
-def test_free_running_reading_walks_modulo_period_after_the_stop_gate(params):
+def test_free_running_reading_walks_over_the_divider_cycle(params):
     plant = frames.Plant(params, seed=3)
     plant.prime(46, 16)
     seen = []
-    for _ in range(2000):
+    for _ in range(4000):
         plant.frame(46, 16, TRIM, 16, 0, 0)
         seen.append(plant.last_d)
-    period = params.period(46, 16)
-    low = params.free_stop_s
-    assert max(seen) <= low + period and min(seen) > low
-    counts = np.histogram(seen, bins=8, range=(low, low + period))[0]
-    assert counts.min() > 150
-    # the TDC's range lies inside the window, so every bin is reached
-    levels = params.thresholds(TRIM, 16)
-    assert low < levels[0] and levels[8] < low + period
-
-
-def test_stop_gate_must_open_before_start(params):
-    with pytest.raises(frames.ModelError):
-        params.replace(free_stop_s=0.1e-9)
+    cycle = 8 * params.period(46, 16)
+    assert max(seen) <= cycle / 2 and min(seen) >= -cycle / 2
+    counts = np.histogram(seen, bins=8, range=(-cycle / 2, cycle / 2))[0]
+    assert counts.min() > 300
 
 
 def test_tie_reads_the_tied_skew(params):

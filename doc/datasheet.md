@@ -4,8 +4,10 @@ Gemline multiplies a lane reference by eight in a current-starved ring whose
 every eighth rising edge is replaced by the reference edge. A split-path Vernier
 TDC reads the error of each eight-cycle frame, and an integral filter at the
 reference rate trims the ring's starving current through a 6-bit DAC. Bands of
-switched MIM capacitors set the coarse frequency. The controller finds the band,
-calibrates the TDC and locks without help after reset.
+switched MIM capacitors set the coarse frequency. After reset the controller
+finds the band, but its TDC step calibration ends in cal_fail at both rates
+(model bench and logic bench cold starts), so lock needs a preset entry of the
+band, DAC, trim and offset codes.
 
 Every figure below says where it comes from. "Extracted TDC" means a transistor
 run in which the Vernier TDC is its drawn layout (layout/vernier_tdc.tcl),
@@ -33,10 +35,11 @@ and divider are stand-ins fitted at the corner.
 | offset calibration (two searches of five steps of 256 frames) | about 2,600 | 33 us | 42 us |
 | lock entry to locked (32 frames within one LSB) | 32 to 35 | 0.45 us | 0.56 us |
 
-The frame counts are the logic's (doc/registers.md), and the lock times come
-from the logic bench's cold starts and the model bench's cold starts at every
-corner (RTL in Icarus around the frame model, parameters fitted to schematic
-runs). A preset entry (one register write) skips to lock. An entry that does not
+The frame counts are the logic's (doc/registers.md). The cold starts (RTL in
+Icarus around the frame model) now end in cal_fail after the step calibration,
+as doc/registers.md explains, so the offset calibration and lock entry times
+come from the preset entry and from cold starts on a plant whose free-running
+reading walked over one ring period, before that plant was corrected. A preset entry (one register write) skips to lock. An entry that does not
 lock, with the code saturated and the DAC at a rail for 16 frames or without the
 lock flag 1,024 frames after the entry (13 us at 625 MHz, 16 us at 500 MHz),
 raises loss of lock and relocks or idles as after a loss in track
@@ -253,7 +256,7 @@ signoff/pending with their attempts.
 | dac6 | base current and 63 binary-weighted LVT units | 91 |
 | bias | threshold-referenced LVT bias with supply compensation and a start-up leg | 18 |
 | vernier_tdc | start pre-delay with a 5-bit offset bank, eight split-path cells with 4-bit varactor trim, restoring stages on both lines, eight arbiters and a calibration arbiter, nine retiming flops, decoupled control nets; drawn, with line inverters and banks sized for the drawn wiring | 505 |
-| div_sel | REF buffer and hold-back, clk_rt from nine TDC-line inverters, clk_ref after it and clk_dac after clk_ref (six loaded stages), TSPC divide-by-8, select window, injection arming, REF window for STOP in the step calibration, matched START and STOP gates | 306 |
+| div_sel | REF buffer and hold-back, clk_rt from nine TDC-line inverters, clk_ref after it and clk_dac after clk_ref (six loaded stages), TSPC divide-by-8, select window, injection arming, matched START and STOP gates | 267 |
 | code_reg | the dac and band words in twelve kit flops (sky130_fd_sc_hd__dfxtp_1) beside dac6, clocked by clk_dac | 288 |
 | outbuf | two-inverter non-inverting buffer into 50 fF | 4 |
 | mdll_ctrl | sequencer, band search, step and offset calibration, integral filter, lock and loss of lock, track, loss of reference, register block (RTL) | 626 flops, 204 of them clocked in lock and track (logic flow) |

@@ -48,6 +48,9 @@ raises loss of lock and relocks or idles as after a loss in track
 ## Results
 
 The sign-off table of the latest CI run is in the README.
+The cold starts of the runs below passed on a plant whose free-running reading
+walked over one ring period. With the plant corrected to div_sel's eighth-cycle
+STOP edge they end in cal_fail, which signoff/pending lists.
 
 ### Clean-clone CI run of 30ace9f
 

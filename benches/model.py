@@ -495,11 +495,11 @@ def stepcal_run(env, folder, band, dac, levels, rate=STEPCAL_RATE):
     level = env["vdd"] / 2
     start = waves.crossings(*data["start"], level, "rise")
     stop = waves.crossings(*data["stop"], level, "rise")
-    # the first frame follows the ring's start from rest
-    starts = start[start > FIRST_EDGE + 0.5 * frame]
-    if len(starts) != STEPCAL_FRAMES:
-        raise BenchError(f"step calibration's core run: {len(starts)} start edges after the first frame, "
-                         f"{STEPCAL_FRAMES} expected")
+    # the first frame follows the ring's start from rest, and the last one's stop edge may come
+    # after the run's end
+    starts = start[(start > FIRST_EDGE + 0.5 * frame) & (start < FIRST_EDGE + (STEPCAL_FRAMES - 0.5) * frame)]
+    if len(starts) != STEPCAL_FRAMES - 1:
+        raise BenchError(f"step calibration's core run: {len(starts)} judged start edges, {STEPCAL_FRAMES - 1} expected")
     readings = []
     for edge in starts:
         near = stop[np.abs(stop - edge) < frame / 2]

@@ -484,6 +484,20 @@ def stepcal_deck(env, band, dac, rate=STEPCAL_RATE):
     return "\n".join(lines)
 
 
+def free_readings(starts, stops, frame):
+    """stop - start (s) of each stop edge within half a frame of the judged start edges, against
+    the start edge nearest it. The free divider's stop edges come 8 T apart, not a frame, so a
+    frame can hold none or two of them; the span of starts still holds one less than its frames
+    at least while 8 T is within a tenth of the frame."""
+    starts, stops = np.asarray(starts, dtype=float), np.asarray(stops, dtype=float)
+    if starts.ndim != 1 or len(starts) < 2:
+        raise BenchError("step calibration's core run: fewer than two judged start edges")
+    inside = stops[(stops > starts[0] - frame / 2) & (stops < starts[-1] + frame / 2)]
+    if len(inside) < len(starts) - 1:
+        raise BenchError(f"step calibration's core run: {len(inside)} stop edges over {len(starts)} judged frames")
+    return [float(edge - starts[np.argmin(np.abs(starts - edge))]) for edge in inside]
+
+
 def stepcal_run(env, folder, band, dac, levels, rate=STEPCAL_RATE):
     """stop - start of each free frame in the step calibration's state, its span, and the frames
     whose reading falls inside the TDC's range, levels[0] to levels[8] (s) at the reset trims."""
@@ -500,13 +514,7 @@ def stepcal_run(env, folder, band, dac, levels, rate=STEPCAL_RATE):
     starts = start[(start > FIRST_EDGE + 0.5 * frame) & (start < FIRST_EDGE + (STEPCAL_FRAMES - 0.5) * frame)]
     if len(starts) != STEPCAL_FRAMES - 1:
         raise BenchError(f"step calibration's core run: {len(starts)} judged start edges, {STEPCAL_FRAMES - 1} expected")
-    readings = []
-    for edge in starts:
-        near = stop[np.abs(stop - edge) < frame / 2]
-        if len(near) != 1:
-            raise BenchError(f"step calibration's core run: {len(near)} stop edges within half a frame of the "
-                             f"start edge at {edge * 1e9:.3f} ns, one expected")
-        readings.append(float(near[0] - edge))
+    readings = free_readings(starts, stop, frame)
     inside = sum(1 for value in readings if levels[0] < value < levels[8])
     return dict(band=band, dac=dac, readings=readings, span=max(readings) - min(readings), inside=inside,
                 stop_spacing=float(np.mean(np.diff(stop[stop > FIRST_EDGE + 0.5 * frame]))))

@@ -629,6 +629,19 @@ def test_step_calibration_detunes_away_from_the_target(bench):
     assert bench.stepcal_code(32) == 16
 
 
+def test_free_readings_pair_each_stop_with_its_nearest_start(bench):
+    frame = 12.8e-9
+    starts = [1.3e-9 + k * frame for k in range(1, 6)]
+    # stop edges 12.96 ns apart leave the fourth frame without one
+    stops = [starts[0] + 6.1e-9 + k * 12.96e-9 for k in range(-1, 5)]
+    readings = bench.free_readings(starts, stops, frame)
+    assert len(readings) == 4
+    assert readings[0] == pytest.approx(6.1e-9)
+    assert readings[-1] == pytest.approx(6.1e-9 + 3 * 0.16e-9 - frame)
+    with pytest.raises(bench.BenchError):
+        bench.free_readings(starts, stops[:2], frame)
+
+
 PATH = {"ref_inj": 1.0e-9, "start": 1.7e-9, "clk_ref": 6.5e-9, "clk_dac": 8.6e-9, "clk_rt_after_start": 1.5e-9,
         "clk_ref_after_rt": 3.3e-9}
 

@@ -97,13 +97,13 @@ whole frame, not across one ring period.
 Each of four passes tries one trim bit on all eight cells, from the MSB down, and counts every
 cell's hits over 2^17 frames at once. Cell K's hits are the frames that read K + 1 ones (with
 tdc_cal low for cell 7). Over 2^17 frames a bin of w ps collects 2^12 w N / T_ref hits, where N
-is the count, so a cell wider than 15 ps clears the bit under trial. These thresholds assume a
-walk over one ring period, in which a 15 ps bin collects about 1,200 hits at 625 MHz and 980 at
-500 MHz. Over the whole frame it collects about one eighth of that, so every cell reads too
-narrow, every trim ends at 15, the last pass reads below 10 ps and cal_fail is set at both rates
-(model bench and logic bench cold starts). Lock then needs a preset entry. In the last pass any
-cell that reads outside 10 to 25 ps sets cal_fail. That reading is at the final code or one above
-it.
+is the count, so a cell wider than 15 ps clears the bit under trial. In the last pass any cell
+that reads outside 10 to 25 ps sets cal_fail. That reading is at the final code or one above it.
+
+These thresholds assume a walk over one ring period, in which a 15 ps bin collects about 1,200
+hits at 625 MHz and 980 at 500 MHz. Over the whole frame it collects about one eighth of that, so
+every cell reads too narrow, every trim ends at 15, the last pass reads below 10 ps and cal_fail
+is set at both rates (model bench and logic bench cold starts). Lock then needs a preset entry.
 
 On cal_fail the sequencer stops in the idle state with injection off and the DAC at 32. It keeps
 the trims, and a preset entry or a cold start command can follow. Step calibration takes 4 x 2^17

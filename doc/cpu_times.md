@@ -41,6 +41,7 @@ from each bench's print for its runs.
 | 67b31f5 | 25 min 33 s | 175 | not recorded | not recorded | one helper for the model bench's CPU sum after 71a1abe; gemline 45 of 54 spec items, faults 2 of 2 |
 | 30ace9f | 33 min 16 s | 212.7 (209.3, 3.4) | 1,472 s | 460 s | capture register, DAC word's flops on clk_dac, chip's trim choice; SIGNOFF FAIL, dj and duty_low at ss_hot not yet listed (signoff/pending) |
 | 0e91f38 | 38 min 59 s | 257.1 (253.4, 3.7) | 1,829 s | 445 s | the same work as 30ace9f with dj and duty_low listed; SIGNOFF OPEN for gemline, SIGNOFF PASS for vernier_tdc, exit 0 |
+| 04cb6f0 | 32 min 28 s | 209.4 (206.3, 3.1) | 1,460 s (47 of 58 items passed) | 431 s | the plant's eighth-cycle STOP edge and the step calibration's core run at tt; SIGNOFF FAIL for gemline on both faults (the DAC fault's model bench stopped on the last frame of that run, and filter_sign's row fails without the fault), SIGNOFF PASS for vernier_tdc |
 
 Every run ended SIGNOFF OPEN for gemline with exit 0 (45 of 54 spec items, every failing one
 listed in signoff/pending) and SIGNOFF PASS for vernier_tdc; pytest passed (441, 441, 442,
@@ -84,6 +85,18 @@ On 2 cores a run takes at least its CPU over two cores: about 96 minutes at the 
 run of 6f3c140, 109 minutes at that of 3c809d1, 117 minutes at that of fc916c3, 124 minutes at
 that of 4551f9b and 139 at that of 5180588, plus the waits of the faults and of the last benches; these are estimates that
 were not run, and only the first lies clearly inside CI's 120-minute limit.
+
+### Benches in the run of 04cb6f0
+
+| Bench | CPU | Runs |
+|---|---|---|
+| loop | 4,982 s (83.0 min) | tt 2,288, ss_hot 1,191, ff_cold 1,503 |
+| model | 1,750 s (29.2 min) | 573, 468 and 709 (tt, ss_hot, ff_cold), the step calibration's core run at tt and the cold starts included |
+| tdc | 1,011 s (16.8 min) | nominal runs and ten samples a corner |
+| flow | 12.6 min | 8.4 minutes of wall time |
+| ring | 704 s (11.7 min) | 114 to 119 s a run |
+| divsel | 622 s (10.4 min) | 185, 187 and 250 s |
+| logic | 121 s | reset test and 19 cases |
 
 ### Benches in the run of 30ace9f
 

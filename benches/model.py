@@ -53,6 +53,8 @@ COARSE_BANDS = (0, 16, 32, 48, 63)
 NEAR = 2                        # bands measured either side of the first guess
 CENTRE = 32
 FIT_CODES = (0, 16, 48, 63)
+CHECK_OFFSETS = (-8, -4, 0, 4, 8)   # codes about the lock code where the DAC's step is read; a single
+                                # code's step wanders by 1 to 2 ps from run to run at ff_cold, 500 MHz
 STEPS_PER_CYCLE = 50
 CYCLES = 12
 OFS_POINTS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
@@ -127,6 +129,7 @@ class Measurement:
     power_w: dict                   # rate -> analog power in the injected core run
     paths: dict                     # rate -> the REF path's delays in the injected core run (ref_path)
     sources: dict                   # rate -> noise.Sources, when noise was measured
+    code_step: dict                 # rate -> the ring alone's period change a code about the lock code (s, negative)
     log: list
     cpu_s: float
 
@@ -277,6 +280,35 @@ def dac_detail(env, folder, rate, band, period):
     time_axis, value = waves.read_wrdata(work / "dac_step.txt", ["out"])["out"]
     tau = period_settling(time_axis, value, level, step_at)
     return found, tau
+
+
+def code_check(env, folder, rate, band, dac, period):
+    """The ring alone at CHECK_OFFSETS codes about the lock code in the locking band, where the
+    loop's gain is taken: the period (s) at each code, by code."""
+    codes = sorted({min(max(dac + offset, 0), 63) for offset in CHECK_OFFSETS})
+    name = f"code{rate}"
+    work = Path(folder) / name
+    work.mkdir(exist_ok=True)
+    session = ring.Session(work)
+    for code in codes:
+        session.run(f"{name}_{code}", {**band_bits(band), **code_bits(code), "sel_pin": 0, "ref_on": 0, "step_at": 1},
+                    CYCLES * period * 1.1, period / STEPS_PER_CYCLE, ["v(out)"])
+    run_ring(env, work, name, session)
+    return {code: free_period(work, f"{name}_{code}", env["vdd"] / 2) for code in codes}
+
+
+def code_agreement(params, band, periods):
+    """The period change a code about the lock (s, negative): the straight line through the ring
+    alone's periods, and the same line through the model's periods at those codes, scaled to the
+    ring alone's mean period."""
+    codes = sorted(periods)
+    if len(codes) < 2:
+        raise BenchError(f"the DAC's step needs periods at two codes or more, not {codes}")
+    direct = float(np.polyfit(codes, [periods[code] for code in codes], 1)[0])
+    model_periods = [params.period(band, code) for code in codes]
+    scale = float(np.mean([periods[code] for code in codes]) / np.mean(model_periods))
+    model = float(np.polyfit(codes, model_periods, 1)[0]) * scale
+    return direct, model
 
 
 def period_settling(time_axis, value, level, step_at):
@@ -1125,6 +1157,18 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
                        + f" ps, {at_lock * 1e12:.2f} ps at lock ({ideal * 1e12:.2f} ps from the free ring), REF to clk_ref"
                        f" {result['clk_ref'] * 1e9:.3f} ns, to clk_dac {result['path']['clk_dac'] * 1e9:.3f} ns, to the injected edge {result['inject'] * 1e9:.3f} ns, analog"
                        f" power {result['power'] * 1e3:.3f} mW; the model locks in band {lock[rate][0]} at DAC {lock[rate][1]}")
+        code_step = {}
+        checks = {rate: pool.submit(code_check, env, folder, rate, *lock[rate], params[rate].period(*lock[rate]))
+                  for rate in rates}
+        for rate, job in checks.items():
+            band, dac = lock[rate]
+            periods = job.result()
+            direct, model = code_agreement(params[rate], band, periods)
+            code_step[rate] = direct
+            log.append(f"{rate} MHz DAC step at the lock, band {band}: ring alone {abs(direct) * 1e12:.3f} ps a code "
+                       "through its periods " + ", ".join(f"{code}:{value * 1e12:.1f}" for code, value in sorted(periods.items()))
+                       + f" ps; the fitted DAC curve {abs(model) * 1e12:.3f} ps a code over the same codes on the ring "
+                       f"alone's period ({model / direct:.3f} of it); the loop's gain takes the ring alone's")
         arrival = arrival_job.result()
         log.append(f"code register: clk_dac to the DAC word {arrival['mean'] * 1e12:.0f} ps (dac bits "
                    f"{arrival['least'] * 1e12:.0f} to {arrival['most'] * 1e12:.0f} ps, band bits "
@@ -1174,7 +1218,8 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
     cpu = cpu_since(began)
     with LEDGER_LOCK:
         log.append("ngspice CPU (s): " + ", ".join(f"{name} {value:.0f}" for name, value in sorted(LEDGER.items())))
-    return Measurement(params=params, lock=lock, free=free, power_w=power, paths=paths, sources=sources, log=log,
+    return Measurement(params=params, lock=lock, free=free, power_w=power, paths=paths, sources=sources,
+                       code_step=code_step, log=log,
                        cpu_s=cpu)
 
 
@@ -1304,13 +1349,14 @@ def model_figures(measured, rate):
     """Bandwidth, random jitter and figure of merit at one rate, with the parts that made them."""
     params = measured.params[rate]
     band, dac = measured.lock[rate]
-    linear = loop.from_params(params, band, dac, KI, frames.ideal_trim(params), frames.OFS_CENTRE)
+    linear = loop.from_params(params, band, dac, KI, frames.chip_trim(params), frames.OFS_CENTRE,
+                              code_period_s=abs(measured.code_step[rate]))
     jitter = noise.contributions(linear, params, measured.sources[rate])
     power = measured.power_w[rate]
     return dict(bw_mhz=linear.bandwidth() / 1e6, rj_ps=jitter["total"] * 1e12,
                 fom_db=noise.figure_of_merit(jitter["total"], power), power_mw=power * 1e3, gain=linear.gain,
                 share=linear.share, lsb_ps=linear.lsb_s * 1e12,
-                code_ps=abs(params.code_period(band, dac)) * 1e12,
+                code_ps=linear.code_period_s * 1e12,
                 parts={name: jitter[name] * 1e12 for name in ("ring", "control", "tdc", "edges")})
 
 

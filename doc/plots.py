@@ -189,7 +189,12 @@ def run_sources(folder, rate):
         tdc_noise_s=transition * math.sqrt(bench.TDC_STAGES), lsb_s=params.lsb(printed["trim"], frames.OFS_CENTRE),
         edge_s=transition * math.sqrt(bench.BUFFER_STAGES), inject_s=transition * math.sqrt(bench.INJECT_STAGES))
     lock_band, lock_dac = bench.locking_band(params, rate)
-    linear = bench.loop.from_params(params, lock_band, lock_dac, bench.KI, frames.ideal_trim(params), frames.OFS_CENTRE)
+    work = folder / f"code{rate}"
+    periods = {int(path.stem.rsplit("_", 1)[1]): bench.free_period(work, path.stem, level)
+               for path in sorted(work.glob(f"code{rate}_*.txt"))}
+    step, _ = bench.code_agreement(params, lock_band, periods)
+    linear = bench.loop.from_params(params, lock_band, lock_dac, bench.KI, frames.chip_trim(params), frames.OFS_CENTRE,
+                                    code_period_s=step)
     return dict(sources=sources, params=params, loop=linear, printed=printed, folder=folder)
 
 

@@ -24,6 +24,7 @@ Every time is in seconds and every frequency in hertz. The API below is stable:
                                 REF to a new DAC word at dac6's inputs, from its two measured parts
     ideal_trim(params), ideal_ofs(params, trim)
                                 the codes that a correct calibration reaches
+    chip_trim(params)           the trims that the chip's step calibration leaves
     lock_code(params, band)     the DAC code (not rounded) of zero injected frame error
 """
 import dataclasses
@@ -621,6 +622,25 @@ def ideal_trim(params, target_s=15e-12):
     """For each cell the trim code whose step lies nearest the target."""
     return [min(range(TRIM_CODES), key=lambda code: abs(params.tdc_steps_s[cell][code] - target_s))
             for cell in range(8)]
+
+
+def chip_trim(params, target_s=15e-12):
+    """For each cell the trim code that the chip's step calibration (tdc_cal) leaves.
+
+    Every cell starts at 1000, and each of four passes clears its trial bit where the step is
+    wider than the target and sets the next bit down, so a cell ends at the widest step at or
+    below the target (code 0 when none is, 15 when all are). The nearest step (ideal_trim) can
+    lie above the target, so these steps, and the LSB that they make, are narrower or equal.
+    """
+    codes = []
+    for cell in range(8):
+        code = TRIM_CODES // 2
+        for bit in (8, 4, 2, 1):
+            if params.tdc_steps_s[cell][code] > target_s:
+                code &= ~bit
+            code |= bit >> 1
+        codes.append(code)
+    return codes
 
 
 def ideal_ofs(params, trim):

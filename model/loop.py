@@ -107,13 +107,16 @@ class Loop:
         return float(20 * np.log10(np.max(np.abs(self.closed_loop(frequency)))))
 
 
-def from_params(params, band, dac, ki=4 / 16, trim=None, ofs=None, extra_frames=0):
-    """The linear loop at a band and DAC code of a frames.Params set."""
+def from_params(params, band, dac, ki=4 / 16, trim=None, ofs=None, extra_frames=0, code_period_s=None):
+    """The linear loop at a band and DAC code of a frames.Params set, by default at the trims
+    that the chip's step calibration leaves. code_period_s, when given, is a measured period
+    change a code about the lock (s) in place of the fitted DAC curve's."""
     from . import frames
 
-    trim = trim if trim is not None else frames.ideal_trim(params)
+    trim = trim if trim is not None else frames.chip_trim(params)
     ofs = ofs if ofs is not None else frames.OFS_CENTRE
-    return Loop(ref_hz=params.ref_hz, code_period_s=abs(params.code_period(band, dac)),
+    step = abs(code_period_s) if code_period_s is not None else abs(params.code_period(band, dac))
+    return Loop(ref_hz=params.ref_hz, code_period_s=step,
                 lsb_s=params.lsb(trim, ofs), ki=ki, share=params.share(), extra_frames=extra_frames,
                 divide=params.divide, echo=params.kappa)
 

@@ -110,6 +110,24 @@ def test_tie_reads_the_tied_skew(params):
     assert q_cal == 0
 
 
+def test_chip_trim_takes_the_widest_step_at_or_below_the_target(params):
+    # cell 0's step at code 9 lies nearer 15 ps than code 8's, but above it
+    steps = [[code * 1.0e-12 * slope for code in range(16)] for slope in (1.5, 1.875, 1.0, 3.0, 1.0, 1.25, 1.9, 0.9)]
+    steps[0] = [1.75e-12 * code for code in range(16)]
+    found = params.replace(tdc_steps_s=steps)
+    assert frames.chip_trim(found) == [8, 8, 15, 5, 15, 12, 7, 15]
+    assert frames.ideal_trim(found)[0] == 9
+    assert found.lsb(frames.chip_trim(found)) < found.lsb(frames.ideal_trim(found))
+
+
+def test_chip_trim_follows_the_passes_past_a_non_monotonic_code(params):
+    # code 12 reads narrow, so the search keeps bit 2 and never looks at code 10
+    steps = [[1.8e-12 * code for code in range(16)] for _ in range(8)]
+    for cell in steps:
+        cell[12] = 14.0e-12
+    assert frames.chip_trim(params.replace(tdc_steps_s=steps)) == [12] * 8
+
+
 def test_ideal_calibration(params):
     assert frames.ideal_trim(params) == TRIM
     ofs = frames.ideal_ofs(params, TRIM)
@@ -505,6 +523,20 @@ def test_dac_fit_known_answer(bench):
     falling = {code: 600e6 * (1 - 1e-3 * (code - 32)) for code in (0, 32, 63)}
     with pytest.raises(bench.BenchError):
         bench.dac_fit(falling)
+
+
+def test_code_agreement_compares_the_step_on_one_period(bench, params):
+    # the ring alone runs 2 % slower than the model's core-scaled ring: same step, ratio 1
+    periods = {22: 1.02 * params.period(46, 22), 18: 1.02 * params.period(46, 18)}
+    direct, model = bench.code_agreement(params, 46, periods)
+    assert direct < 0 and model < 0
+    assert model / direct == pytest.approx(1.0, abs=1e-9)
+    assert direct == pytest.approx(1.02 * (params.period(46, 22) - params.period(46, 18)) / 4, rel=1e-9)
+    # a ring alone twice as steep about the same period reads the model at half of it
+    middle = (periods[22] + periods[18]) / 2
+    steep = {code: middle + 2 * (value - middle) for code, value in periods.items()}
+    direct, model = bench.code_agreement(params, 46, steep)
+    assert model / direct == pytest.approx(0.5, rel=1e-9)
 
 
 def test_band_guess_and_pick(bench):

@@ -24,7 +24,7 @@ from model import frames as model_frames  # noqa: E402
 
 REF_HZ = 78.125e6
 DIVIDE = 8
-KI = 4                      # Ki = 4/16
+KI = 3                      # Ki = 3/16, the filter's reset gain (KI_RESET in rtl/mdll_ctrl.sv)
 TRIM_MID = 8
 OFS_MID = 16
 # The closure and settling runs enter one code above the model's injected lock code, so the

@@ -48,7 +48,7 @@ frames, loop, noise = load_package()
 
 RATES = (625, 500)
 DIVIDE = 8
-KI = 4 / 16
+KI = 3 / 16                     # the filter's reset gain (KI_RESET in rtl/mdll_ctrl.sv)
 COARSE_BANDS = (0, 16, 32, 48, 63)
 NEAR = 2                        # bands measured either side of the first guess
 CENTRE = 32

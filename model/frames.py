@@ -39,7 +39,7 @@ OFS_CODES = 32
 OFS_CENTRE = 16
 ACC_MAX = 1023              # 6 integer and 4 fractional bits
 LEVELS = 4                  # the TDC saturates at +-4
-KI = 4                      # the filter's default gain, in sixteenths
+KI = 3                      # the filter's reset gain, in sixteenths (KI_RESET in rtl/mdll_ctrl.sv)
 
 ECHO_MIN_FRAMES = 6         # injected frames that fit_kappa needs, the first one a regressor only
 ECHO_MIN_STEP_S = 5e-12     # smallest REF departure that excites the echo enough to fit it
@@ -377,7 +377,7 @@ def ones(q):
 
 # INTEGRAL FILTER IN CLOSED LOOP
 
-def simulate(params, frames, band, dac, acc_frac=8, ki=4, trim=None, ofs=None, previous_dac=None,
+def simulate(params, frames, band, dac, acc_frac=8, ki=KI, trim=None, ofs=None, previous_dac=None,
              ref_steps=None, dac_steps=None, error_offset_s=0.0, seed=1, jitter_s=0.0):
     """The locked loop (injection on) from a given state, frame by frame.
 
@@ -416,7 +416,7 @@ def simulate(params, frames, band, dac, acc_frac=8, ki=4, trim=None, ofs=None, p
     return found
 
 
-def follow(params, state, frames, ki=4, ref_steps=None, dac_steps=None):
+def follow(params, state, frames, ki=KI, ref_steps=None, dac_steps=None):
     """The model's frame errors (s) from a transistor run's state.
 
     state holds band, dac, acc_frac, trim, ofs, and optionally previous_dac (the code of the
@@ -454,7 +454,7 @@ def replay(params, state, codes, ref_steps=None, period_steps=None):
     it (acc = dac * 16 + acc_frac); trim and ofs; optionally previous_dac, the code of the frame
     before, whose change the first frame still settles; error_s, the transistor run's frame
     error in the first frame, to which the model's first frame is then aligned by a constant
-    added to every frame; and ki, the filter's gain in sixteenths (default 4).
+    added to every frame; and ki, the filter's gain in sixteenths (default KI).
 
     codes[k] is the TDC code (-4..+4) that the transistors read for frame k. After frame k the
     accumulator takes acc += ki * codes[k], held within 0..1023, and acc // 16 drives frame

@@ -30,7 +30,7 @@ class Loop:
     ref_hz: float
     code_period_s: float        # magnitude of the period change of one DAC code
     lsb_s: float                # the TDC's mean step
-    ki: float                   # in codes per LSB, 4/16 by default
+    ki: float                   # in codes per LSB, frames.KI / 16 by default
     share: float                # a
     extra_frames: int = 0
     divide: int = 8
@@ -107,12 +107,13 @@ class Loop:
         return float(20 * np.log10(np.max(np.abs(self.closed_loop(frequency)))))
 
 
-def from_params(params, band, dac, ki=4 / 16, trim=None, ofs=None, extra_frames=0, code_period_s=None):
+def from_params(params, band, dac, ki=None, trim=None, ofs=None, extra_frames=0, code_period_s=None):
     """The linear loop at a band and DAC code of a frames.Params set, by default at the trims
     that the chip's step calibration leaves. code_period_s, when given, is a measured period
     change a code about the lock (s) in place of the fitted DAC curve's."""
     from . import frames
 
+    ki = ki if ki is not None else frames.KI / 16
     trim = trim if trim is not None else frames.chip_trim(params)
     ofs = ofs if ofs is not None else frames.OFS_CENTRE
     step = abs(code_period_s) if code_period_s is not None else abs(params.code_period(band, dac))

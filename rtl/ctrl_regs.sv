@@ -2,7 +2,7 @@
 module ctrl_regs #(
     parameter logic [5:0]  BAND_RESET = 6'd32,
     parameter logic [5:0]  DAC_RESET  = 6'd32,
-    parameter logic [3:0]  KI_RESET   = 4'd4,
+    parameter logic [3:0]  KI_RESET   = 4'd3,
     parameter logic [31:0] TRIM_RESET = 32'h88888888,
     parameter logic [4:0]  OFS_RESET  = 5'd16
 ) (

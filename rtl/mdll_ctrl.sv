@@ -2,7 +2,7 @@
 module mdll_ctrl #(
     parameter logic [5:0]  BAND_RESET = 6'd32,   // preset registers' reset values
     parameter logic [5:0]  DAC_RESET  = 6'd32,
-    parameter logic [3:0]  KI_RESET   = 4'd4,
+    parameter logic [3:0]  KI_RESET   = 4'd3,   // 3/16, the loop's gain at every corner (doc/model.md, Loop and bandwidth)
     parameter logic [31:0] TRIM_RESET = 32'h88888888,
     parameter logic [4:0]  OFS_RESET  = 5'd16,
     parameter int          CAL_FRAMES_LOG2 = 17  // code-density frames in each pass

@@ -290,7 +290,7 @@ the loop bench's deck, which adds the logic in d_cosim behind kit standard cells
 | 0x0 | CTRL | write | bit 0 preset entry, 1 cold start, 2 relock, 3 stop, 4 clear the event bits |
 | 0x1 | BAND | read/write | preset band, and band search's result |
 | 0x2 | DAC | read/write | preset DAC code |
-| 0x3 | KI | read/write | filter gain in sixteenths (1 to 8, reset 4) |
+| 0x3 | KI | read/write | filter gain in sixteenths (1 to 8, reset 3) |
 | 0x4 to 0x7 | TRIM01 to TRIM67 | read/write | trims of two TDC cells each, and the calibration's result |
 | 0x8 | OFS | read/write | TDC offset code (reset 16), and the calibration's result |
 | 0x9 | CONFIG | read/write | bit 0 auto-relock, bit 1 recalibrate on relock |

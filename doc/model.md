@@ -104,9 +104,13 @@ so the open loop is L(z) = g (a z^-1 + (1 - a) z^-2) / (1 - z^-1) with g = Ki x 
 The echo delays the unsettled part of a new code, so with it the plant is
 8 Tcode (z^-1 - (1 - a)(z^-1 - z^-2) / (1 + kappa z^-1)), whose gain at DC is the same. At
 g = 0.2 and a = 0.6 a kappa of 0.25 lowers the bandwidth by 0.05 MHz.
-The bandwidth is the first frequency at which |L / (1 + L)| falls below -3 dB. Tcode is taken at
-the band and code where the fitted model locks, and LSB is the mean trimmed step. Ki is 4/16 at
-both rates. A whole frame of added latency raises the bandwidth from 2.79 to 3.86 MHz at g = 0.2
+The bandwidth is the first frequency at which |L / (1 + L)| falls below -3 dB. Tcode is the
+slope of a straight line through the ring alone's periods at five codes 4 apart about the code
+where the fitted model locks, in the band that band search picks; the fitted DAC curve is not
+used there, since at ff_cold, 500 MHz, band 0, it gave 2.68 ps a code where the ring gives 2.87.
+LSB is the mean step of the eight cells at the trims that the chip's step calibration leaves
+(frames.chip_trim, the widest step at or below 15 ps). Ki is 3/16, the reset value, at both
+rates; at 4/16 the fast corner's bandwidth passed 6 MHz. A whole frame of added latency raises the bandwidth from 2.79 to 3.86 MHz at g = 0.2
 (closed forms in model/loop.py, checked by tests/test_model.py).
 
 ## Random jitter

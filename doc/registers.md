@@ -38,7 +38,7 @@ d_cosim port list is unchanged.
 | 0x0 | CTRL | write | | command strobes, see below |
 | 0x1 | BAND | read/write | BAND_RESET | preset band, and band search's result when it ends |
 | 0x2 | DAC | read/write | DAC_RESET | preset DAC code |
-| 0x3 | KI | read/write | KI_RESET (4) | filter gain in sixteenths, a write of 0 reads back 1 and above 8 reads back 8 |
+| 0x3 | KI | read/write | KI_RESET (3) | filter gain in sixteenths, a write of 0 reads back 1 and above 8 reads back 8 |
 | 0x4 to 0x7 | TRIM01 to TRIM67 | read/write | TRIM_RESET | trims of cells 2N (bits 3:0) and 2N+1 (bits 7:4), and the calibration's result |
 | 0x8 | OFS | read/write | OFS_RESET (16) | preset offset code, and the calibration's result |
 | 0x9 | CONFIG | read/write | 0x01 | bit 0 auto-relock, bit 1 recalibrate on relock |

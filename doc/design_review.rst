@@ -645,3 +645,9 @@ signoff/pending under a key of its own.
      - The model's filter is driven by the transistors' recorded TDC codes;
        the model's own closed-loop codes are compared apart.
      - ``model_agreement``; the loop bench prints ``code_differences``.
+   * - DR-54
+     - The model took its bandwidth at the trims nearest 15 ps and a DAC curve
+       fitted across the range, so the fast corner passed 6 MHz unseen.
+     - high
+     - The chip's trims, a ring-alone slope about the lock code, Ki reset 3/16.
+     - rows ``bw_625``, ``bw_500`` (doc/notes/model-bandwidth-chip-trim.md).

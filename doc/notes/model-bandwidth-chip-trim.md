@@ -2,8 +2,8 @@
 
 The model bench took the loop's LSB at frames.ideal_trim(), the trim code whose step lies
 nearest 15 ps. tdc_cal leaves the widest step at or below 15 ps, so the chip's LSB is narrower
-and its loop gain higher. At ff_cold the nearest trims gave a mean step of 15.2 ps where the
-chip's trims (10 9 10 10 11 10 11 8) give 14.48 ps. The loop's Tcode came from the DAC curve
+and its loop gain higher. At ff_cold (the run of b83bd99 below) the nearest trims (11 10 11 10 11 10
+11 8) give a mean step of 14.98 ps and the chip's trims (10 9 10 10 11 10 11 8) 14.48 ps. The loop's Tcode came from the DAC curve
 fitted to codes 0, 16, 32, 48 and 63 of the locking band. At ff_cold, 500 MHz, the model locks in
 band 0 at DAC 19, low in the DAC's range where the step is largest, and the fitted curve read
 2.68 ps a code there against 2.90 ps from the ring alone about that code.

@@ -167,6 +167,7 @@ thread each, with fixed seeds. Every deck reads $SIGNOFF_HEADER and $SIGNOFF_NET
 | core625_finder | the same core at 50 steps a ring cycle at the free ring's lock code: 1.75 frames free, then three injected frames, whose level gives the injected lock code |
 | core625 | whole core without the logic, with the 50 fF load, at 100 steps a ring cycle: 1.75 frames free, one tied frame, then seven injected frames at the injected lock code that the finder gives (in the band that a band search picks), whose REF edges move 20 ps late for two frames and back |
 | core500 | the same at 500 MHz without the tie and the REF steps: 1.75 frames free, then three injected frames |
+| code625, code500 | ring alone in the locking band at the model's lock code and 4 and 8 codes either side, for the loop's Tcode |
 | isf625 | charge kicks in one transient |
 | noise625, control625, control500 | .noise of the ring nodes in the 625 MHz band, and of the mirror gates at each rate |
 

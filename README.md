@@ -86,37 +86,37 @@ not met yet, and every part of the specification not built yet, stands in
 [signoff/pending](signoff/pending) with its reason.
 
 <!-- results: begin -->
-Made by doc/results_table.py from `signoff run signoff/gemline.toml` in a clean clone of 0e91f38 (its .ci/run on 2026-12-22) (verdict OPEN).
+Made by doc/results_table.py from `signoff run signoff/gemline.toml` in the clean-clone CI run of 44d36bb (verdict OPEN).
 Transistor figures are from runs on the extracted TDC with the other blocks schematic (signoff's status column says schematic because those blocks are), the model rows from the model fitted to such runs at each corner, and the loop rows at ss_hot and ff_cold from the pair of runs that doc/datasheet.md describes. The tt column gives every figure at the typical corner (both temperatures, or every sample, as a range).
 
 | Row | Limit | tt | Worst | Unit | Where | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Transistor loop reaches and holds lock from preset codes and a phase error, typical corner (transistor loop) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor loop reaches and holds lock from preset codes and a phase error (transistor loop) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 | 13.76 | 116.12 | ps | ss_hot | 7.7 | 116.12 | missed on the schematic |
+| Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 | 15.51 | 116.12 | ps | ss_hot | 7.7 | 116.12 | missed on the schematic |
 | The same deterministic jitter with the TDC untrimmed, printed for comparison (transistor loop) | no limit |  |  | ps |  |  |  | not measured (stretch) |
 | Least output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at least 47 | 50.21 | 46.51 | % | ss_hot | 46.51 | 51.02 | missed on the schematic |
-| Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 | 50.72 | 51.33 | % | ff_cold | 49.93 | 51.33 | met on the schematic |
-| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 3.182 | 3.182 | mW | tt | 3.182 | 3.182 | met on the schematic |
-| Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 | 16.5 | 16.5 | % | tt | 5.8 | 16.5 | met on the schematic |
-| Failed checks of the logic's self-checking bench around the model, with a case where calibration can't succeed (logic bench) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
+| Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 | 50.87 | 51.33 | % | ff_cold | 49.93 | 51.33 | met on the schematic |
+| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 3.186 | 3.186 | mW | tt | 3.186 | 3.186 | met on the schematic |
+| Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 | 16.3 | 16.3 | % | tt | 5.8 | 16.3 | met on the schematic |
+| Failed checks of the logic's self-checking bench around the model, with a case where calibration can't succeed (logic bench) | at most 0 | 4 | 4 |  | tt | 4 | 4 | missed |
 | Cases run by the logic's self-checking bench (logic bench) | at least 6 | 19 | 19 |  | tt | 19 | 19 | met |
 | Outputs with an unknown bit after reset, in Icarus (logic bench) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
 | Detailed-route DRC and antenna violations of the logic in the kit's stock OpenROAD flow (logic flow) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at the slow corner, 5 % derate (logic flow) | at least 0 | 0.2325 | 0.2325 | ns | tt | 0.2325 | 0.2325 | met |
-| Worst hold slack at the slow corner, 5 % derate (logic flow) | at least 0 | 0.2238 | 0.2238 | ns | tt | 0.2238 | 0.2238 | met |
-| Worst setup slack at the fast corner, 5 % derate (logic flow) | at least 0 | 0.1915 | 0.1915 | ns | tt | 0.1915 | 0.1915 | met |
-| Worst hold slack at the fast corner, 5 % derate (logic flow) | at least 0 | 0.1443 | 0.1443 | ns | tt | 0.1443 | 0.1443 | met |
-| Power of the logic at the reference rate, typical Liberty corner (logic flow) | no limit | 1.909 | 1.9091 | mW | tt | 1.9091 | 1.9091 | measured (stretch) |
-| Loop bandwidth at 625 MHz after trim (model) | at least 1, at most 6 | 4.196 | 5.651 | MHz | ff_cold | 2.676 | 5.651 | met on the schematic |
-| Loop bandwidth at 500 MHz after trim (model) | at least 1, at most 6 | 4.787 | 5.847 | MHz | ff_cold | 3.036 | 5.847 | met on the schematic |
-| Integrated random jitter, 10 kHz to 312.5 MHz, at 625 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 3.31 | 3.605 | ps | ff_cold | 2.841 | 3.605 | met on the schematic |
-| Integrated random jitter, 10 kHz to 250 MHz, at 500 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 4.099 | 4.205 | ps | ff_cold | 3.866 | 4.205 | met on the schematic |
-| Stretch: integrated random jitter at 625 MHz at typical, estimate (model) | at most 10 | 3.31 | 3.31 | ps | tt | 3.31 | 3.31 | met on the schematic (stretch) |
-| Stretch: integrated random jitter at 500 MHz at typical, estimate (model) | at most 10 | 4.099 | 4.099 | ps | tt | 4.099 | 4.099 | met on the schematic (stretch) |
-| Cold start through band search and TDC calibration to lock, at both rates (model) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Jitter-power figure of merit at 625 MHz, 10*log10((rj/1 s)^2 * P/1 mW) (model with block-bench power) | no limit | -224.6 | -224.59 | dB | tt | -226.46 | -223.18 | measured on the schematic (stretch) |
-| Jitter-power figure of merit at 500 MHz (model with block-bench power) | no limit | -223.3 | -223.35 | dB | tt | -224.43 | -222.44 | measured on the schematic (stretch) |
+| Worst setup slack at the slow corner, 5 % derate (logic flow) | at least 0 | 0.1355 | 0.1355 | ns | tt | 0.1355 | 0.1355 | met |
+| Worst hold slack at the slow corner, 5 % derate (logic flow) | at least 0 | 0.484 | 0.484 | ns | tt | 0.484 | 0.484 | met |
+| Worst setup slack at the fast corner, 5 % derate (logic flow) | at least 0 | 0.1802 | 0.1802 | ns | tt | 0.1802 | 0.1802 | met |
+| Worst hold slack at the fast corner, 5 % derate (logic flow) | at least 0 | 0.1013 | 0.1013 | ns | tt | 0.1013 | 0.1013 | met |
+| Power of the logic at the reference rate, typical Liberty corner (logic flow) | no limit | 1.901 | 1.9015 | mW | tt | 1.9015 | 1.9015 | measured (stretch) |
+| Loop bandwidth at 625 MHz after trim (model) | at least 1, at most 6 | 3.157 | 2.2 | MHz | ss_hot | 2.2 | 3.912 | met on the schematic |
+| Loop bandwidth at 500 MHz after trim (model) | at least 1, at most 6 | 3.354 | 4.473 | MHz | ff_cold | 2.614 | 4.473 | met on the schematic |
+| Integrated random jitter, 10 kHz to 312.5 MHz, at 625 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 3.268 | 3.549 | ps | ff_cold | 2.816 | 3.549 | met on the schematic |
+| Integrated random jitter, 10 kHz to 250 MHz, at 500 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 4.033 | 4.156 | ps | ff_cold | 3.839 | 4.156 | met on the schematic |
+| Stretch: integrated random jitter at 625 MHz at typical, estimate (model) | at most 10 | 3.268 | 3.268 | ps | tt | 3.268 | 3.268 | met on the schematic (stretch) |
+| Stretch: integrated random jitter at 500 MHz at typical, estimate (model) | at most 10 | 4.033 | 4.033 | ps | tt | 4.033 | 4.033 | met on the schematic (stretch) |
+| Cold start through band search and TDC calibration to lock, at both rates (model) | at least 1 | 0 | 0 |  | tt | 0 | 0 | missed on the schematic |
+| Jitter-power figure of merit at 625 MHz, 10*log10((rj/1 s)^2 * P/1 mW) (model with block-bench power) | no limit | -224.7 | -224.7 | dB | tt | -226.53 | -223.31 | measured on the schematic (stretch) |
+| Jitter-power figure of merit at 500 MHz (model with block-bench power) | no limit | -223.5 | -223.49 | dB | tt | -224.49 | -222.54 | measured on the schematic (stretch) |
 | Smallest step of the eight Vernier cells after trim, fixed-seed mismatch run (extracted transistor bench) | at least 10 | 12.44 to 13.63 | 11.78 | ps | ss_hot sample 4 | 11.78 | 13.79 | met |
 | Largest step of the eight Vernier cells after trim, fixed-seed mismatch run (extracted transistor bench) | at most 25 | 14.46 to 15.88 | 16.41 | ps | ff_cold sample 8 | 13.95 | 16.41 | met |
 | Output levels of the TDC, saturating beyond +-4 LSB (transistor bench) | at least 9, at most 9 | 9 | 9 |  | tt | 9 | 9 | met |

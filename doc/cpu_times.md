@@ -42,6 +42,7 @@ from each bench's print for its runs.
 | 30ace9f | 33 min 16 s | 212.7 (209.3, 3.4) | 1,472 s | 460 s | capture register, DAC word's flops on clk_dac, chip's trim choice; SIGNOFF FAIL, dj and duty_low at ss_hot not yet listed (signoff/pending) |
 | 0e91f38 | 38 min 59 s | 257.1 (253.4, 3.7) | 1,829 s | 445 s | the same work as 30ace9f with dj and duty_low listed; SIGNOFF OPEN for gemline, SIGNOFF PASS for vernier_tdc, exit 0 |
 | 04cb6f0 | 32 min 28 s | 209.4 (206.3, 3.1) | 1,460 s (47 of 58 items passed) | 431 s | the plant's eighth-cycle STOP edge and the step calibration's core run at tt; SIGNOFF FAIL for gemline on both faults (the DAC fault's model bench stopped on the last frame of that run, and filter_sign's row fails without the fault), SIGNOFF PASS for vernier_tdc |
+| 44d36bb | 82 min 24 s | 555.9 (550.2, 5.7) | 3,657 s (47 of 58 items passed) | 1,156 s | Ki 3/16, the model's bandwidth at the chip's trims and its ring-alone DAC step; every transistor deck cost about twice its earlier CPU (the tt twin 852 CPU-s against 335 in the run of 30ace9f, the same 13 frames), and the cold starts, which end in cal_fail, ran 531,583 frames each; SIGNOFF OPEN for gemline (filter_sign fault listed), SIGNOFF PASS for vernier_tdc |
 
 Every run ended SIGNOFF OPEN for gemline with exit 0 (45 of 54 spec items, every failing one
 listed in signoff/pending) and SIGNOFF PASS for vernier_tdc; pytest passed (441, 441, 442,
@@ -85,6 +86,14 @@ On 2 cores a run takes at least its CPU over two cores: about 96 minutes at the 
 run of 6f3c140, 109 minutes at that of 3c809d1, 117 minutes at that of fc916c3, 124 minutes at
 that of 4551f9b and 139 at that of 5180588, plus the waits of the faults and of the last benches; these are estimates that
 were not run, and only the first lies clearly inside CI's 120-minute limit.
+
+### Benches in the run of 44d36bb
+
+| Bench | CPU | Runs |
+|---|---|---|
+| loop | 12,099 s (201.7 min) | tt 5,101: closure 1,665, twin 852, phase step 904, frequency step 854, untrimmed 826; ss_hot 3,092: settling 1,005, twin 896, phase step 874; ff_cold 3,906: settling 1,384, twin 1,068, phase step 1,004 |
+| model | 4,775 s (79.6 min) | 1,558, 1,314 and 1,903 (tt, ss_hot, ff_cold), the cold starts in cal_fail included; the ring-alone DAC step runs 55 to 71 s a corner |
+| tdc | 691 s nominal | 237, 233 and 222 s (tt, ss_hot, ff_cold), the samples not summed here |
 
 ### Benches in the run of 04cb6f0
 

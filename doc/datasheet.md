@@ -52,6 +52,28 @@ The cold starts of the runs below passed on a plant whose free-running reading
 walked over one ring period. With the plant corrected to div_sel's eighth-cycle
 STOP edge they end in cal_fail, which signoff/pending lists.
 
+### Clean-clone CI run of 44d36bb
+
+This run sets the filter gain's reset value to 3/16 and takes the model's bandwidth at the
+trims that the chip's step calibration leaves, with the DAC's step read from the ring alone
+about the lock code (doc/model.md, Loop and bandwidth). Loop figures are from runs on the
+extracted TDC with the other blocks schematic, the model's from block runs on the same netlists.
+
+| Figure | tt | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 | tt: closure run; ss_hot and ff_cold: settling run with the count and sign checks of the transistor frames |
+| deterministic jitter after trim, peak-to-peak | 15.51 ps | 116.12 ps, missed | 7.70 ps | 30 ps | twin run, frames 5 to 12 |
+| duty cycle, least and greatest | 50.21, 50.87 % | 46.51 (missed), 49.93 % | 51.02, 51.33 % | 47 to 53 % | twin run |
+| power of the analog blocks at 625 MHz | 3.186 mW | | | 6 mW at tt | twin run |
+| model against transistors, worst step response | 16.3 % | 11.5 % | 5.8 % | 20 % | stepped runs less their twin |
+| loop bandwidth, 625 and 500 MHz | 3.16, 3.35 MHz | 2.20, 2.61 MHz | 3.91, 4.47 MHz | 1 to 6 MHz | model, Ki 3/16 |
+| random jitter, 625 and 500 MHz (estimate) | 3.27, 4.03 ps | 2.82, 3.84 ps | 3.55, 4.16 ps | 15 ps | model |
+| cold start at both rates | 0 | 0 | 0 | 1 | model with the RTL: cal_fail, listed in signoff/pending |
+
+At Ki 4/16 and these trims the fast corner's bandwidth was 6.045 and 7.022 MHz (model bench at
+ff_cold on b83bd99, doc/notes/model-bandwidth-chip-trim.md). The runs of the sections below
+were made at Ki 4/16, with the LSB at the trims nearest 15 ps.
+
 ### Clean-clone CI run of 30ace9f
 
 This run adds the capture register and the nine registered sums, the DAC word's flops on

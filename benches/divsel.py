@@ -40,6 +40,8 @@ STEP = 20e-12
 END_FRAMES = 2                        # REF frames in each band-end run, the first one arms
 END_SETTLE = 12e-9                    # free-running time before inj_en rises in a band-end run
 END_STEPS = 60                        # time steps a ring period in a band-end run
+STEPCAL_FRAMES = 6                    # judged REF frames in the step-calibration run, after the one that starts it
+STEPCAL_DETUNE = 16                   # DAC codes from 32, as tdc_cal detunes
 
 
 def fail(message):
@@ -430,6 +432,95 @@ def arm_deck(env, codes):
     return "\n".join(lines + control(STEP, plan["end"], "arm", [f"v({n})" for n in ARM_SIGNALS])) + "\n", plan
 
 
+# STEP CALIBRATION
+
+def stepcal_plan():
+    """REF frames at 625 MHz with inj_en and cal_tie low. The first frame starts the run, and each later one is
+    judged from its REF rise to the next; the run ends a frame after the last REF rise."""
+    frame = FRAME[625]
+    rises = [5e-9 + k * frame for k in range(STEPCAL_FRAMES + 1)]
+    bounds = rises + [rises[-1] + frame]
+    return dict(rises=rises, falls=[t + frame / 2 for t in rises], judged=list(zip(bounds[1:-1], bounds[2:])),
+                end=bounds[-1])
+
+
+def stepcal_dac(slope):
+    """The faster of the two detuned codes; slope is the period per DAC code."""
+    return 32 + STEPCAL_DETUNE if slope < 0 else 32 - STEPCAL_DETUNE
+
+
+STEPCAL_SIGNALS = ["ring_outT", "startT", "stopT", "stop_rawT", "xdivT.refok", "xdivT.rtap", "xdivT.tsel", "xdivT.ctset"]
+
+
+def stepcal_deck(env, codes, slope):
+    vdd = env["vdd"]
+    plan = stepcal_plan()
+    band, dac = codes[625][0], stepcal_dac(slope)
+    lines = deck_head(env, f"div_sel bench: step calibration at 625 MHz, band {band} and DAC {dac}")
+    lines += code_bits(vdd, "", (band, dac))
+    lines += copy("T", ref_wave(vdd, plan["rises"], plan["falls"], plan["end"] + 1e-9), constant(vdd, 0),
+                  constant(vdd, 0), register=(band, dac), vdd=vdd)
+    text = "\n".join(lines + control(STEP, plan["end"], "stepcal", [f"v({n})" for n in STEPCAL_SIGNALS])) + "\n"
+    return text, plan, (band, dac)
+
+
+def stepcal_results(vdd, wave, plan):
+    """Stop faults, the window's opening g0 (s), the ring period (s) and the mean lag (s) from ctset's opening rise to
+    the STOP edge that it passes, half a ring period and the gate, of the step-calibration run, and its frames.
+
+    A fault is a judged frame that passes other than one STOP rise, or a STOP runt. g0 is the earliest stop minus
+    start at the TDC's pins that a passed edge can have. tsel falls a fixed delay after refok falls, or once rtap
+    rises if rtap is low then, and the gate opens at the first rise of ctset after that. The STOP edge then follows
+    that rise of ctset by the same delay in every frame, through the ring and the STOP gate, so a fall of ring_tap
+    just after tsel's would have passed an edge earlier by the time between the two. Each frame gives
+    g0 = stop - start - (opening rise of ctset - refok's fall - arming delay), never later than the frame's own
+    stop - start, with the arming delay the mean over the frames in which rtap stayed high from refok's fall to
+    tsel's. The latest g0 over the frames is kept.
+    """
+    half = vdd / 2
+    (begin, _), (_, end) = plan["judged"][0], plan["judged"][-1]
+    t, stop = wave["stopT"]
+    ring = edges(wave, "ring_outT", "rise", half, 3)
+    ring = ring[(ring > begin) & (ring < end)]
+    if len(ring) < 3:
+        raise BenchError(f"ring_outT: {len(ring)} rises in the judged frames")
+    period = float(np.mean(np.diff(ring)))
+    stops = edges(wave, "stopT", "rise", half)
+    raws = edges(wave, "stop_rawT", "rise", half, 3)
+    starts = edges(wave, "startT", "rise", half, len(plan["judged"]))
+    refok = edges(wave, "xdivT.refok", "fall", half, len(plan["judged"]))
+    armed = edges(wave, "xdivT.tsel", "fall", half)
+    opened = edges(wave, "xdivT.ctset", "rise", half, 2)
+    clock_t, clock_v = wave["xdivT.rtap"]
+    clock_moves = np.sort(np.concatenate([measure.crossings(clock_t, clock_v, half, d) for d in ("rise", "fall")]))
+    faults = runts(t, stop, vdd, RUNT_RING * period, (begin, end))
+    frames = []
+    for k, (first, last) in enumerate(plan["judged"], 1):
+        passed = stops[(stops >= first) & (stops < last)]
+        row = dict(frame=k, edges=len(passed))
+        if len(passed) != 1:
+            faults += 1
+        else:
+            falls = after(refok, first, "xdivT.refok")
+            arm = after(armed, falls, "xdivT.tsel")
+            held = np.interp(falls, clock_t, clock_v) < half or np.any((clock_moves > falls) & (clock_moves < arm))
+            row.update(d=passed[0] - after(starts, first, "startT"), refok=falls, arm=arm, held=bool(held),
+                       opening=before(opened, passed[0], "xdivT.ctset"),
+                       gate=passed[0] - before(raws, passed[0] + 1e-12, "stop_rawT"))
+            row["lag"] = passed[0] - row["opening"]
+        frames.append(row)
+    delays = [r["arm"] - r["refok"] for r in frames if r["edges"] == 1 and not r["held"]]
+    if not delays:
+        raise BenchError("no judged frame with one STOP edge in which tsel fell while rtap was high")
+    delay = float(np.mean(delays))
+    for r in frames:
+        if r["edges"] == 1:
+            r["g0"] = min(r["d"], r["d"] - (r["opening"] - r["refok"] - delay))
+    return dict(faults=int(faults), period=period, arm_delay=delay, frames=frames,
+                g0=max(r["g0"] for r in frames if "g0" in r),
+                lag=float(np.mean([r["lag"] for r in frames if "lag" in r])))
+
+
 # MEASUREMENTS
 
 def edges(wave, name, direction, half, least=1):
@@ -713,12 +804,13 @@ def main():
         lock_text, lock_names = lock_deck(env, codes)
         arm_text, arm = arm_deck(env, codes)
         end_decks = {band: end_deck(env, band, ends[band]) for band in (0, 63)}
+        stepcal_text, stepcal, stepcal_codes = stepcal_deck(env, codes, slopes[625])
 
         # Every run at once, the longest first; each takes a core of the pool, so that the bench,
         # which signoff starts last, finishes sooner once the other benches leave their cores
-        with ThreadPoolExecutor(max_workers=5) as pool:
-            decks = {"arm": arm_text, "lock": lock_text, "end0": end_decks[0][0], "end63": end_decks[63][0],
-                     "divider": divider_deck(env, divider_hz)}
+        with ThreadPoolExecutor(max_workers=6) as pool:
+            decks = {"arm": arm_text, "lock": lock_text, "stepcal": stepcal_text, "end0": end_decks[0][0],
+                     "end63": end_decks[63][0], "divider": divider_deck(env, divider_hz)}
             jobs = {name: pool.submit(spice_run.run_timed, folder, name, text) for name, text in decks.items()}
             cpu = {"search": search_cpu, **{name: job.result()[1] for name, job in jobs.items()}}
 
@@ -730,6 +822,7 @@ def main():
         runt_count, early, details, arm_lead, arm_latency = arm_results(env, arm_wave, arm, figures["nominal_delay"])
         figures["sel_stuck"], figures["sel_longest_ns"] = ref_loss_results(env, arm_wave, arm)
         figures["sel_longest_ns"] *= 1e9
+        steps = stepcal_results(env["vdd"], measure.read_wrdata(folder / "stepcal.dat", STEPCAL_SIGNALS), stepcal)
     except (BenchError, measure.MeasureError) as error:
         fail(str(error))
     done = os.times()
@@ -771,6 +864,14 @@ def main():
     print(f"arming: ring_in rise to sel rise at most {ps(arm_latency)} ps; least lead of sel over the fall of refs "
           f"for a REF edge just after the arming sample {ps(arm_lead)} ps, against a stage delay of "
           f"{ps(FRAME[625] / N / (2 * STAGES))} ps at 625 MHz")
+    print(f"step calibration at 625 MHz, band {stepcal_codes[0]} and DAC {stepcal_codes[1]}: ring period "
+          f"{ps(steps['period'])} ps, tsel {ps(steps['arm_delay'])} ps after refok falls")
+    for r in steps["frames"]:
+        if r["edges"] == 1:
+            print(f"# stepcal frame {r['frame']}: stop - start {r['d'] * 1e12:.1f} ps, g0 {r['g0'] * 1e12:.1f} ps, "
+                  f"STOP {r['gate'] * 1e12:.1f} ps after stop_raw" + (", tsel held by rtap" if r["held"] else ""))
+        else:
+            print(f"# stepcal frame {r['frame']}: {r['edges']} STOP edges")
     print(f"ngspice CPU time {used:.0f} s (" + ", ".join(f"{name} {seconds:.0f}" for name, seconds in cpu.items()) + ")")
 
     # sel reaches the mux through its inverter selb, which turns branch a's NMOS on again after the window
@@ -793,6 +894,9 @@ def main():
     print(f"outbuf_duty_pct = {figures['outbuf_duty_pct']:.4g}")
     print(f"outbuf_duty_err_pct = {figures['outbuf_duty_err_pct']:.4g}")
     print(f"outbuf_shift_pct = {figures['outbuf_shift_pct']:.4g}")
+    print(f"stepcal_open_ps = {steps['g0'] * 1e12:.4g}")
+    print(f"stepcal_close_ps = {(steps['g0'] + steps['period']) * 1e12:.4g}")
+    print(f"stepcal_stop_faults = {steps['faults']}")
 
 
 if __name__ == "__main__":

@@ -21,6 +21,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
+import divsel  # noqa: E402
 import measure as waves  # noqa: E402
 import ring  # noqa: E402
 import spice_run  # noqa: E402
@@ -472,11 +473,14 @@ def core_run(env, folder, rate, band, dac, steps=CORE_STEPS, name=None, plan=Non
 
 # STEP CALIBRATION'S STATE
 # The logic's step calibration holds inj_en and cal_tie low with the DAC at 16 or 48, away from
-# the target, and counts where stop - start falls among the TDC's bins.
+# the target, and counts where stop - start falls among the TDC's bins. div_sel's REF window then
+# passes the first ring edge after it opens, and the run gives the window's opening free_stop_s
+# as the divsel bench reads it, from the same frames (divsel.stepcal_plan and stepcal_results).
 STEPCAL_RATE = 625
-STEPCAL_CORNER = "tt"           # 115 CPU-s for 12 frames there, so it runs at one corner
-STEPCAL_FRAMES = 10             # REF edges after the first, each ending a free frame
 STEPCAL_DETUNE = (16, 48)       # tdc_cal's two detuned codes, below and above DAC 32
+STEPCAL_NODES = {"ring_outT": "x1.ring_out", "startT": "x1.start", "stopT": "x1.stop", "stop_rawT": "x1.stop_raw",
+                 "xdivT.refok": "x1.xdiv.refok", "xdivT.rtap": "x1.xdiv.rtap", "xdivT.tsel": "x1.xdiv.tsel",
+                 "xdivT.ctset": "x1.xdiv.ctset"}
 
 
 def stepcal_code(lock_code):
@@ -484,23 +488,21 @@ def stepcal_code(lock_code):
     return STEPCAL_DETUNE[1] if lock_code < CENTRE else STEPCAL_DETUNE[0]
 
 
-def stepcal_deck(env, band, dac, rate=STEPCAL_RATE):
+def stepcal_deck(env, band, dac):
     register = read_register(env)
     vdd = env["vdd"]
-    frame = DIVIDE / (rate * 1e6)
-    stop = FIRST_EDGE + STEPCAL_FRAMES * frame + AFTER_LAST
+    plan = divsel.stepcal_plan()
     static = {**{f"band{bit}": (band >> bit) & 1 for bit in range(6)},
               **{f"dac{bit}": (dac >> bit) & 1 for bit in range(6)},
               **{f"t{cell}_{bit}": (tdc.TRIM_RESET >> bit) & 1 for cell in range(8) for bit in range(4)},
               **{f"o{bit}": (tdc.OFFSET_MID >> bit) & 1 for bit in range(5)}, "inj_en": 0, "cal_tie": 0}
-    lines = [f"* Gemline core: the step calibration's state at {rate} MHz", f".include {env['header']}",
+    lines = [f"* Gemline core: the step calibration's state at {STEPCAL_RATE} MHz", f".include {env['header']}",
              f".include {env['netlist']}", f".include {ROOT / 'spice' / 'mdll_core.spice'}", f".include {env['cells']}",
              "", "* SUPPLIES AND LOAD", f"Vdd vdd 0 {vdd}", f"Vdd_dig vdd_dig 0 {vdd}", "Vss vss 0 0",
              f"XCload clk vss {spice_run.KIT_CAP} w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}", "", "* REFERENCE"]
     points = [(0.0, 0.0)]
-    for index in range(STEPCAL_FRAMES + 1):
-        start = FIRST_EDGE + index * frame
-        points += [(start, 0.0), (start + 100e-12, vdd), (start + frame / 2, vdd), (start + frame / 2 + 100e-12, 0.0)]
+    for rise, fall in zip(plan["rises"], plan["falls"]):
+        points += [(rise, 0.0), (rise + 100e-12, vdd), (fall, vdd), (fall + 100e-12, 0.0)]
     lines += ["Vref ref_source vss pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")", "Rref ref_source ref 50",
               "", "* LOGIC LEVELS THROUGH KIT INVERTERS"]
     # the sources sit at the complement of their pins
@@ -509,47 +511,37 @@ def stepcal_deck(env, band, dac, rate=STEPCAL_RATE):
                   f"Xset_{net} set_{net} vss vss vdd_dig vdd_dig {net} sky130_fd_sc_hd__inv_1"]
     lines += ["", "* CORE", "X1 " + " ".join(PORTS) + " mdll_core", ".ic v(x1.ring_out)=0",
               *register_ic(register, {net: static[net] for net in REGISTERED}, vdd)]
-    saved = "v(ref) v(x1.start) v(x1.stop)"
-    step = frame / DIVIDE / FINDER_STEPS
+    saved = " ".join(f"v({node})" for node in STEPCAL_NODES.values())
+    step = DIVIDE / (STEPCAL_RATE * 1e6) / DIVIDE / FINDER_STEPS
     lines += [".option klu", ".control", "set num_threads=1", "option method=trap", f"save {saved}",
-              f"tran {step:.4g} {stop:.6e}", f"wrdata stepcal.txt {saved}", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+              f"tran {step:.4g} {plan['end']:.6e}", f"wrdata stepcal.txt {saved}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), plan
 
 
-def free_readings(starts, stops, frame):
-    """stop - start (s) of each stop edge within half a frame of the judged start edges, against
-    the start edge nearest it. The free divider's stop edges come 8 T apart, not a frame, so a
-    frame can hold none or two of them; the span of starts still holds one less than its frames
-    at least while 8 T is within a tenth of the frame."""
-    starts, stops = np.asarray(starts, dtype=float), np.asarray(stops, dtype=float)
-    if starts.ndim != 1 or len(starts) < 2:
-        raise BenchError("step calibration's core run: fewer than two judged start edges")
-    inside = stops[(stops > starts[0] - frame / 2) & (stops < starts[-1] + frame / 2)]
-    if len(inside) < len(starts) - 1:
-        raise BenchError(f"step calibration's core run: {len(inside)} stop edges over {len(starts)} judged frames")
-    return [float(edge - starts[np.argmin(np.abs(starts - edge))]) for edge in inside]
-
-
-def stepcal_run(env, folder, band, dac, levels, rate=STEPCAL_RATE):
-    """stop - start of each free frame in the step calibration's state, its span, and the frames
-    whose reading falls inside the TDC's range, levels[0] to levels[8] (s) at the reset trims."""
-    name = f"stepcal{rate}"
+def stepcal_run(env, folder, band, dac, levels):
+    """The window's opening g0 (s), the ring period, and stop - start of each judged frame in the
+    step calibration's state, with its span and the frames whose reading falls inside the TDC's
+    range, levels[0] to levels[8] (s) at the reset trims."""
+    name = f"stepcal{STEPCAL_RATE}"
     work = Path(folder) / name
-    simulate(work, name, stepcal_deck(env, band, dac, rate))
-    frame = DIVIDE / (rate * 1e6)
-    data = waves.read_wrdata(work / "stepcal.txt", ["ref", "start", "stop"])
-    level = env["vdd"] / 2
-    start = waves.crossings(*data["start"], level, "rise")
-    stop = waves.crossings(*data["stop"], level, "rise")
-    # the first frame follows the ring's start from rest, and the last one's stop edge may come
-    # after the run's end
-    starts = start[(start > FIRST_EDGE + 0.5 * frame) & (start < FIRST_EDGE + (STEPCAL_FRAMES - 0.5) * frame)]
-    if len(starts) != STEPCAL_FRAMES - 1:
-        raise BenchError(f"step calibration's core run: {len(starts)} judged start edges, {STEPCAL_FRAMES - 1} expected")
-    readings = free_readings(starts, stop, frame)
+    text, plan = stepcal_deck(env, band, dac)
+    simulate(work, name, text)
+    data = waves.read_wrdata(work / "stepcal.txt", list(STEPCAL_NODES))
+    found = divsel.stepcal_results(env["vdd"], data, plan)
+    if found["faults"]:
+        raise BenchError(f"step calibration's core run: {found['faults']} frames pass other than one STOP edge "
+                         "or carry a runt")
+    readings = [float(row["d"]) for row in found["frames"]]
     inside = sum(1 for value in readings if levels[0] < value < levels[8])
-    return dict(band=band, dac=dac, readings=readings, span=max(readings) - min(readings), inside=inside,
-                stop_spacing=float(np.mean(np.diff(stop[stop > FIRST_EDGE + 0.5 * frame]))))
+    return dict(band=band, dac=dac, g0=float(found["g0"]), period=float(found["period"]), lag=float(found["lag"]),
+                readings=readings, span=max(readings) - min(readings), inside=inside)
+
+
+def free_stop(stepcal, rate):
+    """The REF window's opening (s, stop - start) at a rate, from the run at STEPCAL_RATE. The passed
+    edge follows ctset's opening rise by the lag, about half a ring period and the STOP gate, and the
+    rest of the opening is REF's path, so only the lag is scaled, by the ring period's ratio."""
+    return stepcal["g0"] + stepcal["lag"] * (STEPCAL_RATE / rate - 1)
 
 
 def nearest_errors(starts, stops, reach):
@@ -1059,6 +1051,15 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
                 f"{code}:{hz / 1e6:.2f}" for code, hz in sorted(codes.items()))
                 + f" MHz, DAC gain {gain * 1e6:.0f} ppm a code, curve {curve * 1e9:.0f} ppb, settling {tau * 1e9:.2f} ns,"
                 f" free ring's lock code {free[rate][1]}")
+        def stepcal_core():
+            band, lock_code = free[STEPCAL_RATE]
+            measured = tdc_job.result()
+            levels = [measured["base"] + measured["ofs"][frames.OFS_CENTRE]]
+            for cell in range(8):
+                levels.append(levels[-1] + measured["steps"][cell][tdc.TRIM_RESET])
+            return stepcal_run(env, folder, band, stepcal_code(lock_code), levels)
+
+        stepcal_job = pool.submit(stepcal_core)
         def draft(rate, result, kappa, measured_tdc, tied_skew):
             """The model's parameters from one core run, its injection offset still zero."""
             band, dac = result["band"], result["dac"]
@@ -1072,7 +1073,7 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
                 dac_delay_s=frames.dac_arrival(result["path"]["clk_dac"], arrival_job.result()["mean"]),
                 inject_delay_s=result["inject"], dac_tau_s=taus[rate],
                 tdc_steps_s=measured_tdc["steps"], tdc_base_s=measured_tdc["base"], ofs_table_s=measured_tdc["ofs"],
-                inj_offset_s=0.0, tied_skew_s=tied_skew, kappa=kappa)
+                inj_offset_s=0.0, tied_skew_s=tied_skew, free_stop_s=free_stop(stepcal_job.result(), rate), kappa=kappa)
 
         def echo_core(rate):
             """The 625 MHz core run at the injected lock code, which a short finder run locates first.
@@ -1099,15 +1100,6 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
                 f"{rate} MHz core run is made")
             return core_run(env, folder, rate, band, dac)
 
-        def stepcal_core():
-            band, lock_code = free[STEPCAL_RATE]
-            measured = tdc_job.result()
-            levels = [measured["base"] + measured["ofs"][frames.OFS_CENTRE]]
-            for cell in range(8):
-                levels.append(levels[-1] + measured["steps"][cell][tdc.TRIM_RESET])
-            return stepcal_run(env, folder, band, stepcal_code(lock_code), levels)
-
-        stepcal_job = pool.submit(stepcal_core) if env["corner"] == STEPCAL_CORNER else None
         finder_log = []
         cores = {rate: pool.submit(echo_core, rate) if rate == ECHO_RATE else
                  pool.submit(core_run, env, folder, rate, *free[rate]) for rate in rates}
@@ -1177,16 +1169,16 @@ def fit(env, folder, noise_on=False, workers=WORKERS, rates=RATES, on_fit=None):
                    + ", ".join(f"{rate} MHz {paths[rate]['clk_dac'] * 1e9:.3f} + {arrival['mean'] * 1e9:.3f} = "
                                f"{params[rate].dac_delay_s * 1e9:.3f} ns" for rate in rates)
                    + ", REF to clk_dac from each rate's core run")
-        stepcal = stepcal_job.result() if stepcal_job is not None else None
-        if stepcal is None:
-            log.append(f"step calibration's state: its core run is made at {STEPCAL_CORNER} alone")
-        else:
-            log.append(f"step calibration's state, {STEPCAL_RATE} MHz core run at band {stepcal['band']}, "
-                       f"DAC {stepcal['dac']}, inj_en and cal_tie low, trims {tdc.TRIM_RESET}: stop edges "
-                       f"{stepcal['stop_spacing'] * 1e9:.2f} ns apart, stop - start "
-                       + " ".join(f"{value * 1e12:.0f}" for value in stepcal["readings"])
-                       + f" ps, span {stepcal['span'] * 1e9:.2f} ns, {stepcal['inside']} of "
-                       f"{len(stepcal['readings'])} frames inside the TDC's range")
+        stepcal = stepcal_job.result()
+        log.append(f"step calibration's state, {STEPCAL_RATE} MHz core run at band {stepcal['band']}, "
+                   f"DAC {stepcal['dac']}, inj_en and cal_tie low, trims {tdc.TRIM_RESET}: ring period "
+                   f"{stepcal['period'] * 1e12:.0f} ps, stop - start "
+                   + " ".join(f"{value * 1e12:.0f}" for value in stepcal["readings"])
+                   + f" ps, span {stepcal['span'] * 1e9:.2f} ns, {stepcal['inside']} of "
+                   f"{len(stepcal['readings'])} frames inside the TDC's range; REF's STOP window opens at "
+                   f"{stepcal['g0'] * 1e12:.0f} ps, the passed edge {stepcal['lag'] * 1e12:.0f} ps after ctset rises "
+                   "(free_stop_s " + ", ".join(f"{rate} MHz {params[rate].free_stop_s * 1e12:.0f} ps" for rate in rates)
+                   + ")")
         log.append(f"TDC trims {' '.join(map(str, measured_tdc['trim']))}, thresholds at them (ps) "
                    + " ".join(f"{value:.2f}" for value in measured_tdc["levels"]))
         if on_fit is not None:

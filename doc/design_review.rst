@@ -651,3 +651,10 @@ signoff/pending under a key of its own.
      - high
      - The chip's trims, a ring-alone slope about the lock code, Ki reset 3/16.
      - rows ``bw_625``, ``bw_500`` (doc/notes/model-bandwidth-chip-trim.md).
+   * - DR-55
+     - With injection off div_sel passed the divider's eighth-cycle edge, so
+       the step calibration's walk spanned the frame, not one ring period.
+     - high
+     - A REF window latch, cwe, passes the first ring edge after REF.
+     - rows ``stepcal_open``, ``stepcal_close``, ``stepcal_stop_faults``,
+       ``coldstart`` (doc/notes/divsel-stepcal-stop.md).

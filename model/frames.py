@@ -88,7 +88,9 @@ class Params:
 
         d = 8 * T_frame - T_ref + inj_offset_s
 
-    and with cal_tie high it reads tied_skew_s. The model bench fits inj_offset_s to the core's
+    with cal_tie high it reads tied_skew_s, and with both low div_sel passes the first ring edge
+    after its STOP gate opens, so a free frame reads within (free_stop_s, free_stop_s + T].
+    The model bench fits inj_offset_s to the core's
     injected frames, so it holds stop minus start with the edges coincident at out and also what
     the core's loads and the injection change in the frame against the free ring. A new DAC code
     reaches the DAC dac_delay_s after the REF edge, settles through the mirrors with time
@@ -127,6 +129,7 @@ class Params:
     ofs_table_s: list
     inj_offset_s: float
     tied_skew_s: float
+    free_stop_s: float
     tdc_noise_s: float = 0.0
     kappa: float = 0.0
     dac_centre: int = 32
@@ -140,7 +143,7 @@ class Params:
         except (TypeError, ValueError) as error:
             raise ModelError(f"TDC tables: {error}")
         for name in ("ref_hz", "dac_gain", "dac_curve", "dac_delay_s", "inject_delay_s", "dac_tau_s", "tdc_base_s",
-                     "inj_offset_s", "tied_skew_s", "tdc_noise_s", "kappa"):
+                     "inj_offset_s", "tied_skew_s", "free_stop_s", "tdc_noise_s", "kappa"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)):
                 raise ModelError(f"{name} = {value!r} is not a number")
@@ -169,11 +172,13 @@ class Params:
         if len(self.ofs_table_s) != OFS_CODES:
             raise ModelError("ofs_table_s must hold 32 offset codes")
         for name in ("dac_delay_s", "inject_delay_s", "dac_tau_s", "tdc_base_s", "inj_offset_s", "tied_skew_s",
-                     "tdc_noise_s", "dac_curve", "kappa"):
+                     "free_stop_s", "tdc_noise_s", "dac_curve", "kappa"):
             if not math.isfinite(getattr(self, name)):
                 raise ModelError(f"{name} is not finite")
         if self.dac_tau_s < 0 or self.tdc_noise_s < 0:
             raise ModelError("dac_tau_s and tdc_noise_s cannot be negative")
+        if not self.free_stop_s < 0:
+            raise ModelError(f"free_stop_s = {self.free_stop_s}: the STOP gate must open before START")
         if not abs(self.kappa) < 1:
             raise ModelError(f"kappa = {self.kappa}: an echo of magnitude 1 or more never dies out")
 
@@ -306,9 +311,9 @@ class Plant:
     and the ring's mean period over that frame, from which a bench makes div_clk.
 
     The new band and DAC codes act on the frame with Params.share() of their effect, and fully
-    from the next frame on. With inj_en low the ring runs free and div_sel passes the ring edge of
-    the divider's eighth cycle as STOP, so the REF edge's place against it walks by 8 * T - T_ref
-    a frame, modulo the divider's cycle 8 * T, starting from a seeded random place. ref_error_s
+    from the next frame on. With inj_en low the ring runs free and div_sel passes the first ring
+    edge after its STOP gate opens, so the reading walks by 8 * T - T_ref a frame, modulo T, within
+    (free_stop_s, free_stop_s + T], starting from a seeded random place. ref_error_s
     is this frame's reference period less nominal (a REF phase step of x is x in one frame).
     Injected frames carry the echo of Params.kappa, and departure holds the last injected
     frame's d - d_lock (0 after a free or tied frame). jitter_s adds seeded Gaussian noise to
@@ -351,11 +356,11 @@ class Plant:
             self.phase = d
         else:
             self.departure = 0.0
-            cycle = self.divide * period
+            low = params.free_stop_s
             if self.phase is None:
-                self.phase = (self.random.random() - 0.5) * cycle
+                self.phase = low + (1 - self.random.random()) * period
             phase = self.phase + walk
-            self.phase = phase - cycle * math.floor(phase / cycle + 0.5)
+            self.phase = phase - period * (math.ceil((phase - low) / period) - 1)
             d = self.phase
         if cal_tie:
             d = params.tied_skew_s
@@ -697,4 +702,5 @@ def default_params(rate_mhz=625):
         tdc_base_s=-61.69e-12,
         ofs_table_s=[value * 1e-12 for value in _TT_OFS_PS],
         inj_offset_s=-4.14e-12,
-        tied_skew_s=-0.40e-12)
+        tied_skew_s=-0.40e-12,
+        free_stop_s=-0.57e-9)   # the divsel bench's REF window at tt, 625 MHz (schematic)

@@ -233,6 +233,67 @@ XSEP4 steb tset se_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XSEN3 steb ste vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XSEN4 steb tset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the latch against its own pull-up
 
+* REF WINDOW IN THE STEP CALIBRATION
+* With inj_en low STOP is taken from a latch of its own, cwe, and ste does not open the STOP
+* gate, so the lock's ste, tset and pn keep their own loads and timing. stop_arm (tsel low)
+* follows REF (refok low) only while rtap is high, and its keeper takes it to a rail once
+* ring_tap falls. A REF edge late in the high half of ring_tap then opens the window in that
+* cycle or cleanly in the next one. ctset sets cwe at that fall of ring_tap, half a ring period
+* before the stop_raw edge that it lets through. stop_done is set by cwe once rlow has risen
+* after the passed edge, ends stop_arm and arms stop_clear, which rises with ring_in, clears
+* cwe and then holds. REF low with stop_clear high resets stop_done. rtap is ring_tap through
+* a pass gate that is off in lock, so that the lock's ring_tap carries little more load, and
+* inj_en high holds ctset low and cwe clear.
+XIJP1 injn inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest load on inj_en, whose timing decides the first arming
+XIJN1 injn inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest load on inj_en
+XIJP2 injp injn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pass gate and rtap's hold
+XIJN2 injp injn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XRTN rtap injn ring_tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum so that ring_tap sees little junction in lock
+XRTP rtap injp ring_tap vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, minimum
+XRTL rtap injp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds rtap low in lock
+XRIP rtapn rtap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XRIN rtapn rtap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XRWP refw refok vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast rise at REF, small load on refok
+XRWN refw refok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWN1 tsel refw wn_a vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ opens the window, three in series, refw switches last and sits next to tsel
+XWN2 wn_a rtap wn_b vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ only while ring_tap is high
+XWN3 wn_b stop_doneb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ not after the passed edge
+XWP1 wp_a rtapn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ closes the window while ring_tap is high
+XWP2 tsel refw wp_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ with REF low
+XWP3 tsel stop_doneb wp_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ or once stop_done is set
+XWKP tselb tsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWKN tselb tsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWFP tsel tselb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper while ring_tap is low
+XWFN tsel tselb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+XCTP1 ct_a tsel vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NOR3, three in series, sized up
+XCTP2 ct_b inj_en ct_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NOR3, static during the calibration
+XCTP3 ctset rtap ct_b vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NOR3, rtap switches last and sits next to the output
+XCTN1 ctset tsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCTN2 ctset inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds ctset low in lock
+XCTN3 ctset rtap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCWP1 cw_a cweb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NOR3 of the latch, three in series, sized up
+XCWP2 cw_b inj_en cw_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NOR3 of the latch
+XCWP3 cwe stop_clear cw_b vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NOR3 of the latch
+XCWN1 cwe cweb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCWN2 cwe inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds cwe clear in lock
+XCWN3 cwe stop_clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the latch after the passed edge
+XCBP1 cb_a cwe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
+XCBP2 cweb ctset cb_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 of the latch
+XCBN1 cweb cwe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCBN2 cweb ctset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the latch against its own pull-up
+XDSN1 stop_doneb rlow ds_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set stack, minimum load on rlow
+XDSN2 ds_a cwe ds_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set stack, minimum load on cwe
+XDSN3 ds_b injn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set stack, overrides the weak pull-up
+XDRN1 stop_done refok ds_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset stack, minimum load on refok
+XDRN2 ds_c stop_clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset stack, overrides the long-channel pull-up
+XDIP stop_done stop_doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, so that the reset stack wins
+XDIN stop_done stop_doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XDKP stop_doneb stop_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, the set stack overrides it
+XDKN stop_doneb stop_done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
+XSCP1 sc_a stop_doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XSCP2 stop_clear rlow sc_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on rlow
+XSCN stop_clear stop_doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
 * INJECTION ARMING
 * lowok records at the fall of ring_in that REF was low, and arm is taken at the next rise
 * of ring_in only if REF is still low, so REF and ring_in have both been low for a ring
@@ -321,11 +382,16 @@ XCT1N caln cal_tie vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * START AND STOP
 * Both paths are the same NAND2 and output inverter, with the edge on the upper device.
-* STOP opens on ste, or on cal_tie, and START is held open, so each passes one edge a frame.
-XSENP1 spen steb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable, ste or cal_tie
-XSENP2 spen caln vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable
-XSENN1 spen steb sena vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable
-XSENN2 sena caln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable
+* STOP opens on ste with inj_en high, on the REF window's cwe, or on cal_tie, and START is
+* held open, so each passes one edge a frame whether inj_en is high or low.
+XSENP1 sp_e steb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stop enable: ste with inj_en, two in series, sized up
+XSENP2 spen injn sp_e vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stop enable: ste passes only with inj_en high
+XSENP3 spen caln vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable: cal_tie
+XSENP4 spen cweb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stop enable: the REF window's latch
+XSENN1 spen steb sena vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series, sized up
+XSENN2 spen injn sena vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel with steb's device
+XSENN3 sena caln senb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series, sized up
+XSENN4 senb cweb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series, sized up
 XSPGP1 spg stop_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 gate
 XSPGP2 spg spen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 gate
 XSPGN1 spg stop_raw sp4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ edge input on the upper device
@@ -397,6 +463,19 @@ Cw_dnc dnc vss 1f
 Cw_tset tset vss 1f
 Cw_ste ste vss 1f
 Cw_steb steb vss 1f
+Cw_tsel tsel vss 1f
+Cw_tselb tselb vss 1f
+Cw_ctset ctset vss 1f
+Cw_cwe cwe vss 1f
+Cw_cweb cweb vss 1f
+Cw_injn injn vss 1f
+Cw_injp injp vss 1f
+Cw_rtap rtap vss 1f
+Cw_rtapn rtapn vss 1f
+Cw_refw refw vss 1f
+Cw_stop_done stop_done vss 1f
+Cw_stop_doneb stop_doneb vss 1f
+Cw_stop_clear stop_clear vss 1f
 Cw_l_x l_x vss 1f
 Cw_l_y l_y vss 1f
 Cw_a_x a_x vss 1f

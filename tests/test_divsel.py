@@ -274,3 +274,62 @@ def test_dac_word_arrival_fails_on_an_output_that_never_moves():
 def test_dac_word_arrival_fails_on_a_clock_between_flip_and_ref():
     with pytest.raises(BenchError):
         divsel.dac_word_arrival(word_wave(extra_clock=49.2e-9), 50e-9, 48.8e-9, 0.9)
+
+
+# STEP CALIBRATION
+
+def pulses(spans, end, vdd=1.8, edge=10e-12, step=2e-12):
+    """A wave that is high over each (rise, fall) span, with linear edges."""
+    t = np.arange(0.0, end, step)
+    v = np.zeros_like(t)
+    for rise, fall in spans:
+        v = np.maximum(v, vdd * np.clip(np.minimum((t - rise) / edge, (fall - t) / edge), 0, 1))
+    return t, v
+
+
+def stepcal_wave(extra_stop=None):
+    plan = divsel.stepcal_plan()
+    end = plan["end"] + 1e-9
+    refok, tsel, tset, raw, stop, start = [], [], [], [], [], []
+    for rise in plan["rises"]:
+        falls = rise + 0.1e-9
+        opening = falls + 0.5e-9
+        refok.append((falls - 5e-9, falls))
+        tsel.append((falls - 4e-9, falls + 0.2e-9))
+        tset.append((opening, opening + 0.3e-9))
+        raw.append((opening + 0.4e-9, opening + 1.1e-9))
+        stop.append((opening + 0.55e-9, opening + 1.25e-9))
+        start.append((rise + 1.3e-9, rise + 7e-9))
+    if extra_stop is not None:
+        stop.append(extra_stop)
+    ring = [(k * 1.5e-9, k * 1.5e-9 + 0.75e-9) for k in range(int(end / 1.5e-9))]
+    wave = {"ring_outT": pulses(ring, end), "startT": pulses(start, end), "stopT": pulses(stop, end),
+            "stop_rawT": pulses(raw, end), "xdivT.refok": pulses(refok, end), "xdivT.rtap": pulses([(0, end)], end),
+            "xdivT.tsel": pulses(tsel, end), "xdivT.ctset": pulses(tset, end)}
+    return plan, wave
+
+
+def test_stepcal_window_known_answer():
+    plan, wave = stepcal_wave()
+    found = divsel.stepcal_results(1.8, wave, plan)
+    assert found["faults"] == 0
+    assert found["period"] == pytest.approx(1.5e-9, abs=1e-12)
+    assert found["arm_delay"] == pytest.approx(0.2e-9, abs=2e-12)
+    assert [row["d"] for row in found["frames"]] == pytest.approx([-0.15e-9] * divsel.STEPCAL_FRAMES, abs=2e-12)
+    # tset rises 0.31 ns after tsel's fall at the crossings of these 10 ps edges, so a ring_tap
+    # fall just after tsel's would have passed an edge that much earlier
+    assert found["g0"] == pytest.approx(-0.46e-9, abs=3e-12)
+    # the passed edge rises 0.55 ns after ctset, both crossings mid-edge
+    assert found["lag"] == pytest.approx(0.55e-9, abs=2e-12)
+
+
+def test_stepcal_second_stop_edge_is_a_fault():
+    plan, _ = stepcal_wave()
+    late = plan["judged"][2][0] + 6e-9
+    _, wave = stepcal_wave(extra_stop=(late, late + 0.7e-9))
+    assert divsel.stepcal_results(1.8, wave, plan)["faults"] == 1
+
+
+def test_stepcal_detunes_to_the_faster_code():
+    assert divsel.stepcal_dac(-2e-12) == 48
+    assert divsel.stepcal_dac(2e-12) == 16

@@ -89,17 +89,26 @@ def test_new_code_acts_by_its_share(params):
     assert period == pytest.approx(new)
 
 
-def test_free_running_reading_walks_over_the_divider_cycle(params):
+def test_free_running_reading_walks_modulo_period_after_the_stop_gate(params):
     plant = frames.Plant(params, seed=3)
     plant.prime(46, 16)
     seen = []
-    for _ in range(4000):
+    for _ in range(2000):
         plant.frame(46, 16, TRIM, 16, 0, 0)
         seen.append(plant.last_d)
-    cycle = 8 * params.period(46, 16)
-    assert max(seen) <= cycle / 2 and min(seen) >= -cycle / 2
-    counts = np.histogram(seen, bins=8, range=(-cycle / 2, cycle / 2))[0]
-    assert counts.min() > 300
+    period = params.period(46, 16)
+    low = params.free_stop_s
+    assert max(seen) <= low + period and min(seen) > low
+    counts = np.histogram(seen, bins=8, range=(low, low + period))[0]
+    assert counts.min() > 150
+    # the TDC's range lies inside the window, so every bin is reached
+    levels = params.thresholds(TRIM, 16)
+    assert low < levels[0] and levels[8] < low + period
+
+
+def test_stop_gate_must_open_before_start(params):
+    with pytest.raises(frames.ModelError):
+        params.replace(free_stop_s=0.1e-9)
 
 
 def test_tie_reads_the_tied_skew(params):
@@ -654,24 +663,18 @@ def test_finder_plan(bench):
     assert inject_on == bench.FREE_UNTIL
 
 
+def test_free_stop_scales_the_lag_alone_with_the_period(bench):
+    stepcal = {"g0": -500e-12, "lag": 800e-12}
+    assert bench.free_stop(stepcal, 625) == pytest.approx(-500e-12)
+    # a 2 ns ring period at 500 MHz lags the passed edge 200 ps more than the 1.6 ns one at 625 MHz
+    assert bench.free_stop(stepcal, 500) == pytest.approx(-300e-12)
+
+
 def test_step_calibration_detunes_away_from_the_target(bench):
     # a ring that locks below DAC 32 runs fast at 32, so the calibration moves it faster still
     assert bench.stepcal_code(20) == 48
     assert bench.stepcal_code(40) == 16
     assert bench.stepcal_code(32) == 16
-
-
-def test_free_readings_pair_each_stop_with_its_nearest_start(bench):
-    frame = 12.8e-9
-    starts = [1.3e-9 + k * frame for k in range(1, 6)]
-    # stop edges 12.96 ns apart leave the fourth frame without one
-    stops = [starts[0] + 6.1e-9 + k * 12.96e-9 for k in range(-1, 5)]
-    readings = bench.free_readings(starts, stops, frame)
-    assert len(readings) == 4
-    assert readings[0] == pytest.approx(6.1e-9)
-    assert readings[-1] == pytest.approx(6.1e-9 + 3 * 0.16e-9 - frame)
-    with pytest.raises(bench.BenchError):
-        bench.free_readings(starts, stops[:2], frame)
 
 
 PATH = {"ref_inj": 1.0e-9, "start": 1.7e-9, "clk_ref": 6.5e-9, "clk_dac": 8.6e-9, "clk_rt_after_start": 1.5e-9,

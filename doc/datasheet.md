@@ -5,9 +5,7 @@ every eighth rising edge is replaced by the reference edge. A split-path Vernier
 TDC reads the error of each eight-cycle frame, and an integral filter at the
 reference rate trims the ring's starving current through a 6-bit DAC. Bands of
 switched MIM capacitors set the coarse frequency. After reset the controller
-finds the band, but its TDC step calibration ends in cal_fail at both rates
-(model bench and logic bench cold starts), so lock needs a preset entry of the
-band, DAC, trim and offset codes.
+finds the band, calibrates the TDC and locks without help.
 
 Every figure below says where it comes from. "Extracted TDC" means a transistor
 run in which the Vernier TDC is its drawn layout (layout/vernier_tdc.tcl),
@@ -35,11 +33,9 @@ and divider are stand-ins fitted at the corner.
 | offset calibration (two searches of five steps of 256 frames) | about 2,600 | 33 us | 42 us |
 | lock entry to locked (32 frames within one LSB) | 32 to 35 | 0.45 us | 0.56 us |
 
-The frame counts are the logic's (doc/registers.md). The cold starts (RTL in
-Icarus around the frame model) now end in cal_fail after the step calibration,
-as doc/registers.md explains, so the offset calibration and lock entry times
-come from the preset entry and from cold starts on a plant whose free-running
-reading walked over one ring period, before that plant was corrected. A preset entry (one register write) skips to lock. An entry that does not
+The frame counts are the logic's (doc/registers.md), and the cold starts of the
+model bench (RTL in Icarus around the frame model) reach lock in them. A preset
+entry (one register write) skips to lock. An entry that does not
 lock, with the code saturated and the DAC at a rail for 16 frames or without the
 lock flag 1,024 frames after the entry (13 us at 625 MHz, 16 us at 500 MHz),
 raises loss of lock and relocks or idles as after a loss in track
@@ -48,9 +44,11 @@ raises loss of lock and relocks or idles as after a loss in track
 ## Results
 
 The sign-off table of the latest CI run is in the README.
-The cold starts of the runs below passed on a plant whose free-running reading
-walked over one ring period. With the plant corrected to div_sel's eighth-cycle
-STOP edge they end in cal_fail, which signoff/pending lists.
+The cold starts of the runs below before that of 44d36bb passed on a plant whose
+free-running reading walked over one ring period while div_sel passed the
+divider's eighth-cycle edge as STOP; in the run of 44d36bb the plant passed that
+edge and they ended in cal_fail. div_sel's REF window for the step calibration
+now makes the walk over one ring period.
 
 ### Clean-clone CI run of 44d36bb
 
@@ -281,7 +279,7 @@ signoff/pending with their attempts.
 | dac6 | base current and 63 binary-weighted LVT units | 91 |
 | bias | threshold-referenced LVT bias with supply compensation and a start-up leg | 18 |
 | vernier_tdc | start pre-delay with a 5-bit offset bank, eight split-path cells with 4-bit varactor trim, restoring stages on both lines, eight arbiters and a calibration arbiter, nine retiming flops, decoupled control nets; drawn, with line inverters and banks sized for the drawn wiring | 505 |
-| div_sel | REF buffer and hold-back, clk_rt from nine TDC-line inverters, clk_ref after it and clk_dac after clk_ref (six loaded stages), TSPC divide-by-8, select window, injection arming, matched START and STOP gates | 267 |
+| div_sel | REF buffer and hold-back, clk_rt from nine TDC-line inverters, clk_ref after it and clk_dac after clk_ref (six loaded stages), TSPC divide-by-8, select window, injection arming, a REF window for STOP in the step calibration, matched START and STOP gates | 320 |
 | code_reg | the dac and band words in twelve kit flops (sky130_fd_sc_hd__dfxtp_1) beside dac6, clocked by clk_dac | 288 |
 | outbuf | two-inverter non-inverting buffer into 50 fF | 4 |
 | mdll_ctrl | sequencer, band search, step and offset calibration, integral filter, lock and loss of lock, track, loss of reference, register block (RTL) | 626 flops, 204 of them clocked in lock and track (logic flow) |

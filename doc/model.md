@@ -42,10 +42,11 @@ runs have the flops as transistors, so the model and the transistor loop share o
 code then settles through the mirrors, and a new code carries only a share a of its effect into
 its first frame and all of it from the next frame on. What is still unsettled at the end of the
 first frame (`unsettled()`, printed by the bench) is not carried into the second.
-With injection off, div_sel passes the ring edge of the
-divider's eighth cycle, so the REF edge's place against it walks by 8 T - T_ref a frame, modulo
-8 T, over the whole frame. The code-density calibration's thresholds assume a walk modulo T, so
-the model's cold start ends in cal_fail. With cal_tie high, d is the tied skew. Each threshold follows its cell's trim code and
+With injection off, div_sel passes the first ring edge after
+its REF window opens, so the reading walks by 8 T - T_ref a frame, modulo T, within
+(free_stop_s, free_stop_s + T]. The code-density calibration relies on the TDC's range lying
+inside that window, which the divsel rows stepcal_open and stepcal_close hold at every corner.
+With cal_tie high, d is the tied skew. Each threshold follows its cell's trim code and
 the offset code, and the TDC saturates at +-4.
 
 The injected edge also echoes the previous frame. An injected frame reads
@@ -71,6 +72,7 @@ about 0.25.
 | tdc_steps_s | step of each cell at each of its 16 trim codes | TDC alone, trim walk |
 | tdc_base_s, ofs_table_s | q0's threshold at offset code 16, and the shift of every threshold at each offset code | TDC alone, q_cal at nine offset codes |
 | tied_skew_s | d with cal_tie high | 625 MHz core run, tied frame (both rates) |
+| free_stop_s | earliest reading of a free frame, where div_sel's REF window opens | 625 MHz core run in the step calibration's state; at 500 MHz its lag from ctset to the passed edge scaled by the ring period |
 | kappa | echo of the previous frame's departure from lock | 625 MHz core run, injected frames with REF +20 ps and back (both rates) |
 | inj_offset_s | the injected frames' level at lock less 8 T - T_ref of the core's free ring | core run, injected frames, through the echo |
 
@@ -168,6 +170,7 @@ thread each, with fixed seeds. Every deck reads $SIGNOFF_HEADER and $SIGNOFF_NET
 | core625 | whole core without the logic, with the 50 fF load, at 100 steps a ring cycle: 1.75 frames free, one tied frame, then seven injected frames at the injected lock code that the finder gives (in the band that a band search picks), whose REF edges move 20 ps late for two frames and back |
 | core500 | the same at 500 MHz without the tie and the REF steps: 1.75 frames free, then three injected frames |
 | code625, code500 | ring alone in the locking band at the model's lock code and 4 and 8 codes either side, for the loop's Tcode |
+| stepcal625 | the core at 50 steps a ring cycle with inj_en and cal_tie low at DAC 16 or 48, as the step calibration holds it: six judged frames give free_stop_s as the divsel bench reads it, and stop - start of each frame |
 | isf625 | charge kicks in one transient |
 | noise625, control625, control500 | .noise of the ring nodes in the 625 MHz band, and of the mirror gates at each rate |
 

@@ -90,9 +90,9 @@ search takes about 6,800 frames.
 
 Injection stays off. The DAC moves 16 codes away from the target (to 48 if the band runs fast,
 else to 16) and its LSB follows a 15-bit LFSR every frame. The ring is counted once more in this
-state, and that count scales the hits into picoseconds. With injection off, div_sel passes the
-ring edge of the free-running divider's eighth cycle as STOP, so the REF edge walks across the
-whole frame, not across one ring period.
+state, and that count scales the hits into picoseconds. With injection off, div_sel opens a
+window at REF that passes the first ring edge after it as STOP, so the reading walks across one
+ring period without repeating.
 
 Each of four passes tries one trim bit on all eight cells, from the MSB down, and counts every
 cell's hits over 2^17 frames at once. Cell K's hits are the frames that read K + 1 ones (with
@@ -100,10 +100,7 @@ tdc_cal low for cell 7). Over 2^17 frames a bin of w ps collects 2^12 w N / T_re
 is the count, so a cell wider than 15 ps clears the bit under trial. In the last pass any cell
 that reads outside 10 to 25 ps sets cal_fail. That reading is at the final code or one above it.
 
-These thresholds assume a walk over one ring period, in which a 15 ps bin collects about 1,200
-hits at 625 MHz and 980 at 500 MHz. Over the whole frame it collects about one eighth of that, so
-every cell reads too narrow, every trim ends at 15, the last pass reads below 10 ps and cal_fail
-is set at both rates (model bench and logic bench cold starts). Lock then needs a preset entry.
+Over one ring period a 15 ps bin collects about 1,200 hits at 625 MHz and 980 at 500 MHz.
 
 On cal_fail the sequencer stops in the idle state with injection off and the DAC at 32. It keeps
 the trims, and a preset entry or a cold start command can follow. Step calibration takes 4 x 2^17

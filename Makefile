@@ -19,7 +19,7 @@ build/rtl/mdll_ctrl.vvp: $(RTL)
 
 build/rtl/loop_logic.vvp: $(RTL) benches/loop_logic.sv
 	@mkdir -p $(@D)
-	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import cosim; cosim.write_preset('$(@D)', 32, 16, [8] * 8, 16, 4); cosim.compile_logic('$(@D)')"
+	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import cosim; cosim.write_preset('$(@D)', 32, 16, [8] * 8, 16, 3); cosim.compile_logic('$(@D)')"
 
 # THE TDC'S LAYOUT
 layout: build/layout/vernier_tdc.gds

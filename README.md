@@ -86,20 +86,20 @@ not met yet, and every part of the specification not built yet, stands in
 [signoff/pending](signoff/pending) with its reason.
 
 <!-- results: begin -->
-Made by doc/results_table.py from `signoff run signoff/gemline.toml` in the clean-clone CI run of 44d36bb (verdict OPEN).
+Made by doc/results_table.py from `signoff run signoff/gemline.toml` in the clean-clone CI run of a589d2e (verdict OPEN).
 Transistor figures are from runs on the extracted TDC with the other blocks schematic (signoff's status column says schematic because those blocks are), the model rows from the model fitted to such runs at each corner, and the loop rows at ss_hot and ff_cold from the pair of runs that doc/datasheet.md describes. The tt column gives every figure at the typical corner (both temperatures, or every sample, as a range).
 
 | Row | Limit | tt | Worst | Unit | Where | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Transistor loop reaches and holds lock from preset codes and a phase error, typical corner (transistor loop) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor loop reaches and holds lock from preset codes and a phase error (transistor loop) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 | 15.51 | 116.12 | ps | ss_hot | 7.7 | 116.12 | missed on the schematic |
+| Deterministic jitter of the injected cycle against the others, peak-to-peak, after trim, 625 MHz (transistor loop) | at most 30 | 16.4 | 116.12 | ps | ss_hot | 7.73 | 116.12 | missed on the schematic |
 | The same deterministic jitter with the TDC untrimmed, printed for comparison (transistor loop) | no limit |  |  | ps |  |  |  | not measured (stretch) |
 | Least output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at least 47 | 50.21 | 46.51 | % | ss_hot | 46.51 | 51.02 | missed on the schematic |
-| Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 | 50.87 | 51.33 | % | ff_cold | 49.93 | 51.33 | met on the schematic |
-| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 3.186 | 3.186 | mW | tt | 3.186 | 3.186 | met on the schematic |
-| Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 | 16.3 | 16.3 | % | tt | 5.8 | 16.3 | met on the schematic |
-| Failed checks of the logic's self-checking bench around the model, with a case where calibration can't succeed (logic bench) | at most 0 | 4 | 4 |  | tt | 4 | 4 | missed |
+| Greatest output duty cycle into the 50 fF serializer load, 625 MHz (transistor loop) | at most 53 | 50.87 | 51.34 | % | ff_cold | 49.93 | 51.34 | met on the schematic |
+| Supply power of every analog block in the locked loop at 625 MHz (transistor loop); the logic's is added by the goal total_power_mw | at most 6 | 3.191 | 3.191 | mW | tt | 3.191 | 3.191 | met on the schematic |
+| Model against transistors on the response to a 30 ps reference phase step (transistor loop and model) | at most 20 | 16.2 | 16.2 | % | tt | 3.9 | 16.2 | met on the schematic |
+| Failed checks of the logic's self-checking bench around the model, with a case where calibration can't succeed (logic bench) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
 | Cases run by the logic's self-checking bench (logic bench) | at least 6 | 19 | 19 |  | tt | 19 | 19 | met |
 | Outputs with an unknown bit after reset, in Icarus (logic bench) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
 | Detailed-route DRC and antenna violations of the logic in the kit's stock OpenROAD flow (logic flow) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met |
@@ -107,15 +107,15 @@ Transistor figures are from runs on the extracted TDC with the other blocks sche
 | Worst hold slack at the slow corner, 5 % derate (logic flow) | at least 0 | 0.484 | 0.484 | ns | tt | 0.484 | 0.484 | met |
 | Worst setup slack at the fast corner, 5 % derate (logic flow) | at least 0 | 0.1802 | 0.1802 | ns | tt | 0.1802 | 0.1802 | met |
 | Worst hold slack at the fast corner, 5 % derate (logic flow) | at least 0 | 0.1013 | 0.1013 | ns | tt | 0.1013 | 0.1013 | met |
-| Power of the logic at the reference rate, typical Liberty corner (logic flow) | no limit | 1.901 | 1.9015 | mW | tt | 1.9015 | 1.9015 | measured (stretch) |
-| Loop bandwidth at 625 MHz after trim (model) | at least 1, at most 6 | 3.157 | 2.2 | MHz | ss_hot | 2.2 | 3.912 | met on the schematic |
-| Loop bandwidth at 500 MHz after trim (model) | at least 1, at most 6 | 3.354 | 4.473 | MHz | ff_cold | 2.614 | 4.473 | met on the schematic |
-| Integrated random jitter, 10 kHz to 312.5 MHz, at 625 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 3.268 | 3.549 | ps | ff_cold | 2.816 | 3.549 | met on the schematic |
-| Integrated random jitter, 10 kHz to 250 MHz, at 500 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 4.033 | 4.156 | ps | ff_cold | 3.839 | 4.156 | met on the schematic |
-| Stretch: integrated random jitter at 625 MHz at typical, estimate (model) | at most 10 | 3.268 | 3.268 | ps | tt | 3.268 | 3.268 | met on the schematic (stretch) |
-| Stretch: integrated random jitter at 500 MHz at typical, estimate (model) | at most 10 | 4.033 | 4.033 | ps | tt | 4.033 | 4.033 | met on the schematic (stretch) |
-| Cold start through band search and TDC calibration to lock, at both rates (model) | at least 1 | 0 | 0 |  | tt | 0 | 0 | missed on the schematic |
-| Jitter-power figure of merit at 625 MHz, 10*log10((rj/1 s)^2 * P/1 mW) (model with block-bench power) | no limit | -224.7 | -224.7 | dB | tt | -226.53 | -223.31 | measured on the schematic (stretch) |
+| Power of the logic at the reference rate, typical Liberty corner (logic flow) | no limit | 1.873 | 1.8733 | mW | tt | 1.8733 | 1.8733 | measured (stretch) |
+| Loop bandwidth at 625 MHz after trim (model) | at least 1, at most 6 | 3.156 | 2.199 | MHz | ss_hot | 2.199 | 3.912 | met on the schematic |
+| Loop bandwidth at 500 MHz after trim (model) | at least 1, at most 6 | 3.353 | 4.473 | MHz | ff_cold | 2.612 | 4.473 | met on the schematic |
+| Integrated random jitter, 10 kHz to 312.5 MHz, at 625 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 3.267 | 3.548 | ps | ff_cold | 2.816 | 3.548 | met on the schematic |
+| Integrated random jitter, 10 kHz to 250 MHz, at 500 MHz: an estimate from .noise and simulated sensitivities of ring, DAC and TDC (model) | at most 15 | 4.031 | 4.156 | ps | ff_cold | 3.838 | 4.156 | met on the schematic |
+| Stretch: integrated random jitter at 625 MHz at typical, estimate (model) | at most 10 | 3.267 | 3.267 | ps | tt | 3.267 | 3.267 | met on the schematic (stretch) |
+| Stretch: integrated random jitter at 500 MHz at typical, estimate (model) | at most 10 | 4.031 | 4.031 | ps | tt | 4.031 | 4.031 | met on the schematic (stretch) |
+| Cold start through band search and TDC calibration to lock, at both rates (model) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Jitter-power figure of merit at 625 MHz, 10*log10((rj/1 s)^2 * P/1 mW) (model with block-bench power) | no limit | -224.7 | -224.69 | dB | tt | -226.52 | -223.31 | measured on the schematic (stretch) |
 | Jitter-power figure of merit at 500 MHz (model with block-bench power) | no limit | -223.5 | -223.49 | dB | tt | -224.49 | -222.54 | measured on the schematic (stretch) |
 | Smallest step of the eight Vernier cells after trim, fixed-seed mismatch run (extracted transistor bench) | at least 10 | 12.44 to 13.63 | 11.78 | ps | ss_hot sample 4 | 11.78 | 13.79 | met |
 | Largest step of the eight Vernier cells after trim, fixed-seed mismatch run (extracted transistor bench) | at most 25 | 14.46 to 15.88 | 16.41 | ps | ff_cold sample 8 | 13.95 | 16.41 | met |
@@ -134,14 +134,17 @@ Transistor figures are from runs on the extracted TDC with the other blocks sche
 | Armings at eight ring phases whose first injected edge is more than 50 ps from REF's nominal path delay (schematic) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The TSPC divider divides by eight at 1.3 times the highest band frequency (schematic) | at least 1 | 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Width of the SEL window in lock at 625 MHz, printed (schematic) | no limit | 860.7 | 860.7 | ps | tt | 847.7 | 867.4 | measured on the schematic (stretch) |
-| Stop minus start at the TDC pins when the ring's own edge and the injected edge coincide at out, printed (schematic) | no limit | -1.819 | -1.819 | ps | tt | -3.691 | -1.81 | measured on the schematic (stretch) |
-| Distance of the output's duty cycle from 50 % in the divider bench, printed (schematic) | no limit | 0.3295 | 0.3295 | % | tt | 0.3295 | 1.154 | measured on the schematic (stretch) |
-| Offset at the injection point that a calibration through the tie leaves: stop minus start at the TDC's pins with the two edges coincident at out, less the same with cal_tie high (schematic) | at least -5, at most 5 | -0.849 | -2.223 | ps | ss_hot | -2.223 | -0.849 | met on the schematic |
-| SEL's fall before ring_in's next transition after the injected edge, in stage delays of band 63, worst of bands 0 and 63 (schematic) | at least 1 | 1.833 | 1.733 |  | ss_hot | 1.733 | 1.905 | met on the schematic |
-| The mux's inverted enable back on before ring_in's next transition after the injected edge, in stage delays of each band, worst of bands 0 and 63 (schematic) | at least 1 | 1.285 | 1.207 |  | ss_hot | 1.207 | 1.338 | met on the schematic |
-| Least lead of SEL over the REF path's edge at the mux, over arming phases across a ring period (schematic) | at least 160 | 302.6 | 210.3 | ps | ff_cold | 210.3 | 515.3 | met on the schematic |
+| Stop minus start at the TDC pins when the ring's own edge and the injected edge coincide at out, printed (schematic) | no limit | -1.223 | -1.223 | ps | tt | -1.72 | -0.3076 | measured on the schematic (stretch) |
+| Distance of the output's duty cycle from 50 % in the divider bench, printed (schematic) | no limit | 0.3293 | 0.3293 | % | tt | 0.3293 | 1.154 | measured on the schematic (stretch) |
+| Offset at the injection point that a calibration through the tie leaves: stop minus start at the TDC's pins with the two edges coincident at out, less the same with cal_tie high (schematic) | at least -5, at most 5 | -0.2545 | 1.148 | ps | ss_hot | -1.026 | 1.148 | met on the schematic |
+| SEL's fall before ring_in's next transition after the injected edge, in stage delays of band 63, worst of bands 0 and 63 (schematic) | at least 1 | 1.835 | 1.734 |  | ss_hot | 1.734 | 1.904 | met on the schematic |
+| The mux's inverted enable back on before ring_in's next transition after the injected edge, in stage delays of each band, worst of bands 0 and 63 (schematic) | at least 1 | 1.287 | 1.207 |  | ss_hot | 1.207 | 1.337 | met on the schematic |
+| Least lead of SEL over the REF path's edge at the mux, over arming phases across a ring period (schematic) | at least 160 | 302.6 | 210.8 | ps | ff_cold | 210.8 | 515.4 | met on the schematic |
 | Output duty cycle into 50 fF at 625 MHz in lock, divider bench; the loop rows duty_low and duty_high bind in the loop (schematic) | at least 47, at most 53 | 50.33 | 51.15 | % | ff_cold | 49.61 | 51.15 | met on the schematic |
-| Duty change through the output buffer against the ring's own, printed (schematic) | no limit | -0.5136 | -0.5136 | % | tt | -2.416 | 0.9312 | measured on the schematic (stretch) |
+| With inj_en and cal_tie low, the earliest stop minus start at the TDC's pins of the ring edge that the REF window passes, at least 150 ps below the TDC's widest range of +-100 ps (schematic) | at most -250 | -571.6 | -358 | ps | ff_cold | -844.2 | -358 | met on the schematic |
+| The same window's latest reading, one detuned ring period after its opening at 625 MHz, at least 150 ps above the TDC's range (schematic) | at least 250 | 992.4 | 729.4 | ps | ss_hot | 729.4 | 1214 | met on the schematic |
+| Frames of the step calibration's run that pass other than one STOP rise, and STOP runts (schematic) | at most 0 | 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Duty change through the output buffer against the ring's own, printed (schematic) | no limit | -0.5135 | -0.5135 | % | tt | -2.417 | 0.9312 | measured on the schematic (stretch) |
 | Highest over lowest frequency of all bands and codes, with the mux stage and the switches' off capacitance (schematic) | at least 2.3 | 2.658 to 2.665 | 2.431 |  | ff_cold temp=125 | 2.431 | 2.917 | met on the schematic |
 | Largest step between adjacent bands, at most half the DAC span, so that a track band step lands far from the other rail (schematic) | at most 3 | 2.7 to 2.9 | 3.17 | % | ss_hot temp=125 | 2.52 | 3.17 | missed on the schematic |
 | DAC span over 63 codes as a share of the ring frequency, in the band nearest 625 MHz (schematic) | at least 5, at most 6 | 6.73 to 7.66 | 9.04 | % | ff_cold temp=-40 | 4.97 | 9.04 | missed on the schematic |

@@ -43,6 +43,7 @@ from each bench's print for its runs.
 | 0e91f38 | 38 min 59 s | 257.1 (253.4, 3.7) | 1,829 s | 445 s | the same work as 30ace9f with dj and duty_low listed; SIGNOFF OPEN for gemline, SIGNOFF PASS for vernier_tdc, exit 0 |
 | 04cb6f0 | 32 min 28 s | 209.4 (206.3, 3.1) | 1,460 s (47 of 58 items passed) | 431 s | the plant's eighth-cycle STOP edge and the step calibration's core run at tt; SIGNOFF FAIL for gemline on both faults (the DAC fault's model bench stopped on the last frame of that run, and filter_sign's row fails without the fault), SIGNOFF PASS for vernier_tdc |
 | 44d36bb | 82 min 24 s | 555.9 (550.2, 5.7) | 3,657 s (47 of 58 items passed) | 1,156 s | Ki 3/16, the model's bandwidth at the chip's trims and its ring-alone DAC step; every transistor deck cost about twice its earlier CPU (the tt twin 852 CPU-s against 335 in the run of 30ace9f, the same 13 frames), and the cold starts, which end in cal_fail, ran 531,583 frames each; SIGNOFF OPEN for gemline (filter_sign fault listed), SIGNOFF PASS for vernier_tdc |
+| a589d2e | 89 min 10 s | 604.7 (598.7, 6.0) | 4,055 s (52 of 61 items passed) | 1,174 s | div_sel's REF window for the step calibration, its core run at every corner; the tt twin 868 CPU-s and the closure 1,793 CPU-s, as slow as in the run of 44d36bb; no bench timed out; SIGNOFF OPEN for gemline (faults 2 of 2), SIGNOFF PASS for vernier_tdc, exit 0 |
 
 Every run ended SIGNOFF OPEN for gemline with exit 0 (45 of 54 spec items, every failing one
 listed in signoff/pending) and SIGNOFF PASS for vernier_tdc; pytest passed (441, 441, 442,
@@ -86,6 +87,15 @@ On 2 cores a run takes at least its CPU over two cores: about 96 minutes at the 
 run of 6f3c140, 109 minutes at that of 3c809d1, 117 minutes at that of fc916c3, 124 minutes at
 that of 4551f9b and 139 at that of 5180588, plus the waits of the faults and of the last benches; these are estimates that
 were not run, and only the first lies clearly inside CI's 120-minute limit.
+
+### Benches in the run of a589d2e
+
+| Bench | CPU | Runs |
+|---|---|---|
+| loop | 12,771 s (212.9 min) | tt 5,391 (closure 1,793, twin 868), ss_hot 3,341, ff_cold 4,039 |
+| model | 5,496 s (91.6 min) | 1,658, 1,499 and 2,340 (tt, ss_hot, ff_cold), the cold starts and the step calibration's core run (159 to 223 s) included |
+| tdc | 716 s nominal | 223, 263 and 230 s, the samples not summed here |
+| divsel | 2,769 s (46.2 min) | 832, 804 and 1,133 s, the step calibration's run included |
 
 ### Benches in the run of 44d36bb
 
